@@ -1,0 +1,552 @@
+"""Reading Liberty files: the kit's (header, templates, grids, reference values) and our own written one.
+
+The kit Liberty is read for its header, its lu_table_template groups, the index values (grids) of its
+tables and as the reference our values are compared with.  Nothing here copies kit table values into
+a written library: the writer (liberty.py) only takes model.Cell objects built from simulation.
+
+Parsing uses liberty-parser.  The kit's tt Liberty takes about 5 s to parse, so a parsed library is
+cached in-process, one per path (functools.lru_cache on the path); a file whose size, modification time
+or inode changed is parsed again.  Each worker process keeps its own cache.
+"""
+from __future__ import annotations
+
+import functools
+import math
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+
+from . import model
+from .units import liberty_cap_unit_farads
+
+# Templates the written library uses (spec [grids]); read_header requires them in the kit.
+REQUIRED_TEMPLATES = ("del_1_7_7", "vio_3_3_1", "constraint_3_0_1")
+
+THRESHOLDS = (
+    "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+)
+
+TABLE_NAMES = model.DELAY_TABLES + model.CONSTRAINT_TABLES
+
+
+class LibertyReadError(ValueError):
+    """A Liberty file is missing, empty, garbled, or lacks something we need from it."""
+
+
+class TableNotFound(KeyError):
+    """The asked-for pin, timing group or table is not in the Liberty file."""
+
+    def __str__(self):  # KeyError would print the message with quotes around it
+        return str(self.args[0]) if self.args else ""
+
+
+# --------------------------------------------------------------------------------------------------
+# parsing and small value helpers
+
+
+def _parse(path: str):
+    try:
+        text = Path(path).read_text()
+    except UnicodeDecodeError as e:
+        raise LibertyReadError(f"{path}: not a text file: {e}") from None
+    if not text.strip():
+        raise LibertyReadError(f"{path}: empty Liberty file")
+    try:
+        lib = parse_liberty(text)
+    except Exception as e:  # liberty-parser raises its own errors and assertion errors
+        raise LibertyReadError(f"{path}: cannot parse as Liberty: {e}") from None
+    if lib.group_name != "library":
+        raise LibertyReadError(f"{path}: top group is {lib.group_name!r}, expected 'library'")
+    return lib
+
+
+@functools.lru_cache(maxsize=None)
+def _cache_entry(path: str) -> dict:
+    """One cache slot per path: {"stamp": (size, mtime_ns, inode), "lib": parsed library}."""
+    return {}
+
+
+def load_library(lib_path):
+    """The parsed library group of a Liberty file.  Cached per path in-process; parsed again when
+    the file's size, modification time or inode changed."""
+    p = Path(lib_path)
+    if not p.is_file():
+        raise LibertyReadError(f"{p}: no such Liberty file")
+    st = p.stat()
+    stamp = (st.st_size, st.st_mtime_ns, st.st_ino)
+    entry = _cache_entry(str(p.resolve()))
+    if entry.get("stamp") != stamp:
+        entry.clear()
+        lib = _parse(str(p))
+        entry.update(stamp=stamp, lib=lib)
+    return entry["lib"]
+
+
+def clear_cache() -> None:
+    _cache_entry.cache_clear()
+
+
+def _s(v) -> str | None:
+    """Attribute or group argument as a plain string (quoted or not in the file)."""
+    if v is None:
+        return None
+    if hasattr(v, "value") and not isinstance(v, (int, float)):
+        v = v.value
+    return str(v).strip().strip('"')
+
+
+def _f(v, what: str) -> float:
+    if v is None:
+        raise LibertyReadError(f"{what}: missing")
+    try:
+        x = float(_s(v) if not isinstance(v, (int, float)) else v)
+    except (TypeError, ValueError):
+        raise LibertyReadError(f"{what}: {v!r} is not a number") from None
+    if not math.isfinite(x):
+        raise LibertyReadError(f"{what}: {x!r} is not finite")
+    return x
+
+
+def _opt_f(v, what: str) -> float | None:
+    return None if v is None else _f(v, what)
+
+
+def _one(group, key: str, where: str):
+    vals = group.get_attributes(key)
+    if not vals:
+        return None
+    if len(vals) > 1:
+        raise LibertyReadError(f"{where}: attribute {key} given {len(vals)} times")
+    return vals[0]
+
+
+def _need(group, key: str, where: str):
+    v = _one(group, key, where)
+    if v is None:
+        raise LibertyReadError(f"{where}: attribute {key} missing")
+    return v
+
+
+def _numbers(v, what: str) -> list[float]:
+    """index_1("a, b, c") or values("a, b", "c, d") -> list of floats per string."""
+    if v is None:
+        raise LibertyReadError(f"{what}: missing")
+    parts = v if isinstance(v, list) else [v]
+    rows = []
+    for part in parts:
+        text = _s(part).replace("\\\n", " ")
+        items = [t for t in (x.strip() for x in text.split(",")) if t != ""]
+        try:
+            row = [float(t) for t in items]
+        except ValueError:
+            raise LibertyReadError(f"{what}: cannot read numbers in {text!r}") from None
+        if not row:
+            raise LibertyReadError(f"{what}: empty list")
+        rows.append(row)
+    return rows
+
+
+def _one_row(v, what: str) -> list[float]:
+    rows = _numbers(v, what)
+    if len(rows) != 1:
+        raise LibertyReadError(f"{what}: {len(rows)} strings, expected 1")
+    return rows[0]
+
+
+def _groups(group, type_name: str, arg: str | None = None):
+    out = []
+    for g in group.groups:
+        if g.group_name != type_name:
+            continue
+        if arg is not None and (not g.args or _s(g.args[0]) != arg):
+            continue
+        out.append(g)
+    return out
+
+
+def _norm_when(w: str | None) -> str | None:
+    return None if w is None else "".join(_s(w).split())
+
+
+# --------------------------------------------------------------------------------------------------
+# header
+
+
+def read_header(kit_lib, templates=REQUIRED_TEMPLATES) -> model.KitHeader:
+    """The header of a Liberty file: units, thresholds, operating conditions, voltage maps, templates."""
+    kit_lib = Path(kit_lib)
+    lib = load_library(kit_lib)
+    where = f"{kit_lib.name}: library"
+    if not lib.args:
+        raise LibertyReadError(f"{where}: library group has no name")
+
+    def text(key):
+        return _s(_need(lib, key, where))
+
+    def num(key):
+        return _f(_need(lib, key, where), f"{where}: {key}")
+
+    clu = _need(lib, "capacitive_load_unit", where)
+    if not isinstance(clu, list) or len(clu) != 2:
+        raise LibertyReadError(f"{where}: capacitive_load_unit {clu!r} is not (value, unit)")
+    cap_unit = (_f(clu[0], f"{where}: capacitive_load_unit"), _s(clu[1]).lower())
+    liberty_cap_unit_farads(cap_unit)  # refuses an unknown unit name
+
+    default_oc = text("default_operating_conditions")
+    ocs = _groups(lib, "operating_conditions")
+    if not ocs:
+        raise LibertyReadError(f"{where}: no operating_conditions group")
+    named = [g for g in ocs if g.args and _s(g.args[0]) == default_oc]
+    if len(named) != 1:
+        raise LibertyReadError(f"{where}: default_operating_conditions {default_oc!r} names "
+                               f"{len(named)} operating_conditions groups, expected 1")
+    oc = named[0]
+    ow = f"{where}: operating_conditions({default_oc})"
+    operating_conditions = {
+        "name": default_oc,
+        "process": _f(_need(oc, "process", ow), f"{ow}: process"),
+        "voltage": _f(_need(oc, "voltage", ow), f"{ow}: voltage"),
+        "temperature": _f(_need(oc, "temperature", ow), f"{ow}: temperature"),
+        "tree_type": _s(_need(oc, "tree_type", ow)),
+    }
+
+    vmaps = []
+    for v in lib.get_attributes("voltage_map"):
+        if not isinstance(v, list) or len(v) != 2:
+            raise LibertyReadError(f"{where}: voltage_map {v!r} is not (name, voltage)")
+        vmaps.append((_s(v[0]), _f(v[1], f"{where}: voltage_map {_s(v[0])}")))
+    if not vmaps:
+        raise LibertyReadError(f"{where}: no voltage_map")
+
+    tmpl = {}
+    for name in templates:
+        gs = _groups(lib, "lu_table_template", name)
+        if len(gs) != 1:
+            raise LibertyReadError(f"{where}: lu_table_template {name} found {len(gs)} times, expected 1")
+        tmpl[name] = _read_template(gs[0], f"{where}: lu_table_template({name})")
+
+    return model.KitHeader(
+        library_name=_s(lib.args[0]),
+        time_unit=text("time_unit"),
+        voltage_unit=text("voltage_unit"),
+        current_unit=text("current_unit"),
+        pulling_resistance_unit=text("pulling_resistance_unit"),
+        leakage_power_unit=text("leakage_power_unit"),
+        capacitive_load_unit=cap_unit,
+        thresholds={k: num(k) for k in THRESHOLDS},
+        slew_derate_from_library=num("slew_derate_from_library"),
+        operating_conditions=operating_conditions,
+        default_operating_conditions=default_oc,
+        nom_process=num("nom_process"),
+        nom_voltage=num("nom_voltage"),
+        nom_temperature=num("nom_temperature"),
+        voltage_map=vmaps,
+        default_max_transition=num("default_max_transition"),
+        templates=tmpl,
+    )
+
+
+def _read_template(g, where: str) -> dict:
+    out = {}
+    for k in ("variable_1", "variable_2", "variable_3"):
+        v = _one(g, k, where)
+        if v is not None:
+            out[k] = _s(v)
+    if "variable_1" not in out:
+        raise LibertyReadError(f"{where}: variable_1 missing")
+    for k in ("index_1", "index_2", "index_3"):
+        v = _one(g, k, where)
+        if v is not None:
+            out[k] = _one_row(v, f"{where}: {k}")
+    for i in (1, 2, 3):
+        if (f"variable_{i}" in out) != (f"index_{i}" in out):
+            raise LibertyReadError(f"{where}: variable_{i} and index_{i} must come together")
+    return out
+
+
+# --------------------------------------------------------------------------------------------------
+# cells, pins, timing groups, tables
+
+
+def _cell_group(lib, lib_path: Path, cell: str):
+    gs = _groups(lib, "cell", cell)
+    if not gs:
+        raise TableNotFound(f"{lib_path.name}: no cell {cell!r}")
+    if len(gs) > 1:
+        raise LibertyReadError(f"{lib_path.name}: cell {cell!r} given {len(gs)} times")
+    return gs[0]
+
+
+def _pin_group(cg, lib_path: Path, cell: str, pin: str):
+    gs = _groups(cg, "pin", pin)
+    if not gs:
+        have = sorted(_s(g.args[0]) for g in _groups(cg, "pin") if g.args)
+        raise TableNotFound(f"{lib_path.name}: cell {cell} has no pin {pin!r} (pins: {', '.join(have)})")
+    if len(gs) > 1:
+        raise LibertyReadError(f"{lib_path.name}: cell {cell} pin {pin!r} given {len(gs)} times")
+    return gs[0]
+
+
+def _timing_desc(tg) -> str:
+    w = _one(tg, "when", "timing")
+    return (f"related_pin={_s(_one(tg, 'related_pin', 'timing'))} "
+            f"timing_type={_s(_one(tg, 'timing_type', 'timing')) or 'combinational'}"
+            + (f" when={_s(w)}" if w is not None else ""))
+
+
+def _find_timing(pg, where: str, related_pin: str, timing_type: str, when: str | None):
+    want_when = _norm_when(when)
+    timings = _groups(pg, "timing")
+    hits = []
+    for tg in timings:
+        if _s(_one(tg, "related_pin", where)) != related_pin:
+            continue
+        if (_s(_one(tg, "timing_type", where)) or "combinational") != timing_type:
+            continue
+        if _norm_when(_one(tg, "when", where)) != want_when:
+            continue
+        hits.append(tg)
+    if not hits:
+        have = "; ".join(_timing_desc(t) for t in timings) or "none"
+        raise TableNotFound(f"{where}: no timing group related_pin={related_pin} timing_type={timing_type}"
+                            f"{' when=' + when if when else ' without when'} (present: {have})")
+    if len(hits) > 1:
+        raise LibertyReadError(f"{where}: {len(hits)} timing groups related_pin={related_pin} "
+                               f"timing_type={timing_type} when={when}")
+    return hits[0]
+
+
+def _templates_of(lib) -> dict[str, dict]:
+    out = {}
+    for g in _groups(lib, "lu_table_template"):
+        if g.args:
+            try:
+                out[_s(g.args[0])] = _read_template(g, f"lu_table_template({_s(g.args[0])})")
+            except LibertyReadError:
+                pass
+    return out
+
+
+def _table_from_group(lib, tb, where: str) -> model.Table:
+    template = _s(tb.args[0]) if tb.args else None
+    if not template:
+        raise LibertyReadError(f"{where}: table group has no template name")
+    i1 = _one(tb, "index_1", where)
+    i2 = _one(tb, "index_2", where)
+    tmpl = _templates_of(lib).get(template, {}) if i1 is None else {}
+    if i1 is not None:
+        idx1 = _one_row(i1, f"{where}: index_1")
+    elif "index_1" in tmpl:
+        idx1 = list(tmpl["index_1"])
+    else:
+        raise LibertyReadError(f"{where}: table {template} has no index_1 (scalar tables are not supported)")
+    if i2 is not None:
+        idx2 = _one_row(i2, f"{where}: index_2")
+    elif i1 is None and "index_2" in tmpl:
+        idx2 = list(tmpl["index_2"])
+    else:
+        idx2 = None
+    rows = _numbers(_need(tb, "values", where), f"{where}: values")
+    if idx2 is None:
+        flat = [x for r in rows for x in r]
+        values = np.array(flat, dtype=float)
+    else:
+        if len({len(r) for r in rows}) != 1:
+            raise LibertyReadError(f"{where}: values rows have different lengths")
+        values = np.array(rows, dtype=float)
+    try:
+        return model.Table(template=template, index_1=idx1, values=values, index_2=idx2)
+    except ValueError as e:
+        raise LibertyReadError(f"{where}: {e}") from None
+
+
+def _read_table(lib_path, cell, pin, related_pin, timing_type, table, when) -> model.Table:
+    lib_path = Path(lib_path)
+    lib = load_library(lib_path)
+    pg = _pin_group(_cell_group(lib, lib_path, cell), lib_path, cell, pin)
+    where = f"{lib_path.name}: {cell}/{pin}"
+    tg = _find_timing(pg, where, related_pin, timing_type, when)
+    where = f"{where} {_timing_desc(tg)}"
+    tbs = _groups(tg, table)
+    if not tbs:
+        have = sorted({g.group_name for g in tg.groups})
+        raise TableNotFound(f"{where}: no table {table} (present: {', '.join(have) or 'none'})")
+    if len(tbs) > 1:
+        raise LibertyReadError(f"{where}: table {table} given {len(tbs)} times")
+    return _table_from_group(lib, tbs[0], f"{where} {table}")
+
+
+def kit_table(kit_lib, cell: str, pin: str, related_pin: str, timing_type: str, table: str,
+              when: str | None = None) -> model.Table:
+    """One table of a kit cell: index_1, index_2 and values as floats, and the template name.
+
+    when=None selects the timing group without a when condition.  Raises TableNotFound (a KeyError)
+    naming what is absent and what is present.  Use it for grids and as the reference, never to fill
+    a written library."""
+    return _read_table(kit_lib, cell, pin, related_pin, timing_type, table, when)
+
+
+def read_written_table(lib_path, cell: str, pin: str, related_pin: str, timing_type: str, table: str,
+                       when: str | None = None) -> model.Table:
+    """One table read back from a Liberty file this project wrote (same rules as kit_table)."""
+    return _read_table(lib_path, cell, pin, related_pin, timing_type, table, when)
+
+
+def kit_pin_caps(kit_lib, cell: str, pin: str) -> dict[str, float | None]:
+    """capacitance, rise_capacitance, fall_capacitance of a pin, in the file's capacitive_load_unit."""
+    kit_lib = Path(kit_lib)
+    lib = load_library(kit_lib)
+    pg = _pin_group(_cell_group(lib, kit_lib, cell), kit_lib, cell, pin)
+    where = f"{kit_lib.name}: {cell}/{pin}"
+    out = {k: _opt_f(_one(pg, k, where), f"{where}: {k}")
+           for k in ("capacitance", "rise_capacitance", "fall_capacitance")}
+    if all(v is None for v in out.values()):
+        raise TableNotFound(f"{where}: pin has no capacitance")
+    return out
+
+
+@dataclass
+class KitTiming:
+    related_pin: str
+    timing_type: str
+    timing_sense: str | None
+    when: str | None
+    sdf_cond: str | None
+    related_output_pin: str | None
+    tables: list[str] = field(default_factory=list)      # table group names, e.g. cell_rise
+
+
+@dataclass
+class KitPin:
+    name: str
+    direction: str
+    function: str | None
+    clock: bool
+    capacitance: float | None
+    rise_capacitance: float | None
+    fall_capacitance: float | None
+    max_transition: float | None
+    max_capacitance: float | None
+    related_power_pin: str | None
+    related_ground_pin: str | None
+    timings: list[KitTiming] = field(default_factory=list)
+
+
+@dataclass
+class KitCell:
+    name: str
+    area: float
+    cell_footprint: str | None
+    pg_pins: list[tuple]           # (name, pg_type, voltage_name, related_bias_pin, physical_connection)
+    ff: model.FFGroup | None
+    pins: dict[str, KitPin]        # in file order
+
+    def pin(self, name: str) -> KitPin:
+        if name not in self.pins:
+            raise TableNotFound(f"{self.name} has no pin {name!r}")
+        return self.pins[name]
+
+
+def kit_cell_info(kit_lib, cell: str) -> KitCell:
+    """Structure of a cell: area, footprint, pg pins, ff group, pins and their timing groups
+    (related_pin, timing_type, timing_sense, when, sdf_cond, related_output_pin, table names)."""
+    kit_lib = Path(kit_lib)
+    lib = load_library(kit_lib)
+    cg = _cell_group(lib, kit_lib, cell)
+    where = f"{kit_lib.name}: {cell}"
+    pg_pins = []
+    for g in _groups(cg, "pg_pin"):
+        w = f"{where} pg_pin"
+        pg_pins.append((_s(g.args[0]), _s(_one(g, "pg_type", w)), _s(_one(g, "voltage_name", w)),
+                        _s(_one(g, "related_bias_pin", w)), _s(_one(g, "physical_connection", w))))
+    ff = None
+    ffs = _groups(cg, "ff")
+    if len(ffs) > 1:
+        raise LibertyReadError(f"{where}: {len(ffs)} ff groups")
+    if ffs:
+        g = ffs[0]
+        if len(g.args) != 2:
+            raise LibertyReadError(f"{where}: ff group needs two variables, has {g.args!r}")
+        w = f"{where} ff"
+        ff = model.FFGroup(iq=_s(g.args[0]), iqn=_s(g.args[1]),
+                           clocked_on=_s(_need(g, "clocked_on", w)), next_state=_s(_need(g, "next_state", w)),
+                           clear=_s(_one(g, "clear", w)), preset=_s(_one(g, "preset", w)),
+                           clear_preset_var1=_s(_one(g, "clear_preset_var1", w)),
+                           clear_preset_var2=_s(_one(g, "clear_preset_var2", w)))
+    pins = {}
+    for g in _groups(cg, "pin"):
+        name = _s(g.args[0])
+        w = f"{where}/{name}"
+        timings = []
+        for tg in _groups(g, "timing"):
+            tw = f"{w} timing"
+            timings.append(KitTiming(
+                related_pin=_s(_need(tg, "related_pin", tw)),
+                timing_type=_s(_one(tg, "timing_type", tw)) or "combinational",
+                timing_sense=_s(_one(tg, "timing_sense", tw)),
+                when=_s(_one(tg, "when", tw)),
+                sdf_cond=_s(_one(tg, "sdf_cond", tw)),
+                related_output_pin=_s(_one(tg, "related_output_pin", tw)),
+                tables=[t.group_name for t in tg.groups if t.group_name in TABLE_NAMES]))
+        clock = _s(_one(g, "clock", w))
+        pins[name] = KitPin(
+            name=name, direction=_s(_need(g, "direction", w)), function=_s(_one(g, "function", w)),
+            clock=(clock or "").lower() == "true",
+            capacitance=_opt_f(_one(g, "capacitance", w), f"{w}: capacitance"),
+            rise_capacitance=_opt_f(_one(g, "rise_capacitance", w), f"{w}: rise_capacitance"),
+            fall_capacitance=_opt_f(_one(g, "fall_capacitance", w), f"{w}: fall_capacitance"),
+            max_transition=_opt_f(_one(g, "max_transition", w), f"{w}: max_transition"),
+            max_capacitance=_opt_f(_one(g, "max_capacitance", w), f"{w}: max_capacitance"),
+            related_power_pin=_s(_one(g, "related_power_pin", w)),
+            related_ground_pin=_s(_one(g, "related_ground_pin", w)),
+            timings=timings)
+    return KitCell(name=cell, area=_f(_need(cg, "area", where), f"{where}: area"),
+                   cell_footprint=_s(_one(cg, "cell_footprint", where)), pg_pins=pg_pins, ff=ff, pins=pins)
+
+
+def cell_names(lib_path) -> list[str]:
+    """Names of the cells in a Liberty file, in file order."""
+    return [_s(g.args[0]) for g in _groups(load_library(lib_path), "cell") if g.args]
+
+
+# --------------------------------------------------------------------------------------------------
+# capacitance units
+
+
+def _cap_unit(header) -> tuple[float, str]:
+    unit = header.capacitive_load_unit if hasattr(header, "capacitive_load_unit") else header
+    return (float(unit[0]), str(unit[1]))
+
+
+def cap_to_farads(value: float, header) -> float:
+    """A capacitance as written in a Liberty file -> farads, by its capacitive_load_unit.
+
+    header is a KitHeader or a (scale, unit) pair.  0.0017 under (1, "pf") and 1.7 under (1, "ff")
+    are the same 1.7e-15 F: the reference document's unit trap (section 8, trap 4)."""
+    x = float(value)
+    if not math.isfinite(x):
+        raise ValueError(f"capacitance {value!r} is not finite")
+    return x * liberty_cap_unit_farads(_cap_unit(header))
+
+
+def farads_to_cap(farads: float, header) -> float:
+    """Farads -> the number to write under the header's capacitive_load_unit."""
+    x = float(farads)
+    if not math.isfinite(x):
+        raise ValueError(f"capacitance {farads!r} is not finite")
+    return x / liberty_cap_unit_farads(_cap_unit(header))
+
+
+def kit_liberty_path(pdk_root=None, pdk: str = "sky130A", library: str = "sky130_fd_sc_hd",
+                     corner: str = "tt_025C_1v80") -> Path:
+    """$PDK_ROOT/<pdk>/libs.ref/<library>/lib/<library>__<corner>.lib (for tools and tests without a spec)."""
+    root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT")
+    if not root:
+        raise LibertyReadError("PDK_ROOT: not set; it must name the folder that holds the kit")
+    return Path(root) / pdk / "libs.ref" / library / "lib" / f"{library}__{corner}.lib"

@@ -1,0 +1,1281 @@
+"""Independent playback of a written Liberty file (sign-off item "e").
+
+Every entry type the library holds (each table of each timing group, each pin capacitance) is
+simulated again at one or more grid points by decks that share no measurement code with the
+characteriser: this module does not import measure.py, dff.py, comb.py, stimuli.py, bisect.py, sim.py
+or rawfile.py.  It writes its own PWL stimuli, measures with ngspice's own ``meas`` command in a
+.control list (alter / tran / meas / echo / destroy all per run) and reads the values back from
+ngspice's standard output.  It reads the written library only through kit.py (header, tables) and
+its own walk over the parsed groups (the list of entry types).
+
+Conventions (from the written library's header, kit.read_header): a slew value s in the library is
+the time between the slew_lower and slew_upper thresholds (20 % and 80 %), so a linear ramp that
+spans the rails takes s / 0.6; delays are measured from the input's input_threshold crossing to the
+output's output_threshold crossing (50 %); transitions between the slew thresholds of the output.
+
+Delays and transitions: measured at the point and compared with the written value within
+DELAY_REL_TOL.  Constraints: simulated at the written value plus a margin (must pass) and minus the
+margin (must fail), with the pass criteria of the spec (spec/tt.toml [criteria]): setup, hold and
+recovery pass when clock-to-Q is at most (1 + PUSHOUT_FRACTION) times the clock-to-Q with the
+data/reset edge REF_DISTANCE_NS away and Q reaches its intended value; removal passes when the clock
+edge does not move Q (Q stays below RAIL_FRACTION of VDD); minimum pulse widths pass when Q ends at
+the intended value.  Pin capacitance: charge drawn from the pin's source during a ramp, over VDD.
+
+A value that cannot be measured (a meas that ngspice reports "failed", a run missing from a cut or
+crashed log, an entry type this module has no deck for) makes that entry fail; nothing is skipped.
+"""
+from __future__ import annotations
+
+import itertools
+import math
+import os
+import re
+import shutil
+import string
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import kit
+
+# --------------------------------------------------------------------------------------------------
+# tolerances, margins and fixed choices
+
+# Delays and transitions must agree within 3 %.  The playback uses the same netlist, models and time
+# step (tran 1p <tstop> 0 2p) as the characteriser, so only the stimulus construction and the
+# interpolation of crossings differ.  3 % is well inside a factor of 2 and below the rise/fall
+# difference at the default points (DEFAULT_POINTS), so a swapped table shows up.
+DELAY_REL_TOL = 0.03
+# Floor for very small values (ns): crossings are interpolated on a 2 ps maximum step.
+DELAY_ABS_TOL_NS = 0.001
+
+# Constraint margin: max(5 ps, 5 % of |value|).  5 ps is 25 bisection resolutions of the
+# characteriser (0.2 ps) and covers numerical differences between two decks; the relative part
+# keeps the margin proportional for large values.  A point is only informative for a factor of 2
+# when |value| / 2 > margin, i.e. |value| > 10 ps; the default points are chosen that way.
+MARGIN_ABS_NS = 0.005
+MARGIN_REL = 0.05
+
+# Pin capacitance must agree within 5 % (charge integration over a ramp and a settling window;
+# the result depends a little on the ramp's slew and on how long the charge is integrated).
+CAP_REL_TOL = 0.05
+
+# Criteria from spec/tt.toml [criteria] and [constraint_runs] (tests/test_playback.py checks they
+# agree with the spec file).
+PUSHOUT_FRACTION = 0.10          # clock-to-Q may grow by 10 % over its settled value
+REF_DISTANCE_NS = 2.0            # data / reset edge this far from the clock edge gives the settled value
+CONSTRAINT_LOAD_PF = 0.0005      # load on Q in the constraint runs
+RAIL_FRACTION = 0.10             # "at a rail": within 10 % of VDD of it
+PUSHOUT_TYPES = ("setup_rising", "hold_rising", "recovery_rising")
+
+# Edges that only set up a state (not the measured edge) use this slew (ns).
+AUX_SLEW_NS = 0.01
+# Pin capacitance: ramp slew (20-80 %, ns), integration window after the ramp (ns), load on outputs (pF).
+CAP_SLEW_NS = 0.05
+CAP_WINDOW_NS = 1.0
+CAP_LOAD_PF = 0.001
+
+# Grid points played back, by table shape.  Delay tables (slew x load): index 2/3 and 4/1 - neither
+# on the smallest slew nor on a diagonal, values tens of ps or more, rise and fall differing by more
+# than 2 x DELAY_REL_TOL in the kit's tables for these cells.  Constraint tables (related slew x
+# constrained slew): the smallest-slew corner and the 0.5 ns / 0.5 ns point.  Pulse-width tables:
+# index 0 only (0.01 ns), since at slews >= 0.5 ns the written value is the rail limit slew / 0.6.
+DEFAULT_POINTS = {
+    "delay": ((2, 3), (4, 1)),
+    "constraint": ((0, 0), (1, 1)),
+    "pulse_width": ((0,),),
+}
+
+MAX_PARALLEL = 2                 # ngspice processes at once
+RUNS_PER_DECK = 12               # a deck loads the models once (about 5 s) and runs this many transients
+TRAN = "tran 1p {tstop} 0 2p"
+PDK = "sky130A"
+
+TEMPLATE = Path(__file__).resolve().parents[2] / "templates" / "playback_deck.sp"
+
+CAP_ATTRS = ("capacitance", "rise_capacitance", "fall_capacitance")
+DELAY_TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CONSTRAINT_TABLE_NAMES = ("rise_constraint", "fall_constraint")
+
+# Cells this module has decks for, and the pin roles of the flip-flop.
+DFF_CELLS = {"sky130_fd_sc_hd__dfrtp_1": {"clk": "CLK", "d": "D", "rb": "RESET_B", "q": "Q"}}
+DFF_ENTRY_TYPES = {
+    # (pin, related_pin, timing_type, table): the when conditions the deck satisfies
+    ("Q", "CLK", "rising_edge", "cell_rise"): {None}, ("Q", "CLK", "rising_edge", "cell_fall"): {None},
+    ("Q", "CLK", "rising_edge", "rise_transition"): {None}, ("Q", "CLK", "rising_edge", "fall_transition"): {None},
+    ("Q", "RESET_B", "clear", "cell_fall"): {None}, ("Q", "RESET_B", "clear", "fall_transition"): {None},
+    ("D", "CLK", "setup_rising", "rise_constraint"): {None}, ("D", "CLK", "setup_rising", "fall_constraint"): {None},
+    ("D", "CLK", "hold_rising", "rise_constraint"): {None}, ("D", "CLK", "hold_rising", "fall_constraint"): {None},
+    ("RESET_B", "CLK", "recovery_rising", "rise_constraint"): {None},
+    ("RESET_B", "CLK", "removal_rising", "rise_constraint"): {None},
+    ("CLK", "CLK", "min_pulse_width", "rise_constraint"): {None},
+    ("CLK", "CLK", "min_pulse_width", "fall_constraint"): {None},
+    # the RESET_B low pulse is played with CLK low
+    ("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint"): {None, "!CLK"},
+}
+# Levels held on the other pins while a flip-flop pin's capacitance is measured (Q does not move).
+DFF_CAP_STATES = {"CLK": {"D": 0, "RESET_B": 1}, "D": {"CLK": 0, "RESET_B": 1}, "RESET_B": {"CLK": 0, "D": 0}}
+COMB_TABLES = set(DELAY_TABLE_NAMES)
+
+
+class PlaybackError(RuntimeError):
+    """The playback could not run, or (from check) an entry failed."""
+
+
+@dataclass(frozen=True)
+class Entry:
+    """One entry type of a library: a table of a timing group, a pin capacitance attribute, or any
+    other group found in a cell or pin (which has no playback and therefore fails)."""
+    cell: str
+    pin: str | None
+    related_pin: str | None
+    timing_type: str | None
+    when: str | None
+    table: str
+
+    def key(self) -> tuple:
+        return (self.cell, self.pin, self.related_pin, self.timing_type, self.when, self.table)
+
+    def __str__(self):
+        if self.timing_type is None:
+            return f"{self.cell}/{self.pin} {self.table}" if self.pin else f"{self.cell} {self.table}"
+        w = f" when={self.when}" if self.when else ""
+        return f"{self.cell}/{self.pin} {self.timing_type}(related_pin={self.related_pin}{w}) {self.table}"
+
+
+# --------------------------------------------------------------------------------------------------
+# reading the written library
+
+
+def _txt(v) -> str | None:
+    if v is None:
+        return None
+    if hasattr(v, "value") and not isinstance(v, (int, float)):
+        v = v.value
+    return str(v).strip().strip('"')
+
+
+def _attr(group, key):
+    vals = group.get_attributes(key)
+    return _txt(vals[0]) if vals else None
+
+
+def _arg(group) -> str | None:
+    return _txt(group.args[0]) if group.args else None
+
+
+@dataclass
+class _Arc:
+    cell: str
+    pin: str
+    related_pin: str
+    timing_type: str
+    timing_sense: str | None
+    when: str | None
+    tables: list[str]
+
+
+@dataclass
+class _CellInfo:
+    name: str
+    pins: dict[str, dict]                        # name -> {"direction", "function", caps...}
+    arcs: list[_Arc] = field(default_factory=list)
+    entries: list[Entry] = field(default_factory=list)
+
+
+def _read_cells(lib_path) -> list[_CellInfo]:
+    try:
+        lib = kit.load_library(lib_path)
+    except kit.LibertyReadError as e:
+        raise PlaybackError(f"playback: {e}") from None
+    cells = []
+    for cg in lib.groups:
+        if cg.group_name != "cell":
+            continue
+        cname = _arg(cg)
+        info = _CellInfo(cname, {})
+        for g in cg.groups:
+            if g.group_name in ("pg_pin", "ff"):
+                continue
+            if g.group_name != "pin":
+                info.entries.append(Entry(cname, None, None, None, None, g.group_name))
+                continue
+            pname = _arg(g)
+            pin = {"direction": _attr(g, "direction"), "function": _attr(g, "function")}
+            for k in CAP_ATTRS:
+                v = _attr(g, k)
+                if v is not None:
+                    try:
+                        pin[k] = float(v)
+                    except ValueError:
+                        raise PlaybackError(f"{cname}/{pname}: {k} {v!r} is not a number") from None
+                    info.entries.append(Entry(cname, pname, None, None, None, k))
+            info.pins[pname] = pin
+            for tg in g.groups:
+                if tg.group_name != "timing":
+                    info.entries.append(Entry(cname, pname, None, None, None, tg.group_name))
+                    continue
+                rel = _attr(tg, "related_pin")
+                ttype = _attr(tg, "timing_type") or "combinational"
+                when = _attr(tg, "when")
+                tables = [t.group_name for t in tg.groups]
+                info.arcs.append(_Arc(cname, pname, rel, ttype, _attr(tg, "timing_sense"), when, tables))
+                for t in tables:
+                    info.entries.append(Entry(cname, pname, rel, ttype, when, t))
+        cells.append(info)
+    return cells
+
+
+def written_entry_types(lib_path) -> list[tuple]:
+    """Every entry type written in a Liberty file, as (cell, pin, related_pin, timing_type, when,
+    table) tuples: one per table of each timing group, one per pin capacitance attribute
+    (related_pin and timing_type None) and one per any other group inside a cell or pin."""
+    return [e.key() for c in _read_cells(lib_path) for e in c.entries]
+
+
+# --------------------------------------------------------------------------------------------------
+# stimulus: piecewise-linear waveforms built from threshold crossing times
+
+
+@dataclass(frozen=True)
+class Thresholds:
+    vdd: float
+    in_rise: float      # fractions of VDD
+    in_fall: float
+    out_rise: float
+    out_fall: float
+    lo_rise: float
+    hi_rise: float
+    lo_fall: float
+    hi_fall: float
+
+    def full(self, slew: float, rising: bool) -> float:
+        """0-100 % ramp time of a linear ramp whose slew-threshold time is ``slew``."""
+        span = (self.hi_rise - self.lo_rise) if rising else (self.hi_fall - self.lo_fall)
+        return slew / span
+
+
+class Pwl:
+    """A PWL source between 0 and VDD; edges are placed by the time their input threshold is crossed."""
+
+    def __init__(self, th: Thresholds, high: bool):
+        self.th = th
+        self.level = th.vdd if high else 0.0
+        self.points = [(0.0, self.level)]
+
+    def edge(self, t_cross: float, slew: float, rising: bool) -> "Pwl":
+        th = self.th
+        to = th.vdd if rising else 0.0
+        if (to > self.level) != rising or to == self.level:
+            raise ValueError(f"edge at {t_cross} ns: waveform is already at {self.level} V")
+        full = th.full(slew, rising)
+        frac = th.in_rise if rising else (1.0 - th.in_fall)
+        start = t_cross - frac * full
+        if start <= self.points[-1][0] + 1e-4:
+            raise ValueError(f"edge crossing at {t_cross:.4f} ns starts at {start:.4f} ns, not after the "
+                             f"previous point at {self.points[-1][0]:.4f} ns")
+        self.points += [(start, self.level), (start + full, to)]
+        self.level = to
+        return self
+
+    def rise(self, t, slew):
+        return self.edge(t, slew, True)
+
+    def fall(self, t, slew):
+        return self.edge(t, slew, False)
+
+    def spice(self) -> str:
+        return " ".join(f"{t * 1e-9:.9e} {v:.6g}" for t, v in self.points)
+
+
+@dataclass
+class Run:
+    """One transient: source waves, output load, stop time and named measurements (meas text after
+    ``meas tran <name>``)."""
+    rid: str
+    waves: dict[str, Pwl]          # node -> wave
+    load_pf: float
+    tstop: float                   # ns
+    meas: dict[str, str] = field(default_factory=dict)
+
+    def control(self) -> str:
+        lines = [f'echo "@@PB begin {self.rid}"']
+        for node, w in self.waves.items():
+            lines.append(f"alter @v{node}[pwl] = [ {w.spice()} ]")
+        lines.append(f"alter cload {self.load_pf * 1e-12:.6e}")
+        lines.append(TRAN.format(tstop=f"{self.tstop * 1e-9:.6e}"))
+        for name, text in self.meas.items():
+            lines.append(f"meas tran {self.rid}_{name} {text}")
+        for name in self.meas:
+            lines.append(f'echo "@@PB val {self.rid} {name} $&{self.rid}_{name}"')
+        lines.append(f'echo "@@PB end {self.rid}"')
+        lines.append("destroy all")
+        return "\n".join(lines)
+
+
+def _ns(t: float) -> str:
+    return f"{t * 1e-9:.6e}"
+
+
+def m_delay(trig: str, trig_rise: bool, trig_val: float, targ: str, targ_rise: bool, targ_val: float,
+            td: float) -> str:
+    return (f"trig v({trig}) val={trig_val:.6g} td={_ns(td)} {'rise' if trig_rise else 'fall'}=1 "
+            f"targ v({targ}) val={targ_val:.6g} td={_ns(td)} {'rise' if targ_rise else 'fall'}=1")
+
+
+def m_find(node: str, at: float) -> str:
+    return f"find v({node}) at={_ns(at)}"
+
+
+def m_max(node: str, t0: float, t1: float) -> str:
+    return f"max v({node}) from={_ns(t0)} to={_ns(t1)}"
+
+
+def m_integ_current(node: str, t0: float, t1: float) -> str:
+    return f"integ i(v{node}) from={_ns(t0)} to={_ns(t1)}"
+
+
+# --------------------------------------------------------------------------------------------------
+# reading ngspice's output
+
+_LINE = re.compile(r"^@@PB (begin|end|val) (\S+)(?: (\S+)(?: (.*))?)?\s*$")
+_FAILED = re.compile(r"meas\s+tran\s+(\S+)\s.*\bfailed", re.I)
+
+
+def parse_log(text: str, runs: list[Run]) -> dict[str, dict]:
+    """Values of each run's measurements from an ngspice log (as run_deck returns it).
+
+    Returns {rid: {"complete": bool, "values": {name: float or None}, "errors": {name: reason}}}.
+    A value is None, with the reason in errors, when: the run's end marker is missing, the deck's
+    closing marker "@@PB done" or run_deck's "@@PB exit 0" line is missing (log cut, ngspice stopped
+    or crashed), ngspice exited with a non-zero status, ngspice reports the meas as failed, or the
+    echoed value is empty or not a finite number."""
+    out = {r.rid: {"complete": False, "values": {k: None for k in r.meas}, "errors": {}} for r in runs}
+    current = None
+    failed: dict[str, set] = {}
+    done = False
+    exit_status = None
+    for line in text.splitlines():
+        s = line.strip()
+        if s == "@@PB done":
+            done = True
+            continue
+        if s.startswith("@@PB exit "):
+            exit_status = s[len("@@PB exit "):].strip()
+            continue
+        m = _LINE.match(s)
+        if m:
+            kind, rid = m.group(1), m.group(2)
+            if rid not in out:
+                continue
+            if kind == "begin":
+                current = rid
+            elif kind == "end":
+                out[rid]["complete"] = True
+                current = None
+            elif m.group(3) in out[rid]["values"]:
+                name, val = m.group(3), (m.group(4) or "").strip()
+                try:
+                    x = float(val)
+                except ValueError:
+                    x = math.nan
+                if math.isfinite(x):
+                    out[rid]["values"][name] = x
+                else:
+                    out[rid]["errors"][name] = f"ngspice gave no number ({val!r})"
+            continue
+        fm = _FAILED.search(s)
+        if fm and current is not None:
+            failed.setdefault(current, set()).add(fm.group(1))
+    whole = None
+    if not done or exit_status is None:
+        whole = "ngspice output ends early (log cut, or ngspice stopped before the end of the deck)"
+    elif exit_status != "0":
+        whole = f"ngspice exited with status {exit_status}"
+    for rid, r in out.items():
+        for full in failed.get(rid, ()):
+            name = full[len(rid) + 1:] if full.startswith(rid + "_") else full
+            if name in r["values"]:
+                r["errors"][name] = "ngspice reports the meas as failed"
+        for k in r["values"]:
+            if whole:
+                r["errors"][k] = whole
+            elif not r["complete"]:
+                r["errors"][k] = "run did not finish in the ngspice output"
+            elif r["values"][k] is None and k not in r["errors"]:
+                r["errors"][k] = "no value in the ngspice output"
+            if k in r["errors"]:
+                r["values"][k] = None
+        if whole:
+            r["complete"] = False
+    return out
+
+
+class _Missing(Exception):
+    pass
+
+
+class _Vals:
+    def __init__(self, parsed: dict):
+        self.parsed = parsed
+
+    def __call__(self, rid: str, name: str) -> float:
+        r = self.parsed.get(rid)
+        if r is None:
+            raise _Missing(f"run {rid} was not simulated")
+        v = r["values"].get(name)
+        if v is None:
+            raise _Missing(f"run {rid} {name}: {r['errors'].get(name, 'no value')}")
+        return v
+
+
+# --------------------------------------------------------------------------------------------------
+# decks
+
+
+def _subckt_ports(netlist: Path, cell: str) -> list[str]:
+    text = Path(netlist).read_text(errors="replace")
+    lines = []
+    for raw in text.splitlines():
+        s = raw.strip()
+        if s.startswith("+") and lines:
+            lines[-1] += " " + s[1:]
+        elif s and not s.startswith("*"):
+            lines.append(s)
+    for s in lines:
+        tok = s.split()
+        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == cell:
+            return [t for t in tok[2:] if "=" not in t]
+    raise PlaybackError(f"{cell}: netlist {Path(netlist).name} has no .subckt {cell}")
+
+
+def _node(pin: str) -> str:
+    return {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}.get(pin, pin.lower())
+
+
+def _models_path() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise PlaybackError("PDK_ROOT: not set; it must name the folder that holds the kit")
+    return Path(root) / PDK / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+def _spinit_path() -> Path:
+    return _models_path().parent / "spinit"
+
+
+@dataclass
+class Deck:
+    name: str
+    cell: str
+    netlist: Path
+    inputs: list[str]          # input pin names (sources)
+    out: str                   # output pin carrying the load
+    runs: list[Run]
+
+
+def render_deck(deck: Deck, ctx: dict) -> str:
+    ports = _subckt_ports(deck.netlist, deck.cell)
+    srcs = "\n".join(f"V{_node(p)} {_node(p)} 0 pwl(0 0 1 0)" for p in deck.inputs)
+    tmpl = string.Template(TEMPLATE.read_text())
+    return tmpl.substitute(cell=deck.cell, corner=ctx["corner"], models=str(_models_path()),
+                           section=ctx["section"], netlist=str(Path(deck.netlist).resolve()),
+                           temp=f"{ctx['temp']:g}", vdd=f"{ctx['vdd']:g}", sources=srcs,
+                           ports=" ".join(_node(p) for p in ports), out=_node(deck.out),
+                           runs="\n".join(r.control() for r in deck.runs))
+
+
+def run_deck(deck: Deck, ctx: dict, folder: Path) -> str:
+    """Write the deck into ``folder`` with the kit's spinit as .spiceinit, run ngspice in batch mode
+    and return its output (also kept as ngspice.log)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    init = _spinit_path()
+    if not init.is_file():
+        raise PlaybackError(f"kit spinit {init} not found")
+    shutil.copyfile(init, folder / ".spiceinit")
+    (folder / "deck.sp").write_text(render_deck(deck, ctx))
+    log = folder / "ngspice.log"
+    try:
+        with open(log, "w") as fh:
+            proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdin=subprocess.DEVNULL,
+                                  stdout=fh, stderr=subprocess.STDOUT)
+    except OSError as e:
+        raise PlaybackError(f"{deck.name}: cannot run ngspice: {e}") from None
+    return log.read_text(errors="replace") + f"\n@@PB exit {proc.returncode}\n"
+
+
+# --------------------------------------------------------------------------------------------------
+# result records
+
+
+def _result(entry: Entry, **kw) -> dict:
+    r = {"entry": entry.key(), "cell": entry.cell, "pin": entry.pin, "related_pin": entry.related_pin,
+         "timing_type": entry.timing_type, "when": entry.when, "table": entry.table, "index": None,
+         "index_values": None, "written": None, "measured": None, "tolerance": None, "ok": False,
+         "detail": ""}
+    r.update(kw)
+    return r
+
+
+def delay_tolerance(written: float) -> float:
+    """Allowed |measured - written| for a delay or transition (ns)."""
+    return max(DELAY_REL_TOL * abs(written), DELAY_ABS_TOL_NS)
+
+
+def judge_delay(written: float, measured: float) -> bool:
+    return abs(measured - written) <= delay_tolerance(written)
+
+
+def cap_tolerance(written: float) -> float:
+    return CAP_REL_TOL * abs(written)
+
+
+def judge_cap(written: float, measured: float) -> bool:
+    return written > 0 and abs(measured - written) <= cap_tolerance(written)
+
+
+def constraint_margin(written: float) -> float:
+    return max(MARGIN_ABS_NS, MARGIN_REL * abs(written))
+
+
+def _at_rail(v: float, high: bool, vdd: float) -> bool:
+    return v >= (1 - RAIL_FRACTION) * vdd if high else v <= RAIL_FRACTION * vdd
+
+
+# --------------------------------------------------------------------------------------------------
+# players: each returns (runs, evaluate) where evaluate(vals) -> list of result dicts
+
+
+@dataclass
+class _Ctx:
+    lib: Path
+    th: Thresholds
+    points: dict
+    templates: dict = field(default_factory=dict)      # header lu_table_template name -> variables
+
+
+# What each index of a played table must mean (lu_table_template variables).
+TEMPLATE_VARIABLES = {
+    "delay": ("input_net_transition", "total_output_net_capacitance"),
+    "constraint": ("related_pin_transition", "constrained_pin_transition"),
+    "pulse_width": ("related_pin_transition",),
+}
+
+
+def _points_for(ctx: _Ctx, arc: _Arc, kind: str) -> list[tuple]:
+    for key in ((arc.cell, arc.pin, arc.related_pin, arc.timing_type), kind):
+        if key in ctx.points:
+            return [tuple(p) for p in ctx.points[key]]
+    return [tuple(p) for p in DEFAULT_POINTS[kind]]
+
+
+def _table(ctx: _Ctx, arc: _Arc, name: str, kind: str):
+    """A written table, after checking that its template's variables mean what the deck assumes
+    (index_1 the slew of the related pin, index_2 the load or the constrained pin's slew)."""
+    t = kit.read_written_table(ctx.lib, arc.cell, arc.pin, arc.related_pin, arc.timing_type, name, arc.when)
+    tmpl = ctx.templates.get(t.template)
+    if tmpl is None:
+        raise kit.LibertyReadError(f"table {name} uses template {t.template!r}, not found in the header")
+    want = TEMPLATE_VARIABLES[kind]
+    have = tuple(tmpl.get(f"variable_{i}") for i in range(1, 4) if tmpl.get(f"variable_{i}"))
+    if have != want:
+        raise kit.LibertyReadError(f"table {name}: template {t.template} has variables {have}, the playback "
+                                   f"deck needs {want}")
+    if (t.index_2 is None) != (len(want) == 1):
+        raise kit.LibertyReadError(f"table {name}: {1 if t.index_2 is None else 2} indices, template "
+                                   f"{t.template} has {len(want)}")
+    return t
+
+
+def _value_at(t, pt: tuple) -> tuple[float, dict]:
+    if t.index_2 is None:
+        if len(pt) != 1 or not 0 <= pt[0] < len(t.index_1):
+            raise IndexError(f"point {pt} is outside a table of {len(t.index_1)} values")
+        return float(t.values[pt[0]]), {"index_1": t.index_1[pt[0]]}
+    if len(pt) != 2 or not (0 <= pt[0] < len(t.index_1) and 0 <= pt[1] < len(t.index_2)):
+        raise IndexError(f"point {pt} is outside a {len(t.index_1)} x {len(t.index_2)} table")
+    return float(t.values[pt]), {"index_1": t.index_1[pt[0]], "index_2": t.index_2[pt[1]]}
+
+
+class _Ids:
+    def __init__(self):
+        self.n = itertools.count()
+
+    def __call__(self) -> str:
+        return f"r{next(self.n)}"
+
+
+def _delay_player(ctx: _Ctx, arc: _Arc, ids: _Ids, make_run, entries: list[Entry]):
+    """Shared part of delay arcs: one run per point gives every table of the arc at that point.
+    make_run(run id, slew, load, settle) -> (run, spec) where spec maps each table to
+    (meas name, rail-check meas name, rail high?) and 'pre' to (meas name, level high?)."""
+    runs, jobs = [], []
+    tables = {}
+    errors = []
+    for e in entries:
+        try:
+            tables[e.table] = _table(ctx, arc, e.table, "delay")
+        except (kit.LibertyReadError, kit.TableNotFound) as ex:
+            errors.append(_result(e, detail=f"cannot read the written table: {ex}"))
+    pts = _points_for(ctx, arc, "delay")
+    for pt in pts:
+        try:
+            written = {k: _value_at(t, pt) for k, t in tables.items()}
+        except IndexError as ex:
+            errors += [_result(e, index=pt, detail=str(ex)) for e in entries if e.table in tables]
+            continue
+        if not written:
+            continue
+        iv = next(iter(written.values()))[1]
+        trs = [v for k, (v, _) in written.items() if "transition" in k]
+        settle = min(max(1.0, 6 * max(trs + [0.0])), 20.0)
+        try:
+            run, spec = make_run(ids(), iv["index_1"], iv["index_2"], settle)
+        except ValueError as ex:
+            errors += [_result(e, index=pt, index_values=iv, detail=f"stimulus: {ex}") for e in entries]
+            continue
+        runs.append(run)
+        jobs.append((pt, iv, written, run, spec))
+
+    def evaluate(vals):
+        res = list(errors)
+        for pt, iv, written, run, spec in jobs:
+            pre_ok, pre_detail = True, ""
+            if "pre" in spec:
+                name, high = spec["pre"]
+                try:
+                    v = vals(run.rid, name)
+                    if not _at_rail(v, high, ctx.th.vdd):
+                        pre_ok = False
+                        pre_detail = (f"output starts at {v:.3f} V, not at the {'high' if high else 'low'} "
+                                      f"rail the stimulus should set; ")
+                except _Missing as ex:
+                    pre_ok, pre_detail = False, f"{ex}; "
+            for e in entries:
+                if e.table not in written:
+                    continue
+                w = written[e.table][0]
+                tol = delay_tolerance(w)
+                name, rail_name, rail_high = spec[e.table]
+                r = _result(e, index=pt, index_values=iv, written=w, tolerance=tol, runs={"run": run.rid})
+                detail = pre_detail
+                ok = pre_ok
+                try:
+                    rail_v = vals(run.rid, rail_name)
+                    r["rail"] = {"expected": ctx.th.vdd if rail_high else 0.0, "measured": rail_v}
+                    if not _at_rail(rail_v, rail_high, ctx.th.vdd):
+                        ok = False
+                        detail += (f"output ends at {rail_v:.3f} V after the edge, expected the "
+                                   f"{'high' if rail_high else 'low'} rail (timing_sense {arc.timing_sense}); ")
+                except _Missing as ex:
+                    ok = False
+                    detail += f"{ex}; "
+                try:
+                    m = vals(run.rid, name) * 1e9
+                    r["measured"] = m
+                    if not judge_delay(w, m):
+                        ok = False
+                        detail += f"measured {m:.5f} ns, written {w:.5f} ns, off by {m - w:+.5f} ns > {tol:.5f}; "
+                except _Missing as ex:
+                    ok = False
+                    detail += f"{ex}; "
+                r["ok"] = ok
+                r["detail"] = detail.strip("; ") or "within tolerance"
+                res.append(r)
+        return res
+
+    return runs, evaluate
+
+
+def _comb_side_levels(cell: _CellInfo, arc: _Arc) -> dict[str, int]:
+    """Levels of the other inputs: from the timing group's when, else the first assignment under
+    which the output function depends on the related pin."""
+    inputs = [p for p, d in cell.pins.items() if d["direction"] == "input" and p != arc.related_pin]
+    if arc.when:
+        levels = {}
+        for term in re.split(r"[&*\s]+", arc.when.replace("(", " ").replace(")", " ")):
+            if not term:
+                continue
+            neg = term.startswith("!")
+            name = term.lstrip("!")
+            if name not in inputs:
+                raise ValueError(f"when {arc.when!r}: {name!r} is not another input of the cell")
+            levels[name] = 0 if neg else 1
+        if set(levels) != set(inputs):
+            raise ValueError(f"when {arc.when!r} does not fix every other input ({', '.join(inputs)})")
+        return levels
+    func = cell.pins[arc.pin].get("function")
+    if not func:
+        raise ValueError(f"output {arc.pin} has no function")
+    expr = func.replace("!", " not ").replace("&", " and ").replace("*", " and ")
+    expr = expr.replace("|", " or ").replace("+", " or ")
+    names = inputs + [arc.related_pin]
+    for combo in itertools.product((1, 0), repeat=len(inputs)):
+        env = dict(zip(inputs, combo))
+        outs = []
+        for a in (0, 1):
+            env2 = {k: bool(v) for k, v in env.items()}
+            env2[arc.related_pin] = bool(a)
+            try:
+                outs.append(bool(eval(expr, {"__builtins__": {}}, env2)))  # noqa: S307 - pin names only
+            except Exception as ex:
+                raise ValueError(f"cannot evaluate function {func!r} of {names}: {ex}") from None
+        if outs[0] != outs[1]:
+            return env
+    raise ValueError(f"output {arc.pin} does not depend on {arc.related_pin}")
+
+
+def _comb_arc(ctx: _Ctx, cell: _CellInfo, arc: _Arc, ids: _Ids, entries: list[Entry]):
+    th = ctx.th
+    bad = [e for e in entries if e.table not in COMB_TABLES]
+    entries = [e for e in entries if e.table in COMB_TABLES]
+    pre_errors = [_result(e, detail="no playback deck for this table of a combinational arc") for e in bad]
+    if arc.timing_sense not in ("positive_unate", "negative_unate"):
+        return [], lambda vals: pre_errors + [
+            _result(e, detail=f"timing_sense {arc.timing_sense!r}: playback needs positive_unate or "
+                              f"negative_unate to know which input edge makes the output rise")
+            for e in entries]
+    try:
+        side = _comb_side_levels(cell, arc)
+    except ValueError as ex:
+        return [], lambda vals: pre_errors + [_result(e, detail=f"side inputs: {ex}") for e in entries]
+    inp, out = _node(arc.related_pin), _node(arc.pin)
+    # The input edge that makes the output rise follows from the written sense.
+    rise_first = arc.timing_sense == "positive_unate"
+
+    def make_run(rid, slew, load, settle):
+        full = max(th.full(slew, True), th.full(slew, False))
+        t1 = 0.2 + full
+        t2 = t1 + full + settle
+        tstop = t2 + full + settle
+        w = Pwl(th, high=not rise_first)
+        (w.rise if rise_first else w.fall)(t1, slew)
+        (w.fall if rise_first else w.rise)(t2, slew)
+        waves = {inp: w}
+        for p, lvl in side.items():
+            waves[_node(p)] = Pwl(th, high=bool(lvl))
+        td1, td2 = t1 - full - 0.005, t2 - full - 0.005
+        meas = {
+            "pre": m_find(out, td1 - 0.01),
+            "cr": m_delay(inp, rise_first, th.in_rise * th.vdd if rise_first else th.in_fall * th.vdd,
+                          out, True, th.out_rise * th.vdd, td1),
+            "rt": m_delay(out, True, th.lo_rise * th.vdd, out, True, th.hi_rise * th.vdd, td1),
+            "mid": m_find(out, td2 - 0.01),
+            "cf": m_delay(inp, not rise_first, th.in_fall * th.vdd if rise_first else th.in_rise * th.vdd,
+                          out, False, th.out_fall * th.vdd, td2),
+            "ft": m_delay(out, False, th.hi_fall * th.vdd, out, False, th.lo_fall * th.vdd, td2),
+            "end": m_find(out, tstop - 0.01),
+        }
+        run = Run(rid, waves, load, tstop, meas)
+        spec = {"pre": ("pre", False), "cell_rise": ("cr", "mid", True), "rise_transition": ("rt", "mid", True),
+                "cell_fall": ("cf", "end", False), "fall_transition": ("ft", "end", False)}
+        return run, spec
+
+    runs, ev = _delay_player(ctx, arc, ids, make_run, entries)
+    return runs, lambda vals: pre_errors + ev(vals)
+
+
+# -- flip-flop ------------------------------------------------------------------------------------
+
+
+class _Dff:
+    """Stimulus timelines of the flip-flop with active-low reset.  Nodes: clk, d, rb, q."""
+
+    def __init__(self, ctx: _Ctx, roles: dict):
+        self.ctx = ctx
+        self.th = ctx.th
+        self.roles = dict(roles)
+        self.n = {k: _node(v) for k, v in roles.items()}
+
+    def waves(self, clk, d, rb):
+        return {self.n["clk"]: clk, self.n["d"]: d, self.n["rb"]: rb}
+
+    def released(self) -> Pwl:
+        """RESET_B low at the start (Q cleared in the operating point), released at 0.2 ns."""
+        return Pwl(self.th, False).rise(0.2, AUX_SLEW_NS)
+
+    def full(self, slew):
+        return max(self.th.full(slew, True), self.th.full(slew, False))
+
+    def q_high_first(self, d: Pwl, clk: Pwl):
+        """Clock a 1 in: D must be high from the start; CLK pulses at 0.5 .. 1.0 ns."""
+        clk.rise(0.5, AUX_SLEW_NS).fall(1.0, AUX_SLEW_NS)
+
+    # measurements
+    def ckq(self, t_clk_start, q_rise):
+        th = self.th
+        return m_delay(self.n["clk"], True, th.in_rise * th.vdd, self.n["q"], q_rise,
+                       (th.out_rise if q_rise else th.out_fall) * th.vdd, t_clk_start - 0.005)
+
+
+def _dff_delay_arc(ctx: _Ctx, dff: _Dff, arc: _Arc, ids: _Ids, entries: list[Entry]):
+    th, n = ctx.th, dff.n
+    if arc.timing_type == "rising_edge":
+        def make_run(rid, slew, load, settle):
+            full = dff.full(slew)
+            rb = dff.released()
+            d = Pwl(th, True)
+            clk = Pwl(th, False)
+            t1 = 2.2 + full                        # D high 2 ns and more before the first edge
+            tf = t1 + full + settle                # clock falls
+            td_fall = tf + full + 0.3              # D falls with the clock low
+            t2 = td_fall + REF_DISTANCE_NS + full  # second rising edge, D low for 2 ns before it
+            tstop = t2 + full + settle
+            clk.rise(t1, slew).fall(tf, slew).rise(t2, slew)
+            d.fall(td_fall, AUX_SLEW_NS)
+            a1, a2 = t1 - full, t2 - full
+            meas = {
+                "pre": m_find(n["q"], a1 - 0.02),
+                "cr": dff.ckq(a1, True),
+                "rt": m_delay(n["q"], True, th.lo_rise * th.vdd, n["q"], True, th.hi_rise * th.vdd, a1),
+                "mid": m_find(n["q"], a2 - 0.02),
+                "cf": dff.ckq(a2, False),
+                "ft": m_delay(n["q"], False, th.hi_fall * th.vdd, n["q"], False, th.lo_fall * th.vdd, a2),
+                "end": m_find(n["q"], tstop - 0.01),
+            }
+            spec = {"pre": ("pre", False), "cell_rise": ("cr", "mid", True),
+                    "rise_transition": ("rt", "mid", True), "cell_fall": ("cf", "end", False),
+                    "fall_transition": ("ft", "end", False)}
+            return Run(rid, dff.waves(clk, d, rb), load, tstop, meas), spec
+    else:  # clear
+        def make_run(rid, slew, load, settle):
+            full = dff.full(slew)
+            rb = dff.released()
+            d = Pwl(th, True)
+            clk = Pwl(th, False)
+            dff.q_high_first(d, clk)
+            t1 = 3.0 + full
+            rb.fall(t1, slew)
+            tstop = t1 + full + settle
+            a1 = t1 - full
+            meas = {
+                "pre": m_find(n["q"], a1 - 0.02),
+                "cf": m_delay(n["rb"], False, th.in_fall * th.vdd, n["q"], False, th.out_fall * th.vdd, a1 - 0.005),
+                "ft": m_delay(n["q"], False, th.hi_fall * th.vdd, n["q"], False, th.lo_fall * th.vdd, a1 - 0.005),
+                "end": m_find(n["q"], tstop - 0.01),
+            }
+            spec = {"pre": ("pre", True), "cell_fall": ("cf", "end", False), "fall_transition": ("ft", "end", False)}
+            return Run(rid, dff.waves(clk, d, rb), load, tstop, meas), spec
+    return _delay_player(ctx, arc, ids, make_run, entries)
+
+
+def _dff_constraint_run(dff: _Dff, rid: str, ttype: str, table: str, x: float, s1: float, s2: float,
+                        pulsed: str | None = None) -> tuple:
+    """One constraint run.  x: the constraint value played (ns, the spec's sign convention); s1, s2:
+    index_1 and index_2 slews; pulsed: for min_pulse_width, the role of the pulsed pin ("clk", "rb").  Returns (run, kind, info): kind "pushout" (info: pre level, intended
+    Q level) or "stay_low" (removal) or "ends" (pulse width, info: pre level, intended level)."""
+    th, n = dff.th, dff.n
+    load = CONSTRAINT_LOAD_PF
+    rb = dff.released()
+    settle = 2.0
+    if ttype in ("setup_rising", "hold_rising"):
+        sc, sd = s1, s2
+        fc, fd = dff.full(sc), dff.full(sd)
+        clk = Pwl(th, False)
+        if ttype == "setup_rising":
+            capture = table == "rise_constraint"           # D rises before the clock: capture 1
+            d = Pwl(th, not capture)
+            if capture:
+                t0 = 0.5                                   # Q cleared, D low
+            else:
+                dff.q_high_first(d, clk)                   # Q = 1, D high
+                t0 = 1.3
+            tc = max(t0 + x + fd, t0 + fc, 2.5) + fc
+            (d.rise if capture else d.fall)(tc - x, sd)
+            clk.rise(tc, sc)
+            tstop = max(tc, tc - x) + max(fc, fd) + settle
+        else:
+            capture = table == "fall_constraint"           # D falls after the clock: capture 1
+            if capture:
+                d = Pwl(th, False).rise(0.5, AUX_SLEW_NS)  # Q cleared, D high from 0.5 ns
+                t0 = 0.6
+            else:
+                d = Pwl(th, True)
+                dff.q_high_first(d, clk)                   # Q = 1
+                d.fall(1.5, AUX_SLEW_NS)                   # then D low (captured as 0)
+                t0 = 1.6
+            tc = max(t0 - x + fd, t0 + fc, t0 + REF_DISTANCE_NS) + fc
+            clk.rise(tc, sc)
+            (d.fall if capture else d.rise)(tc + x, sd)
+            tstop = max(tc, tc + x) + max(fc, fd) + settle
+        meas = {"pre": m_find(n["q"], tc - fc - 0.02), "ckq": dff.ckq(tc - fc, capture),
+                "end": m_find(n["q"], tstop - 0.01)}
+        return Run(rid, dff.waves(clk, d, rb), load, tstop, meas), "pushout", (not capture, capture)
+    if ttype in ("recovery_rising", "removal_rising"):
+        sc, sr = s1, s2
+        fc, fr = dff.full(sc), dff.full(sr)
+        rb = Pwl(th, False)
+        d = Pwl(th, True)
+        clk = Pwl(th, False)
+        if ttype == "recovery_rising":                     # RESET_B rises x before the clock
+            tc = max(0.5 + x + fr, 0.5 + fc, 2.5) + fc
+            rb.rise(tc - x, sr)
+            clk.rise(tc, sc)
+            tstop = max(tc, tc - x) + max(fc, fr) + settle
+            meas = {"pre": m_find(n["q"], min(tc - fc, tc - x - fr) - 0.02), "ckq": dff.ckq(tc - fc, True),
+                    "end": m_find(n["q"], tstop - 0.01)}
+            return Run(rid, dff.waves(clk, d, rb), load, tstop, meas), "pushout", (False, True)
+        tc = max(0.5 - x + fr, 0.5 + fc, 2.5) + fc        # removal: RESET_B rises x after the clock
+        clk.rise(tc, sc)
+        rb.rise(tc + x, sr)
+        tstop = max(tc, tc + x) + max(fc, fr) + settle
+        t0 = min(tc - fc, tc + x - fr)
+        meas = {"pre": m_find(n["q"], t0 - 0.02), "qmax": m_max(n["q"], t0, tstop)}
+        return Run(rid, dff.waves(clk, d, rb), load, tstop, meas), "stay_low", (False, False)
+    if ttype == "min_pulse_width":
+        f = dff.full(s1)
+        if x < f + 0.001:
+            raise ValueError(f"pulse width {x:.4f} ns is shorter than the {f:.4f} ns ramp of slew {s1} ns")
+        d = Pwl(th, True)
+        clk = Pwl(th, False)
+        if pulsed not in ("clk", "rb") or (pulsed, table) not in (("clk", "rise_constraint"),
+                                                                 ("clk", "fall_constraint"),
+                                                                 ("rb", "fall_constraint")):
+            raise ValueError(f"no pulse-width deck for {table} of the {pulsed} pin")
+        if pulsed == "clk" and table == "rise_constraint":   # CLK high pulse, D = 1, Q cleared: Q ends high
+            t1 = 2.0 + f
+            clk.rise(t1, s1).fall(t1 + x, s1)
+            pre, want = False, True
+        elif pulsed == "clk":   # CLK low pulse after Q = 1, D = 0
+            clk.rise(0.5, AUX_SLEW_NS)
+            d.fall(1.0, AUX_SLEW_NS)
+            t1 = 2.5 + f
+            clk.fall(t1, s1).rise(t1 + x, s1)
+            pre, want = True, False
+        else:                                              # RESET_B low pulse from Q = 1, CLK low
+            dff.q_high_first(d, clk)
+            t1 = 2.5 + f
+            rb.fall(t1, s1).rise(t1 + x, s1)
+            pre, want = True, False
+        tstop = t1 + x + f + settle
+        meas = {"pre": m_find(n["q"], t1 - f - 0.02), "end": m_find(n["q"], tstop - 0.01)}
+        return Run(rid, dff.waves(clk, d, rb), load, tstop, meas), "ends", (pre, want)
+    raise ValueError(f"no constraint deck for {ttype}")
+
+
+def _dff_constraint_arc(ctx: _Ctx, dff: _Dff, arc: _Arc, ids: _Ids, entries: list[Entry]):
+    th = ctx.th
+    kind = "pulse_width" if arc.timing_type == "min_pulse_width" else "constraint"
+    runs, jobs, errors = [], [], []
+    for e in entries:
+        try:
+            t = _table(ctx, arc, e.table, kind)
+        except (kit.LibertyReadError, kit.TableNotFound) as ex:
+            errors.append(_result(e, detail=f"cannot read the written table: {ex}"))
+            continue
+        for pt in _points_for(ctx, arc, kind):
+            try:
+                w, iv = _value_at(t, pt)
+            except IndexError as ex:
+                errors.append(_result(e, index=pt, detail=str(ex)))
+                continue
+            s1 = iv["index_1"]
+            s2 = iv.get("index_2", s1)
+            m = constraint_margin(w)
+            pulsed = {v: k for k, v in dff.roles.items()}.get(arc.pin)
+            try:
+                plus = _dff_constraint_run(dff, ids(), arc.timing_type, e.table, w + m, s1, s2, pulsed)
+                minus = _dff_constraint_run(dff, ids(), arc.timing_type, e.table, w - m, s1, s2, pulsed)
+                ref = None
+                if plus[1] == "pushout":
+                    ref = _dff_constraint_run(dff, ids(), arc.timing_type, e.table, REF_DISTANCE_NS, s1, s2,
+                                              pulsed)
+            except ValueError as ex:
+                errors.append(_result(e, index=pt, index_values=iv, written=w, tolerance=m,
+                                      detail=f"stimulus: {ex}"))
+                continue
+            for r in (plus, minus, ref):
+                if r is not None:
+                    runs.append(r[0])
+            jobs.append((e, pt, iv, w, m, plus, minus, ref))
+
+    def verdict(vals, run_kind, ref_ckq):
+        run, kind_, (pre, want) = run_kind
+        vdd = th.vdd
+        p = vals(run.rid, "pre")
+        if not _at_rail(p, pre, vdd):
+            raise _Missing(f"run {run.rid}: Q is {p:.3f} V before the tested edge, the stimulus should have "
+                           f"set the {'high' if pre else 'low'} rail")
+        if kind_ == "stay_low":
+            q = vals(run.rid, "qmax")
+            return q < RAIL_FRACTION * vdd, f"Q max {q:.3f} V"
+        end = vals(run.rid, "end")
+        if not _at_rail(end, want, vdd):
+            return False, f"Q ends at {end:.3f} V"
+        if kind_ == "ends":
+            return True, f"Q ends at {end:.3f} V"
+        ckq = vals(run.rid, "ckq") * 1e9
+        lim = (1 + PUSHOUT_FRACTION) * ref_ckq
+        return ckq <= lim, f"clock-to-Q {ckq:.5f} ns (limit {lim:.5f})"
+
+    def evaluate(vals):
+        res = list(errors)
+        for e, pt, iv, w, m, plus, minus, ref in jobs:
+            rids = {"plus": plus[0].rid, "minus": minus[0].rid}
+            if ref is not None:
+                rids["ref"] = ref[0].rid
+            r = _result(e, index=pt, index_values=iv, written=w, tolerance=m, margin=m, runs=rids,
+                        criterion=("pushout" if plus[1] == "pushout" else
+                                   "Q stays low" if plus[1] == "stay_low" else "Q ends at the intended value"))
+            try:
+                ref_ckq = None
+                if ref is not None:
+                    ok_ref, txt = verdict(vals, ref, math.inf)
+                    if not ok_ref:
+                        raise _Missing(f"reference run ({REF_DISTANCE_NS} ns away) fails: {txt}")
+                    ref_ckq = vals(ref[0].rid, "ckq") * 1e9
+                    r["reference_clock_to_q"] = ref_ckq
+                p_ok, p_txt = verdict(vals, plus, ref_ckq)
+                m_ok, m_txt = verdict(vals, minus, ref_ckq)
+                r["pass_at_plus"], r["pass_at_minus"] = p_ok, m_ok
+                r["measured"] = {"plus": "pass" if p_ok else "fail", "minus": "pass" if m_ok else "fail"}
+                r["ok"] = p_ok and not m_ok
+                msgs = []
+                if not p_ok:
+                    msgs.append(f"fails at written + margin ({w + m:.5f} ns): {p_txt}")
+                if m_ok:
+                    msgs.append(f"passes at written - margin ({w - m:.5f} ns): {m_txt}")
+                r["detail"] = "; ".join(msgs) or f"passes at +{m:.4f} ns ({p_txt}), fails at -{m:.4f} ns ({m_txt})"
+            except _Missing as ex:
+                r["ok"] = False
+                r["detail"] = str(ex)
+            res.append(r)
+        return res
+
+    return runs, evaluate
+
+
+# -- pin capacitance -------------------------------------------------------------------------------
+
+
+def _cap_player(ctx: _Ctx, cell: _CellInfo, ids: _Ids, states: dict, out: str, entries: list[Entry]):
+    """One run per pin: the pin rises then falls with CAP_SLEW_NS; the charge its source delivers
+    during each ramp and CAP_WINDOW_NS after it, over VDD, is the rise / fall capacitance.  The
+    written 'capacitance' is compared with the mean of the two."""
+    th = ctx.th
+    runs, jobs = [], []
+    by_pin: dict[str, list[Entry]] = {}
+    for e in entries:
+        by_pin.setdefault(e.pin, []).append(e)
+    errors = []
+    for pin, es in by_pin.items():
+        if pin not in states:
+            errors += [_result(e, detail=f"no capacitance deck for pin {pin}") for e in es]
+            continue
+        f = max(th.full(CAP_SLEW_NS, True), th.full(CAP_SLEW_NS, False))
+        t1 = 0.3 + f
+        t2 = t1 + f + CAP_WINDOW_NS
+        tstop = t2 + f + CAP_WINDOW_NS
+        waves = {_node(pin): Pwl(th, False).rise(t1, CAP_SLEW_NS).fall(t2, CAP_SLEW_NS)}
+        for p, lvl in states[pin].items():
+            waves[_node(p)] = Pwl(th, bool(lvl))
+        a1, a2 = t1 - f - 0.001, t2 - f - 0.001
+        meas = {"qr": m_integ_current(_node(pin), a1, a1 + f + CAP_WINDOW_NS),
+                "qf": m_integ_current(_node(pin), a2, a2 + f + CAP_WINDOW_NS)}
+        run = Run(ids(), waves, CAP_LOAD_PF, tstop, meas)
+        runs.append(run)
+        jobs.append((pin, es, run))
+
+    def evaluate(vals):
+        res = list(errors)
+        for pin, es, run in jobs:
+            try:
+                # the source's current is negative while it delivers charge into the pin
+                cr = -vals(run.rid, "qr") / th.vdd * 1e12
+                cf = vals(run.rid, "qf") / th.vdd * 1e12
+                meas = {"rise_capacitance": cr, "fall_capacitance": cf, "capacitance": (cr + cf) / 2}
+            except _Missing as ex:
+                res += [_result(e, runs={"run": run.rid}, detail=str(ex)) for e in es]
+                continue
+            for e in es:
+                w = cell.pins[pin][e.table]
+                m = meas[e.table]
+                tol = cap_tolerance(w)
+                ok = judge_cap(w, m)
+                res.append(_result(e, written=w, measured=m, tolerance=tol, ok=ok, runs={"run": run.rid},
+                                   detail=(f"measured {m:.6f} pF, written {w:.6f} pF" +
+                                           ("" if ok else f", off by {(m - w) / w:+.1%}"))))
+        return res
+
+    return runs, evaluate
+
+
+# --------------------------------------------------------------------------------------------------
+# driver
+
+
+def _thresholds(header) -> Thresholds:
+    t = header.thresholds
+    if abs(header.slew_derate_from_library - 1.0) > 1e-9:
+        raise PlaybackError(f"slew_derate_from_library {header.slew_derate_from_library}: playback "
+                            f"supports 1.0 only")
+    return Thresholds(vdd=header.operating_conditions["voltage"],
+                      in_rise=t["input_threshold_pct_rise"] / 100, in_fall=t["input_threshold_pct_fall"] / 100,
+                      out_rise=t["output_threshold_pct_rise"] / 100, out_fall=t["output_threshold_pct_fall"] / 100,
+                      lo_rise=t["slew_lower_threshold_pct_rise"] / 100, hi_rise=t["slew_upper_threshold_pct_rise"] / 100,
+                      lo_fall=t["slew_lower_threshold_pct_fall"] / 100, hi_fall=t["slew_upper_threshold_pct_fall"] / 100)
+
+
+def _plan_cell(ctx: _Ctx, cell: _CellInfo, ids: _Ids):
+    """Runs and evaluators for every entry of one cell; entries without a player fail."""
+    plans = []          # (runs, evaluate)
+    unplayed = []
+    caps = [e for e in cell.entries if e.timing_type is None and e.table in CAP_ATTRS]
+    others = [e for e in cell.entries if e.timing_type is None and e.table not in CAP_ATTRS]
+    unplayed += [(e, "no playback for this kind of group") for e in others]
+    outputs = [p for p, d in cell.pins.items() if d["direction"] == "output"]
+    inputs = [p for p, d in cell.pins.items() if d["direction"] == "input"]
+
+    if cell.name in DFF_CELLS:
+        roles = DFF_CELLS[cell.name]
+        missing = [p for p in roles.values() if p not in cell.pins]
+        if missing:
+            raise PlaybackError(f"{cell.name}: pins {missing} missing")
+        dff = _Dff(ctx, roles)
+        for arc in cell.arcs:
+            es = [e for e in cell.entries if e.timing_type == arc.timing_type and e.pin == arc.pin
+                  and e.related_pin == arc.related_pin and e.when == arc.when]
+            known = [e for e in es if _norm_when(e.when) in
+                     DFF_ENTRY_TYPES.get((e.pin, e.related_pin, e.timing_type, e.table), ())]
+            unplayed += [(e, "no playback deck for this entry type of the flip-flop") for e in es if e not in known]
+            if not known:
+                continue
+            if arc.timing_type in ("rising_edge", "clear"):
+                plans.append(_dff_delay_arc(ctx, dff, arc, ids, known))
+            else:
+                plans.append(_dff_constraint_arc(ctx, dff, arc, ids, known))
+        if caps:
+            plans.append(_cap_player(ctx, cell, ids, DFF_CAP_STATES, roles["q"], caps))
+        out = roles["q"]
+    else:
+        if len(outputs) != 1:
+            raise PlaybackError(f"{cell.name}: playback handles one output, found {outputs}")
+        out = outputs[0]
+        for arc in cell.arcs:
+            es = [e for e in cell.entries if e.timing_type == arc.timing_type and e.pin == arc.pin
+                  and e.related_pin == arc.related_pin and e.when == arc.when]
+            if arc.timing_type != "combinational" or arc.pin != out or arc.related_pin not in inputs:
+                unplayed += [(e, "no playback deck for this timing type") for e in es]
+                continue
+            plans.append(_comb_arc(ctx, cell, arc, ids, es))
+        if caps:
+            states = {}
+            for p in inputs:
+                others_ = [q for q in inputs if q != p]
+                arcs = [a for a in cell.arcs if a.related_pin == p and a.timing_type == "combinational"]
+                try:
+                    states[p] = (_comb_side_levels(cell, arcs[0]) if arcs
+                                 else {q: 1 for q in others_})
+                except ValueError:
+                    states[p] = {q: 1 for q in others_}
+            plans.append(_cap_player(ctx, cell, ids, states, out, caps))
+    return plans, unplayed, inputs, out
+
+
+def _norm_when(when: str | None) -> str | None:
+    return None if when is None else "".join(when.split())
+
+
+def _selected(entry: Entry, only) -> bool:
+    if only is None:
+        return True
+    key = entry.key()
+    return any(tuple(key[:len(sel)]) == tuple(sel) for sel in only)
+
+
+def playback(lib_path, netlists: dict, workdir, points=None, *, only=None) -> list[dict]:
+    """Simulate every entry type of the Liberty file ``lib_path`` again with independent decks.
+
+    netlists: {cell: extracted netlist path} (layout.extract_all).  workdir: folder for decks and
+    logs (one sub-folder per deck: deck.sp, .spiceinit, ngspice.log).  points: optional overrides of
+    DEFAULT_POINTS, keyed by "delay" / "constraint" / "pulse_width" or by (cell, pin, related_pin,
+    timing_type), each a list of index tuples.  only: optional list of key prefixes (cell, pin,
+    related_pin, timing_type, when, table) - entries not matching any are left out (for tests that
+    look at one arc; check(results, lib_path) then reports the rest as not played back).
+
+    Returns one dict per entry and point: entry, cell, pin, related_pin, timing_type, when, table,
+    index, index_values, written, measured, tolerance, ok, detail, runs (the run ids in the deck
+    logs); constraints also margin, criterion, pass_at_plus, pass_at_minus.  Raises PlaybackError
+    when the library cannot be read at all or has no cells."""
+    lib_path = Path(lib_path)
+    workdir = Path(workdir)
+    cells = _read_cells(lib_path)
+    if not cells:
+        raise PlaybackError(f"{lib_path.name}: no cells to play back")
+    try:
+        header = kit.read_header(lib_path)
+    except kit.LibertyReadError as e:
+        raise PlaybackError(f"playback: {e}") from None
+    th = _thresholds(header)
+    oc = header.operating_conditions
+    ctx = _Ctx(lib=lib_path, th=th, points=dict(points or {}), templates=header.templates)
+    deck_ctx = {"corner": oc["name"], "section": oc["name"].split("_")[0], "temp": oc["temperature"],
+                "vdd": th.vdd}
+    if not _models_path().is_file():
+        raise PlaybackError(f"kit models {_models_path()} not found")
+
+    results: list[dict] = []
+    evaluators = []
+    decks: list[Deck] = []
+    ids = _Ids()
+    for cell in cells:
+        cell.entries = [e for e in cell.entries if _selected(e, only)]
+        if not cell.entries:
+            continue
+        cell.arcs = [a for a in cell.arcs
+                     if any(e.pin == a.pin and e.related_pin == a.related_pin and e.timing_type == a.timing_type
+                            and e.when == a.when for e in cell.entries)]
+        if cell.name not in netlists:
+            results += [_result(e, detail=f"no extracted netlist given for {cell.name}") for e in cell.entries]
+            continue
+        try:
+            plans, unplayed, inputs, out = _plan_cell(ctx, cell, ids)
+        except PlaybackError as ex:
+            results += [_result(e, detail=str(ex)) for e in cell.entries]
+            continue
+        results += [_result(e, detail=why) for e, why in unplayed]
+        runs = [r for rs, _ in plans for r in rs]
+        evaluators += [ev for _, ev in plans]
+        for r in runs:
+            missing = [p for p in inputs if _node(p) not in r.waves]
+            if missing:
+                raise PlaybackError(f"{cell.name}: run {r.rid} leaves inputs {missing} without a wave")
+        n_decks = max(1, math.ceil(len(runs) / RUNS_PER_DECK))
+        for k in range(n_decks):
+            chunk = runs[k::n_decks]
+            if chunk:
+                decks.append(Deck(f"{cell.name}_{k}", cell.name, Path(netlists[cell.name]), inputs, out, chunk))
+
+    workdir.mkdir(parents=True, exist_ok=True)
+    # longest decks first so the two workers finish together
+    order = sorted(decks, key=lambda d: -sum(r.tstop for r in d.runs))
+    with ThreadPoolExecutor(max_workers=MAX_PARALLEL) as pool:
+        logs = list(pool.map(lambda d: run_deck(d, deck_ctx, workdir / d.name), order))
+    parsed = {}
+    for d, log in zip(order, logs):
+        parsed.update(parse_log(log, d.runs))
+    vals = _Vals(parsed)
+    for ev in evaluators:
+        results += ev(vals)
+    return results
+
+
+def check(results: list[dict], lib_path=None) -> None:
+    """Raise PlaybackError listing every failing entry; also when there are no results, and (with
+    lib_path) when an entry type written in the library has no passing playback result."""
+    if not results:
+        raise PlaybackError("playback: no entries were played back")
+    bad = [r for r in results if not r.get("ok")]
+    lines = []
+    for r in bad:
+        idx = f" at {r['index_values']}" if r.get("index_values") else ""
+        lines.append(f"{Entry(*r['entry'])}{idx}: {r.get('detail')}")
+    if lib_path is not None:
+        played = {tuple(r["entry"]) for r in results}
+        for key in written_entry_types(lib_path):
+            if key not in played:
+                lines.append(f"{Entry(*key)}: written but not played back")
+    if lines:
+        raise PlaybackError(f"playback: {len(lines)} failing entr{'y' if len(lines) == 1 else 'ies'}:\n  "
+                            + "\n  ".join(lines))

@@ -1,0 +1,17 @@
+* heldreset-tables playback deck (sign-off item e): ${cell} at ${corner}
+* Independent of the characteriser: stimuli and measurements come from playback.py and ngspice's own
+* meas command.  The sources below only start the circuit; each run in the .control list alters them.
+.lib "${models}" ${section}
+.include "${netlist}"
+.temp ${temp}
+Vpwr vpwr 0 ${vdd}
+Vgnd vgnd 0 0
+${sources}
+X1 ${ports} ${cell}
+Cload ${out} 0 1f
+.control
+set num_threads=1
+${runs}
+echo "@@PB done"
+.endc
+.end

@@ -1,0 +1,421 @@
+"""Sign-off item f: the timed path of "Cell characterisation data", section 7
+(FF1/Q -> inv_1 -> nand2_1 -> FF2/D), OpenSTA on the written Liberty against one ngspice transient of
+the extracted netlists.  The real run needs the written library libs/heldreset_tables__tt_025C_1v80.lib;
+without it these tests fail."""
+from __future__ import annotations
+
+import copy
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from heldreset_tables import layout, spec as specmod, timedpath as tp
+from heldreset_tables.timedpath import TimedPathError
+
+REPO = Path(__file__).resolve().parent.parent
+SPEC = REPO / "spec" / "tt.toml"
+CELLS = [tp.DFF, tp.INV, tp.NAND]
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return specmod.load(SPEC, tools=("ngspice", "sta"))
+
+
+@pytest.fixture(scope="module")
+def real_lib(spec) -> Path:
+    lib = REPO / spec.liberty_out
+    assert lib.is_file(), f"written library {spec.liberty_out} is missing: the timed path cannot be checked"
+    return lib
+
+
+@pytest.fixture(scope="module")
+def netlists(tmp_path_factory, spec):
+    return layout.extract_all(CELLS, spec.pdk_root, tmp_path_factory.mktemp("tp_extract"))
+
+
+@pytest.fixture(scope="module")
+def real(tmp_path_factory, spec, real_lib, netlists):
+    work = tmp_path_factory.mktemp("tp_real")
+    return tp.timed_path(real_lib, netlists, spec, work), work
+
+
+def _with_sta_arrivals(result: dict, rise: float | None = None, fall: float | None = None) -> dict:
+    """A copy of result whose STA arrivals are the simulated ones times the given factors."""
+    r = copy.deepcopy(result)
+    for edge, f in (("rise", rise), ("fall", fall)):
+        if f is not None:
+            r["sta"][edge]["arrival"] = r["sim"][edge]["arrival"] * f
+    return r
+
+
+# --------------------------------------------------------------------------------------------------
+# the real library
+
+
+@pytest.mark.slow
+def test_real_library_agrees_with_simulation(real, spec):
+    result, work = real
+    summary = tp.check_timed_path(result, spec.timed_path["tolerance"])
+    print(tp.format_summary(summary))
+    for e in tp.EDGES:
+        s = summary[e]
+        assert 0.1 < s["sim"] < 2.0 and 0.1 < s["sta"] < 2.0, s
+        assert s["error"] == pytest.approx(abs(s["sta"] - s["sim"]) / s["sim"])
+        assert s["error"] <= spec.timed_path["tolerance"]
+    assert (work / "timed_path.json").is_file()
+    assert (work / "sim" / ".spiceinit").read_text() == tp.spiceinit_source(spec).read_text()
+
+
+@pytest.mark.slow
+def test_real_path_first_arc_edges_and_loads(real, spec):
+    result, _ = real
+    for e in tp.EDGES:
+        rep = result["sta"][e]
+        pins = rep["pins"]
+        assert (pins[0]["pin"], pins[1]["pin"]) == ("FF1/CLK", "FF1/Q")
+        assert pins[0]["cell"] == pins[1]["cell"] == tp.DFF
+        assert [p["edge"] for p in pins] == list(tp.expected_edges(e))
+        assert pins[-1]["pin"] == "FF2/D" and pins[-1]["edge"] == ("^" if e == "rise" else "v")
+        assert pins[0]["slew"] == pytest.approx(spec.timed_path["clock_transition"] / 1e-9, abs=1e-6)
+        assert rep["arrival"] == pins[-1]["time"]
+        # simulated edges: Q1 and D move the same way, n1 the other way
+        s = result["sim"][e]
+        assert s["q1_edge"] == s["d_edge"] == e
+        assert s["n1_edge"] == ("fall" if e == "rise" else "rise")
+        assert 0 < s["q1_arrival"] < s["n1_arrival"] < s["arrival"]
+        # each driver's load is the Liberty pin capacitance of its load plus the wire load
+        wire = spec.timed_path["wire_load"] / 1e-12
+        for p in pins:
+            if p["pin"] in tp.DRIVER_LOADS:
+                want = result["sta"]["expected_loads"][p["pin"]]["rise" if p["edge"] == "^" else "fall"]
+                assert p["cap"] == pytest.approx(want, abs=2e-6)
+                assert want > wire
+
+
+@pytest.mark.slow
+def test_deck_settings(real, spec):
+    _, work = real
+    deck = (work / "sim" / "timed_path.sp").read_text()
+    assert deck.count(".lib ") == 1 and f'.lib "{spec.models}" tt' in deck
+    assert ".temp 25" in deck
+    control = deck[deck.index(".control"):]
+    assert control.index("set num_threads=1") < control.index("tran ")
+    assert "tran 1e-12 " in control and control.split("tran ")[1].split()[2:4] == ["0", "2e-12"]
+    # the clock ramps span slew / 0.6
+    m = re.search(r"^Vclk clk 0 pwl\((.*)\)$", deck, re.M)
+    vals = [float(x) for x in m.group(1).split()]
+    t, v = vals[0::2], vals[1::2]
+    ramps = [t[i + 1] - t[i] for i in range(len(t) - 1) if v[i] != v[i + 1]]
+    assert ramps and all(r == pytest.approx(spec.timed_path["clock_transition"] / 0.6) for r in ramps)
+    for name in ("Cwq1 q1", "Cwn1 n1", "Cwn2 n2"):
+        assert f"{name} 0 {spec.timed_path['wire_load']:.12g}" in deck
+    assert "XFF2" in deck and " n2 " in deck.split("XFF2")[1].splitlines()[0]
+
+
+# --------------------------------------------------------------------------------------------------
+# the tolerance, on each side and for each edge
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("edge", tp.EDGES)
+@pytest.mark.parametrize("factor,passes", [(1.101, False), (0.899, False), (1.099, True), (0.901, True)])
+def test_tolerance_limit_each_side(real, spec, edge, factor, passes):
+    result, _ = real
+    other = "fall" if edge == "rise" else "rise"
+    r = _with_sta_arrivals(result, **{edge: factor, other: 1.0})
+    tol = spec.timed_path["tolerance"]
+    if passes:
+        s = tp.check_timed_path(r, tol)
+        assert s[edge]["error"] == pytest.approx(abs(factor - 1))
+        assert s["worst_edge"] == edge
+    else:
+        with pytest.raises(TimedPathError, match=f"D {edge}: OpenSTA arrival"):
+            tp.check_timed_path(r, tol)
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("rise,fall,worst", [(1.05, 1.02, "rise"), (1.02, 1.05, "fall"),
+                                             (0.97, 1.06, "fall"), (0.94, 1.03, "rise")])
+def test_worst_edge_both_orders(real, rise, fall, worst):
+    result, _ = real
+    s = tp.check_timed_path(_with_sta_arrivals(result, rise=rise, fall=fall), 0.10)
+    assert s["worst_edge"] == worst
+    assert s["worst_error"] == pytest.approx(max(abs(rise - 1), abs(fall - 1)))
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("rise,fall,bad", [(1.101, 1.01, "rise"), (1.01, 1.101, "fall"),
+                                           (0.899, 1.0, "rise"), (1.0, 0.899, "fall")])
+def test_one_bad_edge_fails_in_either_order(real, rise, fall, bad):
+    result, _ = real
+    good = "fall" if bad == "rise" else "rise"
+    with pytest.raises(TimedPathError) as ei:
+        tp.check_timed_path(_with_sta_arrivals(result, rise=rise, fall=fall), 0.10)
+    assert f"D {bad}: OpenSTA arrival" in str(ei.value)
+    assert f"D {good}: OpenSTA arrival" not in str(ei.value)
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("tol", [0, -0.1, 1.0, 1.5, True, "0.1"])
+def test_bad_tolerance_refused(real, tol):
+    with pytest.raises(TimedPathError, match="tolerance"):
+        tp.check_timed_path(real[0], tol)
+
+
+# --------------------------------------------------------------------------------------------------
+# the path itself: first arc, edges, loads
+
+
+@pytest.mark.slow
+def test_wrong_first_arc_fails(real):
+    r = copy.deepcopy(real[0])
+    r["sta"]["rise"]["pins"] = r["sta"]["rise"]["pins"][2:]     # path starting at INV1/A
+    with pytest.raises(TimedPathError, match="first arc is INV1/A -> INV1/Y"):
+        tp.check_timed_path(r, 0.10)
+
+
+@pytest.mark.slow
+def test_edges_not_lined_up_fail(real):
+    r = copy.deepcopy(real[0])
+    r["sim"]["rise"], r["sim"]["fall"] = r["sim"]["fall"], r["sim"]["rise"]
+    with pytest.raises(TimedPathError, match="do not line up"):
+        tp.check_timed_path(r, 0.5)
+    r = copy.deepcopy(real[0])
+    r["sta"]["rise"], r["sta"]["fall"] = r["sta"]["fall"], r["sta"]["rise"]
+    with pytest.raises(TimedPathError, match="pins and edges"):
+        tp.check_timed_path(r, 0.5)
+
+
+@pytest.mark.slow
+def test_load_not_pin_plus_wire_fails(real):
+    r = copy.deepcopy(real[0])
+    r["sta"]["expected_loads"]["INV1/Y"]["fall"] += 1e-5
+    with pytest.raises(TimedPathError, match="load on INV1/Y"):
+        tp.check_timed_path(r, 0.10)
+
+
+@pytest.mark.slow
+def test_missing_parts_fail(real):
+    for drop in (("sta", "fall"), ("sim", "rise")):
+        r = copy.deepcopy(real[0])
+        del r[drop[0]][drop[1]]
+        with pytest.raises(TimedPathError, match=f"no {drop[1]} arrival"):
+            tp.check_timed_path(r, 0.10)
+    with pytest.raises(TimedPathError, match="lacks"):
+        tp.check_timed_path({"sta": real[0]["sta"]}, 0.10)
+    r = copy.deepcopy(real[0])
+    r["sim"]["fall"]["arrival"] = float("nan")
+    with pytest.raises(TimedPathError, match="not positive numbers"):
+        tp.check_timed_path(r, 0.10)
+
+
+# --------------------------------------------------------------------------------------------------
+# a library with inv_1 twice as slow
+
+
+def scale_cell_delays(text: str, cell: str, factor: float) -> tuple[str, int]:
+    """Liberty text with the cell_rise and cell_fall values of one cell multiplied by factor;
+    returns the text and the number of tables changed."""
+    m = re.search(r'cell\s*\(\s*"?' + re.escape(cell) + r'"?\s*\)\s*\{', text)
+    assert m, f"no cell {cell}"
+    depth, i = 1, m.end()
+    while depth:
+        depth += {"{": 1, "}": -1}.get(text[i], 0)
+        i += 1
+    block = text[m.start():i]
+
+    def scale_values(vm):
+        nums = re.sub(r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?", lambda x: f"{float(x.group()) * factor:.10f}",
+                      vm.group(2))
+        return vm.group(1) + nums + vm.group(3)
+
+    pat = re.compile(r"(cell_(?:rise|fall)\s*\([^)]*\)\s*\{[^{}]*?values\s*\()(.*?)(\)\s*;)", re.S)
+    new_block, n = pat.subn(scale_values, block)
+    return text[:m.start()] + new_block + text[i:], n
+
+
+@pytest.mark.slow
+def test_inv_delays_doubled_fails(real, real_lib, spec, tmp_path):
+    result, _ = real
+    text, n = scale_cell_delays(real_lib.read_text(), tp.INV, 2.0)
+    assert n == 2
+    slow = tmp_path / "inv_x2.lib"
+    slow.write_text(text)
+    sta2 = tp.run_sta(slow, spec, tmp_path / "sta")
+    for e in tp.EDGES:
+        inv_old = [p for p in result["sta"][e]["pins"] if p["pin"] == "INV1/Y"][0]["delay"]
+        inv_new = [p for p in sta2[e]["pins"] if p["pin"] == "INV1/Y"][0]["delay"]
+        assert inv_new == pytest.approx(2 * inv_old, abs=2e-6)
+    r = dict(result, sta=sta2)
+    with pytest.raises(TimedPathError, match="OpenSTA arrival"):
+        tp.check_timed_path(r, spec.timed_path["tolerance"])
+
+
+# --------------------------------------------------------------------------------------------------
+# garbled or missing inputs
+
+
+@pytest.mark.slow
+def test_missing_library_fails(spec, netlists, tmp_path):
+    with pytest.raises(TimedPathError, match="no such file"):
+        tp.timed_path(tmp_path / "nokit.lib", netlists, spec, tmp_path / "w")
+    with pytest.raises(TimedPathError, match="no such file"):
+        tp.run_sta(tmp_path / "nokit.lib", spec, tmp_path / "w")
+
+
+@pytest.mark.slow
+def test_empty_library_fails(spec, tmp_path):
+    lib = tmp_path / "empty.lib"
+    lib.write_text("")
+    with pytest.raises(TimedPathError):
+        tp.run_sta(lib, spec, tmp_path / "w")
+
+
+@pytest.mark.slow
+def test_library_without_inv_fails(real_lib, spec, tmp_path):
+    text, n = re.subn(r'cell\s*\(\s*"?sky130_fd_sc_hd__inv_1"?\s*\)', 'cell ("nokit_inv_1")', real_lib.read_text())
+    assert n == 1
+    lib = tmp_path / "noinv.lib"
+    lib.write_text(text)
+    with pytest.raises(TimedPathError):
+        tp.run_sta(lib, spec, tmp_path / "w")
+
+
+@pytest.mark.slow
+def test_missing_netlist_fails(real_lib, spec, netlists, tmp_path):
+    nl = {c: p for c, p in netlists.items() if c != tp.INV}
+    with pytest.raises(TimedPathError, match="no extracted netlist for sky130_fd_sc_hd__inv_1"):
+        tp.simulate(nl, spec, tmp_path, lib_path=real_lib)
+    nl = dict(netlists)
+    nl[tp.NAND] = tmp_path / "gone.spice"
+    with pytest.raises(TimedPathError, match="not found"):
+        tp.simulate(nl, spec, tmp_path, lib_path=real_lib)
+
+
+def _plan(result, spec):
+    th = {"delay": 0.5, "slew_lower": 0.2, "slew_upper": 0.8}
+    edges = [tp.SIM_FIRST_EDGE_S + k * tp.SIM_PERIOD_S for k in range(3)]
+    return tp.SimPlan(edges, result["sim"]["tstop_s"], spec.vdd, th)
+
+
+@pytest.mark.slow
+def test_raw_file_remeasures(real, spec):
+    result, _ = real
+    m = tp.measure(result["sim"]["raw"], _plan(result, spec))
+    for e in tp.EDGES:
+        assert m[e]["arrival"] == pytest.approx(result["sim"][e]["arrival"], rel=1e-12)
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("keep", [0.0, 0.5, 0.999])
+def test_truncated_raw_fails(real, spec, tmp_path, keep):
+    result, _ = real
+    data = Path(result["sim"]["raw"]).read_bytes()
+    cut = tmp_path / "cut.raw"
+    cut.write_bytes(data[:int(len(data) * keep)])
+    with pytest.raises(TimedPathError, match="simulation result"):
+        tp.measure(cut, _plan(result, spec))
+
+
+@pytest.mark.slow
+def test_run_stopping_early_fails(real, spec, tmp_path):
+    """A well-formed raw file whose transient ends at 60 % of the stop time (what an aborted run
+    leaves) is refused."""
+    result, _ = real
+    data = Path(result["sim"]["raw"]).read_bytes()
+    head_end = data.index(b"Binary:\n") + len(b"Binary:\n")
+    head = data[:head_end].decode()
+    npts = int(re.search(r"No. Points:\s*(\d+)", head).group(1))
+    nvar = int(re.search(r"No. Variables:\s*(\d+)", head).group(1))
+    arr = np.frombuffer(data[head_end:head_end + npts * nvar * 8], dtype="<f8").reshape(npts, nvar)
+    keep = int(np.searchsorted(arr[:, 0], 0.6 * result["sim"]["tstop_s"]))
+    head = re.sub(r"No. Points:\s*\d+", f"No. Points: {keep}", head)
+    short = tmp_path / "short.raw"
+    short.write_bytes(head.encode() + arr[:keep].tobytes())
+    with pytest.raises(TimedPathError, match="before its stop time"):
+        tp.measure(short, _plan(result, spec))
+
+
+@pytest.mark.slow
+def test_raw_without_a_node_fails(real, spec, tmp_path):
+    result, _ = real
+    data = Path(result["sim"]["raw"]).read_bytes()
+    bad = tmp_path / "renamed.raw"
+    bad.write_bytes(data.replace(b"v(n2)", b"v(xx)", 1))
+    with pytest.raises(TimedPathError, match="v\\(n2\\)"):
+        tp.measure(bad, _plan(result, spec))
+
+
+@pytest.mark.slow
+def test_flat_waveform_fails(real, spec, tmp_path):
+    """A D node that never switches (a stuck path) is refused, not measured as a huge delay."""
+    result, _ = real
+    data = Path(result["sim"]["raw"]).read_bytes()
+    head_end = data.index(b"Binary:\n") + len(b"Binary:\n")
+    head = data[:head_end].decode()
+    npts = int(re.search(r"No. Points:\s*(\d+)", head).group(1))
+    names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+", head.split("Variables:")[1], re.M)
+    arr = np.frombuffer(data[head_end:], dtype="<f8", count=npts * len(names)).reshape(npts, len(names)).copy()
+    arr[:, names.index("v(n2)")] = 0.0
+    flat = tmp_path / "flat.raw"
+    flat.write_bytes(data[:head_end] + arr.tobytes())
+    with pytest.raises(TimedPathError, match="n2"):
+        tp.measure(flat, _plan(result, spec))
+
+
+# --- the OpenSTA log
+
+
+@pytest.fixture(scope="module")
+def sta_log(real) -> str:
+    return Path(real[0]["sta"]["log"]).read_text()
+
+
+@pytest.mark.slow
+def test_sta_log_parses_back(sta_log, real):
+    rep = tp.parse_sta_log(sta_log)
+    for e in tp.EDGES:
+        assert rep[e]["arrival"] == real[0]["sta"][e]["arrival"]
+        assert rep[e]["startpoint"].startswith("FF1 ") and rep[e]["endpoint"].startswith("FF2 ")
+
+
+def _insert_after(text: str, anchor: str, line: str) -> str:
+    i = text.index(anchor) + len(anchor)
+    j = text.index("\n", i) + 1
+    return text[:j] + line + "\n" + text[j:]
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("garble,match", [
+    (lambda t: _insert_after(t, "INV1/Y (", "   0.1    this is not a report line"), "unparsed line"),
+    (lambda t: _insert_after(t, "HRT-BEGIN fall", "Warning 465: something was ignored"), "Warning 465"),
+    (lambda t: "Error: cannot read file nokit.lib\n" + t, "Error: cannot read"),
+    (lambda t: t.replace("data arrival time", "data arrivl time", 1), "unknown description"),
+    (lambda t: t.replace("NAND2/Y (sky130_fd_sc_hd__nand2_1)", "NAND2/Y sky130_fd_sc_hd__nand2_1", 1),
+     "unknown description"),
+    (lambda t: t.replace(" ^ FF1/Q", " ~ FF1/Q", 1), "edge field"),
+    (lambda t: t[:t.index("HRT-BEGIN fall")] + "HRT-DONE\n", "no report for a fall"),
+    (lambda t: t[:t.index("HRT-END fall")], "no end marker"),
+    (lambda t: t.replace("HRT-DONE", ""), "no HRT-DONE"),
+    (lambda t: t + "stray text after the end\n", "after HRT-DONE"),
+    (lambda t: re.sub(r"(HRT-BEGIN rise\n)(?s:.*?)(HRT-END rise)", r"\1No paths found.\n\2", t),
+     "unparsed line 'No paths found.'"),
+    (lambda t: t.replace("HRT-BEGIN fall", "HRT-BEGIN rise").replace("HRT-END fall", "HRT-END rise"),
+     "given twice"),
+    (lambda t: "", "no report for a rise"),
+])
+def test_garbled_sta_log_fails(sta_log, garble, match):
+    with pytest.raises(TimedPathError, match=re.escape(match)):
+        tp.parse_sta_log(garble(sta_log))
+
+
+@pytest.mark.slow
+def test_sta_crash_fails(real_lib, spec, tmp_path):
+    """A netlist that names an unknown cell: OpenSTA warns and makes a black box; the run fails."""
+    v = tmp_path / "bad.v"
+    v.write_text(tp.VERILOG.read_text().replace("sky130_fd_sc_hd__inv_1 INV1", "nokit_inv_1 INV1"))
+    with pytest.raises(TimedPathError, match="module nokit_inv_1 not found"):
+        tp.run_sta(real_lib, spec, tmp_path / "w", verilog=v)
