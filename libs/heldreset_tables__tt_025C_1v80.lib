@@ -1,5 +1,5 @@
 /*
- * Written by heldreset-tables, run tt_025C_1v80-20261217T0816Z, from ngspice runs on netlists extracted with Magic from the kit's layouts. Arcs whose kit comparison missed are left out; see UNMET.md.
+ * Written by heldreset-tables, run tt_025C_1v80-20261217T0830Z, from ngspice runs on netlists extracted with Magic from the kit's layouts. Arcs whose kit comparison missed are left out; see UNMET.md.
  */
 library ("heldreset_tables__tt_025C_1v80") {
     technology (cmos);
@@ -86,9 +86,9 @@ library ("heldreset_tables__tt_025C_1v80") {
         pin ("CLK") {
             direction : input;
             clock : true;
-            capacitance : 0.0016969246;
+            capacitance : 0.0017736354;
             rise_capacitance : 0.0018630578;
-            fall_capacitance : 0.0015307914;
+            fall_capacitance : 0.0016842130;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             max_transition : 1.5000000000;
@@ -108,9 +108,9 @@ library ("heldreset_tables__tt_025C_1v80") {
         }
         pin ("D") {
             direction : input;
-            capacitance : 0.0019390466;
+            capacitance : 0.0019599001;
             rise_capacitance : 0.0020615776;
-            fall_capacitance : 0.0018165156;
+            fall_capacitance : 0.0018582226;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             max_transition : 1.5000000000;
@@ -220,9 +220,9 @@ library ("heldreset_tables__tt_025C_1v80") {
         }
         pin ("RESET_B") {
             direction : input;
-            capacitance : 0.0037275862;
+            capacitance : 0.0037372934;
             rise_capacitance : 0.0037348872;
-            fall_capacitance : 0.0037202851;
+            fall_capacitance : 0.0037396996;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             max_transition : 1.5000000000;
@@ -275,9 +275,9 @@ library ("heldreset_tables__tt_025C_1v80") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.0020814706;
-            rise_capacitance : 0.0022075600;
-            fall_capacitance : 0.0019553811;
+            capacitance : 0.0020785804;
+            rise_capacitance : 0.0021969564;
+            fall_capacitance : 0.0019602043;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             max_transition : 1.5000000000;
@@ -365,9 +365,9 @@ library ("heldreset_tables__tt_025C_1v80") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.0023267414;
-            rise_capacitance : 0.0023992143;
-            fall_capacitance : 0.0022542685;
+            capacitance : 0.0023570610;
+            rise_capacitance : 0.0023992762;
+            fall_capacitance : 0.0023148458;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             max_transition : 1.5000000000;
@@ -455,18 +455,18 @@ library ("heldreset_tables__tt_025C_1v80") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.0023218247;
-            rise_capacitance : 0.0024138958;
-            fall_capacitance : 0.0022297537;
+            capacitance : 0.0023798023;
+            rise_capacitance : 0.0024351951;
+            fall_capacitance : 0.0023244095;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             max_transition : 1.5000000000;
         }
         pin ("B") {
             direction : input;
-            capacitance : 0.0022742251;
-            rise_capacitance : 0.0023818401;
-            fall_capacitance : 0.0021666101;
+            capacitance : 0.0022985865;
+            rise_capacitance : 0.0023924184;
+            fall_capacitance : 0.0022047546;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             max_transition : 1.5000000000;

@@ -14,6 +14,9 @@
 # OpenSTA 3.1 (its `-wire_load` option is refused for nets with a warning).  No wire-load model is
 # set; timedpath.py checks that each reported load equals the Liberty pin capacitances plus the wire
 # load, so anything a wire-load model added would show.
+# -unconstrained: a library without a setup arc on the flop's D pin gives FF2/D no timing check, and
+# report_checks alone would print "No paths found."; with it OpenSTA prints the same data path marked
+# "(Path is unconstrained)".  With a setup arc the constrained report is printed as before.
 # Everything printed is parsed by timedpath.parse_sta_log: marker lines HRT-..., the two reports,
 # nothing else.  An error ends the run with exit code 2.
 
@@ -28,7 +31,7 @@ if {[catch {
     foreach edge {rise fall} {
         puts "HRT-BEGIN $edge"
         report_checks -path_delay max -${edge}_to [get_pins $hrt_endpoint] \
-            -format full -fields {slew cap input_pins} -digits 6 -group_path_count 1
+            -format full -fields {slew cap input_pins} -digits 6 -group_path_count 1 -unconstrained
         puts "HRT-END $edge"
     }
 } msg]} {

@@ -21,6 +21,8 @@ from heldreset_tables.playback import PlaybackError
 
 ROOT = Path(__file__).resolve().parents[1]
 LIB = ROOT / "libs" / "heldreset_tables__tt_025C_1v80.lib"
+# Every measured table, the arcs left out of LIB by the kit gate too (pipeline.py writes it beside LIB).
+UNGATED = ROOT / "libs" / "ungated" / "heldreset_tables__tt_025C_1v80.lib"
 CELLS = ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__buf_1",
          "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"]
 DFF, INV, NAND = "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"
@@ -74,6 +76,17 @@ def _edited(tmp_path, name, edit) -> Path:
     return out
 
 
+def _pushout_entry() -> tuple:
+    """(pin, related_pin, timing_type, table) of the first pushout-criterion constraint the written
+    library holds (setup, hold or recovery of the flip-flop)."""
+    written = playback.written_entry_types(_need_lib())
+    for ttype in playback.PUSHOUT_TYPES:
+        for e in written:
+            if e[0] == DFF and e[3] == ttype and e[4] is None:
+                return e[1], e[2], e[3], e[5]
+    raise AssertionError("the written library has no setup, hold or recovery table")
+
+
 def _results_for(results, cell, pin, related, ttype, table):
     return [r for r in results if r["entry"][:4] == (cell, pin, related, ttype) and r["table"] == table]
 
@@ -82,28 +95,29 @@ def _results_for(results, cell, pin, related, ttype, table):
 # the written library
 
 
+@pytest.mark.slow
 def test_written_library_passes_playback(real):
     results, _ = real
     playback.check(results, LIB)          # raises, listing every failing entry
     assert all(r["ok"] for r in results)
 
 
+@pytest.mark.slow
 def test_every_written_entry_type_is_played_back(real):
+    """Each entry type of the library has playback results with a simulated value or verdict (no
+    "no playback deck" entries), and the results name nothing the library does not hold."""
     results, _ = real
     written = set(playback.written_entry_types(LIB))
-    played_ok = {r["entry"] for r in results if r["ok"]}
     assert written, "the written library lists no entry types"
-    assert written <= played_ok, f"not played back: {sorted(written - played_ok)}"
-    # the kinds the brief names are all there
-    kinds = {(e[0], e[3], e[5]) for e in written}
-    for k in [(DFF, "rising_edge", "cell_rise"), (DFF, "clear", "fall_transition"),
-              (DFF, "setup_rising", "fall_constraint"), (DFF, "hold_rising", "rise_constraint"),
-              (DFF, "recovery_rising", "rise_constraint"), (DFF, "removal_rising", "rise_constraint"),
-              (DFF, "min_pulse_width", "fall_constraint"), (NAND, "combinational", "cell_fall"),
-              (DFF, None, "capacitance"), (INV, None, "rise_capacitance")]:
-        assert k in kinds, k
+    played = {r["entry"] for r in results if r["measured"] is not None}
+    assert written <= played, f"not played back: {sorted(written - played)}"
+    assert {r["entry"] for r in results} <= written
+    kinds = {e[3] for e in written}
+    assert {"rising_edge", "clear", "combinational", "min_pulse_width", None} <= kinds, kinds
+    assert kinds & {"setup_rising", "hold_rising", "recovery_rising"}, kinds
 
 
+@pytest.mark.slow
 def test_points_can_tell_defects_apart(real):
     """At the played points: rise and fall differ by more than the two tolerances (a swap shows);
     constraint values exceed twice their margin (a factor of 2 shows); pulse widths are off the
@@ -134,6 +148,25 @@ def test_points_can_tell_defects_apart(real):
     assert lib_pw and all(r["written"] > r["index_values"]["index_1"] / 0.6 * 1.5 for r in lib_pw)
 
 
+@pytest.mark.slow
+def test_tables_left_out_of_the_library_pass_playback_in_the_ungated_copy(netlists, tmp_path):
+    """Arcs the kit gate left out of the written library are still written in libs/ungated; their
+    entries are played back there, so every entry type of the brief (setup and recovery included)
+    is simulated again."""
+    assert UNGATED.is_file(), f"{UNGATED.relative_to(ROOT)} is missing"
+    main = set(playback.written_entry_types(_need_lib()))
+    extra = sorted(set(playback.written_entry_types(UNGATED)) - main)
+    kinds = {e[3] for e in main} | {e[3] for e in extra}
+    for k in ("rising_edge", "clear", "combinational", "setup_rising", "hold_rising", "recovery_rising",
+              "removal_rising", "min_pulse_width"):
+        assert k in kinds, f"{k}: in neither library"
+    if not extra:
+        return
+    res = playback.playback(UNGATED, netlists, tmp_path / "w", only=[e for e in extra])
+    assert {r["entry"] for r in res} == set(extra)
+    playback.check(res)
+
+
 def test_constants_agree_with_spec():
     s = spec.load(ROOT / "spec" / "tt.toml", tools=())
     assert playback.PUSHOUT_FRACTION == pytest.approx(s.pushout_fraction)
@@ -158,7 +191,8 @@ def test_playback_shares_no_code_with_the_characteriser():
 # defects must show
 
 
-def test_one_value_doubled_fails_on_that_entry(real, netlists, tmp_path):
+@pytest.mark.slow
+def test_one_value_doubled_fails_on_that_entry(netlists, tmp_path):
     i, j = playback.DEFAULT_POINTS["delay"][0]
 
     def edit(lib):
@@ -178,6 +212,7 @@ def test_one_value_doubled_fails_on_that_entry(real, netlists, tmp_path):
         playback.check(res)
 
 
+@pytest.mark.slow
 def test_cell_rise_and_fall_swapped_fails(netlists, tmp_path):
     def edit(lib):
         t = _timing(lib, NAND, "Y", "A", "combinational")
@@ -195,6 +230,7 @@ def test_cell_rise_and_fall_swapped_fails(netlists, tmp_path):
         playback.check(res)
 
 
+@pytest.mark.slow
 def test_wrong_timing_sense_fails_with_the_rail_voltage(netlists, tmp_path):
     def edit(lib):
         t = _timing(lib, INV, "Y", "A", "combinational")
@@ -209,23 +245,24 @@ def test_wrong_timing_sense_fails_with_the_rail_voltage(netlists, tmp_path):
     assert any(abs(r["rail"]["measured"] - r["rail"]["expected"]) > 1.0 for r in res if "rail" in r)
 
 
+@pytest.mark.slow
 @pytest.mark.parametrize("direction", [+1, -1])
 def test_constraint_moved_by_two_margins_fails(real, netlists, tmp_path, direction):
     pt = playback.DEFAULT_POINTS["constraint"][0]
+    pin, rel, ttype, table = _pushout_entry()
     results, _ = real
-    base = [r for r in _results_for(results, DFF, "D", "CLK", "setup_rising", "rise_constraint")
-            if r["index"] == pt][0]
-    assert base["ok"]
+    base = [r for r in _results_for(results, DFF, pin, rel, ttype, table) if r["index"] == pt][0]
+    assert base["ok"], base["detail"]
 
     def edit(lib):
-        g = _table_group(_timing(lib, DFF, "D", "CLK", "setup_rising"), "rise_constraint")
+        g = _table_group(_timing(lib, DFF, pin, rel, ttype), table)
         v = g.get_array("values")
         v[pt] += direction * 2 * base["margin"]
         g.set_array("values", v)
 
     bad = _edited(tmp_path, "moved.lib", edit)
     res = playback.playback(bad, netlists, tmp_path / "w", points={"constraint": [pt]},
-                            only=[(DFF, "D", "CLK", "setup_rising", None, "rise_constraint")])
+                            only=[(DFF, pin, rel, ttype, None, table)])
     assert len(res) == 1 and not res[0]["ok"], res
     if direction > 0:
         assert res[0]["pass_at_minus"] is True          # the true boundary is now below written - margin
@@ -233,31 +270,32 @@ def test_constraint_moved_by_two_margins_fails(real, netlists, tmp_path, directi
         assert res[0]["pass_at_plus"] is False          # ... or above written + margin
 
 
-def test_empty_liberty_fails(netlists, tmp_path):
+def test_empty_liberty_fails(tmp_path):
     empty = tmp_path / "empty.lib"
     empty.write_text("")
     with pytest.raises(PlaybackError, match="empty"):
-        playback.playback(empty, netlists, tmp_path / "w")
+        playback.playback(empty, {}, tmp_path / "w")
     with pytest.raises(PlaybackError):
         playback.written_entry_types(empty)
     with pytest.raises(PlaybackError, match="no entries"):
         playback.check([])
 
 
-def test_missing_library_fails(netlists, tmp_path):
-    with pytest.raises(PlaybackError):
-        playback.playback(tmp_path / "nokit.lib", netlists, tmp_path / "w")
+def test_missing_library_fails(tmp_path):
+    with pytest.raises(PlaybackError, match="no such Liberty file"):
+        playback.playback(tmp_path / "nokit.lib", {}, tmp_path / "w")
 
 
-def test_library_without_cells_fails(netlists, tmp_path):
+def test_library_without_cells_fails(tmp_path):
     text = _need_lib().read_text()
     head = text[:text.index("cell (")].rstrip() + "\n}\n"
     p = tmp_path / "nocells.lib"
     p.write_text(head)
     with pytest.raises(PlaybackError, match="no cells"):
-        playback.playback(p, netlists, tmp_path / "w")
+        playback.playback(p, {}, tmp_path / "w")
 
 
+@pytest.mark.slow
 def test_check_reports_entries_left_out(real):
     results, _ = real
     part = [r for r in results if r["cell"] != INV]
@@ -283,6 +321,7 @@ def _runs_of(deck_text: str) -> list[playback.Run]:
     return [playback.Run(rid, {}, 0.0, 0.0, {k: "" for k in names}) for rid, names in runs.items()]
 
 
+@pytest.mark.slow
 def test_cut_ngspice_log_fails(real):
     results, work = real
     deck = _first_deck(work)
@@ -306,6 +345,7 @@ def _wrap_run_deck(monkeypatch, change):
     monkeypatch.setattr(playback, "run_deck", lambda deck, ctx, folder: change(real_run_deck(deck, ctx, folder)))
 
 
+@pytest.mark.slow
 def test_cut_log_fails_the_entries_end_to_end(netlists, tmp_path, monkeypatch):
     _wrap_run_deck(monkeypatch, lambda text: text[:len(text) // 2])
     res = playback.playback(_need_lib(), netlists, tmp_path / "w", only=[(INV,)])
@@ -314,6 +354,7 @@ def test_cut_log_fails_the_entries_end_to_end(netlists, tmp_path, monkeypatch):
         playback.check(res)
 
 
+@pytest.mark.slow
 def test_failed_meas_is_a_failure(netlists, tmp_path, monkeypatch):
     """A meas that ngspice cannot satisfy prints 'failed'; its value is None and the entry fails."""
     hd = playback.Thresholds(1.8, .5, .5, .5, .5, .2, .8, .2, .8)
@@ -339,8 +380,9 @@ def test_failed_meas_is_a_failure(netlists, tmp_path, monkeypatch):
 
     _wrap_run_deck(monkeypatch, fail_ckq)
     pt = playback.DEFAULT_POINTS["constraint"][0]
+    pin, rel, ttype, table = _pushout_entry()
     res = playback.playback(_need_lib(), netlists, tmp_path / "w2", points={"constraint": [pt]},
-                            only=[(DFF, "D", "CLK", "setup_rising", None, "rise_constraint")])
+                            only=[(DFF, pin, rel, ttype, None, table)])
     assert len(res) == 1 and not res[0]["ok"], res
     assert res[0]["runs"]["plus"] == "r0"
     assert "r0 ckq" in res[0]["detail"] and "failed" in res[0]["detail"]

@@ -37,15 +37,53 @@ def library(which: str) -> Path:
         return SYNTH
     s = spec_mod.load(REPO / "spec" / "tt.toml", check_kit=False, tools=())
     p = REPO / s.liberty_out
-    assert p.is_file(), f"written library {s.liberty_out} not found: characterise and write it first"
+    if which == "ungated":
+        p = p.parent / "ungated" / p.name
+    assert p.is_file(), f"written library {p} not found: characterise and write it first"
     return p
 
 
-LIBS = ["synthetic", "real"]
+# synthetic: invented values; written: the library (arcs that missed the kit gate left out);
+# ungated: every measured table, for checks of the tool chain against our own numbers.
+LIBS = ["synthetic", "written", "ungated"]
+# The recovery checks need a recovery table: the written library has none while the recovery class
+# misses the kit gate (a listed miss, test_recovery_slack_on_the_written_library_is_a_listed_miss).
+RLIBS = ["synthetic", "ungated"]
+DFF_ = "sky130_fd_sc_hd__dfrtp_1"
+WHEN = {(DFF_, "RESET_B", "RESET_B", "width"): "!CLK",
+        ("sky130_fd_sc_hd__nand2_1", "A", "Y", "combinational"): "B",
+        ("sky130_fd_sc_hd__nand2_1", "B", "Y", "combinational"): "A"}
+TYPE_ARC = {"rising_edge": "clock_to_q", "clear": "clear", "setup_rising": "setup", "hold_rising": "hold",
+            "recovery_rising": "recovery", "removal_rising": "removal"}
+
+
+def left_out(summary_path: Path) -> dict[str, set]:
+    """Spec arc names left out of the written library, from the run summary's misses."""
+    import json
+    out: dict[str, set] = {}
+    for m in json.loads(summary_path.read_text())["misses"]:
+        cell, path, ttype = m["item"].split()[:3]
+        if ttype not in TYPE_ARC:
+            raise AssertionError(f"left_out: no spec arc for {m['item']}")
+        out.setdefault(cell, set()).add(TYPE_ARC[ttype])
+    return out
+
+
+def expected_for(which: str, spec) -> dict:
+    if which == "synthetic":
+        return signoff.expected_arcs(spec.cells)
+    gone = left_out(REPO / spec.reports / f"{spec.corner}.json") if which == "written" else {}
+    cells = [(c.name, [a for a in c.arcs if a not in gone.get(c.name, set())]) for c in spec.cells]
+    return signoff.expected_arcs(cells, when=WHEN)
 
 
 @pytest.fixture(scope="module", params=LIBS)
 def lib(request) -> Path:
+    return library(request.param)
+
+
+@pytest.fixture(scope="module", params=RLIBS)
+def rlib(request) -> Path:
     return library(request.param)
 
 
@@ -58,10 +96,11 @@ def mapped(lib, tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def timed(lib, mapped, spec, tmp_path_factory):
+def timed(rlib, spec, tmp_path_factory):
     wd = tmp_path_factory.mktemp("sta")
-    sdc = signoff.write_sdc(spec, wd / "counter4.sdc", lib=lib)
-    return signoff.sta_time_counter(lib, mapped[1], sdc, workdir=wd)
+    signoff.yosys_map_counter(rlib, COUNTER, wd)
+    sdc = signoff.write_sdc(spec, wd / "counter4.sdc", lib=rlib)
+    return signoff.sta_time_counter(rlib, wd / "counter4_mapped.v", sdc, workdir=wd)
 
 
 # ------------------------------------------------------------------------------------------------
@@ -126,12 +165,36 @@ def write(tmp_path: Path, name: str, text: str) -> Path:
 
 
 def test_sta_reads_clean_and_arcs_are_exact(lib, spec, tmp_path):
+    which = {SYNTH: "synthetic", library("written"): "written", library("ungated"): "ungated"}[lib]
     got = signoff.sta_read(lib, workdir=tmp_path)
-    want = signoff.expected_arcs(spec.cells)
+    want = expected_for(which, spec)
     signoff.compare_arcs(got, want)
     roles = {a.role for arcs in got.values() for a in arcs}
-    assert roles == {"Reg Clk to Q", "Reg Set/Clr", "setup", "hold", "recovery", "removal", "width",
-                     "combinational"}
+    want_roles = {"Reg Clk to Q", "Reg Set/Clr", "setup", "hold", "recovery", "removal", "width",
+                  "combinational"}
+    if which == "written":
+        gone = left_out(REPO / spec.reports / f"{spec.corner}.json").get(DFF_, set())
+        want_roles -= {"setup" if "setup" in gone else "", "recovery" if "recovery" in gone else ""}
+    assert roles == want_roles
+
+
+def test_recovery_slack_on_the_written_library_is_a_listed_miss(spec):
+    """While the recovery class misses the kit gate, the written library has no recovery table and the
+    recovery-slack check cannot run on it: UNMET.md must say so (and the check runs on the ungated
+    library, test_recovery_slack_equals_own_interpolation).  Once recovery is written, the check runs."""
+    lib = library("written")
+    gone = left_out(REPO / spec.reports / f"{spec.corner}.json").get(DFF_, set())
+    unmet = (REPO / "UNMET.md").read_text()
+    if "recovery" in gone:
+        assert "recovery_rising" not in lib.read_text()
+        assert "recovery slack check on the written library" in unmet
+        assert f"arc {DFF_} CLK->RESET_B recovery_rising rise_constraint" in unmet
+    else:
+        import tempfile
+        wd = Path(tempfile.mkdtemp())
+        signoff.yosys_map_counter(lib, COUNTER, wd)
+        sdc = signoff.write_sdc(spec, wd / "counter4.sdc", lib=lib)
+        signoff.check_recovery_slack(lib, signoff.sta_time_counter(lib, wd / "counter4_mapped.v", sdc, workdir=wd))
 
 
 def test_yosys_reads_clean(lib, tmp_path):
@@ -153,14 +216,14 @@ def test_counter_maps_to_four_dfrtp_and_library_cells_only(lib, mapped):
     assert "read_liberty" not in script
 
 
-def test_recovery_slack_equals_own_interpolation(lib, timed):
+def test_recovery_slack_equals_own_interpolation(rlib, timed):
     assert len(timed["flops"]) == 4
     assert len(timed["paths"]) == 4
     for p in timed["paths"]:
         assert p.startpoint.startswith("rst_n ")
         assert p.clk_slew == pytest.approx(0.1) and p.reset_slew == pytest.approx(0.1)
         assert p.arrival == pytest.approx(1.2)
-    res = signoff.check_recovery_slack(lib, timed)
+    res = signoff.check_recovery_slack(rlib, timed)
     assert set(res) == set(timed["flops"])
     for f, r in res.items():
         assert r["paths"] == 1
@@ -225,7 +288,7 @@ def test_a_library_with_one_arc_removed_fails(which, spec, tmp_path):
     lib = write(tmp_path, "cut.lib", text[:t0] + text[t1:])
     got = signoff.sta_read(lib, workdir=tmp_path)
     with pytest.raises(SignoffError, match=r"missing arc CLK -> RESET_B removal"):
-        signoff.compare_arcs(got, signoff.expected_arcs(spec.cells))
+        signoff.compare_arcs(got, expected_for(which, spec))
 
 
 @pytest.mark.parametrize("which", LIBS)
@@ -235,23 +298,23 @@ def test_a_library_without_nand2_b_arc_fails(which, spec, tmp_path):
     lib = write(tmp_path, "cut.lib", text[:t0] + text[t1:])
     got = signoff.sta_read(lib, workdir=tmp_path)
     with pytest.raises(SignoffError, match=r"sky130_fd_sc_hd__nand2_1: missing arc B -> Y"):
-        signoff.compare_arcs(got, signoff.expected_arcs(spec.cells))
+        signoff.compare_arcs(got, expected_for(which, spec))
 
 
 @pytest.mark.parametrize("which", LIBS)
 def test_a_library_with_one_extra_arc_fails(which, spec, tmp_path):
-    """The D pin's setup group copied into the RESET_B pin.  OpenSTA lists a setup group on the clear
-    pin under the role recovery, with both transitions: an arc the expected list does not have."""
+    """The D pin's hold group copied into the RESET_B pin.  OpenSTA lists a hold group on the clear
+    pin under the role removal, with both transitions: an arc the expected list does not have."""
     text = library(which).read_text()
-    s0, s1 = timing_span(text, DFF, "D", "setup_rising")
+    s0, s1 = timing_span(text, DFF, "D", "hold_rising")
     c0, c1 = group_span(text, f'cell ("{DFF}")')
     p0, p1 = group_span(text, 'pin ("RESET_B")', c0, c1)
     close = text.rindex("}", p0, p1)
     close = text.rindex("\n", 0, close) + 1
     lib = write(tmp_path, "extra.lib", text[:close] + text[s0:s1] + text[close:])
     got = signoff.sta_read(lib, workdir=tmp_path)
-    with pytest.raises(SignoffError, match=r"extra arc CLK -> RESET_B recovery \[\^ -> \^, \^ -> v\]"):
-        signoff.compare_arcs(got, signoff.expected_arcs(spec.cells))
+    with pytest.raises(SignoffError, match=r"extra arc CLK -> RESET_B removal \[\^ -> \^, \^ -> v\]"):
+        signoff.compare_arcs(got, expected_for(which, spec))
 
 
 def test_compare_arcs_both_sides():
@@ -286,6 +349,11 @@ def test_expected_arcs_follow_the_spec(spec):
     assert len(want[DFF]) == 8
     with pytest.raises(SignoffError, match="no arc list"):
         signoff.expected_arcs([("sky130_fd_sc_hd__nokit_1", ["combinational"])])
+    w = signoff.expected_arcs(when={(DFF, "RESET_B", "RESET_B", "width"): "!CLK"})
+    assert [a.when for a in w[DFF] if a.to_pin == "RESET_B" and a.role == "width"] == ["!CLK"]
+    assert sum(a.when is not None for arcs in w.values() for a in arcs) == 1
+    with pytest.raises(SignoffError, match="names 0 expected arcs"):
+        signoff.expected_arcs(when={(DFF, "D", "D", "width"): "!CLK"})
 
 
 # ------------------------------------------------------------------------------------------------
@@ -294,10 +362,10 @@ def test_expected_arcs_follow_the_spec(spec):
 
 @pytest.mark.parametrize("delta,ok", [(TOL + 5e-6, False), (-(TOL + 5e-6), False),
                                       (TOL - 5e-6, True), (-(TOL - 5e-6), True)])
-def test_recovery_table_perturbed_around_the_tolerance(lib, timed, tmp_path, delta, ok):
+def test_recovery_table_perturbed_around_the_tolerance(rlib, timed, tmp_path, delta, ok):
     """Every value of the written recovery table moved by delta moves the look-up by exactly delta
     (the bilinear weights sum to 1); OpenSTA's numbers stay those of the unedited library."""
-    text = edit_table_values(lib.read_text(), "RESET_B", "recovery_rising", "rise_constraint",
+    text = edit_table_values(rlib.read_text(), "RESET_B", "recovery_rising", "rise_constraint",
                              lambda rows: [[v + delta for v in r] for r in rows])
     moved = write(tmp_path, "moved.lib", text)
     if ok:
@@ -309,25 +377,25 @@ def test_recovery_table_perturbed_around_the_tolerance(lib, timed, tmp_path, del
 
 @pytest.mark.parametrize("delta,ok", [(TOL + 5e-6, False), (-(TOL + 5e-6), False),
                                       (TOL - 5e-6, True), (-(TOL - 5e-6), True)])
-def test_reported_slack_perturbed_around_the_tolerance(lib, timed, delta, ok):
+def test_reported_slack_perturbed_around_the_tolerance(rlib, timed, delta, ok):
     """OpenSTA's slack of one path moved by delta: the slack recomputed from its required and arrival
     times differs by delta."""
     paths = [dataclasses.replace(p, slack=p.slack + delta) if i == 0 else p
              for i, p in enumerate(timed["paths"])]
     t = dict(timed, paths=paths)
     if ok:
-        signoff.check_recovery_slack(lib, t)
+        signoff.check_recovery_slack(rlib, t)
     else:
         with pytest.raises(SignoffError, match="OpenSTA slack"):
-            signoff.check_recovery_slack(lib, t)
+            signoff.check_recovery_slack(rlib, t)
 
 
-def test_reported_clock_slew_off_changes_the_lookup(lib, timed):
+def test_reported_clock_slew_off_changes_the_lookup(rlib, timed):
     """A CLK slew other than the one OpenSTA used makes the look-up differ: the check reads the slews
     from the report, and a wrong one is caught."""
     paths = [dataclasses.replace(p, clk_slew=p.clk_slew + 0.05) for p in timed["paths"]]
     with pytest.raises(SignoffError, match="own look-up"):
-        signoff.check_recovery_slack(lib, dict(timed, paths=paths))
+        signoff.check_recovery_slack(rlib, dict(timed, paths=paths))
 
 
 def test_recovery_check_refuses_no_paths_and_a_library_without_the_table(tmp_path):
@@ -373,7 +441,7 @@ set_input_delay 1.3 -clock {clk} [get_ports {rb_n}]
 """
 
 
-@pytest.mark.parametrize("which", LIBS)
+@pytest.mark.parametrize("which", RLIBS)
 def test_two_reset_paths_meeting_at_one_flop_take_the_max(which, tmp_path):
     """rst_a and rst_b reach one RESET_B through a nand2 and an inv with unequal arrivals: OpenSTA
     reports both paths; the check takes the later arrival and the smaller slack, whatever the order."""
@@ -395,7 +463,7 @@ def test_two_reset_paths_meeting_at_one_flop_take_the_max(which, tmp_path):
     assert t["paths"][0].startpoint.startswith("rb_n ")
 
 
-@pytest.mark.parametrize("which", LIBS)
+@pytest.mark.parametrize("which", RLIBS)
 def test_recovery_lookup_follows_the_template_variable_order(which, tmp_path):
     """vio_3_3_1 with variable_1 and variable_2 swapped: OpenSTA then reads index_1 as the RESET_B slew;
     the check follows the template and still agrees, and the unswapped reading does not (the CLK and
@@ -564,7 +632,7 @@ def test_recovery_report_parser_both_sides(timed):
     with pytest.raises(SignoffError, match="end marker"):
         signoff.parse_recovery_report(text.replace("hrt-done", ""))
     no_path = re.sub(r"(hrt-flop \S+\n)(?:.*\n)*?(?=hrt-flop)", r"\1No paths found.\n", text, count=1)
-    with pytest.raises(SignoffError):
+    with pytest.raises(SignoffError, match="no recovery check path"):
         signoff.parse_recovery_report(no_path)
 
 

@@ -198,6 +198,32 @@ def test_load_not_pin_plus_wire_fails(real):
 
 
 @pytest.mark.slow
+@pytest.mark.parametrize("offset,passes", [(2.1e-6, False), (-2.1e-6, False), (1.9e-6, True), (-1.9e-6, True)])
+def test_load_limit_each_side(real, offset, passes):
+    """The reported load must equal pin capacitance + wire load within 2e-6 pF (6 decimals)."""
+    r = copy.deepcopy(real[0])
+    pin = [p for p in r["sta"]["fall"]["pins"] if p["pin"] == "NAND2/Y"][0]
+    pin["cap"] = r["sta"]["expected_loads"]["NAND2/Y"]["fall"] + offset
+    if passes:
+        tp.check_timed_path(r, 0.10)
+    else:
+        with pytest.raises(TimedPathError, match="load on NAND2/Y"):
+            tp.check_timed_path(r, 0.10)
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("offset,passes", [(2.1e-6, False), (-2.1e-6, False), (1.9e-6, True), (-1.9e-6, True)])
+def test_clock_slew_limit_each_side(real, spec, offset, passes):
+    r = copy.deepcopy(real[0])
+    r["sta"]["rise"]["pins"][0]["slew"] = spec.timed_path["clock_transition"] / 1e-9 + offset
+    if passes:
+        tp.check_timed_path(r, 0.10)
+    else:
+        with pytest.raises(TimedPathError, match="clock slew at FF1/CLK"):
+            tp.check_timed_path(r, 0.10)
+
+
+@pytest.mark.slow
 def test_missing_parts_fail(real):
     for drop in (("sta", "fall"), ("sim", "rise")):
         r = copy.deepcopy(real[0])
@@ -239,6 +265,9 @@ def scale_cell_delays(text: str, cell: str, factor: float) -> tuple[str, int]:
 
 @pytest.mark.slow
 def test_inv_delays_doubled_fails(real, real_lib, spec, tmp_path):
+    """inv_1 is about a tenth of the path: on the first written library, doubling its delays moved the
+    D-fall arrival about 13 % past the simulated one and the D-rise arrival about 9.5 %; the check must
+    fail (from whichever edge)."""
     result, _ = real
     text, n = scale_cell_delays(real_lib.read_text(), tp.INV, 2.0)
     assert n == 2
@@ -357,7 +386,7 @@ def test_flat_waveform_fails(real, spec, tmp_path):
     head_end = data.index(b"Binary:\n") + len(b"Binary:\n")
     head = data[:head_end].decode()
     npts = int(re.search(r"No. Points:\s*(\d+)", head).group(1))
-    names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+", head.split("Variables:")[1], re.M)
+    names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+", head.split("\nVariables:\n")[1], re.M)
     arr = np.frombuffer(data[head_end:], dtype="<f8", count=npts * len(names)).reshape(npts, len(names)).copy()
     arr[:, names.index("v(n2)")] = 0.0
     flat = tmp_path / "flat.raw"
@@ -369,17 +398,80 @@ def test_flat_waveform_fails(real, spec, tmp_path):
 # --- the OpenSTA log
 
 
+def drop_timing_group(text: str, cell: str, pin: str, timing_type: str) -> tuple[str, int]:
+    """Liberty text without the timing groups of type timing_type on cell/pin; returns the text and
+    the number of groups removed."""
+    def block_end(t: str, open_at: int) -> int:
+        depth, i = 1, open_at + 1
+        while depth:
+            depth += {"{": 1, "}": -1}.get(t[i], 0)
+            i += 1
+        return i
+
+    m = re.search(r'cell\s*\(\s*"?' + re.escape(cell) + r'"?\s*\)\s*\{', text)
+    assert m, f"no cell {cell}"
+    c_end = block_end(text, m.end() - 1)
+    cell_text = text[m.start():c_end]
+    pm = re.search(r'pin\s*\(\s*"?' + re.escape(pin) + r'"?\s*\)\s*\{', cell_text)
+    assert pm, f"no pin {pin}"
+    p_end = block_end(cell_text, pm.end() - 1)
+    pin_text = cell_text[pm.start():p_end]
+    out, n, pos = [], 0, 0
+    for tm in re.finditer(r"timing\s*\(\s*\)\s*\{", pin_text):
+        if tm.start() < pos:
+            continue
+        t_end = block_end(pin_text, tm.end() - 1)
+        if re.search(r"timing_type\s*:\s*" + timing_type + r"\s*;", pin_text[tm.start():t_end]):
+            out.append(pin_text[pos:tm.start()])
+            pos = t_end
+            n += 1
+    out.append(pin_text[pos:])
+    cell_text = cell_text[:pm.start()] + "".join(out) + cell_text[p_end:]
+    return text[:m.start()] + cell_text + text[c_end:], n
+
+
 @pytest.fixture(scope="module")
-def sta_log(real) -> str:
-    return Path(real[0]["sta"]["log"]).read_text()
+def sta_logs(real, spec, tmp_path_factory) -> dict:
+    """OpenSTA logs in both report forms: the synthetic library of tests/cases has a setup arc on
+    dfrtp_1/D (a constrained path); the same library without it gives an unconstrained path."""
+    work = tmp_path_factory.mktemp("tp_sta_forms")
+    syn = REPO / "tests" / "cases" / "synthetic_cells.lib"
+    text, n = drop_timing_group(syn.read_text(), tp.DFF, "D", "setup_rising")
+    assert n == 1
+    nosetup = work / "synthetic_no_setup.lib"
+    nosetup.write_text(text)
+    out = {"real": Path(real[0]["sta"]["log"]).read_text()}
+    for form, lib in (("constrained", syn), ("unconstrained", nosetup)):
+        rep = tp.run_sta(lib, spec, work / form)
+        assert all(rep[e]["constrained"] == (form == "constrained") for e in tp.EDGES)
+        out[form] = Path(rep["log"]).read_text()
+    return out
 
 
 @pytest.mark.slow
-def test_sta_log_parses_back(sta_log, real):
-    rep = tp.parse_sta_log(sta_log)
+def test_sta_log_parses_back(sta_logs, real):
+    rep = tp.parse_sta_log(sta_logs["real"])
     for e in tp.EDGES:
         assert rep[e]["arrival"] == real[0]["sta"][e]["arrival"]
-        assert rep[e]["startpoint"].startswith("FF1 ") and rep[e]["endpoint"].startswith("FF2 ")
+        assert rep[e]["startpoint"].startswith("FF1 ") and rep[e]["endpoint"].startswith("FF2")
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("form", ["constrained", "unconstrained"])
+def test_both_report_forms_pass_the_path_checks(sta_logs, real, form):
+    """Both forms give the same kind of result; the path checks (first arc, edges, clock slew) accept
+    them.  The synthetic library's invented pin capacitances are not the real ones, so the loads are
+    checked against the synthetic library itself."""
+    rep = tp.parse_sta_log(sta_logs[form])
+    for e in tp.EDGES:
+        assert rep[e]["constrained"] == (form == "constrained")
+        assert rep[e]["clock_edge"] == "rise" and rep[e]["clock_slew"] == pytest.approx(0.1)
+        assert [p["pin"] for p in rep[e]["pins"]] == [p for p, _ in tp.PATH_PINS]
+        assert rep[e]["arrival"] == rep[e]["pins"][-1]["time"]
+    rep["expected_loads"] = tp.expected_loads(REPO / "tests" / "cases" / "synthetic_cells.lib", 0.002)
+    r = dict(real[0], sta=rep)
+    # the synthetic delays are invented: only the structure is checked here, with a wide tolerance
+    tp.check_timed_path(r, 0.5)
 
 
 def _insert_after(text: str, anchor: str, line: str) -> str:
@@ -388,8 +480,7 @@ def _insert_after(text: str, anchor: str, line: str) -> str:
     return text[:j] + line + "\n" + text[j:]
 
 
-@pytest.mark.slow
-@pytest.mark.parametrize("garble,match", [
+GARBLES = [
     (lambda t: _insert_after(t, "INV1/Y (", "   0.1    this is not a report line"), "unparsed line"),
     (lambda t: _insert_after(t, "HRT-BEGIN fall", "Warning 465: something was ignored"), "Warning 465"),
     (lambda t: "Error: cannot read file nokit.lib\n" + t, "Error: cannot read"),
@@ -397,6 +488,8 @@ def _insert_after(text: str, anchor: str, line: str) -> str:
     (lambda t: t.replace("NAND2/Y (sky130_fd_sc_hd__nand2_1)", "NAND2/Y sky130_fd_sc_hd__nand2_1", 1),
      "unknown description"),
     (lambda t: t.replace(" ^ FF1/Q", " ~ FF1/Q", 1), "edge field"),
+    (lambda t: t.replace("Path Type: max", "Path Type: min", 1), "path type"),
+    (lambda t: t.replace("Path Group:", "Path Grp:", 1), "unparsed line"),
     (lambda t: t[:t.index("HRT-BEGIN fall")] + "HRT-DONE\n", "no report for a fall"),
     (lambda t: t[:t.index("HRT-END fall")], "no end marker"),
     (lambda t: t.replace("HRT-DONE", ""), "no HRT-DONE"),
@@ -405,11 +498,36 @@ def _insert_after(text: str, anchor: str, line: str) -> str:
      "unparsed line 'No paths found.'"),
     (lambda t: t.replace("HRT-BEGIN fall", "HRT-BEGIN rise").replace("HRT-END fall", "HRT-END rise"),
      "given twice"),
+    (lambda t: re.sub(r"(HRT-BEGIN fall\n)(?s:.*?)(HRT-END fall)", r"\1\2", t), "no path table"),
     (lambda t: "", "no report for a rise"),
-])
-def test_garbled_sta_log_fails(sta_log, garble, match):
+]
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("form", ["real", "constrained", "unconstrained"])
+@pytest.mark.parametrize("garble,match", GARBLES)
+def test_garbled_sta_log_fails(sta_logs, form, garble, match):
     with pytest.raises(TimedPathError, match=re.escape(match)):
-        tp.parse_sta_log(garble(sta_log))
+        tp.parse_sta_log(garble(sta_logs[form]))
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("form,garble", [
+    ("constrained", lambda t: t.replace("slack (MET)", "slack (OK)", 1)),
+    ("constrained", lambda t: t.replace("clock network delay (ideal)", "clock network delay (propagated)", 1)),
+    ("constrained", lambda t: re.sub(r"\n[ .\d-]+slack \(MET\)\n", "\n", t, count=1)),
+    ("unconstrained", lambda t: t.replace("(Path is unconstrained)", "", 1)),
+    ("unconstrained", lambda t: t.replace("Path Group: unconstrained", "Path Group: clk", 1)),
+    ("unconstrained", lambda t: re.sub(r"\n[^\n]*\^ FF1/CLK[^\n]*\n", "\n", t, count=1)),
+])
+def test_garbled_form_specific_parts_fail(sta_logs, real, form, garble):
+    """Each garbled log fails: in the parser, or (a path that parses but lacks FF1/CLK) in the check."""
+    text = garble(sta_logs[form])
+    assert text != sta_logs[form]
+    with pytest.raises(TimedPathError):
+        rep = tp.parse_sta_log(text)
+        rep["expected_loads"] = tp.expected_loads(REPO / "tests" / "cases" / "synthetic_cells.lib", 0.002)
+        tp.check_timed_path(dict(real[0], sta=rep), 0.5)
 
 
 @pytest.mark.slow

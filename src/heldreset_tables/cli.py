@@ -18,6 +18,7 @@ def main(argv=None) -> int:
     r.add_argument("spec", nargs="?", default=str(DEFAULT_SPEC))
     r.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the spec's)")
     r.add_argument("--build", default=None, help="build folder (default build/<corner>)")
+    r.add_argument("--cache", default=None, help="result cache folder (default <build>/cache)")
     c = sub.add_parser("check-spec", help="read a spec and report the first problem")
     c.add_argument("spec")
     u = sub.add_parser("unmet", help="write UNMET.md from the manifest and the committed run summary")
@@ -32,7 +33,7 @@ def main(argv=None) -> int:
             print(f"{a.spec}: ok ({len(spec.cells)} cells)")
             return 0
         from .pipeline import main_job
-        main_job(spec, build=a.build, workers=a.workers)
+        main_job(spec, build=a.build, workers=a.workers, cache=a.cache)
         return 0
     except SpecError as e:
         print(f"spec error: {e}", file=sys.stderr)

@@ -54,14 +54,18 @@ def measure_comb(w, pin, times, vdd, th) -> dict:
     return out
 
 
+CAP_SETTLE = 1.0e-9       # each ramp starts from a settled state: the fall ramp starts this long after the rise
+
+
 def pincap_run(circuit: Circuit, pin: str, others: dict, vdd, span, slew, window, tstep, tmax, tag=None,
                load=None):
-    """The measured pin rises then falls with the given slew; others held (True: VDD); the output,
-    where the deck has a load (cload), loaded with `load`."""
+    """The measured pin rises then, once the cell has settled, falls with the given slew; others held
+    (True: VDD); the output, where the deck has a load (cload), loaded with `load`."""
     full = slew * span
+    gap = max(window, CAP_SETTLE)
     t1 = 0.3e-9 + full / 2
-    t2 = t1 + full + window
-    tstop = t2 + full / 2 + window
+    t2 = t1 + full + gap
+    tstop = t2 + full / 2 + gap
     alters = [alter_pwl(f"v{pin.lower()}", Wave(0.0, vdd, span).rise(t1, slew).fall(t2, slew))]
     for p, high in others.items():
         alters.append(alter_pwl(f"v{p.lower()}", Wave(vdd if high else 0.0, vdd, span)))

@@ -85,7 +85,8 @@ def key_name(key) -> str:
     return f"{cell} {rel}->{pin} {ttype}{w} {tname}"
 
 
-def main_job(spec, build: Path | None = None, workers: int | None = None, write_outputs: bool = True) -> dict:
+def main_job(spec, build: Path | None = None, workers: int | None = None, write_outputs: bool = True,
+             cache: Path | None = None) -> dict:
     t0 = time.time()
     build = Path(build or ROOT / "build" / spec.corner)
     build.mkdir(parents=True, exist_ok=True)
@@ -94,7 +95,8 @@ def main_job(spec, build: Path | None = None, workers: int | None = None, write_
     netlists = extract_all([c.name for c in spec.cells], spec.pdk_root, build / "layout", pdk=spec.pdk,
                            library=spec.library)
     print(f"[run] extracted and LVS-clean: {', '.join(sorted(netlists))}", flush=True)
-    sim = Simulator(build / "runs", build / "cache", workers if workers is not None else spec.workers)
+    sim = Simulator(build / "runs", Path(cache) if cache else build / "cache",
+                    workers if workers is not None else spec.workers)
     out = characterise(spec, netlists, sim)
     stats, misses, classes = judge_tables(spec, out)
     leave_out = {k for k, _ in misses}
@@ -121,6 +123,18 @@ def main_job(spec, build: Path | None = None, workers: int | None = None, write_
                                f"extracted with Magic from the kit's layouts. Arcs whose kit comparison "
                                f"missed are left out; see UNMET.md."))
         summary["liberty"] = str(lib_path.relative_to(ROOT)) if lib_path.is_relative_to(ROOT) else str(lib_path)
+        # Every measured table, those that missed the kit gate too: for the tool-chain checks that
+        # compare OpenSTA and playback with our own simulation (recovery slack, setup playback).
+        # Not a library to time designs with.
+        ung = lib_path.parent / "ungated" / lib_path.name
+        ung.parent.mkdir(parents=True, exist_ok=True)
+        all_cells = build_cells(spec, out, leave_out={k for k, r in misses if r.startswith("not measured")})
+        write_liberty(ung, header, all_cells, spec.library_name + "__ungated",
+                      comment=(f"NOT FOR TIMING DESIGNS. Written by heldreset-tables, run {name}: every table "
+                               f"measured, including the arcs that missed the kit gate and are left out of "
+                               f"{lib_path.name}. For checks of OpenSTA and playback against our own "
+                               f"simulation only."))
+        summary["ungated_liberty"] = str(ung.relative_to(ROOT)) if ung.is_relative_to(ROOT) else str(ung)
         from .report import write_report
         write_report(spec, summary, lib_path)
     (build / "summary.json").write_text(json.dumps(summary, indent=1, default=str))

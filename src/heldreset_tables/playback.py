@@ -44,8 +44,10 @@ from . import kit
 
 # Delays and transitions must agree within 3 %.  The playback uses the same netlist, models and time
 # step (tran 1p <tstop> 0 2p) as the characteriser, so only the stimulus construction and the
-# interpolation of crossings differ.  3 % is well inside a factor of 2 and below the rise/fall
-# difference at the default points (DEFAULT_POINTS), so a swapped table shows up.
+# interpolation of crossings differ; against the written library the largest difference seen here
+# was 0.13 %, while a stimulus history effect (see _comb_arc) reached 2.3 %.  3 % is well inside a
+# factor of 2; tests/test_playback.py checks that at some default point of every arc rise and fall
+# differ by more than the two tolerances, so a swapped table shows up.
 DELAY_REL_TOL = 0.03
 # Floor for very small values (ns): crossings are interpolated on a 2 ps maximum step.
 DELAY_ABS_TOL_NS = 0.001
@@ -57,8 +59,10 @@ DELAY_ABS_TOL_NS = 0.001
 MARGIN_ABS_NS = 0.005
 MARGIN_REL = 0.05
 
-# Pin capacitance must agree within 5 % (charge integration over a ramp and a settling window;
-# the result depends a little on the ramp's slew and on how long the charge is integrated).
+# Pin capacitance must agree within 5 %.  For the dfrtp_1 CLK pin (0.1 ns ramp) the rise charge
+# from ngspice's meas integ here and from a trapezoid over a deck's saved points differed by 1.5 %;
+# the ramp-only charge changed by 7 % between slews of 0.05 ns and 0.1 ns, and a fall ramp starting
+# the instant the rise ramp ended gave 10 % less than one starting 0.1 ns or more later.
 CAP_REL_TOL = 0.05
 
 # Criteria from spec/tt.toml [criteria] and [constraint_runs] (tests/test_playback.py checks they
@@ -71,10 +75,14 @@ PUSHOUT_TYPES = ("setup_rising", "hold_rising", "recovery_rising")
 
 # Edges that only set up a state (not the measured edge) use this slew (ns).
 AUX_SLEW_NS = 0.01
-# Pin capacitance: ramp slew (20-80 %, ns), integration window after the ramp (ns), load on outputs (pF).
-CAP_SLEW_NS = 0.05
-CAP_WINDOW_NS = 1.0
-CAP_LOAD_PF = 0.001
+# Pin capacitance is the charge the pin's source delivers during a ramp (0-100 %), over VDD: the
+# definition the characteriser uses (characterize.py: "charge integrated over the input ramp
+# itself"), at its ramp slew of 0.1 ns, since the ramp-only charge depends on the slew.
+# Each ramp starts CAP_SETTLE_NS after the previous edge so the cell's internal nodes have settled.
+# Outputs carry CAP_LOAD_PF (the spec's constraint_runs.output_load).
+CAP_SLEW_NS = 0.1
+CAP_SETTLE_NS = 1.0
+CAP_LOAD_PF = 0.0005
 
 # Grid points played back, by table shape.  Delay tables (slew x load): index 2/3 and 4/1 - neither
 # on the smallest slew nor on a diagonal, values tens of ps or more, rise and fall differing by more
@@ -96,7 +104,6 @@ TEMPLATE = Path(__file__).resolve().parents[2] / "templates" / "playback_deck.sp
 
 CAP_ATTRS = ("capacitance", "rise_capacitance", "fall_capacitance")
 DELAY_TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-CONSTRAINT_TABLE_NAMES = ("rise_constraint", "fall_constraint")
 
 # Cells this module has decks for, and the pin roles of the flip-flop.
 DFF_CELLS = {"sky130_fd_sc_hd__dfrtp_1": {"clk": "CLK", "d": "D", "rb": "RESET_B", "q": "Q"}}
@@ -607,9 +614,10 @@ class _Ids:
 
 
 def _delay_player(ctx: _Ctx, arc: _Arc, ids: _Ids, make_run, entries: list[Entry]):
-    """Shared part of delay arcs: one run per point gives every table of the arc at that point.
-    make_run(run id, slew, load, settle) -> (run, spec) where spec maps each table to
-    (meas name, rail-check meas name, rail high?) and 'pre' to (meas name, level high?)."""
+    """Shared part of delay arcs: the runs of one point give every table of the arc at that point.
+    make_run(ids, slew, load, settle) -> (runs, spec) where spec maps each table to
+    (run id, meas name, rail-check meas name, rail high?) and "pre" to a list of
+    (run id, meas name, level high?) checks of the state the stimulus sets before the edge."""
     runs, jobs = [], []
     tables = {}
     errors = []
@@ -631,38 +639,36 @@ def _delay_player(ctx: _Ctx, arc: _Arc, ids: _Ids, make_run, entries: list[Entry
         trs = [v for k, (v, _) in written.items() if "transition" in k]
         settle = min(max(1.0, 6 * max(trs + [0.0])), 20.0)
         try:
-            run, spec = make_run(ids(), iv["index_1"], iv["index_2"], settle)
+            prun, spec = make_run(ids, iv["index_1"], iv["index_2"], settle)
         except ValueError as ex:
             errors += [_result(e, index=pt, index_values=iv, detail=f"stimulus: {ex}") for e in entries]
             continue
-        runs.append(run)
-        jobs.append((pt, iv, written, run, spec))
+        runs += prun
+        jobs.append((pt, iv, written, spec))
 
     def evaluate(vals):
         res = list(errors)
-        for pt, iv, written, run, spec in jobs:
-            pre_ok, pre_detail = True, ""
-            if "pre" in spec:
-                name, high = spec["pre"]
+        for pt, iv, written, spec in jobs:
+            pre = {}
+            for rid, name, high in spec["pre"]:
                 try:
-                    v = vals(run.rid, name)
+                    v = vals(rid, name)
                     if not _at_rail(v, high, ctx.th.vdd):
-                        pre_ok = False
-                        pre_detail = (f"output starts at {v:.3f} V, not at the {'high' if high else 'low'} "
-                                      f"rail the stimulus should set; ")
+                        pre[rid] = (f"output starts at {v:.3f} V, not at the {'high' if high else 'low'} "
+                                    f"rail the stimulus should set; ")
                 except _Missing as ex:
-                    pre_ok, pre_detail = False, f"{ex}; "
+                    pre[rid] = f"{ex}; "
             for e in entries:
                 if e.table not in written:
                     continue
                 w = written[e.table][0]
                 tol = delay_tolerance(w)
-                name, rail_name, rail_high = spec[e.table]
-                r = _result(e, index=pt, index_values=iv, written=w, tolerance=tol, runs={"run": run.rid})
-                detail = pre_detail
-                ok = pre_ok
+                rid, name, rail_name, rail_high = spec[e.table]
+                r = _result(e, index=pt, index_values=iv, written=w, tolerance=tol, runs={"run": rid})
+                detail = pre.get(rid, "")
+                ok = rid not in pre
                 try:
-                    rail_v = vals(run.rid, rail_name)
+                    rail_v = vals(rid, rail_name)
                     r["rail"] = {"expected": ctx.th.vdd if rail_high else 0.0, "measured": rail_v}
                     if not _at_rail(rail_v, rail_high, ctx.th.vdd):
                         ok = False
@@ -672,7 +678,7 @@ def _delay_player(ctx: _Ctx, arc: _Arc, ids: _Ids, make_run, entries: list[Entry
                     ok = False
                     detail += f"{ex}; "
                 try:
-                    m = vals(run.rid, name) * 1e9
+                    m = vals(rid, name) * 1e9
                     r["measured"] = m
                     if not judge_delay(w, m):
                         ok = False
@@ -744,33 +750,40 @@ def _comb_arc(ctx: _Ctx, cell: _CellInfo, arc: _Arc, ids: _Ids, entries: list[En
     # The input edge that makes the output rise follows from the written sense.
     rise_first = arc.timing_sense == "positive_unate"
 
-    def make_run(rid, slew, load, settle):
+    def make_run(ids, slew, load, settle):
+        # One run per output edge, each from the DC operating point: a cell with a transistor stack
+        # (nand2 B) keeps the stack's inner node from a previous edge for longer than a settle time;
+        # with the output-rise edge first in the same run, the nand2 B fall delay and fall transition
+        # measured here were up to 2.3 % off the values measured from the operating point.
         full = max(th.full(slew, True), th.full(slew, False))
         t1 = 0.2 + full
-        t2 = t1 + full + settle
-        tstop = t2 + full + settle
-        w = Pwl(th, high=not rise_first)
-        (w.rise if rise_first else w.fall)(t1, slew)
-        (w.fall if rise_first else w.rise)(t2, slew)
-        waves = {inp: w}
-        for p, lvl in side.items():
-            waves[_node(p)] = Pwl(th, high=bool(lvl))
-        td1, td2 = t1 - full - 0.005, t2 - full - 0.005
-        meas = {
-            "pre": m_find(out, td1 - 0.01),
-            "cr": m_delay(inp, rise_first, th.in_rise * th.vdd if rise_first else th.in_fall * th.vdd,
-                          out, True, th.out_rise * th.vdd, td1),
-            "rt": m_delay(out, True, th.lo_rise * th.vdd, out, True, th.hi_rise * th.vdd, td1),
-            "mid": m_find(out, td2 - 0.01),
-            "cf": m_delay(inp, not rise_first, th.in_fall * th.vdd if rise_first else th.in_rise * th.vdd,
-                          out, False, th.out_fall * th.vdd, td2),
-            "ft": m_delay(out, False, th.hi_fall * th.vdd, out, False, th.lo_fall * th.vdd, td2),
-            "end": m_find(out, tstop - 0.01),
-        }
-        run = Run(rid, waves, load, tstop, meas)
-        spec = {"pre": ("pre", False), "cell_rise": ("cr", "mid", True), "rise_transition": ("rt", "mid", True),
-                "cell_fall": ("cf", "end", False), "fall_transition": ("ft", "end", False)}
-        return run, spec
+        tstop = t1 + full + settle
+        td = t1 - full - 0.005
+        runs, spec = [], {"pre": []}
+        for out_rise in (True, False):
+            in_rise = out_rise == rise_first             # the input edge that makes this output edge
+            rid = ids()
+            w = Pwl(th, high=not in_rise)
+            w.edge(t1, slew, in_rise)
+            waves = {inp: w}
+            for p, lvl in side.items():
+                waves[_node(p)] = Pwl(th, high=bool(lvl))
+            in_th = (th.in_rise if in_rise else th.in_fall) * th.vdd
+            if out_rise:
+                meas = {"pre": m_find(out, td - 0.01),
+                        "d": m_delay(inp, in_rise, in_th, out, True, th.out_rise * th.vdd, td),
+                        "t": m_delay(out, True, th.lo_rise * th.vdd, out, True, th.hi_rise * th.vdd, td),
+                        "end": m_find(out, tstop - 0.01)}
+                spec.update({"cell_rise": (rid, "d", "end", True), "rise_transition": (rid, "t", "end", True)})
+            else:
+                meas = {"pre": m_find(out, td - 0.01),
+                        "d": m_delay(inp, in_rise, in_th, out, False, th.out_fall * th.vdd, td),
+                        "t": m_delay(out, False, th.hi_fall * th.vdd, out, False, th.lo_fall * th.vdd, td),
+                        "end": m_find(out, tstop - 0.01)}
+                spec.update({"cell_fall": (rid, "d", "end", False), "fall_transition": (rid, "t", "end", False)})
+            spec["pre"].append((rid, "pre", not out_rise))
+            runs.append(Run(rid, waves, load, tstop, meas))
+        return runs, spec
 
     runs, ev = _delay_player(ctx, arc, ids, make_run, entries)
     return runs, lambda vals: pre_errors + ev(vals)
@@ -783,7 +796,6 @@ class _Dff:
     """Stimulus timelines of the flip-flop with active-low reset.  Nodes: clk, d, rb, q."""
 
     def __init__(self, ctx: _Ctx, roles: dict):
-        self.ctx = ctx
         self.th = ctx.th
         self.roles = dict(roles)
         self.n = {k: _node(v) for k, v in roles.items()}
@@ -798,8 +810,8 @@ class _Dff:
     def full(self, slew):
         return max(self.th.full(slew, True), self.th.full(slew, False))
 
-    def q_high_first(self, d: Pwl, clk: Pwl):
-        """Clock a 1 in: D must be high from the start; CLK pulses at 0.5 .. 1.0 ns."""
+    def q_high_first(self, clk: Pwl):
+        """Clock a 1 in (D must be high from the start): CLK pulses at 0.5 .. 1.0 ns."""
         clk.rise(0.5, AUX_SLEW_NS).fall(1.0, AUX_SLEW_NS)
 
     # measurements
@@ -812,7 +824,8 @@ class _Dff:
 def _dff_delay_arc(ctx: _Ctx, dff: _Dff, arc: _Arc, ids: _Ids, entries: list[Entry]):
     th, n = ctx.th, dff.n
     if arc.timing_type == "rising_edge":
-        def make_run(rid, slew, load, settle):
+        def make_run(ids, slew, load, settle):
+            rid = ids()
             full = dff.full(slew)
             rb = dff.released()
             d = Pwl(th, True)
@@ -834,17 +847,18 @@ def _dff_delay_arc(ctx: _Ctx, dff: _Dff, arc: _Arc, ids: _Ids, entries: list[Ent
                 "ft": m_delay(n["q"], False, th.hi_fall * th.vdd, n["q"], False, th.lo_fall * th.vdd, a2),
                 "end": m_find(n["q"], tstop - 0.01),
             }
-            spec = {"pre": ("pre", False), "cell_rise": ("cr", "mid", True),
-                    "rise_transition": ("rt", "mid", True), "cell_fall": ("cf", "end", False),
-                    "fall_transition": ("ft", "end", False)}
-            return Run(rid, dff.waves(clk, d, rb), load, tstop, meas), spec
+            spec = {"pre": [(rid, "pre", False)], "cell_rise": (rid, "cr", "mid", True),
+                    "rise_transition": (rid, "rt", "mid", True), "cell_fall": (rid, "cf", "end", False),
+                    "fall_transition": (rid, "ft", "end", False)}
+            return [Run(rid, dff.waves(clk, d, rb), load, tstop, meas)], spec
     else:  # clear
-        def make_run(rid, slew, load, settle):
+        def make_run(ids, slew, load, settle):
+            rid = ids()
             full = dff.full(slew)
             rb = dff.released()
             d = Pwl(th, True)
             clk = Pwl(th, False)
-            dff.q_high_first(d, clk)
+            dff.q_high_first(clk)
             t1 = 3.0 + full
             rb.fall(t1, slew)
             tstop = t1 + full + settle
@@ -855,16 +869,18 @@ def _dff_delay_arc(ctx: _Ctx, dff: _Dff, arc: _Arc, ids: _Ids, entries: list[Ent
                 "ft": m_delay(n["q"], False, th.hi_fall * th.vdd, n["q"], False, th.lo_fall * th.vdd, a1 - 0.005),
                 "end": m_find(n["q"], tstop - 0.01),
             }
-            spec = {"pre": ("pre", True), "cell_fall": ("cf", "end", False), "fall_transition": ("ft", "end", False)}
-            return Run(rid, dff.waves(clk, d, rb), load, tstop, meas), spec
+            spec = {"pre": [(rid, "pre", True)], "cell_fall": (rid, "cf", "end", False),
+                    "fall_transition": (rid, "ft", "end", False)}
+            return [Run(rid, dff.waves(clk, d, rb), load, tstop, meas)], spec
     return _delay_player(ctx, arc, ids, make_run, entries)
 
 
 def _dff_constraint_run(dff: _Dff, rid: str, ttype: str, table: str, x: float, s1: float, s2: float,
                         pulsed: str | None = None) -> tuple:
     """One constraint run.  x: the constraint value played (ns, the spec's sign convention); s1, s2:
-    index_1 and index_2 slews; pulsed: for min_pulse_width, the role of the pulsed pin ("clk", "rb").  Returns (run, kind, info): kind "pushout" (info: pre level, intended
-    Q level) or "stay_low" (removal) or "ends" (pulse width, info: pre level, intended level)."""
+    index_1 and index_2 slews; pulsed: for min_pulse_width, the role of the pulsed pin ("clk", "rb").
+    Returns (run, kind, (level of Q before the tested edge, intended final level of Q)); kind is
+    "pushout" (setup, hold, recovery), "stay_low" (removal) or "ends" (pulse widths)."""
     th, n = dff.th, dff.n
     load = CONSTRAINT_LOAD_PF
     rb = dff.released()
@@ -879,7 +895,7 @@ def _dff_constraint_run(dff: _Dff, rid: str, ttype: str, table: str, x: float, s
             if capture:
                 t0 = 0.5                                   # Q cleared, D low
             else:
-                dff.q_high_first(d, clk)                   # Q = 1, D high
+                dff.q_high_first(clk)                      # Q = 1, D high
                 t0 = 1.3
             tc = max(t0 + x + fd, t0 + fc, 2.5) + fc
             (d.rise if capture else d.fall)(tc - x, sd)
@@ -892,7 +908,7 @@ def _dff_constraint_run(dff: _Dff, rid: str, ttype: str, table: str, x: float, s
                 t0 = 0.6
             else:
                 d = Pwl(th, True)
-                dff.q_high_first(d, clk)                   # Q = 1
+                dff.q_high_first(clk)                      # Q = 1
                 d.fall(1.5, AUX_SLEW_NS)                   # then D low (captured as 0)
                 t0 = 1.6
             tc = max(t0 - x + fd, t0 + fc, t0 + REF_DISTANCE_NS) + fc
@@ -933,18 +949,18 @@ def _dff_constraint_run(dff: _Dff, rid: str, ttype: str, table: str, x: float, s
                                                                  ("clk", "fall_constraint"),
                                                                  ("rb", "fall_constraint")):
             raise ValueError(f"no pulse-width deck for {table} of the {pulsed} pin")
-        if pulsed == "clk" and table == "rise_constraint":   # CLK high pulse, D = 1, Q cleared: Q ends high
+        if pulsed == "clk" and table == "rise_constraint":  # CLK high pulse, D = 1 from cleared Q
             t1 = 2.0 + f
             clk.rise(t1, s1).fall(t1 + x, s1)
             pre, want = False, True
-        elif pulsed == "clk":   # CLK low pulse after Q = 1, D = 0
+        elif pulsed == "clk":                              # CLK low pulse after Q = 1, D = 0
             clk.rise(0.5, AUX_SLEW_NS)
             d.fall(1.0, AUX_SLEW_NS)
             t1 = 2.5 + f
             clk.fall(t1, s1).rise(t1 + x, s1)
             pre, want = True, False
         else:                                              # RESET_B low pulse from Q = 1, CLK low
-            dff.q_high_first(d, clk)
+            dff.q_high_first(clk)
             t1 = 2.5 + f
             rb.fall(t1, s1).rise(t1 + x, s1)
             pre, want = True, False
@@ -1050,8 +1066,9 @@ def _dff_constraint_arc(ctx: _Ctx, dff: _Dff, arc: _Arc, ids: _Ids, entries: lis
 
 
 def _cap_player(ctx: _Ctx, cell: _CellInfo, ids: _Ids, states: dict, out: str, entries: list[Entry]):
-    """One run per pin: the pin rises then falls with CAP_SLEW_NS; the charge its source delivers
-    during each ramp and CAP_WINDOW_NS after it, over VDD, is the rise / fall capacitance.  The
+    """One run per pin: the pin rises, then CAP_SETTLE_NS later falls, with slew CAP_SLEW_NS, the
+    other inputs held at `states`.  The charge its source delivers from the start to the end of each
+    ramp (ngspice meas integ of the source current), over VDD, is the rise / fall capacitance; the
     written 'capacitance' is compared with the mean of the two."""
     th = ctx.th
     runs, jobs = [], []
@@ -1063,16 +1080,16 @@ def _cap_player(ctx: _Ctx, cell: _CellInfo, ids: _Ids, states: dict, out: str, e
         if pin not in states:
             errors += [_result(e, detail=f"no capacitance deck for pin {pin}") for e in es]
             continue
-        f = max(th.full(CAP_SLEW_NS, True), th.full(CAP_SLEW_NS, False))
-        t1 = 0.3 + f
-        t2 = t1 + f + CAP_WINDOW_NS
-        tstop = t2 + f + CAP_WINDOW_NS
-        waves = {_node(pin): Pwl(th, False).rise(t1, CAP_SLEW_NS).fall(t2, CAP_SLEW_NS)}
+        fr, ff = th.full(CAP_SLEW_NS, True), th.full(CAP_SLEW_NS, False)
+        t1 = CAP_SETTLE_NS + fr
+        t2 = t1 + max(fr, ff) + CAP_SETTLE_NS
+        tstop = t2 + ff + 0.2
+        wave = Pwl(th, False).rise(t1, CAP_SLEW_NS).fall(t2, CAP_SLEW_NS)
+        (_, _), (r0, _), (r1, _), (f0, _), (f1, _) = wave.points
+        waves = {_node(pin): wave}
         for p, lvl in states[pin].items():
             waves[_node(p)] = Pwl(th, bool(lvl))
-        a1, a2 = t1 - f - 0.001, t2 - f - 0.001
-        meas = {"qr": m_integ_current(_node(pin), a1, a1 + f + CAP_WINDOW_NS),
-                "qf": m_integ_current(_node(pin), a2, a2 + f + CAP_WINDOW_NS)}
+        meas = {"qr": m_integ_current(_node(pin), r0, r1), "qf": m_integ_current(_node(pin), f0, f1)}
         run = Run(ids(), waves, CAP_LOAD_PF, tstop, meas)
         runs.append(run)
         jobs.append((pin, es, run))
@@ -1263,7 +1280,7 @@ def playback(lib_path, netlists: dict, workdir, points=None, *, only=None) -> li
 
 def check(results: list[dict], lib_path=None) -> None:
     """Raise PlaybackError listing every failing entry; also when there are no results, and (with
-    lib_path) when an entry type written in the library has no passing playback result."""
+    lib_path) when an entry type written in the library has no playback result at all."""
     if not results:
         raise PlaybackError("playback: no entries were played back")
     bad = [r for r in results if not r.get("ok")]

@@ -46,9 +46,9 @@ TOLERANCE_NS = 1e-4
 # "Error: ...", Yosys "Warning: ..." and "ERROR: ...").
 _MESSAGE = re.compile(r"Warning|Error|ERROR")
 
-# ABC's scorr step prints this for every netlist without latches, and Yosys hands ABC the
-# combinational logic only (the flops were mapped before by dfflibmap), so every abc run prints it.
-# It is the one message the mapping run accepts; it is matched in full.
+# ABC prints this after its scorr step when the network it gets has no latches.  Yosys hands ABC the
+# combinational logic only (dfflibmap has mapped the flops before), and every counter mapping run made
+# while writing this check printed it.  It is the one message the mapping run accepts, matched in full.
 ABC_COMBINATIONAL = 'ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").'
 
 
@@ -118,8 +118,7 @@ def run_sta(tcl_file: Path, variables: dict, workdir: Path, sta: str = "sta") ->
 
 def _yosys_env() -> dict:
     env = dict(os.environ)
-    # Yosys' abc pass stalls with a long TMPDIR (and TERM unset or dumb) on this machine; a short
-    # TMPDIR avoids it.
+    # Yosys' abc pass can stall when TMPDIR is long and TERM is unset or dumb; a short TMPDIR avoids it.
     env["TMPDIR"] = "/tmp"
     return env
 
@@ -333,14 +332,16 @@ _ALL_DFF_ARCS = ("clock_to_q", "clear", "setup", "hold", "recovery", "removal", 
                  "mpw_clk_low", "mpw_reset_low", "capacitance")
 
 
-def expected_arcs(cells=None) -> dict[str, list[Arc]]:
+def expected_arcs(cells=None, *, when: dict | None = None) -> dict[str, list[Arc]]:
     """The arcs OpenSTA must list for each cell.
 
     cells: spec.Spec.cells (objects with name and arcs), or pairs (name, arcs); None means the four
     cells of spec/tt.toml with all their arcs.  dfrtp_1: CLK->Q "Reg Clk to Q" (rising_edge),
     RESET_B->Q "Reg Set/Clr" (clear), CLK->D setup and hold, CLK->RESET_B recovery and removal,
     CLK->CLK width (high ^->v and low v->^ pulses), RESET_B->RESET_B width (low pulse v->^);
-    buf_1 A->X, inv_1 A->Y, nand2_1 A->Y and B->Y, all "combinational"."""
+    buf_1 A->X, inv_1 A->Y, nand2_1 A->Y and B->Y, all "combinational".  No arc has a when condition
+    unless when maps (cell, from pin, to pin, role) to the condition as OpenSTA prints it (for
+    example {(DFF, "RESET_B", "RESET_B", "width"): "!CLK"}); a key that names no expected arc fails."""
     if cells is None:
         cells = [(DFF, _ALL_DFF_ARCS), (BUF, ("combinational",)), (INV, ("combinational",)),
                  (NAND2, ("combinational",))]
@@ -354,6 +355,13 @@ def expected_arcs(cells=None) -> dict[str, list[Arc]]:
                          if "combinational" in arcs else [])
         else:
             raise SignoffError(f"expected_arcs: no arc list known for cell {name!r}")
+    for key, cond in (when or {}).items():
+        cell, f, t, role = key
+        hits = [i for i, a in enumerate(out.get(cell, [])) if (a.from_pin, a.to_pin, a.role) == (f, t, role)]
+        if len(hits) != 1:
+            raise SignoffError(f"expected_arcs: when {key} names {len(hits)} expected arcs, not one")
+        a = out[cell][hits[0]]
+        out[cell][hits[0]] = Arc(a.from_pin, a.to_pin, a.role, a.transitions, cond)
     return out
 
 
@@ -825,6 +833,10 @@ def parse_recovery_report(text: str, *, reset_pin: str = "RESET_B", clk_pin: str
         if cur is None:
             if line.strip() == "":
                 continue
+            if line == "No paths found.":
+                raise SignoffError(f"sta report_checks: no recovery check path to {cur_flop}/{reset_pin} "
+                                   f"(OpenSTA: 'No paths found.'; a library without a recovery_rising arc "
+                                   f"on {reset_pin} gives this)")
             raise SignoffError(f"sta report_checks: output line {n}: not recognised: {line!r}")
         cur.append((n, line))
     if not done:

@@ -56,9 +56,10 @@ class Circuit:
     includes: tuple                    # files whose content is part of the cache key (netlists, models)
     alterable: tuple = ()              # every element a run must set (an `alter` persists in the process)
 
-    def render(self, control: str) -> str:
+    def render(self, control: str, override: dict | None = None) -> str:
         text = (TEMPLATES / self.template).read_text()
         vals = dict(self.values)
+        vals.update(override or {})
         vals["control"] = control
         try:
             return text.format(**vals)
@@ -106,9 +107,17 @@ def file_hash(path) -> str:
 
 
 def run_key(run: Run) -> str:
+    """Hash of the deck rendered for this one run, with the netlist named by its content (so that
+    the same netlist in another run folder hits), and of the path and content of every other file
+    the deck includes (the models)."""
     h = hashlib.sha256()
-    h.update(run.circuit.render(run.control("run.raw")).encode())
+    vals = dict(run.circuit.values)
+    net = vals.get("netlist")
+    override = {"netlist": "sha256:" + file_hash(net)} if net else {}
+    h.update(run.circuit.render(run.control("run.raw"), override).encode())
     for inc in run.circuit.includes:
+        if inc == net:
+            continue
         h.update(str(inc).encode())
         h.update(file_hash(inc).encode())
     return h.hexdigest()

@@ -9,9 +9,12 @@ Two independent numbers are made for the arrival time at FF2/D, once for a risin
 falling D:
 
 * OpenSTA on the written Liberty (run_sta): tests/cases/timed_path.v, tcl/timed_path.tcl, a clock of
-  STA_PERIOD_NS, ``report_checks -rise_to/-fall_to FF2/D``.  Every line OpenSTA prints is parsed
-  (parse_sta_log); an unknown line, a Warning or Error line, a missing report or a run that does not
-  reach its end marker is a TimedPathError.
+  STA_PERIOD_NS, ``report_checks -rise_to/-fall_to FF2/D -unconstrained``.  With a setup arc on
+  dfrtp_1/D the report is the usual constrained one; a library that leaves that arc out (the run
+  tt_025C_1v80-20261217T0816Z did: its setup tables missed the kit gate) has no check at FF2/D, and
+  OpenSTA reports the same data path as unconstrained.  Both forms are parsed; the arrival is the
+  same.  Every line OpenSTA prints is parsed (parse_sta_log); an unknown line, a Warning or Error
+  line, a missing report or a run that does not reach its end marker is a TimedPathError.
 * One ngspice transient of the extracted netlists (simulate): templates/timed_path.sp, clock edges
   with the spec slew (a slew s is the 20-80 % time, so the ramp spans the rails in s / 0.6), D1
   toggled so that Q1 rises at one clock edge and falls at the next.  The arrival is the time of
@@ -20,8 +23,9 @@ falling D:
 
 check_timed_path compares them: the path's first arc must be FF1's CLK -> Q, its pins and edges must
 be the expected ones (STA's D-rise path has Q1 rising, as the simulated D-rise has), every reported
-load must equal the Liberty pin capacitances plus the wire load, and each arrival must lie within
-the tolerance of the simulated one (|sta - sim| / sim <= tolerance).
+load must equal the Liberty pin capacitances plus the wire load, the clock slew at FF1/CLK must be
+the spec's, and each of the two D arrivals must lie within the tolerance of the simulated one
+(|sta - sim| / sim <= tolerance).  The arrivals at Q1 and n1 are reported beside them, not gated.
 
 Times in this module are in ns and capacitances in pF unless a name ends in _s or _f.
 """
@@ -102,6 +106,7 @@ _SLACK_DESC = re.compile(r"^slack \((MET|VIOLATED)\)$")
 _HEADER = re.compile(r"^\s+Cap\s+Slew\s+Delay\s+Time\s+Description\s*$")
 _DASHES = re.compile(r"^-{20,}$")
 _MARK = re.compile(r"^HRT-(BEGIN|END) (rise|fall)$")
+UNCONSTRAINED = "(Path is unconstrained)"
 
 
 def _columns(header: str) -> dict:
@@ -172,40 +177,56 @@ def _parse_report(lines: list[str], edge: str) -> dict:
     missing = [k for k, v in keys.items() if v not in head]
     if missing:
         raise TimedPathError(f"{where}: {', '.join(missing)} missing")
+    if head["type"] != "max":
+        raise TimedPathError(f"{where}: path type {head['type']!r}, expected max")
     cols = _columns(lines[i])
     i += 1
-    rows, dash_lines, blanks = [], 0, 0
+    rows, dash_lines = [], 0
     for line in lines[i:]:
         if _DASHES.match(line):
             dash_lines += 1
         elif not line.strip():
-            blanks += 1
+            continue
+        elif line == UNCONSTRAINED:
+            rows.append({"kind": "unconstrained"})
         else:
             rows.append(_parse_row(line, cols, where))
     kinds = [r["kind"] for r in rows]
-    if kinds.count("data arrival time") != 2 or kinds.count("data required time") != 2 or kinds.count("slack") != 1:
-        raise TimedPathError(f"{where}: not one complete path (arrival, required and slack lines: "
-                             f"{kinds.count('data arrival time')}, {kinds.count('data required time')}, "
-                             f"{kinds.count('slack')})")
-    if dash_lines != 3:
-        raise TimedPathError(f"{where}: {dash_lines} separator lines, expected 3")
-    if kinds[-1] != "slack":
-        raise TimedPathError(f"{where}: report does not end with the slack line")
+    counts = tuple(kinds.count(k) for k in ("data arrival time", "data required time", "slack", "unconstrained"))
+    constrained = counts == (2, 2, 1, 0) and dash_lines == 3 and kinds[-1] == "slack"
+    unconstrained = counts == (1, 0, 0, 1) and dash_lines == 2 and kinds[-1] == "unconstrained"
+    if not (constrained or unconstrained):
+        raise TimedPathError(f"{where}: not one complete path (arrival, required, slack, unconstrained lines "
+                             f"{counts}, {dash_lines} separator lines)")
     first_arrival = kinds.index("data arrival time")
     launch = rows[:first_arrival]
-    if len(launch) < 3 or launch[0]["kind"] != "clock" or launch[1]["kind"] != "clock network delay (ideal)":
-        raise TimedPathError(f"{where}: the path does not start at an ideal clock")
-    pins = [r for r in launch[2:] if r["kind"] == "pin"]
-    if len(pins) != len(launch) - 2:
+    if constrained:
+        # launching clock edge, then its ideal network delay, then the data path
+        if len(launch) < 3 or launch[0]["kind"] != "clock" or launch[1]["kind"] != "clock network delay (ideal)":
+            raise TimedPathError(f"{where}: the path does not start at an ideal clock")
+        clock = {"clock": launch[0]["clock"], "clock_edge": launch[0]["clock_edge"],
+                 "clock_slew": launch[0]["slew"], "clock_time": launch[0]["time"]}
+        launch = launch[2:]
+    else:
+        # an unconstrained path starts at the clock pin of the launching flop
+        if head["group"] != "unconstrained":
+            raise TimedPathError(f"{where}: unconstrained path in group {head['group']!r}")
+        m = re.search(r"clocked by (\S+)\)$", head["startpoint"])
+        if not launch or launch[0]["kind"] != "pin" or not m:
+            raise TimedPathError(f"{where}: the unconstrained path does not start at a clocked flop")
+        clock = {"clock": m.group(1), "clock_edge": {"^": "rise", "v": "fall"}[launch[0]["edge"]],
+                 "clock_slew": launch[0]["slew"], "clock_time": launch[0]["time"]}
+    pins = [r for r in launch if r["kind"] == "pin"]
+    if len(pins) != len(launch):
         raise TimedPathError(f"{where}: the data path has lines that are not pins")
     arrival = rows[first_arrival]["time"]
     if not pins or abs(pins[-1]["time"] - arrival) > 1e-6:
         raise TimedPathError(f"{where}: data arrival time {arrival} is not the time of the last pin")
     return {"startpoint": head["startpoint"], "endpoint": head["endpoint"], "group": head["group"],
-            "path_type": head["type"], "clock": launch[0]["clock"], "clock_edge": launch[0]["clock_edge"],
-            "clock_slew": launch[0]["slew"], "clock_time": launch[0]["time"],
+            "path_type": head["type"], "constrained": constrained, **clock,
             "pins": [{k: r[k] for k in ("pin", "cell", "edge", "cap", "slew", "delay", "time")} for r in pins],
-            "arrival": arrival, "slack": rows[-1]["time"], "met": rows[-1]["met"]}
+            "arrival": arrival, "slack": rows[-1]["time"] if constrained else None,
+            "met": rows[-1]["met"] if constrained else None}
 
 
 def parse_sta_log(text: str) -> dict:

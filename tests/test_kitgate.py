@@ -1,0 +1,101 @@
+"""The per-class kit gate: just past its limit on each side, one class failing while the rest pass,
+garbled input, medians on unequal inputs in both orders."""
+import numpy as np
+import pandas as pd
+import pytest
+
+from heldreset_tables import kitgate
+from heldreset_tables.kitgate import KitGateError, class_medians, gate, rel_err
+from heldreset_tables.model import Table
+
+BOUND = 0.10
+
+
+def frame(errors_by_class: dict) -> pd.DataFrame:
+    """Points whose relative errors are exactly the given values (kit value 1.0; ours 1+e or 1-e)."""
+    rows = []
+    for cls, errs in errors_by_class.items():
+        for n, e in enumerate(errs):
+            kit = 1.0
+            ours = kit + e
+            rows.append(dict(cell="c", pin="p", related_pin="r", timing_type="t", when="", table="x", cls=cls,
+                             i=n, j=0, index_1=0.0, index_2=0.0, ours=ours, kit=kit,
+                             rel_err=float(rel_err(ours, kit))))
+    return pd.DataFrame(rows)
+
+
+ALL_OK = {c: [0.02, 0.05, 0.08] for c in kitgate.CLASSES}
+
+
+def test_all_classes_within_bound_pass():
+    cm = gate(frame(ALL_OK), BOUND)
+    assert set(cm.index) == set(kitgate.CLASSES)
+
+
+@pytest.mark.parametrize("cls", kitgate.CLASSES)
+@pytest.mark.parametrize("sign", [+1, -1], ids=["ours_above_kit", "ours_below_kit"])
+def test_one_class_just_past_the_limit_fails_alone(cls, sign):
+    errs = dict(ALL_OK)
+    errs[cls] = [sign * 0.02, sign * 0.1002, sign * 0.30]          # median 10.02 %
+    with pytest.raises(KitGateError) as e:
+        gate(frame(errs), BOUND)
+    msg = str(e.value)
+    assert f"{cls}: median 10.02 %" in msg
+    others = [c for c in kitgate.CLASSES if c != cls]
+    assert not any(f"{c}: median" in msg for c in others)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_just_inside_the_limit_passes(sign):
+    errs = dict(ALL_OK)
+    errs["recovery"] = [sign * 0.02, sign * 0.0998, sign * 0.30]   # median 9.98 %
+    gate(frame(errs), BOUND)
+
+
+def test_class_bound_from_spec_applies_to_its_class_only():
+    errs = dict(ALL_OK)
+    errs["setup"] = [0.15, 0.15, 0.15]
+    gate(frame(errs), BOUND, {"setup": (0.20, "measured reason")})
+    errs["hold"] = [0.15, 0.15, 0.15]
+    with pytest.raises(KitGateError, match="hold"):
+        gate(frame(errs), BOUND, {"setup": (0.20, "measured reason")})
+
+
+def test_garbled_inputs_fail():
+    with pytest.raises(KitGateError, match="no point"):
+        gate(pd.DataFrame(), BOUND)
+    df = frame(ALL_OK)
+    df.loc[3, "rel_err"] = np.nan
+    with pytest.raises(KitGateError, match="not a number"):
+        gate(df, BOUND)
+    df = frame(ALL_OK)
+    df.loc[3, "rel_err"] = np.inf                                  # a kit value of 0
+    with pytest.raises(KitGateError, match="not a number"):
+        gate(df, BOUND)
+    with pytest.raises(KitGateError, match="no written point for class"):
+        gate(frame({"delay": [0.01]}), BOUND, required=("delay", "recovery"))
+
+
+def test_medians_on_unequal_inputs_in_both_orders():
+    a = frame({"delay": [0.01, 0.09, 0.30], "clear": [0.5, 0.02]})
+    b = a.iloc[::-1].reset_index(drop=True)
+    for df in (a, b):
+        cm = class_medians(df)
+        assert cm.loc["delay", "median"] == pytest.approx(0.09)
+        assert cm.loc["delay", "max"] == pytest.approx(0.30)
+        assert cm.loc["clear", "median"] == pytest.approx(0.26)
+        assert cm.loc["clear", "max"] == pytest.approx(0.5)
+
+
+def test_table_rows_need_the_kit_grid():
+    ours = Table("vio_3_3_1", [0.01, 0.5, 1.5], np.ones((3, 3)), [0.01, 0.5, 1.5])
+    kit = Table("vio_3_3_1", [0.01, 0.5, 1.5], np.ones((3, 3)), [0.01, 0.6, 1.5])
+    with pytest.raises(KitGateError, match="grid differs"):
+        kitgate.table_rows("c", "D", "CLK", "setup_rising", None, "rise_constraint", ours, kit)
+
+
+def test_relative_error_is_against_the_kit_value():
+    assert rel_err(1.1, 1.0) == pytest.approx(0.1)
+    assert rel_err(-0.9, -1.0) == pytest.approx(0.1)
+    assert rel_err(0.5, 1.0) == pytest.approx(0.5)        # a factor of 2 low
+    assert rel_err(2.0, 1.0) == pytest.approx(1.0)        # a factor of 2 high

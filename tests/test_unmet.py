@@ -1,0 +1,56 @@
+"""UNMET.md is what the generator writes; each built item names a test file that exists; a garbled
+manifest or run summary fails."""
+import json
+from pathlib import Path
+
+import pytest
+
+from heldreset_tables import unmet
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_committed_unmet_is_what_the_generator_writes():
+    assert (ROOT / "UNMET.md").read_text() == unmet.render(unmet.rows())
+
+
+def test_built_items_name_existing_tests():
+    import tomllib
+    m = tomllib.loads((ROOT / "unmet_manifest.toml").read_text())
+    for it in m["item"]:
+        if it["status"] == "built":
+            assert (ROOT / it["test"]).is_file(), it
+
+
+def test_issue_rows_that_must_stand_until_built():
+    text = (ROOT / "UNMET.md").read_text()
+    for row in ("cell dfrtn_1", "cell dfstp_4", "cell dfbbp_1", "cell dlrtp_2", "cell sdfrtp_2", "corner ss",
+                "corner ff", "surrogate", "corner prediction", "OpenSTA cross-check on the other cells"):
+        assert f"| {row} |" in text
+
+
+def test_every_miss_of_the_run_summary_is_a_row():
+    s = json.loads((ROOT / "reports" / "tt_025C_1v80.json").read_text())
+    text = (ROOT / "UNMET.md").read_text()
+    for m in s["misses"]:
+        assert f"| arc {m['item']} (tt_025C_1v80) |" in text
+
+
+def test_garbled_manifest_and_summary_fail(tmp_path):
+    bad = tmp_path / "m.toml"
+    bad.write_text("[[item]]\nid = 'x'\nstatus = 'maybe'\n[summaries]\nfiles = []\n")
+    with pytest.raises(unmet.UnmetError, match="status"):
+        unmet.rows(bad, tmp_path)
+    bad.write_text("[[item]]\nid = 'x'\nstatus = 'not built'\n")
+    with pytest.raises(unmet.UnmetError, match="reason"):
+        unmet.rows(bad, tmp_path)
+    bad.write_text("[[item]]\nid = 'x'\nstatus = 'not built'\nreason = 'r'\n[summaries]\nfiles = ['s.json']\n")
+    (tmp_path / "s.json").write_text("{\"run\": 1")
+    with pytest.raises(unmet.UnmetError, match="cannot read the run summary"):
+        unmet.rows(bad, tmp_path)
+    (tmp_path / "s.json").write_text("{\"run\": \"r\"}")
+    with pytest.raises(unmet.UnmetError, match="lacks misses"):
+        unmet.rows(bad, tmp_path)
+    bad.write_text("not toml [")
+    with pytest.raises(unmet.UnmetError, match="cannot read the manifest"):
+        unmet.rows(bad, tmp_path)

@@ -1,11 +1,11 @@
-# heldreset-tables run tt_025C_1v80-20261217T0816Z
+# heldreset-tables run tt_025C_1v80-20261217T0830Z
 
 Spec `spec/tt.toml`, corner tt_025C_1v80, kit sky130A/sky130_fd_sc_hd. Library written: `libs/heldreset_tables__tt_025C_1v80.lib`.
 
 ## What was run
 
-- Wall time 288.3 s on 8 cores (6 ngspice workers, one thread each).
-- 1119 ngspice transients in 112 ngspice processes (models loaded once per process); 148 transients came from the cache.
+- Wall time 293.5 s on 8 cores (6 ngspice workers, one thread each).
+- 1267 ngspice transients in 119 ngspice processes (models loaded once per process); 0 transients came from the cache.
 - Cells: sky130_fd_sc_hd__dfrtp_1, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1; each extracted from the kit's layout with Magic (parasitic capacitance, cthresh 0) and LVS-clean in Netgen against the kit's netlist (no mismatch, no property error) before characterisation.
 - Grids: each table uses the index values of the kit table of the same cell, pin and arc (templates del_1_7_7, vio_3_3_1, constraint_3_0_1).
 - Bisection to 0.2 ps, at most 24 iterations a point; constraint runs load Q with 0.0005 pF.
@@ -22,7 +22,7 @@ Rail-limited pulse-width points (slew, width in ns):
 - sky130_fd_sc_hd__dfrtp_1 CLK->CLK min_pulse_width fall_constraint: (0.5, 0.833333), (1.5, 2.500000)
 - sky130_fd_sc_hd__dfrtp_1 RESET_B->RESET_B min_pulse_width when !CLK fall_constraint: (0.5, 0.833333), (1.5, 2.500000)
 
-## Error against the kit's tt tables (run tt_025C_1v80-20261217T0816Z)
+## Error against the kit's tt tables (run tt_025C_1v80-20261217T0830Z)
 
 Relative error |ours - kit| / |kit| at every written grid point; the gate is the median per class against the spec's bound.
 
@@ -34,26 +34,26 @@ Relative error |ours - kit| / |kit| at every written grid point; the gate is the
 | removal | 9 | 4.1 % | 10.0 % | 10.0 % |
 | pulse width | 9 | 0.0 % | 5.4 % | 10.0 % |
 | clear | 98 | 1.7 % | 8.3 % | 10.0 % |
-| capacitance | 21 | 1.9 % | 10.3 % | 10.0 % |
+| capacitance | 21 | 2.4 % | 5.0 % | 10.0 % |
 
 Per table (median / max):
 
 | table | class | median | max | points |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__buf_1 A capacitance | capacitance | 1.0 % | 1.0 % | 1 |
-| sky130_fd_sc_hd__buf_1 A fall_capacitance | capacitance | 3.0 % | 3.0 % | 1 |
-| sky130_fd_sc_hd__buf_1 A rise_capacitance | capacitance | 0.8 % | 0.8 % | 1 |
+| sky130_fd_sc_hd__buf_1 A capacitance | capacitance | 1.2 % | 1.2 % | 1 |
+| sky130_fd_sc_hd__buf_1 A fall_capacitance | capacitance | 2.7 % | 2.7 % | 1 |
+| sky130_fd_sc_hd__buf_1 A rise_capacitance | capacitance | 0.3 % | 0.3 % | 1 |
 | sky130_fd_sc_hd__buf_1 A->X combinational cell_fall | delay | 9.6 % | 17.8 % | 49 |
 | sky130_fd_sc_hd__buf_1 A->X combinational cell_rise | delay | 11.7 % | 17.6 % | 49 |
 | sky130_fd_sc_hd__buf_1 A->X combinational fall_transition | transition | 1.6 % | 11.3 % | 49 |
 | sky130_fd_sc_hd__buf_1 A->X combinational rise_transition | transition | 15.9 % | 19.5 % | 49 |
-| sky130_fd_sc_hd__dfrtp_1 CLK capacitance | capacitance | 5.1 % | 5.1 % | 1 |
-| sky130_fd_sc_hd__dfrtp_1 CLK fall_capacitance | capacitance | 10.3 % | 10.3 % | 1 |
+| sky130_fd_sc_hd__dfrtp_1 CLK capacitance | capacitance | 0.8 % | 0.8 % | 1 |
+| sky130_fd_sc_hd__dfrtp_1 CLK fall_capacitance | capacitance | 1.3 % | 1.3 % | 1 |
 | sky130_fd_sc_hd__dfrtp_1 CLK rise_capacitance | capacitance | 0.4 % | 0.4 % | 1 |
 | sky130_fd_sc_hd__dfrtp_1 CLK->CLK min_pulse_width fall_constraint | pulse width | 0.0 % | 5.4 % | 3 |
 | sky130_fd_sc_hd__dfrtp_1 CLK->CLK min_pulse_width rise_constraint | pulse width | 0.0 % | 2.0 % | 3 |
-| sky130_fd_sc_hd__dfrtp_1 D capacitance | capacitance | 1.9 % | 1.9 % | 1 |
-| sky130_fd_sc_hd__dfrtp_1 D fall_capacitance | capacitance | 6.8 % | 6.8 % | 1 |
+| sky130_fd_sc_hd__dfrtp_1 D capacitance | capacitance | 0.9 % | 0.9 % | 1 |
+| sky130_fd_sc_hd__dfrtp_1 D fall_capacitance | capacitance | 4.7 % | 4.7 % | 1 |
 | sky130_fd_sc_hd__dfrtp_1 D rise_capacitance | capacitance | 2.8 % | 2.8 % | 1 |
 | sky130_fd_sc_hd__dfrtp_1 CLK->D hold_rising fall_constraint | hold | 6.1 % | 42.4 % | 9 |
 | sky130_fd_sc_hd__dfrtp_1 CLK->D hold_rising rise_constraint | hold | 18.9 % | 106.2 % | 9 |
@@ -65,25 +65,25 @@ Per table (median / max):
 | sky130_fd_sc_hd__dfrtp_1 CLK->Q rising_edge rise_transition | transition | 21.6 % | 24.1 % | 49 |
 | sky130_fd_sc_hd__dfrtp_1 RESET_B->Q clear cell_fall | clear | 0.5 % | 6.7 % | 49 |
 | sky130_fd_sc_hd__dfrtp_1 RESET_B->Q clear fall_transition | clear | 3.9 % | 8.3 % | 49 |
-| sky130_fd_sc_hd__dfrtp_1 RESET_B capacitance | capacitance | 3.7 % | 3.7 % | 1 |
-| sky130_fd_sc_hd__dfrtp_1 RESET_B fall_capacitance | capacitance | 4.5 % | 4.5 % | 1 |
+| sky130_fd_sc_hd__dfrtp_1 RESET_B capacitance | capacitance | 3.9 % | 3.9 % | 1 |
+| sky130_fd_sc_hd__dfrtp_1 RESET_B fall_capacitance | capacitance | 5.0 % | 5.0 % | 1 |
 | sky130_fd_sc_hd__dfrtp_1 RESET_B rise_capacitance | capacitance | 2.8 % | 2.8 % | 1 |
 | sky130_fd_sc_hd__dfrtp_1 CLK->RESET_B recovery_rising rise_constraint | recovery | 14.7 % | 323.0 % | 9 |
 | sky130_fd_sc_hd__dfrtp_1 CLK->RESET_B removal_rising rise_constraint | removal | 4.1 % | 10.0 % | 9 |
 | sky130_fd_sc_hd__dfrtp_1 RESET_B->RESET_B min_pulse_width when !CLK fall_constraint | pulse width | 0.0 % | 1.0 % | 3 |
-| sky130_fd_sc_hd__inv_1 A capacitance | capacitance | 1.1 % | 1.1 % | 1 |
-| sky130_fd_sc_hd__inv_1 A fall_capacitance | capacitance | 1.8 % | 1.8 % | 1 |
+| sky130_fd_sc_hd__inv_1 A capacitance | capacitance | 2.4 % | 2.4 % | 1 |
+| sky130_fd_sc_hd__inv_1 A fall_capacitance | capacitance | 4.6 % | 4.6 % | 1 |
 | sky130_fd_sc_hd__inv_1 A rise_capacitance | capacitance | 0.4 % | 0.4 % | 1 |
 | sky130_fd_sc_hd__inv_1 A->Y combinational cell_fall | delay | 3.9 % | 170.5 % | 49 |
 | sky130_fd_sc_hd__inv_1 A->Y combinational cell_rise | delay | 25.7 % | 60.1 % | 49 |
 | sky130_fd_sc_hd__inv_1 A->Y combinational fall_transition | transition | 3.3 % | 5.8 % | 49 |
 | sky130_fd_sc_hd__inv_1 A->Y combinational rise_transition | transition | 29.6 % | 39.1 % | 49 |
-| sky130_fd_sc_hd__nand2_1 A capacitance | capacitance | 0.3 % | 0.3 % | 1 |
-| sky130_fd_sc_hd__nand2_1 A fall_capacitance | capacitance | 1.1 % | 1.1 % | 1 |
-| sky130_fd_sc_hd__nand2_1 A rise_capacitance | capacitance | 1.6 % | 1.6 % | 1 |
-| sky130_fd_sc_hd__nand2_1 B capacitance | capacitance | 2.1 % | 2.1 % | 1 |
-| sky130_fd_sc_hd__nand2_1 B fall_capacitance | capacitance | 2.4 % | 2.4 % | 1 |
-| sky130_fd_sc_hd__nand2_1 B rise_capacitance | capacitance | 1.9 % | 1.9 % | 1 |
+| sky130_fd_sc_hd__nand2_1 A capacitance | capacitance | 2.8 % | 2.8 % | 1 |
+| sky130_fd_sc_hd__nand2_1 A fall_capacitance | capacitance | 3.1 % | 3.1 % | 1 |
+| sky130_fd_sc_hd__nand2_1 A rise_capacitance | capacitance | 2.5 % | 2.5 % | 1 |
+| sky130_fd_sc_hd__nand2_1 B capacitance | capacitance | 1.1 % | 1.1 % | 1 |
+| sky130_fd_sc_hd__nand2_1 B fall_capacitance | capacitance | 0.7 % | 0.7 % | 1 |
+| sky130_fd_sc_hd__nand2_1 B rise_capacitance | capacitance | 1.5 % | 1.5 % | 1 |
 | sky130_fd_sc_hd__nand2_1 A->Y combinational when B cell_fall | delay | 5.8 % | 43.4 % | 49 |
 | sky130_fd_sc_hd__nand2_1 A->Y combinational when B cell_rise | delay | 18.0 % | 32.7 % | 49 |
 | sky130_fd_sc_hd__nand2_1 A->Y combinational when B fall_transition | transition | 7.0 % | 20.2 % | 49 |
