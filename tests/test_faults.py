@@ -1,0 +1,95 @@
+"""Planted faults: each a patch under tests/faults/ (it says in its first lines that it is a deliberate
+test bug), applied here to a copy of the project or of an extracted netlist, never a switch in the
+product.  The same fixed list runs every time.  Each must be caught by a value outside its tolerance
+on the named arc, not by a simulator error.
+
+The project copies run the main job on the cache of `fresh_run` (tests/conftest.py): a patch that does
+not change a deck re-reads the same waveforms through the patched code."""
+import shutil
+from pathlib import Path
+
+import pytest
+
+from conftest import apply_patch, copy_project, run_copy
+from heldreset_tables import kitgate, playback
+
+ROOT = Path(__file__).resolve().parent.parent
+FAULTS = ROOT / "tests" / "faults"
+DFF = "sky130_fd_sc_hd__dfrtp_1"
+INV = "sky130_fd_sc_hd__inv_1"
+LIB_NAME = "heldreset_tables__tt_025C_1v80.lib"
+
+# (patch, what is patched, how it is caught, the named arc)
+FAULT_LIST = [
+    ("rise_fall_swapped", "project", "playback", (DFF, "Q", "CLK", "rising_edge")),
+    ("unit_off_by_1000", "project", "kit", (DFF, "Q", "CLK", "rising_edge")),
+    ("wrong_timing_sense", "project", "playback", (INV, "Y", "A", "combinational")),
+    ("dfrtp_1_length_doubled", "netlist", "playback", (DFF, "Q", "CLK", "rising_edge")),
+    ("recovery_removal_swapped", "project", "kit", (DFF, "RESET_B", "CLK", "removal_rising")),
+    ("index_transposed", "project", "playback", (DFF, "Q", "CLK", "rising_edge")),
+]
+
+
+def test_every_patch_says_it_is_a_deliberate_test_bug_and_the_list_is_fixed():
+    patches = sorted(p.stem for p in FAULTS.glob("*.patch"))
+    assert patches == sorted(f[0] for f in FAULT_LIST)
+    for p in FAULTS.glob("*.patch"):
+        head = "\n".join(p.read_text().splitlines()[:3]).lower()
+        assert "deliberate test bug" in head, p.name
+
+
+def _playback_fails_on(lib, netlists, workdir, arc, points=None):
+    """Playback of one arc must fail, on that arc, with measured values (not a simulator error)."""
+    res = playback.playback(lib, netlists, workdir, points=points, only=[arc])
+    assert res, "nothing played back"
+    with pytest.raises(playback.PlaybackError) as e:
+        playback.check(res)
+    bad = [r for r in res if not r["ok"]]
+    assert bad
+    for r in bad:
+        assert tuple(r["entry"][:4]) == arc
+        assert r.get("measured") is not None or r.get("pass_at_plus") is not None, r
+    return str(e.value), bad
+
+
+@pytest.mark.parametrize("name,target,how,arc", FAULT_LIST, ids=[f[0] for f in FAULT_LIST])
+def test_planted_fault_is_caught(name, target, how, arc, fresh_run, tmp_path):
+    patch = FAULTS / f"{name}.patch"
+    assert patch.is_file()
+    if target == "netlist":
+        net = tmp_path / "net"
+        net.mkdir()
+        src = fresh_run["netlists"][DFF]
+        shutil.copy(src, net / src.name)
+        apply_patch(patch, net)
+        assert (net / src.name).read_text() != src.read_text()
+        nets = dict(fresh_run["netlists"], **{DFF: net / src.name})
+        msg, bad = _playback_fails_on(fresh_run["lib"], nets, tmp_path / "pb", arc)
+        assert any(r["entry"][5] in ("cell_rise", "rise_transition") for r in bad), msg
+        return
+    copy = copy_project(tmp_path / "project")
+    apply_patch(patch, copy)
+    summary = run_copy(copy, tmp_path / "build", fresh_run["cache"], tmp_path / "run.log")
+    assert summary["cache_hits"] > 0                      # the waveforms are the fresh run's
+    ungated = copy / "libs" / "ungated" / LIB_NAME
+    if how == "playback":
+        msg, bad = _playback_fails_on(ungated, fresh_run["netlists"], tmp_path / "pb", arc)
+        if name == "wrong_timing_sense":
+            assert "rail" in msg, msg
+        return
+    # the kit comparison: the named arc is a miss of the copy's run, with a value far outside the bound
+    names = [m["item"] for m in summary["misses"]]
+    cell, pin, rel, ttype = arc
+    hits = [m for m in summary["misses"] if m["item"].startswith(f"{cell} {rel}->{pin} {ttype}")]
+    assert hits, f"{arc} not a miss of the faulty run: {names}"
+    assert all("misses the kit gate" in m["reason"] for m in hits)
+    df = kitgate.compare_library(ungated, kitgate_kit(), [cell])
+    sub = df[(df.pin == pin) & (df.related_pin == rel) & (df.timing_type == ttype)]
+    assert len(sub) and sub["rel_err"].median() > 0.10
+    with pytest.raises(kitgate.KitGateError, match=kitgate.arc_class(ttype, "cell_rise")):
+        kitgate.gate(df, 0.10)
+
+
+def kitgate_kit():
+    from heldreset_tables.spec import load
+    return load(ROOT / "spec" / "tt.toml", tools=()).kit_liberty

@@ -1,0 +1,128 @@
+"""The committed library against the spec and the kit header: every value they set is what the written
+Liberty carries (thresholds, derate, units, operating conditions, voltage_map, templates, grids,
+max_transition, max_capacitance); the kit gate passes over what is written; greatest values on unequal
+inputs in both orders."""
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from heldreset_tables import kitgate
+from heldreset_tables.characterize import Outcome, build_cells, ArcDef
+from heldreset_tables.kit import kit_cell_info, kit_table, read_header, read_written_table
+from heldreset_tables.model import Table
+from heldreset_tables.spec import load
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = load(ROOT / "spec" / "tt.toml", tools=())
+LIB = ROOT / SPEC.liberty_out
+CELLS = [c.name for c in SPEC.cells]
+
+
+@pytest.fixture(scope="module")
+def header():
+    return read_header(LIB)
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return read_header(SPEC.kit_liberty)
+
+
+def test_header_values_are_the_kits(header, kit):
+    assert header.thresholds == kit.thresholds
+    assert len(header.thresholds) == 8
+    assert header.slew_derate_from_library == kit.slew_derate_from_library == 1.0
+    for k in ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit",
+              "capacitive_load_unit", "operating_conditions", "default_operating_conditions", "nom_process",
+              "nom_voltage", "nom_temperature", "default_max_transition"):
+        assert getattr(header, k) == getattr(kit, k), k
+    assert dict(header.voltage_map) == dict(kit.voltage_map)
+    for t in ("del_1_7_7", "vio_3_3_1", "constraint_3_0_1"):
+        assert header.templates[t] == kit.templates[t], t
+    assert header.library_name == SPEC.library_name != kit.library_name
+
+
+def test_operating_conditions_are_the_specs_corner(header):
+    oc = header.operating_conditions
+    assert oc["name"] == SPEC.corner
+    assert oc["voltage"] == pytest.approx(SPEC.vdd)
+    assert oc["temperature"] == pytest.approx(SPEC.temperature)
+
+
+def test_every_table_has_the_kit_grid_and_template():
+    n = 0
+    for cell in CELLS:
+        info = kit_cell_info(LIB, cell)
+        for p in info.pins.values():
+            for t in p.timings:
+                for tname in t.tables:
+                    ours = read_written_table(LIB, cell, p.name, t.related_pin, t.timing_type, tname, t.when)
+                    theirs = kit_table(SPEC.kit_liberty, cell, p.name, t.related_pin, t.timing_type, tname)
+                    assert ours.template == theirs.template
+                    assert ours.template in (SPEC.grids["delay"], SPEC.grids["constraint"], SPEC.grids["pulse_width"])
+                    assert ours.index_1 == theirs.index_1
+                    assert ours.index_2 == theirs.index_2
+                    n += 1
+    assert n >= 25
+
+
+def test_limits_are_the_specs_and_the_grids():
+    for cell in CELLS:
+        info = kit_cell_info(LIB, cell)
+        for p in info.pins.values():
+            assert p.max_transition == pytest.approx(SPEC.max_transition / 1e-9), (cell, p.name)
+            if p.direction == "output":
+                loads = [read_written_table(LIB, cell, p.name, t.related_pin, t.timing_type, tn, t.when).index_2
+                         for t in p.timings for tn in t.tables]
+                loads = [x for x in loads if x]
+                assert p.max_capacitance == pytest.approx(max(x[-1] for x in loads))
+
+
+def test_written_library_meets_the_kit_gate():
+    df = kitgate.compare_library(LIB, SPEC.kit_liberty, CELLS)
+    cm = kitgate.gate(df, SPEC.kit_median_bound, SPEC.kit_class_bounds,
+                      required=("delay", "transition", "hold", "removal", "pulse width", "clear", "capacitance"))
+    assert (cm["median"] <= cm["bound"]).all()
+
+
+def test_kit_gate_on_a_written_library_with_one_class_just_past(tmp_path):
+    """The committed library with every removal value scaled so that the removal class median lands
+    just past 10 %: the gate fails on removal alone (both directions)."""
+    df = kitgate.compare_library(LIB, SPEC.kit_liberty, CELLS)
+    rem = df["cls"] == "removal"
+    for sign in (+1, -1):
+        d = df.copy()
+        d.loc[rem, "ours"] = d.loc[rem, "kit"] * (1 + sign * 0.1005)
+        d.loc[rem, "rel_err"] = kitgate.rel_err(d.loc[rem, "ours"], d.loc[rem, "kit"])
+        with pytest.raises(kitgate.KitGateError) as e:
+            kitgate.gate(d, SPEC.kit_median_bound)
+        assert "removal: median 10.05 %" in str(e.value) and "delay" not in str(e.value)
+        d.loc[rem, "ours"] = d.loc[rem, "kit"] * (1 + sign * 0.0995)
+        d.loc[rem, "rel_err"] = kitgate.rel_err(d.loc[rem, "ours"], d.loc[rem, "kit"])
+        kitgate.gate(d, SPEC.kit_median_bound)
+
+
+def _outcome(loads_a, loads_b):
+    """Two combinational arcs of nand2_1 whose load grids end at different values."""
+    out = Outcome()
+    for rel, loads in (("A", loads_a), ("B", loads_b)):
+        a = ArcDef("combinational", "Y", rel, "combinational", ("cell_rise",), None, None)
+        out.tables[("sky130_fd_sc_hd__nand2_1", "Y", rel, "combinational", None, "cell_rise")] = (
+            a, Table("del_1_7_7", [0.01, 0.02], np.ones((2, 2)), loads))
+        out.senses[("sky130_fd_sc_hd__nand2_1", "Y", rel)] = "negative_unate"
+    for pin in ("A", "B"):
+        out.caps[("sky130_fd_sc_hd__nand2_1", pin)] = {"rise_capacitance": 0.002, "fall_capacitance": 0.001}
+    return out
+
+
+def test_max_capacitance_is_the_greatest_last_load_in_both_orders():
+    spec = load(ROOT / "spec" / "tt.toml", tools=())
+    spec.cells = [c for c in spec.cells if c.name == "sky130_fd_sc_hd__nand2_1"]
+    for la, lb in (([0.001, 0.1], [0.001, 0.2]), ([0.001, 0.2], [0.001, 0.1])):
+        cell = build_cells(spec, _outcome(la, lb))[0]
+        y = cell.pin("Y")
+        assert y.max_capacitance == pytest.approx(0.2)
+        a = cell.pin("A")
+        assert a.capacitance == pytest.approx(0.0015)          # the mean of rise and fall, either order
+        assert (a.rise_capacitance, a.fall_capacitance) == (0.002, 0.001)
