@@ -11,6 +11,8 @@ from pathlib import Path
 
 import pytest
 
+from heldreset_tables.sim import cores
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -42,7 +44,7 @@ def run_copy(copy: Path, build: Path, cache: Path, log: Path) -> dict:
     env.setdefault("MPLCONFIGDIR", str(build / "mpl"))
     with open(log, "w") as fh:
         p = subprocess.run([sys.executable, "-m", "heldreset_tables", "run", "--build", str(build), "--cache",
-                            str(cache), "--workers", str(os.cpu_count() or 1)], cwd=copy, env=env,
+                            str(cache), "--workers", str(cores())], cwd=copy, env=env,
                            stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     assert p.returncode == 0, f"main job of {copy} failed:\n{log.read_text()[-3000:]}"
     return json.loads((copy / "reports" / "tt_025C_1v80.json").read_text())

@@ -48,7 +48,10 @@ def _playback_fails_on(lib, netlists, workdir, arc, points=None):
     assert bad
     for r in bad:
         assert tuple(r["entry"][:4]) == arc
-        assert r.get("measured") is not None or r.get("pass_at_plus") is not None, r
+        # a value: a measured delay, a pass/fail at +-margin, or the output's voltage off its rail
+        assert (r.get("measured") is not None or r.get("pass_at_plus") is not None
+                or abs(r.get("rail", {}).get("measured", 0) - r.get("rail", {}).get("expected", 0)) > 1.0), r
+        assert "ngspice exited" not in str(r.get("detail")), r
     return str(e.value), bad
 
 

@@ -15,7 +15,7 @@ from .characterize import build_cells, characterise
 from .kit import read_header
 from .layout import extract_all
 from .liberty import write_liberty
-from .sim import Simulator
+from .sim import Simulator, cores
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 
@@ -104,7 +104,7 @@ def main_job(spec, build: Path | None = None, workers: int | None = None, write_
     header = read_header(spec.kit_liberty)
     lib_path = ROOT / spec.liberty_out if not spec.liberty_out.is_absolute() else spec.liberty_out
     summary = {
-        "run": name, "spec": str(spec.path.name), "corner": spec.corner, "cores": os.cpu_count(),
+        "run": name, "spec": str(spec.path.name), "corner": spec.corner, "cores": cores(),
         "workers": sim.workers, "wall_seconds": round(time.time() - t0, 1),
         "transients": sim.transients, "ngspice_processes": sim.processes, "cache_hits": sim.cache.hits,
         "cells": [c.name for c in spec.cells],

@@ -67,6 +67,26 @@ def write_report(spec, summary: dict, lib_path: Path) -> Path:
     for c, r in cm.iterrows():
         lines.append(f"| {c} | {int(r['points'])} | {_pct(r['median'])} | {_pct(r['max'])} | "
                      f"{_pct(r['bound'])} |")
+    mc = summary.get("measured_classes") or {}
+    if mc:
+        lines += ["", f"Every measured point, before arcs were left out (the verdict per class, run {run}):", "",
+                  "| class | points | median | max | bound | verdict |", "|---|---|---|---|---|---|"]
+        for c, v in mc.items():
+            lines.append(f"| {c} | {v['points']} | {_pct(v['median_rel_err'])} | {_pct(v['max_rel_err'])} | "
+                         f"{_pct(v['bound'])} | {'met' if v['met'] else 'missed: left out'} |")
+    pw = df[df["cls"] == "pulse width"]
+    if len(pw):
+        rl = set()
+        for k, v in (summary.get("rail_limited") or {}).items():
+            rl |= {(k, round(a, 9)) for a, _ in v}
+        searched = [r for _, r in pw.iterrows()
+                    if not any(k.endswith(r["table"]) and f"{r['related_pin']}->{r['pin']}" in k
+                               and (k, round(r["index_1"], 9)) in rl for k, _ in rl)]
+        lines += ["", f"Pulse width: {len(pw) - len(searched)} of {len(pw)} points are rail-limited "
+                  "(slew / 0.6, the same formula as the kit's values there, so their error is 0 by "
+                  "construction); the searched points: "
+                  + ", ".join(f"{r['pin']} {r['table']} at {r['index_1']:g} ns {_pct(r['rel_err'])}"
+                              for r in searched) + "."]
     lines += ["", "Per table (median / max):", "", "| table | class | median | max | points |",
               "|---|---|---|---|---|"]
     for k, v in summary["tables"].items():

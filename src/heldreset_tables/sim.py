@@ -39,6 +39,14 @@ class CacheError(RuntimeError):
     pass
 
 
+def cores() -> int:
+    """The cores this process may run on (its CPU affinity), not the machine's count."""
+    try:
+        return len(os.sched_getaffinity(0)) or 1
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def fmt(x: float) -> str:
     """A number for a deck: 12 significant digits at least."""
     return f"{x:.15g}"
@@ -217,7 +225,7 @@ class Simulator:
             raise SimError(f"ngspice: {ngspice!r} not found on PATH")
         self.workdir = Path(workdir)
         self.cache = Cache(cache_dir)
-        self.workers = workers or os.cpu_count() or 1
+        self.workers = workers or cores()
         self.ngspice = ngspice
         self.chunk = chunk
         self.progress = progress

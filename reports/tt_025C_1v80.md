@@ -1,11 +1,11 @@
-# heldreset-tables run tt_025C_1v80-20261217T0830Z
+# heldreset-tables run tt_025C_1v80-20261217T0857Z
 
 Spec `spec/tt.toml`, corner tt_025C_1v80, kit sky130A/sky130_fd_sc_hd. Library written: `libs/heldreset_tables__tt_025C_1v80.lib`.
 
 ## What was run
 
-- Wall time 293.5 s on 8 cores (6 ngspice workers, one thread each).
-- 1267 ngspice transients in 119 ngspice processes (models loaded once per process); 0 transients came from the cache.
+- Wall time 253.7 s on 8 cores (8 ngspice workers, one thread each).
+- 1267 ngspice transients in 151 ngspice processes (models loaded once per process); 0 transients came from the cache.
 - Cells: sky130_fd_sc_hd__dfrtp_1, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1; each extracted from the kit's layout with Magic (parasitic capacitance, cthresh 0) and LVS-clean in Netgen against the kit's netlist (no mismatch, no property error) before characterisation.
 - Grids: each table uses the index values of the kit table of the same cell, pin and arc (templates del_1_7_7, vio_3_3_1, constraint_3_0_1).
 - Bisection to 0.2 ps, at most 24 iterations a point; constraint runs load Q with 0.0005 pF.
@@ -22,7 +22,7 @@ Rail-limited pulse-width points (slew, width in ns):
 - sky130_fd_sc_hd__dfrtp_1 CLK->CLK min_pulse_width fall_constraint: (0.5, 0.833333), (1.5, 2.500000)
 - sky130_fd_sc_hd__dfrtp_1 RESET_B->RESET_B min_pulse_width when !CLK fall_constraint: (0.5, 0.833333), (1.5, 2.500000)
 
-## Error against the kit's tt tables (run tt_025C_1v80-20261217T0830Z)
+## Error against the kit's tt tables (run tt_025C_1v80-20261217T0857Z)
 
 Relative error |ours - kit| / |kit| at every written grid point; the gate is the median per class against the spec's bound.
 
@@ -35,6 +35,22 @@ Relative error |ours - kit| / |kit| at every written grid point; the gate is the
 | pulse width | 9 | 0.0 % | 5.4 % | 10.0 % |
 | clear | 98 | 1.7 % | 8.3 % | 10.0 % |
 | capacitance | 21 | 2.4 % | 5.0 % | 10.0 % |
+
+Every measured point, before arcs were left out (the verdict per class, run tt_025C_1v80-20261217T0857Z):
+
+| class | points | median | max | bound | verdict |
+|---|---|---|---|---|---|
+| delay | 490 | 8.6 % | 170.5 % | 10.0 % | met |
+| transition | 490 | 8.2 % | 39.1 % | 10.0 % | met |
+| setup | 18 | 20.4 % | 307.0 % | 10.0 % | missed: left out |
+| hold | 18 | 8.6 % | 106.2 % | 10.0 % | met |
+| recovery | 9 | 14.7 % | 323.0 % | 10.0 % | missed: left out |
+| removal | 9 | 4.1 % | 10.0 % | 10.0 % | met |
+| pulse width | 9 | 0.0 % | 5.4 % | 10.0 % | met |
+| clear | 98 | 1.7 % | 8.3 % | 10.0 % | met |
+| capacitance | 21 | 2.4 % | 5.0 % | 10.0 % | met |
+
+Pulse width: 6 of 9 points are rail-limited (slew / 0.6, the same formula as the kit's values there, so their error is 0 by construction); the searched points: CLK rise_constraint at 0.01 ns 2.0 %, CLK fall_constraint at 0.01 ns 5.4 %, RESET_B fall_constraint at 0.01 ns 1.0 %.
 
 Per table (median / max):
 
