@@ -1,5 +1,5 @@
 /*
- * Written by heldreset-tables, run tt_025C_1v80-20261217T0857Z, from ngspice runs on netlists extracted with Magic from the kit's layouts. Arcs whose kit comparison missed are left out; see UNMET.md.
+ * Written by heldreset-tables, run tt_025C_1v80-20261217T0924Z, from ngspice runs on netlists extracted with Magic from the kit's layouts. Arcs whose kit comparison missed are left out; see UNMET.md.
  */
 library ("heldreset_tables__tt_025C_1v80") {
     technology (cmos);

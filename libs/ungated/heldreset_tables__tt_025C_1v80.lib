@@ -1,5 +1,5 @@
 /*
- * NOT FOR TIMING DESIGNS. Written by heldreset-tables, run tt_025C_1v80-20261217T0857Z: every table measured, including the arcs that missed the kit gate and are left out of heldreset_tables__tt_025C_1v80.lib. For checks of OpenSTA and playback against our own simulation only.
+ * NOT FOR TIMING DESIGNS. Written by heldreset-tables, run tt_025C_1v80-20261217T0924Z: every table measured, including the arcs that missed the kit gate and are left out of heldreset_tables__tt_025C_1v80.lib. For checks of OpenSTA and playback against our own simulation only.
  */
 library ("heldreset_tables__tt_025C_1v80__ungated") {
     technology (cmos);

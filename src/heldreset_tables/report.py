@@ -14,6 +14,47 @@ def _pct(x):
     return f"{100 * x:.1f} %"
 
 
+def constraint_figure(lib, kit_lib, cell, folder: Path, run: str) -> Path | None:
+    """Setup, hold, recovery and removal of one flop against the kit's values: one panel per table,
+    x the constrained pin's slew, one line per clock slew (ours solid, the kit's dashed)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    from .kit import kit_table, read_written_table
+
+    panels = [("D", "setup_rising", "rise_constraint"), ("D", "setup_rising", "fall_constraint"),
+              ("D", "hold_rising", "rise_constraint"), ("D", "hold_rising", "fall_constraint"),
+              ("RESET_B", "recovery_rising", "rise_constraint"), ("RESET_B", "removal_rising", "rise_constraint")]
+    got = []
+    for pin, ttype, tname in panels:
+        try:
+            ours = read_written_table(lib, cell, pin, "CLK", ttype, tname)
+            kit = kit_table(kit_lib, cell, pin, "CLK", ttype, tname)
+        except KeyError:
+            continue
+        got.append((pin, ttype, tname, ours, kit))
+    if not got:
+        return None
+    fig, axes = plt.subplots(2, 3, figsize=(11, 6), dpi=90)
+    for ax, (pin, ttype, tname, ours, kit) in zip(axes.flat, got):
+        for i, s1 in enumerate(ours.index_1):
+            line, = ax.plot(ours.index_2, ours.values[i], "-o", ms=3, label=f"CLK {s1:g} ns")
+            ax.plot(kit.index_2, kit.values[i], "--", color=line.get_color())
+        ax.set_title(f"{pin} {ttype} {tname.split('_')[0]}", fontsize=9)
+        ax.set_xlabel(f"{pin} slew [ns]", fontsize=8)
+        ax.set_ylabel("ns", fontsize=8)
+        ax.grid(alpha=0.3)
+    axes.flat[0].legend(fontsize=7, title="ours solid, kit dashed", title_fontsize=7)
+    fig.suptitle(f"{cell}: constraints against the kit's tt values ({run})", fontsize=10)
+    fig.tight_layout()
+    folder.mkdir(parents=True, exist_ok=True)
+    p = folder / "constraints_vs_kit.png"
+    fig.savefig(p)
+    plt.close(fig)
+    return p
+
+
 def write_report(spec, summary: dict, lib_path: Path) -> Path:
     d = ROOT / spec.reports
     d.mkdir(parents=True, exist_ok=True)
@@ -93,6 +134,22 @@ def write_report(spec, summary: dict, lib_path: Path) -> Path:
         lines.append(f"| {k} | {v['class']} | {_pct(v['median_rel_err'])} | {_pct(v['max_rel_err'])} | "
                      f"{v['points']} |")
     lines += ["", "Histograms: " + ", ".join(f"[{p.stem}]({spec.corner}/{p.name})" for p in pngs), ""]
+    # the direction of the error: pull-up (output rising) against pull-down (output falling)
+    dt = df[df["cls"].isin(["delay", "transition"])]
+    signed = (dt["ours"] - dt["kit"]) / dt["kit"].abs()
+    up = signed[dt["table"].isin(["cell_rise", "rise_transition"])]
+    down = signed[dt["table"].isin(["cell_fall", "fall_transition"])]
+    if len(up) and len(down):
+        lines += [f"Direction (run {run}): where the output rises (cell_rise, rise_transition; {len(up)} points) "
+                  f"our values are above the kit's by a median of {_pct(up.median())}; where it falls "
+                  f"({len(down)} points), by {_pct(down.median())}.  The pull-up side is the slower one in "
+                  "these simulations of the extracted netlists.", ""]
+    ung = summary.get("ungated_liberty")
+    if ung:
+        fig = constraint_figure(ROOT / ung, spec.kit_liberty, summary["cells"][0], d / spec.corner, run)
+        if fig:
+            lines += [f"Constraints against the kit, every measured table (from `{ung}`): "
+                      f"[{fig.stem}]({spec.corner}/{fig.name})", ""]
     lines += ["## Left out of the library (unmet)", ""]
     if summary["misses"]:
         for m in summary["misses"]:

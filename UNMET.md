@@ -18,6 +18,6 @@ summaries; CI prints it.  Empty only when all is built and met.
 | corner prediction | later issue |
 | OpenSTA cross-check on the other cells | later issue: only dfrtp_1 and the counter's cells are read and timed |
 | sign-off c: recovery slack check on the written library | cannot run: the recovery class misses the kit gate, so no recovery table is written; the same check passes on libs/ungated (every measured table) |
-| arc sky130_fd_sc_hd__dfrtp_1 CLK->D setup_rising fall_constraint (tt_025C_1v80) | left out of the library: class setup misses the kit gate: median 20.4 % > 10 % over 18 points (this table: median 10.5 %, max 307.0 %) (run tt_025C_1v80-20261217T0857Z) |
-| arc sky130_fd_sc_hd__dfrtp_1 CLK->D setup_rising rise_constraint (tt_025C_1v80) | left out of the library: class setup misses the kit gate: median 20.4 % > 10 % over 18 points (this table: median 33.8 %, max 113.3 %) (run tt_025C_1v80-20261217T0857Z) |
-| arc sky130_fd_sc_hd__dfrtp_1 CLK->RESET_B recovery_rising rise_constraint (tt_025C_1v80) | left out of the library: class recovery misses the kit gate: median 14.7 % > 10 % over 9 points (this table: median 14.7 %, max 323.0 %) (run tt_025C_1v80-20261217T0857Z) |
+| arc sky130_fd_sc_hd__dfrtp_1 CLK->D setup_rising fall_constraint (tt_025C_1v80) | left out of the library: class setup misses the kit gate: median 20.4 % > 10 % over 18 points (this table: median 10.5 %, max 307.0 %) (run tt_025C_1v80-20261217T0924Z) |
+| arc sky130_fd_sc_hd__dfrtp_1 CLK->D setup_rising rise_constraint (tt_025C_1v80) | left out of the library: class setup misses the kit gate: median 20.4 % > 10 % over 18 points (this table: median 33.8 %, max 113.3 %) (run tt_025C_1v80-20261217T0924Z) |
+| arc sky130_fd_sc_hd__dfrtp_1 CLK->RESET_B recovery_rising rise_constraint (tt_025C_1v80) | left out of the library: class recovery misses the kit gate: median 14.7 % > 10 % over 9 points (this table: median 14.7 %, max 323.0 %) (run tt_025C_1v80-20261217T0924Z) |

@@ -1,10 +1,10 @@
-# heldreset-tables run tt_025C_1v80-20261217T0857Z
+# heldreset-tables run tt_025C_1v80-20261217T0924Z
 
 Spec `spec/tt.toml`, corner tt_025C_1v80, kit sky130A/sky130_fd_sc_hd. Library written: `libs/heldreset_tables__tt_025C_1v80.lib`.
 
 ## What was run
 
-- Wall time 253.7 s on 8 cores (8 ngspice workers, one thread each).
+- Wall time 294.6 s on 8 cores (8 ngspice workers, one thread each).
 - 1267 ngspice transients in 151 ngspice processes (models loaded once per process); 0 transients came from the cache.
 - Cells: sky130_fd_sc_hd__dfrtp_1, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1; each extracted from the kit's layout with Magic (parasitic capacitance, cthresh 0) and LVS-clean in Netgen against the kit's netlist (no mismatch, no property error) before characterisation.
 - Grids: each table uses the index values of the kit table of the same cell, pin and arc (templates del_1_7_7, vio_3_3_1, constraint_3_0_1).
@@ -22,7 +22,7 @@ Rail-limited pulse-width points (slew, width in ns):
 - sky130_fd_sc_hd__dfrtp_1 CLK->CLK min_pulse_width fall_constraint: (0.5, 0.833333), (1.5, 2.500000)
 - sky130_fd_sc_hd__dfrtp_1 RESET_B->RESET_B min_pulse_width when !CLK fall_constraint: (0.5, 0.833333), (1.5, 2.500000)
 
-## Error against the kit's tt tables (run tt_025C_1v80-20261217T0857Z)
+## Error against the kit's tt tables (run tt_025C_1v80-20261217T0924Z)
 
 Relative error |ours - kit| / |kit| at every written grid point; the gate is the median per class against the spec's bound.
 
@@ -36,7 +36,7 @@ Relative error |ours - kit| / |kit| at every written grid point; the gate is the
 | clear | 98 | 1.7 % | 8.3 % | 10.0 % |
 | capacitance | 21 | 2.4 % | 5.0 % | 10.0 % |
 
-Every measured point, before arcs were left out (the verdict per class, run tt_025C_1v80-20261217T0857Z):
+Every measured point, before arcs were left out (the verdict per class, run tt_025C_1v80-20261217T0924Z):
 
 | class | points | median | max | bound | verdict |
 |---|---|---|---|---|---|
@@ -110,6 +110,10 @@ Per table (median / max):
 | sky130_fd_sc_hd__nand2_1 B->Y combinational when A rise_transition | transition | 20.7 % | 30.9 % | 49 |
 
 Histograms: [kit_error_capacitance](tt_025C_1v80/kit_error_capacitance.png), [kit_error_clear](tt_025C_1v80/kit_error_clear.png), [kit_error_delay](tt_025C_1v80/kit_error_delay.png), [kit_error_hold](tt_025C_1v80/kit_error_hold.png), [kit_error_pulse_width](tt_025C_1v80/kit_error_pulse_width.png), [kit_error_removal](tt_025C_1v80/kit_error_removal.png), [kit_error_transition](tt_025C_1v80/kit_error_transition.png)
+
+Direction (run tt_025C_1v80-20261217T0924Z): where the output rises (cell_rise, rise_transition; 490 points) our values are above the kit's by a median of 17.2 %; where it falls (490 points), by 3.9 %.  The pull-up side is the slower one in these simulations of the extracted netlists.
+
+Constraints against the kit, every measured table (from `libs/ungated/heldreset_tables__tt_025C_1v80.lib`): [constraints_vs_kit](tt_025C_1v80/constraints_vs_kit.png)
 
 ## Left out of the library (unmet)
 
