@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 from liberty.parser import parse_liberty
+from liberty.types import EscapedString
 
 from heldreset_tables import layout, playback, spec
 from heldreset_tables.playback import PlaybackError
@@ -426,3 +427,20 @@ def test_pwl_ramp_uses_the_slew_thresholds():
         w.rise(2.0, 0.01)                               # already high
     with pytest.raises(ValueError):
         w.fall(1.02, 0.01)                              # would start before the previous ramp ends
+
+
+def test_side_inputs_that_cannot_be_set_fail_the_entries(netlists, tmp_path):
+    """A when naming no other input of the cell: every entry of that arc fails with the reason, as a
+    result (not an exception)."""
+    nand = "sky130_fd_sc_hd__nand2_1"
+
+    def edit(lib):
+        t = _timing(lib, nand, "Y", "A", "combinational")
+        t["when"] = EscapedString("C")
+
+    bad = _edited(tmp_path, "when.lib", edit)
+    res = playback.playback(bad, netlists, tmp_path / "w", only=[(nand, "Y", "A")])
+    assert res and not any(r["ok"] for r in res)
+    assert all("side inputs: when 'C'" in r["detail"] for r in res), [r["detail"] for r in res]
+    with pytest.raises(playback.PlaybackError, match="side inputs"):
+        playback.check(res)

@@ -1,7 +1,6 @@
 """The raw reader (against spicelib's), the run checks, the cache, crossings and the bisection."""
 import shutil
 import subprocess
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,7 +9,7 @@ from heldreset_tables import sim as simmod
 from heldreset_tables.bisect import Search, SearchError, run_searches
 from heldreset_tables.measure import MeasureError, crossing, crossings, edge_times
 from heldreset_tables.rawfile import RawError, read_raw, read_tran
-from heldreset_tables.sim import Cache, CacheError, Circuit, Run, Simulator, run_key
+from heldreset_tables.sim import Cache, CacheError, Circuit, Run, run_key
 
 RC = """* RC test deck (no kit models: loads at once)
 V1 in 0 pwl(0 0 1n 0 1.1n 1.8) ac 1

@@ -1,7 +1,5 @@
 """Spec errors: bad input gets a clear error naming the key, and nothing is written."""
 import os
-import re
-import shutil
 from pathlib import Path
 
 import pytest

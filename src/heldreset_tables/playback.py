@@ -745,7 +745,8 @@ def _comb_arc(ctx: _Ctx, cell: _CellInfo, arc: _Arc, ids: _Ids, entries: list[En
     try:
         side = _comb_side_levels(cell, arc)
     except ValueError as ex:
-        return [], lambda vals: pre_errors + [_result(e, detail=f"side inputs: {ex}") for e in entries]
+        why = str(ex)                    # `ex` itself is gone once the except block ends
+        return [], lambda vals: pre_errors + [_result(e, detail=f"side inputs: {why}") for e in entries]
     inp, out = _node(arc.related_pin), _node(arc.pin)
     # The input edge that makes the output rise follows from the written sense.
     rise_first = arc.timing_sense == "positive_unate"
