@@ -1,5 +1,5 @@
 /*
- * Written by heldreset-tables, run tt_025C_1v80-20261217T0924Z, from ngspice runs on netlists extracted with Magic from the kit's layouts. Arcs whose kit comparison missed are left out; see UNMET.md.
+ * Written by heldreset-tables, run tt_025C_1v80-20261217T1514Z, from ngspice runs on netlists extracted with Magic from the kit's layouts. Arcs whose kit comparison missed are left out; see UNMET.md.
  */
 library ("heldreset_tables__tt_025C_1v80") {
     technology (cmos);
@@ -86,9 +86,9 @@ library ("heldreset_tables__tt_025C_1v80") {
         pin ("CLK") {
             direction : input;
             clock : true;
-            capacitance : 0.0017736354;
-            rise_capacitance : 0.0018630578;
-            fall_capacitance : 0.0016842130;
+            capacitance : 0.0017824553;
+            rise_capacitance : 0.0018623952;
+            fall_capacitance : 0.0017025154;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             max_transition : 1.5000000000;
@@ -98,22 +98,41 @@ library ("heldreset_tables__tt_025C_1v80") {
                 timing_type : min_pulse_width;
                 rise_constraint ("constraint_3_0_1") {
                     index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
-                    values ("0.1513102214, 0.8333333333, 2.5000000000");
+                    values ("0.1572916667, 0.8333333333, 2.5000000000");
                 }
                 fall_constraint ("constraint_3_0_1") {
                     index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
-                    values ("0.2217447917, 0.8333333333, 2.5000000000");
+                    values ("0.2155192057, 0.8333333333, 2.5000000000");
                 }
             }
         }
         pin ("D") {
             direction : input;
-            capacitance : 0.0019599001;
-            rise_capacitance : 0.0020615776;
-            fall_capacitance : 0.0018582226;
+            capacitance : 0.0019650342;
+            rise_capacitance : 0.0020645786;
+            fall_capacitance : 0.0018654898;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             max_transition : 1.5000000000;
+            timing () {
+                related_pin : "CLK";
+                timing_type : setup_rising;
+                violation_delay_degrade_pct : 10.0000000000;
+                rise_constraint ("vio_3_3_1") {
+                    index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
+                    index_2 ("0.0100000000, 0.5000000000, 1.5000000000");
+                    values ("0.0687232137, 0.1842132568, 0.2646484375", \
+                        "-0.0109588623, 0.0931938802, 0.1591796875", \
+                        "-0.0405242920, 0.0587565104, 0.1194050629");
+                }
+                fall_constraint ("vio_3_3_1") {
+                    index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
+                    index_2 ("0.0100000000, 0.5000000000, 1.5000000000");
+                    values ("0.1116592570, 0.3285919189, 0.6453562419", \
+                        "0.0012176514, 0.2113514974, 0.5209960937", \
+                        "-0.0828404744, 0.1235351562, 0.4274406952");
+                }
+            }
             timing () {
                 related_pin : "CLK";
                 timing_type : hold_rising;
@@ -121,16 +140,16 @@ library ("heldreset_tables__tt_025C_1v80") {
                 rise_constraint ("vio_3_3_1") {
                     index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.5000000000, 1.5000000000");
-                    values ("-0.0373555501, -0.1384643555, -0.1882863363", \
-                        "0.0207000732, -0.0745239258, -0.1207682292", \
-                        "0.0249486287, -0.0680338542, -0.1143951416");
+                    values ("-0.0347768840, -0.1365509033, -0.1888376872", \
+                        "0.0328765869, -0.0634614095, -0.1132812500", \
+                        "0.0587188721, -0.0354817708, -0.0855652893");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.5000000000, 1.5000000000");
-                    values ("-0.0270548503, -0.2247436523, -0.4657536825", \
-                        "0.0761901855, -0.1256612142, -0.3981119792", \
-                        "0.1381134033, -0.0608723958, -0.3368835449");
+                    values ("-0.0279504476, -0.2217864990, -0.4562428792", \
+                        "0.0808868408, -0.1158324300, -0.3759765625", \
+                        "0.1582377116, -0.0356445312, -0.2987671814");
                 }
             }
         }
@@ -148,46 +167,46 @@ library ("heldreset_tables__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0013271800, 0.0035228100, 0.0093508200, 0.0248204000, 0.0658824000, 0.1748760000");
-                    values ("0.3005617993, 0.3098269260, 0.3305364542, 0.3774266949, 0.4933910067, 0.7965832073, 1.5990864531", \
-                        "0.3053212312, 0.3145864776, 0.3352959679, 0.3821859910, 0.4981506068, 0.8013429171, 1.6038459852", \
-                        "0.3163605310, 0.3256260001, 0.3463357419, 0.3932262263, 0.5091948367, 0.8123871836, 1.6148900479", \
-                        "0.3416676872, 0.3509337247, 0.3716446053, 0.4185365021, 0.5345055321, 0.8376982194, 1.6402021407", \
-                        "0.3879638158, 0.3972299966, 0.4179419803, 0.4648347166, 0.5808037365, 0.8839979721, 1.6865030489", \
-                        "0.4512036450, 0.4604736532, 0.4811898223, 0.5280840797, 0.6440456722, 0.9472454550, 1.7497550821", \
-                        "0.5240176121, 0.5332966099, 0.5540225901, 0.6009194081, 0.7168785631, 1.0200891246, 1.8226112065");
+                    values ("0.2970545862, 0.3056273691, 0.3245352141, 0.3662876305, 0.4675337334, 0.7311957672, 1.4289936097", \
+                        "0.3018831857, 0.3104561802, 0.3293639916, 0.3711163871, 0.4723622695, 0.7360245736, 1.4338223751", \
+                        "0.3131179648, 0.3216903467, 0.3405985404, 0.3823511790, 0.4836013438, 0.7472635855, 1.4450614172", \
+                        "0.3390610011, 0.3476334029, 0.3665427376, 0.4082962036, 0.5095485612, 0.7732109448, 1.4710091886", \
+                        "0.3882751745, 0.3968486172, 0.4157592226, 0.4575132534, 0.5587648887, 0.8224292500, 1.5202282856", \
+                        "0.4589003677, 0.4674787460, 0.4863950831, 0.5281520521, 0.6293971286, 0.8930683565, 1.5908709829", \
+                        "0.5494662852, 0.5580564631, 0.5769866711, 0.6187509018, 0.7199981785, 0.9836783092, 1.6814924961");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0013271800, 0.0035228100, 0.0093508200, 0.0248204000, 0.0658824000, 0.1748760000");
-                    values ("0.3461904226, 0.3542923805, 0.3707216226, 0.4018421564, 0.4627636101, 0.5993710803, 0.9433285316", \
-                        "0.3511124567, 0.3592151949, 0.3756451730, 0.4067657072, 0.4676871460, 0.6043042176, 0.9486240385", \
-                        "0.3623377839, 0.3704419816, 0.3868735158, 0.4179935595, 0.4789150294, 0.6155538369, 0.9606328088", \
-                        "0.3876279335, 0.3957334864, 0.4121642862, 0.4432873468, 0.5042076541, 0.6408794440, 0.9873737879", \
-                        "0.4327145085, 0.4408218846, 0.4572548852, 0.4883800195, 0.5493007434, 0.6859920510, 1.0344879979", \
-                        "0.4933249855, 0.5014366801, 0.5178743376, 0.5490023981, 0.6099265104, 0.7466227101, 1.0966706568", \
-                        "0.5617140143, 0.5698310811, 0.5862747707, 0.6174080791, 0.6783352024, 0.8150320816, 1.1654382148");
+                    values ("0.3401378869, 0.3481718393, 0.3646787643, 0.3964053839, 0.4594573949, 0.6031860437, 0.9709175280", \
+                        "0.3450938095, 0.3531286487, 0.3696360657, 0.4013628117, 0.4644143830, 0.6081483043, 0.9760766788", \
+                        "0.3564617377, 0.3644966762, 0.3810059899, 0.4127317512, 0.4757826923, 0.6195242102, 0.9878626906", \
+                        "0.3823205535, 0.3903571335, 0.4068676008, 0.4385934191, 0.5016439669, 0.6453966198, 1.0144849680", \
+                        "0.4299621558, 0.4379998707, 0.4545093435, 0.4862378905, 0.5492879232, 0.6930476297, 1.0631520020", \
+                        "0.4970343137, 0.5050743757, 0.5215853513, 0.5533190654, 0.6163715639, 0.7601330972, 1.1309607316", \
+                        "0.5808484449, 0.5888924879, 0.6054072391, 0.6371440315, 0.7001995413, 0.8439621875, 1.2149317990");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0013271800, 0.0035228100, 0.0093508200, 0.0248204000, 0.0658824000, 0.1748760000");
-                    values ("0.0324551990, 0.0408115446, 0.0620007035, 0.1190870848, 0.2778567761, 0.7075040740, 1.8505607685", \
-                        "0.0324579308, 0.0408105807, 0.0620037599, 0.1190873679, 0.2778563277, 0.7075045611, 1.8505609451", \
-                        "0.0324597402, 0.0408114156, 0.0620054536, 0.1190881133, 0.2778570017, 0.7075043150, 1.8505604073", \
-                        "0.0324621799, 0.0408131224, 0.0620163867, 0.1190917440, 0.2778598145, 0.7075025695, 1.8505544465", \
-                        "0.0324452231, 0.0408192772, 0.0620073810, 0.1190906245, 0.2778625339, 0.7075034590, 1.8505591759", \
-                        "0.0324887703, 0.0408413908, 0.0620403629, 0.1191021989, 0.2778657999, 0.7075067149, 1.8505616114", \
-                        "0.0325568614, 0.0408994474, 0.0620810548, 0.1191367094, 0.2778754757, 0.7075070326, 1.8505609998");
+                    values ("0.0307245452, 0.0381479099, 0.0568055176, 0.1064169445, 0.2448696717, 0.6217128963, 1.6254235824", \
+                        "0.0307232004, 0.0381496752, 0.0568046367, 0.1064171635, 0.2448694208, 0.6217131250, 1.6254240037", \
+                        "0.0307282480, 0.0381438561, 0.0568083093, 0.1064168086, 0.2448707075, 0.6217131515, 1.6254243940", \
+                        "0.0307350151, 0.0381405626, 0.0568141623, 0.1064181622, 0.2448731017, 0.6217122539, 1.6254177055", \
+                        "0.0307422942, 0.0381462312, 0.0568197749, 0.1064215801, 0.2448742285, 0.6217121168, 1.6254177226", \
+                        "0.0307715514, 0.0381658181, 0.0568438689, 0.1064382850, 0.2448775686, 0.6217162412, 1.6254256428", \
+                        "0.0308396737, 0.0382504411, 0.0569001859, 0.1064725114, 0.2448936983, 0.6217160033, 1.6254257526");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0013271800, 0.0035228100, 0.0093508200, 0.0248204000, 0.0658824000, 0.1748760000");
-                    values ("0.0298756779, 0.0347714605, 0.0454335667, 0.0696209017, 0.1292104213, 0.2928872146, 0.7486953241", \
-                        "0.0298793457, 0.0347732389, 0.0454368533, 0.0696207936, 0.1292102436, 0.2928847533, 0.7486922698", \
-                        "0.0298861915, 0.0347766429, 0.0454439098, 0.0696186253, 0.1292090458, 0.2928832761, 0.7486871580", \
-                        "0.0298731352, 0.0347836624, 0.0454404600, 0.0696275375, 0.1292124151, 0.2928831412, 0.7486772946", \
-                        "0.0298754277, 0.0347910359, 0.0454472107, 0.0696310868, 0.1292137757, 0.2928813888, 0.7486641798", \
-                        "0.0298961780, 0.0348067196, 0.0454572891, 0.0696347580, 0.1292186125, 0.2928830408, 0.7486546097", \
-                        "0.0299211417, 0.0348280715, 0.0454722068, 0.0696441810, 0.1292212735, 0.2928830002, 0.7486524765");
+                    values ("0.0296137957, 0.0346000072, 0.0457075691, 0.0710586580, 0.1341489832, 0.3083990328, 0.7915616892", \
+                        "0.0296187558, 0.0346008219, 0.0457107728, 0.0710586411, 0.1341485638, 0.3083993483, 0.7915605395", \
+                        "0.0296282601, 0.0346108117, 0.0457171060, 0.0710575543, 0.1341459601, 0.3083987553, 0.7915581801", \
+                        "0.0296338245, 0.0346165230, 0.0457201439, 0.0710590016, 0.1341451672, 0.3083982369, 0.7915555771", \
+                        "0.0296381430, 0.0346254762, 0.0457219761, 0.0710606735, 0.1341447637, 0.3083982746, 0.7915509069", \
+                        "0.0296345984, 0.0346268142, 0.0457120300, 0.0710663750, 0.1341488561, 0.3083990366, 0.7915482093", \
+                        "0.0296692330, 0.0346564332, 0.0457415452, 0.0710718979, 0.1341540687, 0.3084007737, 0.7915479393");
                 }
             }
             timing () {
@@ -197,32 +216,32 @@ library ("heldreset_tables__tt_025C_1v80") {
                 cell_fall ("del_1_7_7") {
                     index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0013271800, 0.0035228100, 0.0093508200, 0.0248204000, 0.0658824000, 0.1748760000");
-                    values ("0.1594814369, 0.1680649522, 0.1856603067, 0.2197120419, 0.2828638414, 0.4151128852, 0.7469054230", \
-                        "0.1643329547, 0.1729196670, 0.1905214376, 0.2245812414, 0.2877554196, 0.4200878740, 0.7522069701", \
-                        "0.1767343268, 0.1853253082, 0.2029127037, 0.2369628128, 0.3001693497, 0.4326811510, 0.7655533584", \
-                        "0.2079381672, 0.2165137465, 0.2340636734, 0.2680630868, 0.3312955797, 0.4641505193, 0.7986944334", \
-                        "0.2834569753, 0.2919623013, 0.3093946680, 0.3433129621, 0.4065114908, 0.5398733001, 0.8777257685", \
-                        "0.4375266064, 0.4477879553, 0.4681519767, 0.5057240085, 0.5704349536, 0.7040501404, 1.0468017521", \
-                        "0.6906291234, 0.7045136548, 0.7319222004, 0.7813696752, 0.8530510101, 0.9873694950, 1.3351961722");
+                    values ("0.1647008363, 0.1734068207, 0.1914351956, 0.2268831619, 0.2913760506, 0.4316960505, 0.8029712014", \
+                        "0.1695576416, 0.1782663389, 0.1962991026, 0.2317547673, 0.2962695834, 0.4366329375, 0.8078653050", \
+                        "0.1819661343, 0.1906680180, 0.2086917549, 0.2441379884, 0.3086827933, 0.4491384277, 0.8202821034", \
+                        "0.2131629644, 0.2218509273, 0.2398395534, 0.2752334668, 0.3397922752, 0.4804262492, 0.8514161418", \
+                        "0.2886668381, 0.2972894804, 0.3151621810, 0.3504508046, 0.4149501926, 0.5558563471, 0.9266795326", \
+                        "0.4450956163, 0.4552172114, 0.4756532329, 0.5141427820, 0.5793249934, 0.7202499255, 1.0909149124", \
+                        "0.7038748376, 0.7172392607, 0.7443463424, 0.7938831695, 0.8629882474, 1.0042512028, 1.3751573016");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0013271800, 0.0035228100, 0.0093508200, 0.0248204000, 0.0658824000, 0.1748760000");
-                    values ("0.0316655193, 0.0370073930, 0.0489363901, 0.0754676971, 0.1298381670, 0.2886787277, 0.7464210156", \
-                        "0.0316834392, 0.0370265460, 0.0489524553, 0.0754833184, 0.1298557324, 0.2886753803, 0.7464203643", \
-                        "0.0316956399, 0.0370583890, 0.0489812496, 0.0755241872, 0.1298938093, 0.2886650181, 0.7464200911", \
-                        "0.0317251051, 0.0370850641, 0.0490250460, 0.0755785843, 0.1299246931, 0.2886381303, 0.7464159719", \
-                        "0.0317632328, 0.0371559784, 0.0491372525, 0.0756553997, 0.1298707662, 0.2885706976, 0.7464117710", \
-                        "0.0416406205, 0.0471711130, 0.0588932944, 0.0832663055, 0.1325127507, 0.2886599300, 0.7464070264", \
-                        "0.0616661286, 0.0688930055, 0.0837298260, 0.1080185678, 0.1445216770, 0.2909877667, 0.7471591608");
+                    values ("0.0322350440, 0.0378534275, 0.0505508410, 0.0775021351, 0.1340553045, 0.3043356183, 0.7894021608", \
+                        "0.0322536439, 0.0378714268, 0.0505638611, 0.0775199418, 0.1340738260, 0.3043360554, 0.7894020582", \
+                        "0.0322989384, 0.0379022910, 0.0505855613, 0.0775600714, 0.1341035949, 0.3043360469, 0.7894027944", \
+                        "0.0323145439, 0.0379034344, 0.0506122939, 0.0776056480, 0.1341369329, 0.3043260659, 0.7894018409", \
+                        "0.0323045307, 0.0379317703, 0.0506963248, 0.0776563585, 0.1340828870, 0.3042950369, 0.7894027381", \
+                        "0.0412465841, 0.0470069677, 0.0596323868, 0.0840482349, 0.1357455288, 0.3043202215, 0.7894022176", \
+                        "0.0604961750, 0.0679167493, 0.0839439548, 0.1053682072, 0.1440644065, 0.3062017251, 0.7901042276");
                 }
             }
         }
         pin ("RESET_B") {
             direction : input;
-            capacitance : 0.0037372934;
-            rise_capacitance : 0.0037348872;
-            fall_capacitance : 0.0037396996;
+            capacitance : 0.0037435481;
+            rise_capacitance : 0.0037410485;
+            fall_capacitance : 0.0037460476;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             max_transition : 1.5000000000;
@@ -232,9 +251,9 @@ library ("heldreset_tables__tt_025C_1v80") {
                 rise_constraint ("vio_3_3_1") {
                     index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.5000000000, 1.5000000000");
-                    values ("0.2767537435, 0.4214813232, 0.6988372803", \
-                        "0.4025207520, 0.5449422201, 0.8154296875", \
-                        "0.4992482503, 0.6360677083, 0.8990325928");
+                    values ("0.2825347819, 0.4214813232, 0.6867075602", \
+                        "0.4167846680, 0.5535162638, 0.8127503581", \
+                        "0.5348103841, 0.6663411458, 0.9184392395");
                 }
             }
             timing () {
@@ -245,7 +264,7 @@ library ("heldreset_tables__tt_025C_1v80") {
                 sdf_cond : "!CLK";
                 fall_constraint ("constraint_3_0_1") {
                     index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
-                    values ("0.1790201823, 0.8333333333, 2.5000000000");
+                    values ("0.1774332682, 0.8333333333, 2.5000000000");
                 }
             }
         }
@@ -275,9 +294,9 @@ library ("heldreset_tables__tt_025C_1v80") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.0020785804;
-            rise_capacitance : 0.0021969564;
-            fall_capacitance : 0.0019602043;
+            capacitance : 0.0020991709;
+            rise_capacitance : 0.0022067875;
+            fall_capacitance : 0.0019915543;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             max_transition : 1.5000000000;
@@ -296,46 +315,46 @@ library ("heldreset_tables__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0012632100, 0.0031913700, 0.0080627200, 0.0203697000, 0.0514623000, 0.1300150000");
-                    values ("0.0536579443, 0.0616673137, 0.0807904288, 0.1269600952, 0.2414115386, 0.5294268782, 1.2566763482", \
-                        "0.0582446587, 0.0662014407, 0.0852749279, 0.1315017306, 0.2460384636, 0.5340797832, 1.2613287120", \
-                        "0.0689197786, 0.0767551921, 0.0957019485, 0.1420208926, 0.2568248013, 0.5450417487, 1.2723571967", \
-                        "0.0873211579, 0.0952363197, 0.1142710686, 0.1605356576, 0.2755494714, 0.5640299744, 1.2914853824", \
-                        "0.1107084455, 0.1188585713, 0.1378843878, 0.1842948819, 0.2996629887, 0.5883264132, 1.3159630332", \
-                        "0.1332844769, 0.1425761889, 0.1624270540, 0.2086126366, 0.3237872051, 0.6130904975, 1.3408352446", \
-                        "0.1336236129, 0.1460520561, 0.1699500770, 0.2175914623, 0.3321674263, 0.6210954227, 1.3496014592");
+                    values ("0.0525736099, 0.0599597473, 0.0775227327, 0.1198798815, 0.2248582110, 0.4890333013, 1.1560887618", \
+                        "0.0572236935, 0.0645617717, 0.0820790743, 0.1244853967, 0.2295388250, 0.4937354429, 1.1607895660", \
+                        "0.0681527992, 0.0753775000, 0.0927868390, 0.1352678306, 0.2405604880, 0.5049140821, 1.1720273401", \
+                        "0.0876832679, 0.0950092492, 0.1125224354, 0.1549592804, 0.2604376337, 0.5250269392, 1.1922663217", \
+                        "0.1137796843, 0.1214309671, 0.1390282245, 0.1816026452, 0.2874378463, 0.5521789496, 1.2195738537", \
+                        "0.1428950396, 0.1519010324, 0.1706100956, 0.2131220947, 0.3187148727, 0.5840888114, 1.2515587272", \
+                        "0.1601095123, 0.1723431768, 0.1956319476, 0.2403192827, 0.3454713291, 0.6104385639, 1.2786602829");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0012632100, 0.0031913700, 0.0080627200, 0.0203697000, 0.0514623000, 0.1300150000");
-                    values ("0.0683245361, 0.0735973847, 0.0845663406, 0.1074448299, 0.1595962669, 0.2868770697, 0.5803984366", \
-                        "0.0732452532, 0.0785034305, 0.0894656502, 0.1123506815, 0.1645091978, 0.2919260649, 0.5863356502", \
-                        "0.0862787856, 0.0915076929, 0.1024535755, 0.1253654391, 0.1775592984, 0.3052691525, 0.6016612891", \
-                        "0.1177296915, 0.1229663636, 0.1339664221, 0.1570019815, 0.2093118360, 0.3375680724, 0.6382028069", \
-                        "0.1756748900, 0.1818246829, 0.1941292031, 0.2186657306, 0.2719691924, 0.4007996820, 0.7091922826", \
-                        "0.2682395242, 0.2762752998, 0.2916325648, 0.3193664190, 0.3747436518, 0.5051134552, 0.8238842183", \
-                        "0.4192439047, 0.4299005194, 0.4501799536, 0.4850965935, 0.5459089491, 0.6769993916, 1.0026005194");
+                    values ("0.0656107572, 0.0708849572, 0.0819321792, 0.1052031910, 0.1588419950, 0.2909242285, 0.6282536359", \
+                        "0.0704756843, 0.0757357116, 0.0867772970, 0.1100573863, 0.1637045344, 0.2958800611, 0.6331223395", \
+                        "0.0831982924, 0.0884218087, 0.0994500536, 0.1227651051, 0.1764556640, 0.3088388391, 0.6459146726", \
+                        "0.1133983021, 0.1186640723, 0.1297791724, 0.1532468229, 0.2070679686, 0.3398401648, 0.6766507214", \
+                        "0.1659647539, 0.1721423329, 0.1845993831, 0.2096421760, 0.2646048875, 0.3977474952, 0.7341962021", \
+                        "0.2464355264, 0.2544497576, 0.2698202711, 0.2978820783, 0.3546821056, 0.4892510458, 0.8257925311", \
+                        "0.3713086051, 0.3818232866, 0.4019391455, 0.4367520940, 0.4984316094, 0.6335395977, 0.9700806942");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0012632100, 0.0031913700, 0.0080627200, 0.0203697000, 0.0514623000, 0.1300150000");
-                    values ("0.0238765962, 0.0337047127, 0.0589173974, 0.1231476796, 0.2856239341, 0.6961219619, 1.7331968033", \
-                        "0.0238994077, 0.0337165959, 0.0589165635, 0.1231487295, 0.2856257427, 0.6961225539, 1.7331972227", \
-                        "0.0239830298, 0.0337597170, 0.0589222583, 0.1231470385, 0.2856267782, 0.6961229222, 1.7331973200", \
-                        "0.0251674145, 0.0347809227, 0.0594693358, 0.1232233210, 0.2856256084, 0.6961224776, 1.7331969249", \
-                        "0.0279009981, 0.0367597369, 0.0606464470, 0.1241811655, 0.2861232342, 0.6961231085, 1.7331974371", \
-                        "0.0351971841, 0.0428642971, 0.0641664092, 0.1251409018, 0.2868501719, 0.6969164012, 1.7331974585", \
-                        "0.0498054007, 0.0575850587, 0.0758976867, 0.1301036870, 0.2878268703, 0.6977264055, 1.7341851026");
+                    values ("0.0224013186, 0.0314238561, 0.0546184594, 0.1138793199, 0.2638867260, 0.6428896775, 1.6003958864", \
+                        "0.0224229044, 0.0314221525, 0.0546235453, 0.1138801799, 0.2638886077, 0.6428899653, 1.6003963040", \
+                        "0.0225061413, 0.0314627330, 0.0546398984, 0.1138810292, 0.2638897364, 0.6428907191, 1.6003958785", \
+                        "0.0237781203, 0.0325604751, 0.0552154040, 0.1139763068, 0.2638899822, 0.6428911086, 1.6003965075", \
+                        "0.0268860869, 0.0348753516, 0.0565897254, 0.1149501823, 0.2644003772, 0.6428911497, 1.6003965546", \
+                        "0.0347443911, 0.0416672222, 0.0607518817, 0.1161655776, 0.2650848154, 0.6437020388, 1.6003984440", \
+                        "0.0494230966, 0.0569300661, 0.0737153919, 0.1222265184, 0.2663595816, 0.6444971878, 1.6014092130");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0012632100, 0.0031913700, 0.0080627200, 0.0203697000, 0.0514623000, 0.1300150000");
-                    values ("0.0165229676, 0.0207490231, 0.0309084316, 0.0559697434, 0.1211391794, 0.2906194736, 0.7211648807", \
-                        "0.0165312108, 0.0207598325, 0.0309158369, 0.0559716184, 0.1211393146, 0.2906189258, 0.7211646951", \
-                        "0.0165745529, 0.0208115044, 0.0309602818, 0.0559888852, 0.1211414178, 0.2906174934, 0.7211650422", \
-                        "0.0170637110, 0.0212266834, 0.0312574648, 0.0561255542, 0.1211707582, 0.2906165529, 0.7211649812", \
-                        "0.0221796782, 0.0261481789, 0.0356263254, 0.0595246508, 0.1226538638, 0.2907181351, 0.7211652974", \
-                        "0.0317879307, 0.0362140531, 0.0454289783, 0.0671652754, 0.1272259262, 0.2931589829, 0.7218078090", \
-                        "0.0462664217, 0.0518874287, 0.0628562895, 0.0841435403, 0.1377280170, 0.2963476170, 0.7242927921");
+                    values ("0.0162759918, 0.0206354191, 0.0310590572, 0.0569955175, 0.1245567327, 0.2996265940, 0.7437852676", \
+                        "0.0162848046, 0.0206473391, 0.0310658937, 0.0569977426, 0.1245569594, 0.2996264594, 0.7437853331", \
+                        "0.0163387826, 0.0207179176, 0.0311179462, 0.0570158475, 0.1245616203, 0.2996265744, 0.7437853239", \
+                        "0.0171148553, 0.0213042120, 0.0315430977, 0.0572011631, 0.1245989099, 0.2996295967, 0.7437850970", \
+                        "0.0221911460, 0.0262729616, 0.0360064722, 0.0607864154, 0.1262670695, 0.2997478950, 0.7437845592", \
+                        "0.0315688620, 0.0360571877, 0.0454852802, 0.0680599236, 0.1305427710, 0.3022869217, 0.7444796603", \
+                        "0.0454507539, 0.0511577513, 0.0622567950, 0.0840361935, 0.1401467340, 0.3051221315, 0.7470726281");
                 }
             }
         }
@@ -365,9 +384,9 @@ library ("heldreset_tables__tt_025C_1v80") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.0023570610;
-            rise_capacitance : 0.0023992762;
-            fall_capacitance : 0.0023148458;
+            capacitance : 0.0024060920;
+            rise_capacitance : 0.0024275829;
+            fall_capacitance : 0.0023846010;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             max_transition : 1.5000000000;
@@ -386,46 +405,46 @@ library ("heldreset_tables__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0013351700, 0.0035653300, 0.0095206200, 0.0254232000, 0.0678883000, 0.1812840000");
-                    values ("0.0248784604, 0.0316198345, 0.0488562035, 0.0933812694, 0.2108014169, 0.5234641194, 1.3579731054", \
-                        "0.0302084241, 0.0368285997, 0.0540716758, 0.0988845082, 0.2166170212, 0.5294613607, 1.3640504548", \
-                        "0.0439614159, 0.0503736887, 0.0673017164, 0.1120734624, 0.2301175050, 0.5432657641, 1.3780184841", \
-                        "0.0681999100, 0.0784474981, 0.0993286806, 0.1437715308, 0.2617321653, 0.5751911943, 1.4102205416", \
-                        "0.1078634466, 0.1243875620, 0.1577134928, 0.2175809698, 0.3359704164, 0.6492682252, 1.4845636030", \
-                        "0.1741542428, 0.2001346365, 0.2534829220, 0.3493559301, 0.5078351675, 0.8215301471, 1.6564517086", \
-                        "0.2935961169, 0.3320768079, 0.4136296763, 0.5657417297, 0.8191665318, 1.2214692968, 2.0545677294");
+                    values ("0.0220810463, 0.0278744345, 0.0426893591, 0.0809957190, 0.1820804678, 0.4512988251, 1.1698813734", \
+                        "0.0272508600, 0.0329329904, 0.0477651795, 0.0863135654, 0.1876527513, 0.4570145317, 1.1756601585", \
+                        "0.0397070820, 0.0459049404, 0.0604525737, 0.0989669939, 0.2005640743, 0.4701682195, 1.1889414001", \
+                        "0.0595098849, 0.0695113436, 0.0897593576, 0.1292101229, 0.2307224853, 0.5005714369, 1.2195587958", \
+                        "0.0890358711, 0.1051952860, 0.1378174505, 0.1960653575, 0.3014051333, 0.5710663804, 1.2902372030", \
+                        "0.1335267618, 0.1584453903, 0.2102077558, 0.3039783100, 0.4581864265, 0.7349206784, 1.4536411275", \
+                        "0.2063449389, 0.2424321494, 0.3197775226, 0.4667076848, 0.7144419899, 1.1054497050, 1.8321459858");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0013351700, 0.0035653300, 0.0095206200, 0.0254232000, 0.0678883000, 0.1812840000");
-                    values ("0.0137008191, 0.0165809525, 0.0239692145, 0.0432508875, 0.0943970999, 0.2307902933, 0.5949295997", \
-                        "0.0182574771, 0.0212715198, 0.0287408165, 0.0481256479, 0.0993376258, 0.2357608719, 0.5999124110", \
-                        "0.0248243426, 0.0296817642, 0.0396141985, 0.0594490915, 0.1107270528, 0.2471933099, 0.6113643257", \
-                        "0.0320918925, 0.0398202767, 0.0555774685, 0.0842052157, 0.1371643050, 0.2735995084, 0.6377699064", \
-                        "0.0365204783, 0.0488517723, 0.0739384329, 0.1192708631, 0.1953358835, 0.3348213433, 0.6987627009", \
-                        "0.0274463276, 0.0470565001, 0.0870287705, 0.1592056102, 0.2793213883, 0.4730233617, 0.8400414641", \
-                        "-0.0223826901, 0.0082610881, 0.0712510867, 0.1859062379, 0.3769389926, 0.6818943641, 1.1661728288");
+                    values ("0.0145255882, 0.0176137824, 0.0255188330, 0.0460833961, 0.1005513215, 0.2457698513, 0.6334546568", \
+                        "0.0193024856, 0.0224182025, 0.0304215243, 0.0511184959, 0.1056740881, 0.2509338164, 0.6386352419", \
+                        "0.0269503409, 0.0318590253, 0.0419184527, 0.0628260831, 0.1174848116, 0.2628101034, 0.6505410003", \
+                        "0.0367844575, 0.0445309486, 0.0603956036, 0.0893371642, 0.1449030007, 0.2902386158, 0.6779912647", \
+                        "0.0474407005, 0.0596470627, 0.0846646348, 0.1302358589, 0.2070758505, 0.3538139706, 0.7413885116", \
+                        "0.0539069053, 0.0729461788, 0.1121452722, 0.1838924342, 0.3045780744, 0.5002362888, 0.8881867612", \
+                        "0.0422922787, 0.0714971426, 0.1320930918, 0.2440395252, 0.4338210570, 0.7403662333, 1.2296515527");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0013351700, 0.0035653300, 0.0095206200, 0.0254232000, 0.0678883000, 0.1812840000");
-                    values ("0.0202336438, 0.0289906293, 0.0523715956, 0.1148341685, 0.2816237273, 0.7270082837, 1.9163322958", \
-                        "0.0202177907, 0.0289876291, 0.0523666015, 0.1148306256, 0.2816246329, 0.7270091745, 1.9163326142", \
-                        "0.0236283471, 0.0307211346, 0.0523684576, 0.1148294521, 0.2816235396, 0.7270086099, 1.9163323472", \
-                        "0.0375133235, 0.0445050685, 0.0607547231, 0.1157330187, 0.2816242173, 0.7270083966, 1.9163325825", \
-                        "0.0618096805, 0.0722236321, 0.0934855554, 0.1375106267, 0.2835919847, 0.7270090418, 1.9163324775", \
-                        "0.1019112293, 0.1191700420, 0.1531672271, 0.2133000681, 0.3316639748, 0.7291741880, 1.9163325845", \
-                        "0.1676604017, 0.1947702432, 0.2507877596, 0.3490190869, 0.5076030290, 0.8268065425, 1.9169863698");
+                    values ("0.0178136956, 0.0254304875, 0.0457746068, 0.1001387532, 0.2452925667, 0.6329024480, 1.6679476324", \
+                        "0.0178112153, 0.0254247641, 0.0457693614, 0.1001379646, 0.2452940184, 0.6329026612, 1.6679478115", \
+                        "0.0227828948, 0.0284604482, 0.0463212660, 0.1001387288, 0.2452939034, 0.6329027943, 1.6679478446", \
+                        "0.0369048524, 0.0435897618, 0.0577459014, 0.1028021101, 0.2452939696, 0.6329029591, 1.6679476597", \
+                        "0.0607966239, 0.0711348252, 0.0918556910, 0.1313128400, 0.2511500284, 0.6329026572, 1.6679478337", \
+                        "0.0989921297, 0.1162418451, 0.1503872302, 0.2095916994, 0.3146417521, 0.6422039914, 1.6679477265", \
+                        "0.1623435933, 0.1883999149, 0.2435310019, 0.3421591949, 0.4984405137, 0.7755811965, 1.6787321709");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0013351700, 0.0035653300, 0.0095206200, 0.0254232000, 0.0678883000, 0.1812840000");
-                    values ("0.0082034603, 0.0116669185, 0.0210305760, 0.0461868289, 0.1133454102, 0.2927174343, 0.7717121775", \
-                        "0.0095855084, 0.0124389404, 0.0210685553, 0.0461865253, 0.1133447117, 0.2927170700, 0.7717120983", \
-                        "0.0154970525, 0.0186506595, 0.0254800987, 0.0470022176, 0.1133410244, 0.2927169300, 0.7717116109", \
-                        "0.0261414777, 0.0308243921, 0.0405627723, 0.0593771812, 0.1155474101, 0.2927187947, 0.7717120156", \
-                        "0.0451934665, 0.0525296957, 0.0673608437, 0.0947171522, 0.1443136704, 0.2964050699, 0.7717117790", \
-                        "0.0793797746, 0.0910447610, 0.1144011167, 0.1563499451, 0.2281677324, 0.3577256149, 0.7758509281", \
-                        "0.1422884267, 0.1607083951, 0.1978042305, 0.2639487491, 0.3741324990, 0.5565566033, 0.8994725522");
+                    values ("0.0086204889, 0.0123935017, 0.0223475290, 0.0490905061, 0.1205037184, 0.3112384469, 0.8205753179", \
+                        "0.0097145077, 0.0129034851, 0.0223499442, 0.0490906364, 0.1205018792, 0.3112392083, 0.8205750371", \
+                        "0.0156289543, 0.0188116239, 0.0260393263, 0.0495285774, 0.1205042826, 0.3112392690, 0.8205752538", \
+                        "0.0262810739, 0.0310484748, 0.0409291805, 0.0603889707, 0.1218149108, 0.3112396788, 0.8205747962", \
+                        "0.0450736708, 0.0525472279, 0.0676786534, 0.0955030662, 0.1471265847, 0.3132243769, 0.8205750917", \
+                        "0.0787341956, 0.0904008701, 0.1140392630, 0.1568560034, 0.2300340437, 0.3665832097, 0.8221093904", \
+                        "0.1412283319, 0.1592635874, 0.1960476563, 0.2628011151, 0.3753245271, 0.5612720135, 0.9273483156");
                 }
             }
         }
@@ -455,18 +474,18 @@ library ("heldreset_tables__tt_025C_1v80") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.0023798023;
-            rise_capacitance : 0.0024351951;
-            fall_capacitance : 0.0023244095;
+            capacitance : 0.0024109058;
+            rise_capacitance : 0.0024459146;
+            fall_capacitance : 0.0023758970;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             max_transition : 1.5000000000;
         }
         pin ("B") {
             direction : input;
-            capacitance : 0.0022985865;
-            rise_capacitance : 0.0023924184;
-            fall_capacitance : 0.0022047546;
+            capacitance : 0.0023203271;
+            rise_capacitance : 0.0024036391;
+            fall_capacitance : 0.0022370150;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             max_transition : 1.5000000000;
@@ -477,109 +496,6 @@ library ("heldreset_tables__tt_025C_1v80") {
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             max_transition : 1.5000000000;
-            max_capacitance : 0.1666360000;
-            timing () {
-                related_pin : "A";
-                timing_type : combinational;
-                timing_sense : negative_unate;
-                when : "B";
-                sdf_cond : "B";
-                cell_rise ("del_1_7_7") {
-                    index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values ("0.0287720190, 0.0354359916, 0.0521408248, 0.0945252301, 0.2046309719, 0.4936234579, 1.2526636057", \
-                        "0.0337913069, 0.0404262523, 0.0573089189, 0.1000968161, 0.2105401994, 0.4997178614, 1.2588860360", \
-                        "0.0471388829, 0.0535125429, 0.0701710143, 0.1131447640, 0.2240483670, 0.5135650529, 1.2730058374", \
-                        "0.0730861039, 0.0824330108, 0.1018999589, 0.1444173806, 0.2554948252, 0.5454773121, 1.3054431847", \
-                        "0.1152955330, 0.1303098910, 0.1611996983, 0.2177677822, 0.3293033523, 0.6193994881, 1.3801457174", \
-                        "0.1850926533, 0.2088957732, 0.2584535671, 0.3489725521, 0.4999188716, 0.7912661332, 1.5523765307", \
-                        "0.3078871746, 0.3436769456, 0.4201118982, 0.5640905954, 0.8057154683, 1.1891944112, 1.9504483852");
-                }
-                cell_fall ("del_1_7_7") {
-                    index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values ("0.0223540550, 0.0269860775, 0.0388174095, 0.0693552275, 0.1492344055, 0.3592659243, 0.9121652305", \
-                        "0.0262863339, 0.0310082379, 0.0430090950, 0.0737400980, 0.1537437186, 0.3638337408, 0.9167580136", \
-                        "0.0351214430, 0.0407921525, 0.0531042901, 0.0840174367, 0.1642120771, 0.3744114605, 0.9273843635", \
-                        "0.0462018538, 0.0549202270, 0.0733139499, 0.1082955995, 0.1885453580, 0.3988660541, 0.9519108113", \
-                        "0.0561970770, 0.0697549661, 0.0982642601, 0.1518632336, 0.2455091385, 0.4555503500, 1.0085588219", \
-                        "0.0553430185, 0.0763405821, 0.1206559411, 0.2038672537, 0.3472104215, 0.5876958939, 1.1397008128", \
-                        "0.0187865816, 0.0506849134, 0.1185165227, 0.2472356126, 0.4696010670, 0.8349434851, 1.4447783391");
-                }
-                rise_transition ("del_1_7_7") {
-                    index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values ("0.0239674543, 0.0325285334, 0.0550628929, 0.1144398787, 0.2707874747, 0.6824584727, 1.7664286199", \
-                        "0.0239640836, 0.0325281966, 0.0550683159, 0.1144453583, 0.2707891900, 0.6824578722, 1.7664285411", \
-                        "0.0262920192, 0.0335955129, 0.0550652497, 0.1144453198, 0.2707879876, 0.6824584975, 1.7664287445", \
-                        "0.0404598750, 0.0466143967, 0.0625415569, 0.1152133263, 0.2707889807, 0.6824584780, 1.7664286773", \
-                        "0.0665138018, 0.0758193610, 0.0954099477, 0.1368864031, 0.2731136472, 0.6824577475, 1.7664287545", \
-                        "0.1103347304, 0.1256540694, 0.1566418375, 0.2129309920, 0.3231731372, 0.6860185860, 1.7664284382", \
-                        "0.1821691169, 0.2066517925, 0.2578368195, 0.3494590621, 0.4994127262, 0.7917297507, 1.7693795859");
-                }
-                fall_transition ("del_1_7_7") {
-                    index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values ("0.0172851158, 0.0231268424, 0.0385132457, 0.0790101010, 0.1856371217, 0.4663859155, 1.2056201776", \
-                        "0.0172570727, 0.0230927246, 0.0384995139, 0.0790117838, 0.1856369770, 0.4663861080, 1.2056203420", \
-                        "0.0225418541, 0.0268458850, 0.0398667281, 0.0790023628, 0.1856344910, 0.4663862406, 1.2056204237", \
-                        "0.0344342142, 0.0404061306, 0.0537907346, 0.0852446629, 0.1856347683, 0.4663859427, 1.2056201384", \
-                        "0.0565683931, 0.0651715503, 0.0834216218, 0.1197616024, 0.2017903924, 0.4663862518, 1.2056204169", \
-                        "0.0952334955, 0.1085537720, 0.1361985094, 0.1880476205, 0.2830422879, 0.5000810893, 1.2056203913", \
-                        "0.1636152086, 0.1841180171, 0.2269841318, 0.3065858317, 0.4438338615, 0.6858674990, 1.2678408187");
-                }
-            }
-            timing () {
-                related_pin : "B";
-                timing_type : combinational;
-                timing_sense : negative_unate;
-                when : "A";
-                sdf_cond : "A";
-                cell_rise ("del_1_7_7") {
-                    index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values ("0.0377213643, 0.0440636946, 0.0603804103, 0.1025439287, 0.2126058768, 0.5016335122, 1.2606950604", \
-                        "0.0430562837, 0.0494735769, 0.0659363620, 0.1082897175, 0.2185012409, 0.5076124887, 1.2667570889", \
-                        "0.0564173350, 0.0628093752, 0.0793001464, 0.1218159542, 0.2322529968, 0.5215250059, 1.2808563160", \
-                        "0.0868355817, 0.0943800388, 0.1112984838, 0.1536670761, 0.2642145893, 0.5537034202, 1.3133994240", \
-                        "0.1383761493, 0.1503169666, 0.1765954969, 0.2282613700, 0.3386554641, 0.6281373927, 1.3883758415", \
-                        "0.2229611699, 0.2420133323, 0.2841279256, 0.3663825999, 0.5107074232, 0.8006629933, 1.5611010810", \
-                        "0.3666875332, 0.3959564664, 0.4617911064, 0.5930095008, 0.8235849349, 1.1996958402, 1.9598262868");
-                }
-                cell_fall ("del_1_7_7") {
-                    index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values ("0.0262950623, 0.0308477694, 0.0425789655, 0.0730405355, 0.1528797081, 0.3628935269, 0.9157865324", \
-                        "0.0303502366, 0.0349939255, 0.0468662559, 0.0774752201, 0.1574063984, 0.3674637995, 0.9203748812", \
-                        "0.0384097362, 0.0435743574, 0.0557344434, 0.0865654597, 0.1666768478, 0.3768300340, 0.9297828402", \
-                        "0.0505806515, 0.0576339613, 0.0732706444, 0.1069573322, 0.1874981625, 0.3979084991, 0.9509801709", \
-                        "0.0638053783, 0.0749695042, 0.0987684292, 0.1447742958, 0.2348101701, 0.4461080869, 0.9995903380", \
-                        "0.0676495720, 0.0859863741, 0.1245566306, 0.1966313923, 0.3219435632, 0.5558395327, 1.1110392296", \
-                        "0.0360441780, 0.0658848420, 0.1285072711, 0.2447242859, 0.4410907099, 0.7641274151, 1.3650502973");
-                }
-                rise_transition ("del_1_7_7") {
-                    index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values ("0.0316674603, 0.0402741558, 0.0628975189, 0.1224108236, 0.2789673187, 0.6908890004, 1.7751095793", \
-                        "0.0316792622, 0.0402567662, 0.0629025714, 0.1224170046, 0.2789695135, 0.6908892178, 1.7751093086", \
-                        "0.0322568360, 0.0403820281, 0.0629000470, 0.1224162110, 0.2789674226, 0.6908900452, 1.7751096392", \
-                        "0.0432689339, 0.0495022789, 0.0677823808, 0.1227328726, 0.2789667111, 0.6908898123, 1.7751094488", \
-                        "0.0700499876, 0.0788818244, 0.0980762541, 0.1413941929, 0.2807169484, 0.6908899056, 1.7751095639", \
-                        "0.1163334532, 0.1305068000, 0.1600871101, 0.2155773709, 0.3277874542, 0.6939889569, 1.7751096678", \
-                        "0.1908288036, 0.2143858020, 0.2636896312, 0.3531343532, 0.5021388642, 0.7968952030, 1.7778039126");
-                }
-                fall_transition ("del_1_7_7") {
-                    index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values ("0.0172886819, 0.0231240473, 0.0385111392, 0.0790118849, 0.1856370001, 0.4663862553, 1.2056203797", \
-                        "0.0172796203, 0.0231175733, 0.0384955884, 0.0790105499, 0.1856359354, 0.4663863147, 1.2056204263", \
-                        "0.0197707166, 0.0248892650, 0.0391961104, 0.0790125737, 0.1856366661, 0.4663862194, 1.2056203608", \
-                        "0.0287005590, 0.0339840728, 0.0472391769, 0.0825490554, 0.1856592046, 0.4663859037, 1.2056203874", \
-                        "0.0476372936, 0.0543080572, 0.0695959171, 0.1045375463, 0.1953368483, 0.4664280173, 1.2056199893", \
-                        "0.0837878224, 0.0932093227, 0.1141362581, 0.1571797826, 0.2486280604, 0.4872739030, 1.2056203296", \
-                        "0.1520676483, 0.1655479114, 0.1959905838, 0.2570479175, 0.3720542835, 0.6093118620, 1.2451149580");
-                }
-            }
         }
     }
 }

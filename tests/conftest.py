@@ -38,14 +38,17 @@ def apply_patch(patch: Path, folder: Path) -> None:
     assert p.returncode == 0, f"{patch.name} does not apply:\n{p.stdout}{p.stderr}"
 
 
-def run_copy(copy: Path, build: Path, cache: Path, log: Path) -> dict:
-    """The main job of a project copy, its outputs inside the copy.  Returns its run summary."""
+def run_copy(copy: Path, build: Path, cache: Path, log: Path, must_pass: bool = True) -> dict | None:
+    """The main job of a project copy, its outputs inside the copy.  Returns its run summary; with
+    must_pass=False, None when the job failed (its log is in `log`)."""
     env = dict(os.environ, PYTHONPATH=str(copy / "src"))
     env.setdefault("MPLCONFIGDIR", str(build / "mpl"))
     with open(log, "w") as fh:
         p = subprocess.run([sys.executable, "-m", "heldreset_tables", "run", "--build", str(build), "--cache",
                             str(cache), "--workers", str(cores())], cwd=copy, env=env,
                            stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    if not must_pass and p.returncode != 0:
+        return None
     assert p.returncode == 0, f"main job of {copy} failed:\n{log.read_text()[-3000:]}"
     return json.loads((copy / "reports" / "tt_025C_1v80.json").read_text())
 

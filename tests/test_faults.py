@@ -22,11 +22,11 @@ LIB_NAME = "heldreset_tables__tt_025C_1v80.lib"
 # (patch, what is patched, how it is caught, the named arc)
 FAULT_LIST = [
     ("rise_fall_swapped", "project", "playback", (DFF, "Q", "CLK", "rising_edge")),
-    ("unit_off_by_1000", "project", "kit", (DFF, "Q", "CLK", "rising_edge")),
+    ("unit_off_by_1000", "project", "readback", (DFF, "Q", "CLK", "rising_edge")),
     ("wrong_timing_sense", "project", "playback", (INV, "Y", "A", "combinational")),
     ("dfrtp_1_length_doubled", "netlist", "playback", (DFF, "Q", "CLK", "rising_edge")),
     ("recovery_removal_swapped", "project", "kit", (DFF, "RESET_B", "CLK", "removal_rising")),
-    ("index_transposed", "project", "playback", (DFF, "Q", "CLK", "rising_edge")),
+    ("index_transposed", "project", "readback", (DFF, "Q", "CLK", "rising_edge")),
 ]
 
 
@@ -72,6 +72,21 @@ def test_planted_fault_is_caught(name, target, how, arc, fresh_run, tmp_path):
         return
     copy = copy_project(tmp_path / "project")
     apply_patch(patch, copy)
+    if how == "readback":
+        # the written library must not read back to the measured values: the job fails, naming the arc
+        # (and, for the unit, the factor), and the library it would have replaced is left as it was
+        before = (copy / "libs" / LIB_NAME).read_text()
+        summary = run_copy(copy, tmp_path / "build", fresh_run["cache"], tmp_path / "run.log", must_pass=False)
+        log = (tmp_path / "run.log").read_text()
+        assert summary is None, "the faulty copy's main job passed"
+        cell, pin, rel, ttype = arc
+        assert "does not read back to the measured values" in log, log[-2000:]
+        assert f"{cell} {rel}->{pin} {ttype} cell_rise" in log, log[-2000:]
+        if name == "unit_off_by_1000":
+            assert "ratio 1000" in log, log[-2000:]
+        assert "ngspice exited" not in log
+        assert (copy / "libs" / LIB_NAME).read_text() == before
+        return
     summary = run_copy(copy, tmp_path / "build", fresh_run["cache"], tmp_path / "run.log")
     assert summary["cache_hits"] > 0                      # the waveforms are the fresh run's
     ungated = copy / "libs" / "ungated" / LIB_NAME

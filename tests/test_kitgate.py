@@ -99,3 +99,66 @@ def test_relative_error_is_against_the_kit_value():
     assert rel_err(-0.9, -1.0) == pytest.approx(0.1)
     assert rel_err(0.5, 1.0) == pytest.approx(0.5)        # a factor of 2 low
     assert rel_err(2.0, 1.0) == pytest.approx(1.0)        # a factor of 2 high
+
+
+def cell_frame(errs_by_cell: dict, cls="delay", rail_limited=()) -> pd.DataFrame:
+    """Points of one class in several cells with the given relative errors (kit 1.0)."""
+    rows = []
+    for cell, errs in errs_by_cell.items():
+        for n, e in enumerate(errs):
+            rows.append(dict(cell=cell, pin="p", related_pin="r", timing_type="t", when="", table="x", cls=cls,
+                             i=n, j=0, index_1=float(n), index_2=0.0, ours=1.0 + e, kit=1.0, diff=e,
+                             rel_err=float(rel_err(1.0 + e, 1.0)), rail_limited=(cell, n) in rail_limited))
+    return pd.DataFrame(rows)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_one_cell_just_past_fails_alone_while_the_pooled_class_passes(sign):
+    df = cell_frame({"a": [0.02] * 5, "b": [sign * 0.1002] * 3, "c": [0.03] * 5})
+    v = kitgate.judge(df, BOUND)
+    assert v.class_met("delay") and not v.cell_met("b", "delay")
+    assert v.cell_met("a", "delay") and v.cell_met("c", "delay")
+    assert v.fails == ["b delay: median 10.02 % > 10 % over 3 points"]
+    with pytest.raises(KitGateError, match="b delay: median 10.02 %"):
+        gate(df, BOUND)
+    df2 = cell_frame({"a": [0.02] * 5, "b": [sign * 0.0998] * 3, "c": [0.03] * 5})
+    assert kitgate.judge(df2, BOUND).met
+
+
+def test_rail_limited_points_are_not_judged():
+    df = cell_frame({"a": [0.1002, 0.0, 0.0]}, cls="pulse width", rail_limited={("a", 1), ("a", 2)})
+    v = kitgate.judge(df, BOUND)
+    r = v.classes.loc["pulse width"]
+    assert (r["points"], r["rail_limited"]) == (1, 2) and not r["met"]
+    df = cell_frame({"a": [0.0998, 0.9, 0.9]}, cls="pulse width", rail_limited={("a", 1), ("a", 2)})
+    assert kitgate.judge(df, BOUND).met
+
+
+def test_a_class_with_only_rail_limited_points_is_not_met():
+    df = cell_frame({"a": [0.0, 0.0]}, cls="pulse width", rail_limited={("a", 0), ("a", 1)})
+    v = kitgate.judge(df, BOUND)
+    assert not v.met and "pulse width: no judged point" in v.fails
+
+
+@pytest.mark.parametrize("col", ["cell", "cls", "rel_err", "ours", "kit"])
+def test_judge_refuses_a_frame_without_a_column(col):
+    df = cell_frame({"a": [0.01, 0.02]}).drop(columns=[col])
+    with pytest.raises(KitGateError, match=col):
+        kitgate.judge(df, BOUND)
+
+
+def test_judge_refuses_an_unknown_class():
+    with pytest.raises(KitGateError, match="unknown class"):
+        kitgate.judge(cell_frame({"a": [0.01]}, cls="delays"), BOUND)
+
+
+def test_cell_class_medians_and_median_difference_on_unequal_inputs_in_both_orders():
+    a = cell_frame({"a": [0.01, 0.09, -0.30], "b": [0.5, -0.02]})
+    for df in (a, a.iloc[::-1].reset_index(drop=True)):
+        cc = kitgate.cell_class_medians(df)
+        assert cc.loc[("a", "delay"), "median"] == pytest.approx(0.09)
+        assert cc.loc[("a", "delay"), "max"] == pytest.approx(0.30)
+        assert cc.loc[("a", "delay"), "median_diff"] == pytest.approx(0.01)
+        assert cc.loc[("a", "delay"), "median_abs_diff"] == pytest.approx(0.09)
+        assert cc.loc[("b", "delay"), "median"] == pytest.approx(0.26)
+        assert cc.loc[("b", "delay"), "median_diff"] == pytest.approx(0.24)

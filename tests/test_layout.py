@@ -166,6 +166,60 @@ def test_width_tolerance_edges(tmp_path, dff_kit, dff_extracted, dff_ref_text):
     assert ei.value.kind == "property"
 
 
+def _kit_w_tolerance(setup_text: str, model: str) -> float:
+    """The W tolerance the kit's Netgen setup gives ``model``: the ``tolerance {w X}`` of the
+    ``set devices {}`` block that lists it (exactly one value, else the test cannot run)."""
+    blocks = setup_text.split("set devices {}")
+    mine = [b for b in blocks if re.search(rf"^\s*lappend devices {re.escape(model)}\s*$", b, re.M)]
+    assert len(mine) == 1, f"{model} is listed in {len(mine)} device blocks of the Netgen setup"
+    tols = set(re.findall(r"tolerance\s+\{w\s+([0-9.eE+-]+)\}", mine[0]))
+    assert len(tols) == 1, f"W tolerance for {model} in the Netgen setup: {sorted(tols) or 'none found'}"
+    return float(tols.pop())
+
+
+SMALL = 0.0002     # 0.02 % of W past or short of the kit's tolerance
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("side,past", [(+1, True), (-1, True), (+1, False), (-1, False)],
+                         ids=["wider-past", "narrower-past", "wider-inside", "narrower-inside"])
+def test_width_just_past_the_kit_tolerance(tmp_path, dff_kit, dff_extracted, dff_ref_text, side, past):
+    """The reference width of X3 (an nfet_01v8, w=420000u) scaled by 1 + (tol + SMALL) or
+    1 - (tol + SMALL) must be a property error; by 1 + (tol - SMALL) or 1 - (tol - SMALL) it must
+    pass.  tol is read from the kit's sky130A_setup.tcl ({w 0.01}).  Netgen divides |a - b| by the
+    mean of the two widths (its report prints delta=1.01% for 0.42 against 0.424284), so the limits
+    are 1.01005 and 0.99005, not 1.01 and 0.99; SMALL = 0.0002 is four times that 0.00005 offset,
+    so each case lies 0.015 % to 0.025 % of W from Netgen's limit on its side (1.0102 and 0.9898
+    past it, 1.0098 and 0.9902 inside), and 420000u scaled by it is still a whole number of u
+    (424284u, 415716u, 424116u, 415884u)."""
+    model = re.search(r"^X3 \S+ \S+ \S+ \S+ (\S+) ", dff_ref_text, re.M).group(1)
+    assert model == "sky130_fd_pr__nfet_01v8"
+    tol = _kit_w_tolerance(dff_kit.setup_tcl.read_text(), model)
+    assert tol == 0.01
+    factor = 1 + side * (tol + SMALL if past else tol - SMALL)
+    ref = _scale_w(dff_ref_text, "X3", factor)
+    assert ref != dff_ref_text
+    if past:
+        with pytest.raises(LvsError) as ei:
+            _lvs_against(tmp_path, dff_kit, dff_extracted, ref)
+        assert ei.value.kind == "property"
+        report = (tmp_path / "run" / f"{DFF}.lvs.out").read_text()
+        assert "Circuits match uniquely" in report and "Property errors were found" in report
+    else:
+        s = _lvs_against(tmp_path, dff_kit, dff_extracted, ref)
+        assert s["matched"] and s["property_errors"] == 0
+
+
+@pytest.mark.slow
+def test_extracted_netlist_carries_stress(dff_extracted):
+    """The fixtures above extract with stress parameters (the default), so every width case runs on
+    the netlist that is simulated; its MOSFETs carry sa, sb, sd."""
+    text = dff_extracted.read_text()
+    fets = [ln for ln in text.splitlines() if ln.startswith("X")]
+    assert len(fets) == 28
+    assert all(re.search(r" sa=\S+ sb=\S+ sd=\S+$", ln) for ln in fets)
+
+
 @pytest.mark.slow
 def test_transistor_removed_is_mismatch(tmp_path, dff_kit, dff_extracted, dff_ref_text):
     bad = re.sub(r"^X3 .*\n", "", dff_ref_text, count=1, flags=re.M)

@@ -53,7 +53,9 @@ DFF_ = "sky130_fd_sc_hd__dfrtp_1"
 WHEN = {(DFF_, "RESET_B", "RESET_B", "width"): "!CLK",
         ("sky130_fd_sc_hd__nand2_1", "A", "Y", "combinational"): "B",
         ("sky130_fd_sc_hd__nand2_1", "B", "Y", "combinational"): "A"}
-TYPE_ARC = {"rising_edge": "clock_to_q", "clear": "clear", "setup_rising": "setup", "hold_rising": "hold",
+ROLE_ARC = {"width": "mpw_reset_low", "combinational": "combinational"}     # the WHEN keys' roles
+TYPE_ARC = {"rising_edge": "clock_to_q", "clear": "clear", "combinational": "combinational",
+            "setup_rising": "setup", "hold_rising": "hold",
             "recovery_rising": "recovery", "removal_rising": "removal"}
 
 
@@ -74,7 +76,8 @@ def expected_for(which: str, spec) -> dict:
         return signoff.expected_arcs(spec.cells)
     gone = left_out(REPO / spec.reports / f"{spec.corner}.json") if which == "written" else {}
     cells = [(c.name, [a for a in c.arcs if a not in gone.get(c.name, set())]) for c in spec.cells]
-    return signoff.expected_arcs(cells, when=WHEN)
+    when = {k: v for k, v in WHEN.items() if ROLE_ARC[k[3]] not in gone.get(k[0], set())}
+    return signoff.expected_arcs(cells, when=when)
 
 
 @pytest.fixture(scope="module", params=LIBS)
@@ -292,12 +295,22 @@ def test_a_library_with_one_arc_removed_fails(which, spec, tmp_path):
 
 
 @pytest.mark.parametrize("which", LIBS)
-def test_a_library_without_nand2_b_arc_fails(which, spec, tmp_path):
+def test_a_library_without_one_combinational_arc_fails(which, spec, tmp_path):
+    """One combinational arc cut, every other arc as expected: nand2_1's B -> Y where the library holds
+    it, else inv_1's A -> Y (the written library leaves nand2_1's arcs out while its transition class
+    misses the kit gate)."""
     text = library(which).read_text()
-    t0, t1 = timing_span(text, "sky130_fd_sc_hd__nand2_1", "Y", "combinational", related_pin="B")
+    nand = "sky130_fd_sc_hd__nand2_1"
+    try:
+        t0, t1 = timing_span(text, nand, "Y", "combinational", related_pin="B")
+        cell, arc = nand, "B -> Y"
+    except ValueError:
+        assert "combinational" in left_out(REPO / spec.reports / f"{spec.corner}.json").get(nand, set())
+        cell, arc = "sky130_fd_sc_hd__inv_1", "A -> Y"
+        t0, t1 = timing_span(text, cell, "Y", "combinational", related_pin="A")
     lib = write(tmp_path, "cut.lib", text[:t0] + text[t1:])
     got = signoff.sta_read(lib, workdir=tmp_path)
-    with pytest.raises(SignoffError, match=r"sky130_fd_sc_hd__nand2_1: missing arc B -> Y"):
+    with pytest.raises(SignoffError, match=rf"{cell}: missing arc {arc}"):
         signoff.compare_arcs(got, expected_for(which, spec))
 
 

@@ -1,6 +1,9 @@
-"""The raw reader (against spicelib's), the run checks, the cache, crossings and the bisection."""
+"""The raw reader (against spicelib's), the run checks, the cache, crossings, the bisection, and failed
+transients: retries, RunFailure, ngspice stopping inside a chunk, deck errors."""
+import os
 import shutil
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -221,3 +224,208 @@ def test_rail_limited_pulse_width_takes_the_low_end():
     s = _search(-5e-9, lo=0.8333e-9, hi=2.8333e-9, lo_may_pass=True)
     run_searches(FakeSim(), [s], 0.2e-12, 24)
     assert s.rail_limited and s.result == 0.8333e-9
+
+
+# ------------------------------------------------------------------ failed transients, retries
+
+CASES = Path(__file__).resolve().parent / "cases"
+RING = Circuit(str(CASES / "rc_ring.sp"), (), (), ("@v1[pwl]", "@ven[pwl]"))
+
+
+def ring_run(t1, en=None, tag=None, tstop=4e-9, cls=Run):
+    """V1 rises at t1 (0.1 ns ramp); with en, EN rises at en and ngspice aborts the transient there."""
+    v1 = simmod.pwl([(0, 0), (t1, 0), (t1 + 0.1e-9, 1.8)])
+    ven = simmod.pwl([(0, 0), (en, 0), (en + 0.1e-9, 1.8)]) if en is not None else "0 0"
+    return cls(RING, (f"alter @v1[pwl] = [ {v1} ]", f"alter @ven[pwl] = [ {ven} ]"), tstop, ("v(out)", "v(en)"),
+               1e-12, 2e-12, tag)
+
+
+def alone(tmp_path, runs):
+    """Each run in a process of its own (one worker, a cache of its own)."""
+    s = simmod.Simulator(tmp_path / "alone_w", tmp_path / "alone_c", 1, progress=False)
+    return [s.run([r], "alone")[0] for r in runs]
+
+
+def test_failed_tran_is_a_runfailure_in_its_slot_only(tmp_path):
+    # one process (one worker) for all five: failures in the middle (exit code 0) and last (exit code 1)
+    runs = [ring_run(1.0e-9, tag="g0"), ring_run(1.0e-9, en=1.0e-9, tag="b1"), ring_run(1.2e-9, tag="g2"),
+            ring_run(1.4e-9, tag="g3"), ring_run(1.0e-9, en=2.0e-9, tag="b4")]
+    sim = simmod.Simulator(tmp_path / "w", tmp_path / "c", 1, retries=2, progress=False)
+    res = sim.run(runs, "mixed")
+    for i in (1, 4):
+        f = res[i]
+        assert isinstance(f, simmod.RunFailure)
+        assert f.tag == runs[i].tag and f.attempts == 3 and len(f.messages) == 3
+        assert "Timestep too small" in f.message and 'trouble with node "fb"' in f.message
+        assert f.tmax == pytest.approx((2e-12, 0.5e-12, 0.125e-12), rel=1e-12)
+        with pytest.raises(simmod.RunFailedError, match="Timestep too small"):
+            f["v(out)"]
+    assert "time = 1.1e-09" in res[1].message and "time = 2.1e-09" in res[4].message
+    ref = alone(tmp_path, [runs[i] for i in (0, 2, 3)])
+    for i, w in zip((0, 2, 3), ref):
+        assert isinstance(res[i], simmod.Waveforms) and res[i].attempt == 1 and not res[i].cached
+        assert res[i].keys() == w.keys()
+        for n in w:
+            np.testing.assert_array_equal(res[i][n], w[n])
+    assert sim.failures == 2 and sim.retries == 4 and sim.transients == 3 + 2 * 3
+    # failures are never cached, neither under the run's key nor under a retry's
+    keys = {runs[i].key for i in (1, 4)} | {sim.attempt_run(runs[i], k).key for i in (1, 4) for k in (1, 2)}
+    stored = {p.stem for p in (tmp_path / "c").rglob("*.npz")}
+    assert not keys & stored and len(stored) == 3
+    again = sim.run(runs, "again")
+    assert isinstance(again[1], simmod.RunFailure) and again[0].cached and sim.failures == 4
+
+
+def test_ngspice_stopping_inside_a_run_reruns_the_runs_after_it(tmp_path):
+    stop = ring_run(1.0e-9, tag="stop")
+    stop = Run(stop.circuit, stop.alters + ("quit 3",), stop.tstop, stop.save, stop.tstep, stop.tmax, "stop")
+    runs = [ring_run(1.0e-9, tag="g0"), stop, ring_run(1.2e-9, tag="g2"), ring_run(1.4e-9, tag="g3")]
+    sim = simmod.Simulator(tmp_path / "w", tmp_path / "c", 1, retries=1, progress=False)
+    res = sim.run(runs, "stop")
+    f = res[1]
+    assert isinstance(f, simmod.RunFailure) and f.attempts == 2
+    assert f.message.startswith("ngspice stopped during this run (exit code 3)")
+    for i, w in zip((0, 2, 3), alone(tmp_path, [runs[i] for i in (0, 2, 3)])):
+        for n in w:
+            np.testing.assert_array_equal(res[i][n], w[n])
+    # process 1: g0, stop; process 2: g2, g3 and the retry of stop (after them); no third process
+    assert sim.processes == 2 and sim.transients == 5
+
+
+def test_raw_cut_short_is_retried(tmp_path, monkeypatch):
+    """A raw file cut in half on the first attempt of one run: that run is retried with tmax / 4 and
+    cached under the retry's key, not under its own."""
+    real = simmod.read_tran
+    cut = {"armed": True, "n": 0}               # cut the next raw file of the planted run once
+
+    def cutting_reader(path, tstop, *a, **kw):
+        if tstop == 3.9e-9 and cut["armed"]:
+            cut["armed"] = False
+            cut["n"] += 1
+            b = Path(path).read_bytes()
+            Path(path).write_bytes(b[: len(b) // 2])
+        return real(path, tstop, *a, **kw)
+
+    monkeypatch.setattr(simmod, "read_tran", cutting_reader)
+    runs = [ring_run(1.0e-9, tag="g0"), ring_run(1.0e-9, tag="cut", tstop=3.9e-9), ring_run(1.2e-9, tag="g2")]
+    sim = simmod.Simulator(tmp_path / "w", tmp_path / "c", 1, retries=2, progress=False)
+    res = sim.run(runs, "cut")
+    assert cut["n"] == 1
+    w = res[1]
+    assert isinstance(w, simmod.Waveforms) and w.attempt == 2 and w.tmax == pytest.approx(0.5e-12, rel=1e-12)
+    assert w["time"][-1] == pytest.approx(3.9e-9)
+    k1 = sim.attempt_run(runs[1], 1).key
+    assert w.key == k1 != runs[1].key
+    assert sim.cache.get(k1) is not None
+    assert not (tmp_path / "c" / runs[1].key[:2] / f"{runs[1].key}.npz").exists()
+    assert sim.retries == 1 and sim.failures == 0
+    # a later call runs the run as asked again (no cached answer for it); cut again, its retry comes
+    # from the cache (no second retry transient)
+    cut["armed"] = True
+    n0 = sim.transients
+    res2 = sim.run([runs[1]], "cut again")
+    assert cut["n"] == 2 and res2[0].attempt == 2 and res2[0].cached and sim.retries == 2
+    assert sim.transients == n0 + 1
+    for n in w:
+        np.testing.assert_array_equal(res2[0][n], w[n])
+    # not cut: the run as asked succeeds and is cached under its own key
+    res3 = sim.run([runs[1]], "not cut")
+    assert res3[0].attempt == 1 and res3[0].key == runs[1].key and sim.cache.get(runs[1].key) is not None
+
+
+class HalfRun(Run):
+    """A run whose transient stops at half its stop time with no error from ngspice."""
+
+    def control(self, raw_name):
+        return super().control(raw_name).replace(f"tran {simmod.fmt(self.tstep)} {simmod.fmt(self.tstop)} ",
+                                                 f"tran {simmod.fmt(self.tstep)} {simmod.fmt(self.tstop / 2)} ")
+
+
+def test_raw_short_on_every_attempt_fails_only_itself(tmp_path):
+    runs = [ring_run(1.0e-9, tag="g0"), ring_run(1.0e-9, tag="half", cls=HalfRun), ring_run(1.2e-9, tag="g2")]
+    assert f"tran 1e-12 2e-09 0 2e-12" in runs[1].control("x.raw")
+    sim = simmod.Simulator(tmp_path / "w", tmp_path / "c", 1, retries=2, progress=False)
+    res = sim.run(runs, "half")
+    f = res[1]
+    assert isinstance(f, simmod.RunFailure) and f.attempts == 3
+    assert "(ngspice printed no error for this run)" in f.message
+    assert "transient stopped at 2e-09 s before its stop time 4e-09 s" in f.message
+    for i, w in zip((0, 2), alone(tmp_path, [runs[0], runs[2]])):
+        for n in w:
+            np.testing.assert_array_equal(res[i][n], w[n])
+    assert sim.failures == 1 and sim.retries == 2
+
+
+def test_errors_of_the_deck_still_raise(tmp_path):
+    bad = tmp_path / "bad.sp"
+    bad.write_text('* missing include\n.include "nothere.spice"\nV1 in 0 pwl(0 0 1 0)\nR1 in 0 1k\n'
+                   ".control\n{control}\n.endc\n.end\n")
+    c = Circuit(str(bad), (), (), ())
+    sim = simmod.Simulator(tmp_path / "w", tmp_path / "c", 1, progress=False)
+    with pytest.raises(simmod.SimError, match="before the first run of the deck"):
+        sim.run([Run(c, ("alter @v1[pwl] = [ 0 0 1e-9 1 ]",), 2e-9, ("v(in)",))], "deck error")
+    c2 = Circuit(str(CASES / "dfrtp_1_kit.sp"), (("models", "m"),), (), ())      # no value for {netlist}
+    with pytest.raises(simmod.SimError, match="no value for"):
+        sim.run([Run(c2, (), 1e-9, ("v(q)",))], "template error")
+    with pytest.raises(simmod.SimError, match="not found"):
+        simmod.Simulator(tmp_path / "w", tmp_path / "c", 1, ngspice="ngspice-not-installed-here")
+
+
+def test_run_breakpoints():
+    r = ring_run(1.0e-9, en=2.0e-9)
+    r = Run(r.circuit, r.alters + ("alter cload = 1e-15",), r.tstop, r.save)
+    bp = r.breakpoints()
+    assert set(bp) == {"v1", "ven"}
+    assert bp["v1"] == pytest.approx((0.0, 1.0e-9, 1.1e-9)) and bp["ven"] == pytest.approx((0.0, 2.0e-9, 2.1e-9))
+    assert r.coincident_breakpoints(0.05e-12) == []                  # t = 0 is shared by every source
+    c = ring_run(1.0e-9, en=1.1e-9 + 0.04e-12)
+    assert c.coincident_breakpoints(0.05e-12) == [("v1", pytest.approx(1.1e-9), "ven", pytest.approx(1.10004e-9))]
+    assert ring_run(1.0e-9, en=1.1e-9 + 0.06e-12).coincident_breakpoints(0.05e-12) == []
+    with pytest.raises(simmod.SimError, match="time-value pairs"):
+        Run(RING, ("alter @v1[pwl] = [ 0 0 1e-9 ]",), 1e-9, ()).breakpoints()
+
+
+KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A"
+
+
+def test_kit_run_aborted_at_its_stop_time_is_caught_and_retried(tmp_path, monkeypatch):
+    """The kit's dfrtp_1 (CDL netlist) at tt: a removal run at tau = 0 (CLK 0.01 ns, RESET_B 0.5 ns) that
+    ngspice 45 aborts with 'Timestep too small' at its stop time 6.69166666666667 ns (the same sources with
+    a stop time of 6.7 ns run through).  Its raw file ends 3e-22 s short of the stop time and passes the
+    reader's check: only the log tells.  The retry with tmax / 4 runs through."""
+    vals = (("models", str(KIT / "libs.tech/combined/sky130.lib.spice")),
+            ("netlist", str(KIT / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")))
+    c = Circuit(str(CASES / "dfrtp_1_kit.sp"), vals, tuple(v for _, v in vals),
+                ("@vclk[pwl]", "@vd[pwl]", "@vrb[pwl]", "cload"))
+    alters = ("alter @vclk[pwl] = [ 0 0 3.34166666666667e-09 0 3.35833333333333e-09 1.8 ]",
+              "alter @vd[pwl] = [ 0 1.8 ]",
+              "alter @vrb[pwl] = [ 0 0 2.93333333333333e-09 0 3.76666666666667e-09 1.8 ]",
+              "alter cload = 5e-16")
+    save = ("v(clk)", "v(rb)", "v(q)")
+    bad = Run(c, alters, 6.691666666666668e-09, save, 1e-12, 2e-12, "removal tau=0")
+    assert bad.coincident_breakpoints(0.05e-12) == []          # not a coincidence of two sources' edges
+    good = Run(c, alters, 6.7e-09, save, 1e-12, 2e-12, "good")
+    real, seen = simmod._run_chunk, []
+
+    def keep_first(runs, folder, ngspice):           # the first process's outcome and raw file, kept
+        out, rc = real(runs, folder, ngspice)
+        if not seen:
+            shutil.copy(folder / "r0.raw", tmp_path / "first.raw")
+        seen.append(([r.tag for r in runs], out, rc))
+        return out, rc
+
+    monkeypatch.setattr(simmod, "_run_chunk", keep_first)
+    sim = simmod.Simulator(tmp_path / "w", tmp_path / "c", 1, retries=1, progress=False)
+    res = sim.run([bad, good], "kit")
+    tags, out, rc = seen[0]
+    assert tags == ["removal tau=0", "good"] and rc == 0      # the last run passed: the exit code tells nothing
+    assert isinstance(out[0], simmod._Failed) and "Timestep too small" in out[0].message
+    assert "raw file" not in out[0].message
+    t_end = read_tran(tmp_path / "first.raw", bad.tstop).time[-1]
+    assert 0 < bad.tstop - t_end < 1e-20                        # short, yet inside the reader's tolerance
+    assert [t for t, _, _ in seen] == [["removal tau=0", "good"], ["removal tau=0"]]
+    w = res[0]
+    assert isinstance(w, simmod.Waveforms) and w.attempt == 2 and w.tmax == pytest.approx(0.5e-12, rel=1e-12)
+    assert w["time"][-1] == pytest.approx(bad.tstop, rel=1e-12)
+    assert isinstance(res[1], simmod.Waveforms) and res[1].attempt == 1
+    assert sim.retries == 1 and sim.failures == 0 and sim.transients == 3

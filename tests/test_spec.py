@@ -25,6 +25,8 @@ def test_default_spec_loads():
                                          "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"]
     assert s.resolution == pytest.approx(0.2e-12)
     assert s.pushout_fraction == 0.10 and "violation_delay_degrade_pct" in s.pushout_reason
+    assert s.glitch_fraction == 0.10 and s.criteria["removal"] == "glitch"
+    assert s.stress_parameters is True and s.study == {"fractions": [0.05, 0.10, 0.20], "loads": ["smallest", "mid"]}
     assert s.constraint_load == pytest.approx(0.5e-15)
     assert s.grids["delay"] == "del_1_7_7" and s.grids["constraint"] == "vio_3_3_1"
     assert s.grids["pulse_width"] == "constraint_3_0_1"
@@ -42,6 +44,18 @@ BAD = [
     ('setup = "pushout"', 'setup = "pushed"', "criteria.setup", "not one of"),
     ('pushout_fraction = 0.10', 'pushout_fraction = 1.5', "criteria.pushout_fraction", "fraction"),
     ('median_rel_error = 0.10', 'median_rel_error = 0.11', "kit_gate.median_rel_error", "(0, 0.10]"),
+    ('removal = "glitch"', 'removal = "pushout"', "criteria.removal", "not one of glitch, pass_fail"),
+    ('hold = "pushout"', 'hold = "glitch"', "criteria.hold", "not one of pushout, pass_fail"),
+    ('min_pulse_width = "pass_fail"', 'min_pulse_width = "pushout"', "criteria.min_pulse_width", "not one of"),
+    ('glitch_fraction = 0.10', 'glitch_fraction = 0', "criteria.glitch_fraction", "fraction"),
+    ('glitch_fraction = 0.10', 'glitch_fraction = true', "criteria.glitch_fraction", "fraction"),
+    ('glitch_reason = """', 'glitch_reasons = """', "criteria.glitch_reason", "missing"),
+    ('output_load_reason = """', 'output_load_reasons = """', "constraint_runs.output_load_reason", "missing"),
+    ('pushout_reason = """', 'pushout_reason = """ """\nold = """', "criteria.pushout_reason", "must be stated"),
+    ('fractions = [0.05, 0.10, 0.20]', 'fractions = [0.05, 1.0]', "criterion_study.fractions", "fractions"),
+    ('fractions = [0.05, 0.10, 0.20]', 'fractions = []', "criterion_study.fractions", "fractions"),
+    ('loads = ["smallest", "mid"]', 'loads = ["smallest", "largest"]', "criterion_study.loads", "smallest, mid"),
+    ('stress_parameters = true', 'stress_parameters = "yes"', "layout.stress_parameters", "true or false"),
     ('kind = "comb"', 'kind = "dff_rn"', "cell[1].kind", "kind"),
     ('pulse_width = "constraint_3_0_1"\n',
      'pulse_width = "constraint_3_0_1"\n[grids.override.vio_3_3_1]\nindex_1 = ["0.01ns", "0.5ns", "0.4ns"]\n',
@@ -117,3 +131,21 @@ def test_cli_refuses_and_writes_nothing(tmp_path, capsys, old, new, key):
     assert f"spec error: {key}" in err
     assert _tree_state() == before
     assert list(tmp_path.iterdir()) == [p]
+
+
+def test_reasons_are_physical_not_a_match_with_the_kit():
+    """The spec's reasons for its criteria and load argue physically; none says it was chosen because it
+    matched the reference."""
+    s = load(SPEC)
+    for reason in (s.pushout_reason, s.glitch_reason, s.constraint_load_reason):
+        low = reason.lower()
+        assert "matched" not in low and "match the kit" not in low and "best" not in low, reason
+
+
+def test_constraint_load_is_the_smallest_of_the_flops_load_index():
+    """The load reason says 'the smallest load of the flop's output index': the value must be that."""
+    from heldreset_tables.study import loads_of
+    s = load(SPEC)
+    for c in s.cells:
+        if c.kind == "dff_rn":
+            assert s.constraint_load == pytest.approx(loads_of(s, c.name)["smallest"], rel=1e-9)

@@ -64,7 +64,11 @@ def test_every_table_has_the_kit_grid_and_template():
                     assert ours.index_1 == theirs.index_1
                     assert ours.index_2 == theirs.index_2
                     n += 1
-    assert n >= 25
+    # every measured table but those the run summary lists as left out
+    import json
+    s = json.loads((ROOT / SPEC.reports / f"{SPEC.corner}.json").read_text())
+    measured = [k for k in s["tables"] if " capacitance" not in k and not k.split()[-1].endswith("capacitance")]
+    assert n == len(measured) - len(s["misses"]) > 0
 
 
 def test_limits_are_the_specs_and_the_grids():
@@ -76,11 +80,23 @@ def test_limits_are_the_specs_and_the_grids():
                 loads = [read_written_table(LIB, cell, p.name, t.related_pin, t.timing_type, tn, t.when).index_2
                          for t in p.timings for tn in t.tables]
                 loads = [x for x in loads if x]
-                assert p.max_capacitance == pytest.approx(max(x[-1] for x in loads))
+                if loads:
+                    assert p.max_capacitance == pytest.approx(max(x[-1] for x in loads))
+                else:                       # an output whose arcs are all left out: no grid, no limit
+                    assert p.max_capacitance is None and not p.timings, (cell, p.name)
+
+
+def _rail_limited():
+    import json
+    return [tuple(x) for x in json.loads((ROOT / SPEC.reports / f"{SPEC.corner}.json").read_text())
+            ["rail_limited_points"]]
 
 
 def test_written_library_meets_the_kit_gate():
-    df = kitgate.compare_library(LIB, SPEC.kit_liberty, CELLS)
+    """The same gate as the main job's (kitgate.judge, per class and per (cell, class)), on the written
+    file read back through its header, rail-limited pulse-width points apart as the run summary lists them."""
+    df = kitgate.compare_library(LIB, SPEC.kit_liberty, CELLS, rail_limited=_rail_limited())
+    assert df["rail_limited"].sum() == len(_rail_limited()) > 0
     cm = kitgate.gate(df, SPEC.kit_median_bound, SPEC.kit_class_bounds,
                       required=("delay", "transition", "hold", "removal", "pulse width", "clear", "capacitance"))
     assert (cm["median"] <= cm["bound"]).all()
@@ -104,15 +120,16 @@ def test_kit_gate_on_a_written_library_with_one_class_just_past(tmp_path):
 
 
 def _outcome(loads_a, loads_b):
-    """Two combinational arcs of nand2_1 whose load grids end at different values."""
+    """Two combinational arcs of nand2_1 whose load grids end at different values (an Outcome holds
+    seconds and farads; the loads are given in pF)."""
     out = Outcome()
     for rel, loads in (("A", loads_a), ("B", loads_b)):
         a = ArcDef("combinational", "Y", rel, "combinational", ("cell_rise",), None, None)
         out.tables[("sky130_fd_sc_hd__nand2_1", "Y", rel, "combinational", None, "cell_rise")] = (
-            a, Table("del_1_7_7", [0.01, 0.02], np.ones((2, 2)), loads))
+            a, Table("del_1_7_7", [0.01e-9, 0.02e-9], np.ones((2, 2)) * 1e-9, [x * 1e-12 for x in loads]))
         out.senses[("sky130_fd_sc_hd__nand2_1", "Y", rel)] = "negative_unate"
     for pin in ("A", "B"):
-        out.caps[("sky130_fd_sc_hd__nand2_1", pin)] = {"rise_capacitance": 0.002, "fall_capacitance": 0.001}
+        out.caps[("sky130_fd_sc_hd__nand2_1", pin)] = {"rise_capacitance": 0.002e-12, "fall_capacitance": 0.001e-12}
     return out
 
 
@@ -125,4 +142,4 @@ def test_max_capacitance_is_the_greatest_last_load_in_both_orders():
         assert y.max_capacitance == pytest.approx(0.2)
         a = cell.pin("A")
         assert a.capacitance == pytest.approx(0.0015)          # the mean of rise and fall, either order
-        assert (a.rise_capacitance, a.fall_capacitance) == (0.002, 0.001)
+        assert (a.rise_capacitance, a.fall_capacitance) == pytest.approx((0.002, 0.001), rel=1e-12)

@@ -1,27 +1,37 @@
 """Characterisation: from extracted netlists to measured tables, on the kit's grids.
 
 Each arc's table takes its index values from the kit table of the same cell, pin and arc
-(the kit Liberty is read for grids, never for values).  Delay runs are one transient per
-(slew, load) point; constraint and pulse-width tables are bisections run together, one
-round of transients per step.  A point that fails (bracket, measurement, iteration count)
-makes its whole table an error: the table is not written and the arc goes on the unmet list.
+(the kit Liberty is read for grids, never for values).  Everything here is in seconds and farads:
+the kit's index values are converted through the kit's own header, and build_cells() converts to the
+header of the library being written.  Delay runs are one transient per (slew, load) point;
+constraint and pulse-width tables are bisections run together, one round of transients per step.
+
+Settle times are checked, not assumed: every delay, clear, combinational and pin-capacitance run
+checks that the output settled (measure.check_settled) before each measured edge and at its end, and
+every constraint search checks it on the passing end of its bracket; a run that did not settle is
+made again with its settle time dff.SETTLE_GROWTH times longer, at most dff.SETTLE_ROUNDS times.
+
+A point that fails (ngspice gave up on its transient after the simulator's retries, no settling, a
+bracket that does not hold, a measurement, the iteration count) gets no value: its table is left out
+of the written library and the point, with the reason (ngspice's own message where ngspice failed),
+goes on the unmet list.  The rest of the run goes on.
 """
 from __future__ import annotations
 
+import dataclasses
 import time
 from dataclasses import dataclass, field
+from typing import Callable
 
 import numpy as np
 
 from . import comb as combx
 from . import dff
 from .bisect import run_searches
-from .kit import kit_cell_info, kit_table, read_header
-from .measure import MeasureError
+from .kit import cap_scale, kit_cell_info, kit_table_si, read_header, table_from_si, time_scale
+from .measure import MeasureError, NotSettled, check_settled
 from .model import Cell, Pin, Table, TimingArc
-from .sim import Circuit
-
-NS, PF = 1e-9, 1e-12
+from .sim import Circuit, RunFailure
 
 
 @dataclass(frozen=True)
@@ -74,14 +84,18 @@ CAP_SLEW = 0.1e-9             # slew of the ramp used to measure pin capacitance
 CAP_WINDOW = 0.0              # charge integrated over the input ramp itself (0-100 %), nothing after
 
 
+PUSHOUT_TYPES = ("setup_rising", "hold_rising", "recovery_rising")   # arcs a pushout criterion may judge
+
+
 @dataclass
 class Outcome:
-    cells: list = field(default_factory=list)            # model.Cell with every table that was measured
-    tables: dict = field(default_factory=dict)           # (cell, pin, related, type, when, table) -> Table
-    errors: dict = field(default_factory=dict)           # same key -> list of error strings
-    caps: dict = field(default_factory=dict)             # (cell, pin) -> dict
+    """What characterise() measured, in seconds and farads."""
+    tables: dict = field(default_factory=dict)           # (cell, pin, related, type, when, table) -> (ArcDef, Table)
+    errors: dict = field(default_factory=dict)           # (cell, ArcDef.key[, table]) or (cell, pin) -> [str]
+    caps: dict = field(default_factory=dict)             # (cell, pin) -> {"rise_capacitance": F, "fall_capacitance": F}
     senses: dict = field(default_factory=dict)           # (cell, pin, related) -> timing_sense measured
-    rail_limited: dict = field(default_factory=dict)     # table key -> list of (index, value) rail-limited
+    rail_limited: dict = field(default_factory=dict)     # (cell, ArcDef.key, table) -> [(slew s, width s)]
+    failed_points: list = field(default_factory=list)    # one dict per point that got no value
     stats: dict = field(default_factory=dict)
 
 
@@ -104,26 +118,162 @@ def circuit(spec, template: str, cell: str, netlist, alterable=(), **extra) -> C
 
 
 def grid_of(spec, cell: str, a: ArcDef):
-    t = kit_table(spec.kit_liberty, cell, a.pin, a.related_pin, a.timing_type, a.grid_table or a.tables[0])
+    """(template, index_1, index_2 or None) in seconds and farads: the kit table's grid, through the kit's
+    header, or the spec's override for that template (already in SI)."""
+    t = kit_table_si(spec.kit_liberty, cell, a.pin, a.related_pin, a.timing_type, a.grid_table or a.tables[0])
     i1, i2 = list(t.index_1), (None if t.index_2 is None else list(t.index_2))
     ov = spec.grids.get("override", {}).get(t.template)
-    if ov:                                   # a grid stated in the spec (SI) instead of the kit's
-        i1 = [x / NS for x in ov["index_1"]]
+    if ov:
+        i1 = list(ov["index_1"])
         if i2 is not None and "index_2" in ov:
-            i2 = [x / (PF if t.template == spec.grids["delay"] else NS) for x in ov["index_2"]]
+            i2 = list(ov["index_2"])
     return t.template, i1, i2
 
 
+def _fmt_point(i1, i2, i, j) -> str:
+    x = f"{i1[i] * 1e9:g} ns"
+    if i2 is not None:
+        y = i2[j]
+        x += f", {y * 1e12:g} pF" if y < 1e-9 else f", {y * 1e9:g} ns"
+    return f"[{i},{j}] ({x})" if i2 is not None else f"[{i}] ({x})"
+
+
+# ---------------------------------------------------------------- delay-type runs with settle rounds
+
+@dataclass
+class Job:
+    """One delay, clear, combinational or pin-capacitance run: make(settle) -> (Run, times);
+    measure(waveform, times) -> dict of measured values (s, F)."""
+    where: tuple                    # (cell, ArcDef or "cap", template or pin, i1, i2, i, j)
+    make: Callable
+    measure: Callable
+    settle: float
+    label: str
+
+
+def run_jobs(sim, jobs: list[Job], label: str) -> list:
+    """Run every job; a job whose output did not settle is made again with a longer settle time.
+    Returns, per job, its measured dict or an error string (never a value for a failed point)."""
+    results: list = [None] * len(jobs)
+    todo = list(range(len(jobs)))
+    for rnd in range(dff.SETTLE_ROUNDS + 1):
+        if not todo:
+            break
+        made = [jobs[k].make(jobs[k].settle) for k in todo]
+        res = sim.run([m[0] for m in made], label if rnd == 0 else f"{label}, settle round {rnd}")
+        again = []
+        for k, (run, times), w in zip(todo, made, res):
+            job = jobs[k]
+            if isinstance(w, RunFailure):
+                results[k] = f"{job.label}: ngspice failed: {w.message}"
+                continue
+            try:
+                results[k] = job.measure(w, times)
+            except NotSettled as e:
+                if rnd == dff.SETTLE_ROUNDS:
+                    results[k] = (f"{job.label}: not settled after {rnd} longer runs "
+                                  f"(settle {job.settle * 1e9:.3g} ns): {e}")
+                else:
+                    job.settle *= dff.SETTLE_GROWTH
+                    again.append(k)
+            except (MeasureError, KeyError, ValueError) as e:
+                results[k] = f"{job.label}: {e}"
+        todo = again
+    return results
+
+
+# ---------------------------------------------------------------- constraint searches with settle rounds
+
+@dataclass
+class SearchJob:
+    """One constraint point: factory(settle) -> dff.Constraint."""
+    meta: tuple                     # (cell, ArcDef, template, i1, i2, i, j, table)
+    factory: Callable
+    settle: float
+    label: str
+    con: object = None
+    error: str | None = None
+
+
+def run_constraints(sim, jobs: list[SearchJob], resolution: float, max_iterations: int, vdd: float,
+                    label: str = "constraints"):
+    """Check each search's passing bracket end for settling (remaking the search with a longer settle time
+    where Q did not settle), then bisect all of them together."""
+    todo = list(jobs)
+    for j in todo:
+        j.con = j.factory(j.settle)
+    for rnd in range(dff.SETTLE_ROUNDS + 1):
+        if not todo:
+            break
+        res = sim.run([j.con.search.make(j.con.search.hi) for j in todo],
+                      f"{label}: settling of the passing ends" + (f", round {rnd}" if rnd else ""))
+        again = []
+        for j, w in zip(todo, res):
+            if isinstance(w, RunFailure):
+                j.error = f"{j.label}: ngspice failed at the passing end of the bracket: {w.message}"
+                continue
+            try:
+                check_settled(w["time"], w["v(q)"], vdd, j.con.end_high, j.con.tstop,
+                              "Q at the end of the passing-end run")
+            except NotSettled as e:
+                if rnd == dff.SETTLE_ROUNDS:
+                    j.error = f"{j.label}: not settled after {rnd} longer runs: {e}"
+                else:
+                    j.settle *= dff.SETTLE_GROWTH
+                    j.con = j.factory(j.settle)
+                    again.append(j)
+            except MeasureError as e:
+                j.error = f"{j.label}: {e}"
+        todo = again
+    live = [j for j in jobs if j.error is None]
+    run_searches(sim, [j.con.search for j in live], resolution, max_iterations, label)
+    for j in live:
+        if j.con.search.error:
+            j.error = j.con.search.error
+    return jobs
+
+
+# ---------------------------------------------------------------- the experiments of a spec
+
 def characterise(spec, netlists: dict, sim, only_arcs: dict | None = None, points=None) -> Outcome:
     """Measure every arc the spec asks for.  only_arcs: {cell: [arc, ...]} to restrict;
-    points: optional {(cell, arc): [(i, j), ...]} grid points to run (others left NaN) for sampled
-    re-runs."""
+    points: optional {(cell, arc): [(i, j), ...]} grid points to run (others left NaN), for runs of
+    a fixed sample of points."""
+    return characterise_many([(spec, netlists, only_arcs, points)], sim)[0]
+
+
+def characterise_many(plans: list, sim) -> list[Outcome]:
+    """characterise() for several (spec, netlists, only_arcs, points) at once: every delay run in one
+    batch and every constraint search in one set of bisection rounds (the criterion study's variants
+    share the simulator's rounds).  Returns one Outcome per plan."""
     t0 = time.time()
+    planned = [plan(*p) for p in plans]
+    jobs = [j for jb, _ in planned for j in jb]
+    sjobs = [j for _, sj in planned for j in sj]
+    jres = run_jobs(sim, jobs, "delays, transitions, capacitances") if jobs else []
+    if sjobs:
+        vdds = {p[0].vdd for p in plans}
+        if len(vdds) != 1:
+            raise ValueError("characterise_many: the plans differ in VDD")
+        run_constraints(sim, sjobs, plans[0][0].resolution, plans[0][0].max_iterations, vdds.pop())
+    outs, k = [], 0
+    for jb, sj in planned:
+        outs.append(assemble(jb, jres[k:k + len(jb)], sj))
+        k += len(jb)
+    for o in outs:
+        o.stats = {"seconds": time.time() - t0, "transients": sim.transients, "processes": sim.processes,
+                   "cache_hits": sim.cache.hits, "workers": sim.workers,
+                   "searches": len(sjobs), "delay_runs": len(jobs)}
+    return outs
+
+
+def plan(spec, netlists: dict, only_arcs: dict | None = None, points=None) -> tuple[list, list]:
+    """The runs (Job) and searches (SearchJob) that measure what the spec asks for."""
     header = read_header(spec.kit_liberty)
     th = thresholds(header)
     span = 1.0 / (th["slew_upper"] - th["slew_lower"])
-    out = Outcome()
-    delay_jobs, searches, search_meta = [], [], []
+    jobs: list[Job] = []
+    sjobs: list[SearchJob] = []
 
     def wanted(cell, arc):
         if only_arcs is not None and arc not in only_arcs.get(cell, ()):
@@ -142,48 +292,55 @@ def characterise(spec, netlists: dict, sim, only_arcs: dict | None = None, point
             circ = circuit(spec, "dff_rn.sp", cell, net,
                            alterable=("@vclk[pwl]", "@vd[pwl]", "@vrb[pwl]", "cload"))
             cx = dff.Ctx(circ, spec.vdd, span, th, spec.tstep, spec.tmax, spec.constraint_load,
-                         pushout=spec.pushout_fraction)
+                         pushout=spec.pushout_fraction, glitch=spec.glitch_fraction)
             for arc, a in DFF_RN_ARCS.items():
                 if not wanted(cell, arc):
                     continue
                 tmpl, i1, i2 = grid_of(spec, cell, a)
                 for (i, j) in pts(cell, arc, len(i1), len(i2) if i2 else None):
-                    x1 = i1[i] * NS
+                    x1 = i1[i]
                     x2 = i2[j] if i2 else None
+                    lbl = f"{cell} {arc} {_fmt_point(i1, i2, i, j)}"
                     if arc in ("clock_to_q", "clear"):
-                        load = x2 * PF
                         mk = dff.clk_to_q_run if arc == "clock_to_q" else dff.clear_run
                         ms = dff.measure_clk_to_q if arc == "clock_to_q" else dff.measure_clear
-                        r, tm = mk(cx, x1, load, (cell, arc, i, j))
-                        delay_jobs.append((cell, a, tmpl, i1, i2, i, j, r, (lambda w, ms=ms, tm=tm: ms(cx, w, tm))))
+                        jobs.append(Job((cell, a, tmpl, i1, i2, i, j),
+                                        (lambda st, mk=mk, x1=x1, x2=x2, tag=(cell, arc, i, j), cx=cx:
+                                         mk(cx, x1, x2, st, tag)),
+                                        (lambda w, tm, ms=ms, cx=cx: ms(cx, w, tm)), dff.settle_guess(x2), lbl))
                         continue
-                    x2s = x2 * NS if x2 is not None else None
                     for tname in a.tables:
-                        lbl = f"{cell} {arc} {tname} [{i},{j}]"
+                        tl = f"{cell} {arc} {tname} {_fmt_point(i1, i2, i, j)}"
                         if arc in ("setup", "hold"):
                             f = dff.setup_search if arc == "setup" else dff.hold_search
-                            s = f(cx, x1, x2s, tname == "rise_constraint", lbl)
-                            s.criterion = spec.criteria[arc]
+                            fac = (lambda st, f=f, x1=x1, x2=x2, r=(tname == "rise_constraint"), tl=tl, arc=arc, cx=cx:
+                                   f(cx, x1, x2, r, tl, spec.criteria[arc], st))
                         elif arc == "recovery":
-                            s = dff.recovery_search(cx, x1, x2s, lbl, spec.criteria["recovery"])
+                            fac = (lambda st, x1=x1, x2=x2, tl=tl, cx=cx:
+                                   dff.recovery_search(cx, x1, x2, tl, spec.criteria["recovery"], st))
                         elif arc == "removal":
-                            s = dff.removal_search(cx, x1, x2s, lbl, spec.criteria["removal"])
+                            fac = (lambda st, x1=x1, x2=x2, tl=tl, cx=cx:
+                                   dff.removal_search(cx, x1, x2, tl, spec.criteria["removal"], st))
                         else:
                             which = {"mpw_clk_high": "clk_high", "mpw_clk_low": "clk_low",
                                      "mpw_reset_low": "reset_low"}[arc]
-                            s = dff.mpw_search(cx, which, x1, lbl, spec.rail_fraction)
-                        searches.append(s)
-                        search_meta.append((cell, a, tmpl, i1, i2, i, j, tname))
+                            fac = (lambda st, which=which, x1=x1, tl=tl, cx=cx:
+                                   dff.mpw_search(cx, which, x1, tl, spec.rail_fraction, st))
+                        sjobs.append(SearchJob((cell, a, tmpl, i1, i2, i, j, tname), fac, dff.SETTLE, tl))
             if wanted(cell, "capacitance"):
                 circ_c = circuit(spec, "pincap.sp", cell, net, ports=DFF_PORTS,
                                  alterable=("@vclk[pwl]", "@vd[pwl]", "@vrb[pwl]"),
                                  sources="\n".join(f"V{n} {n} 0 pwl(0 0 1 0)" for n in ("clk", "d", "rb")))
                 for pin, others in DFF_CAP_STATES.items():
-                    r, tm = combx.pincap_run(circ_c, DFF_NODE[pin], {DFF_NODE[k]: v for k, v in others.items()},
-                                             spec.vdd, span, CAP_SLEW, CAP_WINDOW, spec.tstep, spec.tmax)
-                    delay_jobs.append((cell, "cap", pin, None, None, 0, 0, r,
-                                       (lambda w, p=DFF_NODE[pin], tm=tm: combx.measure_pincap(w, p, tm, spec.vdd,
-                                                                                             CAP_WINDOW))))
+                    node = DFF_NODE[pin]
+                    lv = {DFF_NODE[k]: v for k, v in others.items()}
+                    jobs.append(Job((cell, "cap", pin, None, None, 0, 0),
+                                    (lambda st, node=node, lv=lv, circ_c=circ_c:
+                                     combx.pincap_run(circ_c, node, lv, spec.vdd, span, CAP_SLEW, CAP_WINDOW,
+                                                      spec.tstep, spec.tmax, out_node="q", settle=st)),
+                                    (lambda w, tm, node=node: combx.measure_pincap(w, node, tm, spec.vdd,
+                                                                                   CAP_WINDOW)),
+                                    combx.CAP_SETTLE, f"{cell} {pin} capacitance"))
         elif cs.kind == "comb":
             outpin, inputs, ports = COMB[cell]
             srcs = "\n".join(f"V{p.lower()} {p.lower()} 0 pwl(0 0 1 0)" for p in inputs)
@@ -196,73 +353,96 @@ def characterise(spec, netlists: dict, sim, only_arcs: dict | None = None, point
                 if wanted(cell, "combinational"):
                     tmpl, i1, i2 = grid_of(spec, cell, ArcDef("g", outpin, pin, "combinational", ("cell_rise",)))
                     for (i, j) in pts(cell, "combinational", len(i1), len(i2)):
-                        r, tm = combx.comb_run(circ, pin, side, spec.vdd, span, i1[i] * NS, i2[j] * PF,
-                                               spec.tstep, spec.tmax, (cell, pin, i, j))
-                        delay_jobs.append((cell, a, tmpl, i1, i2, i, j, r,
-                                           (lambda w, p=pin, tm=tm: combx.measure_comb(w, p, tm, spec.vdd, th))))
+                        jobs.append(Job((cell, a, tmpl, i1, i2, i, j),
+                                        (lambda st, pin=pin, side=side, x1=i1[i], x2=i2[j], tag=(cell, pin, i, j), circ=circ:
+                                         combx.comb_run(circ, pin, side, spec.vdd, span, x1, x2, st, spec.tstep,
+                                                        spec.tmax, tag)),
+                                        (lambda w, tm, pin=pin: combx.measure_comb(w, pin, tm, spec.vdd, th)),
+                                        dff.settle_guess(i2[j]),
+                                        f"{cell} {pin}->{outpin} {_fmt_point(i1, i2, i, j)}"))
                 if wanted(cell, "capacitance"):
-                    r, tm = combx.pincap_run(circ, pin, side, spec.vdd, span, CAP_SLEW, CAP_WINDOW,
-                                             spec.tstep, spec.tmax, load=spec.constraint_load)
-                    delay_jobs.append((cell, "cap", pin, None, None, 0, 0, r,
-                                       (lambda w, p=pin, tm=tm: combx.measure_pincap(w, p, tm, spec.vdd,
-                                                                                     CAP_WINDOW))))
+                    jobs.append(Job((cell, "cap", pin, None, None, 0, 0),
+                                    (lambda st, pin=pin, side=side, circ=circ:
+                                     combx.pincap_run(circ, pin, side, spec.vdd, span, CAP_SLEW, CAP_WINDOW,
+                                                      spec.tstep, spec.tmax, load=spec.constraint_load,
+                                                      out_node="y", settle=st)),
+                                    (lambda w, tm, pin=pin: combx.measure_pincap(w, pin, tm, spec.vdd,
+                                                                                 CAP_WINDOW)),
+                                    combx.CAP_SETTLE, f"{cell} {pin} capacitance"))
 
-    # ---- delays, transitions and capacitances: one batch
+    return jobs, sjobs
+
+
+def assemble(jobs: list, jres: list, sjobs: list) -> Outcome:
+    """The Outcome of one plan from its jobs' results and its (finished) searches."""
+    out = Outcome()
     acc: dict = {}
-    if delay_jobs:
-        res = sim.run([j[7] for j in delay_jobs], "delays, transitions, capacitances")
-        for job, w in zip(delay_jobs, res):
-            cell, a, tmpl, i1, i2, i, j, _r, meas = job
-            try:
-                m = meas(w)
-            except (MeasureError, KeyError, ValueError) as e:
-                key = (cell, a.key if a != "cap" else tmpl)
-                out.errors.setdefault(key, []).append(f"point [{i},{j}]: {e}")
-                continue
-            if a == "cap":
-                out.caps[(cell, tmpl)] = {"rise_capacitance": m["rise_capacitance"] / PF,
-                                          "fall_capacitance": m["fall_capacitance"] / PF}
-                continue
-            sense = m.pop("timing_sense", None)
-            if sense:
-                prev = out.senses.setdefault((cell, a.pin, a.related_pin), sense)
-                if prev != sense:
-                    out.errors.setdefault((cell, a.key), []).append(f"point [{i},{j}]: sense {sense} != {prev}")
+    for job, m in zip(jobs, jres):
+        cell, a, tmpl, i1, i2, i, j = job.where
+        if isinstance(m, str):
+            key = (cell, a.key if a != "cap" else tmpl)
+            out.errors.setdefault(key, []).append(m)
+            out.failed_points.append({"item": job.label, "reason": m})
+            continue
+        if a == "cap":
+            out.caps[(cell, tmpl)] = {"rise_capacitance": m["rise_capacitance"],
+                                      "fall_capacitance": m["fall_capacitance"]}
+            continue
+        m = dict(m)
+        sense = m.pop("timing_sense", None)
+        if sense:
+            prev = out.senses.setdefault((cell, a.pin, a.related_pin), sense)
+            if prev != sense:
+                msg = f"{job.label}: sense {sense} != {prev}"
+                out.errors.setdefault((cell, a.key), []).append(msg)
+                out.failed_points.append({"item": job.label, "reason": msg})
+        for tname in a.tables:
+            k = (cell, a, tmpl, tuple(i1), tuple(i2))
+            arr = acc.setdefault(k, {}).setdefault(tname, np.full((len(i1), len(i2)), np.nan))
+            arr[i, j] = m[tname]
+    for job in jobs:                    # a table with a failed point keeps its NaN; make sure it exists
+        cell, a, tmpl, i1, i2, i, j = job.where
+        if a != "cap":
             for tname in a.tables:
-                k = (cell, a, tmpl, tuple(i1), tuple(i2))
-                arr = acc.setdefault(k, {}).setdefault(tname, np.full((len(i1), len(i2)), np.nan))
-                arr[i, j] = m[tname] / NS
-
-    # ---- constraints: all bisections together
-    if searches:
-        run_searches(sim, searches, spec.resolution, spec.max_iterations, "constraints")
-        for s, meta in zip(searches, search_meta):
-            cell, a, tmpl, i1, i2, i, j, tname = meta
-            k = (cell, a, tmpl, tuple(i1), tuple(i2) if i2 else None)
-            shape = (len(i1), len(i2)) if i2 else (len(i1),)
-            arr = acc.setdefault(k, {}).setdefault(tname, np.full(shape, np.nan))
-            if s.error:
-                out.errors.setdefault((cell, a.key, tname), []).append(s.error)
-                continue
-            arr[(i, j) if i2 else (i,)] = s.result / NS
-            if s.rail_limited:
-                out.rail_limited.setdefault((cell, a.key, tname), []).append((i1[i], s.result / NS))
-
+                acc.setdefault((cell, a, tmpl, tuple(i1), tuple(i2)), {}).setdefault(
+                    tname, np.full((len(i1), len(i2)), np.nan))
+    for sj in sjobs:
+        cell, a, tmpl, i1, i2, i, j, tname = sj.meta
+        k = (cell, a, tmpl, tuple(i1), tuple(i2) if i2 else None)
+        shape = (len(i1), len(i2)) if i2 else (len(i1),)
+        arr = acc.setdefault(k, {}).setdefault(tname, np.full(shape, np.nan))
+        if sj.error:
+            out.errors.setdefault((cell, a.key, tname), []).append(sj.error)
+            out.failed_points.append({"item": sj.label, "reason": sj.error})
+            continue
+        s = sj.con.search
+        arr[(i, j) if i2 else (i,)] = s.result
+        if s.rail_limited:
+            out.rail_limited.setdefault((cell, a.key, tname), []).append((i1[i], s.result))
     for (cell, a, tmpl, i1, i2), tabs in acc.items():
         for tname, arr in tabs.items():
             out.tables[(cell, a.pin, a.related_pin, a.timing_type, a.when, tname)] = (
                 a, Table(tmpl, list(i1), arr, list(i2) if i2 else None))
-    out.stats = {"seconds": time.time() - t0, "transients": sim.transients, "processes": sim.processes,
-                 "cache_hits": sim.cache.hits, "workers": sim.workers, "searches": len(searches),
-                 "delay_runs": len(delay_jobs)}
     return out
 
 
-def build_cells(spec, out: Outcome, leave_out=()) -> list[Cell]:
-    """model.Cell objects with every complete table, minus the arcs in leave_out
-    ((cell, pin, related, timing_type, when, table) keys)."""
+def with_criteria(spec, **changes):
+    """A copy of a spec with some fields changed (criteria, pushout_fraction, glitch_fraction,
+    constraint_load), for the criterion study."""
+    return dataclasses.replace(spec, **changes)
+
+
+def build_cells(spec, out: Outcome, leave_out=(), header=None, leave_out_cells=()) -> list[Cell]:
+    """model.Cell objects with every complete table, minus the tables in leave_out
+    ((cell, pin, related, timing_type, when, table) keys, or (cell, pin, "capacitance")) and the cells in
+    leave_out_cells.  Values go from seconds and farads into the units of `header` (the kit's header by
+    default): time_unit for times, capacitive_load_unit for capacitances."""
+    header = header or read_header(spec.kit_liberty)
+    ts, cs_ = time_scale(header), cap_scale(header)
     cells = []
     for cs in spec.cells:
+        if cs.name in leave_out_cells:
+            continue
         info = kit_cell_info(spec.kit_liberty, cs.name)
         pins = []
         for kp in info.pins.values():
@@ -270,10 +450,10 @@ def build_cells(spec, out: Outcome, leave_out=()) -> list[Cell]:
             if kp.direction == "input":
                 c = out.caps.get((cs.name, kp.name))
                 if c is not None and (cs.name, kp.name, "capacitance") not in leave_out:
-                    p.rise_capacitance = c["rise_capacitance"]
-                    p.fall_capacitance = c["fall_capacitance"]
+                    p.rise_capacitance = c["rise_capacitance"] / cs_
+                    p.fall_capacitance = c["fall_capacitance"] / cs_
                     p.capacitance = 0.5 * (p.rise_capacitance + p.fall_capacitance)
-                p.max_transition = spec.max_transition / NS
+            p.max_transition = spec.max_transition / ts       # the spec's limit, on every pin
             pins.append(p)
         groups: dict = {}
         for key, (a, tab) in out.tables.items():
@@ -284,13 +464,12 @@ def build_cells(spec, out: Outcome, leave_out=()) -> list[Cell]:
                 sense = a.timing_sense
                 if a.timing_type == "combinational":
                     sense = out.senses.get((cs.name, a.pin, a.related_pin))
+                pushout = (a.timing_type in PUSHOUT_TYPES and spec.criteria.get(a.arc) == "pushout")
                 g = TimingArc(a.related_pin, a.timing_type, timing_sense=sense, when=a.when,
                               sdf_cond=a.when, related_output_pin=a.related_output_pin,
-                              violation_delay_degrade_pct=(spec.pushout_fraction * 100
-                                                           if a.timing_type in ("setup_rising", "hold_rising",
-                                                                                "recovery_rising") else None))
+                              violation_delay_degrade_pct=(spec.pushout_fraction * 100 if pushout else None))
                 groups[a.key] = (a.pin, g)
-            groups[a.key][1].tables[key[5]] = tab
+            groups[a.key][1].tables[key[5]] = table_from_si(tab, header)
         for pin_name, g in groups.values():
             p = next(p for p in pins if p.name == pin_name)
             p.timings.append(g)
@@ -298,7 +477,6 @@ def build_cells(spec, out: Outcome, leave_out=()) -> list[Cell]:
                 for t in g.tables.values():
                     if t.index_2 is not None:
                         p.max_capacitance = max(p.max_capacitance or 0, t.index_2[-1])
-                p.max_transition = spec.max_transition / NS
         cells.append(Cell(cs.name, info.area, pins, ff=info.ff, cell_footprint=info.cell_footprint,
                           pg_pins=info.pg_pins))
     return cells

@@ -23,7 +23,26 @@ def main(argv=None) -> int:
     c.add_argument("spec")
     u = sub.add_parser("unmet", help="write UNMET.md from the manifest and the committed run summary")
     u.add_argument("--check", action="store_true", help="fail if UNMET.md is not what the generator writes")
+    x = sub.add_parser("extract", help="extract one cell from $PDK_ROOT/sky130A with Magic (stress parameters "
+                                       "sa/sb/sd from the layout), run Netgen LVS, write the netlist and reports")
+    x.add_argument("cell", help="cell name, e.g. sky130_fd_sc_hd__inv_4")
+    x.add_argument("--out", required=True, help="folder for <cell>.ext.spice and the LVS report files")
+    x.add_argument("--no-stress", action="store_true", help="write the netlist without sa/sb/sd")
+    st = sub.add_parser("study", help="the criterion study of the spec's flops; writes "
+                                      "reports/<corner>_criterion_study.json")
+    st.add_argument("spec", nargs="?", default=str(DEFAULT_SPEC))
+    st.add_argument("--workers", type=int, default=None)
+    st.add_argument("--build", default=None)
+    dr = sub.add_parser("driver", help="the driver and model-set experiment; writes reports/<corner>_driver.json")
+    dr.add_argument("spec", nargs="?", default=str(DEFAULT_SPEC))
+    dr.add_argument("--workers", type=int, default=None)
+    dr.add_argument("--build", default=None)
+    dr.add_argument("--before", action="store_true", help="also run the whole spec without stress parameters "
+                                                         "and write reports/<corner>_nostress.json")
     a = ap.parse_args(argv)
+    if a.cmd == "extract":
+        from .layout import main_extract
+        return main_extract(a.cell, Path(a.out), stress=not a.no_stress)
     try:
         if a.cmd == "unmet":
             from .unmet import main_unmet
@@ -31,6 +50,14 @@ def main(argv=None) -> int:
         spec = load(a.spec)
         if a.cmd == "check-spec":
             print(f"{a.spec}: ok ({len(spec.cells)} cells)")
+            return 0
+        if a.cmd == "study":
+            from .study import main_study
+            main_study(spec, build=a.build, workers=a.workers)
+            return 0
+        if a.cmd == "driver":
+            from .driver import main_driver
+            main_driver(spec, build=a.build, workers=a.workers, before=a.before)
             return 0
         from .pipeline import main_job
         main_job(spec, build=a.build, workers=a.workers, cache=a.cache)

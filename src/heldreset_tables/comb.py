@@ -6,18 +6,23 @@ from __future__ import annotations
 
 import numpy as np
 
-from .measure import MeasureError, crossing, edge_times
-from .sim import Circuit, Run
+from .measure import MeasureError, check_settled, crossing, edge_times
+from .sim import Circuit, Run, on_print_grid
 from .stimuli import Wave, alter_cap, alter_pwl
-from .dff import settle_for_load
 
 T_START = 0.3e-9
 
 
-def comb_run(circuit: Circuit, pin: str, side: dict, vdd, span, slew, load, tstep, tmax, tag=None):
-    """The measured input rises, then falls; side inputs are held at their levels (True: VDD)."""
+def check_output_settled(t, v, vdd, until, what):
+    """The settling check (measure.check_settled) at whichever rail the node is nearer at `until`."""
+    check_settled(t, v, vdd, float(np.interp(until, t, v)) > vdd / 2, until, what)
+
+
+def comb_run(circuit: Circuit, pin: str, side: dict, vdd, span, slew, load, settle, tstep, tmax, tag=None):
+    """The measured input rises, then falls; side inputs are held at their levels (True: VDD).
+    `settle` is allowed after each output edge (checked by measure_comb)."""
     full = slew * span
-    st = settle_for_load(load)
+    st = settle
     t1 = T_START + full / 2
     t2 = t1 + full + st
     tstop = t2 + full / 2 + st
@@ -26,14 +31,19 @@ def comb_run(circuit: Circuit, pin: str, side: dict, vdd, span, slew, load, tste
         alters.append(alter_pwl(f"v{p.lower()}", Wave(vdd if high else 0.0, vdd, span)))
     alters.append(alter_cap("cload", load))
     save = (f"v({pin.lower()})", "v(y)")
-    return Run(circuit, tuple(alters), tstop, save, tstep, tmax, tag), (t1, t2, full)
+    return Run(circuit, tuple(alters), on_print_grid(tstop, tstep), save, tstep, tmax, tag), (t1, t2, full, tstop)
 
 
 def measure_comb(w, pin, times, vdd, th) -> dict:
-    """Delays and transitions of the output edges that follow the input's rise and fall, and the sense."""
+    """Delays and transitions of the output edges that follow the input's rise and fall, and the sense.
+    The output must have settled before each input edge and at the end of the run."""
     t, a, y = w["time"], w[f"v({pin.lower()})"], w["v(y)"]
     mid = th["delay"] * vdd
-    t1, t2, full = times
+    t1, t2, full, tstop = times
+    r0 = float(np.interp(t1 - full / 2, t, y)) > vdd / 2      # the output's rail before the input rises
+    check_settled(t, y, vdd, r0, t1 - full / 2, "output before the input rises")
+    check_settled(t, y, vdd, not r0, t2 - full / 2, "output before the input falls (after it switched)")
+    check_settled(t, y, vdd, r0, tstop, "output at the end of the run")
     out = {}
     ca = crossing(t, a, mid, "rise", t1 - 1e-9, what=f"{pin} rise")
     cb = crossing(t, a, mid, "fall", t2 - 1e-9, what=f"{pin} fall")
@@ -54,15 +64,16 @@ def measure_comb(w, pin, times, vdd, th) -> dict:
     return out
 
 
-CAP_SETTLE = 1.0e-9       # each ramp starts from a settled state: the fall ramp starts this long after the rise
+CAP_SETTLE = 1.0e-9       # first gap between the rise ramp and the fall ramp (the output's settling is checked)
 
 
 def pincap_run(circuit: Circuit, pin: str, others: dict, vdd, span, slew, window, tstep, tmax, tag=None,
-               load=None):
+               load=None, out_node: str = "y", settle: float = CAP_SETTLE):
     """The measured pin rises then, once the cell has settled, falls with the given slew; others held
-    (True: VDD); the output, where the deck has a load (cload), loaded with `load`."""
+    (True: VDD); the output, where the deck has a load (cload), loaded with `load`.  The output node
+    out_node is saved so that measure_pincap can check it settled before each ramp."""
     full = slew * span
-    gap = max(window, CAP_SETTLE)
+    gap = max(window, settle)
     t1 = 0.3e-9 + full / 2
     t2 = t1 + full + gap
     tstop = t2 + full / 2 + gap
@@ -71,15 +82,18 @@ def pincap_run(circuit: Circuit, pin: str, others: dict, vdd, span, slew, window
         alters.append(alter_pwl(f"v{p.lower()}", Wave(vdd if high else 0.0, vdd, span)))
     if load is not None:
         alters.append(alter_cap("cload", load))
-    save = (f"v({pin.lower()})", f"i(v{pin.lower()})")
-    return Run(circuit, tuple(alters), tstop, save, tstep, tmax, tag), (t1 - full / 2, t2 - full / 2, full)
+    save = (f"v({pin.lower()})", f"i(v{pin.lower()})", f"v({out_node})")
+    return Run(circuit, tuple(alters), on_print_grid(tstop, tstep), save, tstep, tmax, tag), (t1 - full / 2, t2 - full / 2, full,
+                                                                        out_node)
 
 
 def measure_pincap(w, pin, times, vdd, window) -> dict:
     """Charge drawn from the pin's source from the start of each ramp to `window` after its end,
-    over VDD (farads)."""
+    over VDD (farads).  The cell's output must have settled before each ramp."""
     t, i = w["time"], w[f"i(v{pin.lower()})"]
-    s1, s2, full = times
+    s1, s2, full, out_node = times
+    check_output_settled(t, w[f"v({out_node})"], vdd, s1, "output before the pin rises")
+    check_output_settled(t, w[f"v({out_node})"], vdd, s2, "output before the pin falls")
     def charge(a, b):
         m = (t >= a) & (t <= b)
         if m.sum() < 3:

@@ -550,3 +550,86 @@ def kit_liberty_path(pdk_root=None, pdk: str = "sky130A", library: str = "sky130
     if not root:
         raise LibertyReadError("PDK_ROOT: not set; it must name the folder that holds the kit")
     return Path(root) / pdk / "libs.ref" / library / "lib" / f"{library}__{corner}.lib"
+
+
+# --------------------------------------------------------------------------------------------------
+# units of a Liberty file: every number read from a table or a pin goes through its own file's header
+
+# lu_table_template variables and the kind of quantity each indexes.
+TIME_VARIABLES = ("input_net_transition", "input_transition_time", "related_pin_transition",
+                  "constrained_pin_transition")
+CAP_VARIABLES = ("total_output_net_capacitance",)
+
+
+def time_scale(header) -> float:
+    """Seconds per time unit of a header (time_unit "1ns" -> 1e-9, "1ps" -> 1e-12)."""
+    from .units import liberty_time_unit_seconds
+    return liberty_time_unit_seconds(header.time_unit)
+
+
+def cap_scale(header) -> float:
+    """Farads per capacitance unit of a header (capacitive_load_unit (1, pf) -> 1e-12)."""
+    return liberty_cap_unit_farads(_cap_unit(header))
+
+
+def axis_scale(header, template: str, axis: int) -> float:
+    """SI units per file unit of a table's index_1 or index_2, from its template's variable."""
+    tmpl = header.templates.get(template)
+    if tmpl is None:
+        raise LibertyReadError(f"template {template!r} is not in the header (known: "
+                               f"{', '.join(sorted(header.templates))})")
+    var = tmpl.get(f"variable_{axis}")
+    if var in TIME_VARIABLES:
+        return time_scale(header)
+    if var in CAP_VARIABLES:
+        return cap_scale(header)
+    raise LibertyReadError(f"template {template}: variable_{axis} {var!r} is neither a time nor a capacitance "
+                           f"this project knows")
+
+
+def table_to_si(t: model.Table, header) -> model.Table:
+    """A table as read from a Liberty file (its header's units) in seconds and farads.  Delay,
+    transition and constraint values are times."""
+    s1 = axis_scale(header, t.template, 1)
+    s2 = axis_scale(header, t.template, 2) if t.index_2 is not None else None
+    return model.Table(t.template, [x * s1 for x in t.index_1], np.asarray(t.values) * time_scale(header),
+                       None if t.index_2 is None else [x * s2 for x in t.index_2])
+
+
+def table_from_si(t: model.Table, header) -> model.Table:
+    """A table in seconds and farads in the units of a header, for writing under it."""
+    s1 = axis_scale(header, t.template, 1)
+    s2 = axis_scale(header, t.template, 2) if t.index_2 is not None else None
+    return model.Table(t.template, [x / s1 for x in t.index_1], np.asarray(t.values) / time_scale(header),
+                       None if t.index_2 is None else [x / s2 for x in t.index_2])
+
+
+def kit_table_si(kit_lib, cell: str, pin: str, related_pin: str, timing_type: str, table: str,
+                 when: str | None = None) -> model.Table:
+    """kit_table in seconds and farads, through the file's own header."""
+    return table_to_si(kit_table(kit_lib, cell, pin, related_pin, timing_type, table, when),
+                       _header_for_units(kit_lib))
+
+
+def read_written_table_si(lib_path, cell: str, pin: str, related_pin: str, timing_type: str, table: str,
+                          when: str | None = None) -> model.Table:
+    """read_written_table in seconds and farads, through the file's own header."""
+    return table_to_si(read_written_table(lib_path, cell, pin, related_pin, timing_type, table, when),
+                       _header_for_units(lib_path))
+
+
+def pin_caps_si(lib_path, cell: str, pin: str) -> dict[str, float | None]:
+    """capacitance, rise_capacitance, fall_capacitance of a pin in farads, through the file's header."""
+    s = cap_scale(_header_for_units(lib_path))
+    return {k: (None if v is None else v * s) for k, v in kit_pin_caps(lib_path, cell, pin).items()}
+
+
+def _header_for_units(lib_path) -> model.KitHeader:
+    """The header of a file with every template it defines (a written library holds only those it uses)."""
+    lib = load_library(lib_path)
+    entry = _cache_entry(str(Path(lib_path).resolve()))
+    if "units_header" not in entry:                # cleared with the parsed library when the file changes
+        h = read_header(lib_path, templates=())
+        h.templates = _templates_of(lib)
+        entry["units_header"] = h
+    return entry["units_header"]

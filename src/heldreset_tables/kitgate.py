@@ -1,22 +1,32 @@
-"""Comparison with the kit's tables: the per-class kit gate.
+"""Comparison with the kit's tables, and the kit gate: the one function (judge) that the main job
+calls to decide what is left out of the library and that the tests pin.
 
-For every table written, each grid point's relative error |ours - kit| / |kit| against the
-kit's value at the same cell, pin, arc and grid point; pin capacitances likewise.  The gate:
-for each arc class the median relative error over every point written is at most the
-spec's bound (10 %, or a wider per-class bound with a measured reason, at most 20 %).
-A table whose own median misses that bound is left out of the written library and goes on
-the unmet list with its error.
+For every measured or written table, each grid point's relative error |ours - kit| / |kit| against the
+kit's value at the same cell, pin, arc and grid point, and the difference ours - kit; pin
+capacitances likewise.  Every value here is in seconds and farads: each file's numbers are converted
+through its own header (time_unit, capacitive_load_unit), so a library written in ps and fF compares
+as one written in ns and pF.
+
+The verdict (judge): for each arc class, and for each (cell, class), the median relative error over
+the judged points is at most the spec's bound (10 %, or a per-class bound with a measured reason, at
+most 20 %).  Rail-limited pulse-width points (the narrowest pulse that reaches both rails already
+passes, so the value is slew / rail_fraction by construction) are listed apart and not judged.  A
+class or a (cell, class) with no judged point is not met: it cannot be judged.  The main job leaves
+out of the library every table of a class that is not met, and every table of a cell in a
+(cell, class) that is not met (pipeline.judge_tables).
 """
 from __future__ import annotations
 
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 import pandas as pd
 
-from .kit import kit_cell_info, kit_pin_caps, kit_table, read_written_table
+from .kit import kit_cell_info, kit_table_si, pin_caps_si, read_written_table_si
 
 CLASSES = ("delay", "transition", "setup", "hold", "recovery", "removal", "pulse width", "clear", "capacitance")
+_CONSTRAINT_CLASS = {"setup": "setup", "hold": "hold", "recovery": "recovery", "removal": "removal"}
 
 
 class KitGateError(AssertionError):
@@ -28,8 +38,12 @@ def arc_class(timing_type: str, table: str) -> str:
         return "clear"
     if timing_type in ("rising_edge", "falling_edge", "combinational"):
         return "transition" if table.endswith("transition") else "delay"
-    return {"setup_rising": "setup", "hold_rising": "hold", "recovery_rising": "recovery",
-            "removal_rising": "removal", "min_pulse_width": "pulse width"}[timing_type]
+    if timing_type == "min_pulse_width":
+        return "pulse width"
+    for prefix, cls in _CONSTRAINT_CLASS.items():
+        if timing_type in (f"{prefix}_rising", f"{prefix}_falling"):
+            return cls
+    raise KitGateError(f"timing_type {timing_type!r}: no arc class")
 
 
 def rel_err(ours, kit):
@@ -39,9 +53,17 @@ def rel_err(ours, kit):
         return np.abs(ours - kit) / np.abs(kit)
 
 
+def _same_grid(a, b) -> bool:
+    if (a is None) != (b is None):
+        return False
+    if a is None:
+        return True
+    return len(a) == len(b) and bool(np.allclose(a, b, rtol=1e-9, atol=0))
+
+
 def table_rows(cell, pin, related, ttype, when, tname, ours, kit) -> list[dict]:
-    """Rows of one table against the kit's; the grids must be the same."""
-    if list(ours.index_1) != list(kit.index_1) or (ours.index_2 or []) != (kit.index_2 or []):
+    """Rows of one table against the kit's; both in seconds and farads, on the same grid."""
+    if not _same_grid(list(ours.index_1), list(kit.index_1)) or not _same_grid(ours.index_2, kit.index_2):
         raise KitGateError(f"{cell}/{pin} {ttype} {tname}: grid differs from the kit's")
     rows = []
     o, k = np.atleast_2d(ours.values.T).T, np.atleast_2d(kit.values.T).T
@@ -50,92 +72,183 @@ def table_rows(cell, pin, related, ttype, when, tname, ours, kit) -> list[dict]:
             rows.append(dict(cell=cell, pin=pin, related_pin=related, timing_type=ttype, when=when or "",
                              table=tname, cls=arc_class(ttype, tname), i=i, j=j,
                              index_1=ours.index_1[i], index_2=(ours.index_2[j] if ours.index_2 else np.nan),
-                             ours=float(o[i, j]), kit=float(k[i, j]), rel_err=float(rel_err(o[i, j], k[i, j]))))
+                             ours=float(o[i, j]), kit=float(k[i, j]), diff=float(o[i, j] - k[i, j]),
+                             rel_err=float(rel_err(o[i, j], k[i, j])), rail_limited=False))
     return rows
 
 
 def compare_tables(kit_lib, entries) -> pd.DataFrame:
-    """entries: iterable of (cell, pin, related, timing_type, when, table_name, model.Table)."""
+    """entries: iterable of (cell, pin, related, timing_type, when, table_name, model.Table in s and F)."""
     rows = []
     for cell, pin, related, ttype, when, tname, tab in entries:
-        kt = kit_table(kit_lib, cell, pin, related, ttype, tname)      # the kit's arc (the kit states no when)
+        kt = kit_table_si(kit_lib, cell, pin, related, ttype, tname)   # the kit's arc (the kit states no when)
         rows += table_rows(cell, pin, related, ttype, when, tname, tab, kt)
     return pd.DataFrame(rows)
 
 
 def cap_rows(kit_lib, caps: dict) -> pd.DataFrame:
-    """caps: {(cell, pin): {"capacitance":..., "rise_capacitance":..., "fall_capacitance":...}} in pF."""
+    """caps: {(cell, pin): {"capacitance":..., "rise_capacitance":..., "fall_capacitance":...}} in farads."""
     rows = []
     for (cell, pin), c in caps.items():
-        k = kit_pin_caps(kit_lib, cell, pin)
+        k = pin_caps_si(kit_lib, cell, pin)
         for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
             if c.get(name) is None:
                 continue
             rows.append(dict(cell=cell, pin=pin, related_pin="", timing_type="", when="", table=name,
                              cls="capacitance", i=0, j=0, index_1=np.nan, index_2=np.nan, ours=c[name],
-                             kit=k[name], rel_err=float(rel_err(c[name], k[name]))))
+                             kit=k[name], diff=c[name] - k[name], rel_err=float(rel_err(c[name], k[name])),
+                             rail_limited=False))
     return pd.DataFrame(rows)
 
 
-def written_entries(lib_path, cells: list[str], kit_lib=None):
-    """What a written Liberty holds, as compare_tables entries and a caps dict, read back from the file."""
+def mark_rail_limited(df: pd.DataFrame, points) -> pd.DataFrame:
+    """Mark the rail-limited pulse-width points: points is an iterable of
+    (cell, pin, related_pin, timing_type, when, table, slew in s).  A point not found is an error."""
+    df = df.copy()
+    if "rail_limited" not in df:
+        df["rail_limited"] = False
+    for cell, pin, rel, ttype, when, tname, slew in points:
+        m = ((df["cell"] == cell) & (df["pin"] == pin) & (df["related_pin"] == rel) & (df["timing_type"] == ttype)
+             & (df["when"] == (when or "")) & (df["table"] == tname)
+             & np.isclose(df["index_1"].astype(float), slew, rtol=1e-9, atol=0))
+        if not m.any():
+            raise KitGateError(f"rail-limited point {cell} {rel}->{pin} {ttype} {tname} at {slew:g} s "
+                               f"is not among the compared points")
+        df.loc[m, "rail_limited"] = True
+    return df
+
+
+def written_entries(lib_path, cells: list[str]):
+    """What a written Liberty holds, in seconds and farads, as compare_tables entries and a caps dict."""
     entries, caps = [], {}
     for cell in cells:
         info = kit_cell_info(lib_path, cell)
         for p in info.pins.values():
             if p.direction == "input" and p.capacitance is not None:
-                caps[(cell, p.name)] = {"capacitance": p.capacitance, "rise_capacitance": p.rise_capacitance,
-                                        "fall_capacitance": p.fall_capacitance}
+                caps[(cell, p.name)] = pin_caps_si(lib_path, cell, p.name)
             for t in p.timings:
                 for tname in t.tables:
-                    tab = read_written_table(lib_path, cell, p.name, t.related_pin, t.timing_type, tname, t.when)
+                    tab = read_written_table_si(lib_path, cell, p.name, t.related_pin, t.timing_type, tname, t.when)
                     entries.append((cell, p.name, t.related_pin, t.timing_type, t.when, tname, tab))
     return entries, caps
 
 
-def compare_library(lib_path, kit_lib, cells: list[str]) -> pd.DataFrame:
+def compare_library(lib_path, kit_lib, cells: list[str], rail_limited=()) -> pd.DataFrame:
+    """Every value of a written library against the kit's, in seconds and farads; rail_limited as for
+    mark_rail_limited (from the run summary that wrote the library)."""
     entries, caps = written_entries(lib_path, cells)
     df = pd.concat([compare_tables(kit_lib, entries), cap_rows(kit_lib, caps)], ignore_index=True)
     if df.empty:
         raise KitGateError(f"{lib_path}: nothing written to compare")
-    return df
+    return mark_rail_limited(df, rail_limited)
+
+
+def _stats(g: pd.DataFrame) -> dict:
+    j = g[~g["rail_limited"].astype(bool)] if "rail_limited" in g else g
+    diff = j["diff"] if "diff" in j else (j["ours"] - j["kit"])
+    return {"points": int(len(j)), "rail_limited": int(len(g) - len(j)),
+            "median": float(j["rel_err"].median()) if len(j) else float("nan"),
+            "max": float(j["rel_err"].max()) if len(j) else float("nan"),
+            "median_diff": float(diff.median()) if len(j) else float("nan"),
+            "median_abs_diff": float(diff.abs().median()) if len(j) else float("nan")}
 
 
 def class_medians(df: pd.DataFrame) -> pd.DataFrame:
-    g = df.groupby("cls")["rel_err"]
-    out = pd.DataFrame({"median": g.median(), "points": g.size(), "max": g.max()})
+    """Per class: judged points, rail-limited points left apart, median and max relative error, the
+    median difference ours - kit and the median of |ours - kit| (s or F)."""
+    out = pd.DataFrame({c: _stats(g) for c, g in df.groupby("cls")}).T
     return out.reindex([c for c in CLASSES if c in out.index])
+
+
+def cell_class_medians(df: pd.DataFrame) -> pd.DataFrame:
+    """As class_medians, per (cell, class)."""
+    out = pd.DataFrame({k: _stats(g) for k, g in df.groupby(["cell", "cls"])}).T
+    out.index.names = ["cell", "cls"]
+    return out
 
 
 def table_medians(df: pd.DataFrame) -> pd.DataFrame:
     keys = ["cell", "pin", "related_pin", "timing_type", "when", "table", "cls"]
-    return df.groupby(keys, dropna=False)["rel_err"].agg(["median", "max", "size"]).reset_index()
+    rows = []
+    for k, g in df.groupby(keys, dropna=False):
+        rows.append(dict(zip(keys, k), **_stats(g)))
+    return pd.DataFrame(rows)
 
 
 def bound_for(spec_bound: float, class_bounds: dict, cls: str) -> float:
     return class_bounds.get(cls, (spec_bound, ""))[0]
 
 
-def gate(df: pd.DataFrame, spec_bound: float, class_bounds: dict | None = None,
-         required: tuple = ()) -> pd.DataFrame:
-    """Raise KitGateError if any class's median exceeds its bound, or if a required class has no
-    point, or if any error is not a number.  Returns the class table with bounds."""
+@dataclass
+class Verdict:
+    classes: pd.DataFrame           # index cls: points, rail_limited, median, max, median_diff, bound, met
+    cells: pd.DataFrame             # index (cell, cls): the same
+    fails: list                     # messages, one per class or (cell, class) not met
+
+    @property
+    def met(self) -> bool:
+        return not self.fails
+
+    def class_met(self, cls: str) -> bool:
+        return bool(self.classes.loc[cls, "met"])
+
+    def cell_met(self, cell: str, cls: str) -> bool:
+        return bool(self.cells.loc[(cell, cls), "met"])
+
+
+def _verdicts(t: pd.DataFrame, spec_bound, class_bounds, cls_of) -> tuple[pd.DataFrame, list]:
+    t = t.copy()
+    t["points"] = t["points"].astype(int)
+    t["rail_limited"] = t["rail_limited"].astype(int)
+    for c in ("median", "max", "median_diff", "median_abs_diff"):
+        t[c] = t[c].astype(float)
+    t["bound"] = [bound_for(spec_bound, class_bounds, cls_of(k)) for k in t.index]
+    t["met"] = [bool(r["points"] > 0 and r["median"] <= r["bound"]) for _, r in t.iterrows()]
+    return t, [k for k, r in t.iterrows() if not r["met"]]
+
+
+def judge(df: pd.DataFrame, spec_bound: float, class_bounds: dict | None = None,
+          required: tuple = ()) -> Verdict:
+    """The kit gate's verdict over compared points (compare_tables, cap_rows, mark_rail_limited).  Raises
+    KitGateError only for input it cannot judge: no point, or an error that is not a number."""
     class_bounds = class_bounds or {}
-    if df.empty:
+    if df is None or df.empty:
         raise KitGateError("kit gate: no point to judge")
-    if df["rel_err"].isna().any() or not np.isfinite(df["rel_err"]).all():
-        bad = df[~np.isfinite(df["rel_err"])].iloc[0]
-        raise KitGateError(f"kit gate: error not a number at {bad['cell']}/{bad['pin']} {bad['table']}")
-    cm = class_medians(df)
-    cm["bound"] = [bound_for(spec_bound, class_bounds, c) for c in cm.index]
-    missing = [c for c in required if c not in cm.index]
-    fails = [f"{c}: median {r['median'] * 100:.2f} % > {r['bound'] * 100:.0f} %"
-             for c, r in cm.iterrows() if not r["median"] <= r["bound"]]
+    for col in ("cell", "cls", "rel_err", "ours", "kit"):
+        if col not in df:
+            raise KitGateError(f"kit gate: compared points lack the column {col!r}")
+    bad = ~np.isfinite(df["rel_err"].astype(float))
+    if bad.any():
+        b = df[bad].iloc[0]
+        raise KitGateError(f"kit gate: error not a number at {b['cell']}/{b['pin']} {b['table']}")
+    unknown = sorted(set(df["cls"]) - set(CLASSES))
+    if unknown:
+        raise KitGateError(f"kit gate: unknown class(es) {', '.join(unknown)}")
+    classes, cfail = _verdicts(class_medians(df), spec_bound, class_bounds, lambda c: c)
+    cells, pfail = _verdicts(cell_class_medians(df), spec_bound, class_bounds, lambda k: k[1])
+    fails = []
+    for c in cfail:
+        r = classes.loc[c]
+        fails.append(f"{c}: median {r['median'] * 100:.2f} % > {r['bound'] * 100:.0f} % over {r['points']} points"
+                     if r["points"] else f"{c}: no judged point")
+    for cell, c in pfail:
+        r = cells.loc[(cell, c)]
+        fails.append(f"{cell} {c}: median {r['median'] * 100:.2f} % > {r['bound'] * 100:.0f} % over "
+                     f"{r['points']} points" if r["points"] else f"{cell} {c}: no judged point")
+    missing = [c for c in required if c not in classes.index]
     if missing:
         fails.append(f"no written point for class(es) {', '.join(missing)}")
-    if fails:
-        raise KitGateError("kit gate: " + "; ".join(fails))
-    return cm
+    return Verdict(classes, cells, fails)
+
+
+def gate(df: pd.DataFrame, spec_bound: float, class_bounds: dict | None = None,
+         required: tuple = ()) -> pd.DataFrame:
+    """judge(), raising KitGateError if any class or (cell, class) is not met or a required class has no
+    point.  Returns the class table."""
+    v = judge(df, spec_bound, class_bounds, required)
+    if v.fails:
+        raise KitGateError("kit gate: " + "; ".join(v.fails))
+    return v.classes
 
 
 def histograms(df: pd.DataFrame, folder, run_name: str) -> list[Path]:
@@ -153,8 +266,10 @@ def histograms(df: pd.DataFrame, folder, run_name: str) -> list[Path]:
         ax.axvline(0, color="k", lw=0.8)
         ax.set_xlabel("(ours - kit) / |kit|  [%]  (clipped to +-100)")
         ax.set_ylabel("points")
-        ax.set_title(f"{cls}: median |err| {100 * g['rel_err'].median():.1f} %, n={len(g)} ({run_name})",
-                     fontsize=9)
+        st = _stats(g)
+        extra = f", {st['rail_limited']} rail-limited not judged" if st["rail_limited"] else ""
+        ax.set_title(f"{cls}: median |err| {100 * st['median']:.1f} % over {st['points']} judged{extra} "
+                     f"({run_name})", fontsize=8)
         fig.tight_layout()
         p = folder / f"kit_error_{cls.replace(' ', '_')}.png"
         fig.savefig(p)

@@ -14,8 +14,17 @@ as devices and fails pin matching.
 
 Extracted netlists write sizes as ``w=0.42 l=0.15`` (the kit's models set ``.option scale=1.0u``);
 the kit netlist writes ``w=420000u l=150000u``.  Netgen reads both as the number 0.42 and compares
-them with the kit setup's 1 % tolerance; a reference with one width doubled is reported as a
-property error (tests/test_layout.py).
+them with the kit setup's tolerance ``{w 0.01}``; Netgen divides the difference by the mean of the
+two values, so a reference 1.0102 x as wide or 0.9898 x as wide is a property error and 1.0098 x or
+0.9902 x passes (tests/test_layout.py, like a reference with one width doubled).
+
+Stress parameters: by default (``stress=True`` on extract, extract_and_lvs, extract_all) every
+MOSFET line also carries ``sa=.. sb=.. sd=..`` in microns, computed by heldreset_tables.stress from
+the layout copy and Magic's .ext (the module says how devices are located and paired); with
+``stress=False`` the netlist is Magic's, capacitors reordered, exactly as before.  LVS compares the
+same netlist: the kit's Netgen setup deletes ``sa sb sd nf`` (with as ad ps pd mult ...) from the
+MOSFET properties before comparing, so the kit netlist, which has none of them, still matches, and
+the W and L checks are unchanged.
 
 Netgen prints "Circuits match uniquely." even when device properties differ, with a second line
 "Property errors were found."; a property error fails LVS here.  Netgen exits 0 on a mismatch, so the
@@ -33,6 +42,8 @@ import subprocess
 import time
 from dataclasses import dataclass
 from pathlib import Path
+
+from . import stress as stress_mod
 
 MAGIC = "magic"
 NETGEN = "netgen"
@@ -204,10 +215,14 @@ def extracted_name(cell: str) -> str:
     return f"{cell}.ext.spice"
 
 
-def extract(cell: str, mag: Path, rundir: Path, magicrc: Path, *, magic: str = MAGIC) -> Path:
+def extract(cell: str, mag: Path, rundir: Path, magicrc: Path, *, magic: str = MAGIC,
+            stress: bool = True) -> Path:
     """Extract ``cell`` from the kit layout ``mag`` in ``rundir``; return the netlist
     ``rundir/<cell>.ext.spice`` (transistors and parasitic capacitors).  Magic's output goes to
-    ``rundir/<cell>.magic.log``.  Raises ExtractError naming the cell."""
+    ``rundir/<cell>.magic.log``.  With ``stress`` (the default) every MOSFET line also carries
+    sa, sb and sd computed from the layout copy and Magic's .ext (heldreset_tables.stress);
+    with ``stress=False`` the netlist is written exactly as Magic's, with the capacitors
+    reordered by canonical_netlist.  Raises ExtractError naming the cell."""
     mag, rundir, magicrc = Path(mag), Path(rundir), Path(magicrc)
     if not mag.is_file():
         raise ExtractError(f"{cell}: no layout {mag}")
@@ -248,7 +263,14 @@ def extract(cell: str, mag: Path, rundir: Path, magicrc: Path, *, magic: str = M
         check_extracted(out, cell)
     except ExtractError as e:
         raise ExtractError(f"{e}; tail of {log.name}:\n{_tail(text)}") from None
-    out.write_text(canonical_netlist(out.read_text()))
+    text = canonical_netlist(out.read_text())
+    if stress:
+        try:
+            text = stress_mod.annotate(cell, local_mag.read_text(errors="replace"),
+                                       ext.read_text(errors="replace"), text)
+        except stress_mod.StressError as e:
+            raise ExtractError(f"stress parameters: {e}") from None
+    out.write_text(text)
     check_extracted(out, cell)
     return out
 
@@ -441,11 +463,12 @@ def lvs(cell: str, extracted: Path, reference_spice: Path, rundir: Path, setup_t
 # ---------------------------------------------------------------------------------------------
 
 def extract_and_lvs(cell: str, mag: Path, reference_spice: Path, magicrc: Path, setup_tcl: Path,
-                    rundir: Path, *, magic: str = MAGIC, netgen: str = NETGEN) -> Path:
-    """Extract ``cell`` and check it against the reference; return the extracted netlist (the one
-    to characterise).  Writes ``rundir/<cell>.layout.json`` with the LVS summary and run times."""
+                    rundir: Path, *, magic: str = MAGIC, netgen: str = NETGEN, stress: bool = True) -> Path:
+    """Extract ``cell`` (with stress parameters unless ``stress=False``, see extract) and check it
+    against the reference; return the extracted netlist (the one to characterise).  Writes
+    ``rundir/<cell>.layout.json`` with the LVS summary and run times."""
     t0 = time.perf_counter()
-    netlist = extract(cell, mag, rundir, magicrc, magic=magic)
+    netlist = extract(cell, mag, rundir, magicrc, magic=magic, stress=stress)
     t1 = time.perf_counter()
     summary = lvs(cell, netlist, reference_spice, rundir, setup_tcl, netgen=netgen)
     t2 = time.perf_counter()
@@ -456,6 +479,7 @@ def extract_and_lvs(cell: str, mag: Path, reference_spice: Path, magicrc: Path, 
         "transistors": stats["transistors"],
         "capacitors": stats["capacitors"],
         "capacitance_F": stats["capacitance"],
+        "stress": bool(stress),
         "lvs": summary,
         "extract_seconds": round(t1 - t0, 3),
         "lvs_seconds": round(t2 - t1, 3),
@@ -465,13 +489,15 @@ def extract_and_lvs(cell: str, mag: Path, reference_spice: Path, magicrc: Path, 
 
 
 def extract_all(cells: list[str], pdk_root: Path, rundir: Path, *, pdk: str = "sky130A",
-                library: str = "sky130_fd_sc_hd", magic: str = MAGIC, netgen: str = NETGEN) -> dict[str, Path]:
-    """extract_and_lvs for each cell in turn, from the kit under ``pdk_root``; all files in ``rundir``."""
+                library: str = "sky130_fd_sc_hd", magic: str = MAGIC, netgen: str = NETGEN,
+                stress: bool = True) -> dict[str, Path]:
+    """extract_and_lvs for each cell in turn, from the kit under ``pdk_root``; all files in ``rundir``.
+    ``stress=False`` writes the netlists without sa/sb/sd (see extract)."""
     out: dict[str, Path] = {}
     for cell in cells:
         k = kit_paths(Path(pdk_root), cell, pdk, library)
         out[cell] = extract_and_lvs(cell, k.mag, k.reference_spice, k.magicrc, k.setup_tcl, rundir,
-                                    magic=magic, netgen=netgen)
+                                    magic=magic, netgen=netgen, stress=stress)
     return out
 
 
@@ -481,3 +507,26 @@ def pdk_root_from_env(env=None) -> Path:
     if not root:
         raise ExtractError("PDK_ROOT: not set; it must name the folder that holds the kit")
     return Path(root)
+
+
+def main_extract(cell: str, out: Path, *, stress: bool = True, env=None, pdk: str = "sky130A",
+                 library: str = "sky130_fd_sc_hd") -> int:
+    """``python -m heldreset_tables extract CELL --out DIR``: extract ``cell`` from
+    $PDK_ROOT/<pdk>, run LVS, write DIR/<cell>.ext.spice (with stress parameters unless
+    ``stress=False``) and the LVS report files (<cell>.lvs.out, <cell>.lvs.json,
+    <cell>.netgen.log, <cell>.layout.json) into DIR, and print the netlist path.  Returns 0; 2 with
+    a message naming the cell on stderr for a missing PDK_ROOT, a cell with no layout, or a failed
+    extraction or LVS."""
+    import sys
+    try:
+        root = pdk_root_from_env(env)
+        k = kit_paths(root, cell, pdk, library)
+        if not k.mag.is_file():
+            raise ExtractError(f"{cell}: no layout {k.mag} (not a {library} cell of {root / pdk}?)")
+        netlist = extract_and_lvs(cell, k.mag, k.reference_spice, k.magicrc, k.setup_tcl, Path(out),
+                                  stress=stress)
+    except (ExtractError, LvsError) as e:
+        print(f"extract {cell}: {e}", file=sys.stderr)
+        return 2
+    print(netlist)
+    return 0

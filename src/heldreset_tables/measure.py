@@ -55,3 +55,34 @@ def edge_times(t, v, vdd: float, edge: str, after: float, thresholds: dict, befo
     t_a = float(c[-1])                      # the last start crossing before the 50 % point
     t_b = crossing(t, v, second, edge, tm, before, what)
     return tm, t_b - t_a
+
+
+class NotSettled(MeasureError):
+    """A node was not settled where a measurement needs it settled: the run was too short."""
+
+
+# The settling check: a node counts as settled at a rail when it stays within SETTLE_FRACTION of VDD of
+# that rail for SETTLE_HOLD.  1 % of VDD (18 mV at 1.8 V) is well inside the 20/80 % slew thresholds, so
+# a delay measured from a node settled this far is not shortened by the node's remaining tail; 100 ps is
+# fifty print steps of the default deck and longer than the fastest output edge the cells make.
+SETTLE_FRACTION = 0.01
+SETTLE_HOLD = 100e-12
+
+
+def check_settled(t, v, vdd: float, high: bool, until: float, what: str, fraction: float = SETTLE_FRACTION,
+                  hold: float = SETTLE_HOLD) -> None:
+    """Raise NotSettled unless v stays within fraction * vdd of its rail (VDD if high, else 0) over the
+    whole window [until - hold, until].  The window must lie inside the simulated time."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    a, b = until - hold, until
+    if a < t[0] or b > t[-1] * (1 + 1e-9):
+        raise MeasureError(f"{what}: settle window {a:.6g}..{b:.6g} s is outside the run "
+                           f"({t[0]:.6g}..{t[-1]:.6g} s)")
+    m = (t > a) & (t < b)
+    vals = np.concatenate(([np.interp(a, t, v)], v[m], [np.interp(b, t, v)]))
+    rail = vdd if high else 0.0
+    dev = float(np.max(np.abs(vals - rail)))
+    if dev > fraction * vdd:
+        raise NotSettled(f"{what}: not settled at {'VDD' if high else 'ground'} over {a:.6g}..{b:.6g} s: "
+                         f"{dev / vdd * 100:.2f} % of VDD off the rail > {fraction * 100:g} %")

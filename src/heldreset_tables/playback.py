@@ -12,6 +12,9 @@ Conventions (from the written library's header, kit.read_header): a slew value s
 the time between the slew_lower and slew_upper thresholds (20 % and 80 %), so a linear ramp that
 spans the rails takes s / 0.6; delays are measured from the input's input_threshold crossing to the
 output's output_threshold crossing (50 %); transitions between the slew thresholds of the output.
+Units: every time, capacitance and voltage read from the library is converted by that library's own
+header (time_unit, capacitive_load_unit, voltage_unit: LibUnits) to the ns, pF and V the decks and
+the tolerances below use; a library written in ps and fF plays back as the same library in ns and pF.
 
 Delays and transitions: measured at the point and compared with the written value within
 DELAY_REL_TOL.  Constraints: simulated at the written value plus a margin (must pass) and minus the
@@ -22,7 +25,11 @@ edge does not move Q (Q stays below RAIL_FRACTION of VDD); minimum pulse widths 
 the intended value.  Pin capacitance: charge drawn from the pin's source during a ramp, over VDD.
 
 A value that cannot be measured (a meas that ngspice reports "failed", a run missing from a cut or
-crashed log, an entry type this module has no deck for) makes that entry fail; nothing is skipped.
+crashed log, a run whose data stop before the last instant its measurements need, an entry type this
+module has no deck for) makes that entry fail; nothing is skipped.  Every run ends with a stop-time
+check (Run.control, parse_log): ngspice's "max ... to=" and "integ ... to=" past the end of a run's
+data silently return a value over the data there is, so each run's last time point is compared with
+the last at= / from= / to= / td= time of its meas texts and its stop time.
 """
 from __future__ import annotations
 
@@ -37,15 +44,16 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit
+from . import kit, units
 
 # --------------------------------------------------------------------------------------------------
 # tolerances, margins and fixed choices
 
 # Delays and transitions must agree within 3 %.  The playback uses the same netlist, models and time
 # step (tran 1p <tstop> 0 2p) as the characteriser, so only the stimulus construction and the
-# interpolation of crossings differ; against the written library the largest difference seen here
-# was 0.13 %, while a stimulus history effect (see _comb_arc) reached 2.3 %.  3 % is well inside a
+# interpolation of crossings differ; in scratch runs of the first landing (netlists without stress
+# parameters; not committed, not repeated since) the largest difference against the written library was
+# 0.13 %, while a stimulus history effect (see _comb_arc) reached 2.3 %.  3 % is well inside a
 # factor of 2; tests/test_playback.py checks that at some default point of every arc rise and fall
 # differ by more than the two tolerances, so a swapped table shows up.
 DELAY_REL_TOL = 0.03
@@ -59,7 +67,8 @@ DELAY_ABS_TOL_NS = 0.001
 MARGIN_ABS_NS = 0.005
 MARGIN_REL = 0.05
 
-# Pin capacitance must agree within 5 %.  For the dfrtp_1 CLK pin (0.1 ns ramp) the rise charge
+# Pin capacitance must agree within 5 %.  In scratch runs of the first landing (not committed, not
+# repeated since), for the dfrtp_1 CLK pin (0.1 ns ramp) the rise charge
 # from ngspice's meas integ here and from a trapezoid over a deck's saved points differed by 1.5 %;
 # the ramp-only charge changed by 7 % between slews of 0.05 ns and 0.1 ns, and a fall ramp starting
 # the instant the rise ramp ended gave 10 % less than one starting 0.1 ns or more later.
@@ -70,7 +79,7 @@ CAP_REL_TOL = 0.05
 PUSHOUT_FRACTION = 0.10          # clock-to-Q may grow by 10 % over its settled value
 REF_DISTANCE_NS = 2.0            # data / reset edge this far from the clock edge gives the settled value
 CONSTRAINT_LOAD_PF = 0.0005      # load on Q in the constraint runs
-RAIL_FRACTION = 0.10             # "at a rail": within 10 % of VDD of it
+RAIL_FRACTION = 0.10             # "at a rail": within 10 % of VDD of it; also removal's glitch_fraction
 PUSHOUT_TYPES = ("setup_rising", "hold_rising", "recovery_rising")
 
 # Edges that only set up a state (not the measured edge) use this slew (ns).
@@ -94,6 +103,13 @@ DEFAULT_POINTS = {
     "constraint": ((0, 0), (1, 1)),
     "pulse_width": ((0,),),
 }
+
+# A run must reach the last instant its measurements need (Run.needed_until) to within this (s).
+# The stop time is a breakpoint of ngspice's tran, so its last time point lands on it up to the
+# rounding of double-precision times (about one part in 1e16 of the stop time: 1e-23 s at 100 ns);
+# tests/test_playback.py plays the written library, whose runs must all pass this check, and cuts
+# runs short, which must fail it.  1e-18 s is a millionth of the 1 ps step.
+STOP_TOL_S = 1e-18
 
 MAX_PARALLEL = 2                 # ngspice processes at once
 RUNS_PER_DECK = 12               # a deck loads the models once (about 5 s) and runs this many transients
@@ -186,7 +202,7 @@ class _Arc:
 @dataclass
 class _CellInfo:
     name: str
-    pins: dict[str, dict]                        # name -> {"direction", "function", caps...}
+    pins: dict[str, dict]                        # name -> {"direction", "function", caps as written}
     arcs: list[_Arc] = field(default_factory=list)
     entries: list[Entry] = field(default_factory=list)
 
@@ -296,6 +312,13 @@ class Pwl:
         return " ".join(f"{t * 1e-9:.9e} {v:.6g}" for t, v in self.points)
 
 
+# Times in a meas text that the run's data must reach (ngspice's "max ... to=" and "integ ... to="
+# past the last time point silently use the data there is; "find ... at=" past it fails).
+_MEAS_TIMES = re.compile(r"\b(?:at|from|to|td)=(\S+)")
+# Names of the vectors the stop-time check leaves in ngspice (not usable as meas names).
+_STOP_NAMES = ("stop_at", "stop_short")
+
+
 @dataclass
 class Run:
     """One transient: source waves, output load, stop time and named measurements (meas text after
@@ -306,16 +329,41 @@ class Run:
     tstop: float                   # ns
     meas: dict[str, str] = field(default_factory=dict)
 
+    def _tran(self) -> str:
+        return TRAN.format(tstop=f"{self.tstop * 1e-9:.6e}")
+
+    def needed_until(self) -> float:
+        """The last instant (s) the run's data must reach: its stop time as written in the tran line,
+        and every at= / from= / to= / td= time of its meas texts, as written there."""
+        times = [float(self._tran().split()[2])]
+        for name, text in self.meas.items():
+            for tok in _MEAS_TIMES.findall(text):
+                try:
+                    times.append(float(tok))
+                except ValueError:
+                    raise ValueError(f"run {self.rid} meas {name}: time {tok!r} is not a number in seconds") \
+                        from None
+        return max(times)
+
     def control(self) -> str:
+        clash = [n for n in self.meas if n in _STOP_NAMES]
+        if clash:
+            raise ValueError(f"run {self.rid}: meas names {clash} are reserved for the stop-time check")
         lines = [f'echo "@@PB begin {self.rid}"']
         for node, w in self.waves.items():
             lines.append(f"alter @v{node}[pwl] = [ {w.spice()} ]")
         lines.append(f"alter cload {self.load_pf * 1e-12:.6e}")
-        lines.append(TRAN.format(tstop=f"{self.tstop * 1e-9:.6e}"))
+        lines.append(self._tran())
         for name, text in self.meas.items():
             lines.append(f"meas tran {self.rid}_{name} {text}")
         for name in self.meas:
             lines.append(f'echo "@@PB val {self.rid} {name} $&{self.rid}_{name}"')
+        # The stop-time check: the last time point of the run and how far it falls short of the last
+        # instant the run needs (computed inside ngspice, so echo's six digits do not round it away).
+        # Without a time vector (the tran made no data) both lets fail and the echo carries no number.
+        lines.append(f"let {self.rid}_stop_at = time[length(time)-1]")
+        lines.append(f"let {self.rid}_stop_short = {self.needed_until():.9e} - {self.rid}_stop_at")
+        lines.append(f'echo "@@PB stop {self.rid} $&{self.rid}_stop_short $&{self.rid}_stop_at"')
         lines.append(f'echo "@@PB end {self.rid}"')
         lines.append("destroy all")
         return "\n".join(lines)
@@ -347,20 +395,27 @@ def m_integ_current(node: str, t0: float, t1: float) -> str:
 # reading ngspice's output
 
 _LINE = re.compile(r"^@@PB (begin|end|val) (\S+)(?: (\S+)(?: (.*))?)?\s*$")
+_STOP = re.compile(r"^@@PB stop (\S+)(.*)$")
 _FAILED = re.compile(r"meas\s+tran\s+(\S+)\s.*\bfailed", re.I)
 
 
 def parse_log(text: str, runs: list[Run]) -> dict[str, dict]:
     """Values of each run's measurements from an ngspice log (as run_deck returns it).
 
-    Returns {rid: {"complete": bool, "values": {name: float or None}, "errors": {name: reason}}}.
+    Returns {rid: {"complete": bool, "values": {name: float or None}, "errors": {name: reason},
+    "stopped_at": last time point in s or None}}.
     A value is None, with the reason in errors, when: the run's end marker is missing, the deck's
     closing marker "@@PB done" or run_deck's "@@PB exit 0" line is missing (log cut, ngspice stopped
-    or crashed), ngspice exited with a non-zero status, ngspice reports the meas as failed, or the
-    echoed value is empty or not a finite number."""
-    out = {r.rid: {"complete": False, "values": {k: None for k in r.meas}, "errors": {}} for r in runs}
+    or crashed), ngspice exited with a non-zero status, ngspice reports the meas as failed, the
+    echoed value is empty or not a finite number, or the run's stop-time line (Run.control) is
+    missing, unreadable or shows that the run's last time point falls more than STOP_TOL_S short of
+    the last instant its measurements need (Run.needed_until): then every value of the run is None,
+    since ngspice's "max/integ ... to=" past the end of the data give a number all the same."""
+    out = {r.rid: {"complete": False, "values": {k: None for k in r.meas}, "errors": {}, "stopped_at": None}
+           for r in runs}
     current = None
     failed: dict[str, set] = {}
+    stops: dict[str, str] = {}
     done = False
     exit_status = None
     for line in text.splitlines():
@@ -370,6 +425,14 @@ def parse_log(text: str, runs: list[Run]) -> dict[str, dict]:
             continue
         if s.startswith("@@PB exit "):
             exit_status = s[len("@@PB exit "):].strip()
+            continue
+        sm = _STOP.match(s)
+        if sm:
+            if sm.group(1) in out:
+                if sm.group(1) in stops:
+                    stops[sm.group(1)] = "the stop-time line appears twice"
+                else:
+                    stops[sm.group(1)] = _stop_check(sm.group(2), out[sm.group(1)])
             continue
         m = _LINE.match(s)
         if m:
@@ -405,11 +468,14 @@ def parse_log(text: str, runs: list[Run]) -> dict[str, dict]:
             name = full[len(rid) + 1:] if full.startswith(rid + "_") else full
             if name in r["values"]:
                 r["errors"][name] = "ngspice reports the meas as failed"
+        stop = stops.get(rid, "no stop-time line in the ngspice output")
         for k in r["values"]:
             if whole:
                 r["errors"][k] = whole
             elif not r["complete"]:
                 r["errors"][k] = "run did not finish in the ngspice output"
+            elif stop:
+                r["errors"][k] = stop
             elif r["values"][k] is None and k not in r["errors"]:
                 r["errors"][k] = "no value in the ngspice output"
             if k in r["errors"]:
@@ -417,6 +483,24 @@ def parse_log(text: str, runs: list[Run]) -> dict[str, dict]:
         if whole:
             r["complete"] = False
     return out
+
+
+def _stop_check(rest: str, rec: dict) -> str:
+    """'' when the stop-time line (the rest after the run id: how far the last time point falls short
+    of the last instant needed, and the last time point, in s) shows the run reached that instant;
+    else the reason.  Records the last time point in rec["stopped_at"]."""
+    parts = rest.split()
+    try:
+        short, at = (float(x) for x in parts)
+    except ValueError:
+        return f"ngspice gave no stop time ({rest.strip()!r}): the run made no usable data"
+    if not (math.isfinite(short) and math.isfinite(at)):
+        return f"ngspice gave no stop time ({rest.strip()!r})"
+    rec["stopped_at"] = at
+    if short > STOP_TOL_S:
+        return (f"run stopped at {at * 1e9:.4f} ns, {short * 1e9:.4f} ns before the last instant its "
+                f"measurements need ({(at + short) * 1e9:.4f} ns)")
+    return ""
 
 
 class _Missing(Exception):
@@ -520,7 +604,7 @@ def _result(entry: Entry, **kw) -> dict:
     r = {"entry": entry.key(), "cell": entry.cell, "pin": entry.pin, "related_pin": entry.related_pin,
          "timing_type": entry.timing_type, "when": entry.when, "table": entry.table, "index": None,
          "index_values": None, "written": None, "measured": None, "tolerance": None, "ok": False,
-         "detail": ""}
+         "detail": "", "written_in_library": None, "library_unit": None}
     r.update(kw)
     return r
 
@@ -554,11 +638,66 @@ def _at_rail(v: float, high: bool, vdd: float) -> bool:
 # players: each returns (runs, evaluate) where evaluate(vals) -> list of result dicts
 
 
+def _clean(x: float) -> float:
+    """x to 15 significant digits: drops the floating-point residue of a unit conversion (about 1e-16
+    relative), so that a library in ps and fF gives the same decks, to the digit, as the same library
+    in ns and pF.  A value the library prints with ten decimals has far fewer than 15 digits."""
+    return float(f"{x:.15g}")
+
+
+_VOLT_UNIT = re.compile(r'^\s*"?(1|10|100)\s*(mV|V)"?\s*$')
+
+
+@dataclass(frozen=True)
+class LibUnits:
+    """The written library's own units (its header's time_unit, capacitive_load_unit and
+    voltage_unit) and their size in the playback's ns, pF and V.  Every time, capacitance and voltage
+    read from the library goes through these; nothing assumes the library is in ns and pF."""
+    time_unit: str
+    cap_unit: str
+    voltage_unit: str
+    ns_per_unit: float
+    pf_per_unit: float
+    v_per_unit: float
+
+    @classmethod
+    def of(cls, header) -> "LibUnits":
+        try:
+            t_s = units.liberty_time_unit_seconds(header.time_unit)
+            c_f = kit.cap_to_farads(1.0, header)
+        except (units.UnitError, ValueError) as e:
+            raise PlaybackError(f"playback: library header: {e}") from None
+        vm = _VOLT_UNIT.match(str(header.voltage_unit))
+        if not vm:
+            raise PlaybackError(f"playback: library header: voltage_unit {header.voltage_unit!r} is not "
+                                f"1, 10 or 100 V or mV")
+        scale, unit = header.capacitive_load_unit
+        return cls(time_unit=str(header.time_unit).strip().strip('"'), cap_unit=f"({scale:g}, {unit})",
+                   voltage_unit=str(header.voltage_unit).strip().strip('"'),
+                   ns_per_unit=_clean(t_s / 1e-9), pf_per_unit=_clean(c_f / 1e-12),
+                   v_per_unit=_clean(float(vm.group(1)) * (1e-3 if vm.group(2) == "mV" else 1.0)))
+
+    def ns(self, x) -> float:
+        """A time as written in the library -> ns."""
+        return _clean(float(x) * self.ns_per_unit)
+
+    def pf(self, x) -> float:
+        """A capacitance as written in the library -> pF."""
+        return _clean(float(x) * self.pf_per_unit)
+
+    def volts(self, x) -> float:
+        return _clean(float(x) * self.v_per_unit)
+
+    def convert(self, quantity: str, x) -> float:
+        return {"time": self.ns, "capacitance": self.pf}[quantity](x)
+
+
 @dataclass
 class _Ctx:
     lib: Path
     th: Thresholds
     points: dict
+    units: LibUnits
     templates: dict = field(default_factory=dict)      # header lu_table_template name -> variables
 
 
@@ -568,6 +707,10 @@ TEMPLATE_VARIABLES = {
     "constraint": ("related_pin_transition", "constrained_pin_transition"),
     "pulse_width": ("related_pin_transition",),
 }
+# The quantity of each of those variables (its unit is the library header's unit of that quantity);
+# the values of every played table are times.
+VARIABLE_QUANTITY = {"input_net_transition": "time", "total_output_net_capacitance": "capacitance",
+                     "related_pin_transition": "time", "constrained_pin_transition": "time"}
 
 
 def _points_for(ctx: _Ctx, arc: _Arc, kind: str) -> list[tuple]:
@@ -595,14 +738,22 @@ def _table(ctx: _Ctx, arc: _Arc, name: str, kind: str):
     return t
 
 
-def _value_at(t, pt: tuple) -> tuple[float, dict]:
+def _value_at(ctx: _Ctx, t, pt: tuple, kind: str) -> tuple[float, dict, float]:
+    """(value in ns, {"index_1", "index_2"} in ns or pF, value as the library writes it) of a table
+    at a grid point.  The value is a time in the library's time_unit; each index is in the unit of its
+    template variable's quantity (TEMPLATE_VARIABLES, VARIABLE_QUANTITY)."""
+    var = TEMPLATE_VARIABLES[kind]
+    u = ctx.units
     if t.index_2 is None:
         if len(pt) != 1 or not 0 <= pt[0] < len(t.index_1):
             raise IndexError(f"point {pt} is outside a table of {len(t.index_1)} values")
-        return float(t.values[pt[0]]), {"index_1": t.index_1[pt[0]]}
+        raw = float(t.values[pt[0]])
+        return u.ns(raw), {"index_1": u.convert(VARIABLE_QUANTITY[var[0]], t.index_1[pt[0]])}, raw
     if len(pt) != 2 or not (0 <= pt[0] < len(t.index_1) and 0 <= pt[1] < len(t.index_2)):
         raise IndexError(f"point {pt} is outside a {len(t.index_1)} x {len(t.index_2)} table")
-    return float(t.values[pt]), {"index_1": t.index_1[pt[0]], "index_2": t.index_2[pt[1]]}
+    raw = float(t.values[pt])
+    return u.ns(raw), {"index_1": u.convert(VARIABLE_QUANTITY[var[0]], t.index_1[pt[0]]),
+                       "index_2": u.convert(VARIABLE_QUANTITY[var[1]], t.index_2[pt[1]])}, raw
 
 
 class _Ids:
@@ -629,14 +780,14 @@ def _delay_player(ctx: _Ctx, arc: _Arc, ids: _Ids, make_run, entries: list[Entry
     pts = _points_for(ctx, arc, "delay")
     for pt in pts:
         try:
-            written = {k: _value_at(t, pt) for k, t in tables.items()}
+            written = {k: _value_at(ctx, t, pt, "delay") for k, t in tables.items()}
         except IndexError as ex:
             errors += [_result(e, index=pt, detail=str(ex)) for e in entries if e.table in tables]
             continue
         if not written:
             continue
         iv = next(iter(written.values()))[1]
-        trs = [v for k, (v, _) in written.items() if "transition" in k]
+        trs = [v for k, (v, _, _) in written.items() if "transition" in k]
         settle = min(max(1.0, 6 * max(trs + [0.0])), 20.0)
         try:
             prun, spec = make_run(ids, iv["index_1"], iv["index_2"], settle)
@@ -661,10 +812,11 @@ def _delay_player(ctx: _Ctx, arc: _Arc, ids: _Ids, make_run, entries: list[Entry
             for e in entries:
                 if e.table not in written:
                     continue
-                w = written[e.table][0]
+                w, _, raw = written[e.table]
                 tol = delay_tolerance(w)
                 rid, name, rail_name, rail_high = spec[e.table]
-                r = _result(e, index=pt, index_values=iv, written=w, tolerance=tol, runs={"run": rid})
+                r = _result(e, index=pt, index_values=iv, written=w, tolerance=tol, runs={"run": rid},
+                            written_in_library=raw, library_unit=ctx.units.time_unit)
                 detail = pre.get(rid, "")
                 ok = rid not in pre
                 try:
@@ -983,7 +1135,7 @@ def _dff_constraint_arc(ctx: _Ctx, dff: _Dff, arc: _Arc, ids: _Ids, entries: lis
             continue
         for pt in _points_for(ctx, arc, kind):
             try:
-                w, iv = _value_at(t, pt)
+                w, iv, raw = _value_at(ctx, t, pt, kind)
             except IndexError as ex:
                 errors.append(_result(e, index=pt, detail=str(ex)))
                 continue
@@ -1005,7 +1157,7 @@ def _dff_constraint_arc(ctx: _Ctx, dff: _Dff, arc: _Arc, ids: _Ids, entries: lis
             for r in (plus, minus, ref):
                 if r is not None:
                     runs.append(r[0])
-            jobs.append((e, pt, iv, w, m, plus, minus, ref))
+            jobs.append((e, pt, iv, w, raw, m, plus, minus, ref))
 
     def verdict(vals, run_kind, ref_ckq):
         run, kind_, (pre, want) = run_kind
@@ -1028,11 +1180,12 @@ def _dff_constraint_arc(ctx: _Ctx, dff: _Dff, arc: _Arc, ids: _Ids, entries: lis
 
     def evaluate(vals):
         res = list(errors)
-        for e, pt, iv, w, m, plus, minus, ref in jobs:
+        for e, pt, iv, w, raw, m, plus, minus, ref in jobs:
             rids = {"plus": plus[0].rid, "minus": minus[0].rid}
             if ref is not None:
                 rids["ref"] = ref[0].rid
             r = _result(e, index=pt, index_values=iv, written=w, tolerance=m, margin=m, runs=rids,
+                        written_in_library=raw, library_unit=ctx.units.time_unit,
                         criterion=("pushout" if plus[1] == "pushout" else
                                    "Q stays low" if plus[1] == "stay_low" else "Q ends at the intended value"))
             try:
@@ -1107,11 +1260,13 @@ def _cap_player(ctx: _Ctx, cell: _CellInfo, ids: _Ids, states: dict, out: str, e
                 res += [_result(e, runs={"run": run.rid}, detail=str(ex)) for e in es]
                 continue
             for e in es:
-                w = cell.pins[pin][e.table]
+                raw = cell.pins[pin][e.table]
+                w = ctx.units.pf(raw)
                 m = meas[e.table]
                 tol = cap_tolerance(w)
                 ok = judge_cap(w, m)
                 res.append(_result(e, written=w, measured=m, tolerance=tol, ok=ok, runs={"run": run.rid},
+                                   written_in_library=raw, library_unit=ctx.units.cap_unit,
                                    detail=(f"measured {m:.6f} pF, written {w:.6f} pF" +
                                            ("" if ok else f", off by {(m - w) / w:+.1%}"))))
         return res
@@ -1123,12 +1278,12 @@ def _cap_player(ctx: _Ctx, cell: _CellInfo, ids: _Ids, states: dict, out: str, e
 # driver
 
 
-def _thresholds(header) -> Thresholds:
+def _thresholds(header, lib_units: LibUnits) -> Thresholds:
     t = header.thresholds
     if abs(header.slew_derate_from_library - 1.0) > 1e-9:
         raise PlaybackError(f"slew_derate_from_library {header.slew_derate_from_library}: playback "
                             f"supports 1.0 only")
-    return Thresholds(vdd=header.operating_conditions["voltage"],
+    return Thresholds(vdd=lib_units.volts(header.operating_conditions["voltage"]),
                       in_rise=t["input_threshold_pct_rise"] / 100, in_fall=t["input_threshold_pct_fall"] / 100,
                       out_rise=t["output_threshold_pct_rise"] / 100, out_fall=t["output_threshold_pct_fall"] / 100,
                       lo_rise=t["slew_lower_threshold_pct_rise"] / 100, hi_rise=t["slew_upper_threshold_pct_rise"] / 100,
@@ -1214,8 +1369,12 @@ def playback(lib_path, netlists: dict, workdir, points=None, *, only=None) -> li
 
     Returns one dict per entry and point: entry, cell, pin, related_pin, timing_type, when, table,
     index, index_values, written, measured, tolerance, ok, detail, runs (the run ids in the deck
-    logs); constraints also margin, criterion, pass_at_plus, pass_at_minus.  Raises PlaybackError
-    when the library cannot be read at all or has no cells."""
+    logs); constraints also margin, criterion, pass_at_plus, pass_at_minus.  Times (written, measured,
+    tolerance, margin, slews in index_values) are in ns and capacitances (pin capacitances, loads in
+    index_values) in pF, converted from the library's own header units (LibUnits); where a written
+    value was read, written_in_library is that number as the file has it and library_unit its unit
+    (the header's time_unit or capacitive_load_unit).  Raises PlaybackError when the library cannot
+    be read at all, has no cells, or its header's units cannot be read."""
     lib_path = Path(lib_path)
     workdir = Path(workdir)
     cells = _read_cells(lib_path)
@@ -1225,9 +1384,10 @@ def playback(lib_path, netlists: dict, workdir, points=None, *, only=None) -> li
         header = kit.read_header(lib_path)
     except kit.LibertyReadError as e:
         raise PlaybackError(f"playback: {e}") from None
-    th = _thresholds(header)
+    lib_units = LibUnits.of(header)
+    th = _thresholds(header, lib_units)
     oc = header.operating_conditions
-    ctx = _Ctx(lib=lib_path, th=th, points=dict(points or {}), templates=header.templates)
+    ctx = _Ctx(lib=lib_path, th=th, points=dict(points or {}), units=lib_units, templates=header.templates)
     deck_ctx = {"corner": oc["name"], "section": oc["name"].split("_")[0], "temp": oc["temperature"],
                 "vdd": th.vdd}
     if not _models_path().is_file():

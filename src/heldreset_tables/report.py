@@ -1,5 +1,11 @@
 """The run report: reports/<corner>.md, its summary reports/<corner>.json and one histogram per
-arc class of the error against the kit (reports/<corner>/kit_error_<class>.png)."""
+arc class of the error against the kit (reports/<corner>/kit_error_<class>.png).
+
+The report also carries three studies, each from its own committed summary and naming its own run:
+the stress-parameter table (from this run's extracted netlists), the driver and model-set experiment
+(reports/<corner>_driver.json, `python -m heldreset_tables driver`) and the criterion study
+(reports/<corner>_criterion_study.json, `python -m heldreset_tables study`).  A study whose summary is
+not there is reported as not run."""
 from __future__ import annotations
 
 import json
@@ -8,20 +14,41 @@ from pathlib import Path
 from . import kitgate
 
 ROOT = Path(__file__).resolve().parent.parent.parent
+TIME_CLASSES = ("delay", "transition", "setup", "hold", "recovery", "removal", "pulse width", "clear")
 
 
 def _pct(x):
-    return f"{100 * x:.1f} %"
+    return "n/a" if x is None else f"{100 * x:.1f} %"
+
+
+def _diff(x, cls):
+    """A median difference ours - kit in the class's natural unit (ps for times, fF for capacitances)."""
+    if x is None:
+        return "n/a"
+    return f"{x * 1e15:+.2f} fF" if cls == "capacitance" else f"{x * 1e12:+.1f} ps"
+
+
+def direction_sentence(up: float, down: float, n_up: int, n_down: int, run: str) -> str:
+    """Where the output rises against where it falls: the signed median (ours - kit) / |kit| of each, and
+    which side is the slower one relative to the kit, computed from the two numbers."""
+    head = (f"Direction (run {run}): where the output rises (cell_rise, rise_transition; {n_up} points) our "
+            f"values differ from the kit's by a signed median of {up * 100:+.1f} %; where it falls ({n_down} "
+            f"points), by {down * 100:+.1f} %.")
+    if up > down:
+        return head + " Relative to the kit, the pull-up side is the slower one in these simulations."
+    if down > up:
+        return head + " Relative to the kit, the pull-down side is the slower one in these simulations."
+    return head + " Neither side is slower relative to the kit."
 
 
 def constraint_figure(lib, kit_lib, cell, folder: Path, run: str) -> Path | None:
     """Setup, hold, recovery and removal of one flop against the kit's values: one panel per table,
-    x the constrained pin's slew, one line per clock slew (ours solid, the kit's dashed)."""
+    x the constrained pin's slew, one line per clock slew (ours solid, the kit's dashed), in ns."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    from .kit import kit_table, read_written_table
+    from .kit import kit_table_si, read_written_table_si
 
     panels = [("D", "setup_rising", "rise_constraint"), ("D", "setup_rising", "fall_constraint"),
               ("D", "hold_rising", "rise_constraint"), ("D", "hold_rising", "fall_constraint"),
@@ -29,8 +56,8 @@ def constraint_figure(lib, kit_lib, cell, folder: Path, run: str) -> Path | None
     got = []
     for pin, ttype, tname in panels:
         try:
-            ours = read_written_table(lib, cell, pin, "CLK", ttype, tname)
-            kit = kit_table(kit_lib, cell, pin, "CLK", ttype, tname)
+            ours = read_written_table_si(lib, cell, pin, "CLK", ttype, tname)
+            kit = kit_table_si(kit_lib, cell, pin, "CLK", ttype, tname)
         except KeyError:
             continue
         got.append((pin, ttype, tname, ours, kit))
@@ -39,14 +66,15 @@ def constraint_figure(lib, kit_lib, cell, folder: Path, run: str) -> Path | None
     fig, axes = plt.subplots(2, 3, figsize=(11, 6), dpi=90)
     for ax, (pin, ttype, tname, ours, kit) in zip(axes.flat, got):
         for i, s1 in enumerate(ours.index_1):
-            line, = ax.plot(ours.index_2, ours.values[i], "-o", ms=3, label=f"CLK {s1:g} ns")
-            ax.plot(kit.index_2, kit.values[i], "--", color=line.get_color())
+            line, = ax.plot([x * 1e9 for x in ours.index_2], ours.values[i] * 1e9, "-o", ms=3,
+                            label=f"CLK {s1 * 1e9:g} ns")
+            ax.plot([x * 1e9 for x in kit.index_2], kit.values[i] * 1e9, "--", color=line.get_color())
         ax.set_title(f"{pin} {ttype} {tname.split('_')[0]}", fontsize=9)
         ax.set_xlabel(f"{pin} slew [ns]", fontsize=8)
         ax.set_ylabel("ns", fontsize=8)
         ax.grid(alpha=0.3)
     axes.flat[0].legend(fontsize=7, title="ours solid, kit dashed", title_fontsize=7)
-    fig.suptitle(f"{cell}: constraints against the kit's tt values ({run})", fontsize=10)
+    fig.suptitle(f"{cell}: constraints against the kit's values ({run})", fontsize=10)
     fig.tight_layout()
     folder.mkdir(parents=True, exist_ok=True)
     p = folder / "constraints_vs_kit.png"
@@ -55,17 +83,162 @@ def constraint_figure(lib, kit_lib, cell, folder: Path, run: str) -> Path | None
     return p
 
 
+def _criteria_lines(spec, summary) -> list[str]:
+    c = spec.criteria
+    edge = {k: c[k] for k in ("setup", "hold", "recovery")}
+    lines = ["## Criteria, and why", ""]
+    for k, v in edge.items():
+        what = (f"{_pct(spec.pushout_fraction)} clock-to-Q pushout against the clock-to-Q with the {k} edge at "
+                "the passing end of the bracket" if v == "pushout"
+                else "pass-fail: Q makes its edge and ends within 10 % of VDD of its rail")
+        lines.append(f"- {k.capitalize()}: {what}.")
+    if "pushout" in edge.values():
+        lines.append(f"  Reason (from the spec): {spec.pushout_reason}")
+    if c["removal"] == "glitch":
+        lines += [f"- Removal: glitch: the clock edge may move Q at most {_pct(spec.glitch_fraction)} of VDD off "
+                  "ground, over the whole run.", f"  Reason (from the spec): {spec.glitch_reason}"]
+    else:
+        lines.append("- Removal: pass-fail: Q ends within 10 % of VDD of ground.")
+    lines += [f"- Constraint runs load Q with {spec.constraint_load * 1e12:.4g} pF. Reason (from the spec): "
+              f"{spec.constraint_load_reason}",
+              f"- Minimum pulse width: pass-fail (Q ends at the intended rail). The search brackets from "
+              f"slew / {spec.rail_fraction:g}, the narrowest pulse that reaches both rails; where that pulse "
+              "already passes, it is the value written (rail-limited points, listed below and not judged "
+              "against the kit). The RESET_B pulse is given while CLK is low and the arc says so with "
+              "`when : \"!CLK\"`.",
+              "- `violation_delay_degrade_pct` is written only on the arcs judged by pushout, equal to the "
+              "fraction used.",
+              "- Settle times are measured: each run checks that the output stayed within 1 % of VDD of its rail "
+              "for 100 ps before each measured edge and at the end (constraint searches: at the passing end "
+              "of the bracket); a run that did not settle is made again with its settle time doubled, at most "
+              "three times, and then its point fails.", ""]
+    return lines
+
+
+def _class_table(title, rows, with_cell=False) -> list[str]:
+    head = "| cell | class |" if with_cell else "| class |"
+    lines = [title, "", head + " judged points | rail-limited (not judged) | median | max | median ours - kit "
+             "| median abs(ours - kit) | bound | verdict |", "|---" * (10 if with_cell else 9) + "|"]
+    for r in rows:
+        cell = f"{r['cell']} | " if with_cell else ""
+        lines.append(f"| {cell}{r['cls']} | {r['points']} | {r['rail_limited']} | {_pct(r['median_rel_err'])} | "
+                     f"{_pct(r['max_rel_err'])} | {_diff(r['median_diff'], r['cls'])} | "
+                     f"{_diff(r.get('median_abs_diff'), r['cls']).lstrip('+')} | {_pct(r['bound'])} | "
+                     f"{'met' if r['met'] else 'missed: left out'} |")
+    return lines + [""]
+
+
+def stress_lines(summary, spec=None) -> list[str]:
+    rows = list(summary.get("stress") or [])
+    run = summary["run"]
+    extra = ""
+    if spec is not None and rows:
+        p = ROOT / spec.reports / f"{spec.corner}_driver.json"
+        if p.is_file():
+            d = json.loads(p.read_text())
+            have = {r["cell"] for r in rows}
+            more = [r for r in d.get("stress", []) if r["cell"] not in have]
+            if more:
+                rows += more
+                extra = (f" The rows of {', '.join(sorted({r['cell'] for r in more}))} come from the driver "
+                         f"experiment's extraction (run {d['run']}).")
+    if not summary.get("stress_parameters"):
+        return ["## Stress parameters from the layout", "",
+                f"Not written in run {run}: the spec sets layout.stress_parameters = false.", ""]
+    if not rows:
+        return ["## Stress parameters from the layout", "", f"No device table in run {run}.", ""]
+    lines = ["## Stress parameters from the layout", "",
+             f"Every extracted MOSFET of run {run} with its sa, sb, sd (um) computed from its own diffusion "
+             "geometry, beside the kit CDL's values for the device it corresponds to (the CDL gives schematic "
+             f"defaults). W, L in um.{extra}", "",
+             "| cell | device | model | W | L | sa | sb | sd | nf | CDL device | CDL sa | CDL sb | CDL sd |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+
+    def f(x):
+        return "-" if x is None else f"{x:.4g}"
+    for r in rows:
+        lines.append(f"| {r['cell']} | {r['device']} | {r['model']} | {f(r['w'])} | {f(r['l'])} | {f(r['sa'])} | "
+                     f"{f(r['sb'])} | {f(r['sd'])} | {r.get('nf') or 1} | {r.get('cdl_device') or r.get('pairing') or 'not paired'} | "
+                     f"{f(r.get('cdl_sa'))} | {f(r.get('cdl_sb'))} | {f(r.get('cdl_sd'))} |")
+    return lines + [""]
+
+
+def driver_lines(spec, summary) -> list[str]:
+    p = ROOT / spec.reports / f"{spec.corner}_driver.json"
+    lines = ["## Driver experiment and model sets", ""]
+    if not p.is_file():
+        return lines + [f"Not run for this report: {p.name} is not there (`python -m heldreset_tables driver`).",
+                        ""]
+    d = json.loads(p.read_text())
+    lines += [f"From `{spec.reports}/{p.name}` (run {d['run']}). {d['what']}", "",
+              "| cell | netlist | models | table | slew | load | ours | kit | ours - kit |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for r in d["rows"]:
+        lines.append(f"| {r['cell']} | {r['netlist']} | {r['models']} | {r['table']} | {r['slew_s'] * 1e9:g} ns | "
+                     f"{r['load_F'] * 1e12:g} pF | {r['ours_s'] * 1e12:.1f} ps | {r['kit_s'] * 1e12:.1f} ps | "
+                     f"{(r['ours_s'] - r['kit_s']) / abs(r['kit_s']) * 100:+.1f} % |")
+    lines.append("")
+    before = ROOT / spec.reports / f"{spec.corner}_nostress.json"
+    if before.is_file():
+        b = json.loads(before.read_text())
+        lines += [f"Per-class kit medians before (run {b['run']}, the same code with "
+                  f"layout.stress_parameters = false) and after (run {summary['run']}, this report's run) the "
+                  "stress parameters:", "",
+                  "| class | before: median | before: median ours - kit | after: median | after: median ours - kit |",
+                  "|---|---|---|---|---|"]
+        for cls, a in summary["measured_classes"].items():
+            bb = b["measured_classes"].get(cls)
+            if bb is None:
+                continue
+            lines.append(f"| {cls} | {_pct(bb['median_rel_err'])} | {_diff(bb['median_diff'], cls)} | "
+                         f"{_pct(a['median_rel_err'])} | {_diff(a['median_diff'], cls)} |")
+        lines.append("")
+    else:
+        lines += [f"Per-class medians before the stress parameters: not run ({before.name} is not there).", ""]
+    return lines
+
+
+def study_lines(spec, summary) -> list[str]:
+    p = ROOT / spec.reports / f"{spec.corner}_criterion_study.json"
+    lines = ["## Criterion study", ""]
+    if not p.is_file():
+        return lines + [f"Not run for this report: {p.name} is not there (`python -m heldreset_tables study`).", ""]
+    d = json.loads(p.read_text())
+    classes = d["classes"]
+    lines += [f"From `{spec.reports}/{p.name}` (run {d['run']}). {d['what']}", "",
+              "| criterion | load | " + " | ".join(f"{c}: median | {c}: median ours - kit" for c in classes)
+              + " | library |", "|---|---|" + "---|---|" * len(classes) + "---|"]
+    for r in d["rows"]:
+        cells = []
+        for c in classes:
+            v = r["classes"].get(c)
+            if v is None or not v["points"]:
+                cells += ["n/a", "n/a"]
+            else:
+                failed = f" ({v['failed']} failed)" if v.get("failed") else ""
+                cells += [f"{_pct(v['median_rel_err'])}{failed}", _diff(v["median_diff"], c)]
+        lines.append(f"| {r['criterion']} | {r['load_name']} ({r['load_F'] * 1e12:.4g} pF) | " + " | ".join(cells)
+                     + f" | {'used' if r.get('library') else ''} |")
+    lines += ["", "The library uses the row marked used: the spec's criteria and load, chosen for the physical "
+              "reasons above; no row is chosen by how well it matches the kit.", ""]
+    return lines
+
+
 def write_report(spec, summary: dict, lib_path: Path) -> Path:
     d = ROOT / spec.reports
     d.mkdir(parents=True, exist_ok=True)
     run = summary["run"]
-    df = kitgate.compare_library(lib_path, spec.kit_liberty, summary["cells"])
-    cm = kitgate.class_medians(df)
-    cm["bound"] = [kitgate.bound_for(spec.kit_median_bound, spec.kit_class_bounds, c) for c in cm.index]
+    rail = [tuple(x) for x in summary.get("rail_limited_points", [])]
+    df = kitgate.compare_library(lib_path, spec.kit_liberty, [c for c in summary["cells"]
+                                                              if c not in summary.get("cells_left_out", [])],
+                                 rail_limited=rail)
+    v = kitgate.judge(df, spec.kit_median_bound, spec.kit_class_bounds)
     summary["kit_classes"] = {c: {"median_rel_err": round(float(r["median"]), 5),
                                   "max_rel_err": round(float(r["max"]), 5), "points": int(r["points"]),
-                                  "bound": float(r["bound"])} for c, r in cm.iterrows()}
+                                  "rail_limited": int(r["rail_limited"]), "bound": float(r["bound"])}
+                              for c, r in v.classes.iterrows()}
     pngs = kitgate.histograms(df, d / spec.corner, run)
+    fails = summary.get("ngspice_failures")
     lines = [
         f"# heldreset-tables run {run}", "",
         f"Spec `spec/{summary['spec']}`, corner {spec.corner}, kit {spec.pdk}/{spec.library}. "
@@ -74,88 +247,59 @@ def write_report(spec, summary: dict, lib_path: Path) -> Path:
         f"- Wall time {summary['wall_seconds']} s on {summary['cores']} cores "
         f"({summary['workers']} ngspice workers, one thread each).",
         f"- {summary['transients']} ngspice transients in {summary['ngspice_processes']} ngspice processes "
-        f"(models loaded once per process); {summary['cache_hits']} transients came from the cache.",
+        f"(models loaded once per process); {summary['cache_hits']} transients came from the cache; "
+        f"{fails or 0} transient(s) failed after their retries ({summary.get('ngspice_retries') or 0} retries "
+        "made in all).",
         f"- Cells: {', '.join(summary['cells'])}; each extracted from the kit's layout with Magic "
-        "(parasitic capacitance, cthresh 0) and LVS-clean in Netgen against the kit's netlist "
+        "(parasitic capacitance, cthresh 0"
+        + (", stress parameters sa, sb, sd from each device's diffusion geometry" if summary.get("stress_parameters")
+           else ", no stress parameters") + ") and LVS-clean in Netgen against the kit's netlist "
         "(no mismatch, no property error) before characterisation.",
         "- Grids: each table uses the index values of the kit table of the same cell, pin and arc "
         f"(templates {spec.grids['delay']}, {spec.grids['constraint']}, {spec.grids['pulse_width']}).",
-        f"- Bisection to {spec.resolution * 1e12:.1f} ps, at most {spec.max_iterations} iterations a point; "
-        f"constraint runs load Q with {spec.constraint_load * 1e12:.4f} pF.",
-        "",
-        "## Criteria, and why", "",
-        f"- Setup, hold and recovery: {_pct(spec.pushout_fraction)} clock-to-Q pushout against the "
-        "clock-to-Q with the data or reset edge at the far end of the bracket. "
-        f"Reason (from the spec): {spec.pushout_reason}",
-        "- Removal: pass-fail, the clock edge must not move Q (Q stays within 10 % of VDD of ground to "
-        "the end of the run).",
-        f"- Minimum pulse width: pass-fail (Q ends at the intended rail). The search brackets from "
-        f"slew / {spec.rail_fraction:g}, the narrowest pulse that reaches both rails; where that pulse "
-        "already passes, it is the value written (rail-limited points below). "
-        "The RESET_B pulse is given while CLK is low and the arc says so with `when : \"!CLK\"`.",
-        "",
+        f"- Bisection to {spec.resolution * 1e12:.1f} ps, at most {spec.max_iterations} iterations a point.",
+        "- Values are written in the kit header's units (time_unit, capacitive_load_unit); below, times in ps "
+        "and ns and capacitances in pF and fF.", "",
     ]
-    rl = summary.get("rail_limited") or {}
-    if rl:
-        lines += ["Rail-limited pulse-width points (slew, width in ns):", ""]
-        for k, v in rl.items():
-            lines.append(f"- {k}: " + ", ".join(f"({a:g}, {b:.6f})" for a, b in v))
+    lines += _criteria_lines(spec, summary)
+    rows = [dict(cls=c, **summary["measured_classes"][c]) for c in summary["measured_classes"]]
+    lines += _class_table(f"## Error against the kit's tables (run {run})\n\nRelative error |ours - kit| / |kit| "
+                          "at every measured grid point, before arcs were left out; the gate is the median per "
+                          "class and per (cell, class) against the spec's bound.", rows)
+    lines += _class_table(f"Per cell and class (run {run}); a (cell, class) that misses leaves that cell's tables "
+                          "of the class out even where the pooled class passes:", summary["cell_classes"],
+                          with_cell=True)
+    if rail:
+        lines += ["Rail-limited pulse-width points (their value is slew / rail_fraction by construction; not "
+                  "judged against the kit):", ""]
+        for x in summary.get("rail_limited", []):
+            lines.append(f"- {x['item']} at slew {x['slew_s'] * 1e9:g} ns")
         lines.append("")
-    lines += [f"## Error against the kit's tt tables (run {run})", "",
-              "Relative error |ours - kit| / |kit| at every written grid point; the gate is the median per "
-              "class against the spec's bound.", "",
-              "| class | points | median | max | bound |", "|---|---|---|---|---|"]
-    for c, r in cm.iterrows():
-        lines.append(f"| {c} | {int(r['points'])} | {_pct(r['median'])} | {_pct(r['max'])} | "
-                     f"{_pct(r['bound'])} |")
-    mc = summary.get("measured_classes") or {}
-    if mc:
-        lines += ["", f"Every measured point, before arcs were left out (the verdict per class, run {run}):", "",
-                  "| class | points | median | max | bound | verdict |", "|---|---|---|---|---|---|"]
-        for c, v in mc.items():
-            lines.append(f"| {c} | {v['points']} | {_pct(v['median_rel_err'])} | {_pct(v['max_rel_err'])} | "
-                         f"{_pct(v['bound'])} | {'met' if v['met'] else 'missed: left out'} |")
-    pw = df[df["cls"] == "pulse width"]
-    if len(pw):
-        rl = set()
-        for k, v in (summary.get("rail_limited") or {}).items():
-            rl |= {(k, round(a, 9)) for a, _ in v}
-        searched = [r for _, r in pw.iterrows()
-                    if not any(k.endswith(r["table"]) and f"{r['related_pin']}->{r['pin']}" in k
-                               and (k, round(r["index_1"], 9)) in rl for k, _ in rl)]
-        lines += ["", f"Pulse width: {len(pw) - len(searched)} of {len(pw)} points are rail-limited "
-                  "(slew / 0.6, the same formula as the kit's values there, so their error is 0 by "
-                  "construction); the searched points: "
-                  + ", ".join(f"{r['pin']} {r['table']} at {r['index_1']:g} ns {_pct(r['rel_err'])}"
-                              for r in searched) + "."]
-    lines += ["", "Per table (median / max):", "", "| table | class | median | max | points |",
-              "|---|---|---|---|---|"]
-    for k, v in summary["tables"].items():
-        lines.append(f"| {k} | {v['class']} | {_pct(v['median_rel_err'])} | {_pct(v['max_rel_err'])} | "
-                     f"{v['points']} |")
+    lines += ["Per table (judged points):", "",
+              "| table | class | median | max | median ours - kit | points |", "|---|---|---|---|---|---|"]
+    for k, t in summary["tables"].items():
+        lines.append(f"| {k} | {t['class']} | {_pct(t['median_rel_err'])} | {_pct(t['max_rel_err'])} | "
+                     f"{_diff(t['median_diff'], t['class'])} | {t['points']} |")
     lines += ["", "Histograms: " + ", ".join(f"[{p.stem}]({spec.corner}/{p.name})" for p in pngs), ""]
-    # the direction of the error: pull-up (output rising) against pull-down (output falling)
     dt = df[df["cls"].isin(["delay", "transition"])]
     signed = (dt["ours"] - dt["kit"]) / dt["kit"].abs()
     up = signed[dt["table"].isin(["cell_rise", "rise_transition"])]
     down = signed[dt["table"].isin(["cell_fall", "fall_transition"])]
     if len(up) and len(down):
-        lines += [f"Direction (run {run}): where the output rises (cell_rise, rise_transition; {len(up)} points) "
-                  f"our values are above the kit's by a median of {_pct(up.median())}; where it falls "
-                  f"({len(down)} points), by {_pct(down.median())}.  The pull-up side is the slower one in "
-                  "these simulations of the extracted netlists.", ""]
+        lines += [direction_sentence(float(up.median()), float(down.median()), len(up), len(down), run), ""]
     ung = summary.get("ungated_liberty")
     if ung:
         fig = constraint_figure(ROOT / ung, spec.kit_liberty, summary["cells"][0], d / spec.corner, run)
         if fig:
             lines += [f"Constraints against the kit, every measured table (from `{ung}`): "
                       f"[{fig.stem}]({spec.corner}/{fig.name})", ""]
+    lines += stress_lines(summary, spec)
+    lines += driver_lines(spec, summary)
+    lines += study_lines(spec, summary)
     lines += ["## Left out of the library (unmet)", ""]
-    if summary["misses"]:
-        for m in summary["misses"]:
-            lines.append(f"- {m['item']}: {m['reason']}")
-    else:
-        lines.append("- none")
+    lines += [f"- {m['item']}: {m['reason']}" for m in summary["misses"]] or ["- none"]
+    lines += ["", "## Points that failed", ""]
+    lines += [f"- {p['item']}: {p['reason']}" for p in summary.get("failed_points", [])] or ["- none"]
     lines += ["", "## Not run in this report", "",
               "- Sign-off checks (OpenSTA, Yosys, playback, timed path, planted faults) run in the test suite, "
               "not in this job; see UNMET.md for what is not built.", ""]

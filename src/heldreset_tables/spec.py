@@ -20,7 +20,11 @@ SUPPORTED = {
     "sky130_fd_sc_hd__inv_1": ("comb", {"combinational", "capacitance"}),
     "sky130_fd_sc_hd__nand2_1": ("comb", {"combinational", "capacitance"}),
 }
-CRITERIA = ("pushout", "pass_fail")
+# Criteria each constraint may be judged by (dff.py states what each means).
+CRITERIA = {"setup": ("pushout", "pass_fail"), "hold": ("pushout", "pass_fail"),
+            "recovery": ("pushout", "pass_fail"), "removal": ("glitch", "pass_fail"),
+            "min_pulse_width": ("pass_fail",)}
+STUDY_LOADS = ("smallest", "mid")
 TOOLS = ("ngspice", "magic", "netgen", "sta", "yosys")
 
 
@@ -58,6 +62,9 @@ class Spec:
     constraint_load: float  # F
     pushout_fraction: float
     pushout_reason: str
+    glitch_fraction: float
+    glitch_reason: str
+    constraint_load_reason: str
     criteria: dict[str, str]
     grids: dict[str, str]
     rail_fraction: float
@@ -67,6 +74,8 @@ class Spec:
     sta: dict[str, float]
     timed_path: dict
     cells: list[CellSpec] = field(default_factory=list)
+    study: dict = field(default_factory=dict)       # [criterion_study]: fractions, loads
+    stress_parameters: bool = True                  # [layout] extracted MOSFETs carry sa, sb, sd
 
     @property
     def kit_dir(self) -> Path:
@@ -78,6 +87,10 @@ class Spec:
 
     def mag(self, cell: str) -> Path:
         return self.kit_dir / "libs.ref" / self.library / "mag" / f"{cell}.mag"
+
+    @property
+    def kit_cdl(self) -> Path:
+        return self.kit_dir / "libs.ref" / self.library / "cdl" / f"{self.library}.cdl"
 
     @property
     def kit_spice(self) -> Path:
@@ -110,6 +123,20 @@ def _pos(value: float, key: str) -> float:
     if not value > 0:
         raise SpecError(f"{key}: must be > 0, got {value!r}")
     return value
+
+
+def _fraction(raw: dict, key: str) -> float:
+    v = _get(raw, key)
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or not 0 < v < 1:
+        raise SpecError(f"{key}: {v!r} must be a fraction between 0 and 1")
+    return float(v)
+
+
+def _reason(raw: dict, key: str) -> str:
+    v = _get(raw, key)
+    if not isinstance(v, str) or not v.strip():
+        raise SpecError(f"{key}: the physical reason for this choice must be stated")
+    return " ".join(v.split())
 
 
 def check_tools(tools=TOOLS):
@@ -148,17 +175,26 @@ def load(path, *, env=None, check_kit=True, tools=TOOLS) -> Spec:
     vdd = _q(raw, "kit.vdd", "V")
 
     criteria = {}
-    for k in ("setup", "hold", "recovery", "removal", "min_pulse_width"):
+    for k, allowed in CRITERIA.items():
         v = _get(raw, f"criteria.{k}")
-        if v not in CRITERIA:
-            raise SpecError(f"criteria.{k}: {v!r} is not one of {', '.join(CRITERIA)}")
+        if v not in allowed:
+            raise SpecError(f"criteria.{k}: {v!r} is not one of {', '.join(allowed)}")
         criteria[k] = v
-    frac = _get(raw, "criteria.pushout_fraction")
-    if not isinstance(frac, (int, float)) or not 0 < frac < 1:
-        raise SpecError(f"criteria.pushout_fraction: {frac!r} must be a fraction between 0 and 1")
-    reason = _get(raw, "criteria.pushout_reason")
-    if not isinstance(reason, str) or not reason.strip():
-        raise SpecError("criteria.pushout_reason: the reason for the pushout criterion must be stated")
+    frac = _fraction(raw, "criteria.pushout_fraction")
+    reason = _reason(raw, "criteria.pushout_reason")
+    glitch = _fraction(raw, "criteria.glitch_fraction")
+    glitch_reason = _reason(raw, "criteria.glitch_reason")
+    load_reason = _reason(raw, "constraint_runs.output_load_reason")
+    study = {}
+    if "criterion_study" in raw:
+        fr = _get(raw, "criterion_study.fractions")
+        if (not isinstance(fr, list) or not fr
+                or not all(isinstance(x, (int, float)) and not isinstance(x, bool) and 0 < x < 1 for x in fr)):
+            raise SpecError(f"criterion_study.fractions: {fr!r} must be a list of fractions between 0 and 1")
+        loads = _get(raw, "criterion_study.loads")
+        if not isinstance(loads, list) or not loads or any(x not in STUDY_LOADS for x in loads):
+            raise SpecError(f"criterion_study.loads: {loads!r} must be a list of {', '.join(STUDY_LOADS)}")
+        study = {"fractions": [float(x) for x in fr], "loads": list(loads)}
 
     resolution = _pos(_q(raw, "bisection.resolution", "s"), "bisection.resolution")
     max_it = _get(raw, "bisection.max_iterations")
@@ -221,6 +257,10 @@ def load(path, *, env=None, check_kit=True, tools=TOOLS) -> Spec:
                   "clock_transition": _q(raw, "timed_path.clock_transition", "s"),
                   "tolerance": float(_get(raw, "timed_path.tolerance"))}
 
+    stress = _get(raw, "layout.stress_parameters")
+    if not isinstance(stress, bool):
+        raise SpecError(f"layout.stress_parameters: {stress!r} must be true or false")
+
     cells = []
     seen = set()
     raw_cells = raw.get("cell")
@@ -253,7 +293,8 @@ def load(path, *, env=None, check_kit=True, tools=TOOLS) -> Spec:
         tmax=_pos(_q(raw, "simulation.tmax", "s"), "simulation.tmax"),
         workers=workers, resolution=resolution, max_iterations=max_it,
         constraint_load=_pos(_q(raw, "constraint_runs.output_load", "F"), "constraint_runs.output_load"),
-        pushout_fraction=float(frac), pushout_reason=" ".join(reason.split()), criteria=criteria,
+        pushout_fraction=frac, pushout_reason=reason, glitch_fraction=glitch, glitch_reason=glitch_reason,
+        constraint_load_reason=load_reason, criteria=criteria, study=study, stress_parameters=stress,
         grids=grids, rail_fraction=float(_get(raw, "pulse_width.rail_fraction")),
         max_transition=_pos(_q(raw, "limits.max_transition", "s"), "limits.max_transition"),
         kit_median_bound=float(bound), kit_class_bounds=class_bounds, sta=sta, timed_path=timed_path,

@@ -10,11 +10,11 @@ falling D:
 
 * OpenSTA on the written Liberty (run_sta): tests/cases/timed_path.v, tcl/timed_path.tcl, a clock of
   STA_PERIOD_NS, ``report_checks -rise_to/-fall_to FF2/D -unconstrained``.  With a setup arc on
-  dfrtp_1/D the report is the usual constrained one; a library that leaves that arc out (the run
-  tt_025C_1v80-20261217T0816Z did: its setup tables missed the kit gate) has no check at FF2/D, and
-  OpenSTA reports the same data path as unconstrained.  Both forms are parsed; the arrival is the
-  same.  Every line OpenSTA prints is parsed (parse_sta_log); an unknown line, a Warning or Error
-  line, a missing report or a run that does not reach its end marker is a TimedPathError.
+  dfrtp_1/D the report is the usual constrained one; when the setup tables are left out of the
+  library (as the kit gate does for tables that miss it) there is no check at FF2/D, and OpenSTA
+  reports the same data path as unconstrained.  Both forms are parsed; the arrival is the same.
+  Every line OpenSTA prints is parsed (parse_sta_log); an unknown line, a Warning or Error line, a
+  missing report or a run that does not reach its end marker is a TimedPathError.
 * One ngspice transient of the extracted netlists (simulate): templates/timed_path.sp, clock edges
   with the spec slew (a slew s is the 20-80 % time, so the ramp spans the rails in s / 0.6), D1
   toggled so that Q1 rises at one clock edge and falls at the next.  The arrival is the time of

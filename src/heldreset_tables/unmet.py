@@ -42,12 +42,50 @@ def rows(manifest: Path = MANIFEST, root: Path = ROOT) -> list[tuple[str, str]]:
             s = json.loads(p.read_text())
         except (OSError, json.JSONDecodeError) as e:
             raise UnmetError(f"{p}: cannot read the run summary: {e}") from None
-        if "misses" not in s or "run" not in s:
-            raise UnmetError(f"{p}: run summary lacks misses or run")
+        for k in ("misses", "run", "corner", "measured_classes", "cell_classes"):
+            if k not in s:
+                raise UnmetError(f"{p}: run summary lacks {k}")
+        study = _study(p.parent / f"{s['corner']}_criterion_study.json")
+        for cls, c in s["measured_classes"].items():
+            if not c["met"]:
+                out.append((f"class {cls} ({s['corner']})",
+                            f"misses the kit gate: {_judged(c)} (run {s['run']}){_study_note(study, cls)}"))
+        for c in s["cell_classes"]:
+            if not c["met"]:
+                out.append((f"cell {c['cell']} class {c['cls']} ({s['corner']})",
+                            f"misses the kit gate: {_judged(c)} (run {s['run']}){_study_note(study, c['cls'])}"))
         for miss in s["misses"]:
             out.append((f"arc {miss['item']} ({s['corner']})",
                         f"left out of the library: {miss['reason']} (run {s['run']})"))
     return out
+
+
+def _judged(c: dict) -> str:
+    if not c.get("points"):
+        return "no judged point"
+    return (f"median {c['median_rel_err'] * 100:.1f} % > {c['bound'] * 100:.0f} % over {c['points']} points, "
+            f"max {c['max_rel_err'] * 100:.1f} %")
+
+
+def _study(path: Path):
+    if not path.is_file():
+        return None
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as e:
+        raise UnmetError(f"{path}: cannot read the criterion study: {e}") from None
+
+
+def _study_note(study, cls: str) -> str:
+    """The criterion study's medians for a class, every row, beside a miss of that class."""
+    if not study or cls not in study.get("classes", []):
+        return ""
+    parts = []
+    for r in study["rows"]:
+        v = r["classes"].get(cls)
+        if v and v.get("points"):
+            parts.append(f"{r['criterion']} at {r['load_name']} load {v['median_rel_err'] * 100:.1f} %")
+    return f"; criterion study (run {study['run']}): " + ", ".join(parts) if parts else ""
 
 
 def render(rs: list[tuple[str, str]]) -> str:
@@ -56,6 +94,7 @@ def render(rs: list[tuple[str, str]]) -> str:
              "summaries; CI prints it.  Empty only when all is built and met.", "",
              f"{len(rs)} row(s).", "", "| item | why |", "|---|---|"]
     for item, why in rs:
+        why = " ".join(why.split())                  # one line per row (ngspice messages may span lines)
         lines.append(f"| {item} | {why.replace('|', '/')} |")
     return "\n".join(lines) + "\n"
 

@@ -2,9 +2,9 @@
 
 Nothing here is characterised or taken from the kit's tables: every table value comes from the small
 formulas below, and the grids are round numbers chosen for the test.  The header values (units,
-thresholds 50/20/80, 1.8 V, 25 C) are the usual ones for a 1.8 V library, written out by hand so that
-these tests run without the kit.  The cell and pin names follow sky130_fd_sc_hd so that the library
-has the shape of the written one (dfrtp_1 with its seven arc kinds, inv_1, nand2_1, buf_1).
+thresholds 50/20/80, 1.8 V, 25 C) are the usual ones for a 1.8 V library, written into this file for
+these tests so that they run without the kit.  The cell and pin names follow sky130_fd_sc_hd so that
+the library has the shape of the written one (dfrtp_1 with its seven arc kinds, inv_1, nand2_1, buf_1).
 
 tests/cases/synthetic_cells.lib is render_liberty(synthetic_header(), synthetic_cells(), LIBRARY_NAME,
 comment=COMMENT); test_liberty_writer.py checks that the committed file equals a fresh rendering.
