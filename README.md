@@ -50,8 +50,10 @@ Other commands (`.venv/bin/python -m heldreset_tables ...`):
    hash of the deck and of every file it includes.  A transient that ngspice aborts, that does not
    converge or that stops short is retried twice with the largest step divided by 4 each time; if it
    still fails only its point fails (no value), its table is left out and the point is listed with
-   ngspice's own message.  Run lengths come from a measured settling check (the output within 1 % of
-   VDD of its rail for 100 ps before each measured edge and at the end), not a formula.
+   ngspice's own message.  Run lengths are checked, not assumed: a first guess (1 ns + 20 ns per pF of
+   load) is kept only where the output is measured settled (within 1 % of VDD of its rail for 100 ps)
+   before each measured edge and at the end; otherwise the run is made again with the time doubled, at
+   most three times, and then its point fails.
 5. Measures, on the kit's grids: clock-to-Q, RESET_B to Q (clear), setup and hold of D, recovery and
    removal of RESET_B (bisection to 0.2 ps under the spec's criteria: a 10 % clock-to-Q pushout for
    setup, hold and recovery, a 10 %-of-VDD glitch bound for removal), pulse widths of CLK high and low
