@@ -89,3 +89,14 @@ def test_study_loads_are_the_flops_own_index():
     t = kit_table_si(SPEC.kit_liberty, DFF, "Q", "CLK", "rising_edge", "cell_rise")
     assert loads["smallest"] == t.index_2[0] and loads["mid"] == t.index_2[len(t.index_2) // 2]
     assert np.isclose(loads["smallest"], 0.0005e-12)
+
+
+def test_point_labels_give_each_axis_its_own_unit():
+    """Failed-point labels: a constraint's second index is a slew (ns), a delay's is a load (pF), whatever
+    their sizes (a 0.01 ns slew is 1e-11 s, smaller than a 0.0005 pF load's 5e-16 F would suggest)."""
+    from heldreset_tables.characterize import _fmt_point
+    from heldreset_tables.kit import read_header
+    h = read_header(SPEC.kit_liberty)
+    assert _fmt_point(h, "vio_3_3_1", [1e-11, 5e-10], [1e-11, 5e-10], 0, 1) == "[0,1] (0.01 ns, 0.5 ns)"
+    assert _fmt_point(h, "del_1_7_7", [1e-11], [5e-16, 1.75e-13], 0, 1) == "[0,1] (0.01 ns, 0.175 pF)"
+    assert _fmt_point(h, "constraint_3_0_1", [5e-10], None, 0, 0) == "[0] (0.5 ns)"

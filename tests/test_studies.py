@@ -81,7 +81,7 @@ def resampled(tmp_path_factory):
     d = tmp_path_factory.mktemp("study")
     nets = extract_all([DFF], SPEC.pdk_root, d / "layout", pdk=SPEC.pdk, library=SPEC.library,
                        stress=SPEC.stress_parameters)
-    ps = plans(SPEC, nets)
+    ps = plans(SPEC)
     chosen = []
     for row, lname, arc, tname, pt in SAMPLE:
         hit = [p for p in ps if p[0]["criterion"] == row and p[1] == lname]

@@ -18,7 +18,6 @@ goes on the unmet list.  The rest of the run goes on.
 """
 from __future__ import annotations
 
-import dataclasses
 import time
 from dataclasses import dataclass, field
 from typing import Callable
@@ -28,7 +27,7 @@ import numpy as np
 from . import comb as combx
 from . import dff
 from .bisect import run_searches
-from .kit import cap_scale, kit_cell_info, kit_table_si, read_header, table_from_si, time_scale
+from .kit import CAP_VARIABLES, cap_scale, kit_cell_info, kit_table_si, read_header, table_from_si, time_scale
 from .measure import MeasureError, NotSettled, check_settled
 from .model import Cell, Pin, Table, TimingArc
 from .sim import Circuit, RunFailure
@@ -130,12 +129,14 @@ def grid_of(spec, cell: str, a: ArcDef):
     return t.template, i1, i2
 
 
-def _fmt_point(i1, i2, i, j) -> str:
+def _fmt_point(header, tmpl, i1, i2, i, j) -> str:
+    """A grid point for a label, each axis in its own unit (the template's variable says which)."""
     x = f"{i1[i] * 1e9:g} ns"
-    if i2 is not None:
-        y = i2[j]
-        x += f", {y * 1e12:g} pF" if y < 1e-9 else f", {y * 1e9:g} ns"
-    return f"[{i},{j}] ({x})" if i2 is not None else f"[{i}] ({x})"
+    if i2 is None:
+        return f"[{i}] ({x})"
+    cap = header.templates[tmpl].get("variable_2") in CAP_VARIABLES
+    x += f", {i2[j] * 1e12:g} pF" if cap else f", {i2[j] * 1e9:g} ns"
+    return f"[{i},{j}] ({x})"
 
 
 # ---------------------------------------------------------------- delay-type runs with settle rounds
@@ -300,7 +301,7 @@ def plan(spec, netlists: dict, only_arcs: dict | None = None, points=None) -> tu
                 for (i, j) in pts(cell, arc, len(i1), len(i2) if i2 else None):
                     x1 = i1[i]
                     x2 = i2[j] if i2 else None
-                    lbl = f"{cell} {arc} {_fmt_point(i1, i2, i, j)}"
+                    lbl = f"{cell} {arc} {_fmt_point(header, tmpl, i1, i2, i, j)}"
                     if arc in ("clock_to_q", "clear"):
                         mk = dff.clk_to_q_run if arc == "clock_to_q" else dff.clear_run
                         ms = dff.measure_clk_to_q if arc == "clock_to_q" else dff.measure_clear
@@ -310,7 +311,7 @@ def plan(spec, netlists: dict, only_arcs: dict | None = None, points=None) -> tu
                                         (lambda w, tm, ms=ms, cx=cx: ms(cx, w, tm)), dff.settle_guess(x2), lbl))
                         continue
                     for tname in a.tables:
-                        tl = f"{cell} {arc} {tname} {_fmt_point(i1, i2, i, j)}"
+                        tl = f"{cell} {arc} {tname} {_fmt_point(header, tmpl, i1, i2, i, j)}"
                         if arc in ("setup", "hold"):
                             f = dff.setup_search if arc == "setup" else dff.hold_search
                             fac = (lambda st, f=f, x1=x1, x2=x2, r=(tname == "rise_constraint"), tl=tl, arc=arc, cx=cx:
@@ -359,7 +360,7 @@ def plan(spec, netlists: dict, only_arcs: dict | None = None, points=None) -> tu
                                                         spec.tmax, tag)),
                                         (lambda w, tm, pin=pin: combx.measure_comb(w, pin, tm, spec.vdd, th)),
                                         dff.settle_guess(i2[j]),
-                                        f"{cell} {pin}->{outpin} {_fmt_point(i1, i2, i, j)}"))
+                                        f"{cell} {pin}->{outpin} {_fmt_point(header, tmpl, i1, i2, i, j)}"))
                 if wanted(cell, "capacitance"):
                     jobs.append(Job((cell, "cap", pin, None, None, 0, 0),
                                     (lambda st, pin=pin, side=side, circ=circ:
@@ -424,12 +425,6 @@ def assemble(jobs: list, jres: list, sjobs: list) -> Outcome:
             out.tables[(cell, a.pin, a.related_pin, a.timing_type, a.when, tname)] = (
                 a, Table(tmpl, list(i1), arr, list(i2) if i2 else None))
     return out
-
-
-def with_criteria(spec, **changes):
-    """A copy of a spec with some fields changed (criteria, pushout_fraction, glitch_fraction,
-    constraint_load), for the criterion study."""
-    return dataclasses.replace(spec, **changes)
 
 
 def build_cells(spec, out: Outcome, leave_out=(), header=None, leave_out_cells=()) -> list[Cell]:

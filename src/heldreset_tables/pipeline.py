@@ -14,7 +14,7 @@ from . import kitgate
 from .characterize import build_cells, characterise
 from .kit import read_header
 from .layout import extract_all
-from .liberty import write_liberty
+from .liberty import DELAY_TYPES, write_liberty
 from .sim import Simulator, cores
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -28,7 +28,6 @@ def run_name(spec, when=None) -> str:
 def measured_frame(spec, out):
     """Every measured point against the kit, in seconds and farads: complete tables and pin
     capacitances, with the rail-limited pulse-width points marked."""
-    import pandas as pd
     entries = [(k[0], k[1], k[2], k[3], k[4], k[5], tab) for k, (a, tab) in out.tables.items()
                if not np.isnan(tab.values).any()]
     caps = {k: {"capacitance": 0.5 * (v["rise_capacitance"] + v["fall_capacitance"]), **v}
@@ -72,10 +71,7 @@ def judge_tables(spec, out):
         if len(k) == 2 and isinstance(k[1], str):          # a capacitance measurement failed
             misses.append(((k[0], k[1], "capacitance"), f"not measured: {'; '.join(errs)}"))
             cells_out.add(k[0])
-    tm = kitgate.table_medians(df) if not df.empty else []
-    if df.empty:
-        return stats, misses, verdict, cells_out
-    for _, r in tm.iterrows():
+    for _, r in (kitgate.table_medians(df).iterrows() if not df.empty else ()):
         if r["cls"] == "capacitance":
             key = (r["cell"], r["pin"], "capacitance:" + r["table"])
         else:
@@ -103,9 +99,6 @@ def judge_tables(spec, out):
     return stats, whole_arcs(out, misses), verdict, cells_out
 
 
-DELAY_TYPES = ("rising_edge", "falling_edge", "combinational", "clear", "preset")
-
-
 def whole_arcs(out, misses: list) -> list:
     """A delay arc is one model: its delays and its transitions go together (OpenSTA warns about an arc
     with cell_rise and no rise_transition, and times it without a slew).  Where one table of a delay arc
@@ -114,7 +107,7 @@ def whole_arcs(out, misses: list) -> list:
     missed = {k for k, _ in misses}
     extra = []
     for k, why in misses:
-        if len(k) != 6 or k[3] not in DELAY_TYPES:
+        if len(k) != 6 or k[3] not in DELAY_TYPES:   # liberty.DELAY_TYPES
             continue
         for other in out.tables:
             if other[:5] == k[:5] and other not in missed:
@@ -141,7 +134,7 @@ def _frame_records(t, index_names) -> list[dict]:
             d[c] = int(r[c])
         for c, n in (("median", "median_rel_err"), ("max", "max_rel_err"), ("median_diff", "median_diff"),
                      ("median_abs_diff", "median_abs_diff"), ("bound", "bound")):
-            d[n] = None if pd_isna(r[c]) else float(r[c])
+            d[n] = None if pd.isna(r[c]) else float(r[c])
         d["met"] = bool(r["met"])
         rows.append(d)
     return rows
@@ -209,10 +202,6 @@ def stress_table(spec, netlists) -> list[dict]:
         return []
     from .stress import stress_rows
     return [dict(r, cell=c) for c in netlists for r in stress_rows(c, netlists[c], spec.kit_cdl)]
-
-
-def pd_isna(x) -> bool:
-    return x is None or (isinstance(x, float) and np.isnan(x))
 
 
 def main_job(spec, build: Path | None = None, workers: int | None = None, write_outputs: bool = True,

@@ -59,7 +59,7 @@ def is_library_row(spec, row: dict, load: float) -> bool:
                 and (crit["removal"] != "glitch" or np.isclose(row["fraction"], spec.glitch_fraction)))
 
 
-def plans(spec, netlists: dict, points=None) -> list[tuple]:
+def plans(spec) -> list[tuple]:
     """[(row, load name, load F, spec variant)] for every row at every load, flops only."""
     flops = [c for c in spec.cells if c.kind in FLOP_KINDS]
     if not flops:
@@ -85,7 +85,7 @@ def plans(spec, netlists: dict, points=None) -> list[tuple]:
 def run_study(spec, netlists: dict, sim, points=None) -> dict:
     """Measure every variant; returns the study's rows (class statistics and every value, in s)."""
     from .pipeline import key_name, measured_frame
-    ps = plans(spec, netlists, points)
+    ps = plans(spec)
     outs = characterise_many([(sp, netlists, None, points) for _, _, _, sp in ps], sim)
     rows = []
     for (row, lname, load, sp), out in zip(ps, outs):
