@@ -14,7 +14,7 @@ for c in python3.11 python3; do
   if command -v "$c" >/dev/null 2>&1 && "$c" -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))'; then py="$c"; break; fi
 done
 if [ -z "$py" ]; then echo "setup: Python 3.11 not found (python3.11 or python3)" >&2; exit 1; fi
-if [ ! -x .venv/bin/python ] || ! .venv/bin/python -c 'import heldreset_tables, numpy, liberty' 2>/dev/null; then
+if [ ! -x .venv/bin/python ] || ! .venv/bin/python -c 'import heldreset_tables, numpy, liberty, dask, distributed' 2>/dev/null; then
   "$py" -m venv .venv
   .venv/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
   .venv/bin/python -m pip install -q --disable-pip-version-check --no-deps -e .

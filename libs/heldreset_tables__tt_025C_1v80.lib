@@ -1,5 +1,5 @@
 /*
- * Written by heldreset-tables, run tt_025C_1v80-20261217T1514Z, from ngspice runs on netlists extracted with Magic from the kit's layouts. Arcs whose kit comparison missed are left out; see UNMET.md.
+ * Written by heldreset-tables from ngspice runs on netlists extracted with Magic from the kit's layouts. The report reports/tt_025C_1v80.md names the run that made these values. Arcs whose kit comparison missed are left out; see UNMET.md.
  */
 library ("heldreset_tables__tt_025C_1v80") {
     technology (cmos);
@@ -102,7 +102,7 @@ library ("heldreset_tables__tt_025C_1v80") {
                 }
                 fall_constraint ("constraint_3_0_1") {
                     index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
-                    values ("0.2155192057, 0.8333333333, 2.5000000000");
+                    values ("0.2155729167, 0.8333333333, 2.5000000000");
                 }
             }
         }
@@ -121,16 +121,16 @@ library ("heldreset_tables__tt_025C_1v80") {
                 rise_constraint ("vio_3_3_1") {
                     index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.5000000000, 1.5000000000");
-                    values ("0.0687232137, 0.1842132568, 0.2646484375", \
-                        "-0.0109588623, 0.0931938802, 0.1591796875", \
-                        "-0.0405242920, 0.0587565104, 0.1194050629");
+                    values ("0.0687294793, 0.1841382862, 0.2644423570", \
+                        "-0.0110805207, 0.0931741279, 0.1591472152", \
+                        "-0.0404772634, 0.0587918812, 0.1194104072");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.5000000000, 1.5000000000");
-                    values ("0.1116592570, 0.3285919189, 0.6453562419", \
-                        "0.0012176514, 0.2113514974, 0.5209960937", \
-                        "-0.0828404744, 0.1235351562, 0.4274406952");
+                    values ("0.1115896662, 0.3285896662, 0.6453662486", \
+                        "0.0013108686, 0.2113036416, 0.5210490989", \
+                        "-0.0828508690, 0.1235306540, 0.4274928258");
                 }
             }
             timing () {
@@ -140,16 +140,16 @@ library ("heldreset_tables__tt_025C_1v80") {
                 rise_constraint ("vio_3_3_1") {
                     index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.5000000000, 1.5000000000");
-                    values ("-0.0347768840, -0.1365509033, -0.1888376872", \
-                        "0.0328765869, -0.0634614095, -0.1132812500", \
-                        "0.0587188721, -0.0354817708, -0.0855652893");
+                    values ("-0.0346834574, -0.1365064322, -0.1888129478", \
+                        "0.0328844073, -0.0633051482, -0.1132910181", \
+                        "0.0587460331, -0.0355125845, -0.0854984544");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.5000000000, 1.5000000000");
-                    values ("-0.0279504476, -0.2217864990, -0.4562428792", \
-                        "0.0808868408, -0.1158324300, -0.3759765625", \
-                        "0.1582377116, -0.0356445312, -0.2987671814");
+                    values ("-0.0278404800, -0.2218498756, -0.4561421775", \
+                        "0.0809788573, -0.1158033454, -0.3760683263", \
+                        "0.1581591375, -0.0355896746, -0.2986897344");
                 }
             }
         }
@@ -251,9 +251,9 @@ library ("heldreset_tables__tt_025C_1v80") {
                 rise_constraint ("vio_3_3_1") {
                     index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.5000000000, 1.5000000000");
-                    values ("0.2825347819, 0.4214813232, 0.6867075602", \
-                        "0.4167846680, 0.5535162638, 0.8127503581", \
-                        "0.5348103841, 0.6663411458, 0.9184392395");
+                    values ("0.2825123612, 0.4213864623, 0.6868263957", \
+                        "0.4168873612, 0.5536271882, 0.8126850536", \
+                        "0.5348016926, 0.6663546193, 0.9185817894");
                 }
             }
             timing () {
@@ -264,7 +264,7 @@ library ("heldreset_tables__tt_025C_1v80") {
                 sdf_cond : "!CLK";
                 fall_constraint ("constraint_3_0_1") {
                     index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
-                    values ("0.1774332682, 0.8333333333, 2.5000000000");
+                    values ("0.1774479167, 0.8333333333, 2.5000000000");
                 }
             }
         }

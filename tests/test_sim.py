@@ -388,11 +388,9 @@ def test_run_breakpoints():
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A"
 
 
-def test_kit_run_aborted_at_its_stop_time_is_caught_and_retried(tmp_path, monkeypatch):
-    """The kit's dfrtp_1 (CDL netlist) at tt: a removal run at tau = 0 (CLK 0.01 ns, RESET_B 0.5 ns) that
-    ngspice 45 aborts with 'Timestep too small' at its stop time 6.69166666666667 ns (the same sources with
-    a stop time of 6.7 ns run through).  Its raw file ends 3e-22 s short of the stop time and passes the
-    reader's check: only the log tells.  The retry with tmax / 4 runs through."""
+def _kit_removal_runs():
+    """The kit's dfrtp_1 removal run that ngspice 45 aborts at its stop time (6.69166666666667 ns), and
+    the same sources run to 6.7 ns, which run through."""
     vals = (("models", str(KIT / "libs.tech/combined/sky130.lib.spice")),
             ("netlist", str(KIT / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")))
     c = Circuit(str(CASES / "dfrtp_1_kit.sp"), vals, tuple(v for _, v in vals),
@@ -402,9 +400,17 @@ def test_kit_run_aborted_at_its_stop_time_is_caught_and_retried(tmp_path, monkey
               "alter @vrb[pwl] = [ 0 0 2.93333333333333e-09 0 3.76666666666667e-09 1.8 ]",
               "alter cload = 5e-16")
     save = ("v(clk)", "v(rb)", "v(q)")
-    bad = Run(c, alters, 6.691666666666668e-09, save, 1e-12, 2e-12, "removal tau=0")
+    return (Run(c, alters, 6.691666666666668e-09, save, 1e-12, 2e-12, "removal tau=0"),
+            Run(c, alters, 6.7e-09, save, 1e-12, 2e-12, "good"))
+
+
+def test_kit_run_aborted_at_its_stop_time_is_caught_and_retried(tmp_path, monkeypatch):
+    """The kit's dfrtp_1 (CDL netlist) at tt: a removal run at tau = 0 (CLK 0.01 ns, RESET_B 0.5 ns) that
+    ngspice 45 aborts with 'Timestep too small' at its stop time 6.69166666666667 ns (the same sources with
+    a stop time of 6.7 ns run through).  Its raw file ends 3e-22 s short of the stop time and passes the
+    reader's check: only the log tells.  The retry with tmax / 4 runs through."""
+    bad, good = _kit_removal_runs()
     assert bad.coincident_breakpoints(0.05e-12) == []          # not a coincidence of two sources' edges
-    good = Run(c, alters, 6.7e-09, save, 1e-12, 2e-12, "good")
     real, seen = simmod._run_chunk, []
 
     def keep_first(runs, folder, ngspice):           # the first process's outcome and raw file, kept
@@ -415,7 +421,7 @@ def test_kit_run_aborted_at_its_stop_time_is_caught_and_retried(tmp_path, monkey
         return out, rc
 
     monkeypatch.setattr(simmod, "_run_chunk", keep_first)
-    sim = simmod.Simulator(tmp_path / "w", tmp_path / "c", 1, retries=1, progress=False)
+    sim = simmod.Simulator(tmp_path / "w", tmp_path / "c", 1, retries=1, progress=False, sessions=False)
     res = sim.run([bad, good], "kit")
     tags, out, rc = seen[0]
     assert tags == ["removal tau=0", "good"] and rc == 0      # the last run passed: the exit code tells nothing
@@ -429,3 +435,18 @@ def test_kit_run_aborted_at_its_stop_time_is_caught_and_retried(tmp_path, monkey
     assert w["time"][-1] == pytest.approx(bad.tstop, rel=1e-12)
     assert isinstance(res[1], simmod.Waveforms) and res[1].attempt == 1
     assert sim.retries == 1 and sim.failures == 0 and sim.transients == 3
+
+
+def test_kit_run_aborted_at_its_stop_time_is_caught_and_retried_in_a_session(tmp_path):
+    """The same aborted kit run through a kept ngspice session (ngspice -p, the local default): the abort
+    is read from the run's own stretch of the session's output, the retry with tmax / 4 runs through in
+    the same session, and the run after it is unaffected."""
+    bad, good = _kit_removal_runs()
+    with simmod.Simulator(tmp_path / "w", tmp_path / "c", 1, retries=1, progress=False) as sim:
+        res = sim.run([bad, good], "kit")
+        share = sim.model_load_share()
+    w = res[0]
+    assert isinstance(w, simmod.Waveforms) and w.attempt == 2 and w.tmax == pytest.approx(0.5e-12, rel=1e-12)
+    assert isinstance(res[1], simmod.Waveforms) and res[1].attempt == 1
+    assert sim.retries == 1 and sim.failures == 0 and sim.transients == 3
+    assert sim.processes == 1 and share["sessions"] == 1 and share["load_seconds"] > 0 and share["run_seconds"] > 0

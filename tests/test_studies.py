@@ -87,8 +87,10 @@ def resampled(tmp_path_factory):
         hit = [p for p in ps if p[0]["criterion"] == row and p[1] == lname]
         assert len(hit) == 1, (row, lname)
         chosen.append((hit[0], arc, tname, pt))
+    assert all(p[3].search_method == "bisection" for p, _, _, _ in chosen)   # the study's own rule
     sim = Simulator(d / "runs", d / "cache", min(cores(), 4))
     outs = characterise_many([(p[3], nets, None, {(DFF, arc): [pt]}) for p, arc, tname, pt in chosen], sim)
+    sim.close()
     return chosen, outs, sim
 
 

@@ -30,6 +30,7 @@ with a smaller largest step (sim.Simulator) carries it (tmax / 4 ran through; so
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 from typing import Callable
 
@@ -38,6 +39,7 @@ from .sim import RunFailure, SimError
 BREAKPOINT_GAP = 0.05e-12       # s: two sources' breakpoints closer than this count as coincident
 NUDGE_STEP = 0.1e-12            # s: one move of x; below the spec's 0.2 ps resolution
 NUDGE_TRIES = 8                 # moves of x tried before the point is an error
+SCORE_OFFSET = 0.02             # d of Search.score, as a fraction of the reference clock-to-Q
 
 
 class SearchError(RuntimeError):
@@ -61,6 +63,9 @@ class Search:
     rail_limited: bool = False
     history: list = field(default_factory=list)      # (x run, metric, passed)
     nudges: list = field(default_factory=list)       # (what, x asked, x run)
+    transients: int = 0                              # distinct decks run for this point (search.py counts them)
+    scorer: Callable | None = None                   # waveform -> score, for criteria whose metric has none
+    score_span: float | None = None                  # the scorer is used on brackets at most this wide (s)
 
     def judge(self, metric) -> bool:
         if metric is None:
@@ -70,6 +75,24 @@ class Search:
         if self.criterion == "pushout":
             return metric <= (1.0 + self.fraction) * self.ref
         raise SearchError(f"{self.label}: unknown criterion {self.criterion!r}")
+
+    def score(self, metric):
+        """A continuous value whose sign is the judgement (<= 0 passes), for the interpolating search
+        (search.py); None where there is nothing to interpolate.  Pushout: the log of clock-to-Q's
+        excess over its settled value, log((metric - ref + d) / (limit - ref + d)) with d = SCORE_OFFSET x
+        ref.  Near the constraint the excess grows about exponentially as the edge nears the clock (the
+        latch's regeneration), so its log is nearly a straight line in the edge time; d keeps it finite
+        where clock-to-Q dips below its settled value (seen: 4 ps below at 0.09 ns past the setup
+        constraint of dfrtp_1 at tt).  The score only places probes; judge() alone decides pass or fail.
+        Other criteria (pass-fail, removal's glitch bound, pulse widths) have no score: Q ends at one
+        rail or the other."""
+        if metric is None or self.criterion != "pushout" or self.ref is None:
+            return None
+        d = SCORE_OFFSET * self.ref
+        v = metric - self.ref + d
+        if not v > 0:
+            return None
+        return math.log(v) - math.log(self.fraction * self.ref + d)
 
 
 class _NoClearX(Exception):
@@ -132,8 +155,10 @@ def _failed(s: Search, what: str, x: float, f: RunFailure) -> str:
             f"{f.message}")
 
 
-def run_searches(sim, searches: list[Search], resolution: float, max_iterations: int, label: str = "bisection"):
-    """Advance all searches to their end; sets result or error on each."""
+def run_searches(sim, searches: list[Search], resolution: float, max_iterations: int, label: str = "bisection",
+                 on_done=None):
+    """Advance all searches to their end; sets result or error on each.  on_done(n): called with the
+    number of searches that finished, after each round (progress)."""
     if resolution <= 0:
         raise SearchError(f"resolution must be > 0, got {resolution}")
     # round 0: both ends of every bracket
@@ -164,10 +189,11 @@ def run_searches(sim, searches: list[Search], resolution: float, max_iterations:
         except Exception as e:
             s.error = f"{s.label}: measurement failed at the bracket: {e}"
             continue
-        if m_hi is None:
+        if m_hi is None or (s.ref is not None and not s.judge(m_hi)):
             s.error = f"{s.label}: bracket end {s.hi:.6g} s does not pass"
             continue
-        s.ref = m_hi
+        if s.ref is None:                   # a reference given beforehand (a row's, see search.py) stays
+            s.ref = m_hi
         pass_lo = s.judge(m_lo)
         s.history += [(s.hi, m_hi, True), (s.lo, m_lo, pass_lo)]
         if pass_lo:
@@ -179,6 +205,8 @@ def run_searches(sim, searches: list[Search], resolution: float, max_iterations:
         elif s.hi - s.lo <= resolution:
             s.result = s.hi
     live = [s for s in owners if s.error is None and s.result is None]
+    if on_done is not None:
+        on_done(len(searches) - len(live))
     rnd = 0
     while live:
         rnd += 1
@@ -218,5 +246,7 @@ def run_searches(sim, searches: list[Search], resolution: float, max_iterations:
                            f"(bracket {s.lo:.6g}..{s.hi:.6g} s)")
             else:
                 nxt.append(s)
+        if on_done is not None:
+            on_done(len(live) - len(nxt))
         live = nxt
     return searches

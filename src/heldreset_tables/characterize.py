@@ -26,10 +26,12 @@ import numpy as np
 
 from . import comb as combx
 from . import dff
+from . import search
 from .bisect import run_searches
 from .kit import CAP_VARIABLES, cap_scale, kit_cell_info, kit_table_si, read_header, table_from_si, time_scale
 from .measure import MeasureError, NotSettled, check_settled
 from .model import Cell, Pin, Table, TimingArc
+from .progress import Progress
 from .sim import Circuit, RunFailure
 
 
@@ -152,7 +154,7 @@ class Job:
     label: str
 
 
-def run_jobs(sim, jobs: list[Job], label: str) -> list:
+def run_jobs(sim, jobs: list[Job], label: str, progress=None) -> list:
     """Run every job; a job whose output did not settle is made again with a longer settle time.
     Returns, per job, its measured dict or an error string (never a value for a failed point)."""
     results: list = [None] * len(jobs)
@@ -180,6 +182,8 @@ def run_jobs(sim, jobs: list[Job], label: str) -> list:
             except (MeasureError, KeyError, ValueError) as e:
                 results[k] = f"{job.label}: {e}"
         todo = again
+        if progress is not None and again:
+            progress.add_total(len(again))
     return results
 
 
@@ -194,15 +198,36 @@ class SearchJob:
     label: str
     con: object = None
     error: str | None = None
+    settle_runs: int = 0            # longer-settle remakes of the search
+    group: int = 0                  # the plan it belongs to (characterise_many): tables and rows are per plan
+    ref_w: object = None            # bisection: the waveform of the settled passing-end check
 
 
 def run_constraints(sim, jobs: list[SearchJob], resolution: float, max_iterations: int, vdd: float,
-                    label: str = "constraints"):
-    """Check each search's passing bracket end for settling (remaking the search with a longer settle time
-    where Q did not settle), then bisect all of them together."""
+                    label: str = "constraints", method: str = "bisection", bracket: tuple | None = None,
+                    progress=None):
+    """Search every constraint point.  method "bisection": check each search's passing bracket end for
+    settling (remaking the search with a longer settle time where Q did not settle), then bisect all of
+    them together (bisect.py).  method "itp": the interpolating search of search.py, whose brackets come
+    from the neighbouring points; bracket = (half width s, widen factor, widen times).  Sets, on each
+    search, `transients`: the distinct decks its point needed."""
+    if method == "itp":
+        if bracket is None:
+            raise ValueError("run_constraints: method itp needs bracket = (half width, widen factor, widen times)")
+        tables = search.Tables()
+        for j in jobs:
+            j.con = j.factory(j.settle)
+            tables.add(j)
+        gens = [search.point_search(j, tables, resolution, max_iterations, vdd, *bracket) for j in jobs]
+        search.drive(sim, gens, f"{label} (itp)", progress)
+        return jobs
+    if method != "bisection":
+        raise ValueError(f"run_constraints: unknown search method {method!r}")
     todo = list(jobs)
     for j in todo:
         j.con = j.factory(j.settle)
+        j.settle_runs = 0
+        j.ref_w = None
     for rnd in range(dff.SETTLE_ROUNDS + 1):
         if not todo:
             break
@@ -216,22 +241,75 @@ def run_constraints(sim, jobs: list[SearchJob], resolution: float, max_iteration
             try:
                 check_settled(w["time"], w["v(q)"], vdd, j.con.end_high, j.con.tstop,
                               "Q at the end of the passing-end run")
+                j.ref_w = w
             except NotSettled as e:
                 if rnd == dff.SETTLE_ROUNDS:
                     j.error = f"{j.label}: not settled after {rnd} longer runs: {e}"
                 else:
                     j.settle *= dff.SETTLE_GROWTH
                     j.con = j.factory(j.settle)
+                    j.settle_runs += 1
                     again.append(j)
             except MeasureError as e:
                 j.error = f"{j.label}: {e}"
         todo = again
+    # Under pushout, clock-to-Q with the edge far away is one value per row of a table (one related-pin
+    # slew), measured on the row's first point, as in search.py: the same reference for both searches.
+    rows = search.Tables()
+    for j in jobs:
+        rows.add(j)
+    for j in jobs:
+        s = j.con.search
+        if s.criterion != "pushout" or j.error:
+            continue
+        owner = rows.rows[(rows.key(j)[0], rows.key(j)[1])].owner
+        if owner.error or owner.ref_w is None:
+            j.error = f"{j.label}: the row's clock-to-Q reference failed: {owner.error or 'not measured'}"
+            continue
+        try:
+            s.ref = owner.con.search.measure(owner.ref_w)
+        except Exception as e:                                    # noqa: BLE001
+            s.ref = None
+            j.error = f"{j.label}: the row's clock-to-Q reference cannot be measured: {e}"
+            continue
+        if s.ref is None:
+            j.error = f"{j.label}: the row's clock-to-Q reference run does not pass"
     live = [j for j in jobs if j.error is None]
-    run_searches(sim, [j.con.search for j in live], resolution, max_iterations, label)
-    for j in live:
-        if j.con.search.error:
-            j.error = j.con.search.error
+    if progress is not None:
+        progress.update(len(jobs) - len(live))
+    run_searches(sim, [j.con.search for j in live], resolution, max_iterations, label,
+                 on_done=(progress.update if progress is not None else None))
+    for j in jobs:
+        s = j.con.search
+        # the bracket ends and every midpoint; the settle check repeats the hi end's deck, and each
+        # longer-settle remake adds the deck of its check
+        s.transients = len(s.history) + j.settle_runs + (1 if not s.history else 0)
+        if s.error and not j.error:
+            j.error = s.error
     return jobs
+
+
+def compare_searches(main: list[SearchJob], other: list[SearchJob], resolution: float) -> dict:
+    """Both searches side by side on every point: value, transients, difference.  The summary holds the
+    largest |difference| over the points both searched and the transients per point of each, per class."""
+    rows = []
+    for a, b in zip(main, other):
+        cell, arc, tmpl, i1, i2, i, j, tname = a.meta
+        sa, sb = a.con.search, b.con.search
+        va = None if a.error else sa.result
+        vb = None if b.error else sb.result
+        rows.append({"item": a.label, "cell": cell, "arc": arc.arc, "timing_type": arc.timing_type,
+                     "table": tname, "i": i, "j": j,
+                     "value_s": va, "transients": sa.transients, "error": a.error,
+                     "bisection_s": vb, "bisection_transients": sb.transients, "bisection_error": b.error,
+                     "diff_s": (None if va is None or vb is None else va - vb),
+                     "rail_limited": bool(sa.rail_limited)})
+    diffs = [abs(r["diff_s"]) for r in rows if r["diff_s"] is not None]
+    n = len(rows)
+    return {"points": rows, "resolution_s": resolution,
+            "max_abs_diff_s": max(diffs) if diffs else None, "compared": len(diffs),
+            "transients_per_point": (sum(r["transients"] for r in rows) / n) if n else None,
+            "bisection_transients_per_point": (sum(r["bisection_transients"] for r in rows) / n) if n else None}
 
 
 # ---------------------------------------------------------------- the experiments of a spec
@@ -243,28 +321,70 @@ def characterise(spec, netlists: dict, sim, only_arcs: dict | None = None, point
     return characterise_many([(spec, netlists, only_arcs, points)], sim)[0]
 
 
-def characterise_many(plans: list, sim) -> list[Outcome]:
+def characterise_many(plans: list, sim, compare: str | None = None, progress: bool | None = False) -> list[Outcome]:
     """characterise() for several (spec, netlists, only_arcs, points) at once: every delay run in one
-    batch and every constraint search in one set of bisection rounds (the criterion study's variants
-    share the simulator's rounds).  Returns one Outcome per plan."""
+    batch and every constraint search in one set of rounds (the criterion study's variants share the
+    simulator's rounds).  The constraint search is the first plan's spec's [search] method; compare =
+    "bisection" also runs plain bisection on every constraint point and puts both side by side in each
+    Outcome's stats["search"] (the values written are the spec's method's).  Returns one Outcome per plan."""
     t0 = time.time()
     planned = [plan(*p) for p in plans]
     jobs = [j for jb, _ in planned for j in jb]
+    for k, (_, sj) in enumerate(planned):
+        for j in sj:
+            j.group = k
     sjobs = [j for _, sj in planned for j in sj]
-    jres = run_jobs(sim, jobs, "delays, transitions, capacitances") if jobs else []
+    prog = Progress("delays, transitions, capacitances: transients", len(jobs), enabled=progress)
+    sim.on_result = prog.update
+    try:
+        jres = run_jobs(sim, jobs, "delays, transitions, capacitances", prog) if jobs else []
+    finally:
+        sim.on_result = None
+        prog.close()
+    spec0 = plans[0][0]
+    method = getattr(spec0, "search_method", "itp")
+    bracket = (getattr(spec0, "bracket_half_width", 10e-12), getattr(spec0, "widen_factor", 4.0),
+               getattr(spec0, "widen_times", 3))
+    cmp = None
+    t_search = {}
     if sjobs:
         vdds = {p[0].vdd for p in plans}
         if len(vdds) != 1:
             raise ValueError("characterise_many: the plans differ in VDD")
-        run_constraints(sim, sjobs, plans[0][0].resolution, plans[0][0].max_iterations, vdds.pop())
+        vdd = vdds.pop()
+        n0 = sim.transients
+        t1 = time.time()
+        prog = Progress(f"constraint points ({method})", len(sjobs), enabled=progress)
+        try:
+            run_constraints(sim, sjobs, spec0.resolution, spec0.max_iterations, vdd, method=method,
+                            bracket=bracket, progress=prog)
+        finally:
+            prog.close()
+        t_search[method] = {"seconds": time.time() - t1, "ngspice_transients": sim.transients - n0}
+        if compare and compare != "none" and compare != method:
+            other = [SearchJob(j.meta, j.factory, dff.SETTLE, j.label, group=j.group) for j in sjobs]
+            n0, t1 = sim.transients, time.time()
+            prog = Progress(f"constraint points ({compare}, compared)", len(other), enabled=progress)
+            try:
+                run_constraints(sim, other, spec0.resolution, spec0.max_iterations, vdd,
+                                label="constraints, compared", method=compare, bracket=bracket, progress=prog)
+            finally:
+                prog.close()
+            t_search[compare] = {"seconds": time.time() - t1, "ngspice_transients": sim.transients - n0}
+            cmp = compare_searches(sjobs, other, spec0.resolution)
     outs, k = [], 0
     for jb, sj in planned:
         outs.append(assemble(jb, jres[k:k + len(jb)], sj))
         k += len(jb)
+    per_point = [{"item": j.label, "transients": j.con.search.transients, "arc": j.meta[1].arc,
+                  "rail_limited": bool(j.con.search.rail_limited), "error": j.error} for j in sjobs]
     for o in outs:
         o.stats = {"seconds": time.time() - t0, "transients": sim.transients, "processes": sim.processes,
                    "cache_hits": sim.cache.hits, "workers": sim.workers,
-                   "searches": len(sjobs), "delay_runs": len(jobs)}
+                   "searches": len(sjobs), "delay_runs": len(jobs),
+                   "search": {"method": method, "bracket": {"half_width_s": bracket[0], "widen_factor": bracket[1],
+                                                           "widen_times": bracket[2]},
+                              "phases": t_search, "points": per_point, "compare": cmp}}
     return outs
 
 

@@ -5,13 +5,28 @@ import argparse
 import sys
 from pathlib import Path
 
+from .cache import CacheError
+from .outputs import OutputError, RunLockedError
 from .spec import SpecError, load
+from .unmet import UnmetError
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 DEFAULT_SPEC = ROOT / "spec" / "tt.toml"
 
 
 def main(argv=None) -> int:
+    try:
+        return _main(argv)
+    except BaseException:
+        from . import procs
+        if procs.last_signal is not None:       # stopped by SIGINT or SIGTERM: the children were ended
+            sig = procs.last_signal
+            print(f"stopped by signal {sig}; every ngspice child was ended", file=sys.stderr)
+            return 128 + sig
+        raise
+
+
+def _main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="heldreset_tables")
     sub = ap.add_subparsers(dest="cmd", required=True)
     r = sub.add_parser("run", help="characterise the spec's cells and write the library and report")
@@ -19,6 +34,18 @@ def main(argv=None) -> int:
     r.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the spec's)")
     r.add_argument("--build", default=None, help="build folder (default build/<corner>)")
     r.add_argument("--cache", default=None, help="result cache folder (default <build>/cache)")
+    r.add_argument("--backend", choices=("local", "dask"), default="local",
+                   help="where ngspice runs: kept ngspice processes on this machine (local) or a Dask cluster")
+    r.add_argument("--scheduler", default=None,
+                   help="Dask scheduler address (tcp://HOST:8786) for --backend dask; start the workers with "
+                        "`dask worker ADDRESS --nthreads 1`; the build folder must be on a file system they see")
+    r.add_argument("--progress", action="store_true",
+                   help="progress lines on stderr even when it is not a terminal (also HRT_PROGRESS=1)")
+    cc = sub.add_parser("cache", help="check the result cache")
+    ccs = cc.add_subparsers(dest="cache_cmd", required=True)
+    cv = ccs.add_parser("verify", help="list corrupt cache entries; delete them with --remove")
+    cv.add_argument("--cache", required=True, help="result cache folder (e.g. build/<corner>/cache)")
+    cv.add_argument("--remove", action="store_true", help="delete the corrupt entries and stray temporary files")
     c = sub.add_parser("check-spec", help="read a spec and report the first problem")
     c.add_argument("spec")
     u = sub.add_parser("unmet", help="write UNMET.md from the manifest and the committed run summary")
@@ -40,6 +67,11 @@ def main(argv=None) -> int:
     dr.add_argument("--before", action="store_true", help="also run the whole spec without stress parameters "
                                                          "and write reports/<corner>_nostress.json")
     a = ap.parse_args(argv)
+    if a.cmd == "run" and a.backend == "dask" and not a.scheduler:
+        ap.error("--backend dask needs --scheduler ADDRESS")
+    if a.cmd == "cache":
+        from .cache import main_verify
+        return main_verify(a.cache, remove=a.remove)
     if a.cmd == "extract":
         from .layout import main_extract
         return main_extract(a.cell, Path(a.out), stress=not a.no_stress)
@@ -60,8 +92,12 @@ def main(argv=None) -> int:
             main_driver(spec, build=a.build, workers=a.workers, before=a.before)
             return 0
         from .pipeline import main_job
-        main_job(spec, build=a.build, workers=a.workers, cache=a.cache)
+        main_job(spec, build=a.build, workers=a.workers, cache=a.cache, backend=a.backend, scheduler=a.scheduler,
+                 progress=True if a.progress else None)
         return 0
     except SpecError as e:
         print(f"spec error: {e}", file=sys.stderr)
         return 2
+    except (OutputError, RunLockedError, UnmetError, CacheError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1

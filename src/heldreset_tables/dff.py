@@ -24,6 +24,12 @@ SETTLE = 1.5e-9             # first length allowed after the last constraint-run
 MARGIN = 1.0e-9             # brackets reach this far beyond the ramps
 SETTLE_GROWTH = 2.0         # a run found unsettled is made again with its settle time this much longer ...
 SETTLE_ROUNDS = 3           # ... at most this many times; then its point fails
+# Regeneration time constant of a removal run's late capture, for the interpolating search's score only
+# (it places probes; the judgement never uses it): measured on dfrtp_1 at tt (RESET_B and CLK slews
+# 0.5 ns), Q's delay after RESET_B grew by 52-70 ps per e-fold fall of the distance to the removal
+# constraint, over 0.3-13 ps from it.
+REGEN_TAU = 60e-12
+REGEN_SPAN = 30e-12         # ... a law seen within about 15 ps of the constraint: used on brackets this wide
 
 
 def settle_guess(c_farads: float) -> float:
@@ -120,8 +126,9 @@ def measure_clear(cx: Ctx, w: dict, times) -> dict:
 #
 # Criteria (spec [criteria]):
 #   pushout    setup, hold, recovery: Q makes its edge and ends at its rail, and the clock-to-Q is at
-#              most (1 + pushout) times the clock-to-Q at the passing end of the bracket (the data or
-#              reset edge far from the clock edge).
+#              most (1 + pushout) times the clock-to-Q at the passing end of the wide bracket (the data or
+#              reset edge far from the clock edge); characterize.py and search.py measure that reference once
+#              per row of a table (one related-pin slew), on the row's first point.
 #   pass_fail  setup, hold, recovery: Q makes its edge and ends within `still` of VDD of its rail.
 #              removal: Q ends within `still` of VDD of ground (the flop is still cleared at the end).
 #              min_pulse_width: Q ends at the rail the pulse must (or must not) leave it at.
@@ -254,7 +261,23 @@ def removal_search(cx: Ctx, s_clk: float, s_rb: float, label: str, criterion: st
             return 0.0 if float(np.max(q)) < cx.glitch * cx.vdd else None
         return 0.0 if q[-1] < cx.still * cx.vdd else None
 
-    return Constraint(Search(label, lo, hi, make, measure, "pass_fail"), False, tstop)
+    def scorer(w):
+        """For the interpolating search (search.py) only: on a failing run, exp(-d / REGEN_TAU) with d
+        the time from RESET_B's 50 % crossing to Q's; None on a passing run.  Near the constraint Q's delay
+        grows as -tau_m ln(tau* - tau) (the latch resolving a near-balanced state), so the score falls
+        about linearly to zero at tau*; the secant through two failing runs points at it."""
+        if measure(w) is not None:
+            return None
+        t, q, rb = w["time"], w["v(q)"], w["v(rb)"]
+        mid = cx.th["delay"] * cx.vdd
+        t_rb = crossing(t, rb, mid, "rise", t_c - 1e-9, what="RESET_B")
+        t_q = crossing(t, q, mid, "rise", t_c - 1e-9, what="Q")
+        return float(np.exp(-(t_q - t_rb) / REGEN_TAU))
+
+    s = Search(label, lo, hi, make, measure, "pass_fail")
+    s.scorer = scorer
+    s.score_span = REGEN_SPAN
+    return Constraint(s, False, tstop)
 
 
 def mpw_search(cx: Ctx, which: str, slew: float, label: str, rail_fraction: float,

@@ -96,14 +96,17 @@ def main_driver(spec, build: Path | None = None, workers: int | None = None, bef
     build = Path(build or ROOT / "build" / spec.corner)
     sim = Simulator(build / "runs", build / "cache", workers if workers is not None else spec.workers)
     name = "driver-" + run_name(spec)
-    res = experiment(spec, build, sim)
+    try:
+        res = experiment(spec, build, sim)
+    finally:
+        sim.close()
     d = {"run": name, "spec": spec.path.name, "wall_seconds": round(time.time() - t0, 1),
          "what": ("inv_1 and inv_4, A to Y at the smallest input slew and the largest load of each cell's "
                   "del_1_7_7 table; kit plain netlist, extracted without and with stress parameters under the "
                   "spec's models (libs.tech/combined), and the stressed netlist under libs.tech/ngspice's "
                   "models; each against the kit's value at that point."),
          **res}
-    folder = Path(out or ROOT / spec.reports)
+    folder = Path(out or spec.reports)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{spec.corner}_driver.json").write_text(json.dumps(d, indent=1) + "\n")
     print(f"[driver] {name}: {len(res['rows'])} values, {len(res['failed'])} failed", flush=True)

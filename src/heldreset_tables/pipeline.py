@@ -2,7 +2,11 @@
 -> Liberty (arcs that miss left out) -> report and the unmet list."""
 from __future__ import annotations
 
+import hashlib
 import json
+import os
+import sys
+import shutil
 import time
 from datetime import datetime, timezone
 from pathlib import Path
@@ -10,8 +14,8 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from . import kitgate
-from .characterize import build_cells, characterise
+from . import kitgate, outputs, procs
+from .characterize import build_cells, characterise_many
 from .kit import read_header
 from .layout import extract_all
 from .liberty import DELAY_TYPES, write_liberty
@@ -21,8 +25,13 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 
 
 def run_name(spec, when=None) -> str:
+    """<corner>-<YYYYmmddTHHMMSSZ>-<the first 8 hex digits of the sha256 of the spec file's bytes>: unique
+    to the second, and naming the spec text.  The hash is spec.sha256 (spec.load takes it from the bytes
+    it read), or that of the file's bytes now for a Spec without one.  A time without a zone is UTC."""
     when = when or datetime.now(timezone.utc)
-    return f"{spec.corner}-{when.strftime('%Y%m%dT%H%MZ')}"
+    when = when.replace(tzinfo=timezone.utc) if when.tzinfo is None else when.astimezone(timezone.utc)
+    digest = getattr(spec, "sha256", "") or hashlib.sha256(Path(spec.path).read_bytes()).hexdigest()
+    return f"{spec.corner}-{when.strftime('%Y%m%dT%H%M%SZ')}-{digest[:8]}"
 
 
 def measured_frame(spec, out):
@@ -182,18 +191,108 @@ def check_read_back(path: Path, cells, out) -> int:
     return n
 
 
+def write_library_checked(tmp: Path, header, cells, name: str, comment: str, out) -> int:
+    """Write a library at `tmp` (beside its place) and read it back against the measured values; one that
+    does not read back is removed and ReadBackError raised.  Returns the number of values checked."""
+    write_liberty(tmp, header, cells, name, comment=comment)
+    try:
+        return check_read_back(tmp, cells, out)
+    except BaseException:
+        tmp.unlink(missing_ok=True)
+        raise
+
+
 def write_checked(path: Path, header, cells, name: str, comment: str, out) -> int:
     """Write a library beside its place, read it back against the measured values, then put it in place
     (a library that does not read back replaces nothing)."""
     tmp = path.with_name(path.name + ".unchecked")
-    write_liberty(tmp, header, cells, name, comment=comment)
-    try:
-        n = check_read_back(tmp, cells, out)
-    except BaseException:
-        tmp.unlink(missing_ok=True)
-        raise
+    n = write_library_checked(tmp, header, cells, name, comment, out)
     tmp.replace(path)
     return n
+
+
+def _shown(path: Path) -> str:
+    """A path as the summary and the report show it: from the project folder when inside it."""
+    path = Path(path)
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def library_comments(lib_name: str, report: str) -> tuple[str, str]:
+    """The comments of the library and of the ungated library.  They name no run (a run whose values did
+    not change then writes byte-identical libraries); the report names the run that made the values."""
+    made = (f"from ngspice runs on netlists extracted with Magic from the kit's layouts. The report {report} "
+            f"names the run that made these values.")
+    return ((f"Written by heldreset-tables {made} Arcs whose kit comparison missed are left out; see "
+             f"UNMET.md."),
+            (f"NOT FOR TIMING DESIGNS. Written by heldreset-tables {made} Every table measured, including the "
+             f"arcs that missed the kit gate and are left out of {lib_name}. For checks of OpenSTA and "
+             f"playback against our own simulation only."))
+
+
+def write_outputs_set(spec, summary: dict, paths: outputs.OutputPaths, build: Path, name: str,
+                      libraries: list) -> str:
+    """The run's outputs as one set (outputs.OutputSet): the library and the ungated library (libraries:
+    [(path, writer(tmp) -> values read back)], each read back where it is staged), the report, its
+    summary, its figures and, when the manifest lists the summary, UNMET.md rendered from the new summary.
+    Nothing is written when the values equal those of the files in place (outputs.publish).  Adds
+    read_back_values, liberty and ungated_liberty to the summary; returns what became of the set."""
+    from . import unmet
+    from .report import render_report
+    staged = outputs.OutputSet()
+    figures = build / "report_figures"
+    shutil.rmtree(figures, ignore_errors=True)
+    try:
+        (lib_path, write_lib), (ung, write_ung) = libraries
+        summary["read_back_values"] = staged.stage(lib_path, write_lib)
+        summary["liberty"] = _shown(lib_path)
+        staged.stage(ung, write_ung)
+        summary["ungated_liberty"] = _shown(ung)
+        md, js = render_report(spec, summary, staged.staged(lib_path), ungated_path=staged.staged(ung),
+                               figures=figures)
+        staged.stage(paths.report, md)
+        staged.stage(paths.summary, js)
+        for png in sorted(figures.glob("*.png")):
+            staged.stage(paths.figures / png.name, png.read_bytes())
+        if paths.unmet is not None:
+            rows = unmet.rows(unmet.MANIFEST, unmet.ROOT, summaries={paths.summary: json.loads(js)})
+            staged.stage(paths.unmet, unmet.render(rows))
+        kept = outputs.publish(staged, [lib_path, ung], paths.summary, name)
+    finally:
+        staged.discard()
+        shutil.rmtree(figures, ignore_errors=True)
+    if kept is not None:
+        return f"unchanged: the files in place, of run {kept}, are kept"
+    print(f"[run] {name}: written {', '.join(_shown(p) for p in [lib_path, ung, paths.report, paths.summary])}"
+          + (f", {_shown(paths.unmet)}" if paths.unmet is not None else ""), flush=True)
+    return "written"
+
+
+def search_summary(st: dict | None) -> dict | None:
+    """The constraint search's figures for the summary: the method, its bracket settings, transients per
+    point in all and per arc, and (with a comparison) both searches side by side on every point with the
+    largest difference."""
+    if not st:
+        return None
+    pts = st["points"]
+    per_arc: dict = {}
+    for r in pts:
+        per_arc.setdefault(r["arc"], []).append(r["transients"])
+    out = {"method": st["method"], "bracket": st["bracket"], "phases": st["phases"], "points": len(pts),
+           "transients_per_point": (sum(r["transients"] for r in pts) / len(pts)) if pts else None,
+           "transients_per_point_by_arc": {a: sum(v) / len(v) for a, v in per_arc.items()},
+           "compare": st.get("compare")}
+    c = st.get("compare")
+    if c:
+        by = {}
+        for r in c["points"]:
+            by.setdefault(r["arc"], {"bisection": [], "diff": []})
+            by[r["arc"]]["bisection"].append(r["bisection_transients"])
+            if r["diff_s"] is not None:
+                by[r["arc"]]["diff"].append(abs(r["diff_s"]))
+        out["bisection_transients_per_point_by_arc"] = {a: sum(v["bisection"]) / len(v["bisection"])
+                                                        for a, v in by.items()}
+        out["max_abs_diff_by_arc_s"] = {a: (max(v["diff"]) if v["diff"] else None) for a, v in by.items()}
+    return out
 
 
 def stress_table(spec, netlists) -> list[dict]:
@@ -205,7 +304,29 @@ def stress_table(spec, netlists) -> list[dict]:
 
 
 def main_job(spec, build: Path | None = None, workers: int | None = None, write_outputs: bool = True,
-             cache: Path | None = None) -> dict:
+             cache: Path | None = None, backend: str = "local", scheduler: str | None = None,
+             progress: bool | None = None) -> dict:
+    """The main job.  Before any extraction or simulation it takes the build folder's lock (a second run
+    on the same build folder stops at once, naming the first run's process id) and, when it writes its
+    outputs, checks that every output folder exists or can be made and takes a file.  The outputs are
+    written at the end as one set (outputs.py), or not at all when they hold the values of the files in
+    place."""
+    build = Path(build or ROOT / "build" / spec.corner)
+    build.mkdir(parents=True, exist_ok=True)
+    with outputs.lock_build(build):
+        paths = None
+        if write_outputs:
+            paths = outputs.output_paths(spec)
+            outputs.check_folders(paths.folders())
+        # SIGINT and SIGTERM end every ngspice child before the job stops (procs.supervise); each child
+        # also ends on its own if this process is killed (procs.spawn: PDEATHSIG).
+        with procs.supervise():
+            return _main_job(spec, build, workers, write_outputs, cache, paths, backend, scheduler, progress)
+
+
+def _main_job(spec, build: Path, workers: int | None, write_outputs: bool, cache: Path | None,
+              paths: outputs.OutputPaths | None, backend: str = "local", scheduler: str | None = None,
+              progress: bool | None = None) -> dict:
     t0 = time.time()
     build = Path(build or ROOT / "build" / spec.corner)
     build.mkdir(parents=True, exist_ok=True)
@@ -215,14 +336,24 @@ def main_job(spec, build: Path | None = None, workers: int | None = None, write_
                            library=spec.library, stress=spec.stress_parameters)
     print(f"[run] extracted and LVS-clean ({'with' if spec.stress_parameters else 'without'} stress "
           f"parameters): {', '.join(sorted(netlists))}", flush=True)
+    if progress is None:
+        progress = sys.stderr.isatty() or os.environ.get("HRT_PROGRESS") == "1"
+    if workers is None and backend == "dask":
+        from .dask_backend import worker_threads
+        workers = worker_threads(scheduler)        # chunks follow the cluster, not this machine's cores
     sim = Simulator(build / "runs", Path(cache) if cache else build / "cache",
-                    workers if workers is not None else spec.workers)
-    out = characterise(spec, netlists, sim)
+                    workers if workers is not None else spec.workers, progress=progress, backend=backend,
+                    scheduler=scheduler)
+    try:
+        [out] = characterise_many([(spec, netlists, None, None)], sim, compare=spec.search_compare,
+                                  progress=progress)
+    finally:
+        sim.close()
     stats, misses, verdict, cells_out = judge_tables(spec, out)
     leave_out = {k for k, _ in misses}
     header = read_header(spec.kit_liberty)
     cells = build_cells(spec, out, leave_out=leave_out, header=header, leave_out_cells=cells_out)
-    lib_path = ROOT / spec.liberty_out if not spec.liberty_out.is_absolute() else spec.liberty_out
+    lib_path = paths.liberty if paths is not None else None
     summary = {
         "run": name, "spec": str(spec.path.name), "corner": spec.corner, "cores": cores(),
         "workers": sim.workers, "wall_seconds": round(time.time() - t0, 1),
@@ -242,33 +373,25 @@ def main_job(spec, build: Path | None = None, workers: int | None = None, write_
                          for c, p, r, t, w, tn, sl in rail_limited_points(out)],
         "rail_limited_points": [list(x) for x in rail_limited_points(out)],
         "stress": stress_table(spec, netlists),
+        "search": search_summary(out.stats.get("search")),
+        "model_load": sim.model_load_share(),
+        "backend": backend,
     }
     if write_outputs:
-        lib_path.parent.mkdir(parents=True, exist_ok=True)
-        summary["read_back_values"] = write_checked(
-            lib_path, header, cells, spec.library_name,
-            (f"Written by heldreset-tables, run {name}, from ngspice runs on netlists "
-             f"extracted with Magic from the kit's layouts. Arcs whose kit comparison "
-             f"missed are left out; see UNMET.md."), out)
-        summary["liberty"] = str(lib_path.relative_to(ROOT)) if lib_path.is_relative_to(ROOT) else str(lib_path)
         # Every measured table, those that missed the kit gate too: for the tool-chain checks that
         # compare OpenSTA and playback with our own simulation (recovery slack, setup playback).
         # Not a library to time designs with.
-        ung = lib_path.parent / "ungated" / lib_path.name
-        ung.parent.mkdir(parents=True, exist_ok=True)
+        ung = paths.ungated
         all_cells = build_cells(spec, out, leave_out={k for k, r in misses if r.startswith("not measured")},
                                 header=header,
                                 leave_out_cells={c for c in cells_out
                                                  if any(k[0] == c and r.startswith("not measured")
                                                         for k, r in misses)})
-        write_checked(ung, header, all_cells, spec.library_name + "__ungated",
-                      (f"NOT FOR TIMING DESIGNS. Written by heldreset-tables, run {name}: every table "
-                       f"measured, including the arcs that missed the kit gate and are left out of "
-                       f"{lib_path.name}. For checks of OpenSTA and playback against our own "
-                       f"simulation only."), out)
-        summary["ungated_liberty"] = str(ung.relative_to(ROOT)) if ung.is_relative_to(ROOT) else str(ung)
-        from .report import write_report
-        write_report(spec, summary, lib_path)
+        comment, ung_comment = library_comments(lib_path.name, _shown(paths.report))
+        summary["outputs"] = write_outputs_set(spec, summary, paths, build, name, [
+            (lib_path, lambda tmp: write_library_checked(tmp, header, cells, spec.library_name, comment, out)),
+            (ung, lambda tmp: write_library_checked(tmp, header, all_cells, spec.library_name + "__ungated",
+                                                    ung_comment, out))])
     (build / "summary.json").write_text(json.dumps(summary, indent=1, default=str))
     print(f"[run] done in {time.time() - t0:.0f} s: {sim.transients} transients, "
           f"{len(out.failed_points)} point(s) failed, {len(misses)} table(s) left out", flush=True)

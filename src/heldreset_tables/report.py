@@ -88,8 +88,9 @@ def _criteria_lines(spec, summary) -> list[str]:
     edge = {k: c[k] for k in ("setup", "hold", "recovery")}
     lines = ["## Criteria, and why", ""]
     for k, v in edge.items():
-        what = (f"{_pct(spec.pushout_fraction)} clock-to-Q pushout against the clock-to-Q with the {k} edge at "
-                "the passing end of the bracket" if v == "pushout"
+        what = (f"{_pct(spec.pushout_fraction)} clock-to-Q pushout against the clock-to-Q with the {k} edge far "
+                "away (1 ns and the ramps from the clock edge: the wide bracket's passing end of the first point of "
+                "the table's row, one value per related-pin slew, the same for both searches)" if v == "pushout"
                 else "pass-fail: Q makes its edge and ends within 10 % of VDD of its rail")
         lines.append(f"- {k.capitalize()}: {what}.")
     if "pushout" in edge.values():
@@ -133,7 +134,7 @@ def stress_lines(summary, spec=None) -> list[str]:
     run = summary["run"]
     extra = ""
     if spec is not None and rows:
-        p = ROOT / spec.reports / f"{spec.corner}_driver.json"
+        p = Path(spec.reports) / f"{spec.corner}_driver.json"
         if p.is_file():
             d = json.loads(p.read_text())
             have = {r["cell"] for r in rows}
@@ -164,13 +165,13 @@ def stress_lines(summary, spec=None) -> list[str]:
 
 
 def driver_lines(spec, summary) -> list[str]:
-    p = ROOT / spec.reports / f"{spec.corner}_driver.json"
+    p = Path(spec.reports) / f"{spec.corner}_driver.json"
     lines = ["## Driver experiment and model sets", ""]
     if not p.is_file():
         return lines + [f"Not run for this report: {p.name} is not there (`python -m heldreset_tables driver`).",
                         ""]
     d = json.loads(p.read_text())
-    lines += [f"From `{spec.reports}/{p.name}` (run {d['run']}). {d['what']}", "",
+    lines += [f"From `{_shown(p)}` (run {d['run']}). {d['what']}", "",
               "| cell | netlist | models | table | slew | load | ours | kit | ours - kit |",
               "|---|---|---|---|---|---|---|---|---|"]
     for r in d["rows"]:
@@ -178,7 +179,7 @@ def driver_lines(spec, summary) -> list[str]:
                      f"{r['load_F'] * 1e12:g} pF | {r['ours_s'] * 1e12:.1f} ps | {r['kit_s'] * 1e12:.1f} ps | "
                      f"{(r['ours_s'] - r['kit_s']) / abs(r['kit_s']) * 100:+.1f} % |")
     lines.append("")
-    before = ROOT / spec.reports / f"{spec.corner}_nostress.json"
+    before = Path(spec.reports) / f"{spec.corner}_nostress.json"
     if before.is_file():
         b = json.loads(before.read_text())
         lines += [f"Per-class kit medians before (run {b['run']}, the same code with "
@@ -199,13 +200,13 @@ def driver_lines(spec, summary) -> list[str]:
 
 
 def study_lines(spec, summary) -> list[str]:
-    p = ROOT / spec.reports / f"{spec.corner}_criterion_study.json"
+    p = Path(spec.reports) / f"{spec.corner}_criterion_study.json"
     lines = ["## Criterion study", ""]
     if not p.is_file():
         return lines + [f"Not run for this report: {p.name} is not there (`python -m heldreset_tables study`).", ""]
     d = json.loads(p.read_text())
     classes = d["classes"]
-    lines += [f"From `{spec.reports}/{p.name}` (run {d['run']}). {d['what']}", "",
+    lines += [f"From `{_shown(p)}` (run {d['run']}). {d['what']}", "",
               "| criterion | load | " + " | ".join(f"{c}: median | {c}: median ours - kit" for c in classes)
               + " | library |", "|---|---|" + "---|---|" * len(classes) + "---|"]
     for r in d["rows"]:
@@ -224,9 +225,107 @@ def study_lines(spec, summary) -> list[str]:
     return lines
 
 
-def write_report(spec, summary: dict, lib_path: Path) -> Path:
-    d = ROOT / spec.reports
-    d.mkdir(parents=True, exist_ok=True)
+def _shown(path: Path) -> str:
+    """A path as the report shows it: from the project folder when inside it."""
+    path = Path(path)
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def _search_name(summary) -> str:
+    st = summary.get("search") or {}
+    return {"itp": "the interpolating search (search.py)", "bisection": "plain bisection (bisect.py)"}.get(
+        st.get("method"), str(st.get("method")))
+
+
+# The issue's figures for the search and the model loads, named here so that the report and UNMET.md
+# say the same: transients per constraint point on average, and the share of ngspice time spent
+# loading models.
+TARGET_TRANSIENTS_PER_POINT = 6.0
+TARGET_MODEL_LOAD_SHARE = 0.05
+
+
+def cost_lines(summary) -> list[str]:
+    """Wall time, cores, ngspice time and the share of it spent loading models."""
+    ml = summary.get("model_load") or {}
+    run = summary["run"]
+    out = [f"## Cost (run {run})", ""]
+    if ml.get("share") is None:
+        out += ["- ngspice time was not measured in this run (no kept ngspice session: every transient came "
+                "from the cache, or the Dask backend ran one process per chunk).", ""]
+        return out
+    met = "meets" if ml["share"] <= TARGET_MODEL_LOAD_SHARE else "misses"
+    out += [f"- Wall time {summary['wall_seconds']} s on {summary['cores']} cores, {summary['workers']} ngspice "
+            f"workers, backend {summary.get('backend', 'local')}.",
+            f"- ngspice time in {ml['sessions']} kept ngspice sessions (each loads the models once and runs its "
+            f"transients one after another), in CPU seconds of the ngspice processes: {ml['load_seconds']:.0f} s "
+            f"loading models, {ml['run_seconds']:.0f} s running transients; the models' share is "
+            f"{ml['share'] * 100:.1f} %, which {met} the target of at most {TARGET_MODEL_LOAD_SHARE * 100:.0f} %.",
+            "- Measured as: each process's user and system CPU time (/proc) when `source deck` had ended (load) "
+            "and after its last run; a run whose waveforms came from the cache costs nothing here.  Wall-clock "
+            f"sums beside it: {ml.get('wall_load_seconds', 0):.0f} s from starting each process to its load "
+            f"marker, {ml.get('wall_run_seconds', 0):.0f} s from sending each run to its end marker (a load "
+            "that shares the cores with running transients takes longer by the clock than by CPU time).", ""]
+    return out
+
+
+def search_lines(spec, summary) -> list[str]:
+    """Transients per constraint point per class for the spec's search and, when the run compared them,
+    plain bisection beside it on every point, with the largest difference."""
+    st = summary.get("search")
+    if not st:
+        return []
+    run = summary["run"]
+    b = st["bracket"]
+    out = [f"## Constraint search (run {run})", "",
+           f"Method `{st['method']}`"
+           + (f": brackets from the neighbouring points, half width {b['half_width_s'] * 1e12:g} ps, widened by "
+              f"{b['widen_factor']:g} at most {b['widen_times']} times" if st["method"] == "itp" else "")
+           + f"; {st['points']} constraint points; transients per point are the distinct decks each point's "
+           "search needed (the row's clock-to-Q reference counted on the row's first point).", ""]
+    c = st.get("compare")
+    tpp = st["transients_per_point"]
+    if tpp is not None:
+        met = "meets" if tpp <= TARGET_TRANSIENTS_PER_POINT else "misses"
+        out += [f"Transients per constraint point: {tpp:.2f} on average ({met} the target of at most "
+                f"{TARGET_TRANSIENTS_PER_POINT:g})"
+                + (f"; plain bisection on the same points: {c['bisection_transients_per_point']:.2f}." if c else "."),
+                ""]
+    hdr = "| arc | transients a point |" + (" bisection | largest difference |" if c else "")
+    out += [hdr, "|---|---|" + ("---|---|" if c else "")]
+    for a, v in st["transients_per_point_by_arc"].items():
+        row = f"| {a} | {v:.2f} |"
+        if c:
+            d = st["max_abs_diff_by_arc_s"].get(a)
+            row += (f" {st['bisection_transients_per_point_by_arc'][a]:.2f} | "
+                    + ("-" if d is None else f"{d * 1e12:.3f} ps") + " |")
+        out.append(row)
+    out.append("")
+    if c:
+        md = c["max_abs_diff_s"]
+        ok = md is not None and md <= c["resolution_s"] * (1 + 1e-9)
+        out += [f"Both searches on every point (run {run}): the largest |difference| is "
+                + ("-" if md is None else f"{md * 1e12:.3f} ps") + f" over {c['compared']} points searched by both; "
+                f"the resolution is {c['resolution_s'] * 1e12:.1f} ps, which it "
+                + ("does not exceed." if ok else "EXCEEDS."), "",
+                "| point | ours (ps) | transients | bisection (ps) | transients | difference (ps) |",
+                "|---|---|---|---|---|---|"]
+        for r in c["points"]:
+            f = lambda x: "-" if x is None else f"{x * 1e12:.3f}"     # noqa: E731
+            out.append(f"| {r['item']}{' (rail-limited)' if r['rail_limited'] else ''} | {f(r['value_s'])} | "
+                       f"{r['transients']} | {f(r['bisection_s'])} | {r['bisection_transients']} | "
+                       f"{f(r['diff_s'])} |")
+        out.append("")
+    return out
+
+
+def render_report(spec, summary: dict, lib_path: Path, ungated_path: Path | None = None,
+                  figures: Path | None = None) -> tuple[str, str]:
+    """The report (.md) and its summary (.json) as texts; writes only the figures, into `figures`
+    (default <reports>/<corner>/).  lib_path and ungated_path are the files read (the main job passes
+    its staged libraries; the ungated one defaults to summary["ungated_liberty"]).  Adds kit_classes to
+    the summary."""
+    d = Path(spec.reports)
+    figures = Path(figures) if figures is not None else d / spec.corner
     run = summary["run"]
     rail = [tuple(x) for x in summary.get("rail_limited_points", [])]
     df = kitgate.compare_library(lib_path, spec.kit_liberty, [c for c in summary["cells"]
@@ -237,7 +336,7 @@ def write_report(spec, summary: dict, lib_path: Path) -> Path:
                                   "max_rel_err": round(float(r["max"]), 5), "points": int(r["points"]),
                                   "rail_limited": int(r["rail_limited"]), "bound": float(r["bound"])}
                               for c, r in v.classes.iterrows()}
-    pngs = kitgate.histograms(df, d / spec.corner, run)
+    pngs = kitgate.histograms(df, figures, run)
     fails = summary.get("ngspice_failures")
     lines = [
         f"# heldreset-tables run {run}", "",
@@ -257,11 +356,14 @@ def write_report(spec, summary: dict, lib_path: Path) -> Path:
         "(no mismatch, no property error) before characterisation.",
         "- Grids: each table uses the index values of the kit table of the same cell, pin and arc "
         f"(templates {spec.grids['delay']}, {spec.grids['constraint']}, {spec.grids['pulse_width']}).",
-        f"- Bisection to {spec.resolution * 1e12:.1f} ps, at most {spec.max_iterations} iterations a point.",
+        f"- Constraint search: {_search_name(summary)}, to {spec.resolution * 1e12:.1f} ps, at most "
+        f"{spec.max_iterations} steps a point (see below).",
         "- Values are written in the kit header's units (time_unit, capacitive_load_unit); below, times in ps "
         "and ns and capacitances in pF and fF.", "",
     ]
+    lines += cost_lines(summary)
     lines += _criteria_lines(spec, summary)
+    lines += search_lines(spec, summary)
     rows = [dict(cls=c, **summary["measured_classes"][c]) for c in summary["measured_classes"]]
     lines += _class_table(f"## Error against the kit's tables (run {run})\n\nRelative error |ours - kit| / |kit| "
                           "at every measured grid point, before arcs were left out; the gate is the median per "
@@ -289,7 +391,7 @@ def write_report(spec, summary: dict, lib_path: Path) -> Path:
         lines += [direction_sentence(float(up.median()), float(down.median()), len(up), len(down), run), ""]
     ung = summary.get("ungated_liberty")
     if ung:
-        fig = constraint_figure(ROOT / ung, spec.kit_liberty, summary["cells"][0], d / spec.corner, run)
+        fig = constraint_figure(ungated_path or ROOT / ung, spec.kit_liberty, summary["cells"][0], figures, run)
         if fig:
             lines += [f"Constraints against the kit, every measured table (from `{ung}`): "
                       f"[{fig.stem}]({spec.corner}/{fig.name})", ""]
@@ -303,7 +405,4 @@ def write_report(spec, summary: dict, lib_path: Path) -> Path:
     lines += ["", "## Not run in this report", "",
               "- Sign-off checks (OpenSTA, Yosys, playback, timed path, planted faults) run in the test suite, "
               "not in this job; see UNMET.md for what is not built.", ""]
-    p = d / f"{spec.corner}.md"
-    p.write_text("\n".join(lines))
-    (d / f"{spec.corner}.json").write_text(json.dumps(summary, indent=1, default=str) + "\n")
-    return p
+    return "\n".join(lines), json.dumps(summary, indent=1, default=str) + "\n"

@@ -47,6 +47,7 @@ tried again in a later call, and its retry is then found in the cache.
 from __future__ import annotations
 
 import hashlib
+import itertools
 import math
 import os
 import re
@@ -55,22 +56,21 @@ import subprocess
 import sys
 import threading
 import time
+import weakref
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
+from . import procs
+from .cache import Cache, CacheError, _digest  # noqa: F401  (re-exported: sim.Cache, sim.CacheError)
 from .rawfile import RawError, read_tran
 
 TEMPLATES = Path(__file__).resolve().parent.parent.parent / "templates"
 
 
 class SimError(RuntimeError):
-    pass
-
-
-class CacheError(RuntimeError):
     pass
 
 
@@ -256,53 +256,6 @@ def run_key(run: Run) -> str:
     return h.hexdigest()
 
 
-class Cache:
-    def __init__(self, root):
-        self.root = Path(root)
-        self.root.mkdir(parents=True, exist_ok=True)
-        self.hits = 0
-        self.misses = 0
-
-    def _path(self, key: str) -> Path:
-        return self.root / key[:2] / f"{key}.npz"
-
-    def get(self, key: str):
-        p = self._path(key)
-        if not p.exists():
-            self.misses += 1
-            return None
-        try:
-            with np.load(p, allow_pickle=False) as z:
-                names = [str(x) for x in z["__names__"]]
-                stored_key = str(z["__key__"])
-                digest = str(z["__digest__"])
-                data = {n: z[f"v{i}"] for i, n in enumerate(names)}
-        except Exception as e:  # a damaged entry is an error, never a hit
-            raise CacheError(f"cache entry {p} is corrupt: {e}") from None
-        if stored_key != key or digest != _digest(data):
-            raise CacheError(f"cache entry {p} is corrupt: key or checksum does not match")
-        self.hits += 1
-        return data
-
-    def put(self, key: str, data: dict):
-        p = self._path(key)
-        p.parent.mkdir(parents=True, exist_ok=True)
-        names = list(data)
-        arrays = {f"v{i}": np.asarray(data[n]) for i, n in enumerate(names)}
-        tmp = p.with_suffix(".tmp.npz")
-        np.savez_compressed(tmp, __names__=np.array(names), __key__=np.array(key),
-                            __digest__=np.array(_digest(data)), **arrays)
-        os.replace(tmp, p)
-
-
-def _digest(data: dict) -> str:
-    h = hashlib.sha256()
-    for n in sorted(data):
-        h.update(n.encode())
-        h.update(np.ascontiguousarray(data[n]).tobytes())
-    return h.hexdigest()
-
-
 def _spiceinit(models: Path) -> str:
     return "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
@@ -347,6 +300,37 @@ def _sections(log_lines: list[str], n: int):
     return out
 
 
+def _outcome(r: Run, began: bool, ended: bool, lines: list, raw: Path, rc):
+    """One run's outcome from its stretch of ngspice's output and its raw file: Waveforms, _Failed (this
+    attempt failed) or None (not reached)."""
+    if not began:
+        return None
+    lines = [ln for ln in lines if not _TABLE_ROW.match(ln)]
+    quoted = [ln.strip() for ln in lines if _QUOTE_LINE.search(ln)]
+    if not ended:
+        msg = [f"ngspice stopped during this run (exit code {rc})"] + quoted
+        if not quoted:
+            msg += [ln.strip() for ln in lines[-5:] if ln.strip()]
+        return _Failed("\n".join(msg))
+    failed = any(_FAILED_LINE.search(ln) for ln in lines)
+    try:
+        plot = read_tran(raw, r.tstop)
+    except RawError as e:
+        reader = str(e)                     # "<path>: ..."; the path is a chunk's scratch name
+        raw_path = str(raw) + ": "
+        if reader.startswith(raw_path):
+            reader = reader[len(raw_path):]
+        if not quoted:
+            quoted = ["(ngspice printed no error for this run)"]
+        return _Failed("\n".join(quoted + [f"raw file: {reader}"]))
+    if failed:
+        return _Failed("\n".join(quoted))
+    d = {"time": plot.time.astype(np.float64)}
+    for name in r.save:
+        d[name] = np.real(plot[name]).astype(np.float64)
+    return Waveforms(d, tmax=r.tmax)
+
+
 def _run_chunk(runs: list[Run], folder: Path, ngspice: str) -> tuple[list, int]:
     """One ngspice process for a list of runs of one circuit.  Returns (outcomes, exit code): per run
     a Waveforms, a _Failed (this attempt failed) or None (not reached: ngspice stopped in an earlier
@@ -368,8 +352,8 @@ def _run_chunk(runs: list[Run], folder: Path, ngspice: str) -> tuple[list, int]:
         log.unlink()
     try:
         with open(folder / "ngspice.out", "w") as fh:
-            proc = subprocess.run([ngspice, "-b", "-o", log.name, deck.name], cwd=folder, stdout=fh,
-                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            proc = procs.run([ngspice, "-b", "-o", log.name, deck.name], folder, stdout=fh,
+                             stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     except OSError as e:
         raise SimError(f"ngspice {ngspice!r} could not be started in {folder}: {e}") from None
     text = log.read_text(errors="replace") if log.exists() else ""
@@ -381,37 +365,185 @@ def _run_chunk(runs: list[Run], folder: Path, ngspice: str) -> tuple[list, int]:
     out = []
     for i, r in enumerate(runs):
         began, ended, lines = sec[i]
-        if not began:
-            out.append(None)
-            continue
-        lines = [ln for ln in lines if not _TABLE_ROW.match(ln)]
-        quoted = [ln.strip() for ln in lines if _QUOTE_LINE.search(ln)]
-        if not ended:
-            msg = [f"ngspice stopped during this run (exit code {proc.returncode})"] + quoted
-            if not quoted:
-                msg += [ln.strip() for ln in lines[-5:] if ln.strip()]
-            out.append(_Failed("\n".join(msg)))
-            continue
-        failed = any(_FAILED_LINE.search(ln) for ln in lines)
-        try:
-            plot = read_tran(folder / f"r{i}.raw", r.tstop)
-        except RawError as e:
-            reader = str(e)                     # "<path>: ..."; the path is a chunk's scratch name
-            raw_path = str(folder / f"r{i}.raw") + ": "
-            if reader.startswith(raw_path):
-                reader = reader[len(raw_path):]
-            if not quoted:
-                quoted = ["(ngspice printed no error for this run)"]
-            out.append(_Failed("\n".join(quoted + [f"raw file: {reader}"])))
-            continue
-        if failed:
-            out.append(_Failed("\n".join(quoted)))
-            continue
-        d = {"time": plot.time.astype(np.float64)}
-        for name in r.save:
-            d[name] = np.real(plot[name]).astype(np.float64)
-        out.append(Waveforms(d, tmax=r.tmax))
+        out.append(_outcome(r, began, ended, lines, folder / f"r{i}.raw", proc.returncode))
     return out, proc.returncode
+
+
+_SESSION_IDS = itertools.count()
+_PROMPT = re.compile(r"^\s*ngspice \d+ -> ")
+
+
+class Session:
+    """One ngspice process kept for one circuit in one run folder: `ngspice -p` (pipe mode) reads its
+    commands from a pipe; the deck is sourced once (the models load once) and every run then sends its
+    own `alter`, `tran`, `write`, `destroy all` lines framed by echo markers, as in a batch deck's
+    `.control` list.  A run's output is the stretch between its markers; ngspice echoes each command
+    after its prompt ("ngspice 35 -> alter ..."), and those echo lines are dropped before the stretch is
+    read.  Measured here (ngspice 45, dfrtp_1): the deck with the kit's models loads in 5.7 s; a
+    deck error (a missing include) makes ngspice exit before the load marker; end of input ends it.
+
+    The process is started by procs.spawn (its own process group, killed by the kernel when the
+    thread that spawned it ends): Simulator spawns sessions from the thread that calls run(), and
+    reads and writes them from worker threads.  load_seconds: from the start to the load marker;
+    busy_seconds: the sum over runs of the time from sending a run to its end marker."""
+
+    def __init__(self, circuit: Circuit, folder: Path, ngspice: str):
+        self.circuit = circuit
+        self.folder = folder
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(_spiceinit(None))
+        self.deck = folder / f"deck{os.getpid()}-{id(self):x}.sp"
+        self.deck.write_text(circuit.render(""))
+        self.t0 = time.time()
+        try:
+            self.proc = procs.spawn([ngspice, "-p"], folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                    stderr=subprocess.STDOUT, text=True, bufsize=1, errors="replace")
+        except OSError as e:
+            raise SimError(f"ngspice {ngspice!r} could not be started in {folder}: {e}") from None
+        self.n = 0
+        self.sid = next(_SESSION_IDS)
+        self.last_used = 0
+        self.loaded = False
+        self.dead = False
+        self.load_seconds = 0.0
+        self.busy_seconds = 0.0
+        self.cpu_load = 0.0                 # CPU seconds of the process when the models had loaded
+        self.cpu_total = 0.0                # ... after its last run
+        self.runs = 0
+        self._send(f"set num_threads=1\nsource {self.deck.name}\necho {MARK} loaded")
+
+    def _send(self, text: str) -> bool:
+        try:
+            self.proc.stdin.write(text + "\n")
+            self.proc.stdin.flush()
+            return True
+        except (BrokenPipeError, OSError, ValueError):
+            self.dead = True
+            return False
+
+    def _read_until(self, marker: str):
+        """Lines up to the marker line (not included) and whether it came (False: ngspice ended)."""
+        lines = []
+        for line in self.proc.stdout:
+            if line.strip() == marker:
+                return lines, True
+            if not _PROMPT.match(line):
+                lines.append(line.rstrip("\n"))
+        self.dead = True
+        return lines, False
+
+    def wait_loaded(self):
+        if self.loaded:
+            return
+        lines, ok = self._read_until(f"{MARK} loaded")
+        if not ok:
+            rc = self.proc.wait()
+            tail = "\n".join(lines)[-2000:]
+            raise SimError(f"ngspice exited {rc} in {self.folder} before the first run of the deck "
+                           f"(an error of the deck, not of a run):\n{tail}")
+        self.loaded = True
+        self.load_seconds = time.time() - self.t0
+        self.cpu_load = _cpu_seconds(self.proc.pid)
+        self.cpu_total = self.cpu_load
+
+    def run_list(self, runs: list, on_result=None) -> list:
+        """Waveforms, _Failed or None (not reached: ngspice ended in an earlier run of the list) per run."""
+        self.wait_loaded()
+        out = []
+        for r in runs:
+            if self.dead:
+                out.append(None)
+                continue
+            k = self.n
+            self.n += 1
+            raw = self.folder / f"s{self.sid}r{k}.raw"
+            t = time.time()
+            ok = self._send(r.control(raw.name) + f"\necho {MARK} end {k}")
+            lines, ended = self._read_until(f"{MARK} end {k}") if ok else ([], False)
+            self.busy_seconds += time.time() - t
+            self.runs += 1
+            rc = None
+            if not ended:
+                rc = self.proc.wait()
+            out.append(_outcome(r, True, ended, lines, raw, rc))
+            raw.unlink(missing_ok=True)
+            if on_result is not None:
+                on_result(1)
+        if not self.dead:
+            self.cpu_total = _cpu_seconds(self.proc.pid) or self.cpu_total
+        return out
+
+    def close(self):
+        """End the process: `quit` and end of input, then SIGKILL to its group if it has not ended after
+        QUIT_POLLS polls."""
+        if self.proc.poll() is None:
+            self._send("quit")
+            try:
+                self.proc.stdin.close()
+            except OSError:
+                pass
+            for _ in range(QUIT_POLLS):
+                if self.proc.poll() is not None:
+                    break
+                time.sleep(0.01)
+            else:
+                procs._kill_group(self.proc)
+                self.proc.wait()
+        procs.unregister(self.proc)
+        self.dead = True
+        self.deck.unlink(missing_ok=True)
+
+
+QUIT_POLLS = 300            # polls of 10 ms for a session to end after quit, before it is killed
+# Placing runs on sessions weighs each run by the device lines of its deck and netlist (M, X, R, C: 148 for
+# dfrtp_1's extracted netlist, 19 for inv_1's) times its simulated nanoseconds, and a model load by
+# LOAD_WEIGHT of those units.  Measured on this machine (ngspice 45, one thread, run
+# tt_025C_1v80-20261217T173829Z-ff01a688): a load of the kit's models takes 5.7 s; dfrtp_1 runs took 0.86 s
+# on average and inv_1 runs 0.05 s, both about 0.0008 s per unit, so a load weighs about 7000 units.  The
+# weights only place runs; a wrong weight costs time, never a value.
+LOAD_WEIGHT = 7000.0
+# A session is opened for a circuit only while this call's runs of it come to at least this many loads'
+# weight per session: the load is then at most a third of a new session's first batch, and sessions
+# are kept for the later rounds (the constraint searches), which carry them much further.
+MIN_LOADS_CARRIED = 2
+MAX_SESSIONS = 3            # sessions a worker keeps (the least recently used one is ended first)
+
+
+_device_counts: dict = {}
+_CLK_TCK = os.sysconf("SC_CLK_TCK")
+
+
+def _cpu_seconds(pid: int) -> float:
+    """User and system CPU seconds of a live process (Linux /proc), 0.0 when it cannot be read."""
+    try:
+        stat = Path(f"/proc/{pid}/stat").read_text()
+        f = stat[stat.rindex(")") + 2:].split()
+        return (int(f[11]) + int(f[12])) / _CLK_TCK
+    except (OSError, ValueError, IndexError):
+        return 0.0
+
+
+def _devices(circuit: Circuit) -> int:
+    """Device lines (M, X, R, C) of the circuit's netlist and template, at least 1: the size a run's cost
+    grows with."""
+    k = circuit
+    if k not in _device_counts:
+        n = 0
+        net = dict(circuit.values).get("netlist")
+        texts = [(TEMPLATES / circuit.template).read_text() if (TEMPLATES / circuit.template).is_file() else ""]
+        if net and Path(net).is_file():
+            texts.append(Path(net).read_text(errors="replace"))
+        for t in texts:
+            n += sum(1 for ln in t.splitlines() if ln[:1].lower() in ("m", "x", "r", "c"))
+        _device_counts[k] = max(1, n)
+    return _device_counts[k]
+
+
+def _close_sessions(slots):
+    for slot in slots:
+        for sess in list(slot.values()):
+            sess.close()
+        slot.clear()
 
 
 class Simulator:
@@ -423,13 +555,20 @@ class Simulator:
     made), failures (runs returned as RunFailure)."""
 
     def __init__(self, workdir, cache_dir, workers: int = 0, ngspice: str = "ngspice", chunk: int = 24,
-                 progress=True, retries: int = 2, retry_tmax_factor: float = 4.0):
+                 progress=True, retries: int = 2, retry_tmax_factor: float = 4.0, backend: str = "local",
+                 scheduler: str | None = None, sessions: bool = True):
         if shutil.which(ngspice) is None:
             raise SimError(f"ngspice: {ngspice!r} not found on PATH")
         if not isinstance(retries, int) or retries < 0:
             raise SimError(f"retries must be a count >= 0, got {retries!r}")
         if not retry_tmax_factor > 1:
             raise SimError(f"retry_tmax_factor must be > 1, got {retry_tmax_factor!r}")
+        if backend not in ("local", "dask"):
+            raise SimError(f"backend must be local or dask, got {backend!r}")
+        if backend == "dask" and not scheduler:
+            raise SimError("backend dask needs the scheduler's address")
+        self.backend = backend
+        self.scheduler = scheduler
         self.workdir = Path(workdir)
         self.cache = Cache(cache_dir)
         self.workers = workers or cores()
@@ -442,6 +581,12 @@ class Simulator:
         self.processes = 0
         self.retries = 0
         self.failures = 0
+        self.sessions = sessions
+        self.on_result = None               # called with 1 for every transient ngspice finished (progress)
+        self._slots = [dict() for _ in range(self.workers)]
+        self._all_sessions: list = []
+        self._use = 0
+        self._finalizer = weakref.finalize(self, _close_sessions, self._slots)
 
     def attempt_run(self, run: Run, k: int) -> Run:
         """The run as attempt k makes it: k = 0 is the run itself; k >= 1 divides its tmax by
@@ -461,12 +606,14 @@ class Simulator:
         pending = []                        # (index, attempt)
         for i, r in enumerate(runs):
             r.key = run_key(r)
-            hit = self.cache.get(r.key)
+            hit = self.cache.get(r.key, what=r.tag)
             if hit is not None:
                 results[i] = Waveforms(hit, 1, r.tmax, r.key, cached=True)
             else:
                 pending.append((i, 0))
         n_cached = len(runs) - len(pending)
+        if n_cached:
+            self._on_result(n_cached)
         n_proc = n_tran = 0
         # Each process either raises or settles at least its first run, so the rounds are bounded:
         limit = len(runs) * (self.retries_allowed + 1) + 1
@@ -481,7 +628,7 @@ class Simulator:
             for i, k in sorted(pending, key=lambda p: (p[1], p[0])):
                 ar = self.attempt_run(runs[i], k)
                 if k > 0:
-                    hit = self.cache.get(ar.key)
+                    hit = self.cache.get(ar.key, what=ar.tag)
                     if hit is not None:
                         results[i] = Waveforms(hit, k + 1, ar.tmax, ar.key, cached=True)
                         continue
@@ -489,6 +636,13 @@ class Simulator:
             groups: dict = {}
             for j in jobs:
                 groups.setdefault(j[2].circuit, []).append(j)
+            if self.backend == "local" and self.sessions and jobs:
+                chunks, outs, spawned = self._run_sessions(groups)
+                n_proc += spawned
+                pending = []
+                n_tran += sum(1 for out, _ in outs for o in out if o is not None)
+                self._settle(chunks, outs, results, messages, tmaxes, pending, runs, label)
+                continue
             per = max(1, min(self.chunk, -(-len(jobs) // self.workers))) if jobs else 1
             chunks = [g[a:a + per] for g in groups.values() for a in range(0, len(g), per)]
             free = list(range(self.workers))
@@ -504,41 +658,153 @@ class Simulator:
                         free.append(slot)
 
             outs = []
-            if chunks:
+            if chunks and self.backend == "dask":
+                from .dask_backend import run_chunks
+                outs = run_chunks([[j[2] for j in c] for c in chunks], self.workdir, self.ngspice, self.scheduler)
+            elif chunks:
                 with ThreadPoolExecutor(max_workers=self.workers) as ex:
                     futs = [ex.submit(work, c) for c in chunks]
                     outs = [f.result() for f in futs]
             n_proc += len(chunks)
             pending = []
-            for chunk, (out, _rc) in zip(chunks, outs):
-                for (i, k, ar), o in zip(chunk, out):
-                    if o is None:                       # ngspice stopped before it: not an attempt
-                        pending.append((i, k))
-                        continue
-                    n_tran += 1
-                    if isinstance(o, Waveforms):
-                        o.attempt, o.key = k + 1, ar.key
-                        self.cache.put(ar.key, o)
-                        results[i] = o
-                        continue
-                    messages.setdefault(i, []).append(o.message)
-                    tmaxes.setdefault(i, []).append(ar.tmax)
-                    if k < self.retries_allowed:
-                        self.retries += 1
-                        pending.append((i, k + 1))
-                    else:
-                        results[i] = RunFailure(runs[i].tag, o.message, k + 1, tuple(tmaxes[i]),
-                                                tuple(messages[i]), runs[i].key)
-                        self.failures += 1
-                        if self.progress:
-                            first = o.message.splitlines()[0] if o.message else ""
-                            print(f"[sim] {label}: run {runs[i].tag} failed after {k + 1} attempt(s): {first}",
-                                  file=sys.stderr, flush=True)
+            n_tran += sum(1 for out, _ in outs for o in out if o is not None)
+            self._settle(chunks, outs, results, messages, tmaxes, pending, runs, label)
         self.transients += n_tran
         self.processes += n_proc
         if self.progress:
             n_fail = sum(isinstance(x, RunFailure) for x in results)
             n_retry = sum(len(v) for v in messages.values()) - n_fail
-            print(f"[sim] {label}: {len(runs)} transients, {n_cached} cached, {n_proc} ngspice processes, "
+            print(f"[sim] {label}: {len(runs)} transients, {n_cached} cached, {n_proc} ngspice processes started, "
                   f"{n_retry} retries, {n_fail} failed, {time.time() - t0:.1f} s", file=sys.stderr, flush=True)
         return results
+
+    def _settle(self, chunks, outs, results, messages, tmaxes, pending, runs, label):
+        """Put each finished attempt in its place: waveforms cached and returned, a failed attempt
+        retried or, after the last, returned as a RunFailure; a run not reached goes back to pending."""
+        for chunk, (out, _rc) in zip(chunks, outs):
+            for (i, k, ar), o in zip(chunk, out):
+                if o is None:                       # ngspice stopped before it: not an attempt
+                    pending.append((i, k))
+                    continue
+                if isinstance(o, Waveforms):
+                    o.attempt, o.key = k + 1, ar.key
+                    self.cache.put(ar.key, o, what=runs[i].tag)
+                    results[i] = o
+                    continue
+                messages.setdefault(i, []).append(o.message)
+                tmaxes.setdefault(i, []).append(ar.tmax)
+                if k < self.retries_allowed:
+                    self.retries += 1
+                    pending.append((i, k + 1))
+                else:
+                    results[i] = RunFailure(runs[i].tag, o.message, k + 1, tuple(tmaxes[i]),
+                                            tuple(messages[i]), runs[i].key)
+                    self.failures += 1
+                    if self.progress:
+                        first = o.message.splitlines()[0] if o.message else ""
+                        print(f"[sim] {label}: run {runs[i].tag} failed after {k + 1} attempt(s): {first}",
+                              file=sys.stderr, flush=True)
+
+    # ------------------------------------------------------------ sessions
+
+    def _run_sessions(self, groups: dict):
+        """Place the runs of this round on the workers' sessions and run them, one thread per worker.
+        Runs are placed one at a time on the worker where they would end soonest, a worker without a
+        session of that circuit paying LOAD_WEIGHT for the load (list scheduling with set-up costs), and
+        new sessions of a circuit are opened only while its runs in this call carry MIN_LOADS_CARRIED
+        loads' weight each: so the models load no more often than keeping the workers busy needs.  Returns (chunks: per
+        worker and circuit the (index, attempt, run) placed there, outcomes per chunk as _run_chunk
+        gives them, sessions started)."""
+        W = self.workers
+        slots = self._slots
+        for slot in slots:
+            for c, sess in list(slot.items()):
+                if sess.dead:
+                    sess.close()
+                    del slot[c]
+        work = [0.0] * W
+        opening = set()
+        assign = [dict() for _ in range(W)]
+        weight = {c: _devices(c) * 1e9 for c in groups}
+        for c, g in sorted(groups.items(), key=lambda kv: -weight[kv[0]] * sum(j[2].tstop for j in kv[1])):
+            total = weight[c] * sum(j[2].tstop for j in g)
+            have = sum(1 for w in range(W) if c in slots[w])
+            # a new session must carry at least MIN_LOADS_CARRIED loads' worth of this call's runs
+            new_allowed = max(1 if have == 0 else 0, int(total // (MIN_LOADS_CARRIED * LOAD_WEIGHT)) - have)
+            opened = 0
+            for j in g:
+                wr = weight[c] * j[2].tstop
+
+                def cost(w):
+                    has = c in slots[w] or (w, c) in opening
+                    if not has and opened >= new_allowed:
+                        return (float("inf"), w)
+                    return (work[w] + (0.0 if has else LOAD_WEIGHT) + wr, w)
+                best = min(range(W), key=cost)
+                if c not in slots[best] and (best, c) not in opening:
+                    opening.add((best, c))
+                    opened += 1
+                    work[best] += LOAD_WEIGHT
+                work[best] += wr
+                assign[best].setdefault(c, []).append(j)
+        spawned = 0
+        for w, c in sorted(opening, key=lambda x: x[0]):
+            slot = slots[w]
+            while len(slot) >= MAX_SESSIONS:
+                idle = [k for k in slot if k not in assign[w]]
+                if not idle:
+                    break
+                old = min(idle, key=lambda k: slot[k].last_used)
+                slot.pop(old).close()
+            sess = Session(c, self.workdir / f"w{w}", self.ngspice)
+            slot[c] = sess
+            self._all_sessions.append(sess)
+            spawned += 1
+        self._use += 1
+        for w in range(W):
+            for c in assign[w]:
+                slots[w][c].last_used = self._use
+
+        def work_slot(w):
+            return [(slots[w][c].run_list([j[2] for j in js], self._on_result), None)
+                    for c, js in assign[w].items()]
+
+        busy = [w for w in range(W) if assign[w]]
+        with ThreadPoolExecutor(max_workers=max(1, len(busy))) as ex:
+            futs = {w: ex.submit(work_slot, w) for w in busy}
+            got = {w: f.result() for w, f in futs.items()}
+        chunks, outs = [], []
+        for w in busy:
+            for (c, js), o in zip(assign[w].items(), got[w]):
+                chunks.append(js)
+                outs.append(o)
+        return chunks, outs, spawned
+
+    def _on_result(self, n=1):
+        hook = self.on_result
+        if hook is not None:
+            hook(n)
+
+    def model_load_share(self) -> dict:
+        """ngspice time in this simulator's sessions, as CPU seconds of the ngspice processes (user and
+        system, from /proc): up to the end of `source deck` (loading the models) and after it (running
+        transients); share = load / total.  CPU time, because the sessions load at the same time as others
+        run, and their wall-clock times are stretched by waiting for a core.  The wall-clock sums (start to
+        load marker; each run from sending it to its end marker) are given beside it."""
+        ss = self._all_sessions
+        load = sum(s.cpu_load for s in ss)
+        total = sum(max(s.cpu_total, s.cpu_load) for s in ss)
+        return {"sessions": len(ss), "load_seconds": load, "run_seconds": total - load,
+                "share": (load / total) if total > 0 else None,
+                "wall_load_seconds": sum(s.load_seconds for s in ss),
+                "wall_run_seconds": sum(s.busy_seconds for s in ss)}
+
+    def close(self):
+        """End every session (quit, then SIGKILL to its group if it lingers)."""
+        _close_sessions(self._slots)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()

@@ -1,10 +1,17 @@
-"""The spec file (TOML): cells, arcs, corner, criteria, bisection, grids, limits.
+"""The spec file (TOML): cells, arcs, corner, criteria, bisection, search, grids, limits, outputs.
 
-Bad input raises SpecError naming the key, before anything is written.
+Bad input raises SpecError naming the key (and the text it could not read), before anything is written.
+Only the sections and keys of SCHEMA are accepted: an unknown section is refused by its name first
+(`[simulaton]: unknown section`); an unknown key is refused by its name (`criteria.pushot_fraction:
+unknown key`), in place of the "missing" error of a key of the same table, or else after the values
+are checked.  Output paths (output.liberty, output.reports) are relative to the spec file's own folder.
 """
 from __future__ import annotations
 
+import hashlib
+import math
 import os
+import re
 import shutil
 import tomllib
 from dataclasses import dataclass, field
@@ -26,10 +33,50 @@ CRITERIA = {"setup": ("pushout", "pass_fail"), "hold": ("pushout", "pass_fail"),
             "min_pulse_width": ("pass_fail",)}
 STUDY_LOADS = ("smallest", "mid")
 TOOLS = ("ngspice", "magic", "netgen", "sta", "yosys")
+# [search]: the constraint search's settings, parsed and checked here and kept on the Spec (search_method,
+# search_compare, bracket_half_width, widen_factor, widen_times).  Inside [search] method is required and
+# the other keys default to these; without [search], every key takes its default.
+SEARCH_METHODS = ("itp", "bisection")
+SEARCH_COMPARE = ("bisection", "none")
+SEARCH_DEFAULTS = {"method": "itp", "compare": "bisection", "bracket_half_width": "10ps", "widen_factor": 4,
+                   "widen_times": 3}
+
+# Every section a spec may have and the keys of each: what spec/tt.toml and spec/ss.toml use, plus the
+# optional parts ([criterion_study], [search], grids.override.<template>, kit_gate.class_bound.<class>).
+SCHEMA = {
+    "kit": ("pdk", "library", "corner", "models", "model_section", "temperature", "vdd"),
+    "output": ("library_name", "liberty", "reports"),
+    "layout": ("stress_parameters",),
+    "simulation": ("tstep", "tmax", "workers"),
+    "bisection": ("resolution", "max_iterations"),
+    "search": tuple(SEARCH_DEFAULTS),
+    "constraint_runs": ("output_load", "output_load_reason"),
+    "criteria": tuple(CRITERIA) + ("pushout_fraction", "pushout_reason", "glitch_fraction", "glitch_reason"),
+    "criterion_study": ("fractions", "loads"),
+    "grids": ("delay", "constraint", "pulse_width", "override"),
+    "pulse_width": ("rail_fraction",),
+    "limits": ("max_transition",),
+    "kit_gate": ("median_rel_error", "class_bound"),
+    "sta": ("clock_period", "clock_transition", "input_transition", "reset_input_delay", "output_load"),
+    "timed_path": ("wire_load", "clock_transition", "tolerance"),
+}
+OPTIONAL_SECTIONS = ("criterion_study", "search")
+TOP_KEYS = ("title",)                                   # plain keys before the first section
+ARRAYS = {"cell": ("name", "kind", "arcs")}             # [[cell]]
+# tables of named tables: grids.override.<template> and kit_gate.class_bound.<class>
+NAMED = {("grids", "override"): ("index_1", "index_2"), ("kit_gate", "class_bound"): ("bound", "reason")}
 
 
 class SpecError(ValueError):
     pass
+
+
+class _Missing(SpecError):
+    """A required key is not there (load() may name an unknown key of the same table instead)."""
+
+    def __init__(self, key: str, table: str, message: str):
+        super().__init__(message)
+        self.key, self.table = key, table
 
 
 @dataclass
@@ -49,11 +96,11 @@ class Spec:
     corner: str
     models: Path
     model_section: str
-    temperature: float
+    temperature: float      # degrees C
     vdd: float
     library_name: str
-    liberty_out: Path
-    reports: Path
+    liberty_out: Path       # absolute: output.liberty from the spec file's folder
+    reports: Path           # absolute: output.reports from the spec file's folder
     tstep: float            # s
     tmax: float             # s
     workers: int
@@ -76,6 +123,12 @@ class Spec:
     cells: list[CellSpec] = field(default_factory=list)
     study: dict = field(default_factory=dict)       # [criterion_study]: fractions, loads
     stress_parameters: bool = True                  # [layout] extracted MOSFETs carry sa, sb, sd
+    search_method: str = "itp"                      # [search] method: "itp" or "bisection"
+    search_compare: str = "bisection"               # [search] compare: "bisection" or "none"
+    bracket_half_width: float = 10e-12              # [search] s
+    widen_factor: float = 4.0                       # [search] a number > 1
+    widen_times: int = 3                            # [search] a count >= 0
+    sha256: str = ""                                # of the spec file's bytes as read by load()
 
     @property
     def kit_dir(self) -> Path:
@@ -103,31 +156,101 @@ class Spec:
         raise KeyError(name)
 
 
+# ------------------------------------------------------------------------------------------------
+# the layout of the file: sections, keys, tables
+
+def _check_layout(raw: dict) -> dict[str, list[str]]:
+    """Refuse unknown sections and tables where a value belongs (and values where a table belongs) at
+    once; return the unknown keys, {table: [dotted key, ...]} in the file's order, for load() to name."""
+    unknown: dict[str, list[str]] = {}
+
+    def keys_of(table: dict, name: str, allowed) -> None:
+        for k in table:
+            if k not in allowed:
+                unknown.setdefault(name, []).append(f"{name}.{k}")
+
+    for sec, v in raw.items():
+        if sec in TOP_KEYS:
+            if not isinstance(v, str):
+                raise SpecError(f"{sec}: {v!r} must be a string")
+        elif sec in ARRAYS:
+            if not isinstance(v, list) or not all(isinstance(c, dict) for c in v):
+                raise SpecError(f"{sec}: must be an array of tables ([[{sec}]]), got {v!r}")
+            for i, c in enumerate(v):
+                keys_of(c, f"{sec}[{i}]", ARRAYS[sec])
+        elif sec in SCHEMA:
+            if not isinstance(v, dict):
+                raise SpecError(f"{sec}: {v!r} must be a section [{sec}]")
+            keys_of(v, sec, SCHEMA[sec])
+            for (s, sub), inner in NAMED.items():
+                if s != sec or sub not in v:
+                    continue
+                if not isinstance(v[sub], dict):
+                    raise SpecError(f"{sec}.{sub}: {v[sub]!r} must be a table of tables [{sec}.{sub}.<name>]")
+                for name, t in v[sub].items():
+                    if not isinstance(t, dict):
+                        raise SpecError(f"{sec}.{sub}.{name}: {t!r} must be a table [{sec}.{sub}.{name}]")
+                    keys_of(t, f"{sec}.{sub}.{name}", inner)
+        elif isinstance(v, dict) or (isinstance(v, list) and v and all(isinstance(c, dict) for c in v)):
+            brackets = f"[{sec}]" if isinstance(v, dict) else f"[[{sec}]]"
+            raise SpecError(f"{brackets}: unknown section; the sections are "
+                            f"{', '.join([f'[{s}]' for s in SCHEMA] + [f'[[{a}]]' for a in ARRAYS])}")
+        else:
+            raise SpecError(f"{sec}: unknown key; known keys outside the sections: {', '.join(TOP_KEYS)}")
+    return unknown
+
+
+def _unknown_message(key: str) -> str:
+    table = key.rsplit(".", 1)[0]
+    if "[" in table:
+        known = ARRAYS[table.split("[")[0]]
+    elif table in SCHEMA:
+        known = SCHEMA[table]
+    else:                                               # grids.override.<t>, kit_gate.class_bound.<c>
+        s, sub, _ = table.split(".", 2)
+        known = NAMED[(s, sub)]
+    return f"{key}: unknown key; the keys of {table} are {', '.join(known)}"
+
+
+# ------------------------------------------------------------------------------------------------
+# values
+
 def _get(d: dict, dotted: str):
     cur = d
-    for part in dotted.split("."):
+    parts = dotted.split(".")
+    for n, part in enumerate(parts):
         if not isinstance(cur, dict) or part not in cur:
-            raise SpecError(f"{dotted}: missing")
+            table = ".".join(parts[:n]) if n else ""
+            if n == 0 and len(parts) > 1:
+                raise _Missing(dotted, part, f"[{part}]: missing section (needed for {dotted})")
+            raise _Missing(dotted, table, f"{dotted}: missing")
         cur = cur[part]
     return cur
 
 
-def _q(d: dict, dotted: str, base: str) -> float:
+def _number(v) -> bool:
+    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+
+
+def _quantity(text, base: str, key: str, minimum: float | None = 0.0, strict: bool = True) -> float:
+    """A quantity with its unit, refused with the key and the text when it cannot be read or is not
+    above `minimum` (strict) or at least `minimum` (not strict)."""
     try:
-        return parse_quantity(_get(d, dotted), base, dotted)
+        v = parse_quantity(text, base, key)
     except UnitError as e:
         raise SpecError(str(e)) from None
+    if minimum is not None and not (v > minimum if strict else v >= minimum):
+        raise SpecError(f"{key}: {text!r} must be {'>' if strict else '>='} {minimum:g} {base}")
+    return v
 
 
-def _pos(value: float, key: str) -> float:
-    if not value > 0:
-        raise SpecError(f"{key}: must be > 0, got {value!r}")
-    return value
+def _q(d: dict, dotted: str, base: str, minimum: float | None = None, strict: bool = True) -> float:
+    return _quantity(_get(d, dotted), base, dotted, minimum, strict)
 
 
 def _fraction(raw: dict, key: str) -> float:
     v = _get(raw, key)
-    if isinstance(v, bool) or not isinstance(v, (int, float)) or not 0 < v < 1:
+    if not _number(v) or not 0 < v < 1:
         raise SpecError(f"{key}: {v!r} must be a fraction between 0 and 1")
     return float(v)
 
@@ -137,6 +260,62 @@ def _reason(raw: dict, key: str) -> str:
     if not isinstance(v, str) or not v.strip():
         raise SpecError(f"{key}: the physical reason for this choice must be stated")
     return " ".join(v.split())
+
+
+def _name(raw: dict, key: str) -> str:
+    v = _get(raw, key)
+    if not isinstance(v, str) or not v.strip():
+        raise SpecError(f"{key}: {v!r} must be a non-empty string")
+    return v
+
+
+def _count(v, key: str, minimum: int, what: str = "") -> int:
+    if not isinstance(v, int) or isinstance(v, bool) or v < minimum:
+        raise SpecError(f"{key}: {v!r} must be a count >= {minimum}{what}")
+    return v
+
+
+_TEMP = re.compile(r"^\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(C)?\s*$")
+
+
+def parse_temperature(v, key: str = "kit.temperature") -> float:
+    """Degrees C from a plain number (25), a number string ("25") or a quantity in degrees C ("25C",
+    "25 C", "-40C"); anything else is a SpecError naming the key and the text."""
+    if _number(v):
+        t = float(v)
+    elif isinstance(v, str) and (m := _TEMP.match(v)):
+        t = float(m.group(1))
+    else:
+        raise SpecError(f"{key}: cannot read {v!r} as a temperature in degrees C; write it as 25, \"25\" or \"25C\"")
+    if not math.isfinite(t) or t < -273.15:
+        raise SpecError(f"{key}: {v!r} is not a temperature in degrees C (below absolute zero or not finite)")
+    return t
+
+
+def _out_path(raw: dict, key: str, spec_path: Path) -> Path:
+    """An output path: absolute as given, else from the spec file's own folder."""
+    p = Path(_name(raw, key))
+    return p if p.is_absolute() else (spec_path.resolve().parent / p).resolve()
+
+
+def _search(raw: dict) -> dict:
+    """[search]: method (required when the section is given), compare, bracket_half_width, widen_factor,
+    widen_times; without the section, every default (method "itp")."""
+    s = raw.get("search")
+    got = dict(SEARCH_DEFAULTS)
+    if s is not None:
+        got["method"] = _get(raw, "search.method")
+        got.update({k: v for k, v in s.items() if k != "method"})
+    if got["method"] not in SEARCH_METHODS:
+        raise SpecError(f"search.method: {got['method']!r} is not one of {', '.join(SEARCH_METHODS)}")
+    if got["compare"] not in SEARCH_COMPARE:
+        raise SpecError(f"search.compare: {got['compare']!r} is not one of {', '.join(SEARCH_COMPARE)}")
+    half = _quantity(got["bracket_half_width"], "s", "search.bracket_half_width", 0.0)
+    f = got["widen_factor"]
+    if not _number(f) or not f > 1:
+        raise SpecError(f"search.widen_factor: {f!r} must be a number > 1")
+    return {"search_method": got["method"], "search_compare": got["compare"], "bracket_half_width": half,
+            "widen_factor": float(f), "widen_times": _count(got["widen_times"], "search.widen_times", 0)}
 
 
 def check_tools(tools=TOOLS):
@@ -151,11 +330,30 @@ def load(path, *, env=None, check_kit=True, tools=TOOLS) -> Spec:
     path = Path(path)
     if not path.is_file():
         raise SpecError(f"spec: no such file {path}")
+    data = path.read_bytes()
     try:
-        raw = tomllib.loads(path.read_text())
+        raw = tomllib.loads(data.decode("utf-8"))
+    except UnicodeDecodeError as e:
+        raise SpecError(f"spec: {path} is not UTF-8 text: {e}") from None
     except tomllib.TOMLDecodeError as e:
         raise SpecError(f"spec: {path} is not valid TOML: {e}") from None
+    unknown = _check_layout(raw)
+    try:
+        spec = _read(raw, path, env, check_kit)
+    except _Missing as e:
+        near = unknown.get(e.table)
+        if near:
+            raise SpecError(f"{_unknown_message(near[0])} ({e.key}: missing)") from None
+        raise SpecError(str(e)) from None
+    for keys in unknown.values():
+        raise SpecError(_unknown_message(keys[0]))
+    spec.sha256 = hashlib.sha256(data).hexdigest()
+    if tools:
+        check_tools(tools)
+    return spec
 
+
+def _read(raw: dict, path: Path, env, check_kit: bool) -> Spec:
     pdk_root = env.get("PDK_ROOT")
     if not pdk_root:
         raise SpecError("PDK_ROOT: not set; it must name the folder that holds the kit")
@@ -168,11 +366,18 @@ def load(path, *, env=None, check_kit=True, tools=TOOLS) -> Spec:
         raise SpecError(f"kit.pdk: {pdk!r} is not a kit name")
     if check_kit and not (pdk_root / pdk).is_dir():
         raise SpecError(f"kit.pdk: {pdk!r} is not a kit under $PDK_ROOT")
-    library = _get(raw, "kit.library")
-    corner = _get(raw, "kit.corner")
-    models = pdk_root / pdk / _get(raw, "kit.models")
-    temperature = float(_get(raw, "kit.temperature"))
-    vdd = _q(raw, "kit.vdd", "V")
+    library = _name(raw, "kit.library")
+    if "/" in library:
+        raise SpecError(f"kit.library: {library!r} is not a library name")
+    if check_kit and not (pdk_root / pdk / "libs.ref" / library).is_dir():
+        raise SpecError(f"kit.library: {library!r} is not a library of the kit {pdk}")
+    corner = _name(raw, "kit.corner")
+    if "/" in corner:
+        raise SpecError(f"kit.corner: {corner!r} is not a corner name")
+    models = pdk_root / pdk / _name(raw, "kit.models")
+    model_section = _name(raw, "kit.model_section")
+    temperature = parse_temperature(_get(raw, "kit.temperature"))
+    vdd = _q(raw, "kit.vdd", "V", 0.0)
 
     criteria = {}
     for k, allowed in CRITERIA.items():
@@ -188,34 +393,34 @@ def load(path, *, env=None, check_kit=True, tools=TOOLS) -> Spec:
     study = {}
     if "criterion_study" in raw:
         fr = _get(raw, "criterion_study.fractions")
-        if (not isinstance(fr, list) or not fr
-                or not all(isinstance(x, (int, float)) and not isinstance(x, bool) and 0 < x < 1 for x in fr)):
+        if not isinstance(fr, list) or not fr or not all(_number(x) and 0 < x < 1 for x in fr):
             raise SpecError(f"criterion_study.fractions: {fr!r} must be a list of fractions between 0 and 1")
         loads = _get(raw, "criterion_study.loads")
         if not isinstance(loads, list) or not loads or any(x not in STUDY_LOADS for x in loads):
             raise SpecError(f"criterion_study.loads: {loads!r} must be a list of {', '.join(STUDY_LOADS)}")
         study = {"fractions": [float(x) for x in fr], "loads": list(loads)}
 
-    resolution = _pos(_q(raw, "bisection.resolution", "s"), "bisection.resolution")
-    max_it = _get(raw, "bisection.max_iterations")
-    if not isinstance(max_it, int) or isinstance(max_it, bool) or max_it < 1:
-        raise SpecError(f"bisection.max_iterations: {max_it!r} must be a count >= 1")
+    resolution = _q(raw, "bisection.resolution", "s", 0.0)
+    max_it = _count(_get(raw, "bisection.max_iterations"), "bisection.max_iterations", 1)
+    search = _search(raw)
 
-    workers = _get(raw, "simulation.workers")
-    if not isinstance(workers, int) or workers < 0:
-        raise SpecError(f"simulation.workers: {workers!r} must be a count >= 0 (0: one per core)")
+    workers = _count(_get(raw, "simulation.workers"), "simulation.workers", 0, " (0: one per core)")
 
     grids = dict(_get(raw, "grids"))
     for k in ("delay", "constraint", "pulse_width"):
-        if k not in grids or not isinstance(grids[k], str):
-            raise SpecError(f"grids.{k}: missing (the name of the kit template the grid comes from)")
+        if k not in grids:
+            raise _Missing(f"grids.{k}", "grids",
+                           f"grids.{k}: missing (the name of the kit template the grid comes from)")
+        if not isinstance(grids[k], str) or not grids[k]:
+            raise SpecError(f"grids.{k}: {grids[k]!r} must be the name of the kit template the grid comes from")
     overrides = {}
     for tmpl, ov in (grids.pop("override", None) or {}).items():
         # an optional grid given in the spec instead of the kit's, per template
         if tmpl not in (grids["delay"], grids["constraint"], grids["pulse_width"]):
             raise SpecError(f"grids.override.{tmpl}: not one of the spec's templates")
-        if not isinstance(ov, dict) or "index_1" not in ov:
-            raise SpecError(f"grids.override.{tmpl}: needs index_1")
+        if "index_1" not in ov:
+            raise _Missing(f"grids.override.{tmpl}.index_1", f"grids.override.{tmpl}",
+                           f"grids.override.{tmpl}: needs index_1")
         got = {}
         for ax in ("index_1", "index_2"):
             if ax not in ov:
@@ -224,12 +429,7 @@ def load(path, *, env=None, check_kit=True, tools=TOOLS) -> Spec:
             if not isinstance(vals, list) or len(vals) < 2:
                 raise SpecError(f"grids.override.{tmpl}.{ax}: needs a list of at least two quantities")
             base = "F" if (ax == "index_2" and tmpl == grids["delay"]) else "s"
-            xs = []
-            for n, v in enumerate(vals):
-                try:
-                    xs.append(parse_quantity(v, base, f"grids.override.{tmpl}.{ax}[{n}]"))
-                except UnitError as e:
-                    raise SpecError(str(e)) from None
+            xs = [_quantity(v, base, f"grids.override.{tmpl}.{ax}[{n}]", None) for n, v in enumerate(vals)]
             if any(b <= a for a, b in zip(xs, xs[1:])):
                 raise SpecError(f"grids.override.{tmpl}.{ax}: the grid does not increase: {vals}")
             if xs[0] <= 0:
@@ -238,24 +438,31 @@ def load(path, *, env=None, check_kit=True, tools=TOOLS) -> Spec:
         overrides[tmpl] = got
     grids["override"] = overrides
 
-    gate = _get(raw, "kit_gate")
-    bound = gate.get("median_rel_error")
-    if not isinstance(bound, (int, float)) or not 0 < bound <= 0.10:
+    bound = _get(raw, "kit_gate.median_rel_error")
+    if not _number(bound) or not 0 < bound <= 0.10:
         raise SpecError(f"kit_gate.median_rel_error: {bound!r} must be in (0, 0.10]")
     class_bounds = {}
-    for cls, v in (gate.get("class_bound") or {}).items():
-        if not isinstance(v, dict) or "bound" not in v or not str(v.get("reason", "")).strip():
-            raise SpecError(f"kit_gate.class_bound.{cls}: needs bound and a measured reason")
-        if not 0 < v["bound"] <= 0.20:
-            raise SpecError(f"kit_gate.class_bound.{cls}: {v['bound']!r} exceeds 0.20")
-        class_bounds[cls] = (float(v["bound"]), v["reason"])
+    given = raw["kit_gate"].get("class_bound") or {}
+    if given:
+        from .kitgate import CLASSES
+    for cls, v in given.items():
+        key = f"kit_gate.class_bound.{cls}"
+        if cls not in CLASSES:
+            raise SpecError(f"{key}: unknown class {cls!r}; the classes are {', '.join(CLASSES)}")
+        if "bound" not in v or not isinstance(v.get("reason"), str) or not v["reason"].strip():
+            raise _Missing(f"{key}.{'bound' if 'bound' not in v else 'reason'}", key,
+                           f"{key}: needs bound and a measured reason")
+        b = v["bound"]
+        if not _number(b) or not 0 < b <= 0.20:
+            raise SpecError(f"{key}.bound: {b!r} must be a number in (0, 0.20]")
+        class_bounds[cls] = (float(b), v["reason"])
 
-    sta = {k: _q(raw, f"sta.{k}", "s") for k in ("clock_period", "clock_transition", "input_transition",
-                                                  "reset_input_delay")}
-    sta["output_load"] = _q(raw, "sta.output_load", "F")
-    timed_path = {"wire_load": _q(raw, "timed_path.wire_load", "F"),
-                  "clock_transition": _q(raw, "timed_path.clock_transition", "s"),
-                  "tolerance": float(_get(raw, "timed_path.tolerance"))}
+    sta = {k: _q(raw, f"sta.{k}", "s", 0.0) for k in ("clock_period", "clock_transition", "input_transition")}
+    sta["reset_input_delay"] = _q(raw, "sta.reset_input_delay", "s", 0.0, strict=False)
+    sta["output_load"] = _q(raw, "sta.output_load", "F", 0.0, strict=False)
+    timed_path = {"wire_load": _q(raw, "timed_path.wire_load", "F", 0.0, strict=False),
+                  "clock_transition": _q(raw, "timed_path.clock_transition", "s", 0.0),
+                  "tolerance": _fraction(raw, "timed_path.tolerance")}
 
     stress = _get(raw, "layout.stress_parameters")
     if not isinstance(stress, bool):
@@ -267,18 +474,21 @@ def load(path, *, env=None, check_kit=True, tools=TOOLS) -> Spec:
     if not isinstance(raw_cells, list) or not raw_cells:
         raise SpecError("cell: at least one [[cell]] is needed")
     for i, c in enumerate(raw_cells):
-        name = c.get("name")
-        if name not in SUPPORTED:
+        for k in ARRAYS["cell"]:
+            if k not in c:
+                raise _Missing(f"cell[{i}].{k}", f"cell[{i}]", f"cell[{i}].{k}: missing")
+        name = c["name"]
+        if not isinstance(name, str) or name not in SUPPORTED:
             raise SpecError(f"cell[{i}].name: unknown cell {name!r}; known: {', '.join(sorted(SUPPORTED))}")
         if name in seen:
             raise SpecError(f"cell[{i}].name: {name} given twice")
         seen.add(name)
         kind, allowed = SUPPORTED[name]
-        if c.get("kind") != kind:
-            raise SpecError(f"cell[{i}].kind: {c.get('kind')!r}; {name} is of kind {kind!r}")
-        arcs = c.get("arcs")
-        if not isinstance(arcs, list) or not arcs:
-            raise SpecError(f"cell[{i}].arcs: missing")
+        if c["kind"] != kind:
+            raise SpecError(f"cell[{i}].kind: {c['kind']!r}; {name} is of kind {kind!r}")
+        arcs = c["arcs"]
+        if not isinstance(arcs, list) or not arcs or not all(isinstance(a, str) for a in arcs):
+            raise SpecError(f"cell[{i}].arcs: {arcs!r} must be a list of arc names")
         bad = [a for a in arcs if a not in allowed]
         if bad:
             raise SpecError(f"cell[{i}].arcs: unknown arc {bad[0]!r} for {name}")
@@ -286,19 +496,19 @@ def load(path, *, env=None, check_kit=True, tools=TOOLS) -> Spec:
 
     spec = Spec(
         path=path, raw=raw, pdk_root=pdk_root, pdk=pdk, library=library, corner=corner, models=models,
-        model_section=_get(raw, "kit.model_section"), temperature=temperature, vdd=vdd,
-        library_name=_get(raw, "output.library_name"), liberty_out=Path(_get(raw, "output.liberty")),
-        reports=Path(_get(raw, "output.reports")),
-        tstep=_pos(_q(raw, "simulation.tstep", "s"), "simulation.tstep"),
-        tmax=_pos(_q(raw, "simulation.tmax", "s"), "simulation.tmax"),
+        model_section=model_section, temperature=temperature, vdd=vdd,
+        library_name=_name(raw, "output.library_name"), liberty_out=_out_path(raw, "output.liberty", path),
+        reports=_out_path(raw, "output.reports", path),
+        tstep=_q(raw, "simulation.tstep", "s", 0.0),
+        tmax=_q(raw, "simulation.tmax", "s", 0.0),
         workers=workers, resolution=resolution, max_iterations=max_it,
-        constraint_load=_pos(_q(raw, "constraint_runs.output_load", "F"), "constraint_runs.output_load"),
+        constraint_load=_q(raw, "constraint_runs.output_load", "F", 0.0),
         pushout_fraction=frac, pushout_reason=reason, glitch_fraction=glitch, glitch_reason=glitch_reason,
         constraint_load_reason=load_reason, criteria=criteria, study=study, stress_parameters=stress,
-        grids=grids, rail_fraction=float(_get(raw, "pulse_width.rail_fraction")),
-        max_transition=_pos(_q(raw, "limits.max_transition", "s"), "limits.max_transition"),
+        grids=grids, rail_fraction=_fraction(raw, "pulse_width.rail_fraction"),
+        max_transition=_q(raw, "limits.max_transition", "s", 0.0),
         kit_median_bound=float(bound), kit_class_bounds=class_bounds, sta=sta, timed_path=timed_path,
-        cells=cells,
+        cells=cells, **search,
     )
     if check_kit:
         if not spec.kit_liberty.is_file():
@@ -308,6 +518,4 @@ def load(path, *, env=None, check_kit=True, tools=TOOLS) -> Spec:
         for c in cells:
             if not spec.mag(c.name).is_file():
                 raise SpecError(f"cell: no layout {c.name}.mag in the kit")
-    if tools:
-        check_tools(tools)
     return spec

@@ -77,6 +77,9 @@ def plans(spec) -> list[tuple]:
                 spec, criteria=row["criteria"], constraint_load=load,
                 pushout_fraction=f if f is not None else spec.pushout_fraction,
                 glitch_fraction=f if f is not None else spec.glitch_fraction,
+                # plain bisection: the committed study was made with it (before the interpolating search)
+                # and its test re-bisects a sample of it
+                search_method="bisection",
                 cells=[CellSpec(c.name, c.kind, [a for a in c.arcs if a in CLASSES]) for c in flops])
             out.append((row, lname, load, sp))
     return out
@@ -119,7 +122,10 @@ def main_study(spec, build: Path | None = None, workers: int | None = None, out:
                        stress=spec.stress_parameters)
     sim = Simulator(build / "runs", build / "cache", workers if workers is not None else spec.workers)
     name = "study-" + run_name(spec)
-    res = run_study(spec, nets, sim)
+    try:
+        res = run_study(spec, nets, sim)
+    finally:
+        sim.close()
     d = {"run": name, "spec": spec.path.name, "wall_seconds": round(time.time() - t0, 1),
          "transients": sim.transients, "cache_hits": sim.cache.hits,
          "stress_parameters": spec.stress_parameters,
@@ -129,7 +135,7 @@ def main_study(spec, build: Path | None = None, workers: int | None = None, out:
                   "Q load index); per class, the median relative error against the kit and the median "
                   "difference ours - kit."),
          **res}
-    folder = Path(out or ROOT / spec.reports)
+    folder = Path(out or spec.reports)
     folder.mkdir(parents=True, exist_ok=True)
     p = folder / f"{spec.corner}_criterion_study.json"
     p.write_text(json.dumps(d, indent=1) + "\n")

@@ -16,11 +16,31 @@ class UnmetError(ValueError):
     pass
 
 
-def rows(manifest: Path = MANIFEST, root: Path = ROOT) -> list[tuple[str, str]]:
+def _manifest(manifest: Path) -> dict:
     try:
-        m = tomllib.loads(Path(manifest).read_text())
+        return tomllib.loads(Path(manifest).read_text())
     except (OSError, tomllib.TOMLDecodeError) as e:
         raise UnmetError(f"{manifest}: cannot read the manifest: {e}") from None
+
+
+def summary_files(manifest: Path = MANIFEST, root: Path = ROOT) -> list[Path]:
+    """The run summaries the manifest lists ([summaries] files), as absolute paths."""
+    files = _manifest(manifest).get("summaries", {}).get("files")
+    if not files:
+        raise UnmetError(f"{manifest}: [summaries] files missing")
+    return [(Path(root) / f).resolve() for f in files]
+
+
+def listed(summary: Path, manifest: Path = MANIFEST, root: Path = ROOT) -> bool:
+    """True when `summary` is one of the run summaries the manifest lists (UNMET.md is built from it)."""
+    return Path(summary).resolve() in summary_files(manifest, root)
+
+
+def rows(manifest: Path = MANIFEST, root: Path = ROOT, summaries: dict | None = None) -> list[tuple[str, str]]:
+    """The rows of UNMET.md.  summaries: {path: run summary (dict)} read instead of the file at that path
+    (the main job passes the summary it is about to write, so that UNMET.md goes with it)."""
+    given = {Path(k).resolve(): v for k, v in (summaries or {}).items()}
+    m = _manifest(manifest)
     out = []
     items = m.get("item")
     if not isinstance(items, list) or not items:
@@ -36,10 +56,13 @@ def rows(manifest: Path = MANIFEST, root: Path = ROOT) -> list[tuple[str, str]]:
     files = m.get("summaries", {}).get("files")
     if not files:
         raise UnmetError(f"{manifest}: [summaries] files missing")
+    extra = sorted(str(k) for k in set(given) - {(Path(root) / f).resolve() for f in files})
+    if extra:
+        raise UnmetError(f"{manifest}: run summaries given that the manifest does not list: {', '.join(extra)}")
     for f in files:
         p = root / f
         try:
-            s = json.loads(p.read_text())
+            s = given[p.resolve()] if p.resolve() in given else json.loads(p.read_text())
         except (OSError, json.JSONDecodeError) as e:
             raise UnmetError(f"{p}: cannot read the run summary: {e}") from None
         for k in ("misses", "run", "corner", "measured_classes", "cell_classes"):
@@ -57,6 +80,46 @@ def rows(manifest: Path = MANIFEST, root: Path = ROOT) -> list[tuple[str, str]]:
         for miss in s["misses"]:
             out.append((f"arc {miss['item']} ({s['corner']})",
                         f"left out of the library: {miss['reason']} (run {s['run']})"))
+        out += figure_rows(s, p)
+    return out
+
+
+def figure_rows(s: dict, path) -> list[tuple[str, str]]:
+    """The job's own figures against the issue's targets: transients per constraint point (at most 6),
+    every value within the resolution of plain bisection's, and the share of ngspice time spent loading
+    models (at most 5 %).  A summary without them is an error (the check cannot run), never a pass."""
+    from .report import TARGET_MODEL_LOAD_SHARE, TARGET_TRANSIENTS_PER_POINT
+    for k in ("search", "model_load"):
+        if k not in s or s[k] is None:
+            raise UnmetError(f"{path}: run summary lacks {k}")
+    out = []
+    st, run = s["search"], s["run"]
+    tpp = st.get("transients_per_point")
+    if tpp is None:
+        raise UnmetError(f"{path}: run summary's search lacks transients_per_point")
+    if tpp > TARGET_TRANSIENTS_PER_POINT:
+        by = ", ".join(f"{a} {v:.2f}" for a, v in st["transients_per_point_by_arc"].items())
+        out.append((f"figure: transients per constraint point ({s['corner']})",
+                    f"{tpp:.2f} on average with the {st['method']} search > {TARGET_TRANSIENTS_PER_POINT:g} "
+                    f"(per arc: {by}) (run {run})"))
+    c = st.get("compare")
+    if not c:
+        out.append((f"figure: searches side by side ({s['corner']})",
+                    f"the run did not compare its search with plain bisection (run {run})"))
+    elif c["max_abs_diff_s"] is None or c["max_abs_diff_s"] > c["resolution_s"] * (1 + 1e-9):
+        md = c["max_abs_diff_s"]
+        out.append((f"figure: search against plain bisection ({s['corner']})",
+                    ("no point was searched by both" if md is None else
+                     f"largest difference {md * 1e12:.3f} ps > the resolution {c['resolution_s'] * 1e12:.1f} ps")
+                    + f" (run {run})"))
+    share = s["model_load"].get("share")
+    if share is None:
+        out.append((f"figure: model-load share ({s['corner']})",
+                    f"not measured: no kept ngspice session in the run (run {run})"))
+    elif share > TARGET_MODEL_LOAD_SHARE:
+        out.append((f"figure: model-load share ({s['corner']})",
+                    f"{share * 100:.1f} % of ngspice time spent loading models > "
+                    f"{TARGET_MODEL_LOAD_SHARE * 100:.0f} % (run {run})"))
     return out
 
 

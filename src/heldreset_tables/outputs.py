@@ -1,0 +1,326 @@
+"""What a run writes, and how: its output folders, the build folder's lock, and the output set.
+
+The library, the ungated library, the report (.md), its summary (.json), the report's figures and, when
+the summary is one that unmet_manifest.toml lists, UNMET.md are one set: each is written to a temporary
+sibling first (libraries are read back there before they replace anything), then all are put in place;
+if a step fails, every file of the set is left as it was (old files are restored from backups if a
+rename fails midway).  A set whose values equal those of the files in place is not written at all
+(`publish`): both libraries byte-identical and the summary equal after removing VOLATILE_KEYS.
+"""
+from __future__ import annotations
+
+import errno
+import fcntl
+import filecmp
+import json
+import os
+import shutil
+import stat
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Callable, Iterable, Union
+
+# Top-level keys of the run summary that describe the run, not its values: the run's name, its wall
+# time, the machine's cores and the workers used, and the counters of transients, ngspice processes,
+# cache hits, failed transients and retries (they depend on the cache and the machine).  Two summaries
+# that differ only in these keys hold the same values.  A key added to the summary that is bound to the
+# run rather than to the values belongs here; a dotted key ("search.phases") names a key inside a table
+# of the summary.
+VOLATILE_KEYS = (
+    "run",
+    "wall_seconds",
+    "cores",
+    "workers",
+    "transients",
+    "ngspice_processes",
+    "cache_hits",
+    "ngspice_failures",
+    "ngspice_retries",
+    "model_load",           # seconds of ngspice time spent loading models and running transients
+    "backend",
+    "search.phases",        # seconds and ngspice transients of each search phase (the cache changes them)
+)
+
+Content = Union[str, bytes, Callable[[Path], object]]
+
+
+class OutputError(RuntimeError):
+    """An output folder that cannot be made or written, or an output set that could not be put in place."""
+
+
+class RunLockedError(RuntimeError):
+    """The build folder is locked by another run."""
+
+
+# ------------------------------------------------------------------------------------------------
+# where a spec's outputs go
+
+@dataclass(frozen=True)
+class OutputPaths:
+    liberty: Path
+    ungated: Path
+    report: Path            # <reports>/<corner>.md
+    summary: Path           # <reports>/<corner>.json
+    figures: Path           # <reports>/<corner>/: the report's figures
+    unmet: Path | None      # UNMET.md, when the manifest lists this summary; else None
+
+    def folders(self) -> list[Path]:
+        out = [self.liberty.parent, self.ungated.parent, self.report.parent, self.figures]
+        if self.unmet is not None:
+            out.append(self.unmet.parent)
+        return list(dict.fromkeys(out))
+
+
+def output_paths(spec) -> OutputPaths:
+    """The files of a spec's output set (spec.liberty_out and spec.reports are absolute after
+    spec.load; a relative one is taken from the spec file's folder)."""
+    from . import unmet
+    base = Path(spec.path).resolve().parent
+
+    def absolute(p) -> Path:
+        p = Path(p)
+        return p if p.is_absolute() else (base / p).resolve()
+    lib, rep = absolute(spec.liberty_out), absolute(spec.reports)
+    summary = rep / f"{spec.corner}.json"
+    return OutputPaths(liberty=lib, ungated=lib.parent / "ungated" / lib.name, report=rep / f"{spec.corner}.md",
+                       summary=summary, figures=rep / spec.corner,
+                       unmet=unmet.OUT if unmet.listed(summary, unmet.MANIFEST, unmet.ROOT) else None)
+
+
+def check_folders(folders: Iterable[Path]) -> None:
+    """Each folder must exist or be made, and take a file (one is created and removed).  Raises
+    OutputError naming the first folder that does not; folders this call made are then removed again."""
+    made: list[Path] = []
+    try:
+        for d in folders:
+            d = Path(d)
+            new = []
+            p = d
+            while not p.exists() and p != p.parent:
+                new.append(p)
+                p = p.parent
+            made += reversed(new)
+            try:
+                d.mkdir(parents=True, exist_ok=True)
+            except OSError as e:
+                raise OutputError(f"output folder {d}: cannot be made: {e.strerror or e}") from None
+            if not d.is_dir():
+                raise OutputError(f"output folder {d}: is not a folder")
+            try:
+                fd, probe = tempfile.mkstemp(prefix=".write-check-", dir=d)
+                os.close(fd)
+                os.unlink(probe)
+            except OSError as e:
+                raise OutputError(f"output folder {d}: cannot be written: {e.strerror or e}") from None
+    except OutputError:
+        for p in reversed(made):
+            try:
+                p.rmdir()
+            except OSError:
+                pass
+        raise
+
+
+# ------------------------------------------------------------------------------------------------
+# the build folder's lock
+
+class BuildLock:
+    """An exclusive, non-blocking flock on BUILD/.lock holding the process id.  A second run on the same
+    build folder raises RunLockedError at once, naming the first run's process id and the lock file.
+    The kernel releases the lock when the process ends, however it ends."""
+
+    def __init__(self, build: Path):
+        self.path = Path(build) / ".lock"
+        fd = os.open(self.path, os.O_RDWR | os.O_CREAT, 0o644)
+        try:
+            fcntl.flock(fd, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except OSError as e:
+            os.close(fd)
+            if e.errno not in (errno.EWOULDBLOCK, errno.EAGAIN, errno.EACCES):
+                raise
+            try:
+                pid = self.path.read_text().strip()
+            except OSError:
+                pid = ""
+            who = f"process {pid}" if pid else "a process that has not yet written its id"
+            raise RunLockedError(f"build folder {Path(build)} is in use by another run ({who}, lock file "
+                                 f"{self.path}); wait for it to end or give another build folder") from None
+        os.ftruncate(fd, 0)
+        os.write(fd, f"{os.getpid()}\n".encode())
+        self.fd = fd
+
+    def release(self) -> None:
+        if self.fd is not None:
+            fcntl.flock(self.fd, fcntl.LOCK_UN)
+            os.close(self.fd)
+            self.fd = None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.release()
+        return False
+
+
+def lock_build(build: Path) -> BuildLock:
+    return BuildLock(build)
+
+
+# ------------------------------------------------------------------------------------------------
+# the output set
+
+class OutputSet:
+    """Files written as one set.  stage(path, content) writes content to a temporary sibling of path
+    (a text, bytes, or a callable that writes the file at the temporary path it is given and may check
+    it; what it returns, stage returns); commit() puts every staged file in place, or none of them;
+    discard() removes the temporary files."""
+
+    def __init__(self):
+        self._tmp: dict[Path, Path] = {}
+
+    def __contains__(self, path) -> bool:
+        return Path(path) in self._tmp
+
+    @property
+    def paths(self) -> list[Path]:
+        return list(self._tmp)
+
+    def staged(self, path) -> Path:
+        return self._tmp[Path(path)]
+
+    def stage(self, path, content: Content):
+        path = Path(path)
+        if path in self._tmp:
+            raise OutputError(f"{path}: staged twice in one output set")
+        tmp = path.with_name(f".{path.name}.new-{os.getpid()}")
+        self._tmp[path] = tmp
+        tmp.unlink(missing_ok=True)
+        result = None
+        if callable(content):
+            result = content(tmp)
+            if not tmp.is_file():
+                raise OutputError(f"{path}: its writer left no file at {tmp}")
+        elif isinstance(content, bytes):
+            tmp.write_bytes(content)
+        elif isinstance(content, str):
+            tmp.write_bytes(content.encode())
+        else:
+            raise TypeError(f"{path}: content must be str, bytes or a writer, not {type(content).__name__}")
+        if path.is_file():                                    # the new file keeps the old one's mode
+            os.chmod(tmp, stat.S_IMODE(path.stat().st_mode))
+        return result
+
+    def discard(self) -> None:
+        for tmp in self._tmp.values():
+            tmp.unlink(missing_ok=True)
+        self._tmp.clear()
+
+    def commit(self) -> None:
+        """Put every staged file in place.  Each old file is kept as a backup (a hard link, or a copy)
+        until the whole set is in place; if a rename fails, the files already replaced get their old
+        contents back (or are removed where there was none) and the error is raised."""
+        pid = os.getpid()
+        done: list[tuple[Path, Path | None]] = []
+        try:
+            for final, tmp in self._tmp.items():
+                backup = None
+                if final.exists():
+                    backup = final.with_name(f".{final.name}.old-{pid}")
+                    backup.unlink(missing_ok=True)
+                    try:
+                        os.link(final, backup)
+                    except OSError:
+                        shutil.copy2(final, backup)
+                try:
+                    os.replace(tmp, final)
+                except BaseException:
+                    if backup is not None:
+                        backup.unlink(missing_ok=True)
+                    raise
+                done.append((final, backup))
+        except BaseException as e:
+            kept = []
+            for final, backup in reversed(done):
+                try:
+                    if backup is not None:
+                        os.replace(backup, final)
+                    else:
+                        final.unlink(missing_ok=True)
+                except OSError as r:
+                    kept.append(f"{final} (old contents kept in {backup}: {r})")
+            self.discard()
+            if kept:
+                raise OutputError("the output set failed midway and could not be restored: "
+                                  + "; ".join(kept)) from e
+            raise
+        for _, backup in done:
+            if backup is not None:
+                backup.unlink(missing_ok=True)
+        self._tmp.clear()
+
+
+def write_set(members: dict) -> None:
+    """Write {path: text, bytes or writer(tmp_path)} as one set: all or none."""
+    s = OutputSet()
+    try:
+        for path, content in members.items():
+            s.stage(path, content)
+        s.commit()
+    finally:
+        s.discard()
+
+
+def strip_volatile(summary: dict, keys=None) -> dict:
+    """The summary without the VOLATILE_KEYS (top-level keys, or dotted keys inside its tables)."""
+    out = dict(summary)
+    for key in (VOLATILE_KEYS if keys is None else keys):
+        *path, last = key.split(".")
+        d = out
+        for part in path:
+            if not isinstance(d.get(part), dict):
+                break
+            d[part] = dict(d[part])
+            d = d[part]
+        else:
+            d.pop(last, None)
+    return out
+
+
+def same_values(staged: OutputSet, libraries: Iterable[Path], summary: Path) -> str | None:
+    """When the staged set holds the values of the files in place (every library byte-identical, the
+    summary equal after removing VOLATILE_KEYS), the run the summary in place names; else None."""
+    summary = Path(summary)
+    if any(not Path(p).is_file() for p in staged.paths):     # a file of the set is missing: write the set
+        return None
+    for lib in libraries:
+        lib = Path(lib)
+        if not lib.is_file() or not filecmp.cmp(staged.staged(lib), lib, shallow=False):
+            return None
+    try:
+        old = json.loads(summary.read_text())
+    except (OSError, json.JSONDecodeError):
+        return None
+    new = json.loads(staged.staged(summary).read_text())
+    if not isinstance(old, dict) or strip_volatile(old) != strip_volatile(new):
+        return None
+    return str(old.get("run"))
+
+
+def publish(staged: OutputSet, libraries: Iterable[Path], summary: Path, run: str) -> str | None:
+    """Put the staged set in place, unless its values equal those of the files in place (same_values):
+    then nothing is written and the staged files are removed.  Returns the run the kept files name, or
+    None when the set was written."""
+    try:
+        kept = same_values(staged, libraries, summary)
+        if kept is not None:
+            names = ", ".join(str(p) for p in staged.paths)
+            print(f"[run] {run}: the values are unchanged (the libraries are byte-identical and the summary is "
+                  f"equal but for {', '.join(VOLATILE_KEYS)}); the files in place, which name run {kept}, are "
+                  f"kept: {names}", flush=True)
+            return kept
+        staged.commit()
+        return None
+    finally:
+        staged.discard()

@@ -23,79 +23,132 @@ UNMET.md.
 
 Other commands (`.venv/bin/python -m heldreset_tables ...`):
 
+- `run [SPEC] [--workers N] [--build DIR] [--cache DIR] [--progress] [--backend dask --scheduler ADDRESS]`:
+  the main job (what `run.sh` calls).  With `--backend dask` the ngspice runs go to a Dask cluster through
+  joblib's dask backend: start its workers with `dask worker ADDRESS --nthreads 1`, each Dask worker process
+  uses a run folder of its own (`<build>/runs/dask-HOST-PID`), the build folder, the netlists and the models
+  must be on a file system every worker sees at the same paths, and the result cache stays with the main
+  process.
+- `cache verify --cache DIR [--remove]`: lists corrupt entries of a result cache (with the point each
+  belonged to, where the entry still says); removes them only with `--remove`.
 - `extract CELL --out DIR [--no-stress]`: one cell's extracted, LVS-checked netlist (every MOSFET with
   sa, sb, sd) and its LVS report, so that anyone can look at it.
 - `driver [SPEC] [--before]`: the driver and model-set experiment (`reports/<corner>_driver.json`);
   with `--before`, also the whole spec without stress parameters (`reports/<corner>_nostress.json`).
 - `study [SPEC]`: the criterion study (`reports/<corner>_criterion_study.json`).
 - `check-spec FILE`, `unmet [--check]`.
+- `bench/bench_search.py [--method itp|bisection|both] [--workers N]` (a benchmark, not a test): searches
+  dfrtp_1's constraint tables from an empty cache and prints transients per point, transients per second
+  and the share of ngspice time spent loading models.
+
+Paths in a spec (`[output] liberty`, `reports`) are taken relative to the spec file's own folder:
+`spec/tt.toml` says `../libs/...` and `../reports`, so a copy of it elsewhere writes beside the copy and
+never over the committed library.
 
 ## What the main job does
 
 1. Reads the spec (`spec/tt.toml`): cells, arcs, corner, criteria with their physical reasons,
-   bisection resolution and its iteration count, the output load of constraint runs (with its reason),
-   grids by kit template name, limits, the SDC values for the counter and the timed path.  Bad input
-   stops with an error naming the key before anything is written (`check-spec`).
-2. Reads the kit's Liberty for its header (units, thresholds, slew derate, operating conditions,
+   the constraint search and its resolution, the output load of constraint runs (with its reason), grids
+   by kit template name, limits, the SDC values for the counter and the timed path.  Bad input stops with
+   an error naming the key and its text before anything is run or written (`check-spec`): an unknown
+   section or key, a quantity without its unit or with a unit that does not parse.
+2. Takes the build folder's lock (`<build>/.lock`; a second run on the same build folder stops at once,
+   naming the first run's process id) and checks that every output folder can be written, before any
+   extraction or simulation.
+3. Reads the kit's Liberty for its header (units, thresholds, slew derate, operating conditions,
    voltage_map, templates) and for the index values of each table; never for table values.
-3. Copies each cell's `.mag` into a run folder, extracts it with Magic (parasitic capacitance,
+4. Copies each cell's `.mag` into a run folder, extracts it with Magic (parasitic capacitance,
    `cthresh 0`), adds sa, sb and sd to every MOSFET from its diffusion geometry (`stress.py`: the
    distance from each gate edge to the end of its diffusion, across other gates, BSIM4-weighted where
    the diffusion jogs; sd the spacing to the neighbouring finger), and runs Netgen LVS against the
    kit's netlist; a mismatch or a property error stops the run.  The extracted netlists are what is
    simulated.
-4. Runs ngspice in batch mode from deck templates (`templates/`): models loaded once per deck, many
-   transients per process, one thread per process, one run folder per worker.  Raw files are read by
-   the project's own reader (`rawfile.py`); crossings are interpolated; results are cached under a
-   hash of the deck and of every file it includes.  A transient that ngspice aborts, that does not
-   converge or that stops short is retried twice with the largest step divided by 4 each time; if it
-   still fails only its point fails (no value), its table is left out and the point is listed with
-   ngspice's own message.  Run lengths are checked, not assumed: a first guess (1 ns + 20 ns per pF of
-   load) is kept only where the output is measured settled (within 1 % of VDD of its rail for 100 ps)
-   before each measured edge and at the end; otherwise the run is made again with the time doubled, at
-   most three times, and then its point fails.
-5. Measures, on the kit's grids: clock-to-Q, RESET_B to Q (clear), setup and hold of D, recovery and
-   removal of RESET_B (bisection to 0.2 ps under the spec's criteria: a 10 % clock-to-Q pushout for
-   setup, hold and recovery, a 10 %-of-VDD glitch bound for removal), pulse widths of CLK high and low
-   and of RESET_B low (given while CLK is low, `when : "!CLK"`), pin capacitances, and the
-   combinational arcs of buf_1, inv_1 and nand2_1.  Bracket midpoints never put two sources' edges
-   at the same instant.
-6. Compares every point with the kit's tables, in seconds and farads through each file's own header,
+5. Runs ngspice from deck templates (`templates/`) in kept sessions: each worker keeps `ngspice -p`
+   processes, one per circuit, that source their deck once (the models load once per session) and then
+   run transient after transient sent to them, round after round of the searches; one thread per process,
+   one run folder per worker.  The children run in their own process group, are ended on SIGINT and
+   SIGTERM, and end on their own if the main process is killed.  Raw files are read by the project's own
+   reader (`rawfile.py`); crossings are interpolated; results are cached under a hash of the deck and of
+   every file it includes (a corrupt entry stops the run with its path, its point and how to clear it).
+   A transient that ngspice aborts, that does not converge or that stops short is retried twice with the
+   largest step divided by 4 each time; if it still fails only its point fails (no value), its table is
+   left out and the point is listed with ngspice's own message.  Run lengths are checked, not assumed: a
+   first guess (1 ns + 20 ns per pF of load) is kept only where the output is measured settled (within
+   1 % of VDD of its rail for 100 ps) before each measured edge and at the end; otherwise the run is made
+   again with the time doubled, at most three times, and then its point fails.
+6. Measures, on the kit's grids: clock-to-Q, RESET_B to Q (clear), setup and hold of D, recovery and
+   removal of RESET_B (to 0.2 ps under the spec's criteria: a 10 % clock-to-Q pushout for setup, hold and
+   recovery, a 10 %-of-VDD glitch bound for removal), pulse widths of CLK high and low and of RESET_B low
+   (given while CLK is low, `when : "!CLK"`), pin capacitances, and the combinational arcs of buf_1,
+   inv_1 and nand2_1.  The constraint search is the spec's `[search] method`: `itp` (`search.py`) starts
+   each point's bracket from the values its neighbouring grid points found, checks both ends and widens
+   it by a fixed factor a fixed number of times where it does not hold, and steps on a continuous score
+   (the log of clock-to-Q's pushout; for removal, the late capture's delay) inside ITP's bound on the
+   steps; `bisection` halves the experiment's wide bracket.  Both stop when the bracket is at most the
+   resolution and report its passing end.  With `compare = "bisection"` (the default run) plain bisection
+   runs on every point too, and the report puts both side by side.
+7. Compares every point with the kit's tables, in seconds and farads through each file's own header,
    with one function (`kitgate.judge`, the one the tests pin): per class and per (cell, class), the
    median relative error against the spec's bound (10 %).  Rail-limited pulse-width points (value
    slew / 0.6 by construction) are listed apart and not judged.  Every table of a class or of a
    (cell, class) that misses is left out of `libs/heldreset_tables__tt_025C_1v80.lib` and listed in
    UNMET.md with its error.  Values are written in the kit header's time and capacitance units.
    `libs/ungated/` holds every measured table, for the tool-chain checks only: not for timing designs.
-7. Writes `reports/tt_025C_1v80.md` (what was run; criteria and why; per-class and per-(cell, class)
-   errors against the kit in % and ps; the stress-parameter table; the driver and model-set
-   experiment; the criterion study; every figure naming its run) and its summary
-   `reports/tt_025C_1v80.json`.
+8. Writes its outputs as one set, all or none: the library, the ungated library, `reports/tt_025C_1v80.md`
+   (what was run and what it cost; criteria and why; the constraint search beside plain bisection;
+   per-class and per-(cell, class) errors against the kit in % and ps; the stress-parameter table; the
+   driver and model-set experiment; the criterion study; every figure naming its run), its summary
+   `reports/tt_025C_1v80.json` and UNMET.md.  If the values equal those of the files in place (both
+   libraries byte for byte, the summary but for its run-bound figures), nothing is written and the files
+   in place, which name the run that made them, are kept.  Run names are `<corner>-<UTC time to the
+   second>-<8 hex of the spec's hash>`.
+
+What it prints: `[run]` lines on stdout (the run's name and build folder, the extracted cells, the files
+written, or that the values are unchanged, and the totals); on stderr, when stderr is a terminal, with
+`--progress` or with `HRT_PROGRESS=1`, progress lines per phase (`[delays, transitions, capacitances:
+transients] 120/301 (40 %), 23 s elapsed, ETA 34 s`, then the constraint points of each search) and a
+line per batch of transients.
+
+How long it takes: the default run committed here, run tt_025C_1v80-20261217T174944Z-ff01a688, went from an
+empty cache on 8 cores (8 ngspice workers) in 265 s: extraction and LVS of the four cells; 314 delay, clear,
+combinational and pin-capacitance transients (13 of them made again for settling); the constraint search on
+dfrtp_1's 63 constraint points (490 transients, 7.78 a point); plain bisection beside it (914 transients,
+15.33 a point); 1718 transients in all, in 10 kept ngspice sessions, of whose CPU time 4.2 % was loading
+the models.  The main job was not timed on fewer cores; CI runs it once more from an empty cache
+(tests/test_regenerate.py) and prints its own total time.
 
 ## Tests (the sign-off)
 
-`bash test.sh` runs, among others: spec errors; the raw reader against spicelib's; cache keys and
-corrupt entries; ngspice failures isolated to their point (planted decks that ngspice aborts) and
-their retries; bisection at its resolution and the breakpoint rule; the settling check just past its
-limit; Magic extraction, stress-parameter geometry checked against hand-computed cases, and Netgen
-LVS with planted mismatches, property errors and widths just past the tolerance; a fixed sample of
-points at the kit's ss_100C_1v60 corner; the kit header and unit trap, through the writer with a
-header in ps and fF; the Liberty writer read back; OpenSTA and Yosys reading the library; the 4-bit
-counter mapped to four dfrtp_1; the recovery slack against the project's own bilinear interpolation;
-the kit gate per class and per (cell, class), through the main job's own path, just past its limit on
-both sides; independent playback with ngspice `.meas`; the reference document's section 7 timed path
-(Cell characterisation data, section 7) against one transistor-level deck; planted faults (patches
-under `tests/faults/` applied to a copy of the project); a fresh run of the whole characterisation
-from an empty cache that must reproduce the committed libraries; a fixed sample of the criterion
-study re-bisected afresh and the driver experiment run again, each against its committed summary.
+`bash test.sh` runs, among others: spec errors (unknown sections and keys, quantities without units,
+output paths relative to the spec's folder); the raw reader against spicelib's; cache keys, corrupt
+entries and `cache verify`; ngspice failures isolated to their point (planted decks that ngspice aborts)
+and their retries, in batch decks and in kept sessions; the interpolating search against plain bisection
+on fake tables (every value within the resolution, fewer runs, the bound on its steps, widening, failed
+runs and references); bisection at its resolution and the breakpoint rule; the settling check just past
+its limit; the output set (all or none, a read-only folder stops the job first, unchanged values write
+nothing, run names), the build-folder lock, and the main job killed with SIGKILL and SIGTERM leaving no
+ngspice behind; progress lines; the Dask backend on a two-worker LocalCluster against the local pool;
+Magic extraction, stress-parameter geometry checked against hand-computed cases, and Netgen LVS with
+planted mismatches, property errors and widths just past the tolerance; a fixed sample of points at the
+kit's ss_100C_1v60 corner; the kit header and unit trap, through the writer with a header in ps and fF;
+the Liberty writer read back; OpenSTA and Yosys reading the library; the 4-bit counter mapped to four
+dfrtp_1; the recovery slack against the project's own bilinear interpolation; the kit gate per class and
+per (cell, class), through the main job's own path, just past its limit on both sides; independent
+playback with ngspice `.meas`; the reference document's section 7 timed path (Cell characterisation
+data, section 7) against one transistor-level deck; planted faults (patches under `tests/faults/`
+applied to a copy of the project); a fresh run of the whole characterisation from an empty cache that
+must reproduce the committed libraries; a fixed sample of the criterion study re-bisected afresh and the
+driver experiment run again, each against its committed summary.
 
 ## Layout
 
 - `src/heldreset_tables/`: spec, units, kit reader, layout (Magic, Netgen) and stress (sa, sb, sd),
-  sim (decks, pool, cache, retries), rawfile, measure, dff and comb experiments, bisect, characterize,
+  sim (decks, kept sessions, retries), cache, procs (ngspice children), progress, dask_backend, rawfile,
+  measure, dff and comb experiments, bisect and search (the constraint searches), characterize, outputs,
   kitgate, liberty writer, interp, signoff (OpenSTA, Yosys), playback, timedpath, driver, study,
   report, unmet.
 - `templates/`: SPICE deck templates.  `tcl/`: OpenSTA scripts.  `scripts/`: Yosys scripts.
+  `bench/`: the search benchmark.
 - `spec/tt.toml`: the default spec; `spec/ss.toml`: the ss_100C_1v60 sample CI runs.  `libs/`: the
   written library (a small sample).  `reports/`: the run report and the studies' summaries.
   `tests/cases/`: inputs this project writes; `tests/faults/`: planted faults.
