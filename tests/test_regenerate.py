@@ -81,11 +81,11 @@ def test_fresh_run_reproduces_the_verdicts(fresh_run):
         assert s["measured_classes"][cls]["met"] == v["met"]
         assert abs(s["measured_classes"][cls]["median_rel_err"] - v["median_rel_err"]) < 1e-9
     # an empty cache at the start: the only hits are runs made earlier in the same run, by the compared
-    # bisection: its bracket's passing end repeats its own settle check, and some of its decks repeat the
-    # interpolating search's (a row's reference run, a first point's wide lo end, a pulse width's
-    # rail-limited width).  Run tt_025C_1v80-20261217T174944Z-ff01a688 had 115 such hits for 63 points; a
-    # cache that was not empty would give hits for most of the 1718 transients.
-    assert s["transients"] > 1000 and 0 <= s["cache_hits"] <= 2 * s["searches"]
+    # bisection, at most three a point: its settle check repeats the interpolating search's reference run
+    # (pushout), its bracket's passing end repeats its settle check, and its lo end repeats a first
+    # point's wide lo end or a pulse width's rail-limited width.  A cache that was not empty would give
+    # hits for most of the transients.
+    assert s["transients"] > 1000 and 0 <= s["cache_hits"] <= 3 * s["searches"]
 
 
 def test_gated_library_is_the_ungated_one_minus_the_misses():

@@ -106,15 +106,15 @@ def test_every_value_within_the_resolution_of_bisection_and_fewer_runs(kind):
         assert n_itp <= 0.6 * n_bis, ([j.con.search.transients for j in a], n_bis)
 
 
-def test_rows_share_one_reference_run_under_pushout():
+def test_every_point_measures_its_own_reference_under_pushout():
+    """As bisection, from the same deck: each point's first run is its wide bracket's passing end."""
     jobs = _table(SMOOTH)
     _run(jobs, "itp")
-    refs = {}
     for j in jobs:
-        refs.setdefault(j.meta[5], set()).add(j.con.search.ref)
-    assert all(len(v) == 1 for v in refs.values())
+        x0, m0, ok0 = j.con.search.history[0]
+        assert x0 == pytest.approx(1.5e-9) and ok0 and j.con.search.ref == m0
     far = [x for j in jobs for x, _, _ in j.con.search.history if x >= 1.4e-9]
-    assert len(far) == 3                                      # one far-end run per row, not per point
+    assert len(far) == 9
 
 
 def test_steps_stay_within_the_itp_bound_on_a_step_function():
@@ -191,22 +191,22 @@ def test_a_failed_run_fails_its_point_only():
             assert abs(j.con.search.result - SMOOTH(j.meta[5], j.meta[6])) <= RES
 
 
-def test_a_failed_row_reference_fails_the_row():
+def test_a_failed_reference_fails_its_point_only():
     jobs = _table(SMOOTH)
-    owner = jobs[3]                                           # (1,0): the first point of row 1
+    bad = jobs[3]                                             # (1,0)
     sim = FakeSim()
     real = sim.run
 
     def run(runs, label=""):
         out = real(runs, label)
-        return [RunFailure(r.tag, "no convergence", 3) if r.tag[0] == owner.label and r.tag[1] > 1.4e-9 else o
+        return [RunFailure(r.tag, "no convergence", 3) if r.tag[0] == bad.label and r.tag[1] > 1.4e-9 else o
                 for r, o in zip(runs, out)]
     sim.run = run
     _run(jobs, "itp", sim)
-    row1 = [j for j in jobs if j.meta[5] == 1]
-    assert all(j.error for j in row1)
-    assert all("reference" in j.error for j in row1 if j is not owner)
-    assert all(j.error is None for j in jobs if j.meta[5] == 0)
+    assert bad.error and "no convergence" in bad.error
+    for j in jobs:
+        if j is not bad:
+            assert j.error is None and abs(j.con.search.result - SMOOTH(j.meta[5], j.meta[6])) <= RES
 
 
 def test_waiting_on_a_point_that_never_finishes_is_an_error():

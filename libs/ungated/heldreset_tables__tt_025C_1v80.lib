@@ -121,16 +121,16 @@ library ("heldreset_tables__tt_025C_1v80__ungated") {
                 rise_constraint ("vio_3_3_1") {
                     index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.5000000000, 1.5000000000");
-                    values ("0.0687294793, 0.1841382862, 0.2644423570", \
-                        "-0.0110805207, 0.0931741279, 0.1591472152", \
-                        "-0.0404772634, 0.0587918812, 0.1194104072");
+                    values ("0.0687294793, 0.1842254217, 0.2647384068", \
+                        "-0.0110805207, 0.0932020316, 0.1592569069", \
+                        "-0.0404772634, 0.0588005161, 0.1194440598");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.5000000000, 1.5000000000");
-                    values ("0.1115896662, 0.3285896662, 0.6453662486", \
-                        "0.0013108686, 0.2113036416, 0.5210490989", \
-                        "-0.0828508690, 0.1235306540, 0.4274928258");
+                    values ("0.1115896662, 0.3285896662, 0.6453571031", \
+                        "0.0013108686, 0.2113023201, 0.5210458941", \
+                        "-0.0828508690, 0.1235295767, 0.4274881281");
                 }
             }
             timing () {
@@ -140,16 +140,16 @@ library ("heldreset_tables__tt_025C_1v80__ungated") {
                 rise_constraint ("vio_3_3_1") {
                     index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.5000000000, 1.5000000000");
-                    values ("-0.0346834574, -0.1365064322, -0.1888129478", \
-                        "0.0328844073, -0.0633051482, -0.1132910181", \
-                        "0.0587460331, -0.0355125845, -0.0854984544");
+                    values ("-0.0346834574, -0.1365084029, -0.1888210729", \
+                        "0.0328844073, -0.0633054558, -0.1132930510", \
+                        "0.0587460331, -0.0355127458, -0.0855003410");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.5000000000, 1.5000000000");
-                    values ("-0.0278404800, -0.2218498756, -0.4561421775", \
-                        "0.0809788573, -0.1158033454, -0.3760683263", \
-                        "0.1581591375, -0.0355896746, -0.2986897344");
+                    values ("-0.0278404800, -0.2218495589, -0.4561396548", \
+                        "0.0809788573, -0.1158032044, -0.3760676002", \
+                        "0.1581591375, -0.0355896420, -0.2986895705");
                 }
             }
         }
@@ -252,9 +252,9 @@ library ("heldreset_tables__tt_025C_1v80__ungated") {
                 rise_constraint ("vio_3_3_1") {
                     index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.5000000000, 1.5000000000");
-                    values ("-0.2038390037, -0.0713759456, 0.2449487045", \
-                        "-0.3549177120, -0.2384466315, 0.0260560193", \
-                        "-0.4805616292, -0.3733018861, -0.1389071501");
+                    values ("-0.2038390037, -0.0685366780, 0.2536062245", \
+                        "-0.3549177120, -0.2365335736, 0.0314613943", \
+                        "-0.4805616292, -0.3724663043, -0.1364704215");
                 }
             }
             timing () {

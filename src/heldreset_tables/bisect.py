@@ -189,11 +189,10 @@ def run_searches(sim, searches: list[Search], resolution: float, max_iterations:
         except Exception as e:
             s.error = f"{s.label}: measurement failed at the bracket: {e}"
             continue
-        if m_hi is None or (s.ref is not None and not s.judge(m_hi)):
+        if m_hi is None:
             s.error = f"{s.label}: bracket end {s.hi:.6g} s does not pass"
             continue
-        if s.ref is None:                   # a reference given beforehand (a row's, see search.py) stays
-            s.ref = m_hi
+        s.ref = m_hi
         pass_lo = s.judge(m_lo)
         s.history += [(s.hi, m_hi, True), (s.lo, m_lo, pass_lo)]
         if pass_lo:

@@ -200,7 +200,6 @@ class SearchJob:
     error: str | None = None
     settle_runs: int = 0            # longer-settle remakes of the search
     group: int = 0                  # the plan it belongs to (characterise_many): tables and rows are per plan
-    ref_w: object = None            # bisection: the waveform of the settled passing-end check
 
 
 def run_constraints(sim, jobs: list[SearchJob], resolution: float, max_iterations: int, vdd: float,
@@ -227,7 +226,6 @@ def run_constraints(sim, jobs: list[SearchJob], resolution: float, max_iteration
     for j in todo:
         j.con = j.factory(j.settle)
         j.settle_runs = 0
-        j.ref_w = None
     for rnd in range(dff.SETTLE_ROUNDS + 1):
         if not todo:
             break
@@ -241,7 +239,6 @@ def run_constraints(sim, jobs: list[SearchJob], resolution: float, max_iteration
             try:
                 check_settled(w["time"], w["v(q)"], vdd, j.con.end_high, j.con.tstop,
                               "Q at the end of the passing-end run")
-                j.ref_w = w
             except NotSettled as e:
                 if rnd == dff.SETTLE_ROUNDS:
                     j.error = f"{j.label}: not settled after {rnd} longer runs: {e}"
@@ -253,27 +250,6 @@ def run_constraints(sim, jobs: list[SearchJob], resolution: float, max_iteration
             except MeasureError as e:
                 j.error = f"{j.label}: {e}"
         todo = again
-    # Under pushout, clock-to-Q with the edge far away is one value per row of a table (one related-pin
-    # slew), measured on the row's first point, as in search.py: the same reference for both searches.
-    rows = search.Tables()
-    for j in jobs:
-        rows.add(j)
-    for j in jobs:
-        s = j.con.search
-        if s.criterion != "pushout" or j.error:
-            continue
-        owner = rows.rows[(rows.key(j)[0], rows.key(j)[1])].owner
-        if owner.error or owner.ref_w is None:
-            j.error = f"{j.label}: the row's clock-to-Q reference failed: {owner.error or 'not measured'}"
-            continue
-        try:
-            s.ref = owner.con.search.measure(owner.ref_w)
-        except Exception as e:                                    # noqa: BLE001
-            s.ref = None
-            j.error = f"{j.label}: the row's clock-to-Q reference cannot be measured: {e}"
-            continue
-        if s.ref is None:
-            j.error = f"{j.label}: the row's clock-to-Q reference run does not pass"
     live = [j for j in jobs if j.error is None]
     if progress is not None:
         progress.update(len(jobs) - len(live))

@@ -127,8 +127,7 @@ def measure_clear(cx: Ctx, w: dict, times) -> dict:
 # Criteria (spec [criteria]):
 #   pushout    setup, hold, recovery: Q makes its edge and ends at its rail, and the clock-to-Q is at
 #              most (1 + pushout) times the clock-to-Q at the passing end of the wide bracket (the data or
-#              reset edge far from the clock edge); characterize.py and search.py measure that reference once
-#              per row of a table (one related-pin slew), on the row's first point.
+#              reset edge far from the clock edge), each point's own run, in both searches.
 #   pass_fail  setup, hold, recovery: Q makes its edge and ends within `still` of VDD of its rail.
 #              removal: Q ends within `still` of VDD of ground (the flop is still cleared at the end).
 #              min_pulse_width: Q ends at the rail the pulse must (or must not) leave it at.

@@ -89,8 +89,8 @@ def _criteria_lines(spec, summary) -> list[str]:
     lines = ["## Criteria, and why", ""]
     for k, v in edge.items():
         what = (f"{_pct(spec.pushout_fraction)} clock-to-Q pushout against the clock-to-Q with the {k} edge far "
-                "away (1 ns and the ramps from the clock edge: the wide bracket's passing end of the first point of "
-                "the table's row, one value per related-pin slew, the same for both searches)" if v == "pushout"
+                "away (1 ns and the ramps from the clock edge: the passing end of the point's wide bracket, the same "
+                "run for both searches)" if v == "pushout"
                 else "pass-fail: Q makes its edge and ends within 10 % of VDD of its rail")
         lines.append(f"- {k.capitalize()}: {what}.")
     if "pushout" in edge.values():
@@ -281,7 +281,7 @@ def search_lines(spec, summary) -> list[str]:
            + (f": brackets from the neighbouring points, half width {b['half_width_s'] * 1e12:g} ps, widened by "
               f"{b['widen_factor']:g} at most {b['widen_times']} times" if st["method"] == "itp" else "")
            + f"; {st['points']} constraint points; transients per point are the distinct decks each point's "
-           "search needed (the row's clock-to-Q reference counted on the row's first point).", ""]
+           "search needed, its clock-to-Q reference run included.", ""]
     c = st.get("compare")
     tpp = st["transients_per_point"]
     if tpp is not None:

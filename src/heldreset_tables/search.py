@@ -7,41 +7,52 @@ Search.judge as bisection's; what changes is where the runs are placed:
 
 1. Brackets from the neighbours.  The points of a table are searched in waves: a point starts when the
    points before it in its row and column are finished, and its first bracket is the value they predict
-   plus and minus a half width h (spec `bracket_half_width`): the parallelogram rule
-   v(i-1, j) + v(i, j-1) - v(i-1, j-1) where those three are known, otherwise a straight line through the
-   two nearest values of its row or column (in the axis values), otherwise the one known neighbour.  A
-   point with no finished neighbour (the first of each table) takes the experiment's own wide bracket.
-   The first point of a fall_constraint table, which has no neighbour yet, takes the finished value of
-   the same point of the arc's rise_constraint table (the same race, with the other data edge).
-   Both ends are run.  If both pass, the bracket moves down (the old lo is the new hi, a known pass) and
-   the new lo lies h * widen_factor**k lower; if both fail, it moves up the same way; at most
-   `widen_times` times, then the experiment's wide end is taken on that side.  A bracket whose lo passes
-   and hi fails (the table is not monotone there) falls back to the wide bracket.  Every end is clipped
-   to the wide bracket, whose runs the experiment knows how to make.
+   plus and minus a half width: the parallelogram rule v(i-1, j) + v(i, j-1) - v(i-1, j-1) where those
+   three are known, otherwise a straight line through the two nearest values of its row or column (in the
+   axis values), otherwise the one known neighbour.  The half width is the spec's `bracket_half_width`
+   times widen_factor ** START_LEVEL[how it was predicted] (0 for the parallelogram, 1 for a line, 2 for
+   one neighbour).  A point with no finished neighbour (the first of each table) takes the experiment's
+   own wide bracket, except the first point of a fall_constraint table, which takes the finished value
+   of the same point of the arc's rise_constraint table (the same race, with the other data edge; level 1).
+   Both ends are run.  If both fail, the bracket moves up: the old hi is the new lo (a known fail) and the
+   new hi lies h * widen_factor**k higher; if both pass it moves down the same way, except that under
+   pushout, where both passing ends carry a score, the new lo is the score's line through them at zero
+   less h, when that is nearer than the factor's step.  At most `widen_times` times, then the
+   experiment's wide end is taken on that side.  A bracket whose lo passes and hi fails (the table is not
+   monotone there) falls back to the wide bracket.  Every end is clipped to the wide bracket, whose runs
+   the experiment knows how to make.
 2. Steps from a continuous score.  Where the criterion has one (pushout: the log of clock-to-Q's excess
-   over its settled value, Search.score), each step puts its probe at the root of the line through the
-   two ends' scores, shifted by PROBE_OFFSET x resolution to the side away from the end that moved last,
-   so that the next probe can close the bracket from the other side.  The probe is kept within ITP's
+   over its settled value, Search.score; removal: on failing runs, the late capture's delay turned into a
+   value that falls about linearly to zero at the constraint, Search.scorer, used on brackets at most
+   Search.score_span wide), each step estimates the score's zero: inverse quadratic interpolation through
+   the three latest scored runs, else the secant through the two latest, else the line through the
+   bracket's ends.  An estimate within the resolution of an end puts the probe CLOSE x resolution from
+   that end, so that the bracket closes if the estimate is right; otherwise the probe goes PROBE_OFFSET x
+   resolution past the estimate, away from the end that moved last.  The probe is kept within ITP's
    projection radius around the midpoint (Oliveira and Takahashi, 2020: r = res/2 * 2**(n_max - j) -
    (hi - lo)/2, n_max = ceil(log2(w0 / res)) + N_SLACK), which bounds the number of steps by
-   N_SLACK more than bisection needs from the same bracket.  Where the score is undefined at either end
-   (Q did not make its edge), where the criterion has no score (removal's glitch, pass-fail, pulse
-   widths: Q ends at one rail or the other, there is nothing in between to interpolate), or after
-   SLOW_STEPS steps in a row that did not halve the bracket, the step is the midpoint.
-3. Shared reference.  Under the pushout criterion, clock-to-Q with the data or reset edge at the wide
-   bracket's passing end (1 ns and the ramps away from the clock) is measured once per row of a table
-   (one related-pin slew), on the row's first point, and used by every point of the row: with the edge
-   that far away, the constrained pin's slew does not enter it.  That run is also the row's settle
-   check; every passing run of every point is checked for settling too (measure.check_settled), and a
-   point whose passing run did not settle is started again with a longer settle time.
+   N_SLACK more than bisection needs from the same bracket.  Where no estimate can be made (no score, or
+   Q did not make its edge), or after SLOW_STEPS steps in a row that did not halve the bracket, the step
+   is the midpoint.
+3. Reference.  Under the pushout criterion, each point first measures clock-to-Q with its data or reset
+   edge at its wide bracket's passing end (1 ns and the ramps away from the clock), as bisection does
+   with its bracket's first run: the same deck, so the same reference.  One value per row would save a
+   run a point, but it is not the same quantity: on dfrtp_1 at tt, recovery's far-end clock-to-Q still
+   moved by about 1 ps with the RESET_B slew of the same row (a slow RESET_B ramp ends only 1 ns before
+   the clock edge), and through recovery's shallow pushout curve a shared reference moved the constraint
+   by up to 8.7 ps (run tt_025C_1v80-20261217T174944Z-ff01a688, against the library bisected before it).  That run is also the point's settle check; every passing run is checked for settling too
+   (measure.check_settled), and a point whose passing run did not settle is started again with a longer
+   settle time.
 4. Pulse widths (lo_may_pass): the rail-limited width is run first; if it passes it is the answer.
+   Otherwise it is the bracket's lo, and hi is the neighbour's prediction plus h (at least 2 h above lo)
+   or, with no neighbour, lo + 2 h, widened upwards as above.
 
 Breakpoints are kept apart as in bisect.py (bisect._place).  A point fails, never gets a value, when
 bisection's point would: a run ngspice gave up on, a measurement, a bracket that holds no pass or no
 fail at the wide ends, the iteration count (max_iterations counts the steps after the bracket holds).
 
 Counting: Search.transients is the number of distinct decks a point's search made (a run repeated from
-the cache is not counted again); the row's reference run is counted on the row's first point.
+the cache is not counted again), its reference run included.
 """
 from __future__ import annotations
 
@@ -70,32 +81,21 @@ class _Restart(Exception):
 
 
 @dataclass
-class _Row:
-    owner: object                   # the SearchJob that measures the reference
-    ref: float | None = None
-    error: str | None = None
-
-
-@dataclass
 class Tables:
-    """The state shared by the points of a run: finished values per (table, i, j), reference per row."""
+    """The state shared by the points of a run: the finished value of each (table, i, j)."""
     values: dict = field(default_factory=dict)       # (table, i, j) -> value, or None when the point failed
     members: dict = field(default_factory=dict)      # (table, i, j) -> SearchJob
-    rows: dict = field(default_factory=dict)         # (table, i) -> _Row
 
     @staticmethod
     def key(job):
         """((plan, cell, arc, table), i, j): the criterion study runs several plans of one cell at once, each
-        its own tables and rows."""
+        with its own tables."""
         cell, a, tmpl, i1, i2, i, j, tname = job.meta
         return (getattr(job, "group", 0), cell, a.key, tname), i, (j if i2 else 0)
 
     def add(self, job):
         t, i, j = self.key(job)
         self.members[(t, i, j)] = job
-        row = self.rows.get((t, i))
-        if row is None or self.key(row.owner)[2] > j:
-            self.rows[(t, i)] = _Row(job)
 
     def parents(self, job):
         t, i, j = self.key(job)
@@ -179,8 +179,8 @@ class _Fail(Exception):
 
 def point_search(job, tables: Tables, resolution: float, max_iterations: int, vdd: float,
                  half_width: float, widen_factor: float, widen_times: int):
-    """The search of one point as a generator: yields a list of runs (empty: waiting for neighbours or
-    for the row's reference), receives their results in the same order.  Sets job.error or the
+    """The search of one point as a generator: yields a list of runs (empty: waiting for neighbours),
+    receives their results in the same order.  Sets job.error or the
     search's result."""
     t, i, j = tables.key(job)
     rounds = 0
@@ -210,15 +210,11 @@ def point_search(job, tables: Tables, resolution: float, max_iterations: int, vd
     if job.error:
         s.error = job.error
     tables.values[(t, i, j)] = None if job.error else s.result
-    row = tables.rows[(t, i)]
-    if row.owner is job and row.ref is None and row.error is None:
-        row.error = job.error or "the reference was not measured"
 
 
 def _search_once(job, tables, res, max_it, vdd, h0, factor, times):
     s = job.con.search
     t, i, j = tables.key(job)
-    row = tables.rows[(t, i)]
     known = {}                                       # x -> (passed, score)
 
     def run_at(xs_whats):
@@ -237,36 +233,28 @@ def _search_once(job, tables, res, max_it, vdd, h0, factor, times):
         return out
 
     everywhere = lambda x: True                     # noqa: E731
-    # -- the row's reference (pushout)
+    # -- the point's reference (pushout)
     if s.criterion == "pushout":
-        if row.owner is job and row.ref is None:
-            s.ref = None
-            x, r = _place(s, s.hi, _out_offsets(+1.0), everywhere, "bracket end hi")
-            s.transients += 1
-            [w] = yield [r]
-            if isinstance(w, RunFailure):
-                raise _Fail(_failed(s, "bracket end hi", x, w))
-            try:
-                m = s.measure(w)
-                check_settled(w["time"], w["v(q)"], vdd, job.con.end_high, job.con.tstop,
-                              "Q at the end of the reference run")
-            except NotSettled:
-                raise _Restart() from None
-            except Exception as e:                   # noqa: BLE001
-                raise _Fail(f"{s.label}: measurement failed at the bracket end hi x = {x:.6g} s: {e}") from None
-            if m is None:
-                raise _Fail(f"{s.label}: bracket end {x:.6g} s does not pass")
-            row.ref = m
-            s.ref = m
-            s.hi = x                                 # the wide passing end, as run
-            s.history.append((x, m, True))
-            known[x] = (True, s.score(m))
-        else:
-            while row.ref is None and row.error is None:
-                yield []
-            if row.error is not None:
-                raise _Fail(f"{s.label}: the row's clock-to-Q reference failed: {row.error}")
-            s.ref = row.ref
+        s.ref = None
+        x, r = _place(s, s.hi, _out_offsets(+1.0), everywhere, "bracket end hi")
+        s.transients += 1
+        [w] = yield [r]
+        if isinstance(w, RunFailure):
+            raise _Fail(_failed(s, "bracket end hi", x, w))
+        try:
+            m = s.measure(w)
+            check_settled(w["time"], w["v(q)"], vdd, job.con.end_high, job.con.tstop,
+                          "Q at the end of the reference run")
+        except NotSettled:
+            raise _Restart() from None
+        except Exception as e:                       # noqa: BLE001
+            raise _Fail(f"{s.label}: measurement failed at the bracket end hi x = {x:.6g} s: {e}") from None
+        if m is None:
+            raise _Fail(f"{s.label}: bracket end {x:.6g} s does not pass")
+        s.ref = m
+        s.hi = x                                     # the wide passing end, as run
+        s.history.append((x, m, True))
+        known[x] = (True, s.score(m))
     # -- wait for the neighbours
     while not tables.ready(job):
         yield []

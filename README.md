@@ -109,13 +109,14 @@ written, or that the values are unchanged, and the totals); on stderr, when stde
 transients] 120/301 (40 %), 23 s elapsed, ETA 34 s`, then the constraint points of each search) and a
 line per batch of transients.
 
-How long it takes: the default run committed here, run tt_025C_1v80-20261217T174944Z-ff01a688, went from an
-empty cache on 8 cores (8 ngspice workers) in 265 s: extraction and LVS of the four cells; 314 delay, clear,
+How long it takes: the default run committed here, run tt_025C_1v80-20261217T181414Z-76dd3489, went from an
+empty cache on 8 cores (8 ngspice workers) in 243 s: extraction and LVS of the four cells; 314 delay, clear,
 combinational and pin-capacitance transients (13 of them made again for settling); the constraint search on
-dfrtp_1's 63 constraint points (490 transients, 7.78 a point); plain bisection beside it (914 transients,
-15.33 a point); 1718 transients in all, in 10 kept ngspice sessions, of whose CPU time 4.2 % was loading
-the models.  The main job was not timed on fewer cores; CI runs it once more from an empty cache
-(tests/test_regenerate.py) and prints its own total time.
+dfrtp_1's 63 constraint points (521 transients, 8.27 a point); plain bisection beside it (884 transients,
+15.33 a point); 1719 transients in all (and 145 runs read back from the run's own cache, decks it had made
+earlier), in 10 kept ngspice sessions, of whose CPU time 4.2 % was loading the models.  The main job was
+not timed on fewer cores; CI runs it once more from an empty cache (tests/test_regenerate.py) and prints
+its own total time.
 
 ## Tests (the sign-off)
 

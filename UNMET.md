@@ -19,16 +19,16 @@ summaries; CI prints it.  Empty only when all is built and met.
 | OpenSTA cross-check on the other cells | later issue: only dfrtp_1 and the counter's cells are read and timed |
 | sign-off c: recovery slack check on the written library | cannot run: the recovery class misses the kit gate (its row below), so no recovery table is written; the same check runs on libs/ungated (every measured table) in tests/test_signoff.py |
 | timed path on the written library (section 7: FF1/Q -> inv_1 -> nand2_1 -> FF2/D) | cannot run: the combinational arcs of sky130_fd_sc_hd__nand2_1 are left out of the written library (its transition class misses the kit gate, its row below); the section 7 accuracy check runs on libs/ungated (every measured table) in tests/test_timed_path.py |
-| class recovery (tt_025C_1v80) | misses the kit gate: median 10.9 % > 10 % over 9 points, max 206.6 % (run tt_025C_1v80-20261217T174944Z-ff01a688); criterion study (run study-tt_025C_1v80-20261217T1445Z): pushout / glitch 5 % at smallest load 33.5 %, pushout / glitch 10 % at smallest load 10.8 %, pushout / glitch 20 % at smallest load 15.6 %, pass-fail at smallest load 112.5 %, pushout / glitch 5 % at mid load 31.2 %, pushout / glitch 10 % at mid load 7.5 %, pushout / glitch 20 % at mid load 20.2 %, pass-fail at mid load 112.5 % |
-| cell sky130_fd_sc_hd__dfrtp_1 class recovery (tt_025C_1v80) | misses the kit gate: median 10.9 % > 10 % over 9 points, max 206.6 % (run tt_025C_1v80-20261217T174944Z-ff01a688); criterion study (run study-tt_025C_1v80-20261217T1445Z): pushout / glitch 5 % at smallest load 33.5 %, pushout / glitch 10 % at smallest load 10.8 %, pushout / glitch 20 % at smallest load 15.6 %, pass-fail at smallest load 112.5 %, pushout / glitch 5 % at mid load 31.2 %, pushout / glitch 10 % at mid load 7.5 %, pushout / glitch 20 % at mid load 20.2 %, pass-fail at mid load 112.5 % |
-| cell sky130_fd_sc_hd__nand2_1 class transition (tt_025C_1v80) | misses the kit gate: median 10.3 % > 10 % over 196 points, max 24.5 % (run tt_025C_1v80-20261217T174944Z-ff01a688) |
-| arc sky130_fd_sc_hd__dfrtp_1 CLK->RESET_B recovery_rising rise_constraint (tt_025C_1v80) | left out of the library: class recovery misses the kit gate: median 10.9 % > 10.0 % over 9 points (this table: median 10.9 %, max 206.6 %) (run tt_025C_1v80-20261217T174944Z-ff01a688) |
-| arc sky130_fd_sc_hd__nand2_1 A->Y combinational when B fall_transition (tt_025C_1v80) | left out of the library: sky130_fd_sc_hd__nand2_1 transition misses the kit gate: median 10.3 % > 10.0 % over 196 points of this cell (this table: median 10.6 %, max 24.5 %) (run tt_025C_1v80-20261217T174944Z-ff01a688) |
-| arc sky130_fd_sc_hd__nand2_1 A->Y combinational when B rise_transition (tt_025C_1v80) | left out of the library: sky130_fd_sc_hd__nand2_1 transition misses the kit gate: median 10.3 % > 10.0 % over 196 points of this cell (this table: median 9.7 %, max 24.2 %) (run tt_025C_1v80-20261217T174944Z-ff01a688) |
-| arc sky130_fd_sc_hd__nand2_1 B->Y combinational when A fall_transition (tt_025C_1v80) | left out of the library: sky130_fd_sc_hd__nand2_1 transition misses the kit gate: median 10.3 % > 10.0 % over 196 points of this cell (this table: median 10.6 %, max 24.5 %) (run tt_025C_1v80-20261217T174944Z-ff01a688) |
-| arc sky130_fd_sc_hd__nand2_1 B->Y combinational when A rise_transition (tt_025C_1v80) | left out of the library: sky130_fd_sc_hd__nand2_1 transition misses the kit gate: median 10.3 % > 10.0 % over 196 points of this cell (this table: median 10.6 %, max 19.5 %) (run tt_025C_1v80-20261217T174944Z-ff01a688) |
-| arc sky130_fd_sc_hd__nand2_1 A->Y combinational when B cell_rise (tt_025C_1v80) | left out of the library: left out with fall_transition of the same arc, which sky130_fd_sc_hd__nand2_1 transition misses the kit gate: median 10.3 % > 10.0 % over 196 points of this cell (this table: median 10.6 %, max 24.5 %) (run tt_025C_1v80-20261217T174944Z-ff01a688) |
-| arc sky130_fd_sc_hd__nand2_1 A->Y combinational when B cell_fall (tt_025C_1v80) | left out of the library: left out with fall_transition of the same arc, which sky130_fd_sc_hd__nand2_1 transition misses the kit gate: median 10.3 % > 10.0 % over 196 points of this cell (this table: median 10.6 %, max 24.5 %) (run tt_025C_1v80-20261217T174944Z-ff01a688) |
-| arc sky130_fd_sc_hd__nand2_1 B->Y combinational when A cell_rise (tt_025C_1v80) | left out of the library: left out with fall_transition of the same arc, which sky130_fd_sc_hd__nand2_1 transition misses the kit gate: median 10.3 % > 10.0 % over 196 points of this cell (this table: median 10.6 %, max 24.5 %) (run tt_025C_1v80-20261217T174944Z-ff01a688) |
-| arc sky130_fd_sc_hd__nand2_1 B->Y combinational when A cell_fall (tt_025C_1v80) | left out of the library: left out with fall_transition of the same arc, which sky130_fd_sc_hd__nand2_1 transition misses the kit gate: median 10.3 % > 10.0 % over 196 points of this cell (this table: median 10.6 %, max 24.5 %) (run tt_025C_1v80-20261217T174944Z-ff01a688) |
-| figure: transients per constraint point (tt_025C_1v80) | 7.78 on average with the itp search > 6 (per arc: setup 7.72, hold 8.33, recovery 6.33, removal 10.78, mpw_clk_high 5.33, mpw_clk_low 5.00, mpw_reset_low 5.33) (run tt_025C_1v80-20261217T174944Z-ff01a688) |
+| class recovery (tt_025C_1v80) | misses the kit gate: median 10.9 % > 10 % over 9 points, max 228.7 % (run tt_025C_1v80-20261217T181414Z-76dd3489); criterion study (run study-tt_025C_1v80-20261217T1445Z): pushout / glitch 5 % at smallest load 33.5 %, pushout / glitch 10 % at smallest load 10.8 %, pushout / glitch 20 % at smallest load 15.6 %, pass-fail at smallest load 112.5 %, pushout / glitch 5 % at mid load 31.2 %, pushout / glitch 10 % at mid load 7.5 %, pushout / glitch 20 % at mid load 20.2 %, pass-fail at mid load 112.5 % |
+| cell sky130_fd_sc_hd__dfrtp_1 class recovery (tt_025C_1v80) | misses the kit gate: median 10.9 % > 10 % over 9 points, max 228.7 % (run tt_025C_1v80-20261217T181414Z-76dd3489); criterion study (run study-tt_025C_1v80-20261217T1445Z): pushout / glitch 5 % at smallest load 33.5 %, pushout / glitch 10 % at smallest load 10.8 %, pushout / glitch 20 % at smallest load 15.6 %, pass-fail at smallest load 112.5 %, pushout / glitch 5 % at mid load 31.2 %, pushout / glitch 10 % at mid load 7.5 %, pushout / glitch 20 % at mid load 20.2 %, pass-fail at mid load 112.5 % |
+| cell sky130_fd_sc_hd__nand2_1 class transition (tt_025C_1v80) | misses the kit gate: median 10.3 % > 10 % over 196 points, max 24.5 % (run tt_025C_1v80-20261217T181414Z-76dd3489) |
+| arc sky130_fd_sc_hd__dfrtp_1 CLK->RESET_B recovery_rising rise_constraint (tt_025C_1v80) | left out of the library: class recovery misses the kit gate: median 10.9 % > 10.0 % over 9 points (this table: median 10.9 %, max 228.7 %) (run tt_025C_1v80-20261217T181414Z-76dd3489) |
+| arc sky130_fd_sc_hd__nand2_1 A->Y combinational when B fall_transition (tt_025C_1v80) | left out of the library: sky130_fd_sc_hd__nand2_1 transition misses the kit gate: median 10.3 % > 10.0 % over 196 points of this cell (this table: median 10.6 %, max 24.5 %) (run tt_025C_1v80-20261217T181414Z-76dd3489) |
+| arc sky130_fd_sc_hd__nand2_1 A->Y combinational when B rise_transition (tt_025C_1v80) | left out of the library: sky130_fd_sc_hd__nand2_1 transition misses the kit gate: median 10.3 % > 10.0 % over 196 points of this cell (this table: median 9.7 %, max 24.2 %) (run tt_025C_1v80-20261217T181414Z-76dd3489) |
+| arc sky130_fd_sc_hd__nand2_1 B->Y combinational when A fall_transition (tt_025C_1v80) | left out of the library: sky130_fd_sc_hd__nand2_1 transition misses the kit gate: median 10.3 % > 10.0 % over 196 points of this cell (this table: median 10.6 %, max 24.5 %) (run tt_025C_1v80-20261217T181414Z-76dd3489) |
+| arc sky130_fd_sc_hd__nand2_1 B->Y combinational when A rise_transition (tt_025C_1v80) | left out of the library: sky130_fd_sc_hd__nand2_1 transition misses the kit gate: median 10.3 % > 10.0 % over 196 points of this cell (this table: median 10.6 %, max 19.5 %) (run tt_025C_1v80-20261217T181414Z-76dd3489) |
+| arc sky130_fd_sc_hd__nand2_1 A->Y combinational when B cell_rise (tt_025C_1v80) | left out of the library: left out with fall_transition of the same arc, which sky130_fd_sc_hd__nand2_1 transition misses the kit gate: median 10.3 % > 10.0 % over 196 points of this cell (this table: median 10.6 %, max 24.5 %) (run tt_025C_1v80-20261217T181414Z-76dd3489) |
+| arc sky130_fd_sc_hd__nand2_1 A->Y combinational when B cell_fall (tt_025C_1v80) | left out of the library: left out with fall_transition of the same arc, which sky130_fd_sc_hd__nand2_1 transition misses the kit gate: median 10.3 % > 10.0 % over 196 points of this cell (this table: median 10.6 %, max 24.5 %) (run tt_025C_1v80-20261217T181414Z-76dd3489) |
+| arc sky130_fd_sc_hd__nand2_1 B->Y combinational when A cell_rise (tt_025C_1v80) | left out of the library: left out with fall_transition of the same arc, which sky130_fd_sc_hd__nand2_1 transition misses the kit gate: median 10.3 % > 10.0 % over 196 points of this cell (this table: median 10.6 %, max 24.5 %) (run tt_025C_1v80-20261217T181414Z-76dd3489) |
+| arc sky130_fd_sc_hd__nand2_1 B->Y combinational when A cell_fall (tt_025C_1v80) | left out of the library: left out with fall_transition of the same arc, which sky130_fd_sc_hd__nand2_1 transition misses the kit gate: median 10.3 % > 10.0 % over 196 points of this cell (this table: median 10.6 %, max 24.5 %) (run tt_025C_1v80-20261217T181414Z-76dd3489) |
+| figure: transients per constraint point (tt_025C_1v80) | 8.27 on average with the itp search > 6 (per arc: setup 8.39, hold 9.00, recovery 7.11, removal 10.78, mpw_clk_high 5.33, mpw_clk_low 5.00, mpw_reset_low 5.33) (run tt_025C_1v80-20261217T181414Z-76dd3489) |

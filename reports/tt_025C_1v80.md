@@ -1,27 +1,27 @@
-# heldreset-tables run tt_025C_1v80-20261217T174944Z-ff01a688
+# heldreset-tables run tt_025C_1v80-20261217T181414Z-76dd3489
 
 Spec `spec/tt.toml`, corner tt_025C_1v80, kit sky130A/sky130_fd_sc_hd. Library written: `libs/heldreset_tables__tt_025C_1v80.lib`.
 
 ## What was run
 
-- Wall time 262.7 s on 8 cores (8 ngspice workers, one thread each).
-- 1718 ngspice transients in 10 ngspice processes (models loaded once per process); 115 transients came from the cache; 0 transient(s) failed after their retries (0 retries made in all).
+- Wall time 241.0 s on 8 cores (8 ngspice workers, one thread each).
+- 1719 ngspice transients in 10 ngspice processes (models loaded once per process); 145 transients came from the cache; 0 transient(s) failed after their retries (0 retries made in all).
 - Cells: sky130_fd_sc_hd__dfrtp_1, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1; each extracted from the kit's layout with Magic (parasitic capacitance, cthresh 0, stress parameters sa, sb, sd from each device's diffusion geometry) and LVS-clean in Netgen against the kit's netlist (no mismatch, no property error) before characterisation.
 - Grids: each table uses the index values of the kit table of the same cell, pin and arc (templates del_1_7_7, vio_3_3_1, constraint_3_0_1).
 - Constraint search: the interpolating search (search.py), to 0.2 ps, at most 24 steps a point (see below).
 - Values are written in the kit header's units (time_unit, capacitive_load_unit); below, times in ps and ns and capacitances in pF and fF.
 
-## Cost (run tt_025C_1v80-20261217T174944Z-ff01a688)
+## Cost (run tt_025C_1v80-20261217T181414Z-76dd3489)
 
-- Wall time 262.7 s on 8 cores, 8 ngspice workers, backend local.
-- ngspice time in 10 kept ngspice sessions (each loads the models once and runs its transients one after another), in CPU seconds of the ngspice processes: 51 s loading models, 1149 s running transients; the models' share is 4.2 %, which meets the target of at most 5 %.
-- Measured as: each process's user and system CPU time (/proc) when `source deck` had ended (load) and after its last run; a run whose waveforms came from the cache costs nothing here.  Wall-clock sums beside it: 75 s from starting each process to its load marker, 1150 s from sending each run to its end marker (a load that shares the cores with running transients takes longer by the clock than by CPU time).
+- Wall time 241.0 s on 8 cores, 8 ngspice workers, backend local.
+- ngspice time in 10 kept ngspice sessions (each loads the models once and runs its transients one after another), in CPU seconds of the ngspice processes: 41 s loading models, 930 s running transients; the models' share is 4.2 %, which meets the target of at most 5 %.
+- Measured as: each process's user and system CPU time (/proc) when `source deck` had ended (load) and after its last run; a run whose waveforms came from the cache costs nothing here.  Wall-clock sums beside it: 74 s from starting each process to its load marker, 1142 s from sending each run to its end marker (a load that shares the cores with running transients takes longer by the clock than by CPU time).
 
 ## Criteria, and why
 
-- Setup: 10.0 % clock-to-Q pushout against the clock-to-Q with the setup edge far away (1 ns and the ramps from the clock edge: the wide bracket's passing end of the first point of the table's row, one value per related-pin slew, the same for both searches).
-- Hold: 10.0 % clock-to-Q pushout against the clock-to-Q with the hold edge far away (1 ns and the ramps from the clock edge: the wide bracket's passing end of the first point of the table's row, one value per related-pin slew, the same for both searches).
-- Recovery: 10.0 % clock-to-Q pushout against the clock-to-Q with the recovery edge far away (1 ns and the ramps from the clock edge: the wide bracket's passing end of the first point of the table's row, one value per related-pin slew, the same for both searches).
+- Setup: 10.0 % clock-to-Q pushout against the clock-to-Q with the setup edge far away (1 ns and the ramps from the clock edge: the passing end of the point's wide bracket, the same run for both searches).
+- Hold: 10.0 % clock-to-Q pushout against the clock-to-Q with the hold edge far away (1 ns and the ramps from the clock edge: the passing end of the point's wide bracket, the same run for both searches).
+- Recovery: 10.0 % clock-to-Q pushout against the clock-to-Q with the recovery edge far away (1 ns and the ramps from the clock edge: the passing end of the point's wide bracket, the same run for both searches).
   Reason (from the spec): A data or reset edge meets the constraint when the flop still delivers Q in time for the next stage, which budgets a clock-to-Q near its settled value. As the edge nears the clock, clock-to-Q first grows slowly and then steeply (towards metastability); a 10 % growth lies before that knee, so the constraint is on the flat side where a small change of the edge time changes the delay little. 10 % is also the degradation the reference library declares as the criterion of its own constraint arcs (violation_delay_degrade_pct : 10), so both tables describe the same event.
 - Removal: glitch: the clock edge may move Q at most 10.0 % of VDD off ground, over the whole run.
   Reason (from the spec): Removal is passed when the clock edge cannot move Q: Q may rise at most 10 % of VDD (0.18 V at 1.8 V) off ground. That is far below the switching threshold (about VDD / 2) of any gate Q drives, so no fanout sees a transition; a pass-fail judgement (Q ends at ground) would accept a full pulse on Q that a fanout flop could capture.
@@ -30,71 +30,71 @@ Spec `spec/tt.toml`, corner tt_025C_1v80, kit sky130A/sky130_fd_sc_hd. Library w
 - `violation_delay_degrade_pct` is written only on the arcs judged by pushout, equal to the fraction used.
 - Settle times are measured: each run checks that the output stayed within 1 % of VDD of its rail for 100 ps before each measured edge and at the end (constraint searches: at the passing end of the bracket); a run that did not settle is made again with its settle time doubled, at most three times, and then its point fails.
 
-## Constraint search (run tt_025C_1v80-20261217T174944Z-ff01a688)
+## Constraint search (run tt_025C_1v80-20261217T181414Z-76dd3489)
 
-Method `itp`: brackets from the neighbouring points, half width 10 ps, widened by 4 at most 3 times; 63 constraint points; transients per point are the distinct decks each point's search needed (the row's clock-to-Q reference counted on the row's first point).
+Method `itp`: brackets from the neighbouring points, half width 10 ps, widened by 4 at most 3 times; 63 constraint points; transients per point are the distinct decks each point's search needed, its clock-to-Q reference run included.
 
-Transients per constraint point: 7.78 on average (misses the target of at most 6); plain bisection on the same points: 15.33.
+Transients per constraint point: 8.27 on average (misses the target of at most 6); plain bisection on the same points: 15.33.
 
 | arc | transients a point | bisection | largest difference |
 |---|---|---|---|
-| setup | 7.72 | 16.78 | 0.122 ps |
-| hold | 8.33 | 16.78 | 0.156 ps |
-| recovery | 6.33 | 16.78 | 0.148 ps |
+| setup | 8.39 | 16.78 | 0.122 ps |
+| hold | 9.00 | 16.78 | 0.156 ps |
+| recovery | 7.11 | 16.78 | 0.115 ps |
 | removal | 10.78 | 16.78 | 0.143 ps |
 | mpw_clk_high | 5.33 | 6.67 | 0.000 ps |
 | mpw_clk_low | 5.00 | 6.67 | 0.054 ps |
 | mpw_reset_low | 5.33 | 6.67 | 0.015 ps |
 
-Both searches on every point (run tt_025C_1v80-20261217T174944Z-ff01a688): the largest |difference| is 0.156 ps over 63 points searched by both; the resolution is 0.2 ps, which it does not exceed.
+Both searches on every point (run tt_025C_1v80-20261217T181414Z-76dd3489): the largest |difference| is 0.156 ps over 63 points searched by both; the resolution is 0.2 ps, which it does not exceed.
 
 | point | ours (ps) | transients | bisection (ps) | transients | difference (ps) |
 |---|---|---|---|---|---|
 | sky130_fd_sc_hd__dfrtp_1 setup rise_constraint [0,0] (0.01 ns, 0.01 ns) | 68.729 | 10 | 68.723 | 16 | 0.006 |
 | sky130_fd_sc_hd__dfrtp_1 setup fall_constraint [0,0] (0.01 ns, 0.01 ns) | 111.590 | 8 | 111.659 | 16 | -0.070 |
-| sky130_fd_sc_hd__dfrtp_1 setup rise_constraint [0,1] (0.01 ns, 0.5 ns) | 184.138 | 8 | 184.213 | 16 | -0.075 |
-| sky130_fd_sc_hd__dfrtp_1 setup fall_constraint [0,1] (0.01 ns, 0.5 ns) | 328.590 | 18 | 328.592 | 16 | -0.002 |
-| sky130_fd_sc_hd__dfrtp_1 setup rise_constraint [0,2] (0.01 ns, 1.5 ns) | 264.442 | 8 | 264.373 | 17 | 0.070 |
-| sky130_fd_sc_hd__dfrtp_1 setup fall_constraint [0,2] (0.01 ns, 1.5 ns) | 645.366 | 8 | 645.356 | 17 | 0.010 |
+| sky130_fd_sc_hd__dfrtp_1 setup rise_constraint [0,1] (0.01 ns, 0.5 ns) | 184.225 | 9 | 184.213 | 16 | 0.012 |
+| sky130_fd_sc_hd__dfrtp_1 setup fall_constraint [0,1] (0.01 ns, 0.5 ns) | 328.590 | 19 | 328.592 | 16 | -0.002 |
+| sky130_fd_sc_hd__dfrtp_1 setup rise_constraint [0,2] (0.01 ns, 1.5 ns) | 264.738 | 9 | 264.648 | 17 | 0.090 |
+| sky130_fd_sc_hd__dfrtp_1 setup fall_constraint [0,2] (0.01 ns, 1.5 ns) | 645.357 | 9 | 645.356 | 17 | 0.001 |
 | sky130_fd_sc_hd__dfrtp_1 setup rise_constraint [1,0] (0.5 ns, 0.01 ns) | -11.081 | 7 | -10.959 | 16 | -0.122 |
 | sky130_fd_sc_hd__dfrtp_1 setup fall_constraint [1,0] (0.5 ns, 0.01 ns) | 1.311 | 10 | 1.218 | 16 | 0.093 |
-| sky130_fd_sc_hd__dfrtp_1 setup rise_constraint [1,1] (0.5 ns, 0.5 ns) | 93.174 | 6 | 93.082 | 17 | 0.092 |
-| sky130_fd_sc_hd__dfrtp_1 setup fall_constraint [1,1] (0.5 ns, 0.5 ns) | 211.304 | 5 | 211.351 | 17 | -0.048 |
-| sky130_fd_sc_hd__dfrtp_1 setup rise_constraint [1,2] (0.5 ns, 1.5 ns) | 159.147 | 6 | 159.180 | 17 | -0.032 |
-| sky130_fd_sc_hd__dfrtp_1 setup fall_constraint [1,2] (0.5 ns, 1.5 ns) | 521.049 | 5 | 520.996 | 17 | 0.053 |
+| sky130_fd_sc_hd__dfrtp_1 setup rise_constraint [1,1] (0.5 ns, 0.5 ns) | 93.202 | 7 | 93.194 | 17 | 0.008 |
+| sky130_fd_sc_hd__dfrtp_1 setup fall_constraint [1,1] (0.5 ns, 0.5 ns) | 211.302 | 6 | 211.351 | 17 | -0.049 |
+| sky130_fd_sc_hd__dfrtp_1 setup rise_constraint [1,2] (0.5 ns, 1.5 ns) | 159.257 | 7 | 159.180 | 17 | 0.077 |
+| sky130_fd_sc_hd__dfrtp_1 setup fall_constraint [1,2] (0.5 ns, 1.5 ns) | 521.046 | 6 | 520.996 | 17 | 0.050 |
 | sky130_fd_sc_hd__dfrtp_1 setup rise_constraint [2,0] (1.5 ns, 0.01 ns) | -40.477 | 9 | -40.524 | 17 | 0.047 |
 | sky130_fd_sc_hd__dfrtp_1 setup fall_constraint [2,0] (1.5 ns, 0.01 ns) | -82.851 | 10 | -82.840 | 17 | -0.010 |
-| sky130_fd_sc_hd__dfrtp_1 setup rise_constraint [2,1] (1.5 ns, 0.5 ns) | 58.792 | 5 | 58.757 | 17 | 0.035 |
-| sky130_fd_sc_hd__dfrtp_1 setup fall_constraint [2,1] (1.5 ns, 0.5 ns) | 123.531 | 6 | 123.535 | 17 | -0.005 |
-| sky130_fd_sc_hd__dfrtp_1 setup rise_constraint [2,2] (1.5 ns, 1.5 ns) | 119.410 | 5 | 119.298 | 18 | 0.112 |
-| sky130_fd_sc_hd__dfrtp_1 setup fall_constraint [2,2] (1.5 ns, 1.5 ns) | 427.493 | 5 | 427.441 | 18 | 0.052 |
+| sky130_fd_sc_hd__dfrtp_1 setup rise_constraint [2,1] (1.5 ns, 0.5 ns) | 58.801 | 6 | 58.757 | 17 | 0.044 |
+| sky130_fd_sc_hd__dfrtp_1 setup fall_constraint [2,1] (1.5 ns, 0.5 ns) | 123.530 | 7 | 123.535 | 17 | -0.006 |
+| sky130_fd_sc_hd__dfrtp_1 setup rise_constraint [2,2] (1.5 ns, 1.5 ns) | 119.444 | 6 | 119.405 | 18 | 0.039 |
+| sky130_fd_sc_hd__dfrtp_1 setup fall_constraint [2,2] (1.5 ns, 1.5 ns) | 427.488 | 6 | 427.441 | 18 | 0.047 |
 | sky130_fd_sc_hd__dfrtp_1 hold rise_constraint [0,0] (0.01 ns, 0.01 ns) | -34.683 | 15 | -34.777 | 16 | 0.093 |
 | sky130_fd_sc_hd__dfrtp_1 hold fall_constraint [0,0] (0.01 ns, 0.01 ns) | -27.840 | 7 | -27.950 | 16 | 0.110 |
-| sky130_fd_sc_hd__dfrtp_1 hold rise_constraint [0,1] (0.01 ns, 0.5 ns) | -136.506 | 10 | -136.551 | 16 | 0.044 |
-| sky130_fd_sc_hd__dfrtp_1 hold fall_constraint [0,1] (0.01 ns, 0.5 ns) | -221.850 | 10 | -221.786 | 16 | -0.063 |
-| sky130_fd_sc_hd__dfrtp_1 hold rise_constraint [0,2] (0.01 ns, 1.5 ns) | -188.813 | 9 | -188.838 | 17 | 0.025 |
-| sky130_fd_sc_hd__dfrtp_1 hold fall_constraint [0,2] (0.01 ns, 1.5 ns) | -456.142 | 7 | -456.243 | 17 | 0.101 |
+| sky130_fd_sc_hd__dfrtp_1 hold rise_constraint [0,1] (0.01 ns, 0.5 ns) | -136.508 | 11 | -136.551 | 16 | 0.043 |
+| sky130_fd_sc_hd__dfrtp_1 hold fall_constraint [0,1] (0.01 ns, 0.5 ns) | -221.850 | 11 | -221.786 | 16 | -0.063 |
+| sky130_fd_sc_hd__dfrtp_1 hold rise_constraint [0,2] (0.01 ns, 1.5 ns) | -188.821 | 10 | -188.838 | 17 | 0.017 |
+| sky130_fd_sc_hd__dfrtp_1 hold fall_constraint [0,2] (0.01 ns, 1.5 ns) | -456.140 | 8 | -456.243 | 17 | 0.103 |
 | sky130_fd_sc_hd__dfrtp_1 hold rise_constraint [1,0] (0.5 ns, 0.01 ns) | 32.884 | 12 | 32.877 | 16 | 0.008 |
 | sky130_fd_sc_hd__dfrtp_1 hold fall_constraint [1,0] (0.5 ns, 0.01 ns) | 80.979 | 9 | 80.887 | 16 | 0.092 |
-| sky130_fd_sc_hd__dfrtp_1 hold rise_constraint [1,1] (0.5 ns, 0.5 ns) | -63.305 | 6 | -63.461 | 17 | 0.156 |
-| sky130_fd_sc_hd__dfrtp_1 hold fall_constraint [1,1] (0.5 ns, 0.5 ns) | -115.803 | 5 | -115.832 | 17 | 0.029 |
-| sky130_fd_sc_hd__dfrtp_1 hold rise_constraint [1,2] (0.5 ns, 1.5 ns) | -113.291 | 6 | -113.281 | 17 | -0.010 |
-| sky130_fd_sc_hd__dfrtp_1 hold fall_constraint [1,2] (0.5 ns, 1.5 ns) | -376.068 | 6 | -375.977 | 17 | -0.092 |
+| sky130_fd_sc_hd__dfrtp_1 hold rise_constraint [1,1] (0.5 ns, 0.5 ns) | -63.305 | 7 | -63.461 | 17 | 0.156 |
+| sky130_fd_sc_hd__dfrtp_1 hold fall_constraint [1,1] (0.5 ns, 0.5 ns) | -115.803 | 6 | -115.832 | 17 | 0.029 |
+| sky130_fd_sc_hd__dfrtp_1 hold rise_constraint [1,2] (0.5 ns, 1.5 ns) | -113.293 | 7 | -113.281 | 17 | -0.012 |
+| sky130_fd_sc_hd__dfrtp_1 hold fall_constraint [1,2] (0.5 ns, 1.5 ns) | -376.068 | 7 | -375.977 | 17 | -0.091 |
 | sky130_fd_sc_hd__dfrtp_1 hold rise_constraint [2,0] (1.5 ns, 0.01 ns) | 58.746 | 11 | 58.719 | 17 | 0.027 |
 | sky130_fd_sc_hd__dfrtp_1 hold fall_constraint [2,0] (1.5 ns, 0.01 ns) | 158.159 | 17 | 158.238 | 17 | -0.079 |
-| sky130_fd_sc_hd__dfrtp_1 hold rise_constraint [2,1] (1.5 ns, 0.5 ns) | -35.513 | 6 | -35.482 | 17 | -0.031 |
-| sky130_fd_sc_hd__dfrtp_1 hold fall_constraint [2,1] (1.5 ns, 0.5 ns) | -35.590 | 5 | -35.645 | 17 | 0.055 |
-| sky130_fd_sc_hd__dfrtp_1 hold rise_constraint [2,2] (1.5 ns, 1.5 ns) | -85.498 | 4 | -85.565 | 18 | 0.067 |
-| sky130_fd_sc_hd__dfrtp_1 hold fall_constraint [2,2] (1.5 ns, 1.5 ns) | -298.690 | 5 | -298.767 | 18 | 0.077 |
+| sky130_fd_sc_hd__dfrtp_1 hold rise_constraint [2,1] (1.5 ns, 0.5 ns) | -35.513 | 7 | -35.482 | 17 | -0.031 |
+| sky130_fd_sc_hd__dfrtp_1 hold fall_constraint [2,1] (1.5 ns, 0.5 ns) | -35.590 | 6 | -35.645 | 17 | 0.055 |
+| sky130_fd_sc_hd__dfrtp_1 hold rise_constraint [2,2] (1.5 ns, 1.5 ns) | -85.500 | 5 | -85.565 | 18 | 0.065 |
+| sky130_fd_sc_hd__dfrtp_1 hold fall_constraint [2,2] (1.5 ns, 1.5 ns) | -298.690 | 6 | -298.767 | 18 | 0.078 |
 | sky130_fd_sc_hd__dfrtp_1 recovery rise_constraint [0,0] (0.01 ns, 0.01 ns) | -203.839 | 9 | -203.948 | 16 | 0.109 |
-| sky130_fd_sc_hd__dfrtp_1 recovery rise_constraint [0,1] (0.01 ns, 0.5 ns) | -71.376 | 6 | -71.320 | 16 | -0.056 |
-| sky130_fd_sc_hd__dfrtp_1 recovery rise_constraint [0,2] (0.01 ns, 1.5 ns) | 244.949 | 6 | 244.938 | 17 | 0.011 |
+| sky130_fd_sc_hd__dfrtp_1 recovery rise_constraint [0,1] (0.01 ns, 0.5 ns) | -68.537 | 7 | -68.536 | 16 | -0.000 |
+| sky130_fd_sc_hd__dfrtp_1 recovery rise_constraint [0,2] (0.01 ns, 1.5 ns) | 253.606 | 7 | 253.621 | 17 | -0.015 |
 | sky130_fd_sc_hd__dfrtp_1 recovery rise_constraint [1,0] (0.5 ns, 0.01 ns) | -354.918 | 7 | -355.032 | 16 | 0.115 |
-| sky130_fd_sc_hd__dfrtp_1 recovery rise_constraint [1,1] (0.5 ns, 0.5 ns) | -238.447 | 5 | -238.367 | 17 | -0.079 |
-| sky130_fd_sc_hd__dfrtp_1 recovery rise_constraint [1,2] (0.5 ns, 1.5 ns) | 26.056 | 6 | 26.204 | 17 | -0.148 |
+| sky130_fd_sc_hd__dfrtp_1 recovery rise_constraint [1,1] (0.5 ns, 0.5 ns) | -236.534 | 6 | -236.577 | 17 | 0.043 |
+| sky130_fd_sc_hd__dfrtp_1 recovery rise_constraint [1,2] (0.5 ns, 1.5 ns) | 31.461 | 7 | 31.576 | 17 | -0.114 |
 | sky130_fd_sc_hd__dfrtp_1 recovery rise_constraint [2,0] (1.5 ns, 0.01 ns) | -480.562 | 9 | -480.640 | 17 | 0.079 |
-| sky130_fd_sc_hd__dfrtp_1 recovery rise_constraint [2,1] (1.5 ns, 0.5 ns) | -373.302 | 4 | -373.210 | 17 | -0.092 |
-| sky130_fd_sc_hd__dfrtp_1 recovery rise_constraint [2,2] (1.5 ns, 1.5 ns) | -138.907 | 5 | -138.973 | 18 | 0.065 |
+| sky130_fd_sc_hd__dfrtp_1 recovery rise_constraint [2,1] (1.5 ns, 0.5 ns) | -372.466 | 6 | -372.396 | 17 | -0.070 |
+| sky130_fd_sc_hd__dfrtp_1 recovery rise_constraint [2,2] (1.5 ns, 1.5 ns) | -136.470 | 6 | -136.516 | 18 | 0.045 |
 | sky130_fd_sc_hd__dfrtp_1 removal rise_constraint [0,0] (0.01 ns, 0.01 ns) | 282.512 | 16 | 282.535 | 16 | -0.022 |
 | sky130_fd_sc_hd__dfrtp_1 removal rise_constraint [0,1] (0.01 ns, 0.5 ns) | 421.386 | 14 | 421.481 | 16 | -0.095 |
 | sky130_fd_sc_hd__dfrtp_1 removal rise_constraint [0,2] (0.01 ns, 1.5 ns) | 686.826 | 12 | 686.708 | 17 | 0.119 |
@@ -114,7 +114,7 @@ Both searches on every point (run tt_025C_1v80-20261217T174944Z-ff01a688): the l
 | sky130_fd_sc_hd__dfrtp_1 mpw_reset_low fall_constraint [1] (0.5 ns) (rail-limited) | 833.333 | 1 | 833.333 | 2 | 0.000 |
 | sky130_fd_sc_hd__dfrtp_1 mpw_reset_low fall_constraint [2] (1.5 ns) (rail-limited) | 2500.000 | 1 | 2500.000 | 2 | 0.000 |
 
-## Error against the kit's tables (run tt_025C_1v80-20261217T174944Z-ff01a688)
+## Error against the kit's tables (run tt_025C_1v80-20261217T181414Z-76dd3489)
 
 Relative error |ours - kit| / |kit| at every measured grid point, before arcs were left out; the gate is the median per class and per (cell, class) against the spec's bound.
 
@@ -122,15 +122,15 @@ Relative error |ours - kit| / |kit| at every measured grid point, before arcs we
 |---|---|---|---|---|---|---|---|---|
 | delay | 490 | 0 | 7.3 % | 84.7 % | +16.9 ps | 16.9 ps | 10.0 % | met |
 | transition | 490 | 0 | 7.6 % | 24.5 % | +5.7 ps | 6.3 ps | 10.0 % | met |
-| setup | 18 | 0 | 8.1 % | 127.9 % | +10.8 ps | 10.8 ps | 10.0 % | met |
+| setup | 18 | 0 | 8.2 % | 127.9 % | +10.8 ps | 10.8 ps | 10.0 % | met |
 | hold | 18 | 0 | 4.6 % | 29.5 % | +3.5 ps | 4.8 ps | 10.0 % | met |
-| recovery | 9 | 0 | 10.9 % | 206.6 % | +24.9 ps | 24.9 ps | 10.0 % | missed: left out |
+| recovery | 9 | 0 | 10.9 % | 228.7 % | +24.9 ps | 24.9 ps | 10.0 % | missed: left out |
 | removal | 9 | 0 | 2.6 % | 6.2 % | -17.2 ps | 17.2 ps | 10.0 % | met |
 | pulse width | 3 | 6 | 1.9 % | 2.4 % | +2.9 ps | 3.3 ps | 10.0 % | met |
 | clear | 98 | 0 | 2.0 % | 6.8 % | +1.7 ps | 5.3 ps | 10.0 % | met |
 | capacitance | 21 | 0 | 1.6 % | 7.7 % | +0.02 fF | 0.04 fF | 10.0 % | met |
 
-Per cell and class (run tt_025C_1v80-20261217T174944Z-ff01a688); a (cell, class) that misses leaves that cell's tables of the class out even where the pooled class passes:
+Per cell and class (run tt_025C_1v80-20261217T181414Z-76dd3489); a (cell, class) that misses leaves that cell's tables of the class out even where the pooled class passes:
 
 | cell | class | judged points | rail-limited (not judged) | median | max | median ours - kit | median abs(ours - kit) | bound | verdict |
 |---|---|---|---|---|---|---|---|---|---|
@@ -142,9 +142,9 @@ Per cell and class (run tt_025C_1v80-20261217T174944Z-ff01a688); a (cell, class)
 | sky130_fd_sc_hd__dfrtp_1 | delay | 98 | 0 | 5.0 % | 7.6 % | +20.1 ps | 20.1 ps | 10.0 % | met |
 | sky130_fd_sc_hd__dfrtp_1 | hold | 18 | 0 | 4.6 % | 29.5 % | +3.5 ps | 4.8 ps | 10.0 % | met |
 | sky130_fd_sc_hd__dfrtp_1 | pulse width | 3 | 6 | 1.9 % | 2.4 % | +2.9 ps | 3.3 ps | 10.0 % | met |
-| sky130_fd_sc_hd__dfrtp_1 | recovery | 9 | 0 | 10.9 % | 206.6 % | +24.9 ps | 24.9 ps | 10.0 % | missed: left out |
+| sky130_fd_sc_hd__dfrtp_1 | recovery | 9 | 0 | 10.9 % | 228.7 % | +24.9 ps | 24.9 ps | 10.0 % | missed: left out |
 | sky130_fd_sc_hd__dfrtp_1 | removal | 9 | 0 | 2.6 % | 6.2 % | -17.2 ps | 17.2 ps | 10.0 % | met |
-| sky130_fd_sc_hd__dfrtp_1 | setup | 18 | 0 | 8.1 % | 127.9 % | +10.8 ps | 10.8 ps | 10.0 % | met |
+| sky130_fd_sc_hd__dfrtp_1 | setup | 18 | 0 | 8.2 % | 127.9 % | +10.8 ps | 10.8 ps | 10.0 % | met |
 | sky130_fd_sc_hd__dfrtp_1 | transition | 98 | 0 | 7.8 % | 9.9 % | +2.4 ps | 3.7 ps | 10.0 % | met |
 | sky130_fd_sc_hd__inv_1 | capacitance | 3 | 0 | 4.5 % | 7.7 % | +0.10 fF | 0.10 fF | 10.0 % | met |
 | sky130_fd_sc_hd__inv_1 | delay | 98 | 0 | 6.9 % | 33.2 % | +8.8 ps | 8.8 ps | 10.0 % | met |
@@ -184,7 +184,7 @@ Per table (judged points):
 | sky130_fd_sc_hd__dfrtp_1 CLK->D hold_rising fall_constraint | hold | 8.0 % | 29.5 % | +10.6 ps | 9 |
 | sky130_fd_sc_hd__dfrtp_1 CLK->D hold_rising rise_constraint | hold | 2.5 % | 7.8 % | -1.6 ps | 9 |
 | sky130_fd_sc_hd__dfrtp_1 CLK->D setup_rising fall_constraint | setup | 4.3 % | 127.9 % | +7.9 ps | 9 |
-| sky130_fd_sc_hd__dfrtp_1 CLK->D setup_rising rise_constraint | setup | 14.2 % | 29.4 % | +11.5 ps | 9 |
+| sky130_fd_sc_hd__dfrtp_1 CLK->D setup_rising rise_constraint | setup | 14.3 % | 29.4 % | +11.6 ps | 9 |
 | sky130_fd_sc_hd__dfrtp_1 CLK->Q rising_edge cell_fall | delay | 4.1 % | 6.1 % | +20.2 ps | 49 |
 | sky130_fd_sc_hd__dfrtp_1 CLK->Q rising_edge cell_rise | delay | 5.6 % | 7.6 % | +20.0 ps | 49 |
 | sky130_fd_sc_hd__dfrtp_1 CLK->Q rising_edge fall_transition | transition | 2.0 % | 7.4 % | +0.7 ps | 49 |
@@ -194,7 +194,7 @@ Per table (judged points):
 | sky130_fd_sc_hd__dfrtp_1 RESET_B capacitance | capacitance | 4.1 % | 4.1 % | +0.15 fF | 1 |
 | sky130_fd_sc_hd__dfrtp_1 RESET_B fall_capacitance | capacitance | 5.2 % | 5.2 % | +0.19 fF | 1 |
 | sky130_fd_sc_hd__dfrtp_1 RESET_B rise_capacitance | capacitance | 3.0 % | 3.0 % | +0.11 fF | 1 |
-| sky130_fd_sc_hd__dfrtp_1 CLK->RESET_B recovery_rising rise_constraint | recovery | 10.9 % | 206.6 % | +24.9 ps | 9 |
+| sky130_fd_sc_hd__dfrtp_1 CLK->RESET_B recovery_rising rise_constraint | recovery | 10.9 % | 228.7 % | +24.9 ps | 9 |
 | sky130_fd_sc_hd__dfrtp_1 CLK->RESET_B removal_rising rise_constraint | removal | 2.6 % | 6.2 % | -17.2 ps | 9 |
 | sky130_fd_sc_hd__dfrtp_1 RESET_B->RESET_B min_pulse_width when !CLK fall_constraint | pulse width | 1.8 % | 1.8 % | -3.3 ps | 1 |
 | sky130_fd_sc_hd__inv_1 A capacitance | capacitance | 4.5 % | 4.5 % | +0.10 fF | 1 |
@@ -221,13 +221,13 @@ Per table (judged points):
 
 Histograms: [kit_error_capacitance](tt_025C_1v80/kit_error_capacitance.png), [kit_error_clear](tt_025C_1v80/kit_error_clear.png), [kit_error_delay](tt_025C_1v80/kit_error_delay.png), [kit_error_hold](tt_025C_1v80/kit_error_hold.png), [kit_error_pulse_width](tt_025C_1v80/kit_error_pulse_width.png), [kit_error_removal](tt_025C_1v80/kit_error_removal.png), [kit_error_setup](tt_025C_1v80/kit_error_setup.png), [kit_error_transition](tt_025C_1v80/kit_error_transition.png)
 
-Direction (run tt_025C_1v80-20261217T174944Z-ff01a688): where the output rises (cell_rise, rise_transition; 294 points) our values differ from the kit's by a signed median of +8.2 %; where it falls (294 points), by +3.4 %. Relative to the kit, the pull-up side is the slower one in these simulations.
+Direction (run tt_025C_1v80-20261217T181414Z-76dd3489): where the output rises (cell_rise, rise_transition; 294 points) our values differ from the kit's by a signed median of +8.2 %; where it falls (294 points), by +3.4 %. Relative to the kit, the pull-up side is the slower one in these simulations.
 
 Constraints against the kit, every measured table (from `libs/ungated/heldreset_tables__tt_025C_1v80.lib`): [constraints_vs_kit](tt_025C_1v80/constraints_vs_kit.png)
 
 ## Stress parameters from the layout
 
-Every extracted MOSFET of run tt_025C_1v80-20261217T174944Z-ff01a688 with its sa, sb, sd (um) computed from its own diffusion geometry, beside the kit CDL's values for the device it corresponds to (the CDL gives schematic defaults). W, L in um. The rows of sky130_fd_sc_hd__inv_4 come from the driver experiment's extraction (run driver-tt_025C_1v80-20261217T1446Z).
+Every extracted MOSFET of run tt_025C_1v80-20261217T181414Z-76dd3489 with its sa, sb, sd (um) computed from its own diffusion geometry, beside the kit CDL's values for the device it corresponds to (the CDL gives schematic defaults). W, L in um. The rows of sky130_fd_sc_hd__inv_4 come from the driver experiment's extraction (run driver-tt_025C_1v80-20261217T1446Z).
 
 | cell | device | model | W | L | sa | sb | sd | nf | CDL device | CDL sa | CDL sb | CDL sd |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -317,13 +317,13 @@ From `reports/tt_025C_1v80_driver.json` (run driver-tt_025C_1v80-20261217T1446Z)
 | sky130_fd_sc_hd__inv_4 | extracted, stress | libs.tech/ngspice | rise_transition | 0.01 ns | 0.563059 pF | 1264.2 ps | 1486.6 ps | -15.0 % |
 | sky130_fd_sc_hd__inv_4 | extracted, stress | libs.tech/ngspice | fall_transition | 0.01 ns | 0.563059 pF | 530.1 ps | 654.9 ps | -19.1 % |
 
-Per-class kit medians before (run tt_025C_1v80-20261217T1446Z, the same code with layout.stress_parameters = false) and after (run tt_025C_1v80-20261217T174944Z-ff01a688, this report's run) the stress parameters:
+Per-class kit medians before (run tt_025C_1v80-20261217T1446Z, the same code with layout.stress_parameters = false) and after (run tt_025C_1v80-20261217T181414Z-76dd3489, this report's run) the stress parameters:
 
 | class | before: median | before: median ours - kit | after: median | after: median ours - kit |
 |---|---|---|---|---|
 | delay | 8.6 % | +16.5 ps | 7.3 % | +16.9 ps |
 | transition | 8.2 % | +6.6 ps | 7.6 % | +5.7 ps |
-| setup | 20.4 % | +21.3 ps | 8.1 % | +10.8 ps |
+| setup | 20.4 % | +21.3 ps | 8.2 % | +10.8 ps |
 | hold | 8.6 % | -7.1 ps | 4.6 % | +3.5 ps |
 | recovery | 14.7 % | +57.5 ps | 10.9 % | +24.9 ps |
 | removal | 4.1 % | -24.2 ps | 2.6 % | -17.2 ps |
@@ -350,7 +350,7 @@ The library uses the row marked used: the spec's criteria and load, chosen for t
 
 ## Left out of the library (unmet)
 
-- sky130_fd_sc_hd__dfrtp_1 CLK->RESET_B recovery_rising rise_constraint: class recovery misses the kit gate: median 10.9 % > 10.0 % over 9 points (this table: median 10.9 %, max 206.6 %)
+- sky130_fd_sc_hd__dfrtp_1 CLK->RESET_B recovery_rising rise_constraint: class recovery misses the kit gate: median 10.9 % > 10.0 % over 9 points (this table: median 10.9 %, max 228.7 %)
 - sky130_fd_sc_hd__nand2_1 A->Y combinational when B fall_transition: sky130_fd_sc_hd__nand2_1 transition misses the kit gate: median 10.3 % > 10.0 % over 196 points of this cell (this table: median 10.6 %, max 24.5 %)
 - sky130_fd_sc_hd__nand2_1 A->Y combinational when B rise_transition: sky130_fd_sc_hd__nand2_1 transition misses the kit gate: median 10.3 % > 10.0 % over 196 points of this cell (this table: median 9.7 %, max 24.2 %)
 - sky130_fd_sc_hd__nand2_1 B->Y combinational when A fall_transition: sky130_fd_sc_hd__nand2_1 transition misses the kit gate: median 10.3 % > 10.0 % over 196 points of this cell (this table: median 10.6 %, max 24.5 %)
