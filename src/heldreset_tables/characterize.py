@@ -318,9 +318,8 @@ def characterise_many(plans: list, sim, compare: str | None = None, progress: bo
         sim.on_result = None
         prog.close()
     spec0 = plans[0][0]
-    method = getattr(spec0, "search_method", "itp")
-    bracket = (getattr(spec0, "bracket_half_width", 10e-12), getattr(spec0, "widen_factor", 4.0),
-               getattr(spec0, "widen_times", 3))
+    method = spec0.search_method
+    bracket = (spec0.bracket_half_width, spec0.widen_factor, spec0.widen_times)
     cmp = None
     t_search = {}
     if sjobs:

@@ -94,12 +94,9 @@ def main_driver(spec, build: Path | None = None, workers: int | None = None, bef
     from .pipeline import main_job, run_name
     t0 = time.time()
     build = Path(build or ROOT / "build" / spec.corner)
-    sim = Simulator(build / "runs", build / "cache", workers if workers is not None else spec.workers)
     name = "driver-" + run_name(spec)
-    try:
+    with Simulator(build / "runs", build / "cache", workers if workers is not None else spec.workers) as sim:
         res = experiment(spec, build, sim)
-    finally:
-        sim.close()
     d = {"run": name, "spec": spec.path.name, "wall_seconds": round(time.time() - t0, 1),
          "what": ("inv_1 and inv_4, A to Y at the smallest input slew and the largest load of each cell's "
                   "del_1_7_7 table; kit plain netlist, extracted without and with stress parameters under the "

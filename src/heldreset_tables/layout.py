@@ -307,20 +307,8 @@ def cut_subckt(spice: Path, cell: str, dest: Path) -> Path:
     spice = Path(spice)
     if not spice.is_file():
         raise LvsError(f"{cell}: no reference netlist {spice}", "tool")
-    keep: list[str] = []
-    inside = False
-    with open(spice, errors="replace") as fh:
-        for line in fh:
-            tok = line.split()
-            if not inside:
-                if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == cell:
-                    inside = True
-                    keep.append(line)
-            else:
-                keep.append(line)
-                if tok and tok[0].lower() == ".ends":
-                    break
-    if not inside or not keep[-1].split() or keep[-1].split()[0].lower() != ".ends":
+    keep = stress_mod.subckt_lines(spice, cell)
+    if keep is None:
         raise LvsError(f"{cell}: no complete .subckt {cell} in {spice.name}", "tool")
     dest = Path(dest)
     dest.write_text("".join(keep))

@@ -328,8 +328,6 @@ def _main_job(spec, build: Path, workers: int | None, write_outputs: bool, cache
               paths: outputs.OutputPaths | None, backend: str = "local", scheduler: str | None = None,
               progress: bool | None = None) -> dict:
     t0 = time.time()
-    build = Path(build or ROOT / "build" / spec.corner)
-    build.mkdir(parents=True, exist_ok=True)
     name = run_name(spec)
     print(f"[run] {name}: {len(spec.cells)} cells; build folder {build}", flush=True)
     netlists = extract_all([c.name for c in spec.cells], spec.pdk_root, build / "layout", pdk=spec.pdk,
@@ -341,14 +339,11 @@ def _main_job(spec, build: Path, workers: int | None, write_outputs: bool, cache
     if workers is None and backend == "dask":
         from .dask_backend import worker_threads
         workers = worker_threads(scheduler)        # chunks follow the cluster, not this machine's cores
-    sim = Simulator(build / "runs", Path(cache) if cache else build / "cache",
-                    workers if workers is not None else spec.workers, progress=progress, backend=backend,
-                    scheduler=scheduler)
-    try:
+    with Simulator(build / "runs", Path(cache) if cache else build / "cache",
+                   workers if workers is not None else spec.workers, progress=progress, backend=backend,
+                   scheduler=scheduler) as sim:
         [out] = characterise_many([(spec, netlists, None, None)], sim, compare=spec.search_compare,
                                   progress=progress)
-    finally:
-        sim.close()
     stats, misses, verdict, cells_out = judge_tables(spec, out)
     leave_out = {k for k, _ in misses}
     header = read_header(spec.kit_liberty)

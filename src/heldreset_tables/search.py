@@ -412,54 +412,39 @@ def _wide_fail(s, lo, hi, p_lo, p_hi):
 
 def drive(sim, gens: list, label: str, progress=None) -> int:
     """Advance every generator together: each round runs the transients they ask for in one batch (the
-    simulator spreads it over its workers).  A round in which every live generator waits is an error of
-    the waves (a point waiting on a point that never finishes) and ends them all.  Returns the rounds."""
+    simulator spreads it over its workers), then every generator that was waiting checks again.  A round
+    in which every live generator waits and none moves is an error of the waves (a point waiting on a
+    point that never finishes) and ends them all.  Returns the rounds."""
     live = {}
-    for g in gens:
+
+    def step(g, value):
+        """Send value to g (None: start it); keep its next request, or drop it when it has finished."""
         try:
-            live[g] = next(g)
+            live[g] = next(g) if value is None else g.send(value)
         except StopIteration:
+            del live[g]
             if progress:
                 progress.update()
+
+    for g in gens:
+        live[g] = None
+        step(g, None)
     rounds = 0
     while live:
-        batch, owners = [], []
-        for g, req in live.items():
-            if req:
-                owners.append((g, len(batch), len(req)))
-                batch += req
-        if not batch:
-            # waiting generators re-check once; if none asks for a run, nothing can move any more
-            moved = False
+        owners = [(g, req) for g, req in live.items() if req]
+        waiting = [g for g, req in live.items() if not req]
+        if owners:
+            rounds += 1
+            batch = [r for _, req in owners for r in req]
+            res = sim.run(batch, f"{label} round {rounds} ({len(batch)} transients)")
+            k = 0
+            for g, req in owners:
+                step(g, res[k:k + len(req)])
+                k += len(req)
+        for g in waiting:
+            step(g, [])
+        if not owners and not any(g not in live or live[g] for g in waiting):
             for g in list(live):
-                try:
-                    live[g] = g.send([])
-                except StopIteration:
-                    del live[g]
-                    moved = True
-                    if progress:
-                        progress.update()
-                    continue
-                moved = moved or bool(live[g])
-            if not moved and live:
-                for g in list(live):
-                    g.close()
-                raise RuntimeError(f"{label}: {len(live)} point(s) wait on points that never finish")
-            continue
-        rounds += 1
-        res = sim.run(batch, f"{label} round {rounds} ({len(batch)} transients)")
-        for g, a, n in owners:
-            try:
-                live[g] = g.send(res[a:a + n])
-            except StopIteration:
-                del live[g]
-                if progress:
-                    progress.update()
-        for g in [g for g, req in live.items() if not req and all(g is not o[0] for o in owners)]:
-            try:
-                live[g] = g.send([])
-            except StopIteration:
-                del live[g]
-                if progress:
-                    progress.update()
+                g.close()
+            raise RuntimeError(f"{label}: {len(live)} point(s) wait on points that never finish")
     return rounds

@@ -636,15 +636,33 @@ class Simulator:
             groups: dict = {}
             for j in jobs:
                 groups.setdefault(j[2].circuit, []).append(j)
-            if self.backend == "local" and self.sessions and jobs:
-                chunks, outs, spawned = self._run_sessions(groups)
-                n_proc += spawned
-                pending = []
-                n_tran += sum(1 for out, _ in outs for o in out if o is not None)
-                self._settle(chunks, outs, results, messages, tmaxes, pending, runs, label)
-                continue
-            per = max(1, min(self.chunk, -(-len(jobs) // self.workers))) if jobs else 1
-            chunks = [g[a:a + per] for g in groups.values() for a in range(0, len(g), per)]
+            chunks, outs, started = self._execute(groups) if jobs else ([], [], 0)
+            n_proc += started
+            n_tran += sum(1 for out, _ in outs for o in out if o is not None)
+            pending = []
+            self._settle(chunks, outs, results, messages, tmaxes, pending, runs, label)
+        self.transients += n_tran
+        self.processes += n_proc
+        if self.progress:
+            n_fail = sum(isinstance(x, RunFailure) for x in results)
+            n_retry = sum(len(v) for v in messages.values()) - n_fail
+            print(f"[sim] {label}: {len(runs)} transients, {n_cached} cached, {n_proc} ngspice processes started, "
+                  f"{n_retry} retries, {n_fail} failed, {time.time() - t0:.1f} s", file=sys.stderr, flush=True)
+        return results
+
+    def _execute(self, groups: dict):
+        """Run one round's attempts ({circuit: [(index, attempt, run)]}): on kept sessions (local), or one
+        ngspice process per chunk of at most `chunk` runs of one circuit (Dask, or sessions=False).
+        Returns (chunks, outcomes per chunk as _run_chunk gives them, ngspice processes started)."""
+        if self.backend == "local" and self.sessions:
+            return self._run_sessions(groups)
+        n = sum(len(g) for g in groups.values())
+        per = max(1, min(self.chunk, -(-n // self.workers)))
+        chunks = [g[a:a + per] for g in groups.values() for a in range(0, len(g), per)]
+        if self.backend == "dask":
+            from .dask_backend import run_chunks
+            outs = run_chunks([[j[2] for j in c] for c in chunks], self.workdir, self.ngspice, self.scheduler)
+        else:
             free = list(range(self.workers))
             lock = threading.Lock()
 
@@ -657,26 +675,11 @@ class Simulator:
                     with lock:
                         free.append(slot)
 
-            outs = []
-            if chunks and self.backend == "dask":
-                from .dask_backend import run_chunks
-                outs = run_chunks([[j[2] for j in c] for c in chunks], self.workdir, self.ngspice, self.scheduler)
-            elif chunks:
-                with ThreadPoolExecutor(max_workers=self.workers) as ex:
-                    futs = [ex.submit(work, c) for c in chunks]
-                    outs = [f.result() for f in futs]
-            n_proc += len(chunks)
-            pending = []
-            n_tran += sum(1 for out, _ in outs for o in out if o is not None)
-            self._settle(chunks, outs, results, messages, tmaxes, pending, runs, label)
-        self.transients += n_tran
-        self.processes += n_proc
-        if self.progress:
-            n_fail = sum(isinstance(x, RunFailure) for x in results)
-            n_retry = sum(len(v) for v in messages.values()) - n_fail
-            print(f"[sim] {label}: {len(runs)} transients, {n_cached} cached, {n_proc} ngspice processes started, "
-                  f"{n_retry} retries, {n_fail} failed, {time.time() - t0:.1f} s", file=sys.stderr, flush=True)
-        return results
+            with ThreadPoolExecutor(max_workers=self.workers) as ex:
+                outs = [f.result() for f in [ex.submit(work, c) for c in chunks]]
+        for out, _ in outs:
+            self._on_result(sum(1 for o in out if o is not None))
+        return chunks, outs, len(chunks)
 
     def _settle(self, chunks, outs, results, messages, tmaxes, pending, runs, label):
         """Put each finished attempt in its place: waveforms cached and returned, a failed attempt

@@ -705,39 +705,47 @@ class CdlFet:
     params: dict = field(hash=False, compare=False)
 
 
+def subckt_lines(path: Path, cell: str) -> list[str] | None:
+    """The lines of ``.subckt cell`` ... ``.ends`` (both included, as read) in a SPICE or CDL file, or
+    None when it holds no complete one (layout.cut_subckt and read_cdl_cell both read through it)."""
+    keep: list[str] = []
+    inside = False
+    with open(path, errors="replace") as fh:
+        for line in fh:
+            tok = line.split()
+            if not inside:
+                if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == cell:
+                    inside = True
+                    keep.append(line)
+                continue
+            keep.append(line)
+            if tok and tok[0].lower() == ".ends":
+                return keep
+    return None
+
+
 def read_cdl_cell(path: Path, cell: str) -> tuple[list[str], list[CdlFet]]:
     """(pins, MOSFETs) of ``.SUBCKT cell`` in the kit CDL.  Raises StressError for a missing file,
     a missing or unterminated subckt, or an element that is not a MOSFET."""
     path = Path(path)
     if not path.is_file():
         raise StressError(f"{cell}: no CDL netlist {path}")
-    logical: list[str] = []
-    inside = False
-    pins: list[str] = []
-    ended = False
-    with open(path, errors="replace") as fh:
-        for raw in fh:
-            s = raw.strip()
-            if not inside:
-                tok = s.split()
-                if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == cell:
-                    inside = True
-                    pins = [t for t in tok[2:] if "=" not in t]
-                continue
-            if not s or s.startswith("*"):
-                continue
-            if s.startswith("+"):
-                if logical:
-                    logical[-1] += " " + s[1:].strip()
-                else:                          # the pin list of the .SUBCKT line goes on
-                    pins += [t for t in s[1:].split() if "=" not in t]
-                continue
-            if s.split()[0].lower() == ".ends":
-                ended = True
-                break
-            logical.append(s)
-    if not inside or not ended:
+    lines = subckt_lines(path, cell)
+    if lines is None:
         raise StressError(f"{cell}: no complete .SUBCKT {cell} in {path.name}")
+    pins = [t for t in lines[0].split()[2:] if "=" not in t]
+    logical: list[str] = []
+    for raw in lines[1:-1]:
+        s = raw.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+"):
+            if logical:
+                logical[-1] += " " + s[1:].strip()
+            else:                          # the pin list of the .SUBCKT line goes on
+                pins += [t for t in s[1:].split() if "=" not in t]
+            continue
+        logical.append(s)
     fets = []
     for t in logical:
         if t[0].upper() != "M":

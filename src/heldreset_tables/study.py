@@ -120,12 +120,9 @@ def main_study(spec, build: Path | None = None, workers: int | None = None, out:
     flops = [c.name for c in spec.cells if c.kind in FLOP_KINDS]
     nets = extract_all(flops, spec.pdk_root, build / "layout", pdk=spec.pdk, library=spec.library,
                        stress=spec.stress_parameters)
-    sim = Simulator(build / "runs", build / "cache", workers if workers is not None else spec.workers)
     name = "study-" + run_name(spec)
-    try:
+    with Simulator(build / "runs", build / "cache", workers if workers is not None else spec.workers) as sim:
         res = run_study(spec, nets, sim)
-    finally:
-        sim.close()
     d = {"run": name, "spec": spec.path.name, "wall_seconds": round(time.time() - t0, 1),
          "transients": sim.transients, "cache_hits": sim.cache.hits,
          "stress_parameters": spec.stress_parameters,
