@@ -32,7 +32,7 @@ from heldreset_tables.sim import Simulator, cores  # noqa: E402
 from heldreset_tables.spec import load  # noqa: E402
 
 CELL = "sky130_fd_sc_hd__dfrtp_1"
-ARCS = ["setup", "hold", "recovery", "removal", "mpw_clk_high", "mpw_clk_low", "mpw_reset_low"]
+ARCS = ["setup", "hold", "recovery", "removal", "min_pulse_width"]
 
 
 def main(argv=None) -> int:

@@ -1,6 +1,7 @@
 * heldreset-tables playback deck (sign-off item e): ${cell} at ${corner}
 * Independent of the characteriser: stimuli and measurements come from playback.py and ngspice's own
-* meas command.  The sources below only start the circuit; each run in the .control list alters them.
+* meas command.  The sources and loads below only start the circuit; each run in the .control list
+* alters them (every output has a load capacitor Cload_<node>).
 .lib "${models}" ${section}
 .include "${netlist}"
 .temp ${temp}
@@ -8,7 +9,7 @@ Vpwr vpwr 0 ${vdd}
 Vgnd vgnd 0 0
 ${sources}
 X1 ${ports} ${cell}
-Cload ${out} 0 1f
+${loads}
 .control
 set num_threads=1
 ${runs}

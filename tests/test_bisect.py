@@ -104,7 +104,7 @@ def test_undecided_search_is_an_error_never_a_value():
 
 # ------------------------------------------------------------------ breakpoint rule
 
-CIRC = Circuit("dff_rn.sp", (), (), ())           # never rendered: the fake simulator reads only tags
+CIRC = Circuit("flop.sp", (), (), ())           # never rendered: the fake simulator reads only tags
 T_C = 5e-9
 
 

@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from heldreset_tables.characterize import DFF_RN_ARCS, Outcome, build_cells
+from conftest import flop_arcs
+from heldreset_tables.characterize import Outcome, build_cells
 from heldreset_tables.kit import kit_table_si
 from heldreset_tables.model import Table
 from heldreset_tables.report import direction_sentence
@@ -22,7 +23,7 @@ DFF = "sky130_fd_sc_hd__dfrtp_1"
 def _dff_outcome():
     out = Outcome()
     for arc in ("setup", "hold", "recovery", "removal"):
-        a = DFF_RN_ARCS[arc]
+        a = flop_arcs()[arc]
         for t in a.tables:
             kt = kit_table_si(SPEC.kit_liberty, DFF, a.pin, a.related_pin, a.timing_type, t)
             out.tables[(DFF, a.pin, a.related_pin, a.timing_type, None, t)] = (a, kt)
@@ -58,7 +59,7 @@ def test_study_rows_are_the_fractions_and_pass_fail():
     assert [r["criterion"] for r in rows] == ["pushout / glitch 5 %", "pushout / glitch 10 %",
                                               "pushout / glitch 20 %", "pass-fail"]
     assert rows[0]["criteria"]["removal"] == "glitch" and rows[0]["criteria"]["setup"] == "pushout"
-    assert all(v == "pass_fail" for k, v in rows[-1]["criteria"].items() if k != "min_pulse_width")
+    assert all(v == "pass_fail" for k, v in rows[-1]["criteria"].items() if k not in ("min_pulse_width", "non_seq"))
 
 
 def test_exactly_one_study_row_is_the_librarys():
@@ -100,3 +101,14 @@ def test_point_labels_give_each_axis_its_own_unit():
     assert _fmt_point(h, "vio_3_3_1", [1e-11, 5e-10], [1e-11, 5e-10], 0, 1) == "[0,1] (0.01 ns, 0.5 ns)"
     assert _fmt_point(h, "del_1_7_7", [1e-11], [5e-16, 1.75e-13], 0, 1) == "[0,1] (0.01 ns, 0.175 pF)"
     assert _fmt_point(h, "constraint_3_0_1", [5e-10], None, 0, 0) == "[0] (0.5 ns)"
+
+
+def test_the_choices_section_shows_both_values_and_their_difference_and_fails_without_them():
+    from heldreset_tables.report import choice_lines
+    rows = [{"choice": "c1", "item": "p1", "written_s": 100e-12, "other_s": 130.5e-12, "error": None},
+            {"choice": "c2", "item": "p2", "written_s": 100e-12, "other_s": None, "error": "p2 (other): no pass"}]
+    text = "\n".join(choice_lines({"run": "r", "choices": rows}))
+    assert "| c1 | p1 | 100.0 ps | 130.5 ps | +30.5 ps |" in text
+    assert "| c2 | p2 | 100.0 ps | none | failed: p2 (other): no pass |" in text
+    with pytest.raises(ValueError, match="no choices"):
+        choice_lines({"run": "r"})

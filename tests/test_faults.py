@@ -10,12 +10,15 @@ from pathlib import Path
 
 import pytest
 
-from conftest import apply_patch, copy_project, run_copy
+from conftest import apply_patch, copy_project, run_copy, use_sample
 from heldreset_tables import kitgate, playback
 
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
 DFF = "sky130_fd_sc_hd__dfrtp_1"
+RTN = "sky130_fd_sc_hd__dfrtn_1"
+STP = "sky130_fd_sc_hd__dfstp_4"
+BBP = "sky130_fd_sc_hd__dfbbp_1"
 INV = "sky130_fd_sc_hd__inv_1"
 LIB_NAME = "heldreset_tables__tt_025C_1v80.lib"
 
@@ -27,6 +30,9 @@ FAULT_LIST = [
     ("dfrtp_1_length_doubled", "netlist", "playback", (DFF, "Q", "CLK", "rising_edge")),
     ("recovery_removal_swapped", "project", "kit", (DFF, "RESET_B", "CLK", "removal_rising")),
     ("index_transposed", "project", "readback", (DFF, "Q", "CLK", "rising_edge")),
+    ("dfrtn_1_recovery_rising", "project", "readback", (RTN, "RESET_B", "CLK_N", "recovery_rising")),
+    ("dfstp_4_preset_positive_unate", "project", "playback", (STP, "Q", "SET_B", "preset")),
+    ("dfbbp_1_q_qn_swapped", "project", "playback", (BBP, "Q", "CLK", "rising_edge")),
 ]
 
 
@@ -71,6 +77,7 @@ def test_planted_fault_is_caught(name, target, how, arc, fresh_run, tmp_path):
         assert any(r["entry"][5] in ("cell_rise", "rise_transition") for r in bad), msg
         return
     copy = copy_project(tmp_path / "project")
+    use_sample(copy)
     apply_patch(patch, copy)
     if how == "readback":
         # the written library must not read back to the measured values: the job fails, naming the arc
@@ -81,7 +88,10 @@ def test_planted_fault_is_caught(name, target, how, arc, fresh_run, tmp_path):
         assert summary is None, "the faulty copy's main job passed"
         cell, pin, rel, ttype = arc
         assert "does not read back to the measured values" in log, log[-2000:]
-        assert f"{cell} {rel}->{pin} {ttype} cell_rise" in log, log[-2000:]
+        table = "rise_constraint" if ttype.startswith("recovery") else "cell_rise"
+        assert f"{cell} {rel}->{pin} {ttype} {table}" in log, log[-2000:]
+        if name == "dfrtn_1_recovery_rising":
+            assert f"{cell} {rel}->{pin} {ttype} {table}: written, but nothing was measured under that name" in log
         if name == "unit_off_by_1000":
             assert "ratio 1000" in log, log[-2000:]
         assert "ngspice exited" not in log

@@ -12,7 +12,8 @@ import numpy as np
 import pytest
 
 from heldreset_tables import kitgate, pipeline
-from heldreset_tables.characterize import COMB, DFF_RN_ARCS, ArcDef, Outcome
+from conftest import flop_arcs
+from heldreset_tables.characterize import COMB, ArcDef, Outcome
 from heldreset_tables.kit import kit_cell_info, kit_table_si, pin_caps_si
 from heldreset_tables.model import Table
 from heldreset_tables.spec import load
@@ -24,7 +25,8 @@ DFF = "sky130_fd_sc_hd__dfrtp_1"
 INV = "sky130_fd_sc_hd__inv_1"
 NAND = "sky130_fd_sc_hd__nand2_1"
 BUF = "sky130_fd_sc_hd__buf_1"
-DFF_ARCS = ("clock_to_q", "clear", "hold", "removal", "mpw_clk_high", "mpw_clk_low", "mpw_reset_low")
+DFF_ARCS = ("clock_to_q", "clear", "hold", "removal", "mpw_CLK", "mpw_RESET_B")
+DFF_RN_ARCS = flop_arcs()
 
 
 def _arcs():
@@ -123,9 +125,9 @@ def test_one_clock_to_q_table_alone_past_is_judged_with_its_cell_and_class():
                     ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
 
 
-RL = {(DFF, DFF_RN_ARCS[a].key, t): [1, 2] for a, t in (("mpw_clk_high", "rise_constraint"),
-                                                          ("mpw_clk_low", "fall_constraint"),
-                                                          ("mpw_reset_low", "fall_constraint"))}
+RL = {(DFF, DFF_RN_ARCS[a].key, t): [1, 2] for a, t in (("mpw_CLK", "rise_constraint"),
+                                                          ("mpw_CLK", "fall_constraint"),
+                                                          ("mpw_RESET_B", "fall_constraint"))}
 
 
 def test_pulse_width_is_judged_on_its_searched_points_only():
@@ -158,6 +160,23 @@ def test_a_rail_limited_point_not_among_the_compared_ones_is_an_error():
     out.rail_limited[k].append((0.123e-9, 1e-9))
     with pytest.raises(kitgate.KitGateError, match="not among the compared points"):
         pipeline.judge_tables(SPEC, out)
+
+
+def test_a_left_out_tables_rail_limited_points_are_passed_over_only_where_asked():
+    """The report compares the gated library, from which a missing class took its tables: their rail-limited
+    points are passed over with absent_tables_ok; a table that is there without its point still fails."""
+    out = outcome(base, RL)
+    df = pipeline.measured_frame(SPEC, out)
+    k = next(iter(RL))
+    pin, rel, ttype, when = k[1]
+    gone = df[~((df["pin"] == pin) & (df["related_pin"] == rel) & (df["timing_type"] == ttype)
+                & (df["table"] == k[2]))]
+    pts = [(DFF, pin, rel, ttype, when, k[2], 0.5e-9)]
+    kitgate.mark_rail_limited(gone, pts, absent_tables_ok=True)
+    with pytest.raises(kitgate.KitGateError, match="not among the compared points"):
+        kitgate.mark_rail_limited(gone, pts)
+    with pytest.raises(kitgate.KitGateError, match="not among the compared points"):
+        kitgate.mark_rail_limited(df, [(DFF, pin, rel, ttype, when, k[2], 0.123e-9)], absent_tables_ok=True)
 
 
 def test_capacitance_miss_leaves_the_cell_out_whole():

@@ -25,6 +25,9 @@ PAUSE = 0.05
 def _spec(tmp: Path) -> Path:
     text = (ROOT / "spec" / "tt.toml").read_text()
     head = text[:text.index("[[cell]]")]
+    # the criterion study names dfrtp_1, which this spec does not hold: its cells line goes (the study is
+    # not run here)
+    head = "\n".join(ln for ln in head.splitlines() if not ln.startswith("cells = ")) + "\n"
     d = tmp / "spec"
     d.mkdir(parents=True, exist_ok=True)
     p = d / "inv.toml"

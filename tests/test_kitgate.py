@@ -41,8 +41,9 @@ def test_one_class_just_past_the_limit_fails_alone(cls, sign):
         gate(frame(errs), BOUND)
     msg = str(e.value)
     assert f"{cls}: median 10.02 %" in msg
-    others = [c for c in kitgate.CLASSES if c != cls]
-    assert not any(f"{c}: median" in msg for c in others)
+    # the statements after "kit gate: ", one per class or (cell, class) not met, name only this class
+    named = [part.split(": median")[0] for part in msg.removeprefix("kit gate: ").split("; ")]
+    assert named and all(n in (cls, f"c {cls}") for n in named), named     # the class, and cell c's class
 
 
 @pytest.mark.parametrize("sign", [+1, -1])

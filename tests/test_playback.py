@@ -6,6 +6,12 @@ constraint moved by two margins, a table's largest value replaced by its smalles
 entry; an empty Liberty, a cut ngspice log, a meas that ngspice reports as failed and a run whose data
 stop before the last instant its measurements need must fail too.  The same library rewritten in ps
 and fF (header and every value) must play back as it does in ns and pF.
+
+Flip-flops (dfrtp_1, dfrtn_1, dfstp_4, dfbbp_1): the roles of their pins are read from the written ff
+group; cells of the same families under unknown names (TOY) get the same stimuli.  Copies whose labels
+disagree with the function (a preset written positive_unate, a falling-edge constraint written
+*_rising, a preset arc written clear, Q's and Q_N's tables exchanged, rise and fall exchanged) must fail
+on that arc by measured values; a garbled ff group, function or when fails the entries it concerns.
 """
 from __future__ import annotations
 
@@ -27,9 +33,12 @@ ROOT = Path(__file__).resolve().parents[1]
 LIB = ROOT / "libs" / "heldreset_tables__tt_025C_1v80.lib"
 # Every measured table, the arcs left out of LIB by the kit gate too (pipeline.py writes it beside LIB).
 UNGATED = ROOT / "libs" / "ungated" / "heldreset_tables__tt_025C_1v80.lib"
-CELLS = ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__buf_1",
-         "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"]
+CELLS = ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfrtn_1", "sky130_fd_sc_hd__dfstp_4",
+         "sky130_fd_sc_hd__dfbbp_1", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1",
+         "sky130_fd_sc_hd__nand2_1"]
 DFF, INV, NAND = "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"
+DFRTN, DFSTP, DFBBP = "sky130_fd_sc_hd__dfrtn_1", "sky130_fd_sc_hd__dfstp_4", "sky130_fd_sc_hd__dfbbp_1"
+FLOPS = (DFF, DFRTN, DFSTP, DFBBP)
 
 
 def _need_lib() -> Path:
@@ -55,10 +64,17 @@ def real(netlists, tmp_path_factory):
 # helpers: edit a copy of the written library with liberty-parser
 
 
+def _cell_group(lib, cell):
+    return [g for g in lib.groups if g.group_name == "cell" and str(g.args[0]).strip('"') == cell][0]
+
+
+def _pin_group(lib, cell, pin):
+    return [g for g in _cell_group(lib, cell).groups
+            if g.group_name == "pin" and str(g.args[0]).strip('"') == pin][0]
+
+
 def _timing(lib, cell, pin, related, ttype):
-    c = [g for g in lib.groups if g.group_name == "cell" and str(g.args[0]).strip('"') == cell][0]
-    p = [g for g in c.groups if g.group_name == "pin" and str(g.args[0]).strip('"') == pin][0]
-    for t in p.groups:
+    for t in _pin_group(lib, cell, pin).groups:
         if t.group_name != "timing":
             continue
         rel = str(t.get_attributes("related_pin")[0]).strip('"')
@@ -66,6 +82,15 @@ def _timing(lib, cell, pin, related, ttype):
         if rel == related and str(tt).strip('"') == ttype:
             return t
     raise KeyError((cell, pin, related, ttype))
+
+
+def _holding(*prefix) -> Path:
+    """The written library if it holds an entry type starting with `prefix`, else libs/ungated (which
+    must hold it): an arc the kit gate left out is still played back from there."""
+    for lib in (_need_lib(), UNGATED):
+        if lib.is_file() and any(e[:len(prefix)] == prefix for e in playback.written_entry_types(lib)):
+            return lib
+    raise AssertionError(f"{prefix}: in neither {LIB.name} nor libs/ungated")
 
 
 def _table_group(timing, name):
@@ -135,13 +160,21 @@ def test_points_can_tell_defects_apart(real):
         if arc[3] is None:
             continue
         pairs = ([("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")]
-                 if arc[3] in ("combinational", "rising_edge") else [("rise_constraint", "fall_constraint")])
+                 if arc[3] in ("combinational", "rising_edge", "falling_edge", "clear", "preset")
+                 else [("rise_constraint", "fall_constraint")])
         for a, b in pairs:
             seen = [(p[a], p[b]) for p in pts.values() if a in p and b in p]
             if not seen:
                 continue
-            assert any(abs(ra["written"] - rb["written"]) > ra["tolerance"] + rb["tolerance"]
-                       for ra, rb in seen), f"{arc} {a}/{b}: no point where a swap would show"
+            if any(abs(ra["written"] - rb["written"]) > ra["tolerance"] + rb["tolerance"] for ra, rb in seen):
+                continue
+            # no played point would show a swap: then the two written tables agree within the two
+            # tolerances at every grid point (a swap is within what the playback allows anywhere)
+            ta, tb = (np.asarray(playback.kit.read_written_table(LIB, *arc[:4], t, arc[4]).values, float)
+                      for t in (a, b))
+            lim = np.vectorize(playback.constraint_margin if a.endswith("constraint") else playback.delay_tolerance)
+            assert np.all(np.abs(ta - tb) <= lim(ta) + lim(tb)), \
+                f"{arc} {a}/{b}: a swap would show at grid points that are not played"
         tables = {t for p in pts.values() for t in p}
         for t in tables:
             rs = [p[t] for p in pts.values() if t in p]
@@ -151,6 +184,15 @@ def test_points_can_tell_defects_apart(real):
             assert any(r["index"][0] > 0 for p in pts.values() for r in p.values()), f"{arc}: smallest slew only"
     lib_pw = [r for r in results if r["timing_type"] == "min_pulse_width"]
     assert lib_pw and all(r["written"] > r["index_values"]["index_1"] / 0.6 * 1.5 for r in lib_pw)
+    # a flop's two outputs: at some played point of their clock arcs the written values of one table
+    # differ by more than the two tolerances, so tables moved from one output to the other show
+    for cell, pin, rel, ttype, when, _ in {r["entry"] for r in results if r["pin"] == "Q_N"}:
+        if ttype not in ("rising_edge", "falling_edge"):
+            continue
+        qn = {(r["table"], r["index"]): r for r in results if r["entry"][:5] == (cell, "Q_N", rel, ttype, when)}
+        q = {(r["table"], r["index"]): r for r in results if r["entry"][:5] == (cell, "Q", rel, ttype, when)}
+        assert any(abs(q[k]["written"] - qn[k]["written"]) > q[k]["tolerance"] + qn[k]["tolerance"]
+                   for k in q.keys() & qn.keys()), f"{cell} {ttype}: Q and Q_N agree at every played point"
 
 
 @pytest.mark.slow
@@ -162,9 +204,12 @@ def test_tables_left_out_of_the_library_pass_playback_in_the_ungated_copy(netlis
     main = set(playback.written_entry_types(_need_lib()))
     extra = sorted(set(playback.written_entry_types(UNGATED)) - main)
     kinds = {e[3] for e in main} | {e[3] for e in extra}
-    for k in ("rising_edge", "clear", "combinational", "setup_rising", "hold_rising", "recovery_rising",
-              "removal_rising", "min_pulse_width"):
+    for k in ("rising_edge", "falling_edge", "clear", "preset", "combinational", "setup_rising", "hold_rising",
+              "recovery_rising", "removal_rising", "setup_falling", "hold_falling", "recovery_falling",
+              "removal_falling", "min_pulse_width", "non_seq_setup_rising", "non_seq_hold_rising"):
         assert k in kinds, f"{k}: in neither library"
+    cells = {e[0] for e in main} | {e[0] for e in extra}
+    assert set(FLOPS) <= cells, sorted(cells)
     if not extra:
         return
     res = playback.playback(UNGATED, netlists, tmp_path / "w", only=[e for e in extra])
@@ -177,15 +222,16 @@ def test_constants_agree_with_spec():
     assert playback.PUSHOUT_FRACTION == pytest.approx(s.pushout_fraction)
     assert playback.CONSTRAINT_LOAD_PF * 1e-12 == pytest.approx(s.constraint_load)
     assert s.criteria == {"setup": "pushout", "hold": "pushout", "recovery": "pushout",
-                          "removal": "glitch", "min_pulse_width": "pass_fail"}
-    # removal (glitch): the playback passes a run whose Q stays below RAIL_FRACTION of VDD
+                          "removal": "glitch", "min_pulse_width": "pass_fail", "non_seq": "glitch"}
+    # removal and non_seq (glitch): the playback passes a run whose Q stays within RAIL_FRACTION of VDD
+    # of its rail
     assert playback.RAIL_FRACTION == pytest.approx(s.glitch_fraction)
 
 
 def test_playback_shares_no_code_with_the_characteriser():
     src = (ROOT / "src" / "heldreset_tables" / "playback.py").read_text()
     tree = ast.parse(src)
-    banned = {"measure", "dff", "comb", "stimuli", "bisect", "sim", "rawfile"}
+    banned = {"measure", "dff", "flop", "comb", "stimuli", "bisect", "sim", "rawfile", "characterize"}
     for node in ast.walk(tree):
         if isinstance(node, ast.ImportFrom):
             mods = {(node.module or "").split(".")[-1]} | {a.name for a in node.names}
@@ -528,17 +574,17 @@ def test_truncated_removal_run_fails_on_the_removal_entry_only(netlists, tmp_pat
     only = [removal, (DFF, "D", "CLK", "hold_rising", None, "rise_constraint"), (DFF, "CLK", "CLK", "min_pulse_width")]
     base = playback.playback(_need_lib(), netlists, tmp_path / "as_written", only=only)
 
-    real_run = playback._dff_constraint_run
+    real_run = playback._flop_constraint_run
     cut = []
 
-    def cut_removal(dff, rid, ttype, *a, **kw):
-        out = real_run(dff, rid, ttype, *a, **kw)
-        if ttype == "removal_rising":
+    def cut_removal(exp, rid, *a, **kw):
+        out = real_run(exp, rid, *a, **kw)
+        if exp.ttype == "removal_rising":
             out[0].tstop -= 1.5
             cut.append(out[0].rid)
         return out
 
-    monkeypatch.setattr(playback, "_dff_constraint_run", cut_removal)
+    monkeypatch.setattr(playback, "_flop_constraint_run", cut_removal)
     res = playback.playback(_need_lib(), netlists, tmp_path / "w", only=only)
     assert cut, "no removal run was made"
     key = lambda r: (r["entry"], r["index"])
@@ -570,37 +616,40 @@ def test_truncated_removal_run_fails_on_the_removal_entry_only(netlists, tmp_pat
 
 
 @pytest.mark.slow
-@pytest.mark.parametrize("pin,related,ttype,table", [
-    ("Q", "CLK", "rising_edge", "cell_rise"),
-    ("RESET_B", "CLK", "removal_rising", "rise_constraint"),
+@pytest.mark.parametrize("cell,pin,related,ttype,table", [
+    (DFF, "Q", "CLK", "rising_edge", "cell_rise"),
+    (DFF, "RESET_B", "CLK", "removal_rising", "rise_constraint"),
+    (DFRTN, "Q", "CLK_N", "falling_edge", "cell_rise"),
+    (DFBBP, "RESET_B", "SET_B", "non_seq_hold_rising", "rise_constraint"),
 ])
-def test_largest_value_replaced_by_smallest_fails(netlists, tmp_path, pin, related, ttype, table):
-    """Two tables of libs/ungated: dfrtp_1 CLK->Q cell_rise (largest at the largest slew and load,
-    smallest at the smallest) and RESET_B removal_rising rise_constraint (largest at the largest
-    related and constrained slews).  The test reads both values from the file and requires the
+def test_largest_value_replaced_by_smallest_fails(netlists, tmp_path, cell, pin, related, ttype, table):
+    """Tables of libs/ungated: dfrtp_1 CLK->Q cell_rise (largest at the largest slew and load,
+    smallest at the smallest), RESET_B removal_rising rise_constraint (largest at the largest
+    related and constrained slews), dfrtn_1 CLK_N->Q cell_rise and dfbbp_1 RESET_B
+    non_seq_hold_rising (related SET_B).  The test reads both values from the file and requires the
     largest to exceed the smallest by more than 20 times what the playback allows at the smallest
     value (the delay tolerance, or the constraint margin).  The point of the largest value is played
     as written (it must pass) and with the smallest value written there (it must fail on that entry,
-    on a measured value: a delay far outside its tolerance, or a removal whose run at the written
+    on a measured value: a delay far outside its tolerance, or a constraint whose run at the written
     value + margin fails)."""
     assert UNGATED.is_file(), f"{UNGATED.relative_to(ROOT)} is missing"
-    t = playback.kit.read_written_table(UNGATED, DFF, pin, related, ttype, table)
+    t = playback.kit.read_written_table(UNGATED, cell, pin, related, ttype, table)
     v = np.asarray(t.values, dtype=float)
     worst = np.unravel_index(np.argmax(v), v.shape)
     best = np.unravel_index(np.argmin(v), v.shape)
     hi, lo = float(v[worst]), float(v[best])
-    limit = (playback.delay_tolerance(lo) if ttype == "rising_edge" else playback.constraint_margin(lo))
+    limit = (playback.delay_tolerance(lo) if ttype.endswith("_edge") else playback.constraint_margin(lo))
     # the swap moves the value by many times what the playback allows (see the docstring)
     assert hi - lo > 20 * limit, (hi, lo, limit)
     pt = tuple(int(i) for i in worst)
-    sel = [(DFF, pin, related, ttype, None, table)]
-    pts = {(DFF, pin, related, ttype): [pt]}
+    sel = [(cell, pin, related, ttype, None, table)]
+    pts = {(cell, pin, related, ttype): [pt]}
 
     res = playback.playback(UNGATED, netlists, tmp_path / "as_written", points=pts, only=sel)
     assert len(res) == 1 and res[0]["ok"] and res[0]["written"] == pytest.approx(hi), res
 
     def edit(lib):
-        g = _table_group(_timing(lib, DFF, pin, related, ttype), table)
+        g = _table_group(_timing(lib, cell, pin, related, ttype), table)
         vals = g.get_array("values")
         vals[pt] = lo
         g.set_array("values", vals)
@@ -614,7 +663,7 @@ def test_largest_value_replaced_by_smallest_fails(netlists, tmp_path, pin, relat
     r = res[0]
     assert r["index"] == pt and not r["ok"], r
     assert r["written"] == pytest.approx(lo, abs=1e-6)
-    if ttype == "rising_edge":
+    if ttype.endswith("_edge"):
         assert r["measured"] - r["written"] > 20 * r["tolerance"], r
         assert "off by" in r["detail"]
     else:
@@ -759,10 +808,13 @@ def test_unreadable_time_unit_fails_the_playback(tmp_path):
 
 
 # A few entries of every kind of deck: inv_1 (delays, transitions, pin capacitance), dfrtp_1 removal
-# (Q stays low), setup rise (clock-to-Q push-out), CLK pulse widths and the CLK pin capacitance.
+# (Q stays low), setup rise (clock-to-Q push-out), CLK pulse widths and the CLK pin capacitance, and
+# dfbbp_1's Q_N clear from SET_B (asserting and releasing runs, two outputs loaded) and SET_B's
+# non_seq_hold (Q keeps its state).
 UNIT_ENTRIES = [(INV,), (DFF, "RESET_B", "CLK", "removal_rising"), (DFF, "D", "CLK", "setup_rising", None,
                                                                     "rise_constraint"),
-                (DFF, "CLK", "CLK", "min_pulse_width"), (DFF, "CLK", None, None, None, "capacitance")]
+                (DFF, "CLK", "CLK", "min_pulse_width"), (DFF, "CLK", None, None, None, "capacitance"),
+                (DFBBP, "Q_N", "SET_B", "clear"), (DFBBP, "SET_B", "RESET_B", "non_seq_hold_rising")]
 
 
 @pytest.mark.slow
@@ -783,7 +835,8 @@ def test_library_in_ps_and_ff_plays_back_as_in_ns_and_pf(netlists, tmp_path):
     key = lambda r: (r["entry"], r["index"])
     assert sorted(map(key, a), key=str) == sorted(map(key, b), key=str)
     kinds = {r["timing_type"] for r in a}
-    assert {"combinational", "removal_rising", "setup_rising", "min_pulse_width", None} <= kinds, kinds
+    assert {"combinational", "removal_rising", "setup_rising", "min_pulse_width", "clear", "non_seq_hold_rising",
+            None} <= kinds, kinds
     by_b = {key(r): r for r in b}
     for ra in a:
         rb = by_b[key(ra)]
@@ -818,3 +871,532 @@ def test_header_units_are_read_not_assumed(netlists, tmp_path):
     assert res and not any(r["ok"] for r in res), [r["detail"] for r in res if r["ok"]]
     with pytest.raises(PlaybackError):
         playback.check(res)
+
+
+# ------------------------------------------------------------------------------------------------
+# flip-flops: roles from the written ff group, stimuli from the function
+
+HD = playback.Thresholds(1.8, .5, .5, .5, .5, .2, .8, .2, .8)
+
+
+def _toy_cell(name: str, ff: dict, inputs: list[str], outputs: dict[str, str]) -> str:
+    attrs = "".join(f'      {k} : "{v}";\n' for k, v in ff.items())
+    pins = "".join(f'    pin ("{p}") {{\n      direction : input;\n    }}\n' for p in inputs)
+    pins += "".join(f'    pin ("{p}") {{\n      direction : output;\n      function : "{f}";\n    }}\n'
+                    for p, f in outputs.items())
+    return f'  cell ("{name}") {{\n    ff ("IQ", "IQ_N") {{\n{attrs}    }}\n{pins}  }}\n'
+
+
+# Flip-flops of the four families under names no code knows: each a function only (no tables).
+TOY = {
+    "toy_rn": ({"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"}, ["CLK", "D", "RESET_B"],
+               {"Q": "IQ"}),
+    "toy_neg": ({"clocked_on": "!CKN", "next_state": "DIN", "clear": "!CLR_B"}, ["CKN", "DIN", "CLR_B"],
+                {"QQ": "IQ"}),
+    "toy_set": ({"clocked_on": "CLK", "next_state": "D", "preset": "!SET_B"}, ["CLK", "D", "SET_B"],
+                {"Q": "IQ"}),
+    "toy_both": ({"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B", "preset": "!SET_B",
+                  "clear_preset_var1": "H", "clear_preset_var2": "L"}, ["CLK", "D", "RESET_B", "SET_B"],
+                 {"Q": "IQ", "Q_N": "IQ_N"}),
+    # active-high clear, both-asserted state L / H, the inverted output written first
+    "toy_high": ({"clocked_on": "CK", "next_state": "DI", "clear": "RST", "preset": "PRE_B'",
+                  "clear_preset_var1": "L", "clear_preset_var2": "H"}, ["CK", "DI", "RST", "PRE_B"],
+                 {"YN": "IQ_N", "Y": "IQ"}),
+}
+
+
+@pytest.fixture(scope="module")
+def toy(tmp_path_factory):
+    text = "library (toy) {\n" + "".join(_toy_cell(n, *v) for n, v in TOY.items()) + "}\n"
+    p = tmp_path_factory.mktemp("toy") / "toy.lib"
+    p.write_text(text)
+    cells = {c.name: c for c in playback._read_cells(p)}
+    return {n: (c, playback._flop_roles(c)) for n, c in cells.items()}
+
+
+def _exp(toy, cell, pin, related, ttype, when=None):
+    c, roles = toy[cell]
+    ctx = playback._Ctx(lib=None, th=HD, points={}, units=None)
+    arc = playback._Arc(cell, pin, related, ttype, None, when, [])
+    return playback._flop_experiment(ctx, roles, arc)
+
+
+def _v(wave, t: float) -> float:
+    ts, vs = zip(*wave.points)
+    return float(np.interp(t, ts, vs))
+
+
+def test_flop_roles_come_from_the_ff_group(toy):
+    """Clock, edge, data, asynchronous pins with their asserted level and value, the state with both
+    asserted and the outputs' inversion, read from the ff group and output functions of cells whose
+    names no code knows; the pin-capacitance states follow (clock inactive, D low, others released)."""
+    _, r = toy["toy_neg"]
+    assert (r.clock, r.rising, r.data, r.judged, r.s0) == ("CKN", False, "DIN", "QQ", 0)
+    assert [(a.pin, a.active_high, a.value) for a in r.asyncs] == [("CLR_B", False, 0)]
+    assert playback._flop_cap_states(r) == {"CKN": {"DIN": 0, "CLR_B": 1}, "DIN": {"CKN": 1, "CLR_B": 1},
+                                            "CLR_B": {"CKN": 1, "DIN": 0}}
+    _, r = toy["toy_set"]
+    assert (r.rising, r.s0, [(a.pin, a.active_high, a.value) for a in r.asyncs]) == (True, 1, [("SET_B", False, 1)])
+    _, r = toy["toy_both"]
+    assert r.both == (1, 0) and r.judged == "Q" and r.inverted("Q_N")
+    assert (r.both_level("Q"), r.both_level("Q_N")) == (1, 0)
+    assert playback._flop_cap_states(r)["SET_B"] == {"CLK": 0, "D": 0, "RESET_B": 1}
+    _, r = toy["toy_high"]
+    assert [(a.pin, a.active_high, a.value) for a in r.asyncs] == [("RST", True, 0), ("PRE_B", False, 1)]
+    assert r.judged == "Y" and r.inverted("YN") and (r.both_level("Y"), r.both_level("YN")) == (0, 1)
+    assert playback._flop_cap_states(r)["CK"] == {"DI": 0, "RST": 0, "PRE_B": 1}
+
+
+def test_written_flops_roles():
+    """The four flops of the written library (or of libs/ungated), read by the playback's own walk."""
+    want = {DFF: ("CLK", True, [("RESET_B", False, 0)], None, {"Q": False}),
+            DFRTN: ("CLK_N", False, [("RESET_B", False, 0)], None, {"Q": False}),
+            DFSTP: ("CLK", True, [("SET_B", False, 1)], None, {"Q": False}),
+            DFBBP: ("CLK", True, [("RESET_B", False, 0), ("SET_B", False, 1)], (1, 0), {"Q": False, "Q_N": True})}
+    for cell, (clk, rising, asyncs, both, outs) in want.items():
+        c = {x.name: x for x in playback._read_cells(_holding(cell))}[cell]
+        r = playback._flop_roles(c)
+        assert (r.clock, r.rising, r.data) == (clk, rising, "D"), cell
+        assert [(a.pin, a.active_high, a.value) for a in r.asyncs] == asyncs, cell
+        assert r.both == both and dict(r.outputs) == outs, cell
+
+
+@pytest.mark.parametrize("ff,why", [({"clocked_on": "CLK &"}, "clocked_on"), ({"next_state": "!D"}, "inverting"),
+                                    ({"clocked_on": "CLK", "clear": None, "preset": None}, "neither clear nor preset")])
+def test_unreadable_ff_group_is_refused(tmp_path, ff, why):
+    base, inputs, outs = TOY["toy_rn"]
+    attrs = {k: v for k, v in {**base, **ff}.items() if v is not None}
+    p = tmp_path / "bad.lib"
+    p.write_text("library (toy) {\n" + _toy_cell("bad", attrs, inputs, outs) + "}\n")
+    cell = playback._read_cells(p)[0]
+    with pytest.raises(PlaybackError, match=why):
+        playback._flop_roles(cell)
+
+
+def test_falling_clock_pulse_shapes(toy):
+    """A clock clocked_on "!CKN": rise_constraint is the high pulse, the inactive level followed by the
+    active falling edge (Q must end at the first state); fall_constraint the low, active pulse (Q must
+    move)."""
+    exp = _exp(toy, "toy_neg", "CKN", "CKN", "min_pulse_width")
+    x, s = 0.3, 0.01
+    run, kind, (pre, want) = playback._flop_constraint_run(exp, "r0", "rise_constraint", x, s, s)
+    clk = run.waves["ckn"]
+    t1 = 2.5 + HD.full(s, True)
+    assert kind == "ends" and (pre, want) == (1, 0)
+    assert _v(clk, 0.2) == 1.8 and _v(clk, 1.5) == 0.0          # inactive high, then the loading edge
+    assert _v(clk, t1 + x / 2) == 1.8 and _v(clk, run.tstop) == 0.0   # high pulse, ended by the falling edge
+    run, kind, (pre, want) = playback._flop_constraint_run(exp, "r1", "fall_constraint", x, s, s)
+    clk = run.waves["ckn"]
+    t1 = 2.0 + HD.full(s, True)
+    assert (pre, want) == (0, 1)
+    assert _v(clk, 1.5) == 1.8 and _v(clk, t1 + x / 2) == 0.0 and _v(clk, run.tstop) == 1.8
+    assert _v(run.waves["din"], t1) == 1.8 and _v(run.waves["clr_b"], t1) == 1.8
+    # a clock pulse is played loading 0 and loading 1: the flop holds the complement before it
+    assert exp.captures == (0, 1)
+    run, _, (pre, want) = playback._flop_constraint_run(exp, "r2", "fall_constraint", x, s, s, capture=0)
+    assert (pre, want) == (1, 0)                                 # a preload pulse loads 1, D then 0
+    assert _v(run.waves["ckn"], 0.75) == 0.0 and _v(run.waves["din"], 1.0) == 1.8
+    assert _v(run.waves["din"], t1) == 0.0
+    run, _, (pre, want) = playback._flop_constraint_run(exp, "r3", "rise_constraint", x, s, s, capture=1)
+    assert (pre, want) == (0, 1) and _v(run.waves["din"], 0.5) == 0.0 and _v(run.waves["din"], 2.0) == 1.8
+    assert _exp(toy, "toy_neg", "CLR_B", "CLR_B", "min_pulse_width").captures == (None,)
+
+
+def test_falling_edge_setup_hold_recovery_removal_use_the_falling_edge(toy):
+    for ttype, pin in (("setup_falling", "DIN"), ("hold_falling", "DIN"), ("recovery_falling", "CLR_B"),
+                       ("removal_falling", "CLR_B")):
+        exp = _exp(toy, "toy_neg", pin, "CKN", ttype)
+        assert not exp.notes and exp.fs.rising is False
+        run, kind, _ = playback._flop_constraint_run(exp, "r0", "rise_constraint", 0.1, 0.01, 0.01)
+        assert _v(run.waves["ckn"], 0.0) == 1.8 and _v(run.waves["ckn"], run.tstop) == 0.0, ttype
+    # labelled with the other edge: the runs use the labelled edge, and the label is a finding
+    exp = _exp(toy, "toy_neg", "CLR_B", "CKN", "recovery_rising")
+    assert exp.fs.rising is True and "captures on the falling edge" in exp.notes[0]
+
+
+def test_preset_recovery_and_removal(toy):
+    """SET_B recovery: SET_B asserted from 0 (Q = 1), D low, released x before the clock: Q must fall.
+    Removal: Q must stay within RAIL_FRACTION of VDD of the high rail (its minimum is measured)."""
+    exp = _exp(toy, "toy_set", "SET_B", "CLK", "recovery_rising")
+    run, kind, (pre, want) = playback._flop_constraint_run(exp, "r0", "rise_constraint", 0.2, 0.01, 0.01)
+    assert kind == "pushout" and (pre, want) == (1, 0)
+    assert max(v for _, v in run.waves["d"].points) == 0.0
+    assert _v(run.waves["set_b"], 0) == 0.0 and _v(run.waves["set_b"], run.tstop) == 1.8
+    assert "fall=1" in run.meas["ckq"]
+    exp = _exp(toy, "toy_set", "SET_B", "CLK", "removal_rising")
+    run, kind, (pre, want) = playback._flop_constraint_run(exp, "r1", "rise_constraint", 0.2, 0.01, 0.01)
+    assert kind == "stay" and (pre, want) == (1, 1) and "qmin" in run.meas and "qmax" not in run.meas
+    with pytest.raises(ValueError, match="rising edge"):
+        playback._flop_constraint_run(exp, "r2", "fall_constraint", 0.2, 0.01, 0.01)
+
+
+def test_asynchronous_pulse_holds_the_when_levels(toy):
+    x, s = 0.3, 0.01
+    t1 = 2.5 + HD.full(s, True)
+    exp = _exp(toy, "toy_both", "RESET_B", "RESET_B", "min_pulse_width", "!CLK&SET_B")
+    run, kind, (pre, want) = playback._flop_constraint_run(exp, "r0", "fall_constraint", x, s, s)
+    w = run.waves
+    assert (kind, pre, want) == ("ends", 1, 0)
+    assert (_v(w["clk"], t1), _v(w["set_b"], t1), _v(w["reset_b"], t1 + x / 2)) == (0.0, 1.8, 0.0)
+    exp = _exp(toy, "toy_both", "SET_B", "SET_B", "min_pulse_width", "!CLK&!RESET_B")
+    run, _, (pre, want) = playback._flop_constraint_run(exp, "r1", "fall_constraint", x, s, s)
+    assert (pre, want) == (0, 1) and _v(run.waves["reset_b"], t1) == 0.0     # held asserted, as written
+    for when, why in (("!CLK&RESET_B&!SET_B", "pulsed pin"), ("!CLK&FOO", "not an input"),
+                      ("!CLK|SET_B", "not an input pin or its negation")):
+        with pytest.raises(playback._NoDeck, match=why):
+            _exp(toy, "toy_both", "SET_B", "SET_B", "min_pulse_width", when)
+    with pytest.raises(ValueError, match="does not assert"):
+        playback._flop_constraint_run(exp, "r2", "rise_constraint", x, s, s)
+
+
+def test_non_seq_setup_and_hold_with_axes_swapped_are_one_event(toy):
+    """Both asserted from 0 (Q = clear_preset_var1 = 1).  RESET_B non_seq_setup (related SET_B) and
+    SET_B non_seq_hold (related RESET_B): RESET_B released first, Q must keep 1 (glitch bound); the
+    runs are the same with index_1 and index_2 swapped.  RESET_B non_seq_hold and SET_B non_seq_setup:
+    SET_B released first, Q must end low."""
+    a, b, x = 0.01, 0.5, 0.15
+    e1 = _exp(toy, "toy_both", "RESET_B", "SET_B", "non_seq_setup_rising")
+    e2 = _exp(toy, "toy_both", "SET_B", "RESET_B", "non_seq_hold_rising")
+    r1, k1, s1 = playback._flop_constraint_run(e1, "r0", "rise_constraint", x, a, b)
+    r2, k2, s2 = playback._flop_constraint_run(e2, "r0", "rise_constraint", x, b, a)
+    assert (k1, s1) == (k2, s2) == ("stay", (1, 1))
+    assert r1.waves.keys() == r2.waves.keys()
+    for n in r1.waves:
+        np.testing.assert_allclose(r1.waves[n].points, r2.waves[n].points, rtol=0, atol=1e-12)
+    assert r1.tstop == pytest.approx(r2.tstop, abs=1e-12)
+    assert r1.meas == r2.meas and "qmin" in r1.meas
+    t_set = _v(r1.waves["set_b"], 10.0)
+    assert t_set == 1.8 and _v(r1.waves["d"], 5.0) == 0.0 and _v(r1.waves["clk"], 5.0) == 0.0
+    # RESET_B crosses 50 % x before SET_B
+    cross = {n: r1.waves[n].points[1][0] + HD.full(s_, True) / 2 for n, s_ in (("set_b", a), ("reset_b", b))}
+    assert cross["set_b"] - cross["reset_b"] == pytest.approx(x)
+    for pin, rel, ttype in (("RESET_B", "SET_B", "non_seq_hold_rising"), ("SET_B", "RESET_B", "non_seq_setup_rising")):
+        run, kind, st = playback._flop_constraint_run(_exp(toy, "toy_both", pin, rel, ttype), "r1",
+                                                      "rise_constraint", x, a, b)
+        assert (kind, st) == ("ends", (1, 0)) and "end" in run.meas, (pin, ttype)
+    with pytest.raises(ValueError, match="rising edge"):
+        playback._flop_constraint_run(e1, "r2", "fall_constraint", x, a, b)
+    # the named edge must be the related pin's release
+    assert _exp(toy, "toy_both", "RESET_B", "SET_B", "non_seq_setup_falling").notes
+    # clear_preset_var1 L: with both asserted Q = 0, and releasing the preset first keeps it
+    e = _exp(toy, "toy_high", "PRE_B", "RST", "non_seq_setup_falling")
+    assert not e.notes
+    run, kind, st = playback._flop_constraint_run(e, "r3", "rise_constraint", x, a, b)
+    assert (kind, st) == ("stay", (0, 0)) and "qmax" in run.meas
+
+
+def _vals(values: dict):
+    def f(rid, name):
+        if values.get(name) is None:
+            raise playback._Missing(f"run {rid} {name}: no value")
+        return values[name]
+    return f
+
+
+def test_constraint_criteria_just_past_each_limit():
+    """judge_constraint_run at 1e-6 relative either side of each bound: stay (glitch) high and low,
+    ends high and low, pushout; Q off its rail before the tested edge and a missing reference are
+    no verdict (an exception), never a pass."""
+    vdd, eps = 1.8, 1e-6
+    run = playback.Run("r0", {}, 0.0, 1.0)
+    hi, lo = (1 - playback.RAIL_FRACTION) * vdd, playback.RAIL_FRACTION * vdd
+    j = playback.judge_constraint_run
+    assert j(_vals({"pre": vdd, "qmin": hi * (1 + eps)}), (run, "stay", (1, 1)), None, vdd)[0] is True
+    assert j(_vals({"pre": vdd, "qmin": hi * (1 - eps)}), (run, "stay", (1, 1)), None, vdd)[0] is False
+    assert j(_vals({"pre": 0.0, "qmax": lo * (1 - eps)}), (run, "stay", (0, 0)), None, vdd)[0] is True
+    assert j(_vals({"pre": 0.0, "qmax": lo * (1 + eps)}), (run, "stay", (0, 0)), None, vdd)[0] is False
+    assert j(_vals({"pre": vdd, "end": lo * (1 - eps)}), (run, "ends", (1, 0)), None, vdd)[0] is True
+    assert j(_vals({"pre": vdd, "end": lo * (1 + eps)}), (run, "ends", (1, 0)), None, vdd)[0] is False
+    assert j(_vals({"pre": 0.0, "end": hi * (1 + eps)}), (run, "ends", (0, 1)), None, vdd)[0] is True
+    assert j(_vals({"pre": 0.0, "end": hi * (1 - eps)}), (run, "ends", (0, 1)), None, vdd)[0] is False
+    ref = 0.3
+    lim = (1 + playback.PUSHOUT_FRACTION) * ref
+    ok = _vals({"pre": 0.0, "end": vdd, "ckq": lim * (1 - eps) * 1e-9})
+    bad = _vals({"pre": 0.0, "end": vdd, "ckq": lim * (1 + eps) * 1e-9})
+    assert j(ok, (run, "pushout", (0, 1)), ref, vdd)[0] is True
+    assert j(bad, (run, "pushout", (0, 1)), ref, vdd)[0] is False
+    with pytest.raises(playback._Missing, match="no reference"):
+        j(ok, (run, "pushout", (0, 1)), None, vdd)
+    assert j(_vals({"pre": 0.0, "end": 0.0}), (run, "pushout", (0, 1)), None, vdd) == (False, "Q ends at 0.000 V")
+    for pre in (hi * (1 - eps), lo * (1 + eps)):
+        with pytest.raises(playback._Missing, match="before the tested edge"):
+            j(_vals({"pre": pre, "qmin": vdd}), (run, "stay", (1, 1)), None, vdd)
+        with pytest.raises(playback._Missing, match="before the tested edge"):
+            j(_vals({"pre": pre, "qmax": 0.0}), (run, "stay", (0, 0)), None, vdd)
+    with pytest.raises(playback._Missing, match="qmin"):
+        j(_vals({"pre": vdd}), (run, "stay", (1, 1)), None, vdd)
+
+
+def test_measured_sense_just_past_the_rails():
+    vdd, eps = 1.8, 1e-6
+    hi, lo = (1 - playback.RAIL_FRACTION) * vdd, playback.RAIL_FRACTION * vdd
+    ms = playback.measured_sense
+    assert ms(lo * (1 - eps), hi * (1 + eps), False, vdd) == "negative_unate"     # pin falls, output rises
+    assert ms(lo * (1 - eps), hi * (1 + eps), True, vdd) == "positive_unate"
+    assert ms(hi * (1 + eps), lo * (1 - eps), True, vdd) == "negative_unate"
+    assert ms(hi * (1 + eps), lo * (1 - eps), False, vdd) == "positive_unate"
+    assert ms(lo * (1 + eps), hi * (1 + eps), False, vdd) is None
+    assert ms(lo * (1 - eps), hi * (1 - eps), False, vdd) is None
+    assert ms(hi * (1 + eps), hi * (1 + eps), False, vdd) is None
+
+
+def _ctx_of(lib: Path):
+    h = playback.kit.read_header(lib)
+    u = playback.LibUnits.of(h)
+    return playback._Ctx(lib=lib, th=playback._thresholds(h, u), points={}, units=u, templates=h.templates)
+
+
+def test_clear_and_preset_stimuli_follow_the_function():
+    """dfbbp_1: Q preset (SET_B) cell_rise from SET_B falling with RESET_B released; its cell_fall from
+    SET_B rising while RESET_B is held low; Q_N clear (SET_B) the same two stimuli for cell_fall and
+    cell_rise; Q_N preset (RESET_B) from RESET_B falling.  dfstp_4 Q preset: SET_B falling."""
+    cases = [(DFBBP, "Q", "SET_B", {"dr": ("set_b", "fall", "reset_b", "released"),
+                                    "df": ("set_b", "rise", "reset_b", "low")}),
+             (DFBBP, "Q_N", "SET_B", {"df": ("set_b", "fall", "reset_b", "released"),
+                                      "dr": ("set_b", "rise", "reset_b", "low")}),
+             (DFBBP, "Q_N", "RESET_B", {"dr": ("reset_b", "fall", "set_b", "released")}),
+             (DFSTP, "Q", "SET_B", {"dr": ("set_b", "fall", None, None)})]
+    lib = UNGATED
+    for cell, out, rel, want in cases:
+        c = {x.name: x for x in playback._read_cells(lib)}[cell]
+        roles = playback._flop_roles(c)
+        arc = [a for a in c.arcs if a.pin == out and a.related_pin == rel][0]
+        es = [e for e in c.entries if e.pin == out and e.related_pin == rel]
+        runs, _ = playback._flop_async_arc(_ctx_of(lib), roles, arc, playback._Ids(), es)
+        seen = {}
+        for run in runs[:len(want)]:                       # the runs of the first point
+            d = "dr" if "dr" in run.meas else "df"
+            assert not {"dr", "df"} <= set(run.meas), run.meas
+            pin, other = run.waves[want[d][0]], run.waves[want[d][2]] if want[d][2] else None
+            t = run.tstop - 0.5
+            edge = "fall" if _v(pin, t) < _v(pin, 1.0) else "rise"
+            held = None if other is None else ("low" if max(v for _, v in other.points) == 0.0 else
+                                               "released" if _v(other, 1.0) == 1.8 and _v(other, t) == 1.8 else "?")
+            seen[d] = (want[d][0], edge, want[d][2], held)
+            assert _v(run.waves["clk"], t) == 0.0
+        assert seen == want, (cell, out, rel, seen)
+        assert all(r.loads and list(r.loads.values())[0] > 0 for r in runs)
+
+
+def _one(lib, cell, fn):
+    """A copy of `lib` with fn applied to cell's group."""
+    def edit(l):
+        fn(_cell_group(l, cell))
+    return edit
+
+
+@pytest.mark.parametrize("name,edit,sel,why", [
+    ("clocked_on", lambda c: c.groups[[g.group_name for g in c.groups].index("ff")].__setitem__(
+        "clocked_on", EscapedString("CLK &")), (DFBBP,), "clocked_on"),
+    ("function", lambda c: [g for g in c.groups if g.group_name == "pin" and str(g.args[0]).strip('"') == "Q_N"][0]
+     .__setitem__("function", EscapedString("IQ_X")), (DFBBP,), "neither"),
+    ("var1", lambda c: c.groups[[g.group_name for g in c.groups].index("ff")].__setitem__(
+        "clear_preset_var1", EscapedString("X")), (DFBBP, "RESET_B", "SET_B"), "clear_preset_var1"),
+    ("when", lambda c: [t for g in c.groups if g.group_name == "pin" and str(g.args[0]).strip('"') == "SET_B"
+                        for t in g.groups if t.group_name == "timing"
+                        and str(t.get_attributes("timing_type")[0]).strip('"') == "min_pulse_width"][0]
+     .__setitem__("when", EscapedString("!CLK&RESET_X")), (DFBBP, "SET_B", "SET_B"), "not an input"),
+])
+def test_garbled_flop_input_fails_the_entries(tmp_path, name, edit, sel, why):
+    """A written ff group, function or when the decks cannot read fails every entry it concerns, as
+    results naming the reason (no ngspice run, no exception)."""
+    src = _holding(*sel)
+    bad = _edited(tmp_path, f"{name}.lib", _one(src, DFBBP, edit), src)
+    res = playback.playback(bad, {DFBBP: tmp_path / "unused.spice"}, tmp_path / "w", only=[sel])
+    assert res and not any(r["ok"] for r in res)
+    assert all(why in r["detail"] for r in res), [r["detail"] for r in res]
+    with pytest.raises(PlaybackError, match=why):
+        playback.check(res)
+
+
+# ------------------------------------------------------------------------------------------------
+# flip-flops: planted label errors must fail on that arc, by value
+
+
+@pytest.mark.slow
+def test_preset_written_positive_unate_fails_by_value(netlists, tmp_path):
+    """dfstp_4 Q preset (SET_B) written positive_unate: SET_B falling makes Q rise, so every entry of
+    the arc fails with the measured sense, Q's levels and the measured delay."""
+    src = _holding(DFSTP, "Q", "SET_B", "preset")
+
+    def edit(lib):
+        t = _timing(lib, DFSTP, "Q", "SET_B", "preset")
+        assert t.get_attributes("timing_sense") == ["negative_unate"]
+        t["timing_sense"] = "positive_unate"
+
+    bad = _edited(tmp_path, "sense.lib", edit, src)
+    res = playback.playback(bad, netlists, tmp_path / "w", only=[(DFSTP, "Q", "SET_B")])
+    assert res and not any(r["ok"] for r in res)
+    for r in res:
+        assert r["measured_sense"] == "negative_unate" and isinstance(r["measured"], float), r
+        assert r["output_levels"]["before"] < 0.2 and r["output_levels"]["after"] > 1.6, r
+        assert "timing_sense positive_unate, measured negative_unate" in r["detail"]
+        assert "ngspice" not in r["detail"]
+    with pytest.raises(PlaybackError, match="preset"):
+        playback.check(res)
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("ttype", ["recovery_falling", "removal_falling", "setup_falling"])
+def test_falling_edge_constraint_labelled_rising_fails(netlists, tmp_path, ttype):
+    """dfrtn_1's falling-edge constraint written as *_rising: the runs use the rising edge the label
+    names, and the entry fails with its values (recovery: the run at written + margin does not pass,
+    Q stays cleared); the disagreement with clocked_on is reported too."""
+    pin = "D" if ttype.startswith("setup") else "RESET_B"
+    src = _holding(DFRTN, pin, "CLK_N", ttype)
+    label = ttype.replace("falling", "rising")
+
+    def edit(lib):
+        _timing(lib, DFRTN, pin, "CLK_N", ttype)["timing_type"] = label
+
+    bad = _edited(tmp_path, "edge.lib", edit, src)
+    res = playback.playback(bad, netlists, tmp_path / "w", only=[(DFRTN, pin, "CLK_N", label)])
+    assert res and not any(r["ok"] for r in res)
+    for r in res:
+        assert r["pass_at_plus"] is not None and r["values"]["plus"], r
+        assert "captures on the falling edge of CLK_N" in r["detail"], r["detail"]
+        if ttype == "recovery_falling":
+            assert r["pass_at_plus"] is False and "Q ends at" in r["values"]["plus"], r
+    with pytest.raises(PlaybackError, match=label):
+        playback.check(res)
+
+
+@pytest.mark.slow
+def test_q_and_q_n_tables_swapped_fail(netlists, tmp_path):
+    """dfbbp_1: the tables of Q's and Q_N's CLK rising_edge groups exchanged.  Played at the point where
+    the two cell_rise tables differ most (read from the file, required to exceed 3 times the two
+    tolerances), both arcs fail there on measured delays more than twice their tolerance off."""
+    src = _holding(DFBBP, "Q_N", "CLK", "rising_edge")
+    a = np.asarray(playback.kit.read_written_table(src, DFBBP, "Q", "CLK", "rising_edge", "cell_rise").values, float)
+    b = np.asarray(playback.kit.read_written_table(src, DFBBP, "Q_N", "CLK", "rising_edge", "cell_rise").values, float)
+    tol = np.vectorize(playback.delay_tolerance)
+    gap = np.abs(a - b) / (tol(a) + tol(b))
+    pt = tuple(int(i) for i in np.unravel_index(np.argmax(gap), gap.shape))
+    assert gap[pt] > 3, gap[pt]
+
+    def edit(lib):
+        q, qn = _timing(lib, DFBBP, "Q", "CLK", "rising_edge"), _timing(lib, DFBBP, "Q_N", "CLK", "rising_edge")
+        q.groups, qn.groups = list(qn.groups), list(q.groups)
+
+    bad = _edited(tmp_path, "swap.lib", edit, src)
+    res = playback.playback(bad, netlists, tmp_path / "w", points={"delay": [pt]},
+                            only=[(DFBBP, "Q", "CLK", "rising_edge"), (DFBBP, "Q_N", "CLK", "rising_edge")])
+    for out in ("Q", "Q_N"):
+        hit = [r for r in res if r["pin"] == out and r["table"] == "cell_rise"]
+        assert len(hit) == 1 and not hit[0]["ok"] and "off by" in hit[0]["detail"], hit
+        assert abs(hit[0]["measured"] - hit[0]["written"]) > 2 * hit[0]["tolerance"], hit
+    with pytest.raises(PlaybackError, match="Q_N"):
+        playback.check(res)
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("cell,pin,rel,ttype", [(DFRTN, "Q", "CLK_N", "falling_edge"),
+                                                (DFBBP, "Q", "SET_B", "preset"),
+                                                (DFBBP, "Q_N", "SET_B", "clear")])
+def test_rise_and_fall_swapped_on_flop_arcs_fail(netlists, tmp_path, cell, pin, rel, ttype):
+    """cell_rise and cell_fall exchanged on an arc with both (for the preset / clear arcs of dfbbp_1
+    one comes from the asserting edge, the other from the release with the other pin held): played at
+    the point where they differ most (read from the file, more than 3 times the two tolerances), both
+    fail there on measured delays."""
+    src = _holding(cell, pin, rel, ttype)
+    a = np.asarray(playback.kit.read_written_table(src, cell, pin, rel, ttype, "cell_rise").values, float)
+    b = np.asarray(playback.kit.read_written_table(src, cell, pin, rel, ttype, "cell_fall").values, float)
+    tol = np.vectorize(playback.delay_tolerance)
+    gap = np.abs(a - b) / (tol(a) + tol(b))
+    pt = tuple(int(i) for i in np.unravel_index(np.argmax(gap), gap.shape))
+    assert gap[pt] > 3, gap[pt]
+
+    def edit(lib):
+        t = _timing(lib, cell, pin, rel, ttype)
+        rise, fall = _table_group(t, "cell_rise"), _table_group(t, "cell_fall")
+        x, y = rise.get_array("values"), fall.get_array("values")
+        rise.set_array("values", y)
+        fall.set_array("values", x)
+
+    bad = _edited(tmp_path, "rf.lib", edit, src)
+    res = playback.playback(bad, netlists, tmp_path / "w", points={"delay": [pt]}, only=[(cell, pin, rel, ttype)])
+    for table in ("cell_rise", "cell_fall"):
+        hit = _results_for(res, cell, pin, rel, ttype, table)
+        assert len(hit) == 1 and not hit[0]["ok"] and "off by" in hit[0]["detail"], hit
+    with pytest.raises(PlaybackError, match="cell_rise"):
+        playback.check(res)
+
+
+@pytest.mark.slow
+def test_timing_type_that_contradicts_the_function_fails(netlists, tmp_path):
+    """dfbbp_1 Q_N's RESET_B arc written as clear: asserting RESET_B drives Q_N high (a preset arc).
+    Every entry fails, with its measured delay and the levels Q_N moved between."""
+    src = _holding(DFBBP, "Q_N", "RESET_B", "preset")
+
+    def edit(lib):
+        _timing(lib, DFBBP, "Q_N", "RESET_B", "preset")["timing_type"] = "clear"
+
+    bad = _edited(tmp_path, "type.lib", edit, src)
+    res = playback.playback(bad, netlists, tmp_path / "w", only=[(DFBBP, "Q_N", "RESET_B")])
+    assert res and not any(r["ok"] for r in res)
+    for r in res:
+        assert isinstance(r["measured"], float) and r["output_levels"]["after"] > 1.6, r
+        assert "drives Q_N high, a preset arc" in r["detail"], r["detail"]
+
+
+@pytest.mark.slow
+def test_pulse_width_with_the_other_pin_asserted_fails_by_value(netlists, tmp_path):
+    """dfbbp_1 RESET_B's pulse width with a when holding SET_B asserted: the decks hold the when's
+    levels, the preset keeps Q high through the pulse and the entry fails on Q's end level."""
+    src = _holding(DFBBP, "RESET_B", "RESET_B", "min_pulse_width")
+
+    def edit(lib):
+        t = _timing(lib, DFBBP, "RESET_B", "RESET_B", "min_pulse_width")
+        assert str(t.get_attributes("when")[0]).strip('"') == "!CLK&SET_B"
+        t["when"] = EscapedString("!CLK&!SET_B")
+
+    bad = _edited(tmp_path, "when.lib", edit, src)
+    res = playback.playback(bad, netlists, tmp_path / "w", only=[(DFBBP, "RESET_B", "RESET_B")])
+    assert res and not any(r["ok"] for r in res)
+    for r in res:
+        assert r["pass_at_plus"] is False and "Q ends at 1." in r["values"]["plus"], r
+
+
+# Constraints of the new flops, moved by two margins each way: each new kind of run and criterion once
+# (SET_B's non_seq arcs of dfbbp_1 are RESET_B's events with the axes swapped).
+MOVED = [(DFBBP, "RESET_B", "SET_B", "non_seq_setup_rising", "rise_constraint"),     # glitch bound
+         (DFBBP, "RESET_B", "SET_B", "non_seq_hold_rising", "rise_constraint"),      # Q must move
+         (DFSTP, "SET_B", "CLK", "removal_rising", "rise_constraint"),               # Q stays high
+         (DFSTP, "SET_B", "CLK", "recovery_rising", "rise_constraint"),              # Q falls, pushout
+         (DFRTN, "D", "CLK_N", "setup_falling", "fall_constraint"),
+         (DFRTN, "D", "CLK_N", "hold_falling", "rise_constraint"),
+         (DFRTN, "RESET_B", "CLK_N", "removal_falling", "rise_constraint"),
+         (DFRTN, "CLK_N", "CLK_N", "min_pulse_width", "rise_constraint"),            # inactive pulse
+         (DFSTP, "SET_B", "SET_B", "min_pulse_width", "fall_constraint")]            # preset pulse
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("cell,pin,rel,ttype,table", MOVED, ids=[f"{m[0][16:]}-{m[1]}-{m[3]}-{m[4][:4]}" for m in MOVED])
+def test_flop_constraint_moved_by_two_margins_fails(real, netlists, tmp_path, cell, pin, rel, ttype, table):
+    """At the first played point: as written it passes (the written library's result, else a playback
+    of libs/ungated); moved up by two margins it passes at written - margin, moved down by two margins
+    it fails at written + margin."""
+    src = _holding(cell, pin, rel, ttype)
+    kind = "pulse_width" if ttype == "min_pulse_width" else "constraint"
+    pt = playback.DEFAULT_POINTS[kind][0]
+    sel = [(cell, pin, rel, ttype, None, table)] if ttype != "min_pulse_width" else [(cell, pin, rel, ttype)]
+    pts = {kind: [pt]}
+    results = real[0] if src == LIB else playback.playback(src, netlists, tmp_path / "w0", points=pts, only=sel)
+    base = [r for r in results if r["entry"][:4] == (cell, pin, rel, ttype) and r["table"] == table
+            and r["index"] == pt]
+    assert len(base) == 1 and base[0]["ok"], base
+    for direction in (+1, -1):
+        def edit(lib):
+            g = _table_group(_timing(lib, cell, pin, rel, ttype), table)
+            v = g.get_array("values")
+            v[pt] += direction * 2 * base[0]["margin"]
+            g.set_array("values", v)
+
+        bad = _edited(tmp_path, f"moved{direction}.lib", edit, src)
+        res = [r for r in playback.playback(bad, netlists, tmp_path / f"w{direction}", points=pts, only=sel)
+               if r["table"] == table]
+        assert len(res) == 1 and not res[0]["ok"], res
+        if direction > 0:
+            assert res[0]["pass_at_minus"] is True, res      # the true boundary is now below written - margin
+        else:
+            assert res[0]["pass_at_plus"] is False, res      # ... or above written + margin

@@ -1,11 +1,16 @@
-"""The main job, run again from a copy of the project with an empty cache, reproduces the committed
-libraries and the committed run summary's verdicts.
+"""The main job, run again from a copy of the project with an empty cache on CI's fixed sample of cells and
+arcs (tests/cases/ci_sample.toml: dfrtp_1 and the combinational cells whole, two arc kinds of each other
+flop), reproduces the committed tables and the committed run summary's per-(cell, class) figures.
 
-Every table and pin capacitance of both libraries (libs/ and libs/ungated/) is compared, to 1e-6 (ns
-or pF: the library prints ten decimals).  The comparison itself is checked on copies of the committed
-libraries made in tmp_path (no fresh run): one value off by 1.1 x TOL fails and by 0.9 x TOL passes;
-a truncated, garbled, empty or missing file, a NaN value, and a library with one entry fewer or more
-fail."""
+Every table and pin capacitance of the fresh ungated library (every measured table) is compared with the
+committed ungated library, to 1e-6 (ns or pF: the library prints ten decimals), and the committed entries of
+the sampled arcs must all be there.  The gated library is not compared entry by entry: a class's verdict
+over all cells depends on cells and arcs the sample leaves out; instead every (cell, class) the fresh run
+judges must have the committed points, median and verdict, and the committed gated library must be the
+committed ungated one minus the committed misses.  The comparison itself is checked on copies of the
+committed libraries made in tmp_path (no fresh run): one value off by 1.1 x TOL fails and by 0.9 x TOL
+passes; a truncated, garbled, empty or missing file, a NaN value, and a library with one entry fewer or
+more fail."""
 import json
 import re
 from decimal import Decimal
@@ -14,31 +19,38 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from heldreset_tables.kit import LibertyReadError, TableNotFound, kit_cell_info, read_written_table
+from conftest import sample_cells
+from heldreset_tables import flop
+from heldreset_tables.kit import LibertyReadError, TableNotFound, cell_names, kit_cell_info, read_written_table
 
 ROOT = Path(__file__).resolve().parent.parent
 LIB = ROOT / "libs" / "heldreset_tables__tt_025C_1v80.lib"
 UNGATED = ROOT / "libs" / "ungated" / LIB.name
-CELLS = ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"]
 TOL = 1e-6
 
 
-def entries(lib):
+def entries(lib, keep=None):
     try:
-        return _entries(lib)
+        return _entries(lib, keep)
     except (LibertyReadError, TableNotFound) as e:
         raise AssertionError(f"{Path(lib).name}: cannot read the library: {e}") from None
 
 
-def _entries(lib):
+def _entries(lib, keep=None):
+    """Every table, timing sense and pin capacitance of the library's cells; keep: {cell: (set of timing
+    group keys (pin, related, timing_type, when), capacitances wanted)} to take only those."""
     out = {}
-    for cell in CELLS:
+    cells = cell_names(lib) if keep is None else list(keep)
+    for cell in cells:
         info = kit_cell_info(lib, cell)
+        groups, caps = keep[cell] if keep is not None else (None, True)
         for p in info.pins.values():
             for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
-                if getattr(p, k) is not None:
+                if caps and getattr(p, k) is not None:
                     out[(cell, p.name, k)] = np.array([getattr(p, k)])
             for t in p.timings:
+                if groups is not None and (p.name, t.related_pin, t.timing_type, t.when) not in groups:
+                    continue
                 out[(cell, p.name, t.related_pin, t.timing_type, t.when, "sense")] = t.timing_sense
                 for tname in t.tables:
                     out[(cell, p.name, t.related_pin, t.timing_type, t.when, tname)] = read_written_table(
@@ -46,8 +58,23 @@ def _entries(lib):
     return out
 
 
-def compare(fresh, committed):
-    a, b = entries(fresh), entries(committed)
+def sample_keep(kit_lib) -> dict:
+    """{cell: (timing group keys of the sampled arcs, capacitances sampled)}: a flop's groups through its own
+    function (flop.arcdefs); a combinational cell, sampled whole, every group (None)."""
+    out = {}
+    for cell, arcs in sample_cells().items():
+        info = kit_cell_info(kit_lib, cell)
+        if info.ff is None:
+            out[cell] = (None, "capacitance" in arcs)
+        else:
+            out[cell] = ({a.key for a in flop.arcdefs(info) if a.arc in arcs}, "capacitance" in arcs)
+    return out
+
+
+def compare(fresh, committed, keep=None):
+    """Every entry of `fresh` equals the committed one within TOL, and both hold the same entries (of the
+    sampled arcs only, with keep)."""
+    a, b = entries(fresh), entries(committed, keep)
     only_a, only_b = sorted(set(a) - set(b), key=str), sorted(set(b) - set(a), key=str)
     assert not only_a and not only_b, ("the fresh run writes other entries: "
                                        f"not in the committed library {only_a}, not in the fresh one {only_b}")
@@ -65,26 +92,44 @@ def compare(fresh, committed):
     return len(a)
 
 
-def test_fresh_run_reproduces_the_library(fresh_run):
-    assert compare(fresh_run["lib"], LIB) > 40
+def kit_lib():
+    from heldreset_tables.spec import load
+    return load(ROOT / "spec" / "tt.toml", tools=()).kit_liberty
 
 
-def test_fresh_run_reproduces_the_ungated_library(fresh_run):
-    assert compare(fresh_run["ungated"], UNGATED) > 40
+def test_fresh_run_reproduces_the_ungated_library_on_the_sample(fresh_run):
+    assert compare(fresh_run["ungated"], UNGATED, sample_keep(kit_lib())) > 100
 
 
-def test_fresh_run_reproduces_the_verdicts(fresh_run):
+def test_the_sample_is_fixed_and_covers_every_cell_kind():
+    """The sample names every flop of the spec (each with the arc its planted fault names) and the
+    combinational cells; dfrtp_1 and the combinational cells whole."""
+    from heldreset_tables.spec import load
+    spec = load(ROOT / "spec" / "tt.toml", tools=())
+    s = sample_cells()
+    assert set(s) == {c.name for c in spec.cells}
+    for c in spec.cells:
+        assert set(s[c.name]) <= set(c.arcs)
+        if c.kind == "comb" or c.name.endswith("dfrtp_1"):
+            assert s[c.name] == c.arcs
+    assert "recovery" in s["sky130_fd_sc_hd__dfrtn_1"] and "preset" in s["sky130_fd_sc_hd__dfstp_4"]
+    assert "clock_to_q" in s["sky130_fd_sc_hd__dfbbp_1"]
+
+
+def test_fresh_run_reproduces_the_cell_class_figures(fresh_run):
     committed = json.loads((ROOT / "reports" / "tt_025C_1v80.json").read_text())
     s = fresh_run["summary"]
-    assert [m["item"] for m in s["misses"]] == [m["item"] for m in committed["misses"]]
-    for cls, v in committed["measured_classes"].items():
-        assert s["measured_classes"][cls]["met"] == v["met"]
-        assert abs(s["measured_classes"][cls]["median_rel_err"] - v["median_rel_err"]) < 1e-9
-    # an empty cache at the start: the only hits are runs made earlier in the same run, by the compared
-    # bisection, at most three a point: its settle check repeats the interpolating search's reference run
-    # (pushout), its bracket's passing end repeats its settle check, and its lo end repeats a first
-    # point's wide lo end or a pulse width's rail-limited width.  A cache that was not empty would give
-    # hits for most of the transients.
+    have = {(r["cell"], r["cls"]): r for r in committed["cell_classes"]}
+    assert s["cell_classes"]
+    for r in s["cell_classes"]:
+        c = have.get((r["cell"], r["cls"]))
+        assert c is not None, (r["cell"], r["cls"])
+        assert c["points"] == r["points"] and c["met"] == r["met"], (r, c)
+        assert abs(c["median_rel_err"] - r["median_rel_err"]) < 1e-9, (r, c)
+    # an empty cache at the start: the only hits are runs made earlier in the same run (the choices' checks
+    # repeat decks the searches made; the sample runs no compared bisection), fewer than three a search.
+    # A cache that was not empty would give hits for most of the transients.
+    assert s["search"]["compare"] is None
     assert s["transients"] > 1000 and 0 <= s["cache_hits"] <= 3 * s["searches"]
 
 
@@ -151,12 +196,12 @@ VALUES = {
 @pytest.mark.parametrize("what", sorted(VALUES))
 def test_compare_fails_just_past_tol_and_passes_just_inside(tmp_path, what):
     src, anchors = VALUES[what]
-    assert compare(_copy(tmp_path, src, "same.lib"), src) > 40
+    assert compare(_copy(tmp_path, src, "same.lib"), src) > 100
     for factor, passes in (("1.1", False), ("-1.1", False), ("0.9", True), ("-0.9", True)):
         delta = str(Decimal(factor) * Decimal(str(TOL)))
         lib = _copy(tmp_path, src, f"shift{factor}.lib", lambda s: _shift_number(s, delta, *anchors))
         if passes:
-            assert compare(lib, src) > 40
+            assert compare(lib, src) > 100
         else:
             with pytest.raises(AssertionError, match="max difference 1.1e-06 > 1e-06"):
                 compare(lib, src)
@@ -215,10 +260,27 @@ def test_compare_fails_on_a_library_missing_one_entry(tmp_path, what):
 
     edit = {"table": drop_table, "capacitance": drop_cap, "cell": drop_cell}[what]
     lib = _copy(tmp_path, LIB, f"missing_{what}.lib", edit)
-    msg = f"cannot read the library: .*no cell '{INV}'" if what == "cell" else "not in the fresh one"
-    with pytest.raises(AssertionError, match=msg):
+    with pytest.raises(AssertionError, match="not in the fresh one"):
         compare(lib, LIB)
     # and the other way round: the fresh library writes an entry the committed one lacks
-    msg = f"cannot read the library: .*no cell '{INV}'" if what == "cell" else "not in the committed library"
+    msg = "not in the committed library"
     with pytest.raises(AssertionError, match=msg):
         compare(LIB, lib)
+
+
+@pytest.mark.parametrize("edit", ["an arc the spec lacks", "a cell the spec lacks", "garbled"])
+def test_a_sample_the_spec_does_not_hold_fails(tmp_path, monkeypatch, edit):
+    import conftest
+    text = conftest.SAMPLE.read_text()
+    new = {"an arc the spec lacks": lambda t: t.replace('arcs = ["preset", "removal"', 'arcs = ["clear", "removal"'),
+           "a cell the spec lacks": lambda t: t.replace("sky130_fd_sc_hd__dfstp_4", "sky130_fd_sc_hd__nokit_4"),
+           "garbled": lambda t: t.replace("\n[[cell]]\n", "\n[[cell]\n", 1)}[edit](text)
+    assert new != text
+    sample = tmp_path / "sample.toml"
+    sample.write_text(new)
+    monkeypatch.setattr(conftest, "SAMPLE", sample)
+    copy = tmp_path / "copy"
+    (copy / "spec").mkdir(parents=True)
+    (copy / "spec" / "tt.toml").write_text((ROOT / "spec" / "tt.toml").read_text())
+    with pytest.raises(Exception):
+        conftest.use_sample(copy)

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from heldreset_tables import dff, search
+from heldreset_tables import flop as dff, search
 from heldreset_tables.bisect import Search
 from heldreset_tables.characterize import ArcDef, SearchJob, run_constraints
 from heldreset_tables.sim import RunFailure
@@ -225,7 +225,7 @@ def test_parallelogram_prediction_uses_unequal_neighbours(order):
     jobs = _table(lambda i, j: (i * 3 + j ** 2) * PS)
     for j in (jobs if order == 0 else list(reversed(jobs))):
         t.add(j)
-    key = lambda i, j: ((0, "cell", jobs[0].meta[1].key, "rise_constraint"), i, j)  # noqa: E731
+    key = lambda i, j: ((0, "cell", jobs[0].meta[1].key, "rise_constraint", ""), i, j)  # noqa: E731
     t.values[key(0, 0)] = 1 * PS
     t.values[key(0, 1)] = 5 * PS
     t.values[key(1, 0)] = 11 * PS

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from heldreset_tables import dff
+from heldreset_tables import flop as dff
 from heldreset_tables.characterize import characterise
 from heldreset_tables.measure import SETTLE_FRACTION, SETTLE_HOLD, MeasureError, NotSettled, check_settled
 from heldreset_tables.pipeline import judge_tables

@@ -1,13 +1,17 @@
-"""signoff.py: OpenSTA and Yosys read the written library cleanly, its arcs are exactly the expected
-ones, the 4-bit counter (tests/cases/counter4.v) maps onto four dfrtp_1 and library cells only, and
-OpenSTA's recovery checks equal the project's own look-up of the written recovery table.
+"""signoff.py: OpenSTA and Yosys read the written library cleanly, its arcs are exactly the ones the kit
+cells' timing groups give (less what the kit gate left out), each flop's design (tests/cases) maps onto
+that flop and library cells only, and OpenSTA's recovery and removal checks at every asynchronous pin
+equal the project's own look-up of the written tables.
 
-Each check runs on the synthetic library (tests/cases/synthetic_cells.lib, invented values) and on the
-written library (spec/tt.toml output.liberty, libs/heldreset_tables__tt_025C_1v80.lib); a missing
-written library fails those tests.  The broken inputs are edited copies of the library text, of the
-mapped netlist and of tool output, made in tmp_path.  sta and yosys must be on PATH.
+Each check runs on the synthetic library (tests/cases/synthetic_cells.lib, invented values; it holds
+dfrtp_1, buf_1, inv_1 and nand2_1), on the written library (spec/tt.toml output.liberty,
+libs/heldreset_tables__tt_025C_1v80.lib) and on the ungated one (libs/ungated, every measured table); a
+missing written library fails those tests.  The broken inputs are edited copies of the library text, of
+the mapped netlist, of the run summary and of tool output, made in tmp_path.  sta and yosys must be on
+PATH; the kit Liberty is read for the cells' structure only.
 """
 import dataclasses
+import json
 import os
 import re
 import shutil
@@ -17,67 +21,96 @@ from pathlib import Path
 import pytest
 
 from heldreset_tables import signoff, spec as spec_mod
-from heldreset_tables.signoff import SignoffError
+from heldreset_tables.signoff import Arc, AsyncCheck, SignoffError
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 SYNTH = CASES / "synthetic_cells.lib"
 COUNTER = CASES / "counter4.v"
 DFF = signoff.DFF
+DFRTN, DFSTP, DFBBP = signoff.DFRTN, signoff.DFSTP, signoff.DFBBP
+NAND2 = signoff.NAND2
 TOL = signoff.TOLERANCE_NS
+SPEC = spec_mod.load(REPO / "spec" / "tt.toml", check_kit=False, tools=())
+KIT = SPEC.kit_liberty
+SUMMARY = REPO / SPEC.reports / f"{SPEC.corner}.json"
+# the cells of the synthetic library (tests/cases/synthetic_cells.py)
+SYNTH_CELLS = (DFF, "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1", NAND2)
+ALL_ROLES = {"Reg Clk to Q", "Reg Set/Clr", "setup", "hold", "recovery", "removal", "width", "combinational",
+             "non-sequential setup", "non-sequential hold"}
 
 
 @pytest.fixture(scope="module")
 def spec():
-    return spec_mod.load(REPO / "spec" / "tt.toml", check_kit=False, tools=())
+    return SPEC
 
 
 def library(which: str) -> Path:
     if which == "synthetic":
         return SYNTH
-    s = spec_mod.load(REPO / "spec" / "tt.toml", check_kit=False, tools=())
-    p = REPO / s.liberty_out
+    p = REPO / SPEC.liberty_out
     if which == "ungated":
         p = p.parent / "ungated" / p.name
     assert p.is_file(), f"written library {p} not found: characterise and write it first"
     return p
 
 
+def which_of(lib: Path) -> str:
+    return next(w for w in LIBS if library(w) == lib)
+
+
 # synthetic: invented values; written: the library (arcs that missed the kit gate left out);
 # ungated: every measured table, for checks of the tool chain against our own numbers.
 LIBS = ["synthetic", "written", "ungated"]
-# The recovery checks need a recovery table: the written library has none while the recovery class
-# misses the kit gate (a listed miss, test_recovery_slack_on_the_written_library_is_a_listed_miss).
-RLIBS = ["synthetic", "ungated"]
-DFF_ = "sky130_fd_sc_hd__dfrtp_1"
-WHEN = {(DFF_, "RESET_B", "RESET_B", "width"): "!CLK",
-        ("sky130_fd_sc_hd__nand2_1", "A", "Y", "combinational"): "B",
-        ("sky130_fd_sc_hd__nand2_1", "B", "Y", "combinational"): "A"}
-ROLE_ARC = {"width": "mpw_reset_low", "combinational": "combinational"}     # the WHEN keys' roles
-TYPE_ARC = {"rising_edge": "clock_to_q", "clear": "clear", "combinational": "combinational",
-            "setup_rising": "setup", "hold_rising": "hold",
-            "recovery_rising": "recovery", "removal_rising": "removal"}
 
 
-def left_out(summary_path: Path) -> dict[str, set]:
-    """Spec arc names left out of the written library, from the run summary's misses."""
-    import json
-    out: dict[str, set] = {}
-    for m in json.loads(summary_path.read_text())["misses"]:
-        cell, path, ttype = m["item"].split()[:3]
-        if ttype not in TYPE_ARC:
-            raise AssertionError(f"left_out: no spec arc for {m['item']}")
-        out.setdefault(cell, set()).add(TYPE_ARC[ttype])
-    return out
+def gated_left_out() -> signoff.LeftOut:
+    return signoff.read_left_out(SUMMARY)
 
 
-def expected_for(which: str, spec) -> dict:
+def cells_of(which: str) -> list:
+    """(name, arcs) of the spec's cells the library holds."""
     if which == "synthetic":
-        return signoff.expected_arcs(spec.cells)
-    gone = left_out(REPO / spec.reports / f"{spec.corner}.json") if which == "written" else {}
-    cells = [(c.name, [a for a in c.arcs if a not in gone.get(c.name, set())]) for c in spec.cells]
-    when = {k: v for k, v in WHEN.items() if ROLE_ARC[k[3]] not in gone.get(k[0], set())}
-    return signoff.expected_arcs(cells, when=when)
+        return [(c.name, c.arcs) for c in SPEC.cells if c.name in SYNTH_CELLS]
+    gone = gated_left_out().cells if which == "written" else frozenset()
+    return [(c.name, c.arcs) for c in SPEC.cells if c.name not in gone]
+
+
+# The written library gives nand2_1's arcs the side input's level; the synthetic one has no when at all.
+WHEN_COMB = {(NAND2, "A", "Y", "combinational"): "B", (NAND2, "B", "Y", "combinational"): "A"}
+WHEN_SYNTH = {(DFF, "RESET_B", "RESET_B", "width"): None}
+
+
+def expected_for(which: str) -> dict:
+    cells = cells_of(which)
+    if which == "synthetic":
+        return signoff.expected_arcs(cells, KIT, when=WHEN_SYNTH)
+    lo = gated_left_out() if which == "written" else None
+    base = signoff.expected_arcs(cells, KIT, left_out=lo)
+    when = {k: v for k, v in WHEN_COMB.items()
+            if any((a.from_pin, a.to_pin, a.role) == k[1:] for a in base.get(k[0], []))}
+    return signoff.expected_arcs(cells, KIT, left_out=lo, when=when)
+
+
+ITEMS = signoff.async_checks(SPEC.cells, KIT)
+_plan: dict = {}
+
+
+@pytest.fixture(scope="module")
+def plan(tmp_path_factory):
+    """signoff.gated_plan on the written library: (checks it can time, {check: why not})."""
+    if "plan" not in _plan:
+        _plan["plan"] = signoff.gated_plan(library("written"), ITEMS, gated_left_out(),
+                                           tmp_path_factory.mktemp("plan"))
+    return _plan["plan"]
+
+
+def check_items(which: str, request) -> list[AsyncCheck]:
+    """The recovery and removal checks to time on the library: on the written library, those
+    gated_plan says it can time (the others are listed misses, test_async_checks_left_out_are_listed_misses)."""
+    if which == "written":
+        return request.getfixturevalue("plan")[0]
+    return signoff.async_checks(cells_of(which), KIT)
 
 
 @pytest.fixture(scope="module", params=LIBS)
@@ -85,25 +118,21 @@ def lib(request) -> Path:
     return library(request.param)
 
 
-@pytest.fixture(scope="module", params=RLIBS)
-def rlib(request) -> Path:
-    return library(request.param)
+@pytest.fixture(scope="module", params=LIBS)
+def timed(request, tmp_path_factory):
+    """(lib, {AsyncCheck: OpenSTA's report}) of every recovery and removal check the library holds."""
+    lib = library(request.param)
+    items = check_items(request.param, request)
+    assert items, f"{request.param}: no recovery or removal table to check"
+    wd = tmp_path_factory.mktemp(f"sta_{request.param}")
+    return lib, signoff.time_async(lib, SPEC, items, wd)
 
 
 @pytest.fixture(scope="module")
-def mapped(lib, tmp_path_factory):
-    """(counts, netlist, workdir) of the counter mapped onto lib."""
-    wd = tmp_path_factory.mktemp("map")
-    counts = signoff.yosys_map_counter(lib, COUNTER, wd)
-    return counts, wd / "counter4_mapped.v", wd
-
-
-@pytest.fixture(scope="module")
-def timed(rlib, spec, tmp_path_factory):
-    wd = tmp_path_factory.mktemp("sta")
-    signoff.yosys_map_counter(rlib, COUNTER, wd)
-    sdc = signoff.write_sdc(spec, wd / "counter4.sdc", lib=rlib)
-    return signoff.sta_time_counter(rlib, wd / "counter4_mapped.v", sdc, workdir=wd)
+def timed_ungated(tmp_path_factory):
+    lib = library("ungated")
+    wd = tmp_path_factory.mktemp("sta_ungated_all")
+    return lib, signoff.time_async(lib, SPEC, ITEMS, wd)
 
 
 # ------------------------------------------------------------------------------------------------
@@ -143,18 +172,33 @@ def timing_span(text: str, cell: str, pin: str, timing_type: str, related_pin: s
         k = t1
 
 
-def edit_table_values(text: str, pin: str, timing_type: str, table: str, fn) -> str:
-    """Replace the values of the first table of that pin / timing type by fn(rows)."""
-    i = text.index(f'pin ("{pin}")')
-    j = text.index(f"timing_type : {timing_type};", i)
-    k = text.index(f"{table} (", j)
-    v0 = text.index("values (", k)
-    v1 = text.index(");", v0) + 2
-    rows = [[float(x) for x in r.split(",")] for r in re.findall(r'"([^"]*)"', text[v0:v1])]
-    new = fn(rows)
-    indent = text[text.rindex("\n", 0, v0) + 1:v0]
-    body = (", \\\n" + indent + "    ").join('"' + ", ".join("%.10f" % x for x in r) + '"' for r in new)
-    return text[:v0] + "values (" + body + ");" + text[v1:]
+def edit_timing(text: str, cell: str, pin: str, timing_type: str, fn, related_pin: str | None = None) -> str:
+    t0, t1 = timing_span(text, cell, pin, timing_type, related_pin)
+    return text[:t0] + fn(text[t0:t1]) + text[t1:]
+
+
+def drop_tables(*names):
+    def fn(body):
+        for n in names:
+            a, b = group_span(body, f"{n} (")
+            body = body[:a] + body[b:]
+        return body
+    return fn
+
+
+def edit_table_values(text: str, cell: str, pin: str, timing_type: str, table: str, fn,
+                      related_pin: str | None = None) -> str:
+    """Replace the values of that timing group's table by fn(rows)."""
+    def edit(body):
+        k = body.index(f"{table} (")
+        v0 = body.index("values (", k)
+        v1 = body.index(");", v0) + 2
+        rows = [[float(x) for x in r.split(",")] for r in re.findall(r'"([^"]*)"', body[v0:v1])]
+        new = fn(rows)
+        indent = body[body.rindex("\n", 0, v0) + 1:v0]
+        vals = (", \\\n" + indent + "    ").join('"' + ", ".join("%.10f" % x for x in r) + '"' for r in new)
+        return body[:v0] + "values (" + vals + ");" + body[v1:]
+    return edit_timing(text, cell, pin, timing_type, edit, related_pin)
 
 
 def write(tmp_path: Path, name: str, text: str) -> Path:
@@ -163,74 +207,476 @@ def write(tmp_path: Path, name: str, text: str) -> Path:
     return p
 
 
+def arc_lines(e: SignoffError) -> list[str]:
+    return [ln.strip() for ln in str(e).splitlines()[1:] if ln.strip()]
+
+
 # ------------------------------------------------------------------------------------------------
-# the good path, on both libraries
+# arcs: OpenSTA reads each library cleanly and lists exactly the expected arcs
 
 
-def test_sta_reads_clean_and_arcs_are_exact(lib, spec, tmp_path):
-    which = {SYNTH: "synthetic", library("written"): "written", library("ungated"): "ungated"}[lib]
+def test_sta_reads_clean_and_arcs_are_exact(lib, tmp_path):
+    which = which_of(lib)
     got = signoff.sta_read(lib, workdir=tmp_path)
-    want = expected_for(which, spec)
+    want = expected_for(which)
+    assert set(want) == {c for c, _ in cells_of(which)}
     signoff.compare_arcs(got, want)
     roles = {a.role for arcs in got.values() for a in arcs}
-    want_roles = {"Reg Clk to Q", "Reg Set/Clr", "setup", "hold", "recovery", "removal", "width",
-                  "combinational"}
-    if which == "written":
-        gone = left_out(REPO / spec.reports / f"{spec.corner}.json").get(DFF_, set())
-        want_roles -= {"setup" if "setup" in gone else "", "recovery" if "recovery" in gone else ""}
-    assert roles == want_roles
+    assert roles == {a.role for arcs in want.values() for a in arcs}
+    if which == "ungated":
+        assert roles == ALL_ROLES
+    if which == "synthetic":
+        assert roles == ALL_ROLES - {"non-sequential setup", "non-sequential hold"}
 
 
-def test_recovery_slack_on_the_written_library_is_a_listed_miss(spec):
-    """While the recovery class misses the kit gate, the written library has no recovery table and the
-    recovery-slack check cannot run on it: UNMET.md must say so (and the check runs on the ungated
-    library, test_recovery_slack_equals_own_interpolation).  Once recovery is written, the check runs."""
-    lib = library("written")
-    gone = left_out(REPO / spec.reports / f"{spec.corner}.json").get(DFF_, set())
-    unmet = (REPO / "UNMET.md").read_text()
-    if "recovery" in gone:
-        assert "recovery_rising" not in lib.read_text()
-        assert "recovery slack check on the written library" in unmet
-        assert f"arc {DFF_} CLK->RESET_B recovery_rising rise_constraint" in unmet
-    else:
-        import tempfile
-        wd = Path(tempfile.mkdtemp())
-        signoff.yosys_map_counter(lib, COUNTER, wd)
-        sdc = signoff.write_sdc(spec, wd / "counter4.sdc", lib=lib)
-        signoff.check_recovery_slack(lib, signoff.sta_time_counter(lib, wd / "counter4_mapped.v", sdc, workdir=wd))
+def _by_key(arcs):
+    out = {}
+    for a in arcs:
+        out.setdefault((a.from_pin, a.to_pin, a.role), []).append((a.transitions, a.when))
+    return out
+
+
+def test_expected_arcs_follow_the_kit_groups():
+    """The arcs expected of each flop, as OpenSTA 3.1 prints the kit cell's groups (read off
+    report_lib_cell): falling_edge from v, preset to ^ only, a positive_unate clear with four tables one
+    arc v -> v, non_seq arcs from the related pin, pulse-width whens with * for &."""
+    want = signoff.expected_arcs(SPEC.cells, KIT)
+    assert {c: len(a) for c, a in want.items()} == {
+        DFF: 8, DFRTN: 8, DFSTP: 8, DFBBP: 19, "sky130_fd_sc_hd__buf_1": 1, "sky130_fd_sc_hd__inv_1": 1, NAND2: 2}
+    up, down = ("^ -> ^", "^ -> v"), ("v -> ^", "v -> v")
+    assert _by_key(want[DFF]) == {
+        ("CLK", "Q", "Reg Clk to Q"): [(up, None)], ("RESET_B", "Q", "Reg Set/Clr"): [(("v -> v",), None)],
+        ("CLK", "D", "setup"): [(up, None)], ("CLK", "D", "hold"): [(up, None)],
+        ("CLK", "RESET_B", "recovery"): [(("^ -> ^",), None)], ("CLK", "RESET_B", "removal"): [(("^ -> ^",), None)],
+        ("CLK", "CLK", "width"): [(("^ -> v", "v -> ^"), None)],
+        ("RESET_B", "RESET_B", "width"): [(("v -> ^",), "!CLK")]}
+    assert _by_key(want[DFRTN]) == {
+        ("CLK_N", "Q", "Reg Clk to Q"): [(down, None)], ("RESET_B", "Q", "Reg Set/Clr"): [(("v -> v",), None)],
+        ("CLK_N", "D", "setup"): [(down, None)], ("CLK_N", "D", "hold"): [(down, None)],
+        ("CLK_N", "RESET_B", "recovery"): [(("v -> ^",), None)],
+        ("CLK_N", "RESET_B", "removal"): [(("v -> ^",), None)],
+        ("CLK_N", "CLK_N", "width"): [(("^ -> v", "v -> ^"), None)],
+        ("RESET_B", "RESET_B", "width"): [(("v -> ^",), "CLK_N")]}
+    assert _by_key(want[DFSTP]) == {
+        ("CLK", "Q", "Reg Clk to Q"): [(up, None)], ("SET_B", "Q", "Reg Set/Clr"): [(("v -> ^",), None)],
+        ("CLK", "D", "setup"): [(up, None)], ("CLK", "D", "hold"): [(up, None)],
+        ("CLK", "SET_B", "recovery"): [(("^ -> ^",), None)], ("CLK", "SET_B", "removal"): [(("^ -> ^",), None)],
+        ("CLK", "CLK", "width"): [(("^ -> v", "v -> ^"), None)],
+        ("SET_B", "SET_B", "width"): [(("v -> ^",), "!CLK")]}
+    bb = _by_key(want[DFBBP])
+    assert bb[("CLK", "Q", "Reg Clk to Q")] == bb[("CLK", "Q_N", "Reg Clk to Q")] == [(up, None)]
+    assert bb[("RESET_B", "Q", "Reg Set/Clr")] == [(("v -> v",), None)]
+    assert bb[("SET_B", "Q", "Reg Set/Clr")] == [(("v -> ^",), None)]
+    assert bb[("RESET_B", "Q_N", "Reg Set/Clr")] == [(("v -> ^",), None)]
+    assert bb[("SET_B", "Q_N", "Reg Set/Clr")] == [(("v -> v",), None)]
+    for a, b in (("RESET_B", "SET_B"), ("SET_B", "RESET_B")):
+        assert bb[(b, a, "non-sequential setup")] == bb[(b, a, "non-sequential hold")] == [(("^ -> ^",), None)]
+        assert bb[("CLK", a, "recovery")] == bb[("CLK", a, "removal")] == [(("^ -> ^",), None)]
+    assert bb[("RESET_B", "RESET_B", "width")] == [(("v -> ^",), "!CLK*SET_B")]
+    assert bb[("SET_B", "SET_B", "width")] == [(("v -> ^",), "!CLK*RESET_B")]
+    assert bb[("CLK", "CLK", "width")] == [(("^ -> v", "v -> ^"), None)]
+    assert len(bb) == 19
+    # restricted to the spec's arc kinds: dfbbp_1 without its non_seq arcs
+    kinds = [a for a in next(c for c in SPEC.cells if c.name == DFBBP).arcs if not a.startswith("non_seq")]
+    assert len(signoff.expected_arcs([(DFBBP, kinds)], KIT)[DFBBP]) == 15
+    with pytest.raises(SignoffError, match="nokit_1"):
+        signoff.expected_arcs([("sky130_fd_sc_hd__nokit_1", ["combinational"])], KIT)
+    w = signoff.expected_arcs(SPEC.cells, KIT, when={(DFF, "RESET_B", "RESET_B", "width"): None})
+    assert [a.when for a in w[DFF] if a.to_pin == "RESET_B" and a.role == "width"] == [None]
+    with pytest.raises(SignoffError, match="names 0 expected arcs"):
+        signoff.expected_arcs(SPEC.cells, KIT, when={(DFF, "D", "D", "width"): "!CLK"})
+
+
+def test_sta_transitions_and_when_refuse_what_they_do_not_know():
+    with pytest.raises(SignoffError, match="no OpenSTA arc"):
+        signoff.arc_kind("three_state_enable")
+    with pytest.raises(SignoffError, match="not constraint tables"):
+        signoff.sta_transitions("setup_rising", None, ["cell_rise"])
+    with pytest.raises(SignoffError, match="not delay tables"):
+        signoff.sta_transitions("clear", "positive_unate", ["rise_constraint"])
+    with pytest.raises(SignoffError, match="timing_sense"):
+        signoff.sta_transitions("combinational", None, ["cell_rise"])
+    info = dataclasses.replace(signoff.kit.kit_cell_info(KIT, DFBBP))
+    with pytest.raises(SignoffError, match="neither the clock"):
+        signoff.pulse_when(info, "D")
+    garbled = dataclasses.replace(info, ff=dataclasses.replace(info.ff, clocked_on="CLK&D"))
+    with pytest.raises(SignoffError, match="not one pin"):
+        signoff.pulse_when(garbled, "SET_B")
+    assert signoff.sta_when("!CLK & SET_B") == "!CLK*SET_B"
+
+
+# Edits of one timing group and the arc OpenSTA then prints, which sta_transitions must give from the
+# edited group: the rules of signoff.py checked against OpenSTA on the ungated library.
+GROUP_EDITS = [
+    ("preset positive_unate", DFSTP, "Q", "preset", "SET_B", "positive_unate", None),
+    ("preset without timing_sense", DFSTP, "Q", "preset", "SET_B", None, None),
+    ("clear of Q_N without its fall tables", DFBBP, "Q_N", "clear", "SET_B", "positive_unate",
+     ("cell_fall", "fall_transition")),
+    ("falling_edge without its fall tables", DFRTN, "Q", "falling_edge", "CLK_N", "non_unate",
+     ("cell_fall", "fall_transition")),
+    ("setup_falling without fall_constraint", DFRTN, "D", "setup_falling", "CLK_N", None, ("fall_constraint",)),
+    ("clock pulse width without rise_constraint", DFBBP, "CLK", "min_pulse_width", "CLK", None, ("rise_constraint",)),
+    ("non_seq_hold", DFBBP, "SET_B", "non_seq_hold_rising", "RESET_B", None, ()),
+]
+
+
+@pytest.mark.parametrize("what,cell,pin,ttype,rel,sense,drop", GROUP_EDITS, ids=[g[0] for g in GROUP_EDITS])
+def test_sta_transitions_are_what_opensta_prints(what, cell, pin, ttype, rel, sense, drop, tmp_path):
+    text = library("ungated").read_text()
+
+    def fn(body):
+        if drop:
+            body = drop_tables(*drop)(body)
+        body = re.sub(r" *timing_sense : \w+;\n", "", body)
+        if sense:
+            body = body.replace(f"timing_type : {ttype};", f"timing_sense : {sense};\n"
+                                f"                timing_type : {ttype};")
+        return body
+    edited = edit_timing(text, cell, pin, ttype, fn, rel)
+    t0, t1 = timing_span(edited, cell, pin, ttype, rel)
+    tables = re.findall(r"^\s*(\w+) \(\"", edited[t0:t1], re.M)
+    tables = [t for t in tables if t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                                         "rise_constraint", "fall_constraint")]
+    got = signoff.sta_read(write(tmp_path, "edited.lib", edited), workdir=tmp_path)[cell]
+    role = signoff.STA_ROLE[signoff.arc_kind(ttype)]
+    printed = [a.transitions for a in got if (a.from_pin, a.to_pin, a.role) == (rel, pin, role)]
+    want = signoff.sta_transitions(ttype, sense, tables)
+    assert printed == ([want] if want else [])
+
+
+def test_a_preset_written_positive_unate_is_an_arc_mismatch(tmp_path):
+    text = library("ungated").read_text()
+    edited = edit_timing(text, DFSTP, "Q", "preset", lambda b: b.replace("negative_unate", "positive_unate"))
+    assert edited != text
+    got = signoff.sta_read(write(tmp_path, "pos.lib", edited), workdir=tmp_path)
+    with pytest.raises(SignoffError) as e:
+        signoff.compare_arcs(got, expected_for("ungated"))
+    assert arc_lines(e.value) == [f"cell {DFSTP}: missing arc SET_B -> Q Reg Set/Clr [v -> ^]",
+                                  f"cell {DFSTP}: extra arc SET_B -> Q Reg Set/Clr [^ -> ^]"]
+
+
+@pytest.mark.parametrize("cell,pin,when", [(DFF, "RESET_B", "!CLK"), (DFRTN, "RESET_B", "CLK_N"),
+                                           (DFSTP, "SET_B", "!CLK"), (DFBBP, "RESET_B", "!CLK*SET_B"),
+                                           (DFBBP, "SET_B", "!CLK*RESET_B")])
+def test_an_async_pulse_width_without_its_when_fails(cell, pin, when, tmp_path):
+    """One pulse width's when removed (or another written): exactly that arc differs, every other cell
+    and arc as expected."""
+    text = library("ungated").read_text()
+    t0, t1 = timing_span(text, cell, pin, "min_pulse_width", pin)
+    assert f'when : "{when.replace("*", "&")}";' in text[t0:t1]
+    wrong = "!CLK_N" if cell == DFRTN else "CLK"
+    for new, shown in (("", ""), (f'when : "{wrong}";\n', f" when {wrong}")):
+        body = re.sub(r' *when : "[^"]*";\n', (" " * 16 + new) if new else "", text[t0:t1])
+        got = signoff.sta_read(write(tmp_path, "w.lib", text[:t0] + body + text[t1:]), workdir=tmp_path)
+        with pytest.raises(SignoffError) as e:
+            signoff.compare_arcs(got, expected_for("ungated"))
+        assert arc_lines(e.value) == [f"cell {cell}: missing arc {pin} -> {pin} width when {when} [v -> ^]",
+                                      f"cell {cell}: extra arc {pin} -> {pin} width{shown} [v -> ^]"]
+
+
+@pytest.mark.parametrize("which", LIBS)
+def test_a_library_with_one_arc_removed_fails(which, tmp_path):
+    text = library(which).read_text()
+    t0, t1 = timing_span(text, DFF, "RESET_B", "removal_rising")
+    lib = write(tmp_path, "cut.lib", text[:t0] + text[t1:])
+    got = signoff.sta_read(lib, workdir=tmp_path)
+    with pytest.raises(SignoffError) as e:
+        signoff.compare_arcs(got, expected_for(which))
+    assert arc_lines(e.value) == [f"cell {DFF}: missing arc CLK -> RESET_B removal [^ -> ^]"]
+
+
+# One timing group of a new flop cut: that arc alone is missing, every other cell and arc is as expected.
+NEW_CUTS = [(DFRTN, "RESET_B", "removal_falling", "CLK_N", "CLK_N -> RESET_B removal [v -> ^]"),
+            (DFSTP, "Q", "preset", "SET_B", "SET_B -> Q Reg Set/Clr [v -> ^]"),
+            (DFBBP, "Q_N", "clear", "SET_B", "SET_B -> Q_N Reg Set/Clr [v -> v]"),
+            (DFBBP, "RESET_B", "non_seq_setup_rising", "SET_B", "SET_B -> RESET_B non-sequential setup [^ -> ^]")]
+
+
+@pytest.mark.parametrize("cell,pin,ttype,rel,arc", NEW_CUTS, ids=[f"{c[0][16:]}-{c[2]}" for c in NEW_CUTS])
+def test_one_arc_of_one_new_cell_cut_fails_alone(cell, pin, ttype, rel, arc, tmp_path):
+    text = library("ungated").read_text()
+    t0, t1 = timing_span(text, cell, pin, ttype, rel)
+    got = signoff.sta_read(write(tmp_path, "cut.lib", text[:t0] + text[t1:]), workdir=tmp_path)
+    with pytest.raises(SignoffError) as e:
+        signoff.compare_arcs(got, expected_for("ungated"))
+    assert arc_lines(e.value) == [f"cell {cell}: missing arc {arc}"]
+
+
+@pytest.mark.parametrize("which", LIBS)
+def test_a_library_without_one_combinational_arc_fails(which, tmp_path):
+    """One combinational arc cut, every other arc as expected: nand2_1's B -> Y where the library holds
+    it, else inv_1's A -> Y (the written library leaves nand2_1's arcs out while its transition class
+    misses the kit gate)."""
+    text = library(which).read_text()
+    try:
+        t0, t1 = timing_span(text, NAND2, "Y", "combinational", related_pin="B")
+        cell, arc = NAND2, "B -> Y"
+    except ValueError:
+        assert (NAND2, "Y", "B", "combinational", "cell_rise") in gated_left_out().tables
+        cell, arc = "sky130_fd_sc_hd__inv_1", "A -> Y"
+        t0, t1 = timing_span(text, cell, "Y", "combinational", related_pin="A")
+    lib = write(tmp_path, "cut.lib", text[:t0] + text[t1:])
+    got = signoff.sta_read(lib, workdir=tmp_path)
+    with pytest.raises(SignoffError, match=rf"{cell}: missing arc {arc}"):
+        signoff.compare_arcs(got, expected_for(which))
+
+
+@pytest.mark.parametrize("which", LIBS)
+def test_a_library_with_one_extra_arc_fails(which, tmp_path):
+    """The D pin's hold group copied into the RESET_B pin.  OpenSTA lists a hold group on the clear
+    pin under the role removal, with both transitions: an arc the expected list does not have."""
+    text = library(which).read_text()
+    s0, s1 = timing_span(text, DFF, "D", "hold_rising")
+    c0, c1 = group_span(text, f'cell ("{DFF}")')
+    p0, p1 = group_span(text, 'pin ("RESET_B")', c0, c1)
+    close = text.rindex("}", p0, p1)
+    close = text.rindex("\n", 0, close) + 1
+    lib = write(tmp_path, "extra.lib", text[:close] + text[s0:s1] + text[close:])
+    got = signoff.sta_read(lib, workdir=tmp_path)
+    with pytest.raises(SignoffError, match=r"extra arc CLK -> RESET_B removal \[\^ -> \^, \^ -> v\]"):
+        signoff.compare_arcs(got, expected_for(which))
+
+
+def test_compare_arcs_both_sides():
+    want = signoff.expected_arcs(SPEC.cells, KIT)
+    signoff.compare_arcs({c: list(a) for c, a in want.items()}, want)
+    less = {c: list(a) for c, a in want.items()}
+    less[DFF] = less[DFF][1:]
+    with pytest.raises(SignoffError, match="missing arc"):
+        signoff.compare_arcs(less, want)
+    more = {c: list(a) for c, a in want.items()}
+    more[DFF] = more[DFF] + [Arc("CLK", "D", "setup", ("^ -> ^",))]
+    with pytest.raises(SignoffError, match="extra arc"):
+        signoff.compare_arcs(more, want)
+    # one transition fewer (the low clock pulse width missing) is a different arc
+    w = {c: list(a) for c, a in want.items()}
+    w[DFF] = [Arc("CLK", "CLK", "width", ("^ -> v",)) if a.role == "width" and a.from_pin == "CLK"
+              else a for a in w[DFF]]
+    with pytest.raises(SignoffError, match="missing arc CLK -> CLK width"):
+        signoff.compare_arcs(w, want)
+    # a falling-edge clock-to-Q printed as rising
+    w = {c: list(a) for c, a in want.items()}
+    w[DFRTN] = [Arc(a.from_pin, a.to_pin, a.role, ("^ -> ^", "^ -> v")) if a.role == "Reg Clk to Q" else a
+                for a in w[DFRTN]]
+    with pytest.raises(SignoffError) as e:
+        signoff.compare_arcs(w, want)
+    assert arc_lines(e.value) == [f"cell {DFRTN}: missing arc CLK_N -> Q Reg Clk to Q [v -> ^, v -> v]",
+                                  f"cell {DFRTN}: extra arc CLK_N -> Q Reg Clk to Q [^ -> ^, ^ -> v]"]
+    fewer_cells = {c: a for c, a in want.items() if c != DFBBP}
+    with pytest.raises(SignoffError, match="dfbbp_1: missing from the library"):
+        signoff.compare_arcs(fewer_cells, want)
+
+
+# ------------------------------------------------------------------------------------------------
+# what the kit gate left out
+
+
+def test_read_left_out_reads_the_run_summary():
+    lo = gated_left_out()
+    s = json.loads(SUMMARY.read_text())
+    assert lo.cells == frozenset(s["cells_left_out"])
+    assert len(lo.tables) + len(lo.caps) == len({m["item"] for m in s["misses"]})
+    for cell, pin, rel, ttype, table in lo.tables:
+        assert any(m["item"].startswith(f"{cell} {rel}->{pin} {ttype} ") and m["item"].endswith(f" {table}")
+                   for m in s["misses"])
+
+
+def test_read_left_out_refuses_a_garbled_summary(tmp_path):
+    s = json.loads(SUMMARY.read_text())
+    for bad, why in (({**s, "misses": s["misses"] + [{"item": "sky130_fd_sc_hd__dfrtp_1 CLK recovery"}]},
+                      "not in a known form"),
+                     ({**s, "misses": s["misses"] + [{"reason": "no item"}]}, "not in a known form"),
+                     ({k: v for k, v in s.items() if k != "misses"}, "cannot read"),
+                     ({k: v for k, v in s.items() if k != "cells_left_out"}, "cannot read")):
+        with pytest.raises(SignoffError, match=why):
+            signoff.read_left_out(write(tmp_path, "s.json", json.dumps(bad)))
+    with pytest.raises(SignoffError, match="cannot read"):
+        signoff.read_left_out(write(tmp_path, "t.json", SUMMARY.read_text()[:-40]))
+    with pytest.raises(SignoffError, match="no such file"):
+        signoff.read_left_out(tmp_path / "absent.json")
+
+
+def test_left_out_tables_take_arcs_away_and_a_stray_one_fails():
+    full = signoff.expected_arcs(SPEC.cells, KIT)
+    # both fall tables of dfbbp_1's Q_N clear: that arc goes; the clock-to-Q rise tables: ^ -> v stays
+    lo = signoff.LeftOut(tables=frozenset({(DFBBP, "Q_N", "SET_B", "clear", "cell_fall"),
+                                           (DFBBP, "Q_N", "SET_B", "clear", "fall_transition"),
+                                           (DFRTN, "Q", "CLK_N", "falling_edge", "cell_rise"),
+                                           (DFRTN, "Q", "CLK_N", "falling_edge", "rise_transition")}),
+                         cells=frozenset({DFSTP}))
+    got = signoff.expected_arcs(SPEC.cells, KIT, left_out=lo)
+    assert DFSTP not in got
+    assert len(got[DFBBP]) == len(full[DFBBP]) - 1
+    assert [a.transitions for a in got[DFRTN] if a.role == "Reg Clk to Q"] == [("v -> v",)]
+    stray = signoff.LeftOut(tables=frozenset({(DFBBP, "Q", "CLK", "clear", "cell_fall")}))
+    with pytest.raises(SignoffError, match="no expected timing group holds"):
+        signoff.expected_arcs(SPEC.cells, KIT, left_out=stray)
 
 
 def test_yosys_reads_clean(lib, tmp_path):
     out = signoff.yosys_read(lib, workdir=tmp_path)
-    assert "Imported 4 cell types from liberty file." in out
+    n = len(signoff.kit.cell_names(lib))
+    assert n == len(cells_of(which_of(lib)))
+    assert f"Imported {n} cell types from liberty file." in out
 
 
-def test_counter_maps_to_four_dfrtp_and_library_cells_only(lib, mapped):
-    counts, netlist, wd = mapped
-    signoff.check_counter_map(counts, lib)
-    assert counts[DFF] == 4
+# ------------------------------------------------------------------------------------------------
+# Yosys: each flop's design maps onto that flop and library cells only
+
+
+def _map_params():
+    return [(w, c) for w in LIBS for c, _ in cells_of(w) if c in signoff.DESIGNS]
+
+
+MAPS = _map_params()
+_mapped_cache: dict = {}
+
+
+@pytest.fixture(scope="module")
+def mapped(tmp_path_factory):
+    """(which, cell) -> (counts, netlist, workdir) of the cell's design mapped onto that library, once."""
+    def get(which, cell):
+        if (which, cell) not in _mapped_cache:
+            wd = tmp_path_factory.mktemp(f"map_{which}_{cell[16:]}")
+            counts, netlist = signoff.map_design(library(which), signoff.DESIGNS[cell], wd)
+            _mapped_cache[(which, cell)] = (counts, netlist, wd)
+        return _mapped_cache[(which, cell)]
+    return get
+
+
+@pytest.mark.parametrize("which,cell", MAPS, ids=[f"{w}-{c[16:]}" for w, c in MAPS])
+def test_each_design_maps_onto_its_flop_and_library_cells_only(which, cell, mapped):
+    lib = library(which)
+    d = signoff.DESIGNS[cell]
+    counts, netlist, wd = mapped(which, cell)
+    assert counts[cell] == d.n_flops == 4
     assert not any(t.startswith("$") for t in counts)
+    assert set(counts) <= set(signoff.kit.cell_names(lib))
+    assert set(counts) & signoff.flop_cells(lib) == {cell}
     # read back from the written netlist: the same counts
-    assert signoff.netlist_cell_counts(netlist, lib, workdir=wd / "readback") == counts
+    assert signoff.netlist_cell_counts(netlist, lib, top=d.top, workdir=wd / "readback") == counts
     # the script names only the written library
-    script = (wd / "map_counter.ys").read_text()
+    script = (wd / f"map_{d.top}.ys").read_text()
     libs = re.findall(r'-liberty "([^"]+)"', script)
     assert libs and set(libs) == {str(lib.resolve())}
     assert "read_liberty" not in script
 
 
-def test_recovery_slack_equals_own_interpolation(rlib, timed):
-    assert len(timed["flops"]) == 4
-    assert len(timed["paths"]) == 4
-    for p in timed["paths"]:
-        assert p.startpoint.startswith("rst_n ")
-        assert p.clk_slew == pytest.approx(0.1) and p.reset_slew == pytest.approx(0.1)
-        assert p.arrival == pytest.approx(1.2)
-    res = signoff.check_recovery_slack(rlib, timed)
-    assert set(res) == set(timed["flops"])
-    for f, r in res.items():
-        assert r["paths"] == 1
-        assert r["arrival"] == pytest.approx(1.2)
+def test_the_designs_are_the_ones_the_flops_need():
+    """One design per flop of the spec, each naming an existing Verilog file whose ports drive the
+    flop's asynchronous pins; the flops' asynchronous pins are those of their recovery groups."""
+    flops = [c.name for c in SPEC.cells if c.kind == "flop"]
+    assert sorted(signoff.DESIGNS) == sorted(flops)
+    for cell, d in signoff.DESIGNS.items():
+        assert d.flop == cell and d.verilog.is_file()
+        pins = {it.pin for it in signoff.async_checks([(cell, ["recovery", "removal"])], KIT)}
+        assert set(dict(d.async_ports)) == pins
+        text = d.verilog.read_text()
+        for _, port in d.async_ports:
+            assert re.search(rf"input\s+wire\s+{port}\b", text)
+    assert signoff.DESIGNS[DFRTN].clock_port == "clk_n"
+
+
+def test_a_design_needs_the_accepted_yosys_message_and_only_that_one(tmp_path):
+    """reg4_setreset: Yosys warns once about the register with two asynchronous controls; without that
+    line accepted the mapping fails, and a design that makes a second such warning fails with it."""
+    d = signoff.DESIGNS[DFBBP]
+    lib = library("ungated")
+    with pytest.raises(SignoffError, match="Complex async reset"):
+        signoff.map_design(lib, dataclasses.replace(d, yosys_allowed=()), tmp_path / "a")
+    two = d.verilog.read_text().replace("module reg4_setreset", "module reg4_setreset_x").replace(
+        "output reg  [3:0] q\n", "output reg  [3:0] q,\n    output reg  [3:0] p\n")
+    two = two.replace("endmodule", "    always @(posedge clk or negedge rst_n or negedge set_n)\n"
+                      "        if (!rst_n) p <= 4'd0; else if (!set_n) p <= 4'b1111; else p <= ~d;\n"
+                      "endmodule")
+    v = write(tmp_path, "two.v", two)
+    with pytest.raises(SignoffError, match="warning/error line"):
+        signoff.map_design(lib, dataclasses.replace(d, verilog=v, top="reg4_setreset_x", n_flops=8),
+                           tmp_path / "b")
+
+
+def test_a_design_onto_a_library_without_its_flop_fails(tmp_path):
+    """The synthetic library has dfrtp_1 as its only flop: Yosys builds the falling-edge and the set
+    counters from dfrtp_1 and inverters, which check_map refuses; the set-and-reset register cannot be
+    built at all."""
+    for cell in (DFRTN, DFSTP):
+        with pytest.raises(SignoffError, match=rf"0 {cell}, expected 4") as e:
+            signoff.map_design(SYNTH, signoff.DESIGNS[cell], tmp_path / cell)
+        assert f"{DFF}, a flop other than {cell}" in str(e.value)
+    with pytest.raises(SignoffError):
+        signoff.map_design(SYNTH, signoff.DESIGNS[DFBBP], tmp_path / "bb")
+
+
+def test_a_missing_or_garbled_design_fails(tmp_path):
+    d = signoff.DESIGNS[DFRTN]
+    with pytest.raises(SignoffError, match="no such file"):
+        signoff.map_design(SYNTH, dataclasses.replace(d, verilog=tmp_path / "absent.v"), tmp_path / "a")
+    garbled = write(tmp_path, "g.v", d.verilog.read_text().replace("endmodule", ""))
+    with pytest.raises(SignoffError, match="yosys: exit"):
+        signoff.map_design(SYNTH, dataclasses.replace(d, verilog=garbled), tmp_path / "b")
+
+
+def test_check_map_both_sides(lib):
+    good = {DFF: 4, "sky130_fd_sc_hd__inv_1": 8, NAND2: 9}
+    signoff.check_map(good, lib)
+    for bad, why in (({**good, DFF: 3}, "3 sky130_fd_sc_hd__dfrtp_1"),
+                     ({**good, DFF: 5}, "5 sky130_fd_sc_hd__dfrtp_1"),
+                     ({**good, "$_NOT_": 1}, r"unmapped Yosys internal cell\(s\) \$_NOT_"),
+                     ({**good, "sky130_fd_sc_hd__nand2_2": 1}, "not a cell of"),
+                     ({}, "no cells")):
+        with pytest.raises(SignoffError, match=why):
+            signoff.check_map(bad, lib)
+    if which_of(lib) != "synthetic":
+        # one flop of another kind among the right ones
+        for cell in (DFRTN, DFSTP, DFBBP):
+            with pytest.raises(SignoffError, match=rf"1 {cell}, a flop other than {DFF}"):
+                signoff.check_map({**good, cell: 1}, lib)
+            signoff.check_map({cell: 4, NAND2: 2}, lib, flop=cell)
+            with pytest.raises(SignoffError, match=rf"4 {DFF}, a flop other than {cell}"):
+                signoff.check_map({**good, cell: 4}, lib, flop=cell)
+
+
+def _netlist_variant(netlist: Path, tmp_path: Path, how: str, flop: str) -> Path:
+    text = netlist.read_text()
+    if how == "three_flops":
+        m = re.search(rf"^  {flop} \S+ \(\n(?:    .*\n)*?  \);\n", text, re.M)
+        text = text[:m.start()] + text[m.end():]
+    elif how == "unmapped":
+        text = re.sub(r"^  sky130_fd_sc_hd__(inv|nand2)_1 ", r"  \\$_NOT_ ", text, count=1, flags=re.M)
+    elif how == "foreign":
+        text = re.sub(r"^  sky130_fd_sc_hd__nand2_1 ", "  sky130_fd_sc_hd__nand2_2 ", text, count=1, flags=re.M)
+    else:
+        raise AssertionError(how)
+    return write(tmp_path, f"{how}.v", text)
+
+
+@pytest.mark.parametrize("which,cell", MAPS, ids=[f"{w}-{c[16:]}" for w, c in MAPS])
+def test_mapped_netlist_with_three_flops_fails(which, cell, mapped, tmp_path):
+    lib = library(which)
+    d = signoff.DESIGNS[cell]
+    v = _netlist_variant(mapped(which, cell)[1], tmp_path, "three_flops", cell)
+    counts = signoff.netlist_cell_counts(v, lib, top=d.top, workdir=tmp_path)
+    assert counts[cell] == 3
+    with pytest.raises(SignoffError, match=f"3 {cell}, expected 4"):
+        signoff.check_map(counts, lib, flop=cell)
+
+
+def test_mapped_netlist_with_one_unmapped_cell_fails(lib, mapped, tmp_path):
+    v = _netlist_variant(mapped(which_of(lib), DFF)[1], tmp_path, "unmapped", DFF)
+    counts = signoff.netlist_cell_counts(v, lib, workdir=tmp_path)
+    assert counts.get("$_NOT_") == 1
+    with pytest.raises(SignoffError, match="unmapped"):
+        signoff.check_map(counts, lib)
+
+
+def test_mapped_netlist_with_a_cell_outside_the_library_fails(lib, mapped, tmp_path):
+    v = _netlist_variant(mapped(which_of(lib), DFF)[1], tmp_path, "foreign", DFF)
+    with pytest.raises(SignoffError, match="yosys: exit"):
+        signoff.netlist_cell_counts(v, lib, workdir=tmp_path)
+
+
+# ------------------------------------------------------------------------------------------------
+# SDC
 
 
 def test_sdc_values_equal_the_spec(spec, tmp_path):
@@ -250,6 +696,30 @@ def test_sdc_values_equal_the_spec(spec, tmp_path):
                                   "reset_input_delay": 1.2, "output_load": 0.005, "max_transition": 1.5})
     text = p.read_text()
     assert "[get_ports {rst_n}]" in text and "[get_ports {q[*]}]" in text
+
+
+def test_sdc_with_two_asynchronous_ports(spec, tmp_path):
+    p = signoff.write_sdc(spec, tmp_path / "c.sdc", clock_port="clk_n", reset_ports=("rst_n", "set_n"))
+    text = p.read_text()
+    assert signoff.parse_sdc(p) == signoff.parse_sdc(signoff.write_sdc(spec, tmp_path / "d.sdc"))
+    for port in ("rst_n", "set_n"):
+        assert text.count(f"[get_ports {{{port}}}]") == 2
+    assert "create_clock -name clk -period 4 [get_ports {clk_n}]" in text
+    lines = text.splitlines()
+    no_delay = write(tmp_path, "a.sdc", "\n".join(ln for ln in lines
+                                                  if not (ln.startswith("set_input_delay") and "set_n" in ln)))
+    with pytest.raises(SignoffError, match="input delay on"):
+        signoff.parse_sdc(no_delay)
+    other = write(tmp_path, "b.sdc", "\n".join(ln.replace("1.2 -clock", "1.3 -clock") if "set_n" in ln else ln
+                                               for ln in lines))
+    with pytest.raises(SignoffError, match="differs"):
+        signoff.parse_sdc(other)
+    twice = write(tmp_path, "c2.sdc", text + "set_input_transition 0.1 [get_ports {set_n}]\n")
+    with pytest.raises(SignoffError, match="twice for port set_n"):
+        signoff.parse_sdc(twice)
+    for bad in ((), ("rst_n", "rst_n")):
+        with pytest.raises(SignoffError, match="reset_ports"):
+            signoff.write_sdc(spec, tmp_path / "e.sdc", reset_ports=bad)
 
 
 def test_sdc_uses_the_library_units(spec, tmp_path):
@@ -281,159 +751,188 @@ def test_write_sdc_refuses_a_spec_without_sta(spec, tmp_path):
 
 
 # ------------------------------------------------------------------------------------------------
-# arcs: one missing, one extra
+# OpenSTA times each design: recovery and removal slack equal the own look-up of the written table
 
 
-@pytest.mark.parametrize("which", LIBS)
-def test_a_library_with_one_arc_removed_fails(which, spec, tmp_path):
-    text = library(which).read_text()
-    t0, t1 = timing_span(text, DFF, "RESET_B", "removal_rising")
-    lib = write(tmp_path, "cut.lib", text[:t0] + text[t1:])
-    got = signoff.sta_read(lib, workdir=tmp_path)
-    with pytest.raises(SignoffError, match=r"missing arc CLK -> RESET_B removal"):
-        signoff.compare_arcs(got, expected_for(which, spec))
+def test_async_slack_equals_own_interpolation(timed):
+    lib, t = timed
+    res = signoff.check_async(lib, t)
+    assert set(res) == set(t)
+    for it, r in res.items():
+        d = signoff.DESIGNS[it.cell]
+        timing = t[it]
+        assert timing["check"] == it.check
+        assert len(timing["flops"]) == d.n_flops == len(r)
+        ports = {port for _, port in d.async_ports}
+        for p in timing["paths"]:
+            assert p.check == it.check
+            assert p.startpoint.split()[0] in ports
+            assert p.clk_slew == pytest.approx(0.1)       # the SDC's clock transition, ideal clock
+            if len(d.async_ports) == 1:
+                assert p.pin_slew == pytest.approx(0.1)   # the input transition, the port drives the pin
+        for f, v in r.items():
+            assert v["paths"] >= 1
+            assert len(v["values"]) == v["paths"]
 
 
-@pytest.mark.parametrize("which", LIBS)
-def test_a_library_without_one_combinational_arc_fails(which, spec, tmp_path):
-    """One combinational arc cut, every other arc as expected: nand2_1's B -> Y where the library holds
-    it, else inv_1's A -> Y (the written library leaves nand2_1's arcs out while its transition class
-    misses the kit gate)."""
-    text = library(which).read_text()
-    nand = "sky130_fd_sc_hd__nand2_1"
-    try:
-        t0, t1 = timing_span(text, nand, "Y", "combinational", related_pin="B")
-        cell, arc = nand, "B -> Y"
-    except ValueError:
-        assert "combinational" in left_out(REPO / spec.reports / f"{spec.corner}.json").get(nand, set())
-        cell, arc = "sky130_fd_sc_hd__inv_1", "A -> Y"
-        t0, t1 = timing_span(text, cell, "Y", "combinational", related_pin="A")
-    lib = write(tmp_path, "cut.lib", text[:t0] + text[t1:])
-    got = signoff.sta_read(lib, workdir=tmp_path)
-    with pytest.raises(SignoffError, match=rf"{cell}: missing arc {arc}"):
-        signoff.compare_arcs(got, expected_for(which, spec))
+def test_the_checks_cover_every_asynchronous_pin_and_clock_edge(timed, request):
+    lib, t = timed
+    which = which_of(lib)
+    got = {(it.cell, it.pin, it.clk_pin, it.check, it.edge) for it in t}
+    assert got == {(it.cell, it.pin, it.clk_pin, it.check, it.edge) for it in check_items(which, request)}
+    if which == "ungated":
+        assert got == {(c, p, k, chk, e) for c, p, k, e in
+                       ((DFF, "RESET_B", "CLK", "rising"), (DFRTN, "RESET_B", "CLK_N", "falling"),
+                        (DFSTP, "SET_B", "CLK", "rising"), (DFBBP, "RESET_B", "CLK", "rising"),
+                        (DFBBP, "SET_B", "CLK", "rising")) for chk in ("recovery", "removal")}
 
 
-@pytest.mark.parametrize("which", LIBS)
-def test_a_library_with_one_extra_arc_fails(which, spec, tmp_path):
-    """The D pin's hold group copied into the RESET_B pin.  OpenSTA lists a hold group on the clear
-    pin under the role removal, with both transitions: an arc the expected list does not have."""
-    text = library(which).read_text()
-    s0, s1 = timing_span(text, DFF, "D", "hold_rising")
-    c0, c1 = group_span(text, f'cell ("{DFF}")')
-    p0, p1 = group_span(text, 'pin ("RESET_B")', c0, c1)
-    close = text.rindex("}", p0, p1)
-    close = text.rindex("\n", 0, close) + 1
-    lib = write(tmp_path, "extra.lib", text[:close] + text[s0:s1] + text[close:])
-    got = signoff.sta_read(lib, workdir=tmp_path)
-    with pytest.raises(SignoffError, match=r"extra arc CLK -> RESET_B removal \[\^ -> \^, \^ -> v\]"):
-        signoff.compare_arcs(got, expected_for(which, spec))
+def test_async_checks_left_out_are_listed_misses(plan):
+    """A recovery or removal check the written library cannot time (its table left out by the kit
+    gate, or a path to its pin through a cell arc left out) is a listed miss in UNMET.md (the sign-off
+    row, and the arc row of a table left out), and the same check runs on libs/ungated
+    (test_async_slack_equals_own_interpolation[ungated]).  Every other one runs on the written library
+    (test_async_slack_equals_own_interpolation[written])."""
+    lo = gated_left_out()
+    written = library("written")
+    unmet = (REPO / "UNMET.md").read_text()
+    runs, why = plan
+    assert set(runs) | set(why) == set(ITEMS) and not set(runs) & set(why)
+    for it in ITEMS:
+        key = (it.cell, it.pin, it.clk_pin, it.timing_type, "rise_constraint")
+        args = (written, it.cell, it.pin, it.clk_pin, it.timing_type, "rise_constraint")
+        if it in runs:
+            assert key not in lo.tables and it.cell not in lo.cells
+            signoff.kit.read_written_table(*args)
+            continue
+        if key in lo.tables or it.cell in lo.cells:
+            with pytest.raises(signoff.kit.TableNotFound):
+                signoff.kit.read_written_table(*args)
+        if key in lo.tables:
+            assert f"| arc {it} rise_constraint ({SPEC.corner}) |" in unmet
+        assert f"| sign-off c: {it.check} slack check on the written library: {it} |" in unmet, why[it]
 
 
-def test_compare_arcs_both_sides():
-    want = signoff.expected_arcs()
-    signoff.compare_arcs({c: list(a) for c, a in want.items()}, want)
-    less = {c: list(a) for c, a in want.items()}
-    less[DFF] = less[DFF][1:]
-    with pytest.raises(SignoffError, match="missing arc"):
-        signoff.compare_arcs(less, want)
-    more = {c: list(a) for c, a in want.items()}
-    more[DFF] = more[DFF] + [signoff.Arc("CLK", "D", "setup", ("^ -> ^",))]
-    with pytest.raises(SignoffError, match="extra arc"):
-        signoff.compare_arcs(more, want)
-    # one transition fewer (the low clock pulse width missing) is a different arc
-    w = {c: list(a) for c, a in want.items()}
-    w[DFF] = [signoff.Arc("CLK", "CLK", "width", ("^ -> v",)) if a.role == "width" and a.from_pin == "CLK"
-              else a for a in w[DFF]]
-    with pytest.raises(SignoffError, match="missing arc CLK -> CLK width"):
-        signoff.compare_arcs(w, want)
-    fewer_cells = {c: a for c, a in want.items() if c != "sky130_fd_sc_hd__buf_1"}
-    with pytest.raises(SignoffError, match="buf_1: missing from the library"):
-        signoff.compare_arcs(fewer_cells, want)
+DELTAS = [(1.1e-4, False), (-1.1e-4, False), (0.9e-4, True), (-0.9e-4, True)]
 
 
-def test_expected_arcs_follow_the_spec(spec):
-    want = signoff.expected_arcs(spec.cells)
-    assert want == signoff.expected_arcs()
-    dff = {(a.from_pin, a.to_pin, a.role): a.transitions for a in want[DFF]}
-    assert dff[("CLK", "CLK", "width")] == ("^ -> v", "v -> ^")
-    assert dff[("RESET_B", "RESET_B", "width")] == ("v -> ^",)
-    assert dff[("RESET_B", "Q", "Reg Set/Clr")] == ("v -> v",)
-    assert len(want[DFF]) == 8
-    with pytest.raises(SignoffError, match="no arc list"):
-        signoff.expected_arcs([("sky130_fd_sc_hd__nokit_1", ["combinational"])])
-    w = signoff.expected_arcs(when={(DFF, "RESET_B", "RESET_B", "width"): "!CLK"})
-    assert [a.when for a in w[DFF] if a.to_pin == "RESET_B" and a.role == "width"] == ["!CLK"]
-    assert sum(a.when is not None for arcs in w.values() for a in arcs) == 1
-    with pytest.raises(SignoffError, match="names 0 expected arcs"):
-        signoff.expected_arcs(when={(DFF, "D", "D", "width"): "!CLK"})
-
-
-# ------------------------------------------------------------------------------------------------
-# recovery: the written table perturbed by just over / just under the tolerance
-
-
-@pytest.mark.parametrize("delta,ok", [(TOL + 5e-6, False), (-(TOL + 5e-6), False),
-                                      (TOL - 5e-6, True), (-(TOL - 5e-6), True)])
-def test_recovery_table_perturbed_around_the_tolerance(rlib, timed, tmp_path, delta, ok):
-    """Every value of the written recovery table moved by delta moves the look-up by exactly delta
-    (the bilinear weights sum to 1); OpenSTA's numbers stay those of the unedited library."""
-    text = edit_table_values(rlib.read_text(), "RESET_B", "recovery_rising", "rise_constraint",
-                             lambda rows: [[v + delta for v in r] for r in rows])
+@pytest.mark.parametrize("delta,ok", DELTAS)
+@pytest.mark.parametrize("item", ITEMS, ids=[f"{i.cell[16:]}-{i.pin}-{i.check}" for i in ITEMS])
+def test_written_table_perturbed_around_the_tolerance(item, delta, ok, timed_ungated, tmp_path):
+    """Every value of one written table moved by delta moves the look-up by exactly delta (the bilinear
+    weights sum to 1); OpenSTA's numbers stay those of the unedited library."""
+    lib, t = timed_ungated
+    text = edit_table_values(lib.read_text(), item.cell, item.pin, item.timing_type, "rise_constraint",
+                             lambda rows: [[v + delta for v in r] for r in rows], item.clk_pin)
     moved = write(tmp_path, "moved.lib", text)
+    kw = dict(cell=item.cell, pin=item.pin, clk_pin=item.clk_pin, check=item.check, edge=item.edge)
     if ok:
-        signoff.check_recovery_slack(moved, timed)
+        signoff.check_async_slack(moved, t[item], **kw)
     else:
         with pytest.raises(SignoffError, match="own look-up"):
-            signoff.check_recovery_slack(moved, timed)
+            signoff.check_async_slack(moved, t[item], **kw)
 
 
-@pytest.mark.parametrize("delta,ok", [(TOL + 5e-6, False), (-(TOL + 5e-6), False),
-                                      (TOL - 5e-6, True), (-(TOL - 5e-6), True)])
-def test_reported_slack_perturbed_around_the_tolerance(rlib, timed, delta, ok):
-    """OpenSTA's slack of one path moved by delta: the slack recomputed from its required and arrival
-    times differs by delta."""
-    paths = [dataclasses.replace(p, slack=p.slack + delta) if i == 0 else p
-             for i, p in enumerate(timed["paths"])]
-    t = dict(timed, paths=paths)
-    if ok:
-        signoff.check_recovery_slack(rlib, t)
-    else:
-        with pytest.raises(SignoffError, match="OpenSTA slack"):
-            signoff.check_recovery_slack(rlib, t)
+@pytest.mark.parametrize("delta,ok", DELTAS)
+def test_reported_slack_and_required_time_perturbed_around_the_tolerance(timed, delta, ok):
+    """OpenSTA's slack (then its required time) of one path of each check moved by delta: the value
+    recomputed from the report differs by delta."""
+    lib, t = timed
+    for it, timing in t.items():
+        kw = dict(cell=it.cell, pin=it.pin, clk_pin=it.clk_pin, check=it.check, edge=it.edge)
+        for field, why in (("slack", "OpenSTA slack"), ("required", "OpenSTA data required time")):
+            paths = [dataclasses.replace(p, **{field: getattr(p, field) + delta}) if i == 0 else p
+                     for i, p in enumerate(timing["paths"])]
+            if ok:
+                signoff.check_async_slack(lib, dict(timing, paths=paths), **kw)
+            else:
+                with pytest.raises(SignoffError, match=why):
+                    signoff.check_async_slack(lib, dict(timing, paths=paths), **kw)
 
 
-def test_reported_clock_slew_off_changes_the_lookup(rlib, timed):
-    """A CLK slew other than the one OpenSTA used makes the look-up differ: the check reads the slews
-    from the report, and a wrong one is caught."""
-    paths = [dataclasses.replace(p, clk_slew=p.clk_slew + 0.05) for p in timed["paths"]]
-    with pytest.raises(SignoffError, match="own look-up"):
-        signoff.check_recovery_slack(rlib, dict(timed, paths=paths))
+@pytest.mark.parametrize("item", ITEMS, ids=[f"{i.cell[16:]}-{i.pin}-{i.check}" for i in ITEMS])
+def test_one_failing_check_among_all_is_named_alone(item, timed_ungated, tmp_path):
+    """All ten recovery and removal checks together: one of them off by 1.1e-4 ns (OpenSTA's library
+    time of one path, then the written table) fails and is the only one named; the rest pass."""
+    lib, t = timed_ungated
+    assert len(t) == len(ITEMS) == 10
+    signoff.check_async(lib, t)
+    bent = {it: (dict(tm, paths=[dataclasses.replace(tm["paths"][0], library=tm["paths"][0].library + 1.1e-4)]
+                      + tm["paths"][1:]) if it == item else tm) for it, tm in t.items()}
+    moved = write(tmp_path, "moved.lib", edit_table_values(
+        lib.read_text(), item.cell, item.pin, item.timing_type, "rise_constraint",
+        lambda rows: [[v - 1.1e-4 for v in r] for r in rows], item.clk_pin))
+    for lib_, timings in ((lib, bent), (moved, t)):
+        with pytest.raises(SignoffError) as e:
+            signoff.check_async(lib_, timings)
+        msg = str(e.value)
+        assert msg.startswith(f"1 of {len(ITEMS)} recovery/removal checks failed")
+        named = re.findall(r"^\[([^\]]+)\]", msg, re.M)
+        assert named == [str(item)]
 
 
-def test_recovery_check_refuses_no_paths_and_a_library_without_the_table(tmp_path):
+def test_check_async_refuses_no_paths_a_missing_table_and_a_path_of_the_other_check(timed_ungated, tmp_path):
+    lib, t = timed_ungated
+    with pytest.raises(SignoffError, match="no checks"):
+        signoff.check_async(lib, {})
     with pytest.raises(SignoffError, match="no recovery paths"):
-        signoff.check_recovery_slack(SYNTH, {"flops": [], "paths": []})
-    text = SYNTH.read_text()
-    t0, t1 = timing_span(text, DFF, "RESET_B", "recovery_rising")
-    cut = write(tmp_path, "cut.lib", text[:t0] + text[t1:])
+        signoff.check_async_slack(SYNTH, {"flops": [], "paths": []})
+    for it in ITEMS:
+        kw = dict(cell=it.cell, pin=it.pin, clk_pin=it.clk_pin, check=it.check, edge=it.edge)
+        text = lib.read_text()
+        t0, t1 = timing_span(text, it.cell, it.pin, it.timing_type, it.clk_pin)
+        cut = write(tmp_path, "cut.lib", text[:t0] + text[t1:])
+        with pytest.raises(SignoffError, match=f"{it.check} table"):
+            signoff.check_async_slack(cut, t[it], **kw)
+        other = "removal" if it.check == "recovery" else "recovery"
+        with pytest.raises(SignoffError, match=f"a {it.check} path given to the {other} check"):
+            signoff.check_async_slack(lib, t[it], **dict(kw, check=other))
+    # the falling-edge table asked for on its rising edge: not in the library
+    it = next(i for i in ITEMS if i.cell == DFRTN and i.check == "recovery")
     with pytest.raises(SignoffError, match="recovery table"):
-        signoff.check_recovery_slack(cut, {"flops": ["x"], "paths": [None]})
+        signoff.check_async_slack(lib, t[it], cell=DFRTN, pin="RESET_B", clk_pin="CLK_N", edge="rising")
+    with pytest.raises(SignoffError, match="not one of"):
+        signoff.check_async_slack(lib, t[it], cell=DFRTN, pin="RESET_B", clk_pin="CLK_N", check="setup")
+
+
+def test_a_library_without_the_checked_table_gives_no_path(tmp_path):
+    """OpenSTA finds no removal check at dfrtn_1's RESET_B once the removal_falling group is cut: the
+    report says "No paths found." and time_async fails."""
+    lib = library("ungated")
+    text = lib.read_text()
+    t0, t1 = timing_span(text, DFRTN, "RESET_B", "removal_falling", "CLK_N")
+    cut = write(tmp_path, "cut.lib", text[:t0] + text[t1:])
+    it = next(i for i in ITEMS if i.cell == DFRTN and i.check == "removal")
+    with pytest.raises(SignoffError, match="no removal check path"):
+        signoff.time_async(cut, SPEC, [it], tmp_path / "wd")
+
+
+def test_time_async_refuses_a_cell_without_a_design(tmp_path):
+    it = AsyncCheck("sky130_fd_sc_hd__dfrtp_2", "RESET_B", "CLK", "recovery", "rising")
+    with pytest.raises(SignoffError, match="no design"):
+        signoff.time_async(SYNTH, SPEC, [it], tmp_path)
+    it = AsyncCheck(DFF, "SET_B", "CLK", "recovery", "rising")
+    with pytest.raises(SignoffError, match="does not drive"):
+        signoff.time_async(SYNTH, SPEC, [it], tmp_path)
 
 
 # ------------------------------------------------------------------------------------------------
-# arrivals that meet: the max, in both orders
+# arrivals that meet: the latest for recovery, the earliest for removal, in both orders
 
 
-def test_worst_arrival_is_the_max_in_both_orders():
+def test_worst_arrival_in_both_orders():
     assert signoff.worst_arrival([1.0, 1.3]) == 1.3
     assert signoff.worst_arrival([1.3, 1.0]) == 1.3
     assert signoff.worst_arrival([-0.2, -0.5]) == -0.2
     assert signoff.worst_arrival([-0.5, -0.2]) == -0.2
+    assert signoff.worst_arrival([1.0, 1.3], "removal") == 1.0
+    assert signoff.worst_arrival([1.3, 1.0], "removal") == 1.0
     with pytest.raises(SignoffError):
         signoff.worst_arrival([])
     with pytest.raises(SignoffError):
         signoff.worst_arrival([1.0, float("nan")])
+    with pytest.raises(SignoffError, match="not one of"):
+        signoff.worst_arrival([1.0], "hold")
 
 
 TWO = """module two_resets (clk, ra_n, rb_n, d, q);
@@ -452,32 +951,63 @@ set_input_transition 0.05 [get_ports {rb_n}]
 set_input_delay 1.0 -clock {clk} [get_ports {ra_n}]
 set_input_delay 1.3 -clock {clk} [get_ports {rb_n}]
 """
+# The two-reset design needs nand2_1's and inv_1's arcs and dfrtp_1's table in the library.
+TWO_ARCS = {(NAND2, "Y", "A"), (NAND2, "Y", "B"), ("sky130_fd_sc_hd__inv_1", "Y", "A")}
 
 
-@pytest.mark.parametrize("which", RLIBS)
-def test_two_reset_paths_meeting_at_one_flop_take_the_max(which, tmp_path):
+def _two_libs(check):
+    out = ["synthetic", "ungated"]
+    lo = gated_left_out()
+    if not any(k[:3] in TWO_ARCS or k[:5] == (DFF, "RESET_B", "CLK", f"{check}_rising", "rise_constraint")
+               for k in lo.tables):
+        out.append("written")
+    return out
+
+
+DFF_CHECKS = [(w, c) for c in ("recovery", "removal") for w in _two_libs(c)]
+
+
+def _dff_item(check):
+    return next(i for i in ITEMS if i.cell == DFF and i.check == check)
+
+
+@pytest.mark.parametrize("which,check", DFF_CHECKS, ids=[f"{w}-{c}" for w, c in DFF_CHECKS])
+def test_two_reset_paths_meeting_at_one_flop_take_the_worst(which, check, tmp_path):
     """rst_a and rst_b reach one RESET_B through a nand2 and an inv with unequal arrivals: OpenSTA
-    reports both paths; the check takes the later arrival and the smaller slack, whatever the order."""
+    reports both paths; the check takes the later arrival for recovery, the earlier for removal, and
+    the smaller slack, whatever the order."""
     lib = library(which)
+    it = _dff_item(check)
     v = write(tmp_path, "two.v", TWO)
     sdc = write(tmp_path, "two.sdc", TWO_SDC)
-    t = signoff.sta_time_counter(lib, v, sdc, top="two_resets", workdir=tmp_path)
+    t = signoff.sta_time_async(lib, v, sdc, top="two_resets", check=check, workdir=tmp_path)
     assert t["flops"] == ["f"]
     starts = sorted(p.startpoint.split()[0] for p in t["paths"])
     assert starts == ["ra_n", "rb_n"]
     arrivals = [p.arrival for p in t["paths"]]
     assert arrivals[0] != pytest.approx(arrivals[1], abs=1e-3)
+    worst = max(arrivals) if check == "recovery" else min(arrivals)
     for order in (t["paths"], list(reversed(t["paths"]))):
-        r = signoff.check_recovery_slack(lib, dict(t, paths=order))["f"]
+        r = signoff.check_async_slack(lib, dict(t, paths=order), check=check, edge=it.edge)["f"]
         assert r["paths"] == 2
-        assert r["arrival"] == max(arrivals)
+        assert r["arrival"] == worst
         assert r["slack"] == pytest.approx(min(p.slack for p in t["paths"]), abs=TOL)
-    # OpenSTA reports the worst path first: it starts at the later input (rb_n, 1.3 ns)
-    assert t["paths"][0].startpoint.startswith("rb_n ")
+    # OpenSTA reports the worst path first: the later input (rb_n, 1.3 ns) for recovery, the earlier
+    # one (ra_n, 1.0 ns) for removal
+    assert t["paths"][0].startpoint.startswith("rb_n " if check == "recovery" else "ra_n ")
 
 
-@pytest.mark.parametrize("which", RLIBS)
-def test_recovery_lookup_follows_the_template_variable_order(which, tmp_path):
+def _asymmetric(which, check):
+    t = signoff.kit.read_written_table(library(which), DFF, "RESET_B", "CLK", f"{check}_rising", "rise_constraint")
+    return t.index_1 != t.index_2 or bool(abs(t.values - t.values.T).max() > 1e-3)
+
+
+# A table equal to its transpose reads the same in both orders (the synthetic removal table is one).
+SWAPS = [(w, c) for w, c in DFF_CHECKS if _asymmetric(w, c)]
+
+
+@pytest.mark.parametrize("which,check", SWAPS, ids=[f"{w}-{c}" for w, c in SWAPS])
+def test_lookup_follows_the_template_variable_order(which, check, tmp_path):
     """vio_3_3_1 with variable_1 and variable_2 swapped: OpenSTA then reads index_1 as the RESET_B slew;
     the check follows the template and still agrees, and the unswapped reading does not (the CLK and
     RESET_B slews of the two-reset design differ)."""
@@ -489,64 +1019,12 @@ def test_recovery_lookup_follows_the_template_variable_order(which, tmp_path):
              .replace("variable_1 : @", "variable_1 : constrained_pin_transition"))
     assert block != text[t0:t1]
     swapped = write(tmp_path, "swapped.lib", text[:t0] + block + text[t1:])
-    t = signoff.sta_time_counter(swapped, write(tmp_path, "two.v", TWO), write(tmp_path, "two.sdc", TWO_SDC),
-                                 top="two_resets", workdir=tmp_path)
-    assert t["paths"][0].clk_slew != pytest.approx(t["paths"][0].reset_slew, abs=0.01)
-    signoff.check_recovery_slack(swapped, t)
+    t = signoff.sta_time_async(swapped, write(tmp_path, "two.v", TWO), write(tmp_path, "two.sdc", TWO_SDC),
+                               top="two_resets", check=check, workdir=tmp_path)
+    assert t["paths"][0].clk_slew != pytest.approx(t["paths"][0].pin_slew, abs=0.01)
+    signoff.check_async_slack(swapped, t, check=check)
     with pytest.raises(SignoffError, match="own look-up"):
-        signoff.check_recovery_slack(lib, t)
-
-
-# ------------------------------------------------------------------------------------------------
-# the mapped netlist: three flops, an unmapped cell, a foreign cell
-
-
-def test_check_counter_map_both_sides(lib):
-    good = {DFF: 4, "sky130_fd_sc_hd__inv_1": 8, "sky130_fd_sc_hd__nand2_1": 9}
-    signoff.check_counter_map(good, lib)
-    for bad, why in (({**good, DFF: 3}, "3 sky130_fd_sc_hd__dfrtp_1"),
-                     ({**good, DFF: 5}, "5 sky130_fd_sc_hd__dfrtp_1"),
-                     ({**good, "$_NOT_": 1}, r"unmapped Yosys internal cell\(s\) \$_NOT_"),
-                     ({**good, "sky130_fd_sc_hd__nand2_2": 1}, "not a cell of"),
-                     ({}, "no cells")):
-        with pytest.raises(SignoffError, match=why):
-            signoff.check_counter_map(bad, lib)
-
-
-def _netlist_variant(netlist: Path, tmp_path: Path, how: str) -> Path:
-    text = netlist.read_text()
-    if how == "three_flops":
-        m = re.search(r"^  sky130_fd_sc_hd__dfrtp_1 \S+ \(\n(?:    .*\n)*?  \);\n", text, re.M)
-        text = text[:m.start()] + text[m.end():]
-    elif how == "unmapped":
-        text = re.sub(r"^  sky130_fd_sc_hd__inv_1 ", r"  \\$_NOT_ ", text, count=1, flags=re.M)
-    elif how == "foreign":
-        text = re.sub(r"^  sky130_fd_sc_hd__nand2_1 ", "  sky130_fd_sc_hd__nand2_2 ", text, count=1, flags=re.M)
-    else:
-        raise AssertionError(how)
-    return write(tmp_path, f"{how}.v", text)
-
-
-def test_mapped_netlist_with_three_flops_fails(lib, mapped, tmp_path):
-    v = _netlist_variant(mapped[1], tmp_path, "three_flops")
-    counts = signoff.netlist_cell_counts(v, lib, workdir=tmp_path)
-    assert counts[DFF] == 3
-    with pytest.raises(SignoffError, match="3 sky130_fd_sc_hd__dfrtp_1, expected 4"):
-        signoff.check_counter_map(counts, lib)
-
-
-def test_mapped_netlist_with_one_unmapped_cell_fails(lib, mapped, tmp_path):
-    v = _netlist_variant(mapped[1], tmp_path, "unmapped")
-    counts = signoff.netlist_cell_counts(v, lib, workdir=tmp_path)
-    assert counts.get("$_NOT_") == 1
-    with pytest.raises(SignoffError, match="unmapped"):
-        signoff.check_counter_map(counts, lib)
-
-
-def test_mapped_netlist_with_a_cell_outside_the_library_fails(lib, mapped, tmp_path):
-    v = _netlist_variant(mapped[1], tmp_path, "foreign")
-    with pytest.raises(SignoffError, match="yosys: exit"):
-        signoff.netlist_cell_counts(v, lib, workdir=tmp_path)
+        signoff.check_async_slack(lib, t, check=check)
 
 
 # ------------------------------------------------------------------------------------------------
@@ -560,11 +1038,14 @@ def test_a_log_with_one_warning_line_fails():
                  "ABC: Warning: something else"):
         with pytest.raises(SignoffError, match="1 warning/error line"):
             signoff.check_messages(clean + line + "\n", "sta")
-    # the one ABC message the mapping run accepts, and only in full
-    signoff.check_messages(signoff.ABC_COMBINATIONAL + "\n", "yosys", allowed=(signoff.ABC_COMBINATIONAL,))
+    # the messages a mapping run may accept, and only in full
+    for msg in (signoff.ABC_COMBINATIONAL, signoff.COMPLEX_ASYNC_Q, signoff.ONE_WARNING):
+        signoff.check_messages(msg + "\n", "yosys", allowed=(msg,))
+        with pytest.raises(SignoffError):
+            signoff.check_messages(msg[:-1] + "!\n", "yosys", allowed=(msg,))
     with pytest.raises(SignoffError):
-        signoff.check_messages(signoff.ABC_COMBINATIONAL[:-1] + "!\n", "yosys",
-                               allowed=(signoff.ABC_COMBINATIONAL,))
+        signoff.check_messages(signoff.COMPLEX_ASYNC_Q.replace("\\q", "\\p") + "\n", "yosys",
+                               allowed=(signoff.COMPLEX_ASYNC_Q,))
 
 
 def _fake_tool(tmp_path: Path, name: str, body: str) -> Path:
@@ -593,12 +1074,12 @@ def test_a_warning_line_in_yosys_output_fails(tmp_path, monkeypatch):
     with pytest.raises(SignoffError, match="Warning: planted"):
         signoff.yosys_read(SYNTH, workdir=tmp_path)
     with pytest.raises(SignoffError, match="Warning: planted"):
-        signoff.yosys_map_counter(SYNTH, COUNTER, tmp_path / "map")
+        signoff.yosys_map(SYNTH, COUNTER, tmp_path / "map")
 
 
 def test_a_library_opensta_warns_about_fails(tmp_path):
     """A values row one number short: OpenSTA warns, and sta_read fails on the warning."""
-    text = edit_table_values(SYNTH.read_text(), "RESET_B", "recovery_rising", "rise_constraint",
+    text = edit_table_values(SYNTH.read_text(), DFF, "RESET_B", "recovery_rising", "rise_constraint",
                              lambda rows: [rows[0][:-1]] + rows[1:])
     lib = write(tmp_path, "short.lib", text)
     with pytest.raises(SignoffError, match="warning/error line"):
@@ -608,14 +1089,15 @@ def test_a_library_opensta_warns_about_fails(tmp_path):
 @pytest.fixture(scope="module")
 def lib_cell_report(tmp_path_factory) -> str:
     wd = tmp_path_factory.mktemp("raw")
-    return signoff.run_sta(signoff.TCL_DIR / "report_lib_cells.tcl", {"hrt_lib": SYNTH.resolve()}, wd)
+    return signoff.run_sta(signoff.TCL_DIR / "report_lib_cells.tcl", {"hrt_lib": library("ungated").resolve()}, wd)
 
 
 def test_report_lib_cell_parser_both_sides(lib_cell_report):
     got = signoff.parse_report_lib_cell(lib_cell_report)
-    assert set(got) == set(signoff.expected_arcs())
+    assert set(got) == {c.name for c in SPEC.cells}
     lines = lib_cell_report.splitlines()
-    for anchor in ("Timing arcs", " RESET_B input", "  Reg Set/Clr", "  ^ -> v", "File "):
+    for anchor in ("Timing arcs", " RESET_B input", "  Reg Set/Clr", "  ^ -> v", "File ", "  when ",
+                   "  non-sequential setup", " Q_N output"):
         k = next(i for i, ln in enumerate(lines) if ln.startswith(anchor))
         bad = "\n".join(lines[:k + 1] + ["  something OpenSTA never printed"] + lines[k + 1:])
         with pytest.raises(SignoffError, match="not recognised|line"):
@@ -623,6 +1105,8 @@ def test_report_lib_cell_parser_both_sides(lib_cell_report):
     # a role the parser does not know, and text after the end marker
     with pytest.raises(SignoffError):
         signoff.parse_report_lib_cell(lib_cell_report.replace("  Reg Set/Clr", "  Reg Preset/Clear"))
+    with pytest.raises(SignoffError):
+        signoff.parse_report_lib_cell(lib_cell_report.replace("  non-sequential hold", "  non-seq hold"))
     with pytest.raises(SignoffError, match="after the end marker"):
         signoff.parse_report_lib_cell(lib_cell_report + "\nstray\n")
     # output cut short (OpenSTA stopped early)
@@ -630,23 +1114,38 @@ def test_report_lib_cell_parser_both_sides(lib_cell_report):
         signoff.parse_report_lib_cell(lib_cell_report.replace("hrt-done\n", ""))
 
 
-def test_recovery_report_parser_both_sides(timed):
-    text = timed["report"]
-    signoff.parse_recovery_report(text)
+PARSE_CASES = [(DFF, "recovery"), (DFRTN, "removal"), (DFBBP, "recovery")]
+
+
+@pytest.mark.parametrize("cell,check", PARSE_CASES)
+def test_async_report_parser_both_sides(cell, check, timed_ungated):
+    lib, t = timed_ungated
+    it = next(i for i in ITEMS if i.cell == cell and i.check == check and i.pin == "RESET_B")
+    text = t[it]["report"]
+    kw = dict(pin=it.pin, clk_pin=it.clk_pin, check=it.check, edge=it.edge)
+    assert len(signoff.parse_async_report(text, **kw)["paths"]) == len(t[it]["paths"])
     lines = text.splitlines()
-    for anchor in ("Path Type:", "                           0.000000    0.000000   clock network delay",
-                   "                                       1.200000   data arrival time", "-----"):
-        k = next(i for i, ln in enumerate(lines) if ln.startswith(anchor.strip()) or ln.startswith(anchor))
+    for anchor in ("Path Type:", "clock network delay", "data arrival time", "-----", "library "):
+        k = next(i for i, ln in enumerate(lines) if anchor in ln)
         bad = "\n".join(lines[:k + 1] + ["   mystery row 1.0"] + lines[k + 1:])
         with pytest.raises(SignoffError):
-            signoff.parse_recovery_report(bad)
+            signoff.parse_async_report(bad, **kw)
     with pytest.raises(SignoffError, match="not recognised"):
-        signoff.parse_recovery_report(text.replace("library recovery time", "library setup time", 1))
+        signoff.parse_async_report(text.replace(f"library {check} time", "library setup time", 1), **kw)
     with pytest.raises(SignoffError, match="end marker"):
-        signoff.parse_recovery_report(text.replace("hrt-done", ""))
+        signoff.parse_async_report(text.replace("hrt-done", ""), **kw)
     no_path = re.sub(r"(hrt-flop \S+\n)(?:.*\n)*?(?=hrt-flop)", r"\1No paths found.\n", text, count=1)
-    with pytest.raises(SignoffError, match="no recovery check path"):
-        signoff.parse_recovery_report(no_path)
+    with pytest.raises(SignoffError, match=f"no {check} check path"):
+        signoff.parse_async_report(no_path, **kw)
+    # the report read as the other check, or against the other clock edge
+    other = "removal" if check == "recovery" else "recovery"
+    with pytest.raises(SignoffError, match=f"is not a {other} check"):
+        signoff.parse_async_report(text, **dict(kw, check=other))
+    flip = "falling" if it.edge == "rising" else "rising"
+    with pytest.raises(SignoffError, match=f"against a {flip}-edge clock"):
+        signoff.parse_async_report(text, **dict(kw, edge=flip))
+    with pytest.raises(SignoffError, match="not rising or falling"):
+        signoff.parse_async_report(text, **dict(kw, edge="both"))
 
 
 # ------------------------------------------------------------------------------------------------
@@ -683,10 +1182,12 @@ def test_missing_tools_fail_with_their_names(tmp_path, monkeypatch, spec):
     with pytest.raises(SignoffError, match="yosys: not found"):
         signoff.yosys_read(SYNTH, workdir=tmp_path)
     with pytest.raises(SignoffError, match="yosys: not found"):
-        signoff.yosys_map_counter(SYNTH, COUNTER, tmp_path)
+        signoff.yosys_map(SYNTH, COUNTER, tmp_path)
+    with pytest.raises(SignoffError, match="yosys: not found"):
+        signoff.time_async(SYNTH, spec, [_dff_item("recovery")], tmp_path)
     sdc = signoff.write_sdc(spec, tmp_path / "c.sdc")
     with pytest.raises(SignoffError, match="sta: not found"):
-        signoff.sta_time_counter(SYNTH, COUNTER, sdc, workdir=tmp_path)
+        signoff.sta_time_async(SYNTH, COUNTER, sdc, workdir=tmp_path)
 
 
 @pytest.mark.parametrize("body,match", [("kill -SEGV $$", "crashed"), ("exit 139", "crashed"),

@@ -21,19 +21,39 @@ def _variant(tmp_path, old, new, count=1):
 
 def test_default_spec_loads():
     s = load(SPEC)
-    assert [c.name for c in s.cells] == ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__buf_1",
-                                         "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"]
+    assert [c.name for c in s.cells] == ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfrtn_1",
+                                         "sky130_fd_sc_hd__dfstp_4", "sky130_fd_sc_hd__dfbbp_1",
+                                         "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"]
+    assert [c.kind for c in s.cells] == ["flop"] * 4 + ["comb"] * 3
+    assert s.criteria["non_seq"] == "glitch"
     assert s.resolution == pytest.approx(0.2e-12)
     assert s.pushout_fraction == 0.10 and "violation_delay_degrade_pct" in s.pushout_reason
     assert s.glitch_fraction == 0.10 and s.criteria["removal"] == "glitch"
-    assert s.stress_parameters is True and s.study == {"fractions": [0.05, 0.10, 0.20], "loads": ["smallest", "mid"]}
+    assert s.stress_parameters is True and s.study == {"fractions": [0.05, 0.10, 0.20], "loads": ["smallest", "mid"],
+                                                       "cells": ["sky130_fd_sc_hd__dfrtp_1"]}
     assert s.constraint_load == pytest.approx(0.5e-15)
     assert s.grids["delay"] == "del_1_7_7" and s.grids["constraint"] == "vio_3_3_1"
     assert s.grids["pulse_width"] == "constraint_3_0_1"
 
 
 BAD = [
-    ('name = "sky130_fd_sc_hd__inv_1"', 'name = "sky130_fd_sc_hd__inv_7"', "cell[2].name", "unknown cell"),
+    ('name = "sky130_fd_sc_hd__inv_1"', 'name = "sky130_fd_sc_hd__inv_7"', "cell[5].name", "unknown cell"),
+    # a flop the kit Liberty does not hold; a latch (no ff group); a scan flop whose next_state is a mux
+    ('name = "sky130_fd_sc_hd__dfrtn_1"', 'name = "sky130_fd_sc_hd__nokit_1"', "cell[1].name", "not in the kit"),
+    ('name = "sky130_fd_sc_hd__dfrtn_1"', 'name = "sky130_fd_sc_hd__dlrtp_2"', "cell[1].kind", "no ff group"),
+    ('name = "sky130_fd_sc_hd__dfrtn_1"', 'name = "sky130_fd_sc_hd__sdfrtp_2"', "cell[1].kind", "next_state"),
+    # an arc kind the kit cell does not carry; one no kind knows
+    ('arcs = ["clock_to_q", "preset", "setup"', 'arcs = ["clock_to_q", "clear", "setup"', "cell[2].arcs",
+     "carries no clear"),
+    ('arcs = ["clock_to_q", "preset", "setup"', 'arcs = ["clock_to_q", "mpw_clk_high", "setup"', "cell[2].arcs",
+     "unknown arc 'mpw_clk_high'"),
+    ('non_seq = "glitch"', 'non_seq = "pushout"', "criteria.non_seq", "not one of glitch, pass_fail"),
+    ('"removal", "min_pulse_width", "capacitance"]\n\n[[cell]]\nname = "sky130_fd_sc_hd__dfstp_4"',
+     '"removal", "min_pulse_width"]\n\n[[cell]]\nname = "sky130_fd_sc_hd__dfstp_4"', "cell[1].arcs",
+     "lacks capacitance"),
+    ('cells = ["sky130_fd_sc_hd__dfrtp_1"]', 'cells = ["sky130_fd_sc_hd__inv_1"]', "criterion_study.cells",
+     "flop cells"),
+    ('cells = ["sky130_fd_sc_hd__dfrtp_1"]', 'cells = []', "criterion_study.cells", "flop cells"),
     ('pdk = "sky130A"', 'pdk = "nokit"', "kit.pdk", "nokit"),
     ('resolution = "0.2ps"', 'resolution = "0ps"', "bisection.resolution", "> 0"),
     ('resolution = "0.2ps"', 'resolution = "-0.2ps"', "bisection.resolution", "> 0"),
@@ -56,7 +76,7 @@ BAD = [
     ('fractions = [0.05, 0.10, 0.20]', 'fractions = []', "criterion_study.fractions", "fractions"),
     ('loads = ["smallest", "mid"]', 'loads = ["smallest", "largest"]', "criterion_study.loads", "smallest, mid"),
     ('stress_parameters = true', 'stress_parameters = "yes"', "layout.stress_parameters", "true or false"),
-    ('kind = "comb"', 'kind = "dff_rn"', "cell[1].kind", "kind"),
+    ('kind = "comb"', 'kind = "dff_rn"', "cell[4].kind", "kind"),
     ('pulse_width = "constraint_3_0_1"\n',
      'pulse_width = "constraint_3_0_1"\n[grids.override.vio_3_3_1]\nindex_1 = ["0.01ns", "0.5ns", "0.4ns"]\n',
      "grids.override.vio_3_3_1.index_1", "does not increase"),
@@ -147,5 +167,5 @@ def test_constraint_load_is_the_smallest_of_the_flops_load_index():
     from heldreset_tables.study import loads_of
     s = load(SPEC)
     for c in s.cells:
-        if c.kind == "dff_rn":
+        if c.kind == "flop":
             assert s.constraint_load == pytest.approx(loads_of(s, c.name)["smallest"], rel=1e-9)

@@ -47,7 +47,7 @@ UNKNOWN = [
     ("tolerance = 0.10", "tolerance = 0.10\ntolerence = 0.2", "timed_path.tolerence: unknown key"),
     ('kind = "comb"\narcs = ["combinational", "capacitance"]\n\n[[cell]]\nname = "sky130_fd_sc_hd__inv_1"',
      'kind = "comb"\narc = ["combinational"]\narcs = ["combinational", "capacitance"]\n\n[[cell]]\n'
-     'name = "sky130_fd_sc_hd__inv_1"', "cell[1].arc: unknown key"),
+     'name = "sky130_fd_sc_hd__inv_1"', "cell[4].arc: unknown key"),
     ('pulse_width = "constraint_3_0_1"\n',
      'pulse_width = "constraint_3_0_1"\n[grids.override.vio_3_3_1]\nindex_1 = ["0.01ns", "0.5ns", "1.5ns"]\n'
      'index_3 = ["1ns", "2ns"]\n', "grids.override.vio_3_3_1.index_3: unknown key"),
@@ -93,7 +93,7 @@ def test_a_section_where_a_value_belongs_and_a_value_where_a_section_belongs(tmp
     p.write_text('kit = "sky130A"\n' + text.replace("[kit]\n", "[kitt]\n"))
     msg = _refused(p)
     assert msg.startswith("kit: 'sky130A' must be a section"), msg
-    p.write_text(text.replace('title = "dfrtp_1 spine at tt_025C_1v80"', '[title]\nname = "x"'))
+    p.write_text(text.replace('title = "the dfrtp_1 flop family at tt_025C_1v80"', '[title]\nname = "x"'))
     assert _refused(p).startswith("title: ")
 
 

@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from heldreset_tables.characterize import DFF_RN_ARCS, characterise, grid_of
+from conftest import flop_arcs
+from heldreset_tables.characterize import characterise, grid_of
 from heldreset_tables.layout import extract_all
 from heldreset_tables.sim import Simulator, cores
 from heldreset_tables.spec import load
@@ -25,9 +26,9 @@ def ss(tmp_path_factory):
     d = tmp_path_factory.mktemp("ss")
     nets = extract_all([DFF], spec.pdk_root, d / "layout", pdk=spec.pdk, library=spec.library,
                        stress=spec.stress_parameters)
-    _, i1, i2 = grid_of(spec, DFF, DFF_RN_ARCS["recovery"])
+    _, i1, i2 = grid_of(spec, DFF, flop_arcs()["recovery"])
     assert i1 == i2                                       # equal slews on the diagonal
-    _, c1, c2 = grid_of(spec, DFF, DFF_RN_ARCS["clear"])
+    _, c1, c2 = grid_of(spec, DFF, flop_arcs()["clear"])
     last = len(c2) - 1
     points = {(DFF, "recovery"): [(0, 0), (2, 2)], (DFF, "clear"): [(0, last), (len(c1) - 1, last)]}
     sim = Simulator(d / "runs", d / "cache", min(cores(), 4))

@@ -24,8 +24,8 @@ def test_built_items_name_existing_tests():
 
 def test_issue_rows_that_must_stand_until_built():
     text = (ROOT / "UNMET.md").read_text()
-    for row in ("cell dfrtn_1", "cell dfstp_4", "cell dfbbp_1", "cell dlrtp_2", "cell sdfrtp_2", "corner ss",
-                "corner ff", "surrogate", "corner prediction", "OpenSTA cross-check on the other cells"):
+    for row in ("cell dlrtp_2", "cell sdfrtp_2", "corner ss",
+                "corner ff", "surrogate", "corner prediction"):
         assert f"| {row} |" in text
 
 
@@ -54,3 +54,16 @@ def test_garbled_manifest_and_summary_fail(tmp_path):
     bad.write_text("not toml [")
     with pytest.raises(unmet.UnmetError, match="cannot read the manifest"):
         unmet.rows(bad, tmp_path)
+
+
+def test_the_study_note_stands_only_beside_a_miss_of_a_cell_the_study_measured():
+    from heldreset_tables import unmet
+    study = {"run": "study-x", "classes": ["recovery"],
+             "rows": [{"criterion": "pass-fail", "load_name": "smallest",
+                       "classes": {"recovery": {"points": 9, "median_rel_err": 0.5}},
+                       "values_s": {"sky130_fd_sc_hd__dfrtp_1 CLK->RESET_B recovery_rising rise_constraint": [[0]]}}]}
+    on = unmet._study_note(study, "recovery", "sky130_fd_sc_hd__dfrtp_1")
+    assert "study-x, on sky130_fd_sc_hd__dfrtp_1" in on and "50.0 %" in on
+    assert unmet._study_note(study, "recovery", "sky130_fd_sc_hd__dfbbp_1") == ""
+    assert "on sky130_fd_sc_hd__dfrtp_1" in unmet._study_note(study, "recovery")     # a class over every cell
+    assert unmet._study_note(study, "hold", "sky130_fd_sc_hd__dfrtp_1") == ""

@@ -95,10 +95,14 @@ def _rail_limited():
 def test_written_library_meets_the_kit_gate():
     """The same gate as the main job's (kitgate.judge, per class and per (cell, class)), on the written
     file read back through its header, rail-limited pulse-width points apart as the run summary lists them."""
-    df = kitgate.compare_library(LIB, SPEC.kit_liberty, CELLS, rail_limited=_rail_limited())
-    assert df["rail_limited"].sum() == len(_rail_limited()) > 0
+    df = kitgate.compare_library(LIB, SPEC.kit_liberty, CELLS, rail_limited=_rail_limited(),
+                                 absent_tables_ok=True)           # the tables the gate left out are not here
+    tables = set(zip(df["cell"], df["pin"], df["related_pin"], df["timing_type"], df["when"], df["table"]))
+    written = [x for x in _rail_limited() if (x[0], x[1], x[2], x[3], x[4] or "", x[5]) in tables]
+    assert df["rail_limited"].sum() == len(written) > 0
     cm = kitgate.gate(df, SPEC.kit_median_bound, SPEC.kit_class_bounds,
-                      required=("delay", "transition", "hold", "removal", "pulse width", "clear", "capacitance"))
+                      required=("delay", "transition", "setup", "hold", "recovery", "removal", "pulse width", "clear", "preset",
+                                "non_seq setup", "non_seq hold", "capacitance"))
     assert (cm["median"] <= cm["bound"]).all()
 
 

@@ -9,7 +9,7 @@ constraint and pulse-width tables are bisections run together, one round of tran
 Settle times are checked, not assumed: every delay, clear, combinational and pin-capacitance run
 checks that the output settled (measure.check_settled) before each measured edge and at its end, and
 every constraint search checks it on the passing end of its bracket; a run that did not settle is
-made again with its settle time dff.SETTLE_GROWTH times longer, at most dff.SETTLE_ROUNDS times.
+made again with its settle time flop.SETTLE_GROWTH times longer, at most flop.SETTLE_ROUNDS times.
 
 A point that fails (ngspice gave up on its transient after the simulator's retries, no settling, a
 bracket that does not hold, a measurement, the iteration count) gets no value: its table is left out
@@ -19,13 +19,14 @@ goes on the unmet list.  The rest of the run goes on.
 from __future__ import annotations
 
 import time
+from pathlib import Path
 from dataclasses import dataclass, field
 from typing import Callable
 
 import numpy as np
 
 from . import comb as combx
-from . import dff
+from . import flop
 from . import search
 from .bisect import run_searches
 from .kit import CAP_VARIABLES, cap_scale, kit_cell_info, kit_table_si, read_header, table_from_si, time_scale
@@ -33,42 +34,18 @@ from .measure import MeasureError, NotSettled, check_settled
 from .model import Cell, Pin, Table, TimingArc
 from .progress import Progress
 from .sim import Circuit, RunFailure
+from .stress import subckt_lines
 
 
-@dataclass(frozen=True)
-class ArcDef:
-    """One timing group to characterise."""
-    arc: str                    # spec arc name (clock_to_q, setup, ...)
-    pin: str
-    related_pin: str
-    timing_type: str
-    tables: tuple               # Liberty table names
-    timing_sense: str | None = None
-    when: str | None = None
-    related_output_pin: str | None = None
-    grid_table: str | None = None   # kit table whose grid is used (defaults to tables[0])
-
-    @property
-    def key(self):
-        return (self.pin, self.related_pin, self.timing_type, self.when)
+# The timing groups of a flop come from its kit cell (flop.arcdefs); ArcDef is shared with the comb cells.
+ArcDef = flop.ArcDef
 
 
-DFF_RN_ARCS = {
-    "clock_to_q": ArcDef("clock_to_q", "Q", "CLK", "rising_edge",
-                         ("cell_rise", "cell_fall", "rise_transition", "fall_transition"), "non_unate"),
-    "clear": ArcDef("clear", "Q", "RESET_B", "clear", ("cell_fall", "fall_transition"), "positive_unate"),
-    "setup": ArcDef("setup", "D", "CLK", "setup_rising", ("rise_constraint", "fall_constraint")),
-    "hold": ArcDef("hold", "D", "CLK", "hold_rising", ("rise_constraint", "fall_constraint")),
-    "recovery": ArcDef("recovery", "RESET_B", "CLK", "recovery_rising", ("rise_constraint",)),
-    "removal": ArcDef("removal", "RESET_B", "CLK", "removal_rising", ("rise_constraint",)),
-    "mpw_clk_high": ArcDef("mpw_clk_high", "CLK", "CLK", "min_pulse_width", ("rise_constraint",),
-                           related_output_pin="Q"),
-    "mpw_clk_low": ArcDef("mpw_clk_low", "CLK", "CLK", "min_pulse_width", ("fall_constraint",),
-                          related_output_pin="Q"),
-    # The kit's RESET_B pulse width matches a pulse given while CLK is low; the condition is stated.
-    "mpw_reset_low": ArcDef("mpw_reset_low", "RESET_B", "RESET_B", "min_pulse_width", ("fall_constraint",),
-                            when="!CLK", related_output_pin="Q"),
-}
+def flop_arcdefs(spec, cell: str) -> list[ArcDef]:
+    """The kit cell's timing groups that the spec asks for, each checked against the cell's function."""
+    info = kit_cell_info(spec.kit_liberty, cell)
+    return [a for a in flop.arcdefs(info) if a.arc in spec.cell(cell).arcs]
+
 
 # Combinational cells: output pin, inputs, and the level each side input is held at.
 COMB = {
@@ -76,16 +53,11 @@ COMB = {
     "sky130_fd_sc_hd__inv_1": ("Y", {"A": {}}, "a vgnd vgnd vpwr vpwr y"),
     "sky130_fd_sc_hd__nand2_1": ("Y", {"A": {"B": True}, "B": {"A": True}}, "a b vgnd vgnd vpwr vpwr y"),
 }
-DFF_PORTS = "clk d rb vgnd vgnd vpwr vpwr q"
-# States held while a pin's capacitance is measured (the kit does not state its own).
-DFF_CAP_STATES = {"CLK": {"D": False, "RESET_B": True}, "D": {"CLK": False, "RESET_B": True},
-                  "RESET_B": {"CLK": False, "D": False}}
-DFF_NODE = {"CLK": "clk", "D": "d", "RESET_B": "rb", "Q": "q"}
 CAP_SLEW = 0.1e-9             # slew of the ramp used to measure pin capacitance
 CAP_WINDOW = 0.0              # charge integrated over the input ramp itself (0-100 %), nothing after
 
 
-PUSHOUT_TYPES = ("setup_rising", "hold_rising", "recovery_rising")   # arcs a pushout criterion may judge
+PUSHOUT_KINDS = ("setup", "hold", "recovery")   # arcs a pushout criterion may judge
 
 
 @dataclass
@@ -159,7 +131,7 @@ def run_jobs(sim, jobs: list[Job], label: str, progress=None) -> list:
     Returns, per job, its measured dict or an error string (never a value for a failed point)."""
     results: list = [None] * len(jobs)
     todo = list(range(len(jobs)))
-    for rnd in range(dff.SETTLE_ROUNDS + 1):
+    for rnd in range(flop.SETTLE_ROUNDS + 1):
         if not todo:
             break
         made = [jobs[k].make(jobs[k].settle) for k in todo]
@@ -173,11 +145,11 @@ def run_jobs(sim, jobs: list[Job], label: str, progress=None) -> list:
             try:
                 results[k] = job.measure(w, times)
             except NotSettled as e:
-                if rnd == dff.SETTLE_ROUNDS:
+                if rnd == flop.SETTLE_ROUNDS:
                     results[k] = (f"{job.label}: not settled after {rnd} longer runs "
                                   f"(settle {job.settle * 1e9:.3g} ns): {e}")
                 else:
-                    job.settle *= dff.SETTLE_GROWTH
+                    job.settle *= flop.SETTLE_GROWTH
                     again.append(k)
             except (MeasureError, KeyError, ValueError) as e:
                 results[k] = f"{job.label}: {e}"
@@ -191,7 +163,7 @@ def run_jobs(sim, jobs: list[Job], label: str, progress=None) -> list:
 
 @dataclass
 class SearchJob:
-    """One constraint point: factory(settle) -> dff.Constraint."""
+    """One constraint point: factory(settle) -> flop.Constraint."""
     meta: tuple                     # (cell, ArcDef, template, i1, i2, i, j, table)
     factory: Callable
     settle: float
@@ -200,6 +172,7 @@ class SearchJob:
     error: str | None = None
     settle_runs: int = 0            # longer-settle remakes of the search
     group: int = 0                  # the plan it belongs to (characterise_many): tables and rows are per plan
+    variant: str = ""               # one of several searches whose worst (largest) value is the point's
 
 
 def run_constraints(sim, jobs: list[SearchJob], resolution: float, max_iterations: int, vdd: float,
@@ -226,7 +199,7 @@ def run_constraints(sim, jobs: list[SearchJob], resolution: float, max_iteration
     for j in todo:
         j.con = j.factory(j.settle)
         j.settle_runs = 0
-    for rnd in range(dff.SETTLE_ROUNDS + 1):
+    for rnd in range(flop.SETTLE_ROUNDS + 1):
         if not todo:
             break
         res = sim.run([j.con.search.make(j.con.search.hi) for j in todo],
@@ -237,13 +210,13 @@ def run_constraints(sim, jobs: list[SearchJob], resolution: float, max_iteration
                 j.error = f"{j.label}: ngspice failed at the passing end of the bracket: {w.message}"
                 continue
             try:
-                check_settled(w["time"], w["v(q)"], vdd, j.con.end_high, j.con.tstop,
+                check_settled(w["time"], w[f"v({flop.node(j.con.judged)})"], vdd, j.con.end_high, j.con.tstop,
                               "Q at the end of the passing-end run")
             except NotSettled as e:
-                if rnd == dff.SETTLE_ROUNDS:
+                if rnd == flop.SETTLE_ROUNDS:
                     j.error = f"{j.label}: not settled after {rnd} longer runs: {e}"
                 else:
-                    j.settle *= dff.SETTLE_GROWTH
+                    j.settle *= flop.SETTLE_GROWTH
                     j.con = j.factory(j.settle)
                     j.settle_runs += 1
                     again.append(j)
@@ -337,7 +310,8 @@ def characterise_many(plans: list, sim, compare: str | None = None, progress: bo
             prog.close()
         t_search[method] = {"seconds": time.time() - t1, "ngspice_transients": sim.transients - n0}
         if compare and compare != "none" and compare != method:
-            other = [SearchJob(j.meta, j.factory, dff.SETTLE, j.label, group=j.group) for j in sjobs]
+            other = [SearchJob(j.meta, j.factory, flop.SETTLE, j.label, group=j.group, variant=j.variant)
+                     for j in sjobs]
             n0, t1 = sim.transients, time.time()
             prog = Progress(f"constraint points ({compare}, compared)", len(other), enabled=progress)
             try:
@@ -363,6 +337,82 @@ def characterise_many(plans: list, sim, compare: str | None = None, progress: bo
     return outs
 
 
+def subckt_ports(netlist, cell: str) -> list[str]:
+    """The port names of ``.subckt cell`` in a SPICE file, in order (continuation lines joined)."""
+    lines = subckt_lines(Path(netlist), cell)
+    if lines is None:
+        raise ValueError(f"{netlist}: no subckt {cell}")
+    words = lines[0].split()[2:]
+    for ln in lines[1:]:
+        if not ln.startswith("+"):
+            break
+        words += ln[1:].split()
+    return [w for w in words if "=" not in w]
+
+
+def flop_context(spec, cell: str, net, th: dict, span: float):
+    """(kit cell, flop.Ctx on templates/flop.sp, ports, sources) of one flop: its roles from the kit cell's
+    function, one PWL source per input and one load per output."""
+    info = kit_cell_info(spec.kit_liberty, cell)
+    r = flop.roles(info)
+    ports = " ".join(flop.node(p) for p in subckt_ports(net, cell))
+    sources = "\n".join(f"V{flop.node(p)} {flop.node(p)} 0 pwl(0 0 1 0)" for p in r.inputs)
+    circ = circuit(spec, "flop.sp", cell, net, ports=ports, sources=sources,
+                   loads="\n".join(f"C{flop.node(o)} {flop.node(o)} 0 1f" for o, _ in r.outputs),
+                   roles=describe_roles(r),
+                   alterable=tuple(f"@v{flop.node(p)}[pwl]" for p in r.inputs)
+                   + tuple(f"c{flop.node(o)}" for o, _ in r.outputs))
+    cx = flop.Ctx(circ, r, spec.vdd, span, th, spec.tstep, spec.tmax, spec.constraint_load,
+                  pushout=spec.pushout_fraction, glitch=spec.glitch_fraction)
+    return info, cx, ports, sources
+
+
+def describe_roles(r: flop.Roles) -> str:
+    """One line for the deck's title: the roles the experiments take from the ff group."""
+    asy = ", ".join(f"{'preset' if a.value else 'clear'} {a.pin} active {'high' if a.active_high else 'low'}"
+                    for a in r.asyncs)
+    outs = ", ".join(f"{o} = {'IQ_N' if inv else 'IQ'}" for o, inv in r.outputs)
+    return f"clock {r.clock} {'rising' if r.rising else 'falling'}, data {r.data}, {asy}, {outs}"
+
+
+def _arc_label(a: ArcDef) -> str:
+    """An arc in a point label: its kind and the pins the kind alone does not name."""
+    if a.arc in ("setup", "hold"):
+        return a.arc
+    if a.arc in ("clock_to_q", "clear", "preset"):
+        return f"{a.arc} {a.related_pin}->{a.pin}"
+    if a.arc in ("non_seq_setup", "non_seq_hold"):
+        return f"{a.arc} {a.pin}/{a.related_pin}"
+    return f"{a.arc} {a.pin}"
+
+
+def _variants(r: flop.Roles, a: ArcDef) -> tuple:
+    """The searches a constraint point takes; its value is the largest of theirs.  A clock pulse must be wide
+    enough whatever D is: it is searched loading a 0 and loading a 1 (in a scratch run of plain bisection on
+    dfrtp_1, dfrtn_1, dfstp_4 and dfbbp_1 at tt, slew 0.01 ns, the two differed by 27 to 179 ps, and which
+    value needed the wider pulse differed between cells).  Every other point takes one search."""
+    if a.arc == "min_pulse_width" and a.pin == r.clock:
+        return ("capture 0", "capture 1")
+    return ("",)
+
+
+def _factory(spec, cx: flop.Ctx, a: ArcDef, tname: str, x1, x2, tl, variant: str = ""):
+    """The search of one constraint point: settle -> flop.Constraint."""
+    crit = spec.criteria
+    if a.arc in ("setup", "hold"):
+        f = flop.setup_search if a.arc == "setup" else flop.hold_search
+        return lambda st: f(cx, x1, x2, tname == "rise_constraint", tl, crit[a.arc], st)
+    if a.arc in ("recovery", "removal"):
+        f = flop.recovery_search if a.arc == "recovery" else flop.removal_search
+        return lambda st: f(cx, a.pin, x1, x2, tl, crit[a.arc], st)
+    if a.arc == "min_pulse_width":
+        cap = int(variant.split()[-1]) if variant else None
+        return lambda st: flop.mpw_search(cx, a.pin, tname, x1, tl, spec.rail_fraction, st, capture=cap)
+    if a.arc in ("non_seq_setup", "non_seq_hold"):
+        return lambda st: flop.non_seq_search(cx, a.arc, a.pin, a.related_pin, x1, x2, tl, crit["non_seq"], st)
+    raise flop.NotBuilt(f"{cx.roles.cell}: arc {a.arc} has no search")
+
+
 def plan(spec, netlists: dict, only_arcs: dict | None = None, points=None) -> tuple[list, list]:
     """The runs (Job) and searches (SearchJob) that measure what the spec asks for."""
     header = read_header(spec.kit_liberty)
@@ -383,59 +433,57 @@ def plan(spec, netlists: dict, only_arcs: dict | None = None, points=None) -> tu
         return list(points[(cell, arc)])
 
     for cs in spec.cells:
+        if only_arcs is not None and not only_arcs.get(cs.name):
+            continue
         cell, net = cs.name, netlists[cs.name]
-        if cs.kind == "dff_rn":
-            circ = circuit(spec, "dff_rn.sp", cell, net,
-                           alterable=("@vclk[pwl]", "@vd[pwl]", "@vrb[pwl]", "cload"))
-            cx = dff.Ctx(circ, spec.vdd, span, th, spec.tstep, spec.tmax, spec.constraint_load,
-                         pushout=spec.pushout_fraction, glitch=spec.glitch_fraction)
-            for arc, a in DFF_RN_ARCS.items():
+        if cs.kind == "flop":
+            info, cx, ports, sources = flop_context(spec, cell, net, th, span)
+            r = cx.roles
+            for a in flop.arcdefs(info, r):
+                arc = a.arc
                 if not wanted(cell, arc):
                     continue
                 tmpl, i1, i2 = grid_of(spec, cell, a)
                 for (i, j) in pts(cell, arc, len(i1), len(i2) if i2 else None):
                     x1 = i1[i]
                     x2 = i2[j] if i2 else None
-                    lbl = f"{cell} {arc} {_fmt_point(header, tmpl, i1, i2, i, j)}"
-                    if arc in ("clock_to_q", "clear"):
-                        mk = dff.clk_to_q_run if arc == "clock_to_q" else dff.clear_run
-                        ms = dff.measure_clk_to_q if arc == "clock_to_q" else dff.measure_clear
-                        jobs.append(Job((cell, a, tmpl, i1, i2, i, j),
-                                        (lambda st, mk=mk, x1=x1, x2=x2, tag=(cell, arc, i, j), cx=cx:
-                                         mk(cx, x1, x2, st, tag)),
-                                        (lambda w, tm, ms=ms, cx=cx: ms(cx, w, tm)), dff.settle_guess(x2), lbl))
+                    pt = _fmt_point(header, tmpl, i1, i2, i, j)
+                    if arc == "clock_to_q":
+                        parts = [(a.tables, lambda st, x1=x1, x2=x2, tag=(cell, a.key, i, j), a=a, cx=cx:
+                                  flop.clk_to_q_run(cx, a.pin, x1, x2, st, tag), flop.measure_clk_to_q)]
+                    elif arc in ("clear", "preset"):
+                        on_assert, on_release = flop.async_release_tables(r, a)
+                        parts = [(tabs, lambda st, x1=x1, x2=x2, tag=(cell, a.key, rel, i, j), a=a, rel=rel, cx=cx:
+                                  flop.async_run(cx, a.pin, a.related_pin, rel, x1, x2, st, tag), flop.measure_async)
+                                 for tabs, rel in ((on_assert, False), (on_release, True)) if tabs]
+                    else:
+                        parts = None
+                    if parts is not None:
+                        for tabs, mk, ms in parts:
+                            how = "" if tabs == a.tables else f" ({', '.join(tabs)})"
+                            jobs.append(Job((cell, a, tmpl, i1, i2, i, j), mk,
+                                            (lambda w, tm, ms=ms, cx=cx: ms(cx, w, tm)), flop.settle_guess(x2),
+                                            f"{cell} {_arc_label(a)}{how} {pt}"))
                         continue
                     for tname in a.tables:
-                        tl = f"{cell} {arc} {tname} {_fmt_point(header, tmpl, i1, i2, i, j)}"
-                        if arc in ("setup", "hold"):
-                            f = dff.setup_search if arc == "setup" else dff.hold_search
-                            fac = (lambda st, f=f, x1=x1, x2=x2, r=(tname == "rise_constraint"), tl=tl, arc=arc, cx=cx:
-                                   f(cx, x1, x2, r, tl, spec.criteria[arc], st))
-                        elif arc == "recovery":
-                            fac = (lambda st, x1=x1, x2=x2, tl=tl, cx=cx:
-                                   dff.recovery_search(cx, x1, x2, tl, spec.criteria["recovery"], st))
-                        elif arc == "removal":
-                            fac = (lambda st, x1=x1, x2=x2, tl=tl, cx=cx:
-                                   dff.removal_search(cx, x1, x2, tl, spec.criteria["removal"], st))
-                        else:
-                            which = {"mpw_clk_high": "clk_high", "mpw_clk_low": "clk_low",
-                                     "mpw_reset_low": "reset_low"}[arc]
-                            fac = (lambda st, which=which, x1=x1, tl=tl, cx=cx:
-                                   dff.mpw_search(cx, which, x1, tl, spec.rail_fraction, st))
-                        sjobs.append(SearchJob((cell, a, tmpl, i1, i2, i, j, tname), fac, dff.SETTLE, tl))
+                        for var in _variants(r, a):
+                            tl = f"{cell} {_arc_label(a)} {tname} {pt}" + (f" {var}" if var else "")
+                            sjobs.append(SearchJob((cell, a, tmpl, i1, i2, i, j, tname),
+                                                   _factory(spec, cx, a, tname, x1, x2, tl, var), flop.SETTLE, tl,
+                                                   variant=var))
             if wanted(cell, "capacitance"):
-                circ_c = circuit(spec, "pincap.sp", cell, net, ports=DFF_PORTS,
-                                 alterable=("@vclk[pwl]", "@vd[pwl]", "@vrb[pwl]"),
-                                 sources="\n".join(f"V{n} {n} 0 pwl(0 0 1 0)" for n in ("clk", "d", "rb")))
-                for pin, others in DFF_CAP_STATES.items():
-                    node = DFF_NODE[pin]
-                    lv = {DFF_NODE[k]: v for k, v in others.items()}
+                circ_c = circuit(spec, "pincap.sp", cell, net, ports=ports, sources=sources,
+                                 alterable=tuple(f"@v{flop.node(p)}[pwl]" for p in r.inputs))
+                judged = flop.node(r.judged)
+                for pin in r.inputs:
+                    lv = {flop.node(k): v for k, v in flop.cap_levels(r, pin).items()}
+                    nd = flop.node(pin)
                     jobs.append(Job((cell, "cap", pin, None, None, 0, 0),
-                                    (lambda st, node=node, lv=lv, circ_c=circ_c:
-                                     combx.pincap_run(circ_c, node, lv, spec.vdd, span, CAP_SLEW, CAP_WINDOW,
-                                                      spec.tstep, spec.tmax, out_node="q", settle=st)),
-                                    (lambda w, tm, node=node: combx.measure_pincap(w, node, tm, spec.vdd,
-                                                                                   CAP_WINDOW)),
+                                    (lambda st, nd=nd, lv=lv, circ_c=circ_c, judged=judged:
+                                     combx.pincap_run(circ_c, nd, lv, spec.vdd, span, CAP_SLEW, CAP_WINDOW,
+                                                      spec.tstep, spec.tmax, out_node=judged, settle=st)),
+                                    (lambda w, tm, nd=nd: combx.measure_pincap(w, nd, tm, spec.vdd,
+                                                                               CAP_WINDOW)),
                                     combx.CAP_SETTLE, f"{cell} {pin} capacitance"))
         elif cs.kind == "comb":
             outpin, inputs, ports = COMB[cell]
@@ -454,7 +502,7 @@ def plan(spec, netlists: dict, only_arcs: dict | None = None, points=None) -> tu
                                          combx.comb_run(circ, pin, side, spec.vdd, span, x1, x2, st, spec.tstep,
                                                         spec.tmax, tag)),
                                         (lambda w, tm, pin=pin: combx.measure_comb(w, pin, tm, spec.vdd, th)),
-                                        dff.settle_guess(i2[j]),
+                                        flop.settle_guess(i2[j]),
                                         f"{cell} {pin}->{outpin} {_fmt_point(header, tmpl, i1, i2, i, j)}"))
                 if wanted(cell, "capacitance"):
                     jobs.append(Job((cell, "cap", pin, None, None, 0, 0),
@@ -493,6 +541,8 @@ def assemble(jobs: list, jres: list, sjobs: list) -> Outcome:
                 out.errors.setdefault((cell, a.key), []).append(msg)
                 out.failed_points.append({"item": job.label, "reason": msg})
         for tname in a.tables:
+            if tname not in m:                  # made by another job of the same group (flop.async_run)
+                continue
             k = (cell, a, tmpl, tuple(i1), tuple(i2))
             arr = acc.setdefault(k, {}).setdefault(tname, np.full((len(i1), len(i2)), np.nan))
             arr[i, j] = m[tname]
@@ -502,16 +552,22 @@ def assemble(jobs: list, jres: list, sjobs: list) -> Outcome:
             for tname in a.tables:
                 acc.setdefault((cell, a, tmpl, tuple(i1), tuple(i2)), {}).setdefault(
                     tname, np.full((len(i1), len(i2)), np.nan))
+    points: dict = {}
     for sj in sjobs:
         cell, a, tmpl, i1, i2, i, j, tname = sj.meta
-        k = (cell, a, tmpl, tuple(i1), tuple(i2) if i2 else None)
+        points.setdefault((cell, a, tmpl, tuple(i1), tuple(i2) if i2 else None, i, j, tname), []).append(sj)
+    for (cell, a, tmpl, i1, i2, i, j, tname), group in points.items():
+        k = (cell, a, tmpl, i1, i2)
         shape = (len(i1), len(i2)) if i2 else (len(i1),)
         arr = acc.setdefault(k, {}).setdefault(tname, np.full(shape, np.nan))
-        if sj.error:
+        bad = [sj for sj in group if sj.error]
+        for sj in bad:
             out.errors.setdefault((cell, a.key, tname), []).append(sj.error)
             out.failed_points.append({"item": sj.label, "reason": sj.error})
+        if bad:
             continue
-        s = sj.con.search
+        worst = max(group, key=lambda sj: sj.con.search.result)     # the widest pulse any variant needs
+        s = worst.con.search
         arr[(i, j) if i2 else (i,)] = s.result
         if s.rail_limited:
             out.rail_limited.setdefault((cell, a.key, tname), []).append((i1[i], s.result))
@@ -554,7 +610,7 @@ def build_cells(spec, out: Outcome, leave_out=(), header=None, leave_out_cells=(
                 sense = a.timing_sense
                 if a.timing_type == "combinational":
                     sense = out.senses.get((cs.name, a.pin, a.related_pin))
-                pushout = (a.timing_type in PUSHOUT_TYPES and spec.criteria.get(a.arc) == "pushout")
+                pushout = (a.arc in PUSHOUT_KINDS and spec.criteria.get(a.arc) == "pushout")
                 g = TimingArc(a.related_pin, a.timing_type, timing_sense=sense, when=a.when,
                               sdf_cond=a.when, related_output_pin=a.related_output_pin,
                               violation_delay_degrade_pct=(spec.pushout_fraction * 100 if pushout else None))

@@ -23,7 +23,7 @@ from pathlib import Path
 
 from . import comb as combx
 from .characterize import Job, circuit, run_jobs, thresholds
-from .dff import settle_guess
+from .flop import settle_guess
 from .kit import kit_table_si, read_header
 from .layout import cut_subckt, extract_and_lvs, kit_paths
 from .sim import Simulator

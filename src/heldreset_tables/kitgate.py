@@ -25,8 +25,10 @@ import pandas as pd
 
 from .kit import kit_cell_info, kit_table_si, pin_caps_si, read_written_table_si
 
-CLASSES = ("delay", "transition", "setup", "hold", "recovery", "removal", "pulse width", "clear", "capacitance")
-_CONSTRAINT_CLASS = {"setup": "setup", "hold": "hold", "recovery": "recovery", "removal": "removal"}
+CLASSES = ("delay", "transition", "setup", "hold", "recovery", "removal", "pulse width", "clear", "preset",
+           "non_seq setup", "non_seq hold", "capacitance")
+_CONSTRAINT_CLASS = {"setup": "setup", "hold": "hold", "recovery": "recovery", "removal": "removal",
+                     "non_seq_setup": "non_seq setup", "non_seq_hold": "non_seq hold"}
 
 
 class KitGateError(AssertionError):
@@ -34,8 +36,8 @@ class KitGateError(AssertionError):
 
 
 def arc_class(timing_type: str, table: str) -> str:
-    if timing_type == "clear":
-        return "clear"
+    if timing_type in ("clear", "preset"):
+        return timing_type
     if timing_type in ("rising_edge", "falling_edge", "combinational"):
         return "transition" if table.endswith("transition") else "delay"
     if timing_type == "min_pulse_width":
@@ -101,16 +103,20 @@ def cap_rows(kit_lib, caps: dict) -> pd.DataFrame:
     return pd.DataFrame(rows)
 
 
-def mark_rail_limited(df: pd.DataFrame, points) -> pd.DataFrame:
+def mark_rail_limited(df: pd.DataFrame, points, absent_tables_ok: bool = False) -> pd.DataFrame:
     """Mark the rail-limited pulse-width points: points is an iterable of
-    (cell, pin, related_pin, timing_type, when, table, slew in s).  A point not found is an error."""
+    (cell, pin, related_pin, timing_type, when, table, slew in s).  A point not found is an error; with
+    absent_tables_ok, a point of a table that has no row at all (a table the gate left out of a library) is
+    passed over, a table that is there without the point is still an error."""
     df = df.copy()
     if "rail_limited" not in df:
         df["rail_limited"] = False
     for cell, pin, rel, ttype, when, tname, slew in points:
-        m = ((df["cell"] == cell) & (df["pin"] == pin) & (df["related_pin"] == rel) & (df["timing_type"] == ttype)
-             & (df["when"] == (when or "")) & (df["table"] == tname)
-             & np.isclose(df["index_1"].astype(float), slew, rtol=1e-9, atol=0))
+        t = ((df["cell"] == cell) & (df["pin"] == pin) & (df["related_pin"] == rel) & (df["timing_type"] == ttype)
+             & (df["when"] == (when or "")) & (df["table"] == tname))
+        if absent_tables_ok and not t.any():
+            continue
+        m = t & np.isclose(df["index_1"].astype(float), slew, rtol=1e-9, atol=0)
         if not m.any():
             raise KitGateError(f"rail-limited point {cell} {rel}->{pin} {ttype} {tname} at {slew:g} s "
                                f"is not among the compared points")
@@ -133,14 +139,15 @@ def written_entries(lib_path, cells: list[str]):
     return entries, caps
 
 
-def compare_library(lib_path, kit_lib, cells: list[str], rail_limited=()) -> pd.DataFrame:
-    """Every value of a written library against the kit's, in seconds and farads; rail_limited as for
-    mark_rail_limited (from the run summary that wrote the library)."""
+def compare_library(lib_path, kit_lib, cells: list[str], rail_limited=(), absent_tables_ok: bool = False
+                    ) -> pd.DataFrame:
+    """Every value of a written library against the kit's, in seconds and farads; rail_limited and
+    absent_tables_ok as for mark_rail_limited (from the run summary that wrote the library)."""
     entries, caps = written_entries(lib_path, cells)
     df = pd.concat([compare_tables(kit_lib, entries), cap_rows(kit_lib, caps)], ignore_index=True)
     if df.empty:
         raise KitGateError(f"{lib_path}: nothing written to compare")
-    return mark_rail_limited(df, rail_limited)
+    return mark_rail_limited(df, rail_limited, absent_tables_ok)
 
 
 def _stats(g: pd.DataFrame) -> dict:

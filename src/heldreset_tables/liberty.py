@@ -28,6 +28,7 @@ DELAY_TYPES = ("combinational", "combinational_rise", "combinational_fall", "ris
                "clear", "preset")
 CONSTRAINT_TYPES = ("setup_rising", "setup_falling", "hold_rising", "hold_falling",
                     "recovery_rising", "recovery_falling", "removal_rising", "removal_falling",
+                    "non_seq_setup_rising", "non_seq_setup_falling", "non_seq_hold_rising", "non_seq_hold_falling",
                     "min_pulse_width")
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
 DIRECTIONS = ("input", "output")

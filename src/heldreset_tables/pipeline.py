@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from . import kitgate, outputs, procs
+from . import choices, kitgate, outputs, procs
 from .characterize import build_cells, characterise_many
 from .kit import read_header
 from .layout import extract_all
@@ -173,6 +173,9 @@ def check_read_back(path: Path, cells, out) -> int:
             for arc in p.timings:
                 for tname in arc.tables:
                     key = (c.name, p.name, arc.related_pin, arc.timing_type, arc.when, tname)
+                    if key not in out.tables:
+                        bad.append(f"{key_name(key)}: written, but nothing was measured under that name")
+                        continue
                     got = read_written_table_si(path, c.name, p.name, arc.related_pin, arc.timing_type, tname,
                                                 arc.when)
                     want = out.tables[key][1]
@@ -344,6 +347,7 @@ def _main_job(spec, build: Path, workers: int | None, write_outputs: bool, cache
                    scheduler=scheduler) as sim:
         [out] = characterise_many([(spec, netlists, None, None)], sim, compare=spec.search_compare,
                                   progress=progress)
+        choice_rows = choices.run(spec, netlists, sim)
     stats, misses, verdict, cells_out = judge_tables(spec, out)
     leave_out = {k for k, _ in misses}
     header = read_header(spec.kit_liberty)
@@ -369,6 +373,7 @@ def _main_job(spec, build: Path, workers: int | None, write_outputs: bool, cache
         "rail_limited_points": [list(x) for x in rail_limited_points(out)],
         "stress": stress_table(spec, netlists),
         "search": search_summary(out.stats.get("search")),
+        "choices": choice_rows,
         "model_load": sim.model_load_share(),
         "backend": backend,
     }

@@ -2,11 +2,20 @@
 
 Every entry type the library holds (each table of each timing group, each pin capacitance) is
 simulated again at one or more grid points by decks that share no measurement code with the
-characteriser: this module does not import measure.py, dff.py, comb.py, stimuli.py, bisect.py, sim.py
-or rawfile.py.  It writes its own PWL stimuli, measures with ngspice's own ``meas`` command in a
-.control list (alter / tran / meas / echo / destroy all per run) and reads the values back from
-ngspice's standard output.  It reads the written library only through kit.py (header, tables) and
-its own walk over the parsed groups (the list of entry types).
+characteriser: this module does not import measure.py, dff.py, flop.py, comb.py, stimuli.py,
+bisect.py, sim.py, rawfile.py or characterize.py.  It writes its own PWL stimuli, measures with
+ngspice's own ``meas`` command in a .control list (alter / tran / meas / echo / destroy all per run)
+and reads the values back from ngspice's standard output.  It reads the written library only through
+kit.py (header, tables) and its own walk over the parsed groups (the list of entry types, and each
+flip-flop's ff group and output functions).
+
+Flip-flops: any cell with an ff group.  The roles of its pins come from that group as the library
+writes it (clocked_on "CLK" or "!CLK_N": the clock and its active edge; next_state: the data pin;
+clear / preset: the asynchronous pins and their asserted levels; clear_preset_var1 / var2: the state
+with both asserted) and from each output's function (IQ or IQ_N); no cell is named.  Each stimulus
+follows from that function; the direction the output actually moves is measured and compared with
+the written timing_type, timing_sense and table names, so a label that disagrees with the function
+fails on that arc with its measured values.
 
 Conventions (from the written library's header, kit.read_header): a slew value s in the library is
 the time between the slew_lower and slew_upper thresholds (20 % and 80 %), so a linear ramp that
@@ -20,9 +29,11 @@ Delays and transitions: measured at the point and compared with the written valu
 DELAY_REL_TOL.  Constraints: simulated at the written value plus a margin (must pass) and minus the
 margin (must fail), with the pass criteria of the spec (spec/tt.toml [criteria]): setup, hold and
 recovery pass when clock-to-Q is at most (1 + PUSHOUT_FRACTION) times the clock-to-Q with the
-data/reset edge REF_DISTANCE_NS away and Q reaches its intended value; removal passes when the clock
-edge does not move Q (Q stays below RAIL_FRACTION of VDD); minimum pulse widths pass when Q ends at
-the intended value.  Pin capacitance: charge drawn from the pin's source during a ramp, over VDD.
+data / asynchronous edge REF_DISTANCE_NS away and Q reaches its intended value; removal passes when
+the clock edge does not move Q (Q stays within RAIL_FRACTION of VDD of the rail the clear or preset
+holds it at); minimum pulse widths pass when Q ends at the intended value; non_seq_setup and
+non_seq_hold by the spec's "glitch" criterion (see the flip-flop constraint section).  Pin
+capacitance: charge drawn from the pin's source during a ramp, over VDD.
 
 A value that cannot be measured (a meas that ngspice reports "failed", a run missing from a cut or
 crashed log, a run whose data stop before the last instant its measurements need, an entry type this
@@ -55,7 +66,8 @@ from . import kit, units
 # parameters; not committed, not repeated since) the largest difference against the written library was
 # 0.13 %, while a stimulus history effect (see _comb_arc) reached 2.3 %.  3 % is well inside a
 # factor of 2; tests/test_playback.py checks that at some default point of every arc rise and fall
-# differ by more than the two tolerances, so a swapped table shows up.
+# differ by more than the two tolerances, so a swapped table shows up, or else that the two written
+# tables agree within the two tolerances at every grid point.
 DELAY_REL_TOL = 0.03
 # Floor for very small values (ns): crossings are interpolated on a 2 ps maximum step.
 DELAY_ABS_TOL_NS = 0.001
@@ -78,9 +90,11 @@ CAP_REL_TOL = 0.05
 # agree with the spec file).
 PUSHOUT_FRACTION = 0.10          # clock-to-Q may grow by 10 % over its settled value
 REF_DISTANCE_NS = 2.0            # data / reset edge this far from the clock edge gives the settled value
-CONSTRAINT_LOAD_PF = 0.0005      # load on Q in the constraint runs
-RAIL_FRACTION = 0.10             # "at a rail": within 10 % of VDD of it; also removal's glitch_fraction
-PUSHOUT_TYPES = ("setup_rising", "hold_rising", "recovery_rising")
+CONSTRAINT_LOAD_PF = 0.0005      # load on every output in the constraint runs
+RAIL_FRACTION = 0.10             # "at a rail": within 10 % of VDD of it; also removal's and non_seq's
+                                 # glitch_fraction
+PUSHOUT_TYPES = ("setup_rising", "hold_rising", "recovery_rising", "setup_falling", "hold_falling",
+                 "recovery_falling")
 
 # Edges that only set up a state (not the measured edge) use this slew (ns).
 AUX_SLEW_NS = 0.01
@@ -95,7 +109,8 @@ CAP_LOAD_PF = 0.0005
 
 # Grid points played back, by table shape.  Delay tables (slew x load): index 2/3 and 4/1 - neither
 # on the smallest slew nor on a diagonal, values tens of ps or more, rise and fall differing by more
-# than 2 x DELAY_REL_TOL in the kit's tables for these cells.  Constraint tables (related slew x
+# than 2 x DELAY_REL_TOL in the kit's dfrtp_1 and combinational tables (tests/test_playback.py checks
+# every arc of the written library at the played points).  Constraint tables (related slew x
 # constrained slew): the smallest-slew corner and the 0.5 ns / 0.5 ns point.  Pulse-width tables:
 # index 0 only (0.01 ns), since at slews >= 0.5 ns the written value is the rail limit slew / 0.6.
 DEFAULT_POINTS = {
@@ -121,24 +136,16 @@ TEMPLATE = Path(__file__).resolve().parents[2] / "templates" / "playback_deck.sp
 CAP_ATTRS = ("capacitance", "rise_capacitance", "fall_capacitance")
 DELAY_TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
-# Cells this module has decks for, and the pin roles of the flip-flop.
-DFF_CELLS = {"sky130_fd_sc_hd__dfrtp_1": {"clk": "CLK", "d": "D", "rb": "RESET_B", "q": "Q"}}
-DFF_ENTRY_TYPES = {
-    # (pin, related_pin, timing_type, table): the when conditions the deck satisfies
-    ("Q", "CLK", "rising_edge", "cell_rise"): {None}, ("Q", "CLK", "rising_edge", "cell_fall"): {None},
-    ("Q", "CLK", "rising_edge", "rise_transition"): {None}, ("Q", "CLK", "rising_edge", "fall_transition"): {None},
-    ("Q", "RESET_B", "clear", "cell_fall"): {None}, ("Q", "RESET_B", "clear", "fall_transition"): {None},
-    ("D", "CLK", "setup_rising", "rise_constraint"): {None}, ("D", "CLK", "setup_rising", "fall_constraint"): {None},
-    ("D", "CLK", "hold_rising", "rise_constraint"): {None}, ("D", "CLK", "hold_rising", "fall_constraint"): {None},
-    ("RESET_B", "CLK", "recovery_rising", "rise_constraint"): {None},
-    ("RESET_B", "CLK", "removal_rising", "rise_constraint"): {None},
-    ("CLK", "CLK", "min_pulse_width", "rise_constraint"): {None},
-    ("CLK", "CLK", "min_pulse_width", "fall_constraint"): {None},
-    # the RESET_B low pulse is played with CLK low
-    ("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint"): {None, "!CLK"},
-}
-# Levels held on the other pins while a flip-flop pin's capacitance is measured (Q does not move).
-DFF_CAP_STATES = {"CLK": {"D": 0, "RESET_B": 1}, "D": {"CLK": 0, "RESET_B": 1}, "RESET_B": {"CLK": 0, "D": 0}}
+RISE_TABLES = ("cell_rise", "rise_transition")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+# Flip-flops: every cell with an ff group.  The roles of its pins (clock and active edge, data,
+# clear / preset and their asserted levels, the state with both asserted, which output follows IQ and
+# which IQ_N) are read from the written library's own ff group and output functions (_flop_roles);
+# no cell is named here.  Attributes of the ff group read:
+FF_ATTRS = ("clocked_on", "next_state", "clear", "preset", "clear_preset_var1", "clear_preset_var2")
+# Timing types of a flip-flop output (delay tables) and of its inputs (constraint tables).
+FLOP_EDGE_TYPES = ("rising_edge", "falling_edge")
+FLOP_ASYNC_TYPES = ("clear", "preset")
 COMB_TABLES = set(DELAY_TABLE_NAMES)
 
 
@@ -197,6 +204,7 @@ class _Arc:
     timing_sense: str | None
     when: str | None
     tables: list[str]
+    related_output_pin: str | None = None
 
 
 @dataclass
@@ -205,6 +213,7 @@ class _CellInfo:
     pins: dict[str, dict]                        # name -> {"direction", "function", caps as written}
     arcs: list[_Arc] = field(default_factory=list)
     entries: list[Entry] = field(default_factory=list)
+    ffs: list[dict] = field(default_factory=list)  # each ff group: {"args": [...], FF_ATTRS as written}
 
 
 def _read_cells(lib_path) -> list[_CellInfo]:
@@ -219,7 +228,12 @@ def _read_cells(lib_path) -> list[_CellInfo]:
         cname = _arg(cg)
         info = _CellInfo(cname, {})
         for g in cg.groups:
-            if g.group_name in ("pg_pin", "ff"):
+            if g.group_name == "ff":
+                ff = {"args": [_txt(a) for a in g.args]}
+                ff.update({k: _attr(g, k) for k in FF_ATTRS})
+                info.ffs.append(ff)
+                continue
+            if g.group_name == "pg_pin":
                 continue
             if g.group_name != "pin":
                 info.entries.append(Entry(cname, None, None, None, None, g.group_name))
@@ -243,7 +257,8 @@ def _read_cells(lib_path) -> list[_CellInfo]:
                 ttype = _attr(tg, "timing_type") or "combinational"
                 when = _attr(tg, "when")
                 tables = [t.group_name for t in tg.groups]
-                info.arcs.append(_Arc(cname, pname, rel, ttype, _attr(tg, "timing_sense"), when, tables))
+                info.arcs.append(_Arc(cname, pname, rel, ttype, _attr(tg, "timing_sense"), when, tables,
+                                      _attr(tg, "related_output_pin")))
                 for t in tables:
                     info.entries.append(Entry(cname, pname, rel, ttype, when, t))
         cells.append(info)
@@ -321,13 +336,14 @@ _STOP_NAMES = ("stop_at", "stop_short")
 
 @dataclass
 class Run:
-    """One transient: source waves, output load, stop time and named measurements (meas text after
-    ``meas tran <name>``)."""
+    """One transient: source waves, output loads, stop time and named measurements (meas text after
+    ``meas tran <name>``).  Every output of the deck carries load_pf, except those named in loads."""
     rid: str
     waves: dict[str, Pwl]          # node -> wave
     load_pf: float
     tstop: float                   # ns
     meas: dict[str, str] = field(default_factory=dict)
+    loads: dict[str, float] = field(default_factory=dict)     # output node -> pF
 
     def _tran(self) -> str:
         return TRAN.format(tstop=f"{self.tstop * 1e-9:.6e}")
@@ -345,14 +361,22 @@ class Run:
                         from None
         return max(times)
 
-    def control(self) -> str:
+    def control(self, outputs=()) -> str:
+        """The run's .control lines; outputs: the deck's output nodes (each has a capacitor cload_<node>)."""
         clash = [n for n in self.meas if n in _STOP_NAMES]
         if clash:
             raise ValueError(f"run {self.rid}: meas names {clash} are reserved for the stop-time check")
+        outputs = list(outputs)
+        if not outputs:
+            raise ValueError(f"run {self.rid}: no output nodes to load")
+        stray = [n for n in self.loads if n not in outputs]
+        if stray:
+            raise ValueError(f"run {self.rid}: loads on {stray}, which are not outputs of the deck {outputs}")
         lines = [f'echo "@@PB begin {self.rid}"']
         for node, w in self.waves.items():
             lines.append(f"alter @v{node}[pwl] = [ {w.spice()} ]")
-        lines.append(f"alter cload {self.load_pf * 1e-12:.6e}")
+        for node in outputs:
+            lines.append(f"alter cload_{node} {self.loads.get(node, self.load_pf) * 1e-12:.6e}")
         lines.append(self._tran())
         for name, text in self.meas.items():
             lines.append(f"meas tran {self.rid}_{name} {text}")
@@ -385,6 +409,10 @@ def m_find(node: str, at: float) -> str:
 
 def m_max(node: str, t0: float, t1: float) -> str:
     return f"max v({node}) from={_ns(t0)} to={_ns(t1)}"
+
+
+def m_min(node: str, t0: float, t1: float) -> str:
+    return f"min v({node}) from={_ns(t0)} to={_ns(t1)}"
 
 
 def m_integ_current(node: str, t0: float, t1: float) -> str:
@@ -562,19 +590,24 @@ class Deck:
     cell: str
     netlist: Path
     inputs: list[str]          # input pin names (sources)
-    out: str                   # output pin carrying the load
+    out: str | list[str]       # output pin(s), each with a load capacitor
     runs: list[Run]
+
+    def outputs(self) -> list[str]:
+        return [self.out] if isinstance(self.out, str) else list(self.out)
 
 
 def render_deck(deck: Deck, ctx: dict) -> str:
     ports = _subckt_ports(deck.netlist, deck.cell)
     srcs = "\n".join(f"V{_node(p)} {_node(p)} 0 pwl(0 0 1 0)" for p in deck.inputs)
+    outs = [_node(p) for p in deck.outputs()]
     tmpl = string.Template(TEMPLATE.read_text())
     return tmpl.substitute(cell=deck.cell, corner=ctx["corner"], models=str(_models_path()),
                            section=ctx["section"], netlist=str(Path(deck.netlist).resolve()),
                            temp=f"{ctx['temp']:g}", vdd=f"{ctx['vdd']:g}", sources=srcs,
-                           ports=" ".join(_node(p) for p in ports), out=_node(deck.out),
-                           runs="\n".join(r.control() for r in deck.runs))
+                           ports=" ".join(_node(p) for p in ports),
+                           loads="\n".join(f"Cload_{n} {n} 0 1f" for n in outs),
+                           runs="\n".join(r.control(outs) for r in deck.runs))
 
 
 def run_deck(deck: Deck, ctx: dict, folder: Path) -> str:
@@ -764,11 +797,13 @@ class _Ids:
         return f"r{next(self.n)}"
 
 
-def _delay_player(ctx: _Ctx, arc: _Arc, ids: _Ids, make_run, entries: list[Entry]):
+def _delay_player(ctx: _Ctx, arc: _Arc, ids: _Ids, make_run, entries: list[Entry], notes=(), post=None):
     """Shared part of delay arcs: the runs of one point give every table of the arc at that point.
     make_run(ids, slew, load, settle) -> (runs, spec) where spec maps each table to
     (run id, meas name, rail-check meas name, rail high?) and "pre" to a list of
-    (run id, meas name, level high?) checks of the state the stimulus sets before the edge."""
+    (run id, meas name, level high?) checks of the state the stimulus sets before the edge.
+    notes: findings that fail every table of the arc (a label that disagrees with the function);
+    post(vals, table, spec, result) -> list of further failures of that table (may add to result)."""
     runs, jobs = [], []
     tables = {}
     errors = []
@@ -838,6 +873,12 @@ def _delay_player(ctx: _Ctx, arc: _Arc, ids: _Ids, make_run, entries: list[Entry
                 except _Missing as ex:
                     ok = False
                     detail += f"{ex}; "
+                more = list(notes) + (post(vals, e.table, spec, r) if post else [])
+                if more:
+                    ok = False
+                    if r["measured"] is not None and "off by" not in detail:
+                        detail += f"measured {r['measured']:.5f} ns, written {w:.5f} ns; "
+                    detail += "".join(f"{x}; " for x in more)
                 r["ok"] = ok
                 r["detail"] = detail.strip("; ") or "within tolerance"
                 res.append(r)
@@ -942,191 +983,741 @@ def _comb_arc(ctx: _Ctx, cell: _CellInfo, arc: _Arc, ids: _Ids, entries: list[En
     return runs, lambda vals: pre_errors + ev(vals)
 
 
-# -- flip-flop ------------------------------------------------------------------------------------
+# -- flip-flop: roles from the written ff group -----------------------------------------------------
+#
+# Words used below.  The clock's *active* edge is the one clocked_on names (rising for "CLK", falling
+# for "!CLK_N"); its *inactive level* is the level it rests at before that edge.  An asynchronous pin
+# (clear, preset) is *asserted* at the level that clears or presets the flop and *released* at the
+# other.  The *judged output* of a constraint run is the first output whose function is the ff
+# group's first variable (IQ); every output of a constraint run carries CONSTRAINT_LOAD_PF.  A delay run
+# loads the measured output with the table's load and every other output with CONSTRAINT_LOAD_PF.
+
+_LITERAL = re.compile(r"^\s*(!)?\s*([A-Za-z_][A-Za-z0-9_]*)\s*(')?\s*$")
+_CLEAR_PRESET_VAR = {"H": 1, "L": 0}
 
 
-class _Dff:
-    """Stimulus timelines of the flip-flop with active-low reset.  Nodes: clk, d, rb, q."""
+class _NoDeck(Exception):
+    """An arc (or a table of it) the flip-flop decks cannot play: its entries fail with the reason."""
 
-    def __init__(self, ctx: _Ctx, roles: dict):
-        self.th = ctx.th
-        self.roles = dict(roles)
-        self.n = {k: _node(v) for k, v in roles.items()}
 
-    def waves(self, clk, d, rb):
-        return {self.n["clk"]: clk, self.n["d"]: d, self.n["rb"]: rb}
+def _literal(expr: str | None, what: str, cell: str) -> tuple[str, bool]:
+    """(pin, negated) of a one-pin expression such as "CLK", "!CLK_N" or "RESET_B'"."""
+    m = _LITERAL.match(expr or "")
+    if not m:
+        raise PlaybackError(f"{cell}: ff {what} {expr!r} is not one pin or its negation")
+    return m.group(2), bool(m.group(1)) != bool(m.group(3))
 
-    def released(self) -> Pwl:
-        """RESET_B low at the start (Q cleared in the operating point), released at 0.2 ns."""
-        return Pwl(self.th, False).rise(0.2, AUX_SLEW_NS)
+
+def _edge_word(rising: bool) -> str:
+    return "rising" if rising else "falling"
+
+
+@dataclass(frozen=True)
+class _AsyncPin:
+    pin: str
+    active_high: bool           # asserted at VDD (clear "RESET") or at ground (clear "!RESET_B")
+    value: int                  # IQ while this pin alone is asserted: 0 for the clear, 1 for the preset
+    expr: str                   # as the ff group writes it
+
+    @property
+    def what(self) -> str:
+        return "preset" if self.value else "clear"
+
+
+@dataclass(frozen=True)
+class _FlopRoles:
+    cell: str
+    clock: str
+    rising: bool                # the function's active clock edge
+    clocked_on: str             # as written
+    data: str
+    asyncs: tuple               # _AsyncPin, clear first
+    outputs: tuple              # (pin, inverted): inverted outputs follow the ff group's second variable
+    both: tuple | None          # (IQ, IQ_N) with every asynchronous pin asserted; None: see both_why
+    both_why: str
+    inputs: tuple
+
+    def async_pin(self, pin: str) -> _AsyncPin | None:
+        return next((a for a in self.asyncs if a.pin == pin), None)
+
+    def inverted(self, out: str) -> bool:
+        return dict(self.outputs)[out]
+
+    def level(self, out: str, iq: int) -> int:
+        """The output's level when IQ is `iq`."""
+        return int(bool(iq) != self.inverted(out))
+
+    def both_level(self, out: str) -> int:
+        if self.both is None:
+            raise _NoDeck(self.both_why)
+        return self.both[1] if self.inverted(out) else self.both[0]
+
+    @property
+    def judged(self) -> str:
+        return next(p for p, inv in self.outputs if not inv)
+
+    @property
+    def init(self) -> _AsyncPin:
+        """The pin that sets the first state: asserted from time 0, released at 0.2 ns."""
+        return self.asyncs[0]
+
+    @property
+    def s0(self) -> int:
+        return self.init.value
+
+
+def _flop_roles(cell: _CellInfo) -> _FlopRoles:
+    """The roles of a cell's pins from its written ff group and output functions."""
+    name = cell.name
+    if len(cell.ffs) != 1:
+        raise PlaybackError(f"{name}: {len(cell.ffs)} ff groups; the flip-flop decks read exactly one")
+    ff = cell.ffs[0]
+    if len(ff["args"]) != 2 or not all(ff["args"]):
+        raise PlaybackError(f"{name}: ff group arguments {ff['args']}: two state variables are needed")
+    iq, iqn = ff["args"]
+    clock, neg = _literal(ff["clocked_on"], "clocked_on", name)
+    data, dneg = _literal(ff["next_state"], "next_state", name)
+    if dneg:
+        raise PlaybackError(f"{name}: ff next_state {ff['next_state']!r}: an inverting data input has no deck")
+    asyncs = []
+    for what, value in (("clear", 0), ("preset", 1)):
+        if ff[what] is not None:
+            pin, n = _literal(ff[what], what, name)
+            asyncs.append(_AsyncPin(pin, not n, value, ff[what]))
+    if not asyncs:
+        raise PlaybackError(f"{name}: ff group has neither clear nor preset; the decks set the first state "
+                            f"with one")
+    both, why = None, ""
+    if len(asyncs) == 2:
+        v1, v2 = ff["clear_preset_var1"], ff["clear_preset_var2"]
+        if v1 in _CLEAR_PRESET_VAR and v2 in _CLEAR_PRESET_VAR:
+            both = (_CLEAR_PRESET_VAR[v1], _CLEAR_PRESET_VAR[v2])
+        else:
+            why = (f"{name}: clear_preset_var1 {v1!r}, clear_preset_var2 {v2!r}: the state with clear and "
+                   f"preset both asserted is not H or L")
+    else:
+        why = f"{name}: one asynchronous pin; no state with clear and preset both asserted"
+    outputs = []
+    for p, d in cell.pins.items():
+        if d["direction"] != "output":
+            continue
+        if d["function"] == iq:
+            outputs.append((p, False))
+        elif d["function"] == iqn:
+            outputs.append((p, True))
+        else:
+            raise PlaybackError(f"{name}: output {p} function {d['function']!r} is neither {iq} nor {iqn}")
+    if not any(not inv for _, inv in outputs):
+        raise PlaybackError(f"{name}: no output follows {iq}")
+    inputs = tuple(p for p, d in cell.pins.items() if d["direction"] == "input")
+    known = {clock, data} | {a.pin for a in asyncs}
+    if set(inputs) != known or len(known) != 2 + len(asyncs):
+        raise PlaybackError(f"{name}: inputs {sorted(inputs)} do not match the ff group's pins "
+                            f"{sorted(known)} (clock, data, clear, preset)")
+    return _FlopRoles(name, clock, not neg, ff["clocked_on"], data, tuple(asyncs), tuple(outputs), both, why,
+                      inputs)
+
+
+def _when_levels(when: str | None, inputs) -> dict[str, int]:
+    """Levels (1: VDD) a when condition states: a conjunction (& or *) of input pins or their
+    negations.  Raises _NoDeck for anything else."""
+    if when is None:
+        return {}
+    levels: dict[str, int] = {}
+    for term in re.split(r"[&*]", when):
+        m = _LITERAL.match(term)
+        if not m:
+            raise _NoDeck(f"when {when!r}: {term.strip()!r} is not an input pin or its negation")
+        pin, neg = m.group(2), bool(m.group(1)) != bool(m.group(3))
+        if pin not in inputs:
+            raise _NoDeck(f"when {when!r}: {pin!r} is not an input of the cell")
+        lv = 0 if neg else 1
+        if levels.get(pin, lv) != lv:
+            raise _NoDeck(f"when {when!r}: {pin} is given both levels")
+        levels[pin] = lv
+    return levels
+
+
+def _check_when(when: str | None, roles: _FlopRoles, held: dict[str, int], what: str) -> None:
+    """A when condition must state only levels the deck holds (held: pin -> level) during the tested edges."""
+    for pin, lv in _when_levels(when, roles.inputs).items():
+        if pin not in held:
+            raise _NoDeck(f"when {when!r}: the {what} deck moves {pin}")
+        if held[pin] != lv:
+            raise _NoDeck(f"when {when!r}: the {what} deck holds {pin} at {'VDD' if held[pin] else 'ground'}")
+
+
+class _FlopStim:
+    """Stimulus timelines of a flip-flop from its roles.  rising: the clock edge taken as active (the
+    function's; for an arc whose timing_type names an edge, that edge, so that a label which disagrees
+    with the function is played as written and fails on its runs)."""
+
+    def __init__(self, th: Thresholds, roles: _FlopRoles, rising: bool | None = None):
+        self.th = th
+        self.r = roles
+        self.rising = roles.rising if rising is None else rising
 
     def full(self, slew):
         return max(self.th.full(slew, True), self.th.full(slew, False))
 
-    def q_high_first(self, clk: Pwl):
-        """Clock a 1 in (D must be high from the start): CLK pulses at 0.5 .. 1.0 ns."""
-        clk.rise(0.5, AUX_SLEW_NS).fall(1.0, AUX_SLEW_NS)
+    def wave(self, high) -> Pwl:
+        return Pwl(self.th, bool(high))
+
+    # the clock
+    def clock(self) -> Pwl:
+        """The clock at its inactive level from time 0."""
+        return self.wave(not self.rising)
+
+    def active(self, w: Pwl, t, slew) -> Pwl:
+        return w.edge(t, slew, self.rising)
+
+    def inactive(self, w: Pwl, t, slew) -> Pwl:
+        return w.edge(t, slew, not self.rising)
+
+    def preload(self, clk: Pwl) -> Pwl:
+        """A clock pulse (active edge at 0.5 ns, back at 1.0 ns) that loads D into the flop."""
+        return self.inactive(self.active(clk, 0.5, AUX_SLEW_NS), 1.0, AUX_SLEW_NS)
+
+    # asynchronous pins
+    def asserted(self, a: _AsyncPin) -> Pwl:
+        return self.wave(a.active_high)
+
+    def released(self, a: _AsyncPin) -> Pwl:
+        return self.wave(not a.active_high)
+
+    def assert_(self, a: _AsyncPin, w: Pwl, t, slew) -> Pwl:
+        return w.edge(t, slew, a.active_high)
+
+    def release(self, a: _AsyncPin, w: Pwl, t, slew) -> Pwl:
+        return w.edge(t, slew, not a.active_high)
+
+    def initial(self) -> dict:
+        """{pin: wave}: the first asynchronous pin asserted from 0 and released at 0.2 ns (IQ = its value),
+        every other asynchronous pin released."""
+        out = {a.pin: self.released(a) for a in self.r.asyncs}
+        out[self.r.init.pin] = self.release(self.r.init, self.asserted(self.r.init), 0.2, AUX_SLEW_NS)
+        return out
+
+    def nodes(self, by_pin: dict) -> dict:
+        missing = [p for p in self.r.inputs if p not in by_pin]
+        if missing:
+            raise ValueError(f"no wave for {missing}")
+        return {_node(p): w for p, w in by_pin.items()}
 
     # measurements
-    def ckq(self, t_clk_start, q_rise):
+    def ckq(self, t_from, out: str, out_rises: bool) -> str:
         th = self.th
-        return m_delay(self.n["clk"], True, th.in_rise * th.vdd, self.n["q"], q_rise,
-                       (th.out_rise if q_rise else th.out_fall) * th.vdd, t_clk_start - 0.005)
+        return m_delay(_node(self.r.clock), self.rising, (th.in_rise if self.rising else th.in_fall) * th.vdd,
+                       _node(out), out_rises, (th.out_rise if out_rises else th.out_fall) * th.vdd, t_from - 0.005)
 
 
-def _dff_delay_arc(ctx: _Ctx, dff: _Dff, arc: _Arc, ids: _Ids, entries: list[Entry]):
-    th, n = ctx.th, dff.n
-    if arc.timing_type == "rising_edge":
-        def make_run(ids, slew, load, settle):
-            rid = ids()
-            full = dff.full(slew)
-            rb = dff.released()
-            d = Pwl(th, True)
-            clk = Pwl(th, False)
-            t1 = 2.2 + full                        # D high 2 ns and more before the first edge
-            tf = t1 + full + settle                # clock falls
-            td_fall = tf + full + 0.3              # D falls with the clock low
-            t2 = td_fall + REF_DISTANCE_NS + full  # second rising edge, D low for 2 ns before it
-            tstop = t2 + full + settle
-            clk.rise(t1, slew).fall(tf, slew).rise(t2, slew)
-            d.fall(td_fall, AUX_SLEW_NS)
-            a1, a2 = t1 - full, t2 - full
-            meas = {
-                "pre": m_find(n["q"], a1 - 0.02),
-                "cr": dff.ckq(a1, True),
-                "rt": m_delay(n["q"], True, th.lo_rise * th.vdd, n["q"], True, th.hi_rise * th.vdd, a1),
-                "mid": m_find(n["q"], a2 - 0.02),
-                "cf": dff.ckq(a2, False),
-                "ft": m_delay(n["q"], False, th.hi_fall * th.vdd, n["q"], False, th.lo_fall * th.vdd, a2),
-                "end": m_find(n["q"], tstop - 0.01),
-            }
-            spec = {"pre": [(rid, "pre", False)], "cell_rise": (rid, "cr", "mid", True),
-                    "rise_transition": (rid, "rt", "mid", True), "cell_fall": (rid, "cf", "end", False),
-                    "fall_transition": (rid, "ft", "end", False)}
-            return [Run(rid, dff.waves(clk, d, rb), load, tstop, meas)], spec
-    else:  # clear
-        def make_run(ids, slew, load, settle):
-            rid = ids()
-            full = dff.full(slew)
-            rb = dff.released()
-            d = Pwl(th, True)
-            clk = Pwl(th, False)
-            dff.q_high_first(clk)
-            t1 = 3.0 + full
-            rb.fall(t1, slew)
-            tstop = t1 + full + settle
-            a1 = t1 - full
-            meas = {
-                "pre": m_find(n["q"], a1 - 0.02),
-                "cf": m_delay(n["rb"], False, th.in_fall * th.vdd, n["q"], False, th.out_fall * th.vdd, a1 - 0.005),
-                "ft": m_delay(n["q"], False, th.hi_fall * th.vdd, n["q"], False, th.lo_fall * th.vdd, a1 - 0.005),
-                "end": m_find(n["q"], tstop - 0.01),
-            }
-            spec = {"pre": [(rid, "pre", True)], "cell_fall": (rid, "cf", "end", False),
-                    "fall_transition": (rid, "ft", "end", False)}
-            return [Run(rid, dff.waves(clk, d, rb), load, tstop, meas)], spec
-    return _delay_player(ctx, arc, ids, make_run, entries)
+def _transition(th: Thresholds, node: str, rises: bool, td: float) -> str:
+    if rises:
+        return m_delay(node, True, th.lo_rise * th.vdd, node, True, th.hi_rise * th.vdd, td)
+    return m_delay(node, False, th.hi_fall * th.vdd, node, False, th.lo_fall * th.vdd, td)
 
 
-def _dff_constraint_run(dff: _Dff, rid: str, ttype: str, table: str, x: float, s1: float, s2: float,
-                        pulsed: str | None = None) -> tuple:
-    """One constraint run.  x: the constraint value played (ns, the spec's sign convention); s1, s2:
-    index_1 and index_2 slews; pulsed: for min_pulse_width, the role of the pulsed pin ("clk", "rb").
-    Returns (run, kind, (level of Q before the tested edge, intended final level of Q)); kind is
-    "pushout" (setup, hold, recovery), "stay_low" (removal) or "ends" (pulse widths)."""
-    th, n = dff.th, dff.n
-    load = CONSTRAINT_LOAD_PF
-    rb = dff.released()
-    settle = 2.0
-    if ttype in ("setup_rising", "hold_rising"):
-        sc, sd = s1, s2
-        fc, fd = dff.full(sc), dff.full(sd)
-        clk = Pwl(th, False)
-        if ttype == "setup_rising":
-            capture = table == "rise_constraint"           # D rises before the clock: capture 1
-            d = Pwl(th, not capture)
-            if capture:
-                t0 = 0.5                                   # Q cleared, D low
+def _fail_all(entries: list[Entry], why: str):
+    return [], (lambda vals: [_result(e, detail=why) for e in entries])
+
+
+def _split_tables(entries: list[Entry], allowed) -> tuple[list[Entry], list[dict]]:
+    bad = [_result(e, detail=f"no playback deck for table {e.table} of a {e.timing_type} arc")
+           for e in entries if e.table not in allowed]
+    return [e for e in entries if e.table in allowed], bad
+
+
+def _with(errors: list[dict], plan):
+    runs, ev = plan
+    return runs, (lambda vals: errors + ev(vals))
+
+
+# -- flip-flop: clock-to-output ---------------------------------------------------------------------
+
+
+def _flop_edge_arc(ctx: _Ctx, roles: _FlopRoles, arc: _Arc, ids: _Ids, entries: list[Entry]):
+    """rising_edge / falling_edge of an output.  From the first state (IQ = S0), D = !S0, an active
+    clock edge (IQ -> !S0), the inactive edge, D back to S0, and REF_DISTANCE_NS later a second active
+    edge (IQ -> S0).  Each table is taken from the edge at which the function makes the output move in
+    the table's direction; the output's level before, between and after the edges is checked.  The
+    clock edge played is the one the timing_type names; where the function's clocked_on disagrees, every
+    table fails (the output then does not move, or the levels show it)."""
+    entries, errors = _split_tables(entries, DELAY_TABLE_NAMES)
+    out, th = arc.pin, ctx.th
+    if out not in dict(roles.outputs):
+        return _with(errors, _fail_all(entries, f"{out} is not an output of the ff group's cell"))
+    if arc.related_pin != roles.clock:
+        return _with(errors, _fail_all(entries, f"related_pin {arc.related_pin} is not the ff group's clock "
+                                                f"{roles.clock} (clocked_on {roles.clocked_on!r})"))
+    rising = arc.timing_type == "rising_edge"
+    notes = []
+    if rising != roles.rising:
+        notes.append(f"timing_type {arc.timing_type}: clocked_on {roles.clocked_on!r} captures on the "
+                     f"{_edge_word(roles.rising)} edge of {roles.clock}")
+    if arc.timing_sense != "non_unate":
+        notes.append(f"timing_sense {arc.timing_sense}: one clock edge moves {out} both ways (non_unate)")
+    try:
+        _check_when(arc.when, roles, {a.pin: int(not a.active_high) for a in roles.asyncs}, "clock-to-output")
+    except _NoDeck as ex:
+        return _with(errors, _fail_all(entries, str(ex)))
+    fs = _FlopStim(th, roles, rising)
+    o = _node(out)
+    s0 = roles.s0
+    first = bool(roles.level(out, 1 - s0))          # the output's level after the first edge
+
+    def make_run(ids, slew, load, settle):
+        rid = ids()
+        full = fs.full(slew)
+        waves = fs.initial()
+        d = fs.wave(1 - s0)
+        clk = fs.clock()
+        t1 = 2.2 + full                        # D at !S0 2 ns and more before the first edge
+        tf = t1 + full + settle                # the inactive edge
+        td_move = tf + full + 0.3              # D back to S0 with the clock at its inactive level
+        t2 = td_move + REF_DISTANCE_NS + full  # second active edge
+        tstop = t2 + full + settle
+        fs.inactive(fs.active(clk, t1, slew), tf, slew)
+        fs.active(clk, t2, slew)
+        d.edge(td_move, AUX_SLEW_NS, bool(s0))
+        waves[roles.clock], waves[roles.data] = clk, d
+        a1, a2 = t1 - full, t2 - full
+        meas = {"pre": m_find(o, a1 - 0.02), "d1": fs.ckq(a1, out, first),
+                "t1": _transition(th, o, first, a1), "mid": m_find(o, a2 - 0.02),
+                "d2": fs.ckq(a2, out, not first), "t2": _transition(th, o, not first, a2),
+                "end": m_find(o, tstop - 0.01)}
+        spec = {"pre": [(rid, "pre", not first)]}
+        for rises in (True, False):
+            edge, rail = ("1", "mid") if rises == first else ("2", "end")
+            cell_t, tran_t = ("cell_rise", "rise_transition") if rises else ("cell_fall", "fall_transition")
+            spec[cell_t] = (rid, "d" + edge, rail, rises)
+            spec[tran_t] = (rid, "t" + edge, rail, rises)
+        return [Run(rid, fs.nodes(waves), CONSTRAINT_LOAD_PF, tstop, meas, loads={o: load})], spec
+
+    return _with(errors, _delay_player(ctx, arc, ids, make_run, entries, notes=notes))
+
+
+# -- flip-flop: clear and preset ------------------------------------------------------------------
+
+
+def measured_sense(before: float, after: float, pin_rises: bool, vdd: float) -> str | None:
+    """The timing_sense an input edge shows on an output that was at `before` volts and ends at `after`:
+    positive_unate when the output moves from one rail to the other in the input's direction,
+    negative_unate when against it; None when it does not go from rail to rail (RAIL_FRACTION)."""
+    if _at_rail(before, False, vdd) and _at_rail(after, True, vdd):
+        rises = True
+    elif _at_rail(before, True, vdd) and _at_rail(after, False, vdd):
+        rises = False
+    else:
+        return None
+    return "positive_unate" if rises == pin_rises else "negative_unate"
+
+
+
+def _flop_async_arc(ctx: _Ctx, roles: _FlopRoles, arc: _Arc, ids: _Ids, entries: list[Entry]):
+    """clear / preset of an output from the related asynchronous pin, the clock at its inactive level.
+    Two stimuli follow from the function:
+      assert:  IQ loaded with the opposite of the pin's value by a clock pulse (D at that value), every
+               other asynchronous pin released; the pin is asserted and the output moves to its level
+               for IQ = the pin's value;
+      release: (two asynchronous pins, with H / L states for both asserted) both asserted from time 0,
+               D low; the pin is released while the other stays asserted; where that moves IQ, the
+               output moves from its both-asserted level to its level for the other pin's value.
+    Each table is played with the stimulus that moves the output in the table's direction (where none
+    does, with the assert stimulus, whose output levels then show it).  The direction the output
+    actually moves (its level before and at the end of the run) and the pin's edge give the measured
+    timing_sense, compared with the written one; the written timing_type must be the one the function
+    gives for asserting the pin (preset where the output goes high)."""
+    entries, errors = _split_tables(entries, DELAY_TABLE_NAMES)
+    out, th = arc.pin, ctx.th
+    a = roles.async_pin(arc.related_pin)
+    if out not in dict(roles.outputs) or a is None:
+        return _with(errors, _fail_all(entries, f"{out} is not an output or {arc.related_pin} is not a clear "
+                                                f"or preset pin of the ff group"))
+    fs = _FlopStim(th, roles)
+    o = _node(out)
+    high_on_assert = bool(roles.level(out, a.value))
+    effect = "preset" if high_on_assert else "clear"
+    notes = []
+    if arc.timing_type != effect:
+        notes.append(f"timing_type {arc.timing_type}: asserting {a.pin} ({a.what} {a.expr!r}) drives {out} "
+                     f"{'high' if high_on_assert else 'low'}, a {effect} arc")
+    others = [b for b in roles.asyncs if b.pin != a.pin]
+    release_dir = None
+    release_why = "no other clear or preset pin to hold asserted"
+    if len(others) == 1:
+        try:
+            before = roles.both_level(out)
+            after = roles.level(out, others[0].value)
+            if before != after:
+                release_dir = bool(after)
             else:
-                dff.q_high_first(clk)                      # Q = 1, D high
+                release_why = f"{out} stays {'high' if before else 'low'} with {others[0].pin} asserted"
+        except _NoDeck as ex:
+            release_why = str(ex)
+    by_kind: dict[str, list[str]] = {}
+    for e in entries:
+        rises = e.table in RISE_TABLES
+        kind = "assert" if high_on_assert == rises else ("release" if release_dir == rises else "assert")
+        by_kind.setdefault(kind, []).append(e.table)
+    held = {"assert": {roles.clock: int(not fs.rising), **{b.pin: int(not b.active_high) for b in others},
+                       roles.data: 1 - a.value},
+            "release": {roles.clock: int(not fs.rising), roles.data: 0,
+                        **{b.pin: int(b.active_high) for b in others}}}
+    try:
+        for kind in by_kind:
+            _check_when(arc.when, roles, held[kind], f"{a.what} {kind}")
+    except _NoDeck as ex:
+        return _with(errors, _fail_all(entries, str(ex)))
+    sense_of: dict[str, tuple] = {}
+
+    def make_run(ids, slew, load, settle):
+        runs, spec = [], {"pre": []}
+        full = fs.full(slew)
+        t1 = 3.0 + full
+        a1 = t1 - full
+        tstop = t1 + full + settle
+        for kind, tabs in by_kind.items():
+            rid = ids()
+            if kind == "assert":
+                before = 1 - a.value
+                waves = fs.initial()
+                waves[roles.clock] = fs.preload(fs.clock())
+                waves[roles.data] = fs.wave(before)
+                fs.assert_(a, waves[a.pin], t1, slew)
+                pin_rises = a.active_high
+                o_before = roles.level(out, before)
+            else:
+                b = others[0]
+                waves = {roles.clock: fs.clock(), roles.data: fs.wave(0), b.pin: fs.asserted(b),
+                         a.pin: fs.release(a, fs.asserted(a), t1, slew)}
+                pin_rises = not a.active_high
+                o_before = roles.both_level(out)
+            trig = (th.in_rise if pin_rises else th.in_fall) * th.vdd
+            meas = {"pre": m_find(o, a1 - 0.02), "end": m_find(o, tstop - 0.01)}
+            for rises in sorted({t in RISE_TABLES for t in tabs}):
+                sfx = "r" if rises else "f"
+                meas["d" + sfx] = m_delay(_node(a.pin), pin_rises, trig, o, rises,
+                                          (th.out_rise if rises else th.out_fall) * th.vdd, a1 - 0.005)
+                meas["t" + sfx] = _transition(th, o, rises, a1 - 0.005)
+            for t in tabs:
+                rises = t in RISE_TABLES
+                spec[t] = (rid, ("d" if t.startswith("cell_") else "t") + ("r" if rises else "f"), "end", rises)
+                sense_of[(rid, t)] = (kind, pin_rises)
+            spec["pre"].append((rid, "pre", bool(o_before)))
+            runs.append(Run(rid, fs.nodes(waves), CONSTRAINT_LOAD_PF, tstop, meas, loads={o: load}))
+        return runs, spec
+
+    def post(vals, table, spec, r):
+        rid = spec[table][0]
+        kind, pin_rises = sense_of[(rid, table)]
+        msgs = []
+        want = table in RISE_TABLES
+        if kind == "assert" and high_on_assert != want:
+            rel_txt = release_why if release_dir is None else f"drives {out} {'high' if release_dir else 'low'}"
+            msgs.append(f"{table}: no stimulus of the function moves {out} {'up' if want else 'down'} from "
+                        f"{a.pin} (asserting it drives {out} {'high' if high_on_assert else 'low'}; releasing "
+                        f"it: {rel_txt})")
+        try:
+            v0, v1 = vals(rid, "pre"), vals(rid, "end")
+        except _Missing as ex:
+            return msgs + [str(ex)]
+        measured = measured_sense(v0, v1, pin_rises, th.vdd)
+        if measured is None:
+            return msgs + [f"{out} goes from {v0:.3f} V to {v1:.3f} V as {a.pin} "
+                           f"{'rises' if pin_rises else 'falls'}: no rail-to-rail edge to take the sense from"]
+        r["measured_sense"] = measured
+        r["output_levels"] = {"before": v0, "after": v1}
+        if arc.timing_sense != measured:
+            msgs.append(f"timing_sense {arc.timing_sense}, measured {measured}: {a.pin} "
+                        f"{'rises' if pin_rises else 'falls'} and {out} goes from {v0:.3f} V to {v1:.3f} V")
+        return msgs
+
+    return _with(errors, _delay_player(ctx, arc, ids, make_run, entries, notes=notes, post=post))
+
+
+# -- flip-flop: constraints and pulse widths ------------------------------------------------------
+#
+# Each constraint point is played at the written value + margin (must pass) and - margin (must fail).
+# Criteria (spec [criteria]); the judged output is Q (the first output following IQ):
+#   setup, hold, recovery ("pushout"): Q makes its edge and ends at its rail, with a clock-to-Q at most
+#       (1 + PUSHOUT_FRACTION) times that of a run with the data or asynchronous edge REF_DISTANCE_NS away;
+#   removal ("glitch"): Q stays within RAIL_FRACTION of VDD of the rail the clear or preset holds it at,
+#       over the whole run;
+#   min_pulse_width ("pass_fail"): Q ends at the rail the pulse must (or must not) leave it at.  A
+#       clock pulse must be wide enough whatever D is: it is played loading a 0 and loading a 1 (an
+#       active-level pulse is the active edge and, w later, the inactive one, into a flop holding the
+#       complement; an inactive-level pulse is the inactive edge and, w later, the active one, the clock
+#       resting at its active level before it), and passes where both runs pass;
+#   non_seq_setup / non_seq_hold ("glitch"): both asynchronous pins asserted from time 0 (IQ =
+#       clear_preset_var1), the clock at its inactive level, D low.  non_seq_setup_<edge> of pin P against
+#       related pin R: P is released tau BEFORE R's release (R's release is the named edge); passing: the
+#       flop ends in the state R alone leaves (R, released last, wins).  non_seq_hold_<edge> of P against
+#       R: P is released tau AFTER R; passing: the flop ends in P's state.  Where the passing state is the
+#       one Q held with both asserted, Q must not leave its rail by more than RAIL_FRACTION of VDD at any
+#       time; where Q must move, Q must end at its new rail (within RAIL_FRACTION of VDD).  Table axes:
+#       index_1 the related pin's transition, index_2 the constrained pin's.
+# Slews: index_1 is the related pin's (the clock's for setup, hold, recovery and removal; the pulsed
+# pin's for pulse widths), index_2 the constrained pin's.
+
+
+@dataclass
+class _Exp:
+    """What a constraint arc plays: kind (setup, hold, recovery, removal, mpw_clock, mpw_async,
+    non_seq_setup, non_seq_hold), the stimulus builder and the findings (notes) that fail its entries
+    whatever the runs show."""
+    kind: str
+    ttype: str
+    fs: _FlopStim
+    pin: str
+    related: str
+    levels: dict = field(default_factory=dict)       # mpw_async: the levels the when states
+    notes: list = field(default_factory=list)
+
+    @property
+    def captures(self) -> tuple:
+        """The values a run loads: a clock pulse must be wide enough whatever D is, so its pulse widths
+        are played loading 0 and loading 1; every other constraint one run per side (None)."""
+        return (0, 1) if self.kind == "mpw_clock" else (None,)
+
+    @property
+    def roles(self) -> _FlopRoles:
+        return self.fs.r
+
+
+_EDGE_CONSTRAINT = re.compile(r"^(setup|hold|recovery|removal)_(rising|falling)$")
+_NON_SEQ = re.compile(r"^(non_seq_setup|non_seq_hold)_(rising|falling)$")
+
+
+def _flop_experiment(ctx: _Ctx, roles: _FlopRoles, arc: _Arc) -> _Exp:
+    tt, pin, rel = arc.timing_type, arc.pin, arc.related_pin
+    released = {a.pin: int(not a.active_high) for a in roles.asyncs}
+    if tt == "min_pulse_width":
+        if rel != pin:
+            raise _NoDeck(f"min_pulse_width of {pin} related to {rel}: the pulse-width decks pulse the pin itself")
+        if arc.related_output_pin not in (None, roles.judged):
+            raise _NoDeck(f"related_output_pin {arc.related_output_pin}: the pulse-width decks judge "
+                          f"{roles.judged}, the output following the ff group's first variable")
+        fs = _FlopStim(ctx.th, roles)
+        if pin == roles.clock:
+            _check_when(arc.when, roles, released, "clock pulse-width")
+            return _Exp("mpw_clock", tt, fs, pin, rel)
+        a = roles.async_pin(pin)
+        if a is None:
+            raise _NoDeck(f"min_pulse_width of {pin}, which is neither the clock nor a clear or preset pin")
+        levels = _when_levels(arc.when, roles.inputs)
+        if pin in levels:
+            raise _NoDeck(f"when {arc.when!r} states the level of the pulsed pin {pin}")
+        return _Exp("mpw_async", tt, fs, pin, rel, levels=levels)
+    m = _NON_SEQ.match(tt)
+    if m:
+        kind, edge = m.groups()
+        p, r = roles.async_pin(pin), roles.async_pin(rel)
+        if p is None or r is None or p == r:
+            raise _NoDeck(f"{tt} between {pin} and {rel}: needs two different clear / preset pins")
+        roles.both_level(roles.judged)           # raises _NoDeck without H / L states for both asserted
+        fs = _FlopStim(ctx.th, roles)
+        _check_when(arc.when, roles, {roles.clock: int(not fs.rising), roles.data: 0}, tt)
+        notes = []
+        rel_rises = not r.active_high
+        if edge != _edge_word(rel_rises):
+            notes.append(f"timing_type {tt}: the release of {rel} ({r.what} {r.expr!r}) is its "
+                         f"{_edge_word(rel_rises)} edge")
+        return _Exp(kind, tt, fs, pin, rel, notes=notes)
+    m = _EDGE_CONSTRAINT.match(tt)
+    if not m:
+        raise _NoDeck(f"no playback deck for timing_type {tt} of a flip-flop")
+    kind, edge = m.groups()
+    if rel != roles.clock:
+        raise _NoDeck(f"{tt} related to {rel}, not the ff group's clock {roles.clock}")
+    if kind in ("setup", "hold"):
+        if pin != roles.data:
+            raise _NoDeck(f"{tt} of {pin}, not the ff group's data pin {roles.data}")
+        held = released
+    else:
+        a = roles.async_pin(pin)
+        if a is None:
+            raise _NoDeck(f"{tt} of {pin}, which is not a clear or preset pin of the ff group")
+        held = {b: lv for b, lv in released.items() if b != pin}
+        held[roles.data] = 1 - a.value
+    _check_when(arc.when, roles, held, tt)
+    rising = edge == "rising"
+    notes = []
+    if rising != roles.rising:
+        notes.append(f"timing_type {tt}: clocked_on {roles.clocked_on!r} captures on the "
+                     f"{_edge_word(roles.rising)} edge of {roles.clock}; the runs use the {edge} edge")
+    return _Exp(kind, tt, _FlopStim(ctx.th, roles, rising), pin, rel, notes=notes)
+
+
+def _flop_constraint_run(exp: _Exp, rid: str, table: str, x: float, s1: float, s2: float,
+                         capture: int | None = None) -> tuple:
+    """One constraint run at the value x (ns, the Liberty sign convention); s1, s2: index_1 and index_2
+    slews; capture: for a clock pulse width, the value the pulse loads (None: !S0 for an active-level
+    pulse, S0 for an inactive-level one).  Returns (run, kind, (level of Q before the tested edge,
+    intended level of Q)); kind is "pushout" (setup, hold, recovery), "stay" (removal; non_seq where Q
+    keeps its state) or "ends" (pulse widths; non_seq where Q must move).  Raises ValueError for a table
+    or value it cannot play."""
+    fs, r = exp.fs, exp.roles
+    q = _node(r.judged)
+    load = CONSTRAINT_LOAD_PF
+    settle = 2.0
+    if exp.kind in ("setup", "hold"):
+        if table not in CONSTRAINT_TABLES:
+            raise ValueError(f"no {exp.kind} deck for table {table}")
+        sc, sd = s1, s2
+        fc, fd = fs.full(sc), fs.full(sd)
+        d_rises = table == "rise_constraint"
+        waves = fs.initial()
+        clk = fs.clock()
+        if exp.kind == "setup":                      # D moves to `new` x before the clock: capture new
+            old = 0 if d_rises else 1
+            new = 1 - old
+            d = fs.wave(old)
+            if r.s0 == old:
+                t0 = 0.5
+            else:
+                fs.preload(clk)                      # IQ = old
                 t0 = 1.3
             tc = max(t0 + x + fd, t0 + fc, 2.5) + fc
-            (d.rise if capture else d.fall)(tc - x, sd)
-            clk.rise(tc, sc)
+            d.edge(tc - x, sd, d_rises)
+            fs.active(clk, tc, sc)
             tstop = max(tc, tc - x) + max(fc, fd) + settle
-        else:
-            capture = table == "fall_constraint"           # D falls after the clock: capture 1
-            if capture:
-                d = Pwl(th, False).rise(0.5, AUX_SLEW_NS)  # Q cleared, D high from 0.5 ns
+            pre, want = old, new
+        else:                                        # D moves x after the clock: the flop keeps old D
+            old = 0 if d_rises else 1
+            if r.s0 == 1 - old:                      # IQ = !old from the start
+                d = fs.wave(1 - old).edge(0.5, AUX_SLEW_NS, bool(old))
                 t0 = 0.6
             else:
-                d = Pwl(th, True)
-                dff.q_high_first(clk)                      # Q = 1
-                d.fall(1.5, AUX_SLEW_NS)                   # then D low (captured as 0)
+                d = fs.wave(1 - old)
+                fs.preload(clk)                      # IQ = !old
+                d.edge(1.5, AUX_SLEW_NS, bool(old))  # then D = old (captured)
                 t0 = 1.6
             tc = max(t0 - x + fd, t0 + fc, t0 + REF_DISTANCE_NS) + fc
-            clk.rise(tc, sc)
-            (d.fall if capture else d.rise)(tc + x, sd)
+            fs.active(clk, tc, sc)
+            d.edge(tc + x, sd, d_rises)
             tstop = max(tc, tc + x) + max(fc, fd) + settle
-        meas = {"pre": m_find(n["q"], tc - fc - 0.02), "ckq": dff.ckq(tc - fc, capture),
-                "end": m_find(n["q"], tstop - 0.01)}
-        return Run(rid, dff.waves(clk, d, rb), load, tstop, meas), "pushout", (not capture, capture)
-    if ttype in ("recovery_rising", "removal_rising"):
-        sc, sr = s1, s2
-        fc, fr = dff.full(sc), dff.full(sr)
-        rb = Pwl(th, False)
-        d = Pwl(th, True)
-        clk = Pwl(th, False)
-        if ttype == "recovery_rising":                     # RESET_B rises x before the clock
-            tc = max(0.5 + x + fr, 0.5 + fc, 2.5) + fc
-            rb.rise(tc - x, sr)
-            clk.rise(tc, sc)
-            tstop = max(tc, tc - x) + max(fc, fr) + settle
-            meas = {"pre": m_find(n["q"], min(tc - fc, tc - x - fr) - 0.02), "ckq": dff.ckq(tc - fc, True),
-                    "end": m_find(n["q"], tstop - 0.01)}
-            return Run(rid, dff.waves(clk, d, rb), load, tstop, meas), "pushout", (False, True)
-        tc = max(0.5 - x + fr, 0.5 + fc, 2.5) + fc        # removal: RESET_B rises x after the clock
-        clk.rise(tc, sc)
-        rb.rise(tc + x, sr)
-        tstop = max(tc, tc + x) + max(fc, fr) + settle
-        t0 = min(tc - fc, tc + x - fr)
-        meas = {"pre": m_find(n["q"], t0 - 0.02), "qmax": m_max(n["q"], t0, tstop)}
-        return Run(rid, dff.waves(clk, d, rb), load, tstop, meas), "stay_low", (False, False)
-    if ttype == "min_pulse_width":
-        f = dff.full(s1)
+            pre, want = 1 - old, old
+        waves[r.clock], waves[r.data] = clk, d
+        meas = {"pre": m_find(q, tc - fc - 0.02), "ckq": fs.ckq(tc - fc, r.judged, bool(want)),
+                "end": m_find(q, tstop - 0.01)}
+        return Run(rid, fs.nodes(waves), load, tstop, meas), "pushout", (pre, want)
+    if exp.kind in ("recovery", "removal"):
+        a = r.async_pin(exp.pin)
+        rel_edge_rises = not a.active_high          # the release
+        if table != ("rise_constraint" if rel_edge_rises else "fall_constraint"):
+            raise ValueError(f"{table}: the release of {a.pin} ({a.what} {a.expr!r}) is its "
+                             f"{_edge_word(rel_edge_rises)} edge")
+        sc, sa = s1, s2
+        fc, fa = fs.full(sc), fs.full(sa)
+        waves = {b.pin: fs.released(b) for b in r.asyncs}
+        w = fs.asserted(a)
+        waves[a.pin] = w
+        clk = fs.clock()
+        waves[r.clock], waves[r.data] = clk, fs.wave(1 - a.value)
+        if exp.kind == "recovery":                  # the pin is released x before the clock edge
+            tc = max(0.5 + x + fa, 0.5 + fc, 2.5) + fc
+            fs.release(a, w, tc - x, sa)
+            fs.active(clk, tc, sc)
+            tstop = max(tc, tc - x) + max(fc, fa) + settle
+            meas = {"pre": m_find(q, min(tc - fc, tc - x - fa) - 0.02),
+                    "ckq": fs.ckq(tc - fc, r.judged, not a.value), "end": m_find(q, tstop - 0.01)}
+            return Run(rid, fs.nodes(waves), load, tstop, meas), "pushout", (a.value, 1 - a.value)
+        tc = max(0.5 - x + fa, 0.5 + fc, 2.5) + fc    # removal: the pin is released x after the clock edge
+        fs.active(clk, tc, sc)
+        fs.release(a, w, tc + x, sa)
+        tstop = max(tc, tc + x) + max(fc, fa) + settle
+        t0 = min(tc - fc, tc + x - fa)
+        meas = {"pre": m_find(q, t0 - 0.02),
+                **({"qmin": m_min(q, t0, tstop)} if a.value else {"qmax": m_max(q, t0, tstop)})}
+        return Run(rid, fs.nodes(waves), load, tstop, meas), "stay", (a.value, a.value)
+    if exp.kind in ("mpw_clock", "mpw_async"):
+        f = fs.full(s1)
         if x < f + 0.001:
             raise ValueError(f"pulse width {x:.4f} ns is shorter than the {f:.4f} ns ramp of slew {s1} ns")
-        d = Pwl(th, True)
-        clk = Pwl(th, False)
-        if pulsed not in ("clk", "rb") or (pulsed, table) not in (("clk", "rise_constraint"),
-                                                                 ("clk", "fall_constraint"),
-                                                                 ("rb", "fall_constraint")):
-            raise ValueError(f"no pulse-width deck for {table} of the {pulsed} pin")
-        if pulsed == "clk" and table == "rise_constraint":  # CLK high pulse, D = 1 from cleared Q
-            t1 = 2.0 + f
-            clk.rise(t1, s1).fall(t1 + x, s1)
-            pre, want = False, True
-        elif pulsed == "clk":                              # CLK low pulse after Q = 1, D = 0
-            clk.rise(0.5, AUX_SLEW_NS)
-            d.fall(1.0, AUX_SLEW_NS)
+        if table not in CONSTRAINT_TABLES:
+            raise ValueError(f"no pulse-width deck for table {table}")
+        high_pulse = table == "rise_constraint"
+        waves = fs.initial()
+        clk = fs.clock()
+        s0 = r.s0
+        if exp.kind == "mpw_clock":
+            active_pulse = high_pulse == fs.rising
+            c = capture if capture is not None else ((1 - s0) if active_pulse else s0)
+            if active_pulse:                           # the active edge, then the inactive one: IQ !c -> c
+                if s0 == c:
+                    fs.preload(clk)                    # IQ = !c, then D = c
+                    d = fs.wave(1 - c).edge(1.2, AUX_SLEW_NS, bool(c))
+                else:
+                    d = fs.wave(c)
+                t1 = 2.0 + f
+                fs.inactive(fs.active(clk, t1, s1), t1 + x, s1)
+            else:                                      # the inactive edge, then the active one
+                fs.active(clk, 0.5, AUX_SLEW_NS)       # IQ = !c, the clock at its active level
+                d = fs.wave(1 - c).edge(1.0, AUX_SLEW_NS, bool(c))
+                t1 = 2.5 + f
+                fs.active(fs.inactive(clk, t1, s1), t1 + x, s1)
+            pre, want = 1 - c, c
+            waves[r.clock], waves[r.data] = clk, d
+        else:
+            a = r.async_pin(exp.pin)
+            if high_pulse != a.active_high:
+                raise ValueError(f"a {'high' if high_pulse else 'low'} pulse does not assert {a.pin} "
+                                 f"({a.what} {a.expr!r})")
+            d = fs.wave(1 - a.value)
+            fs.preload(clk)                            # IQ = the opposite of the pin's value
+            lv = exp.levels
+            if r.data in lv and lv[r.data] != 1 - a.value:
+                d.edge(1.2, AUX_SLEW_NS, bool(lv[r.data]))
+            if r.clock in lv and lv[r.clock] != int(not fs.rising):
+                fs.active(clk, 1.5, AUX_SLEW_NS)
+            for b in r.asyncs:
+                if b.pin != a.pin and b.pin in lv and lv[b.pin] == int(b.active_high):
+                    fs.assert_(b, waves[b.pin], 1.5, AUX_SLEW_NS)
             t1 = 2.5 + f
-            clk.fall(t1, s1).rise(t1 + x, s1)
-            pre, want = True, False
-        else:                                              # RESET_B low pulse from Q = 1, CLK low
-            dff.q_high_first(clk)
-            t1 = 2.5 + f
-            rb.fall(t1, s1).rise(t1 + x, s1)
-            pre, want = True, False
+            fs.release(a, fs.assert_(a, waves[a.pin], t1, s1), t1 + x, s1)
+            waves[r.clock], waves[r.data] = clk, d
+            pre, want = 1 - a.value, a.value
         tstop = t1 + x + f + settle
-        meas = {"pre": m_find(n["q"], t1 - f - 0.02), "end": m_find(n["q"], tstop - 0.01)}
-        return Run(rid, dff.waves(clk, d, rb), load, tstop, meas), "ends", (pre, want)
-    raise ValueError(f"no constraint deck for {ttype}")
+        meas = {"pre": m_find(q, t1 - f - 0.02), "end": m_find(q, tstop - 0.01)}
+        return Run(rid, fs.nodes(waves), load, tstop, meas), "ends", (pre, want)
+    if exp.kind in ("non_seq_setup", "non_seq_hold"):
+        p, rr = r.async_pin(exp.pin), r.async_pin(exp.related)
+        p_release_rises = not p.active_high
+        if table != ("rise_constraint" if p_release_rises else "fall_constraint"):
+            raise ValueError(f"{table}: the release of {p.pin} ({p.what} {p.expr!r}) is its "
+                             f"{_edge_word(p_release_rises)} edge")
+        both = r.both_level(r.judged)
+        end = rr.value if exp.kind == "non_seq_setup" else p.value
+        sign = -1.0 if exp.kind == "non_seq_setup" else 1.0
+        fr, fp = fs.full(s1), fs.full(s2)
+        t_r = max(2.5 + fr, 2.5 + fp - sign * x)       # related pin's release; the pin's at t_r + sign * x
+        t_p = t_r + sign * x
+        tstop = max(t_r, t_p) + max(fr, fp) + settle
+        waves = {r.clock: fs.clock(), r.data: fs.wave(0),
+                 rr.pin: fs.release(rr, fs.asserted(rr), t_r, s1),
+                 p.pin: fs.release(p, fs.asserted(p), t_p, s2)}
+        t0 = min(t_r - fr, t_p - fp)
+        meas = {"pre": m_find(q, t0 - 0.02)}
+        if end == both:
+            meas.update({"qmin": m_min(q, t0, tstop)} if end else {"qmax": m_max(q, t0, tstop)})
+            kind = "stay"
+        else:
+            meas["end"] = m_find(q, tstop - 0.01)
+            kind = "ends"
+        return Run(rid, fs.nodes(waves), load, tstop, meas), kind, (both, end)
+    raise ValueError(f"no constraint deck for {exp.ttype}")
 
 
-def _dff_constraint_arc(ctx: _Ctx, dff: _Dff, arc: _Arc, ids: _Ids, entries: list[Entry]):
+def _flop_constraint_arc(ctx: _Ctx, roles: _FlopRoles, arc: _Arc, ids: _Ids, entries: list[Entry]):
     th = ctx.th
+    entries, errors = _split_tables(entries, CONSTRAINT_TABLES)
+    try:
+        exp = _flop_experiment(ctx, roles, arc)
+    except _NoDeck as ex:
+        return _with(errors, _fail_all(entries, str(ex)))
     kind = "pulse_width" if arc.timing_type == "min_pulse_width" else "constraint"
-    runs, jobs, errors = [], [], []
+    judged = roles.judged
+    runs, jobs = [], []
     for e in entries:
         try:
             t = _table(ctx, arc, e.table, kind)
@@ -1142,88 +1733,138 @@ def _dff_constraint_arc(ctx: _Ctx, dff: _Dff, arc: _Arc, ids: _Ids, entries: lis
             s1 = iv["index_1"]
             s2 = iv.get("index_2", s1)
             m = constraint_margin(w)
-            pulsed = {v: k for k, v in dff.roles.items()}.get(arc.pin)
             try:
-                plus = _dff_constraint_run(dff, ids(), arc.timing_type, e.table, w + m, s1, s2, pulsed)
-                minus = _dff_constraint_run(dff, ids(), arc.timing_type, e.table, w - m, s1, s2, pulsed)
+                plus = [_flop_constraint_run(exp, ids(), e.table, w + m, s1, s2, c) for c in exp.captures]
+                minus = [_flop_constraint_run(exp, ids(), e.table, w - m, s1, s2, c) for c in exp.captures]
                 ref = None
-                if plus[1] == "pushout":
-                    ref = _dff_constraint_run(dff, ids(), arc.timing_type, e.table, REF_DISTANCE_NS, s1, s2,
-                                              pulsed)
+                if plus[0][1] == "pushout":
+                    ref = _flop_constraint_run(exp, ids(), e.table, REF_DISTANCE_NS, s1, s2)
             except ValueError as ex:
                 errors.append(_result(e, index=pt, index_values=iv, written=w, tolerance=m,
+                                      written_in_library=raw, library_unit=ctx.units.time_unit,
                                       detail=f"stimulus: {ex}"))
                 continue
-            for r in (plus, minus, ref):
-                if r is not None:
-                    runs.append(r[0])
+            runs += [r[0] for r in plus + minus + ([ref] if ref is not None else [])]
             jobs.append((e, pt, iv, w, raw, m, plus, minus, ref))
-
-    def verdict(vals, run_kind, ref_ckq):
-        run, kind_, (pre, want) = run_kind
-        vdd = th.vdd
-        p = vals(run.rid, "pre")
-        if not _at_rail(p, pre, vdd):
-            raise _Missing(f"run {run.rid}: Q is {p:.3f} V before the tested edge, the stimulus should have "
-                           f"set the {'high' if pre else 'low'} rail")
-        if kind_ == "stay_low":
-            q = vals(run.rid, "qmax")
-            return q < RAIL_FRACTION * vdd, f"Q max {q:.3f} V"
-        end = vals(run.rid, "end")
-        if not _at_rail(end, want, vdd):
-            return False, f"Q ends at {end:.3f} V"
-        if kind_ == "ends":
-            return True, f"Q ends at {end:.3f} V"
-        ckq = vals(run.rid, "ckq") * 1e9
-        lim = (1 + PUSHOUT_FRACTION) * ref_ckq
-        return ckq <= lim, f"clock-to-Q {ckq:.5f} ns (limit {lim:.5f})"
 
     def evaluate(vals):
         res = list(errors)
         for e, pt, iv, w, raw, m, plus, minus, ref in jobs:
-            rids = {"plus": plus[0].rid, "minus": minus[0].rid}
+            rids = {"plus": ",".join(x[0].rid for x in plus), "minus": ",".join(x[0].rid for x in minus)}
             if ref is not None:
                 rids["ref"] = ref[0].rid
+            crit = _CRITERION_TEXT[plus[0][1]].format(q=judged, pct=RAIL_FRACTION * 100)
+            if len(exp.captures) > 1:
+                crit += " loading " + " and ".join(str(c) for c in exp.captures)
             r = _result(e, index=pt, index_values=iv, written=w, tolerance=m, margin=m, runs=rids,
-                        written_in_library=raw, library_unit=ctx.units.time_unit,
-                        criterion=("pushout" if plus[1] == "pushout" else
-                                   "Q stays low" if plus[1] == "stay_low" else "Q ends at the intended value"))
-            try:
-                ref_ckq = None
-                if ref is not None:
-                    ok_ref, txt = verdict(vals, ref, math.inf)
-                    if not ok_ref:
-                        raise _Missing(f"reference run ({REF_DISTANCE_NS} ns away) fails: {txt}")
-                    ref_ckq = vals(ref[0].rid, "ckq") * 1e9
-                    r["reference_clock_to_q"] = ref_ckq
-                p_ok, p_txt = verdict(vals, plus, ref_ckq)
-                m_ok, m_txt = verdict(vals, minus, ref_ckq)
-                r["pass_at_plus"], r["pass_at_minus"] = p_ok, m_ok
-                r["measured"] = {"plus": "pass" if p_ok else "fail", "minus": "pass" if m_ok else "fail"}
-                r["ok"] = p_ok and not m_ok
-                msgs = []
-                if not p_ok:
-                    msgs.append(f"fails at written + margin ({w + m:.5f} ns): {p_txt}")
-                if m_ok:
-                    msgs.append(f"passes at written - margin ({w - m:.5f} ns): {m_txt}")
-                r["detail"] = "; ".join(msgs) or f"passes at +{m:.4f} ns ({p_txt}), fails at -{m:.4f} ns ({m_txt})"
-            except _Missing as ex:
-                r["ok"] = False
-                r["detail"] = str(ex)
+                        written_in_library=raw, library_unit=ctx.units.time_unit, criterion=crit)
+            msgs = []
+            ref_ckq, ref_txt = None, ""
+            if ref is not None:
+                try:
+                    ok_ref, txt = judge_constraint_run(vals, ref, math.inf, th.vdd, judged)
+                    if ok_ref:
+                        ref_ckq = vals(ref[0].rid, "ckq") * 1e9
+                        r["reference_clock_to_q"] = ref_ckq
+                    else:
+                        ref_txt = f"reference run ({REF_DISTANCE_NS} ns away) fails: {txt}"
+                except _Missing as ex:
+                    ref_txt = f"reference run ({REF_DISTANCE_NS} ns away): {ex}"
+                if ref_txt:
+                    msgs.append(ref_txt)
+            verdicts = {}
+            for side, run_kinds in (("plus", plus), ("minus", minus)):
+                # one run per loaded value (clock pulse widths load 0 and 1): the side passes where every
+                # run passes, fails where one fails, and has no verdict where one cannot be judged
+                got = []
+                for c, run_kind in zip(exp.captures, run_kinds):
+                    try:
+                        ok_, txt = judge_constraint_run(vals, run_kind, ref_ckq, th.vdd, judged, ref_txt)
+                    except _Missing as ex:
+                        ok_, txt = None, str(ex)
+                    got.append((ok_, txt if c is None else f"loading {c}: {txt}"))
+                oks = [g[0] for g in got]
+                verdicts[side] = (None if None in oks else all(oks), "; ".join(g[1] for g in got))
+            (p_ok, p_txt), (m_ok, m_txt) = verdicts["plus"], verdicts["minus"]
+            r["pass_at_plus"], r["pass_at_minus"] = p_ok, m_ok
+            r["measured"] = {k: ("pass" if v[0] else "fail") if v[0] is not None else "no verdict"
+                             for k, v in verdicts.items()}
+            r["values"] = {"plus": p_txt, "minus": m_txt}
+            if p_ok is None:
+                msgs.insert(0, f"no verdict at written + margin ({w + m:.5f} ns): {p_txt}")
+            elif not p_ok:
+                msgs.insert(0, f"fails at written + margin ({w + m:.5f} ns): {p_txt}")
+            if m_ok is None:
+                msgs.append(f"no verdict at written - margin ({w - m:.5f} ns): {m_txt}")
+            elif m_ok:
+                msgs.append(f"passes at written - margin ({w - m:.5f} ns): {m_txt}")
+            msgs += exp.notes
+            r["ok"] = p_ok is True and m_ok is False and not exp.notes
+            if r["ok"]:
+                r["detail"] = f"passes at +{m:.4f} ns ({p_txt}), fails at -{m:.4f} ns ({m_txt})"
+            else:
+                r["detail"] = "; ".join(msgs) if msgs else "fails"
+                if p_ok is True and m_ok is False:
+                    r["detail"] = (f"passes at +{m:.4f} ns ({p_txt}), fails at -{m:.4f} ns ({m_txt}); "
+                                   + r["detail"])
             res.append(r)
         return res
 
     return runs, evaluate
 
 
+_CRITERION_TEXT = {"pushout": "pushout", "stay": "{q} stays within {pct:g} % of VDD of its rail",
+                   "ends": "{q} ends at the intended value"}
+
+
+def judge_constraint_run(vals, run_kind, ref_ckq, vdd: float, q: str = "Q", ref_txt: str = "") -> tuple:
+    """(passes, text) of one constraint run by its criterion: "pushout" - Q ends at the intended rail and
+    its clock-to-Q is at most (1 + PUSHOUT_FRACTION) * ref_ckq; "stay" - Q stays within RAIL_FRACTION of
+    VDD of the intended rail (its max, or its min, over the run); "ends" - Q ends within RAIL_FRACTION of
+    VDD of the intended rail.  Raises _Missing when the run cannot be judged: a value missing, Q not at
+    the rail the stimulus sets before the tested edge, or (pushout, Q at the intended rail) no reference
+    clock-to-Q."""
+    run, kind_, (pre, want) = run_kind
+    p = vals(run.rid, "pre")
+    if not _at_rail(p, pre, vdd):
+        raise _Missing(f"run {run.rid}: {q} is {p:.3f} V before the tested edge, the stimulus should have "
+                       f"set the {'high' if pre else 'low'} rail")
+    if kind_ == "stay":
+        if want:
+            v = vals(run.rid, "qmin")
+            return v > (1 - RAIL_FRACTION) * vdd, f"{q} min {v:.3f} V"
+        v = vals(run.rid, "qmax")
+        return v < RAIL_FRACTION * vdd, f"{q} max {v:.3f} V"
+    end = vals(run.rid, "end")
+    if not _at_rail(end, want, vdd):
+        return False, f"{q} ends at {end:.3f} V"
+    if kind_ == "ends":
+        return True, f"{q} ends at {end:.3f} V"
+    ckq = vals(run.rid, "ckq") * 1e9
+    if ref_ckq is None:
+        raise _Missing(f"run {run.rid}: clock-to-Q {ckq:.5f} ns, no reference to judge it against"
+                       + (f" ({ref_txt})" if ref_txt else ""))
+    lim = (1 + PUSHOUT_FRACTION) * ref_ckq
+    return ckq <= lim, f"clock-to-Q {ckq:.5f} ns (limit {lim:.5f})"
+
+
+def _flop_cap_states(roles: _FlopRoles) -> dict:
+    """Levels held on the other inputs while each input's capacitance is measured: the clock at its
+    inactive level, D low, every asynchronous pin released."""
+    base = {roles.clock: int(not roles.rising), roles.data: 0}
+    base.update({a.pin: int(not a.active_high) for a in roles.asyncs})
+    return {p: {k: v for k, v in base.items() if k != p} for p in roles.inputs}
+
+
 # -- pin capacitance -------------------------------------------------------------------------------
 
 
-def _cap_player(ctx: _Ctx, cell: _CellInfo, ids: _Ids, states: dict, out: str, entries: list[Entry]):
+def _cap_player(ctx: _Ctx, cell: _CellInfo, ids: _Ids, states: dict, entries: list[Entry]):
     """One run per pin: the pin rises, then CAP_SETTLE_NS later falls, with slew CAP_SLEW_NS, the
-    other inputs held at `states`.  The charge its source delivers from the start to the end of each
-    ramp (ngspice meas integ of the source current), over VDD, is the rise / fall capacitance; the
-    written 'capacitance' is compared with the mean of the two."""
+    other inputs held at `states`, every output loaded with CAP_LOAD_PF.  The charge its source
+    delivers from the start to the end of each ramp (ngspice meas integ of the source current), over
+    VDD, is the rise / fall capacitance; the written 'capacitance' is compared with the mean of the
+    two."""
     th = ctx.th
     runs, jobs = [], []
     by_pin: dict[str, list[Entry]] = {}
@@ -1291,7 +1932,9 @@ def _thresholds(header, lib_units: LibUnits) -> Thresholds:
 
 
 def _plan_cell(ctx: _Ctx, cell: _CellInfo, ids: _Ids):
-    """Runs and evaluators for every entry of one cell; entries without a player fail."""
+    """Runs and evaluators for every entry of one cell; entries without a player fail.  A cell with an
+    ff group is played as a flip-flop whose pin roles come from that group (_flop_roles); any other
+    cell as a combinational cell with one output."""
     plans = []          # (runs, evaluate)
     unplayed = []
     caps = [e for e in cell.entries if e.timing_type is None and e.table in CAP_ATTRS]
@@ -1300,34 +1943,29 @@ def _plan_cell(ctx: _Ctx, cell: _CellInfo, ids: _Ids):
     outputs = [p for p, d in cell.pins.items() if d["direction"] == "output"]
     inputs = [p for p, d in cell.pins.items() if d["direction"] == "input"]
 
-    if cell.name in DFF_CELLS:
-        roles = DFF_CELLS[cell.name]
-        missing = [p for p in roles.values() if p not in cell.pins]
-        if missing:
-            raise PlaybackError(f"{cell.name}: pins {missing} missing")
-        dff = _Dff(ctx, roles)
+    def arc_entries(arc):
+        return [e for e in cell.entries if e.timing_type == arc.timing_type and e.pin == arc.pin
+                and e.related_pin == arc.related_pin and e.when == arc.when]
+
+    if cell.ffs:
+        roles = _flop_roles(cell)
         for arc in cell.arcs:
-            es = [e for e in cell.entries if e.timing_type == arc.timing_type and e.pin == arc.pin
-                  and e.related_pin == arc.related_pin and e.when == arc.when]
-            known = [e for e in es if _norm_when(e.when) in
-                     DFF_ENTRY_TYPES.get((e.pin, e.related_pin, e.timing_type, e.table), ())]
-            unplayed += [(e, "no playback deck for this entry type of the flip-flop") for e in es if e not in known]
-            if not known:
-                continue
-            if arc.timing_type in ("rising_edge", "clear"):
-                plans.append(_dff_delay_arc(ctx, dff, arc, ids, known))
+            es = arc_entries(arc)
+            if arc.timing_type in FLOP_EDGE_TYPES:
+                plans.append(_flop_edge_arc(ctx, roles, arc, ids, es))
+            elif arc.timing_type in FLOP_ASYNC_TYPES:
+                plans.append(_flop_async_arc(ctx, roles, arc, ids, es))
             else:
-                plans.append(_dff_constraint_arc(ctx, dff, arc, ids, known))
+                plans.append(_flop_constraint_arc(ctx, roles, arc, ids, es))
         if caps:
-            plans.append(_cap_player(ctx, cell, ids, DFF_CAP_STATES, roles["q"], caps))
-        out = roles["q"]
+            plans.append(_cap_player(ctx, cell, ids, _flop_cap_states(roles), caps))
+        outputs = [p for p, _ in roles.outputs]
     else:
         if len(outputs) != 1:
             raise PlaybackError(f"{cell.name}: playback handles one output, found {outputs}")
         out = outputs[0]
         for arc in cell.arcs:
-            es = [e for e in cell.entries if e.timing_type == arc.timing_type and e.pin == arc.pin
-                  and e.related_pin == arc.related_pin and e.when == arc.when]
+            es = arc_entries(arc)
             if arc.timing_type != "combinational" or arc.pin != out or arc.related_pin not in inputs:
                 unplayed += [(e, "no playback deck for this timing type") for e in es]
                 continue
@@ -1342,12 +1980,8 @@ def _plan_cell(ctx: _Ctx, cell: _CellInfo, ids: _Ids):
                                  else {q: 1 for q in others_})
                 except ValueError:
                     states[p] = {q: 1 for q in others_}
-            plans.append(_cap_player(ctx, cell, ids, states, out, caps))
-    return plans, unplayed, inputs, out
-
-
-def _norm_when(when: str | None) -> str | None:
-    return None if when is None else "".join(when.split())
+            plans.append(_cap_player(ctx, cell, ids, states, caps))
+    return plans, unplayed, inputs, outputs
 
 
 def _selected(entry: Entry, only) -> bool:
@@ -1408,7 +2042,7 @@ def playback(lib_path, netlists: dict, workdir, points=None, *, only=None) -> li
             results += [_result(e, detail=f"no extracted netlist given for {cell.name}") for e in cell.entries]
             continue
         try:
-            plans, unplayed, inputs, out = _plan_cell(ctx, cell, ids)
+            plans, unplayed, inputs, outs = _plan_cell(ctx, cell, ids)
         except PlaybackError as ex:
             results += [_result(e, detail=str(ex)) for e in cell.entries]
             continue
@@ -1423,7 +2057,7 @@ def playback(lib_path, netlists: dict, workdir, points=None, *, only=None) -> li
         for k in range(n_decks):
             chunk = runs[k::n_decks]
             if chunk:
-                decks.append(Deck(f"{cell.name}_{k}", cell.name, Path(netlists[cell.name]), inputs, out, chunk))
+                decks.append(Deck(f"{cell.name}_{k}", cell.name, Path(netlists[cell.name]), inputs, outs, chunk))
 
     workdir.mkdir(parents=True, exist_ok=True)
     # longest decks first so the two workers finish together

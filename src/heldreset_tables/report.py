@@ -14,7 +14,8 @@ from pathlib import Path
 from . import kitgate
 
 ROOT = Path(__file__).resolve().parent.parent.parent
-TIME_CLASSES = ("delay", "transition", "setup", "hold", "recovery", "removal", "pulse width", "clear")
+TIME_CLASSES = ("delay", "transition", "setup", "hold", "recovery", "removal", "pulse width", "clear", "preset",
+                "non_seq setup", "non_seq hold")
 
 
 def _pct(x):
@@ -42,45 +43,105 @@ def direction_sentence(up: float, down: float, n_up: int, n_down: int, run: str)
 
 
 def constraint_figure(lib, kit_lib, cell, folder: Path, run: str) -> Path | None:
-    """Setup, hold, recovery and removal of one flop against the kit's values: one panel per table,
-    x the constrained pin's slew, one line per clock slew (ours solid, the kit's dashed), in ns."""
+    """Every two-index constraint table of one flop (setup, hold, recovery, removal, non_seq) against the
+    kit's values: one panel per table, x the constrained pin's slew, one line per related pin's slew (ours
+    solid, the kit's dashed), in ns."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    from .kit import kit_table_si, read_written_table_si
+    from .kit import TableNotFound, kit_cell_info, kit_table_si, read_written_table_si
 
-    panels = [("D", "setup_rising", "rise_constraint"), ("D", "setup_rising", "fall_constraint"),
-              ("D", "hold_rising", "rise_constraint"), ("D", "hold_rising", "fall_constraint"),
-              ("RESET_B", "recovery_rising", "rise_constraint"), ("RESET_B", "removal_rising", "rise_constraint")]
     got = []
-    for pin, ttype, tname in panels:
-        try:
-            ours = read_written_table_si(lib, cell, pin, "CLK", ttype, tname)
-            kit = kit_table_si(kit_lib, cell, pin, "CLK", ttype, tname)
-        except KeyError:
-            continue
-        got.append((pin, ttype, tname, ours, kit))
+    for p in kit_cell_info(lib, cell).pins.values():
+        for t in p.timings:
+            if not t.timing_type.startswith(("setup_", "hold_", "recovery_", "removal_", "non_seq_")):
+                continue
+            for tname in t.tables:
+                try:
+                    ours = read_written_table_si(lib, cell, p.name, t.related_pin, t.timing_type, tname)
+                    kit = kit_table_si(kit_lib, cell, p.name, t.related_pin, t.timing_type, tname)
+                except (KeyError, TableNotFound):
+                    continue
+                if ours.index_2 is not None:
+                    got.append((p.name, t.related_pin, t.timing_type, tname, ours, kit))
     if not got:
         return None
-    fig, axes = plt.subplots(2, 3, figsize=(11, 6), dpi=90)
-    for ax, (pin, ttype, tname, ours, kit) in zip(axes.flat, got):
+    cols = 3
+    rows = -(-len(got) // cols)
+    fig, axes = plt.subplots(rows, cols, figsize=(11, 3 * rows), dpi=90, squeeze=False)
+    for ax in axes.flat[len(got):]:
+        ax.set_visible(False)
+    for ax, (pin, rel, ttype, tname, ours, kit) in zip(axes.flat, got):
         for i, s1 in enumerate(ours.index_1):
             line, = ax.plot([x * 1e9 for x in ours.index_2], ours.values[i] * 1e9, "-o", ms=3,
-                            label=f"CLK {s1 * 1e9:g} ns")
+                            label=f"{s1 * 1e9:g} ns")
             ax.plot([x * 1e9 for x in kit.index_2], kit.values[i] * 1e9, "--", color=line.get_color())
-        ax.set_title(f"{pin} {ttype} {tname.split('_')[0]}", fontsize=9)
+        ax.set_title(f"{pin} {ttype} {tname.split('_')[0]} (against {rel})", fontsize=9)
         ax.set_xlabel(f"{pin} slew [ns]", fontsize=8)
         ax.set_ylabel("ns", fontsize=8)
         ax.grid(alpha=0.3)
-    axes.flat[0].legend(fontsize=7, title="ours solid, kit dashed", title_fontsize=7)
+    axes.flat[0].legend(fontsize=7, title="related pin's slew\n(ours solid, kit dashed)", title_fontsize=7)
     fig.suptitle(f"{cell}: constraints against the kit's values ({run})", fontsize=10)
     fig.tight_layout()
     folder.mkdir(parents=True, exist_ok=True)
-    p = folder / "constraints_vs_kit.png"
+    p = folder / f"constraints_vs_kit_{cell.split('__')[-1]}.png"
     fig.savefig(p)
     plt.close(fig)
     return p
+
+
+def non_seq_lines(lib, spec, run: str) -> list[str]:
+    """non_seq_setup of a pin against the other and non_seq_hold of the other against it describe one event
+    with the axes swapped: the largest difference between each table and its partner transposed."""
+    import numpy as np
+
+    from .kit import kit_cell_info, read_written_table_si
+    out = []
+    for c in spec.cells:
+        if c.kind != "flop":
+            continue
+        groups = {(p.name, t.related_pin, t.timing_type) for p in kit_cell_info(lib, c.name).pins.values()
+                  for t in p.timings if t.timing_type.startswith("non_seq_")}
+        for pin, rel, ttype in sorted(groups):
+            if not ttype.startswith("non_seq_setup_"):
+                continue
+            partner = (rel, pin, ttype.replace("setup", "hold"))
+            if partner not in groups:
+                continue
+            a = read_written_table_si(lib, c.name, pin, rel, ttype, "rise_constraint").values
+            b = read_written_table_si(lib, c.name, *partner, "rise_constraint").values
+            d = float(np.max(np.abs(a - b.T)))
+            out.append(f"- {c.name}: {ttype} of {pin} against {rel} and {partner[2]} of {rel} against {pin}, "
+                       f"transposed: largest difference {d * 1e12:.3f} ps.")
+    if not out:
+        return []
+    return ([f"Non-sequential tables against their partners (run {run}; one event, two tables, each from its "
+             "own searches):", ""] + out + [""])
+
+
+def choice_lines(summary) -> list[str]:
+    """The report's section on the experiments' choices: each measured both ways at one point."""
+    rows = summary.get("choices")
+    if rows is None:
+        raise ValueError("summary has no choices: the run did not measure how much the answers move with them")
+    lines = ["## How much the answers move with the choices", "",
+             f"Each choice measured both ways at one point (run {summary['run']}; constraints by plain bisection "
+             "to the same resolution). The library takes the written one.", "",
+             "| choice | point | written | other | other - written |", "|---|---|---|---|---|"]
+    for r in rows:
+        w, o = r["written_s"], r["other_s"]
+        if r["error"] or w is None or o is None:
+            lines.append(f"| {r['choice']} | {r['item']} | {_ps(w)} | {_ps(o)} | failed: {r['error']} |")
+        else:
+            lines.append(f"| {r['choice']} | {r['item']} | {_ps(w)} | {_ps(o)} | {(o - w) * 1e12:+.1f} ps |")
+    if not rows:
+        lines.append("| (no cell of this run has a choice to check) | | | | |")
+    return lines + [""]
+
+
+def _ps(x) -> str:
+    return "none" if x is None else f"{x * 1e12:.1f} ps"
 
 
 def _criteria_lines(spec, summary) -> list[str]:
@@ -97,16 +158,40 @@ def _criteria_lines(spec, summary) -> list[str]:
         lines.append(f"  Reason (from the spec): {spec.pushout_reason}")
     if c["removal"] == "glitch":
         lines += [f"- Removal: glitch: the clock edge may move Q at most {_pct(spec.glitch_fraction)} of VDD off "
-                  "ground, over the whole run.", f"  Reason (from the spec): {spec.glitch_reason}"]
+                  "the rail the clear or preset holds it at (ground, or VDD for a preset), over the whole run.",
+                  f"  Reason (from the spec): {spec.glitch_reason}"]
     else:
-        lines.append("- Removal: pass-fail: Q ends within 10 % of VDD of ground.")
+        lines.append("- Removal: pass-fail: Q ends within 10 % of VDD of the rail the clear or preset holds it at.")
+    ns = c.get("non_seq")
+    if ns:
+        lines += ["- Non-sequential setup and hold (non_seq_setup_rising, non_seq_hold_rising) between the clear and "
+                  "the preset of a flop that has both: both asserted from time 0 (the flop then holds "
+                  "clear_preset_var1), the clock at its inactive level and D low; the constrained pin is released "
+                  "tau before (setup) or after (hold) the related pin's release.  Setup passes when the flop ends "
+                  "in the state the related pin alone leaves (the later release wins), hold when it ends in the "
+                  "constrained pin's state; the value is the smallest passing tau.  So non_seq_setup of RESET_B "
+                  "against SET_B and non_seq_hold of SET_B against RESET_B are one event (RESET_B released before "
+                  "SET_B, the flop ends set) with the axes swapped; each table comes from its own searches, and "
+                  "the report compares them below.  "
+                  + (f"Criterion glitch: where that state is the one Q held with both asserted, Q may move at most "
+                     f"{_pct(spec.glitch_fraction)} of VDD off its rail over the whole run (the reason given for "
+                     "removal); where Q must move, it must end within 10 % of VDD of its new rail."
+                     if ns == "glitch" else "Criterion pass-fail: Q ends within 10 % of VDD of the rail of that state.")]
     lines += [f"- Constraint runs load Q with {spec.constraint_load * 1e12:.4g} pF. Reason (from the spec): "
               f"{spec.constraint_load_reason}",
               f"- Minimum pulse width: pass-fail (Q ends at the intended rail). The search brackets from "
               f"slew / {spec.rail_fraction:g}, the narrowest pulse that reaches both rails; where that pulse "
               "already passes, it is the value written (rail-limited points, listed below and not judged "
-              "against the kit). The RESET_B pulse is given while CLK is low and the arc says so with "
-              "`when : \"!CLK\"`.",
+              "against the kit). A clock pulse must be wide enough whatever D is: each point is searched loading "
+              "a 0 and loading a 1, and the larger width is written. An asynchronous pulse is given with the "
+              "clock at its inactive level (low for a rising-edge clock, high for CLK_N) and every other "
+              "asynchronous pin released, and the arc says so with `when` (dfrtp_1 `\"!CLK\"`, dfrtn_1 "
+              "`\"CLK_N\"`, dfbbp_1 `\"!CLK&SET_B\"` and `\"!CLK&RESET_B\"`).",
+              "- Experiments follow from each cell's function in the kit Liberty (its ff group and pins: the "
+              "clock's active edge, the pins that clear and preset it and their levels, the output that follows "
+              "IQ and the one that follows IQ_N), one procedure per timing type (src/heldreset_tables/flop.py). "
+              "Constraint runs judge Q (the output that follows IQ); delay runs sweep the measured output's load "
+              "and load the other output, if any, with the constraint-run load.",
               "- `violation_delay_degrade_pct` is written only on the arcs judged by pushout, equal to the "
               "fraction used.",
               "- Settle times are measured: each run checks that the output stayed within 1 % of VDD of its rail "
@@ -330,7 +415,7 @@ def render_report(spec, summary: dict, lib_path: Path, ungated_path: Path | None
     rail = [tuple(x) for x in summary.get("rail_limited_points", [])]
     df = kitgate.compare_library(lib_path, spec.kit_liberty, [c for c in summary["cells"]
                                                               if c not in summary.get("cells_left_out", [])],
-                                 rail_limited=rail)
+                                 rail_limited=rail, absent_tables_ok=True)     # tables the gate left out
     v = kitgate.judge(df, spec.kit_median_bound, spec.kit_class_bounds)
     summary["kit_classes"] = {c: {"median_rel_err": round(float(r["median"]), 5),
                                   "max_rel_err": round(float(r["max"]), 5), "points": int(r["points"]),
@@ -391,10 +476,15 @@ def render_report(spec, summary: dict, lib_path: Path, ungated_path: Path | None
         lines += [direction_sentence(float(up.median()), float(down.median()), len(up), len(down), run), ""]
     ung = summary.get("ungated_liberty")
     if ung:
-        fig = constraint_figure(ungated_path or ROOT / ung, spec.kit_liberty, summary["cells"][0], figures, run)
-        if fig:
+        figs = [constraint_figure(ungated_path or ROOT / ung, spec.kit_liberty, c.name, figures, run)
+                for c in spec.cells if c.kind == "flop"]
+        figs = [f for f in figs if f]
+        if figs:
             lines += [f"Constraints against the kit, every measured table (from `{ung}`): "
-                      f"[{fig.stem}]({spec.corner}/{fig.name})", ""]
+                      + ", ".join(f"[{f.stem}]({spec.corner}/{f.name})" for f in figs), ""]
+    if ung:
+        lines += non_seq_lines(ungated_path or ROOT / ung, spec, run)
+    lines += choice_lines(summary)
     lines += stress_lines(summary, spec)
     lines += driver_lines(spec, summary)
     lines += study_lines(spec, summary)

@@ -59,7 +59,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, field
 
-from . import dff
+from . import flop
 from .bisect import _NoClearX, _failed, _mid_offsets, _out_offsets, _place
 from .measure import MeasureError, NotSettled, check_settled
 from .sim import RunFailure
@@ -91,7 +91,7 @@ class Tables:
         """((plan, cell, arc, table), i, j): the criterion study runs several plans of one cell at once, each
         with its own tables."""
         cell, a, tmpl, i1, i2, i, j, tname = job.meta
-        return (getattr(job, "group", 0), cell, a.key, tname), i, (j if i2 else 0)
+        return (getattr(job, "group", 0), cell, a.key, tname, getattr(job, "variant", "")), i, (j if i2 else 0)
 
     def add(self, job):
         t, i, j = self.key(job)
@@ -105,10 +105,10 @@ class Tables:
     def partner(self, job):
         """The same grid point of the arc's other table (fall_constraint for rise_constraint's first point
         waits on nothing; rise_constraint's first point is the seed of fall_constraint's), or None."""
-        (grp, cell, akey, tname), i, j = self.key(job)
+        (grp, cell, akey, tname, var), i, j = self.key(job)
         if tname != "fall_constraint":
             return None
-        k = ((grp, cell, akey, "rise_constraint"), i, j)
+        k = ((grp, cell, akey, "rise_constraint", var), i, j)
         return k if k in self.members else None
 
     def ready(self, job) -> bool:
@@ -158,7 +158,7 @@ def _judge_run(job, s, x, w, what, vdd):
     ok = s.judge(m)
     if ok:
         try:
-            check_settled(w["time"], w["v(q)"], vdd, job.con.end_high, job.con.tstop,
+            check_settled(w["time"], w[f"v({flop.node(job.con.judged)})"], vdd, job.con.end_high, job.con.tstop,
                           "Q at the end of a passing run")
         except NotSettled:
             raise _Restart() from None
@@ -193,10 +193,10 @@ def point_search(job, tables: Tables, resolution: float, max_iterations: int, vd
         except _Restart:
             rounds += 1
             n = job.con.search.transients
-            if rounds > dff.SETTLE_ROUNDS:
+            if rounds > flop.SETTLE_ROUNDS:
                 job.error = f"{job.label}: a passing run is not settled after {rounds - 1} longer runs"
                 break
-            job.settle *= dff.SETTLE_GROWTH
+            job.settle *= flop.SETTLE_GROWTH
             job.con = job.factory(job.settle)
             job.con.search.transients = n
             job.settle_runs = getattr(job, "settle_runs", 0) + 1
@@ -243,7 +243,7 @@ def _search_once(job, tables, res, max_it, vdd, h0, factor, times):
             raise _Fail(_failed(s, "bracket end hi", x, w))
         try:
             m = s.measure(w)
-            check_settled(w["time"], w["v(q)"], vdd, job.con.end_high, job.con.tstop,
+            check_settled(w["time"], w[f"v({flop.node(job.con.judged)})"], vdd, job.con.end_high, job.con.tstop,
                           "Q at the end of the reference run")
         except NotSettled:
             raise _Restart() from None

@@ -19,18 +19,17 @@ from pathlib import Path
 
 from .units import UnitError, parse_quantity
 
-# Cells this project knows how to characterise, with the arcs each may ask for.
-SUPPORTED = {
-    "sky130_fd_sc_hd__dfrtp_1": ("dff_rn", {"clock_to_q", "clear", "setup", "hold", "recovery", "removal",
-                                            "mpw_clk_high", "mpw_clk_low", "mpw_reset_low", "capacitance"}),
-    "sky130_fd_sc_hd__buf_1": ("comb", {"combinational", "capacitance"}),
-    "sky130_fd_sc_hd__inv_1": ("comb", {"combinational", "capacitance"}),
-    "sky130_fd_sc_hd__nand2_1": ("comb", {"combinational", "capacitance"}),
-}
-# Criteria each constraint may be judged by (dff.py states what each means).
+# Cell kinds and the arcs each may ask for.  A flop is any kit cell whose ff group flop.roles can read (its
+# experiments follow from that function); a combinational cell needs its side-input levels in
+# characterize.COMB, so only the cells of COMB_CELLS are known.
+FLOP_ARCS = ("clock_to_q", "clear", "preset", "setup", "hold", "recovery", "removal", "min_pulse_width",
+             "non_seq_setup", "non_seq_hold", "capacitance")
+KINDS = {"flop": set(FLOP_ARCS), "comb": {"combinational", "capacitance"}}
+COMB_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1")
+# Criteria each constraint may be judged by (flop.py states what each means).
 CRITERIA = {"setup": ("pushout", "pass_fail"), "hold": ("pushout", "pass_fail"),
             "recovery": ("pushout", "pass_fail"), "removal": ("glitch", "pass_fail"),
-            "min_pulse_width": ("pass_fail",)}
+            "min_pulse_width": ("pass_fail",), "non_seq": ("glitch", "pass_fail")}
 STUDY_LOADS = ("smallest", "mid")
 TOOLS = ("ngspice", "magic", "netgen", "sta", "yosys")
 # [search]: the constraint search's settings, parsed and checked here and kept on the Spec (search_method,
@@ -52,7 +51,7 @@ SCHEMA = {
     "search": tuple(SEARCH_DEFAULTS),
     "constraint_runs": ("output_load", "output_load_reason"),
     "criteria": tuple(CRITERIA) + ("pushout_fraction", "pushout_reason", "glitch_fraction", "glitch_reason"),
-    "criterion_study": ("fractions", "loads"),
+    "criterion_study": ("fractions", "loads", "cells"),
     "grids": ("delay", "constraint", "pulse_width", "override"),
     "pulse_width": ("rail_fraction",),
     "limits": ("max_transition",),
@@ -121,7 +120,7 @@ class Spec:
     sta: dict[str, float]
     timed_path: dict
     cells: list[CellSpec] = field(default_factory=list)
-    study: dict = field(default_factory=dict)       # [criterion_study]: fractions, loads
+    study: dict = field(default_factory=dict)       # [criterion_study]: fractions, loads, cells
     stress_parameters: bool = True                  # [layout] extracted MOSFETs carry sa, sb, sd
     search_method: str = "itp"                      # [search] method: "itp" or "bisection"
     search_compare: str = "bisection"               # [search] compare: "bisection" or "none"
@@ -398,7 +397,8 @@ def _read(raw: dict, path: Path, env, check_kit: bool) -> Spec:
         loads = _get(raw, "criterion_study.loads")
         if not isinstance(loads, list) or not loads or any(x not in STUDY_LOADS for x in loads):
             raise SpecError(f"criterion_study.loads: {loads!r} must be a list of {', '.join(STUDY_LOADS)}")
-        study = {"fractions": [float(x) for x in fr], "loads": list(loads)}
+        study = {"fractions": [float(x) for x in fr], "loads": list(loads),
+                 "cells": raw["criterion_study"].get("cells")}
 
     resolution = _q(raw, "bisection.resolution", "s", 0.0)
     max_it = _count(_get(raw, "bisection.max_iterations"), "bisection.max_iterations", 1)
@@ -478,21 +478,36 @@ def _read(raw: dict, path: Path, env, check_kit: bool) -> Spec:
             if k not in c:
                 raise _Missing(f"cell[{i}].{k}", f"cell[{i}]", f"cell[{i}].{k}: missing")
         name = c["name"]
-        if not isinstance(name, str) or name not in SUPPORTED:
-            raise SpecError(f"cell[{i}].name: unknown cell {name!r}; known: {', '.join(sorted(SUPPORTED))}")
+        if not isinstance(name, str) or not re.fullmatch(rf"{re.escape(str(library))}__[A-Za-z0-9_]+", name):
+            raise SpecError(f"cell[{i}].name: {name!r} is not a cell name of {library} (<library>__<cell>)")
         if name in seen:
             raise SpecError(f"cell[{i}].name: {name} given twice")
         seen.add(name)
-        kind, allowed = SUPPORTED[name]
-        if c["kind"] != kind:
-            raise SpecError(f"cell[{i}].kind: {c['kind']!r}; {name} is of kind {kind!r}")
+        kind = c["kind"]
+        if not isinstance(kind, str) or kind not in KINDS:
+            raise SpecError(f"cell[{i}].kind: {kind!r} is not one of {', '.join(KINDS)}")
+        if kind == "comb" and name not in COMB_CELLS:
+            raise SpecError(f"cell[{i}].name: unknown cell {name!r} of kind comb; known: {', '.join(COMB_CELLS)}")
         arcs = c["arcs"]
         if not isinstance(arcs, list) or not arcs or not all(isinstance(a, str) for a in arcs):
             raise SpecError(f"cell[{i}].arcs: {arcs!r} must be a list of arc names")
-        bad = [a for a in arcs if a not in allowed]
+        bad = [a for a in arcs if a not in KINDS[kind]]
         if bad:
-            raise SpecError(f"cell[{i}].arcs: unknown arc {bad[0]!r} for {name}")
+            raise SpecError(f"cell[{i}].arcs: unknown arc {bad[0]!r} for kind {kind}; known: "
+                            f"{', '.join(sorted(KINDS[kind]))}")
+        if "capacitance" not in arcs:
+            raise SpecError(f"cell[{i}].arcs: {name} lacks capacitance: a Liberty cell needs every input pin's "
+                            "capacitance")
         cells.append(CellSpec(name, kind, list(arcs)))
+
+    if study:
+        flops = [c.name for c in cells if c.kind == "flop"]
+        sc = study["cells"]
+        if sc is None:
+            sc = flops
+        elif not isinstance(sc, list) or not sc or any(x not in flops for x in sc):
+            raise SpecError(f"criterion_study.cells: {sc!r} must be a list of the spec's flop cells")
+        study["cells"] = list(sc)
 
     spec = Spec(
         path=path, raw=raw, pdk_root=pdk_root, pdk=pdk, library=library, corner=corner, models=models,
@@ -515,7 +530,30 @@ def _read(raw: dict, path: Path, env, check_kit: bool) -> Spec:
             raise SpecError(f"kit.corner: no kit Liberty {spec.kit_liberty.name} for corner {corner!r}")
         if not models.is_file():
             raise SpecError(f"kit.models: {models} not found")
-        for c in cells:
+        for i, c in enumerate(cells):
+            _check_kit_cell(spec, i, c)
             if not spec.mag(c.name).is_file():
                 raise SpecError(f"cell: no layout {c.name}.mag in the kit")
     return spec
+
+
+def _check_kit_cell(spec, i: int, c) -> None:
+    """The kit Liberty holds the cell; a flop's function derives its experiments and carries every arc
+    kind asked for."""
+    from . import flop
+    from .kit import LibertyReadError, TableNotFound, cell_names, kit_cell_info
+    try:
+        if c.name not in cell_names(spec.kit_liberty):
+            raise SpecError(f"cell[{i}].name: unknown cell {c.name!r}: not in the kit Liberty "
+                            f"{spec.kit_liberty.name}")
+        if c.kind != "flop":
+            return
+        info = kit_cell_info(spec.kit_liberty, c.name)
+        have = {a.arc for a in flop.arcdefs(info)} | {"capacitance"}
+    except flop.NotBuilt as e:
+        raise SpecError(f"cell[{i}].kind: flop: {e}") from None
+    except (LibertyReadError, TableNotFound) as e:
+        raise SpecError(f"cell[{i}].name: {e}") from None
+    missing = [a for a in c.arcs if a not in have]
+    if missing:
+        raise SpecError(f"cell[{i}].arcs: {c.name} carries no {missing[0]} arc in the kit Liberty")

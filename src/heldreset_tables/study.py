@@ -26,12 +26,18 @@ from .spec import CellSpec
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 CLASSES = ("setup", "hold", "recovery", "removal")
-FLOP_KINDS = ("dff_rn",)
+FLOP_KINDS = ("flop",)
 
 
 def loads_of(spec, cell: str) -> dict:
-    """{"smallest": F, "mid": F}: entries of the flop's own Q load index (clock-to-Q cell_rise)."""
-    t = kit_table_si(spec.kit_liberty, cell, "Q", "CLK", "rising_edge", "cell_rise")
+    """{"smallest": F, "mid": F}: entries of the load index of the flop's clock-to-Q on its judged output
+    (the first that follows IQ), cell_rise."""
+    from . import flop
+    from .kit import kit_cell_info
+    info = kit_cell_info(spec.kit_liberty, cell)
+    r = flop.roles(info)
+    a = next(a for a in flop.arcdefs(info, r) if a.arc == "clock_to_q" and a.pin == r.judged)
+    t = kit_table_si(spec.kit_liberty, cell, a.pin, a.related_pin, a.timing_type, "cell_rise")
     idx = list(t.index_2)
     return {"smallest": idx[0], "mid": idx[len(idx) // 2]}
 
@@ -61,7 +67,7 @@ def is_library_row(spec, row: dict, load: float) -> bool:
 
 def plans(spec) -> list[tuple]:
     """[(row, load name, load F, spec variant)] for every row at every load, flops only."""
-    flops = [c for c in spec.cells if c.kind in FLOP_KINDS]
+    flops = [c for c in spec.cells if c.kind in FLOP_KINDS and c.name in spec.study.get("cells", [c.name])]
     if not flops:
         raise ValueError("criterion study: the spec has no flop")
     out = []
@@ -117,7 +123,7 @@ def main_study(spec, build: Path | None = None, workers: int | None = None, out:
         raise ValueError("criterion study: the spec has no [criterion_study]")
     t0 = time.time()
     build = Path(build or ROOT / "build" / spec.corner)
-    flops = [c.name for c in spec.cells if c.kind in FLOP_KINDS]
+    flops = [c.name for c in spec.cells if c.kind in FLOP_KINDS and c.name in spec.study.get("cells", [c.name])]
     nets = extract_all(flops, spec.pdk_root, build / "layout", pdk=spec.pdk, library=spec.library,
                        stress=spec.stress_parameters)
     name = "study-" + run_name(spec)

@@ -76,7 +76,8 @@ def rows(manifest: Path = MANIFEST, root: Path = ROOT, summaries: dict | None = 
         for c in s["cell_classes"]:
             if not c["met"]:
                 out.append((f"cell {c['cell']} class {c['cls']} ({s['corner']})",
-                            f"misses the kit gate: {_judged(c)} (run {s['run']}){_study_note(study, c['cls'])}"))
+                            f"misses the kit gate: {_judged(c)} (run {s['run']})"
+                            f"{_study_note(study, c['cls'], c['cell'])}"))
         for miss in s["misses"]:
             out.append((f"arc {miss['item']} ({s['corner']})",
                         f"left out of the library: {miss['reason']} (run {s['run']})"))
@@ -139,16 +140,25 @@ def _study(path: Path):
         raise UnmetError(f"{path}: cannot read the criterion study: {e}") from None
 
 
-def _study_note(study, cls: str) -> str:
-    """The criterion study's medians for a class, every row, beside a miss of that class."""
+def _study_cells(study) -> list[str]:
+    """The cells the study measured (the first word of each value's key)."""
+    return sorted({k.split()[0] for r in study.get("rows", []) for k in r.get("values_s", {})})
+
+
+def _study_note(study, cls: str, cell: str | None = None) -> str:
+    """The criterion study's medians for a class, every row, beside a miss of that class (of a cell the study
+    measured, where the miss is a cell's); the note names the study's cells."""
     if not study or cls not in study.get("classes", []):
+        return ""
+    cells = _study_cells(study)
+    if cell is not None and cell not in cells:
         return ""
     parts = []
     for r in study["rows"]:
         v = r["classes"].get(cls)
         if v and v.get("points"):
             parts.append(f"{r['criterion']} at {r['load_name']} load {v['median_rel_err'] * 100:.1f} %")
-    return f"; criterion study (run {study['run']}): " + ", ".join(parts) if parts else ""
+    return (f"; criterion study (run {study['run']}, on {', '.join(cells)}): " + ", ".join(parts)) if parts else ""
 
 
 def render(rs: list[tuple[str, str]]) -> str:

@@ -6,9 +6,21 @@ pin capacitance), characterised with ngspice 45 on netlists that Magic extracts 
 layouts (with each transistor's stress parameters sa, sb, sd from its own diffusion geometry), and
 checked with OpenSTA, Yosys, independent ngspice playback and the kit's own tables.
 
-Built so far: `sky130_fd_sc_hd__dfrtp_1` with `buf_1`, `inv_1` and `nand2_1` (a mapped counter needs
-them) at the kit's `tt_025C_1v80` corner.  What is not built or not met is listed, row by row, in
-[UNMET.md](UNMET.md).
+Built so far: the flops `sky130_fd_sc_hd__dfrtp_1` (rising clock, clear), `dfrtn_1` (falling clock
+CLK_N, clear), `dfstp_4` (preset, drive 4) and `dfbbp_1` (clear and preset, outputs Q and Q_N), with
+`buf_1`, `inv_1` and `nand2_1` (a mapped counter needs them), at the kit's `tt_025C_1v80` corner.  Not
+built: `dlrtp_2` (a latch) and `sdfrtp_2` (a scan flop), the other corners.  What is not built or not met
+is listed, row by row, in [UNMET.md](UNMET.md).
+
+Every flop is characterised from its own function in the kit Liberty: its ff group (`clocked_on` and its
+edge, `next_state`, `clear`, `preset`, `clear_preset_var1`, `clear_preset_var2`) and which output follows
+IQ and which IQ_N give every stimulus and measurement, and its timing groups (each checked against that
+function) give the arcs, one procedure per timing type (`src/heldreset_tables/flop.py`).  Another cell of a
+kind already handled is a `[[cell]]` entry of kind `"flop"` in the spec, naming the arc kinds to measure
+(`clock_to_q`, `clear`, `preset`, `setup`, `hold`, `recovery`, `removal`, `min_pulse_width`,
+`non_seq_setup`, `non_seq_hold`, `capacitance`); a cell whose function this code cannot derive (no ff
+group, a scan multiplexer as next_state, a kit timing group that contradicts the function) is refused by
+`check-spec` with its name and the reason.
 
 ## Two commands on a fresh machine
 
@@ -76,10 +88,16 @@ never over the committed library.
    first guess (1 ns + 20 ns per pF of load) is kept only where the output is measured settled (within
    1 % of VDD of its rail for 100 ps) before each measured edge and at the end; otherwise the run is made
    again with the time doubled, at most three times, and then its point fails.
-6. Measures, on the kit's grids: clock-to-Q, RESET_B to Q (clear), setup and hold of D, recovery and
-   removal of RESET_B (to 0.2 ps under the spec's criteria: a 10 % clock-to-Q pushout for setup, hold and
-   recovery, a 10 %-of-VDD glitch bound for removal), pulse widths of CLK high and low and of RESET_B low
-   (given while CLK is low, `when : "!CLK"`), pin capacitances, and the combinational arcs of buf_1,
+6. Measures, on the kit's grids, every timing group the kit cell carries: clock-to-Q of each output on
+   the clock's active edge (`rising_edge`, `falling_edge`), clear and preset to each output (with the
+   senses and tables the kit carries; dfbbp_1's preset of Q also falls when SET_B is released while
+   RESET_B is held low, and that table is measured so), setup and hold of D, recovery and removal of each
+   asynchronous pin against the active edge (to 0.2 ps under the spec's criteria: a 10 % clock-to-Q
+   pushout for setup, hold and recovery, a 10 %-of-VDD glitch bound for removal), non_seq_setup and
+   non_seq_hold between clear and preset (dfbbp_1; the report states what each measures), pulse widths of
+   the clock high and low (each searched loading a 0 and a 1, the larger written) and of each
+   asynchronous pin (given with the clock at its inactive level and every other asynchronous pin released,
+   and the arc says so with `when`), pin capacitances of every input, and the combinational arcs of buf_1,
    inv_1 and nand2_1.  The constraint search is the spec's `[search] method`: `itp` (`search.py`) starts
    each point's bracket from the values its neighbouring grid points found, checks both ends and widens
    it by a fixed factor a fixed number of times where it does not hold, and steps on a continuous score
@@ -109,14 +127,16 @@ written, or that the values are unchanged, and the totals); on stderr, when stde
 transients] 120/301 (40 %), 23 s elapsed, ETA 34 s`, then the constraint points of each search) and a
 line per batch of transients.
 
-How long it takes: the default run committed here, run tt_025C_1v80-20261217T181414Z-76dd3489, went from an
-empty cache on 8 cores (8 ngspice workers) in 243 s: extraction and LVS of the four cells; 314 delay, clear,
-combinational and pin-capacitance transients (13 of them made again for settling); the constraint search on
-dfrtp_1's 63 constraint points (521 transients, 8.27 a point); plain bisection beside it (884 transients,
-15.33 a point); 1719 transients in all (and 145 runs read back from the run's own cache, decks it had made
-earlier), in 10 kept ngspice sessions, of whose CPU time 4.2 % was loading the models.  The main job was
-not timed on fewer cores; CI runs it once more from an empty cache (tests/test_regenerate.py) and prints
-its own total time.
+How long it takes: the default run committed here, run tt_025C_1v80-20261217T204104Z-91ad95af, went from an
+empty cache on 8 cores with 6 ngspice workers (the other cores ran this issue's playback and sign-off
+development at the same time) in 1499 s: extraction and LVS of the seven cells; 899 delay, clear, preset,
+combinational and pin-capacitance runs (41 of them made again for settling); the interpolating search on the
+four flops' 333 constraint searches (a clock pulse width's point is searched twice, loading a 0 and a 1;
+2862 transients, 8.59 a search); plain bisection beside it (4472 transients, 14.86 a search); the choices'
+checks; 8390 transients in all (and 927 runs read back from the run's own cache, decks it had made earlier),
+in 31 kept ngspice sessions, of whose CPU time 2.4 % was loading the models.  The main job was not timed on
+fewer cores.  CI runs a fixed sample of it from an empty cache (tests/test_regenerate.py) and prints its own
+total time.
 
 ## Tests (the sign-off)
 
@@ -132,13 +152,22 @@ ngspice behind; progress lines; the Dask backend on a two-worker LocalCluster ag
 Magic extraction, stress-parameter geometry checked against hand-computed cases, and Netgen LVS with
 planted mismatches, property errors and widths just past the tolerance; a fixed sample of points at the
 kit's ss_100C_1v60 corner; the kit header and unit trap, through the writer with a header in ps and fF;
-the Liberty writer read back; OpenSTA and Yosys reading the library; the 4-bit counter mapped to four
-dfrtp_1; the recovery slack against the project's own bilinear interpolation; the kit gate per class and
+the Liberty writer read back; OpenSTA and Yosys reading the library, `report_lib_cell` listing exactly
+each cell's expected arcs (derived from the kit cell's own groups by the sign-off's own rules); four small
+designs in `tests/cases` mapped by Yosys onto the written library alone (a 4-bit counter to four dfrtp_1,
+one clocked on the falling edge to four dfrtn_1, one with an asynchronous set to four dfstp_4, a register
+with set and reset to four dfbbp_1; no unmapped cell); each timed by OpenSTA, every recovery and removal
+slack equal to the project's own bilinear interpolation of the written table to 1e-4 ns (on libs/ungated
+where the gate left a table or a path's cell out: those are UNMET.md rows); the kit gate per class and
 per (cell, class), through the main job's own path, just past its limit on both sides; independent
 playback with ngspice `.meas`; the reference document's section 7 timed path (Cell characterisation
 data, section 7) against one transistor-level deck; planted faults (patches under `tests/faults/`
-applied to a copy of the project); a fresh run of the whole characterisation from an empty cache that
-must reproduce the committed libraries; a fixed sample of the criterion study re-bisected afresh and the
+applied to a copy of the project); a fresh run from an empty cache of a fixed sample of cells and arcs
+(`tests/cases/ci_sample.toml`: dfrtp_1 and the combinational cells whole; dfrtn_1's clock-to-Q and
+recovery, dfstp_4's preset and removal, dfbbp_1's clock-to-Q of Q and Q_N and non_seq_setup, each flop's
+pin capacitances; the interpolating search alone, `[search] compare = "none"`) whose every table must equal
+the committed one (a fresh run of every cell and arc is the main job's, longer than CI
+may take); the flops' roles, arcs and stimuli read from their kit cells (`tests/test_flop.py`); a fixed sample of the criterion study re-bisected afresh and the
 driver experiment run again, each against its committed summary.
 
 ## Layout
@@ -150,6 +179,7 @@ driver experiment run again, each against its committed summary.
   report, unmet.
 - `templates/`: SPICE deck templates.  `tcl/`: OpenSTA scripts.  `scripts/`: Yosys scripts.
   `bench/`: the search benchmark.
-- `spec/tt.toml`: the default spec; `spec/ss.toml`: the ss_100C_1v60 sample CI runs.  `libs/`: the
+- `spec/tt.toml`: the default spec; `spec/ss.toml`: the ss_100C_1v60 sample CI runs;
+  `tests/cases/ci_sample.toml`: the fixed sample of cells and arcs CI characterises afresh.  `libs/`: the
   written library (a small sample).  `reports/`: the run report and the studies' summaries.
   `tests/cases/`: inputs this project writes; `tests/faults/`: planted faults.
