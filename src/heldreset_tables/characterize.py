@@ -41,12 +41,6 @@ from .stress import subckt_lines
 ArcDef = flop.ArcDef
 
 
-def flop_arcdefs(spec, cell: str) -> list[ArcDef]:
-    """The kit cell's timing groups that the spec asks for, each checked against the cell's function."""
-    info = kit_cell_info(spec.kit_liberty, cell)
-    return [a for a in flop.arcdefs(info) if a.arc in spec.cell(cell).arcs]
-
-
 # Combinational cells: output pin, inputs, and the level each side input is held at.
 COMB = {
     "sky130_fd_sc_hd__buf_1": ("X", {"A": {}}, "a vgnd vgnd vpwr vpwr y"),

@@ -13,7 +13,7 @@ from __future__ import annotations
 
 from . import flop
 from .bisect import run_searches
-from .characterize import flop_context, grid_of, run_jobs, thresholds, Job
+from .characterize import Job, flop_context, grid_of, run_jobs, thresholds
 from .kit import read_header
 
 
@@ -26,7 +26,7 @@ def run(spec, netlists: dict, sim) -> list[dict]:
     header = read_header(spec.kit_liberty)
     th = thresholds(header)
     span = 1.0 / (th["slew_upper"] - th["slew_lower"])
-    searches, jobs = [], []
+    checks, jobs = [], []           # checks: (choice, point, "search" or "delay", [written, other])
     for cs in spec.cells:
         if cs.kind != "flop":
             continue
@@ -38,14 +38,15 @@ def run(spec, netlists: dict, sim) -> list[dict]:
                 item = f"{cs.name} min_pulse_width {a.pin} fall_constraint at {_pt(i1[0])}"
                 pair = [flop.mpw_search(cx, a.pin, "fall_constraint", i1[0], f"{item} ({how})", spec.rail_fraction,
                                         clock_active=act).search for how, act in (("written", False), ("other", True))]
-                searches.append(("clock level under an asynchronous pulse: inactive (written) / active", item, pair))
+                checks.append(("clock level under an asynchronous pulse: inactive (written) / active", item,
+                               "search", pair))
             if a.arc == "non_seq_setup" and a.arc in cs.arcs:
                 _, i1, i2 = grid_of(spec, cs.name, a)
                 item = f"{cs.name} non_seq_setup {a.pin}/{a.related_pin} at ({_pt(i1[1])}, {_pt(i2[1])})"
                 pair = [flop.non_seq_search(cx, "non_seq_setup", a.pin, a.related_pin, i1[1], i2[1],
                                             f"{item} ({how})", spec.criteria["non_seq"], d_high=dh).search
                         for how, dh in (("written", False), ("other", True))]
-                searches.append(("D during non_seq runs: low (written) / high", item, pair))
+                checks.append(("D during non_seq runs: low (written) / high", item, "search", pair))
             if a.arc == "clock_to_q" and len(r.outputs) > 1 and "clock_to_q" in cs.arcs:
                 _, i1, i2 = grid_of(spec, cs.name, a)
                 other = next(o for o, _ in r.outputs if o != a.pin)
@@ -62,17 +63,17 @@ def run(spec, netlists: dict, sim) -> list[dict]:
                                     (lambda w, tm, cx=cx: flop.measure_clk_to_q(cx, w, tm)),
                                     flop.settle_guess(i2[j]), f"{item} ({how})"))
                     pair.append(len(jobs) - 1)
-                searches.append((f"load on the other output ({other}) in delay runs: "
-                                 f"{spec.constraint_load * 1e12:g} pF (written) / {big * 1e12:g} pF, its index's "
-                                 "largest", item, ("jobs", pair)))
-    allsearch = [s for _, _, p in searches if p[0] != "jobs" for s in p]
-    if allsearch:
-        run_searches(sim, allsearch, spec.resolution, spec.max_iterations, "choices")
+                checks.append((f"load on the other output ({other}) in delay runs: "
+                               f"{spec.constraint_load * 1e12:g} pF (written) / {big * 1e12:g} pF, its index's "
+                               "largest", item, "delay", pair))
+    searches = [s for _, _, how, pair in checks if how == "search" for s in pair]
+    if searches:
+        run_searches(sim, searches, spec.resolution, spec.max_iterations, "choices")
     jres = run_jobs(sim, jobs, "choices") if jobs else []
     rows = []
-    for choice, item, pair in searches:
-        if pair[0] == "jobs":
-            vals = [jres[k] for k in pair[1]]
+    for choice, item, how, pair in checks:
+        if how == "delay":
+            vals = [jres[k] for k in pair]
             errs = [v for v in vals if isinstance(v, str)]
             got = [None if isinstance(v, str) else v["cell_rise"] for v in vals]
         else:

@@ -1,8 +1,8 @@
 # heldreset-tables
 
 Liberty for the asynchronous constraints (recovery, removal, minimum pulse width) of
-sky130_fd_sc_hd flip-flops and the arcs a timer needs around them (clock-to-Q, clear, setup, hold,
-pin capacitance), characterised with ngspice 45 on netlists that Magic extracts from the kit's
+sky130_fd_sc_hd flip-flops and the arcs a timer needs around them (clock-to-Q, clear and preset, setup,
+hold, non-sequential setup and hold between clear and preset, pin capacitance), characterised with ngspice 45 on netlists that Magic extracts from the kit's
 layouts (with each transistor's stress parameters sa, sb, sd from its own diffusion geometry), and
 checked with OpenSTA, Yosys, independent ngspice playback and the kit's own tables.
 
@@ -166,20 +166,22 @@ applied to a copy of the project); a fresh run from an empty cache of a fixed sa
 (`tests/cases/ci_sample.toml`: dfrtp_1 and the combinational cells whole; dfrtn_1's clock-to-Q and
 recovery, dfstp_4's preset and removal, dfbbp_1's clock-to-Q of Q and Q_N and non_seq_setup, each flop's
 pin capacitances; the interpolating search alone, `[search] compare = "none"`) whose every table must equal
-the committed one (a fresh run of every cell and arc is the main job's, longer than CI
-may take); the flops' roles, arcs and stimuli read from their kit cells (`tests/test_flop.py`); a fixed sample of the criterion study re-bisected afresh and the
-driver experiment run again, each against its committed summary.
+the committed one (a fresh run of every cell and arc is the main job's, longer than CI may take); the
+flops' roles, arcs and stimuli read from their kit cells (`tests/test_flop.py`); a fixed sample of the
+criterion study re-bisected afresh and the driver experiment run again, each against its committed
+summary.
 
 ## Layout
 
 - `src/heldreset_tables/`: spec, units, kit reader, layout (Magic, Netgen) and stress (sa, sb, sd),
   sim (decks, kept sessions, retries), cache, procs (ngspice children), progress, dask_backend, rawfile,
-  measure, dff and comb experiments, bisect and search (the constraint searches), characterize, outputs,
+  measure, flop and comb experiments (flop: every flop's experiments from its function), bisect and
+  search (the constraint searches), characterize, choices (the choices' effect, for the report), outputs,
   kitgate, liberty writer, interp, signoff (OpenSTA, Yosys), playback, timedpath, driver, study,
   report, unmet.
 - `templates/`: SPICE deck templates.  `tcl/`: OpenSTA scripts.  `scripts/`: Yosys scripts.
   `bench/`: the search benchmark.
 - `spec/tt.toml`: the default spec; `spec/ss.toml`: the ss_100C_1v60 sample CI runs;
   `tests/cases/ci_sample.toml`: the fixed sample of cells and arcs CI characterises afresh.  `libs/`: the
-  written library (a small sample).  `reports/`: the run report and the studies' summaries.
+  written library.  `reports/`: the run report and the studies' summaries.
   `tests/cases/`: inputs this project writes; `tests/faults/`: planted faults.
