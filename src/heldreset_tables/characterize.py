@@ -34,7 +34,7 @@ from .measure import MeasureError, NotSettled, check_settled
 from .model import Cell, Pin, Table, TimingArc
 from .progress import Progress
 from .sim import Circuit, RunFailure
-from .stress import subckt_lines
+from .stress import subckt_pins
 
 
 # The timing groups of a flop come from its kit cell (flop.arcdefs); ArcDef is shared with the comb cells.
@@ -331,34 +331,21 @@ def characterise_many(plans: list, sim, compare: str | None = None, progress: bo
     return outs
 
 
-def subckt_ports(netlist, cell: str) -> list[str]:
-    """The port names of ``.subckt cell`` in a SPICE file, in order (continuation lines joined)."""
-    lines = subckt_lines(Path(netlist), cell)
-    if lines is None:
-        raise ValueError(f"{netlist}: no subckt {cell}")
-    words = lines[0].split()[2:]
-    for ln in lines[1:]:
-        if not ln.startswith("+"):
-            break
-        words += ln[1:].split()
-    return [w for w in words if "=" not in w]
-
-
 def flop_context(spec, cell: str, net, th: dict, span: float):
-    """(kit cell, flop.Ctx on templates/flop.sp, ports, sources) of one flop: its roles from the kit cell's
-    function, one PWL source per input and one load per output."""
+    """(kit cell, flop.Ctx on templates/flop.sp, pin-capacitance circuit on templates/pincap.sp) of one flop:
+    its roles from the kit cell's function, one PWL source per input and, on the flop deck, one load per
+    output; the ports in the order of the netlist's own .subckt line."""
     info = kit_cell_info(spec.kit_liberty, cell)
     r = flop.roles(info)
-    ports = " ".join(flop.node(p) for p in subckt_ports(net, cell))
+    ports = " ".join(flop.node(p) for p in subckt_pins(Path(net).read_text(), cell))
     sources = "\n".join(f"V{flop.node(p)} {flop.node(p)} 0 pwl(0 0 1 0)" for p in r.inputs)
+    alter = tuple(f"@v{flop.node(p)}[pwl]" for p in r.inputs)
     circ = circuit(spec, "flop.sp", cell, net, ports=ports, sources=sources,
                    loads="\n".join(f"C{flop.node(o)} {flop.node(o)} 0 1f" for o, _ in r.outputs),
-                   roles=describe_roles(r),
-                   alterable=tuple(f"@v{flop.node(p)}[pwl]" for p in r.inputs)
-                   + tuple(f"c{flop.node(o)}" for o, _ in r.outputs))
+                   roles=describe_roles(r), alterable=alter + tuple(f"c{flop.node(o)}" for o, _ in r.outputs))
     cx = flop.Ctx(circ, r, spec.vdd, span, th, spec.tstep, spec.tmax, spec.constraint_load,
                   pushout=spec.pushout_fraction, glitch=spec.glitch_fraction)
-    return info, cx, ports, sources
+    return info, cx, circuit(spec, "pincap.sp", cell, net, ports=ports, sources=sources, alterable=alter)
 
 
 def describe_roles(r: flop.Roles) -> str:
@@ -431,7 +418,7 @@ def plan(spec, netlists: dict, only_arcs: dict | None = None, points=None) -> tu
             continue
         cell, net = cs.name, netlists[cs.name]
         if cs.kind == "flop":
-            info, cx, ports, sources = flop_context(spec, cell, net, th, span)
+            info, cx, circ_c = flop_context(spec, cell, net, th, span)
             r = cx.roles
             for a in flop.arcdefs(info, r):
                 arc = a.arc
@@ -466,8 +453,6 @@ def plan(spec, netlists: dict, only_arcs: dict | None = None, points=None) -> tu
                                                    _factory(spec, cx, a, tname, x1, x2, tl, var), flop.SETTLE, tl,
                                                    variant=var))
             if wanted(cell, "capacitance"):
-                circ_c = circuit(spec, "pincap.sp", cell, net, ports=ports, sources=sources,
-                                 alterable=tuple(f"@v{flop.node(p)}[pwl]" for p in r.inputs))
                 judged = flop.node(r.judged)
                 for pin in r.inputs:
                     lv = {flop.node(k): v for k, v in flop.cap_levels(r, pin).items()}

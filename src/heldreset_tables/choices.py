@@ -30,7 +30,7 @@ def run(spec, netlists: dict, sim) -> list[dict]:
     for cs in spec.cells:
         if cs.kind != "flop":
             continue
-        info, cx, _, _ = flop_context(spec, cs.name, netlists[cs.name], th, span)
+        info, cx, _ = flop_context(spec, cs.name, netlists[cs.name], th, span)
         r = cx.roles
         for a in flop.arcdefs(info, r):
             if a.arc == "min_pulse_width" and a.pin != r.clock and "min_pulse_width" in cs.arcs:
