@@ -5,6 +5,7 @@ on the named arc, not by a simulator error.
 
 The project copies run the main job on the cache of `fresh_run` (tests/conftest.py): a patch that does
 not change a deck re-reads the same waveforms through the patched code."""
+import re
 import shutil
 from pathlib import Path
 
@@ -33,6 +34,17 @@ FAULT_LIST = [
     ("dfrtn_1_recovery_rising", "project", "readback", (RTN, "RESET_B", "CLK_N", "recovery_rising")),
     ("dfstp_4_preset_positive_unate", "project", "playback", (STP, "Q", "SET_B", "preset")),
     ("dfbbp_1_q_qn_swapped", "project", "playback", (BBP, "Q", "CLK", "rising_edge")),
+    # the surrogate's faults: caught by the named tests, run in the faulty copy (no ngspice), each of which
+    # must fail there
+    ("surrogate_index_transposed", "project", "tests",
+     ("tests/test_surrogate.py::test_exact_at_sampled_points",
+      "tests/test_surrogate_committed.py::test_every_committed_fit_replays_to_its_predictions_and_verdict")),
+    ("surrogate_extrapolates", "project", "tests",
+     ("tests/test_surrogate.py::test_outside_the_grid_refused_naming_axis_and_value",
+      "tests/test_surrogate_committed.py::test_predict_refuses_a_request_outside_the_grid")),
+    ("surrogate_worst_as_best", "project", "tests",
+     ("tests/test_surrogate.py::test_worst_is_the_largest_ratio",
+      "tests/test_surrogate_committed.py::test_every_committed_fit_replays_to_its_predictions_and_verdict")),
 ]
 
 
@@ -79,6 +91,9 @@ def test_planted_fault_is_caught(name, target, how, arc, fresh_run, tmp_path):
     copy = copy_project(tmp_path / "project")
     use_sample(copy)
     apply_patch(patch, copy)
+    if how == "tests":
+        _tests_fail_in(copy, arc, tmp_path)
+        return
     if how == "readback":
         # the written library must not read back to the measured values: the job fails, naming the arc
         # (and, for the unit, the factor), and the library it would have replaced is left as it was
@@ -116,6 +131,25 @@ def test_planted_fault_is_caught(name, target, how, arc, fresh_run, tmp_path):
     assert len(sub) and sub["rel_err"].median() > 0.10
     with pytest.raises(kitgate.KitGateError, match=kitgate.arc_class(ttype, "cell_rise")):
         kitgate.gate(df, 0.10)
+
+
+def _tests_fail_in(copy: Path, node_ids, tmp_path) -> None:
+    """Each named test, run in the faulty copy (its own src), must fail, by an assertion or the error the
+    fault lets through, not by a crash of the test run itself."""
+    import os
+    import subprocess
+    import sys
+    env = dict(os.environ, PYTHONPATH=str(copy / "src"), MPLCONFIGDIR=str(tmp_path / "mpl"))
+    for node in node_ids:
+        p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-x", "-p", "no:cacheprovider", node],
+                           cwd=copy, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        out = p.stdout + p.stderr
+        assert p.returncode == 1, f"{node} did not fail in the faulty copy (exit {p.returncode}):\n{out[-3000:]}"
+        assert re.search(r"\b[1-9]\d* failed\b", out) and " error" not in out.splitlines()[-1], out[-3000:]
+        # the copy's tests import the copy's code, not the project's
+        assert str(copy / "src") in subprocess.run(
+            [sys.executable, "-c", "import heldreset_tables; print(heldreset_tables.__file__)"], cwd=copy, env=env,
+            capture_output=True, text=True).stdout
 
 
 def kitgate_kit():

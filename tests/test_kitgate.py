@@ -88,11 +88,19 @@ def test_medians_on_unequal_inputs_in_both_orders():
         assert cm.loc["clear", "max"] == pytest.approx(0.5)
 
 
-def test_table_rows_need_the_kit_grid():
-    ours = Table("vio_3_3_1", [0.01, 0.5, 1.5], np.ones((3, 3)), [0.01, 0.5, 1.5])
-    kit = Table("vio_3_3_1", [0.01, 0.5, 1.5], np.ones((3, 3)), [0.01, 0.6, 1.5])
+def test_table_rows_refuse_a_kit_point_outside_our_grid():
+    """A table on a grid of its own is compared at the kit's points through our interpolation, inside our grid
+    only (tests/test_reference.py checks the values); a kit point past our grid on either axis, at either end,
+    is refused, never extrapolated, and so is a table with another number of indices."""
+    kit = Table("vio_3_3_1", [0.01, 0.5, 1.5], np.ones((3, 3)), [0.01, 0.5, 1.5])
+    for i1, i2 in (([0.02, 0.5, 1.5], [0.01, 0.5, 1.5]), ([0.01, 0.5, 1.4], [0.01, 0.5, 1.5]),
+                   ([0.01, 0.5, 1.5], [0.011, 0.5, 1.5]), ([0.01, 0.5, 1.5], [0.01, 0.5, 1.49])):
+        ours = Table("vio_7_7_1", i1, np.ones((3, 3)), i2)
+        with pytest.raises(KitGateError, match="outside our grid"):
+            kitgate.table_rows("c", "D", "CLK", "setup_rising", None, "rise_constraint", ours, kit)
+    one = Table("constraint_13_0_1", [0.01, 0.5, 1.5], np.ones(3))
     with pytest.raises(KitGateError, match="grid differs"):
-        kitgate.table_rows("c", "D", "CLK", "setup_rising", None, "rise_constraint", ours, kit)
+        kitgate.table_rows("c", "D", "CLK", "setup_rising", None, "rise_constraint", one, kit)
 
 
 def test_relative_error_is_against_the_kit_value():

@@ -475,10 +475,12 @@ def test_volatile_keys_are_one_documented_module_level_tuple():
     assert isinstance(outputs.VOLATILE_KEYS, tuple)
     assert set(outputs.VOLATILE_KEYS) == {"run", "wall_seconds", "cores", "workers", "transients",
                                           "ngspice_processes", "cache_hits", "ngspice_failures",
-                                          "ngspice_retries", "model_load", "backend", "search.phases"}
+                                          "ngspice_retries", "model_load", "backend", "search.phases",
+                                          "surrogate.ngspice_transients"}
     src = Path(outputs.__file__).read_text()
     assert "VOLATILE_KEYS = (" in src and "belongs here" in src
-    for k in ("measured_classes", "cell_classes", "misses", "tables", "failed_points", "kit_classes"):
+    for k in ("measured_classes", "cell_classes", "misses", "tables", "failed_points", "kit_classes", "surrogate",
+              "surrogate.tables"):
         assert k not in outputs.VOLATILE_KEYS
     a = {"run": "r1", "search": {"phases": {"itp": 1.5}, "method": "itp"}, "misses": []}
     b = {"run": "r2", "search": {"phases": {"itp": 9.0}, "method": "itp"}, "misses": []}

@@ -1,7 +1,7 @@
 """Progress lines (heldreset_tables.progress): quiet off a terminal unless asked, done/total and an ETA,
 printed by a count rule (the whole percent changed) and at close, totals that grow.  No assertion here
 is on time taken: the lines' durations are matched by their form only, and the ETA arithmetic is
-checked with a clock the test steps by hand."""
+checked with a clock that the test itself steps."""
 import io
 import re
 

@@ -65,7 +65,7 @@ def without_stress(tmp_path_factory):
 
 
 # --------------------------------------------------------------------------------------------
-# Geometry, hand-computed from the kit's .mag
+# Geometry, worked out in each docstring from the rectangles of the kit's .mag
 # --------------------------------------------------------------------------------------------
 
 def test_inv_1_one_finger_geometry():

@@ -25,15 +25,20 @@ def test_built_items_name_existing_tests():
 def test_issue_rows_that_must_stand_until_built():
     text = (ROOT / "UNMET.md").read_text()
     for row in ("cell dlrtp_2", "cell sdfrtp_2", "corner ss",
-                "corner ff", "surrogate", "corner prediction"):
+                "corner ff", "corner prediction"):
         assert f"| {row} |" in text
 
 
-def test_every_miss_of_the_run_summary_is_a_row():
-    s = json.loads((ROOT / "reports" / "tt_025C_1v80.json").read_text())
+@pytest.mark.parametrize("name", ["tt_025C_1v80", "tt_025C_1v80_dense"])
+def test_every_miss_of_the_run_summary_is_a_row(name):
+    s = json.loads((ROOT / "reports" / f"{name}.json").read_text())
+    assert s.get("name", s["corner"]) == name
     text = (ROOT / "UNMET.md").read_text()
     for m in s["misses"]:
-        assert f"| arc {m['item']} (tt_025C_1v80) |" in text
+        assert f"| arc {m['item']} ({name}) |" in text
+    for c in s["cell_classes"]:
+        if not c["met"]:
+            assert f"| cell {c['cell']} class {c['cls']} ({name}) |" in text
 
 
 def test_garbled_manifest_and_summary_fail(tmp_path):

@@ -84,9 +84,36 @@ def circuit(spec, template: str, cell: str, netlist, alterable=(), **extra) -> C
     return Circuit(template, tuple(sorted(vals.items())), (str(spec.models), str(netlist)), tuple(alterable))
 
 
+def spec_header(spec):
+    """The kit's header with the lu_table_template of each reference grid of the spec added: the variables of
+    the kit template of its kind (grids.constraint for two-dimensional constraint grids, grids.pulse_width for
+    pulse widths) and, as the kit's templates have, index placeholders 1, 2, ... n.  Refuses a reference
+    template whose name the kit header already has with another size."""
+    import copy
+    header = copy.copy(read_header(spec.kit_liberty, templates=tuple(dict.fromkeys(
+        (spec.grids["delay"], spec.grids["constraint"], spec.grids["pulse_width"])))))
+    header.templates = dict(header.templates)
+    for arc, g in getattr(spec, "reference_grids", {}).items():
+        base = header.templates[spec.grids["constraint"] if g["index_2"] is not None else spec.grids["pulse_width"]]
+        t = {"variable_1": base["variable_1"], "index_1": [float(k + 1) for k in range(len(g["index_1"]))]}
+        if g["index_2"] is not None:
+            t["variable_2"] = base["variable_2"]
+            t["index_2"] = [float(k + 1) for k in range(len(g["index_2"]))]
+        have = header.templates.get(g["template"])
+        if have is not None and have != t:
+            raise ValueError(f"grids.reference.{arc}: template {g['template']} is in the kit header with another "
+                             "size or variables")
+        header.templates[g["template"]] = t
+    return header
+
+
 def grid_of(spec, cell: str, a: ArcDef):
-    """(template, index_1, index_2 or None) in seconds and farads: the kit table's grid, through the kit's
-    header, or the spec's override for that template (already in SI)."""
+    """(template, index_1, index_2 or None) in seconds and farads: the spec's reference grid of the arc
+    (grids.reference.<arc>, under its own template), else the kit table's grid, through the kit's header,
+    or the spec's override for that template (already in SI)."""
+    ref = getattr(spec, "reference_grids", {}).get(a.arc)
+    if ref is not None:
+        return ref["template"], list(ref["index_1"]), (None if ref["index_2"] is None else list(ref["index_2"]))
     t = kit_table_si(spec.kit_liberty, cell, a.pin, a.related_pin, a.timing_type, a.grid_table or a.tables[0])
     i1, i2 = list(t.index_1), (None if t.index_2 is None else list(t.index_2))
     ov = spec.grids.get("override", {}).get(t.template)
@@ -167,6 +194,7 @@ class SearchJob:
     settle_runs: int = 0            # longer-settle remakes of the search
     group: int = 0                  # the plan it belongs to (characterise_many): tables and rows are per plan
     variant: str = ""               # one of several searches whose worst (largest) value is the point's
+    seed: float | None = None       # a predicted value (s) the itp search brackets first (search.Tables.prediction)
 
 
 def run_constraints(sim, jobs: list[SearchJob], resolution: float, max_iterations: int, vdd: float,
@@ -321,13 +349,19 @@ def characterise_many(plans: list, sim, compare: str | None = None, progress: bo
         k += len(jb)
     per_point = [{"item": j.label, "transients": j.con.search.transients, "arc": j.meta[1].arc,
                   "rail_limited": bool(j.con.search.rail_limited), "error": j.error} for j in sjobs]
+    per_table: dict = {}                # (cell, pin, related, timing_type, when, table) -> the method's transients
+    for j in sjobs:
+        a = j.meta[1]
+        k = (j.meta[0], a.pin, a.related_pin, a.timing_type, a.when, j.meta[7])
+        per_table[k] = per_table.get(k, 0) + j.con.search.transients
     for o in outs:
         o.stats = {"seconds": time.time() - t0, "transients": sim.transients, "processes": sim.processes,
                    "cache_hits": sim.cache.hits, "workers": sim.workers,
                    "searches": len(sjobs), "delay_runs": len(jobs),
                    "search": {"method": method, "bracket": {"half_width_s": bracket[0], "widen_factor": bracket[1],
                                                            "widen_times": bracket[2]},
-                              "phases": t_search, "points": per_point, "compare": cmp}}
+                              "phases": t_search, "points": per_point, "compare": cmp,
+                              "per_table": per_table}}
     return outs
 
 
@@ -396,7 +430,7 @@ def _factory(spec, cx: flop.Ctx, a: ArcDef, tname: str, x1, x2, tl, variant: str
 
 def plan(spec, netlists: dict, only_arcs: dict | None = None, points=None) -> tuple[list, list]:
     """The runs (Job) and searches (SearchJob) that measure what the spec asks for."""
-    header = read_header(spec.kit_liberty)
+    header = spec_header(spec)
     th = thresholds(header)
     span = 1.0 / (th["slew_upper"] - th["slew_lower"])
     jobs: list[Job] = []
@@ -562,7 +596,7 @@ def build_cells(spec, out: Outcome, leave_out=(), header=None, leave_out_cells=(
     ((cell, pin, related, timing_type, when, table) keys, or (cell, pin, "capacitance")) and the cells in
     leave_out_cells.  Values go from seconds and farads into the units of `header` (the kit's header by
     default): time_unit for times, capacitive_load_unit for capacitances."""
-    header = header or read_header(spec.kit_liberty)
+    header = header or spec_header(spec)
     ts, cs_ = time_scale(header), cap_scale(header)
     cells = []
     for cs in spec.cells:

@@ -66,7 +66,17 @@ def _main(argv=None) -> int:
     dr.add_argument("--build", default=None)
     dr.add_argument("--before", action="store_true", help="also run the whole spec without stress parameters "
                                                          "and write reports/<corner>_nostress.json")
+    sp = sub.add_parser("surrogate", help="a reference table's offered surrogate at a point (no ngspice): the fit "
+                                          "replayed from a run summary's sampled values; refuses a table not "
+                                          "offered and a point outside the grid")
+    sp.add_argument("table", help="the table as the summary names it, e.g. "
+                                  "'sky130_fd_sc_hd__dfrtp_1 CLK->D setup_rising rise_constraint'")
+    sp.add_argument("--at", required=True, help="the slews with units, index_1 first: 0.3ns,0.2ns")
+    sp.add_argument("--summary", default=None, help="run summary (default reports/tt_025C_1v80_dense.json)")
     a = ap.parse_args(argv)
+    if a.cmd == "surrogate":
+        from .surrogate_job import DEFAULT_SUMMARY, main_predict
+        return main_predict(a.table, a.at, a.summary or ROOT / DEFAULT_SUMMARY)
     if a.cmd == "run" and a.backend == "dask" and not a.scheduler:
         ap.error("--backend dask needs --scheduler ADDRESS")
     if a.cmd == "cache":

@@ -63,19 +63,64 @@ def _same_grid(a, b) -> bool:
     return len(a) == len(b) and bool(np.allclose(a, b, rtol=1e-9, atol=0))
 
 
+def on_kit_grid(ours, kit, what: str):
+    """Our table on the kit table's grid: itself where the grids are the same; a table on another grid (a
+    reference grid of the spec's own) through the project's own interpolation (interp.py, as OpenSTA looks a
+    table up) at each kit grid point, inside our grid only: a kit point outside it is a KitGateError naming
+    the axis and the value, never an extrapolation.  Returns (values on the kit's grid, interpolated?)."""
+    from . import interp
+    from .model import Table
+    if _same_grid(list(ours.index_1), list(kit.index_1)) and _same_grid(ours.index_2, kit.index_2):
+        return np.asarray(ours.values, dtype=float), False
+    if (ours.index_2 is None) != (kit.index_2 is None):
+        raise KitGateError(f"{what}: grid differs from the kit's ({'one' if ours.index_2 is None else 'two'} "
+                           f"index(es) against the kit's {'one' if kit.index_2 is None else 'two'})")
+    t = Table(ours.template, list(ours.index_1), np.asarray(ours.values, dtype=float),
+              None if ours.index_2 is None else list(ours.index_2))
+    try:
+        if kit.index_2 is None:
+            v = np.array([interp.interp1(t, x, strict=True) for x in kit.index_1])
+        else:
+            v = np.array([[interp.interp2(t, x1, x2, strict=True) for x2 in kit.index_2] for x1 in kit.index_1])
+    except interp.OutOfGrid as e:
+        raise KitGateError(f"{what}: a kit grid point lies outside our grid, which is not extrapolated: {e}") from None
+    return v, True
+
+
+def rail_limited_on(grid, limited, kit_grid) -> list:
+    """The kit grid's slews that are rail-limited, given a table on another grid and its rail-limited slews: a
+    kit slew on a grid point takes that point's mark; one between two grid points is rail-limited only when
+    both are (two values slew / rail_fraction interpolate linearly to the same line, so the interpolated value
+    is the rail limit too; one rail-limited end does not make it so).  A kit slew outside the grid is not
+    marked (the comparison refuses it: on_kit_grid)."""
+    lim = [any(np.isclose(g, x, rtol=1e-9, atol=0) for x in limited) for g in grid]
+    out = []
+    for x in kit_grid:
+        at = [k for k, g in enumerate(grid) if np.isclose(g, x, rtol=1e-9, atol=0)]
+        if at:
+            if lim[at[0]]:
+                out.append(x)
+            continue
+        k = next((k for k in range(len(grid) - 1) if grid[k] < x < grid[k + 1]), None)
+        if k is not None and lim[k] and lim[k + 1]:
+            out.append(x)
+    return out
+
+
 def table_rows(cell, pin, related, ttype, when, tname, ours, kit) -> list[dict]:
-    """Rows of one table against the kit's; both in seconds and farads, on the same grid."""
-    if not _same_grid(list(ours.index_1), list(kit.index_1)) or not _same_grid(ours.index_2, kit.index_2):
-        raise KitGateError(f"{cell}/{pin} {ttype} {tname}: grid differs from the kit's")
+    """Rows of one table against the kit's; both in seconds and farads, on the kit's grid (a table on a
+    grid of its own is interpolated there, on_kit_grid; its rows say interpolated)."""
+    vals, interpolated = on_kit_grid(ours, kit, f"{cell}/{pin} {ttype} {tname}")
     rows = []
-    o, k = np.atleast_2d(ours.values.T).T, np.atleast_2d(kit.values.T).T
+    o, k = np.atleast_2d(vals.T).T, np.atleast_2d(kit.values.T).T
     for i in range(o.shape[0]):
         for j in range(o.shape[1]):
             rows.append(dict(cell=cell, pin=pin, related_pin=related, timing_type=ttype, when=when or "",
                              table=tname, cls=arc_class(ttype, tname), i=i, j=j,
-                             index_1=ours.index_1[i], index_2=(ours.index_2[j] if ours.index_2 else np.nan),
+                             index_1=kit.index_1[i], index_2=(kit.index_2[j] if kit.index_2 else np.nan),
                              ours=float(o[i, j]), kit=float(k[i, j]), diff=float(o[i, j] - k[i, j]),
-                             rel_err=float(rel_err(o[i, j], k[i, j])), rail_limited=False))
+                             rel_err=float(rel_err(o[i, j], k[i, j])), rail_limited=False,
+                             interpolated=interpolated))
     return rows
 
 

@@ -40,6 +40,7 @@ VOLATILE_KEYS = (
     "model_load",           # seconds of ngspice time spent loading models and running transients
     "backend",
     "search.phases",        # seconds and ngspice transients of each search phase (the cache changes them)
+    "surrogate.ngspice_transients",     # transients ngspice ran for the surrogate's searches (the cache too)
 )
 
 Content = Union[str, bytes, Callable[[Path], object]]
@@ -82,9 +83,10 @@ def output_paths(spec) -> OutputPaths:
         p = Path(p)
         return p if p.is_absolute() else (base / p).resolve()
     lib, rep = absolute(spec.liberty_out), absolute(spec.reports)
-    summary = rep / f"{spec.corner}.json"
-    return OutputPaths(liberty=lib, ungated=lib.parent / "ungated" / lib.name, report=rep / f"{spec.corner}.md",
-                       summary=summary, figures=rep / spec.corner,
+    name = getattr(spec, "output_name", "") or spec.corner          # [output] name, else the corner
+    summary = rep / f"{name}.json"
+    return OutputPaths(liberty=lib, ungated=lib.parent / "ungated" / lib.name, report=rep / f"{name}.md",
+                       summary=summary, figures=rep / name,
                        unmet=unmet.OUT if unmet.listed(summary, unmet.MANIFEST, unmet.ROOT) else None)
 
 

@@ -15,8 +15,8 @@ import numpy as np
 import pandas as pd
 
 from . import choices, kitgate, outputs, procs
-from .characterize import build_cells, characterise_many
-from .kit import read_header
+from .characterize import build_cells, characterise_many, spec_header
+from .kit import kit_table_si
 from .layout import extract_all
 from .liberty import DELAY_TYPES, write_liberty
 from .sim import Simulator, cores
@@ -43,15 +43,24 @@ def measured_frame(spec, out):
             for k, v in out.caps.items()}
     df = pd.concat([kitgate.compare_tables(spec.kit_liberty, entries), kitgate.cap_rows(spec.kit_liberty, caps)],
                    ignore_index=True)
-    return kitgate.mark_rail_limited(df, rail_limited_points(out))
+    return kitgate.mark_rail_limited(df, rail_limited_points(out, spec))
 
 
-def rail_limited_points(out):
-    """(cell, pin, related, timing_type, when, table, slew s) of every rail-limited pulse-width point."""
+def rail_limited_points(out, spec=None):
+    """(cell, pin, related, timing_type, when, table, slew s) of every rail-limited pulse-width point.  With a
+    spec, a table on a reference grid of its own gives the kit grid's points instead, where the kit comparison
+    looks (kitgate.rail_limited_on: a kit point interpolated between two rail-limited points is rail-limited)."""
     pts = []
     for (cell, akey, tname), v in out.rail_limited.items():
         pin, rel, ttype, when = akey
-        pts += [(cell, pin, rel, ttype, when, tname, slew) for slew, _ in v]
+        slews = [slew for slew, _ in v]
+        got = out.tables.get((cell, pin, rel, ttype, when, tname))
+        if spec is not None and got is not None:
+            ours = got[1]
+            kit = kit_table_si(spec.kit_liberty, cell, pin, rel, ttype, tname)
+            if not kitgate._same_grid(list(ours.index_1), list(kit.index_1)):
+                slews = kitgate.rail_limited_on(list(ours.index_1), slews, list(kit.index_1))
+        pts += [(cell, pin, rel, ttype, when, tname, slew) for slew in slews]
     return pts
 
 
@@ -314,7 +323,7 @@ def main_job(spec, build: Path | None = None, workers: int | None = None, write_
     outputs, checks that every output folder exists or can be made and takes a file.  The outputs are
     written at the end as one set (outputs.py), or not at all when they hold the values of the files in
     place."""
-    build = Path(build or ROOT / "build" / spec.corner)
+    build = Path(build or ROOT / "build" / (spec.output_name or spec.corner))
     build.mkdir(parents=True, exist_ok=True)
     with outputs.lock_build(build):
         paths = None
@@ -348,13 +357,20 @@ def _main_job(spec, build: Path, workers: int | None, write_outputs: bool, cache
         [out] = characterise_many([(spec, netlists, None, None)], sim, compare=spec.search_compare,
                                   progress=progress)
         choice_rows = choices.run(spec, netlists, sim)
+        surrogate = None
+        if spec.surrogate:
+            from . import surrogate_job
+            n0 = sim.transients
+            surrogate = surrogate_job.run(spec, netlists, sim, out)
+            surrogate["ngspice_transients"] = sim.transients - n0
     stats, misses, verdict, cells_out = judge_tables(spec, out)
     leave_out = {k for k, _ in misses}
-    header = read_header(spec.kit_liberty)
+    header = spec_header(spec)
     cells = build_cells(spec, out, leave_out=leave_out, header=header, leave_out_cells=cells_out)
     lib_path = paths.liberty if paths is not None else None
     summary = {
-        "run": name, "spec": str(spec.path.name), "corner": spec.corner, "cores": cores(),
+        "run": name, "spec": str(spec.path.name), "corner": spec.corner, "name": spec.output_name or spec.corner,
+        "cores": cores(),
         "workers": sim.workers, "wall_seconds": round(time.time() - t0, 1),
         "transients": sim.transients, "ngspice_processes": sim.processes, "cache_hits": sim.cache.hits,
         "searches": out.stats.get("searches"), "ngspice_failures": getattr(sim, "failures", None), "ngspice_retries": getattr(sim, "retries", None),
@@ -370,13 +386,17 @@ def _main_job(spec, build: Path, workers: int | None, write_outputs: bool, cache
         "cell_classes": _frame_records(verdict.cells, ["cell", "cls"]),
         "rail_limited": [{"item": key_name((c, p, r, t, w, tn)), "slew_s": sl}
                          for c, p, r, t, w, tn, sl in rail_limited_points(out)],
-        "rail_limited_points": [list(x) for x in rail_limited_points(out)],
+        "rail_limited_points": [list(x) for x in rail_limited_points(out, spec)],
         "stress": stress_table(spec, netlists),
         "search": search_summary(out.stats.get("search")),
         "choices": choice_rows,
         "model_load": sim.model_load_share(),
         "backend": backend,
     }
+    if surrogate is not None:
+        summary["surrogate"] = surrogate
+        summary["reference_grids"] = {a: {"template": g["template"], "index_1_s": g["index_1"],
+                                          "index_2_s": g["index_2"]} for a, g in spec.reference_grids.items()}
     if write_outputs:
         # Every measured table, those that missed the kit gate too: for the tool-chain checks that
         # compare OpenSTA and playback with our own simulation (recovery slack, setup playback).

@@ -73,10 +73,18 @@ def constraint_figure(lib, kit_lib, cell, folder: Path, run: str) -> Path | None
     for ax in axes.flat[len(got):]:
         ax.set_visible(False)
     for ax, (pin, rel, ttype, tname, ours, kit) in zip(axes.flat, got):
+        drawn = set()
         for i, s1 in enumerate(ours.index_1):
             line, = ax.plot([x * 1e9 for x in ours.index_2], ours.values[i] * 1e9, "-o", ms=3,
                             label=f"{s1 * 1e9:g} ns")
-            ax.plot([x * 1e9 for x in kit.index_2], kit.values[i] * 1e9, "--", color=line.get_color())
+            k = next((k for k, x in enumerate(kit.index_1) if abs(x - s1) <= 1e-9 * abs(x)), None)
+            if k is not None:
+                drawn.add(k)
+                ax.plot([x * 1e9 for x in kit.index_2], kit.values[k] * 1e9, "--", color=line.get_color())
+        for k, s1 in enumerate(kit.index_1):        # a kit slew that is not one of ours (a reference grid)
+            if k not in drawn:
+                ax.plot([x * 1e9 for x in kit.index_2], kit.values[k] * 1e9, ":", color="0.3",
+                        label=f"kit at {s1 * 1e9:g} ns")
         ax.set_title(f"{pin} {ttype} {tname.split('_')[0]} (against {rel})", fontsize=9)
         ax.set_xlabel(f"{pin} slew [ns]", fontsize=8)
         ax.set_ylabel("ns", fontsize=8)
@@ -89,6 +97,101 @@ def constraint_figure(lib, kit_lib, cell, folder: Path, run: str) -> Path | None
     fig.savefig(p)
     plt.close(fig)
     return p
+
+
+def surrogate_figure(sur: dict, folder: Path, run: str) -> Path | None:
+    """One panel per reference table and method: |surrogate - direct| over the held-out limit at every grid
+    point (1 is the limit), the sampled points marked; a table whose fit did not run is left blank."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+
+    tabs = sur.get("tables") or []
+    methods = list(sur.get("methods", {}))
+    if not tabs or not methods:
+        return None
+    b = sur["bounds"]
+    fig, axes = plt.subplots(len(tabs), len(methods), figsize=(4.2 * len(methods), 2.9 * len(tabs)), dpi=80,
+                             squeeze=False)
+    for row, t in zip(axes, tabs):
+        d = np.atleast_2d(np.asarray(t["direct_s"], dtype=float).T).T
+        lim = (np.full(d.shape, b["held_out_removal_s"]) if t["kind"] == "removal"
+               else np.maximum(b["held_out_rel"] * np.abs(d), b["held_out_abs_s"]))
+        for ax, m in zip(row, methods):
+            r = t.get(m) or {}
+            short = t["table"].split("__", 1)[-1]
+            ax.set_title(f"{m}: {short}", fontsize=7)
+            if "predicted_s" not in r:
+                ax.text(0.5, 0.5, r.get("error", "not fitted")[:80], ha="center", va="center", fontsize=6, wrap=True)
+                ax.set_axis_off()
+                continue
+            ratio = np.abs(np.atleast_2d(np.asarray(r["predicted_s"], dtype=float).T).T - d) / lim
+            im = ax.imshow(ratio.T, origin="lower", cmap="viridis", vmin=0, vmax=max(1.0, float(ratio.max())),
+                           aspect="auto")
+            for p in r["sampled"]:
+                ax.plot(p[0], p[1] if len(p) > 1 else 0, "r+", ms=7)
+            ax.set_xlabel("index_1 point", fontsize=7)
+            ax.set_ylabel("index_2 point" if d.shape[1] > 1 else "", fontsize=7)
+            ax.tick_params(labelsize=6)
+            fig.colorbar(im, ax=ax, fraction=0.05).ax.tick_params(labelsize=6)
+    fig.suptitle(f"|surrogate - direct| / held-out limit, sampled points +  ({run})", fontsize=9)
+    fig.tight_layout()
+    folder.mkdir(parents=True, exist_ok=True)
+    out = folder / "surrogate_held_out.png"
+    fig.savefig(out, metadata={"Software": None})
+    plt.close(fig)
+    return out
+
+
+def surrogate_lines(summary: dict, figures: Path, fig_dir: str) -> list[str]:
+    """The surrogate beside the specification's literal recipe, per reference table, with its cost."""
+    sur = summary.get("surrogate")
+    if not sur:
+        return []
+    run = summary["run"]
+    b = sur["bounds"]
+    lines = [f"## Surrogate: whole tables from at most a quarter of their points (run {run})", "",
+             "Each reference table is predicted from at most a quarter of its points: the corners, then one point at "
+             "a time.  The project's method (`surrogate`): a scipy RBF fit in log(slew + c), the offset c and the "
+             "kernel chosen by leave-one-out over the sampled points alone; a scikit-learn Gaussian process fitted "
+             "on the same points is the check, and the next point goes where the two disagree most or the process "
+             "is least certain.  The specification's literal recipe (`baseline`): plain log(slew), the next point "
+             "where the fitted curvature is largest.  Every sampled point is measured by the same constraint search "
+             "as the direct table, its bracket seeded with the fit's prediction.",
+             "",
+             f"Held-out gate (the specification's bounds): on every point the fit never saw, |surrogate - direct| at "
+             f"most max({b['held_out_rel'] * 100:g} % of |direct|, {b['held_out_abs_s'] * 1e12:g} ps); removal at most "
+             f"{b['held_out_removal_s'] * 1e12:g} ps.  Transients: those of each method's searches (a search's "
+             "distinct decks, whether ngspice ran them or the cache held them) against the direct table's in this "
+             "run.  A table whose surrogate misses keeps its direct values, is not offered, and is on UNMET.md.", "",
+             "| table | points (sampled) | surrogate: worst held-out | met | baseline: worst held-out | met | "
+             "transients surrogate / direct (ratio) | baseline transients | c, kernel | largest scipy-GP disagreement |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+
+    def worst(r):
+        if not r:
+            return "not run"
+        if r.get("error"):
+            return f"cannot run: {r['error']}"
+        return (f"{r['worst_abs_s'] * 1e12:.2f} ps ({r['worst_rel'] * 100:.1f} %) at {tuple(r['worst_index'])}, "
+                f"limit {r['worst_limit_s'] * 1e12:.2f} ps")
+
+    for t in sur["tables"]:
+        s_, bl = t.get("surrogate") or {}, t.get("baseline")
+        ratio = f"{s_['ratio']:.2f}" if s_.get("ratio") is not None else "n/a"
+        dis = (f"{s_['max_disagreement_s'] * 1e12:.2f} ps at {tuple(s_.get('disagreement_at') or ())}"
+               if s_.get("max_disagreement_s") is not None else "n/a")
+        kern = (f"{s_['offset_s'] * 1e9:g} ns, {s_['kernel']}" if s_.get("kernel") else "n/a")
+        lines.append(f"| {t['table']} | {t['points']} ({len(s_.get('sampled') or [])}) | {worst(s_)} | "
+                     f"{'yes' if s_.get('met') else 'no'} | {worst(bl) if bl is not None else 'not run'} | "
+                     f"{'yes' if (bl or {}).get('met') else 'no'} | {s_.get('transients')} / "
+                     f"{t.get('direct_transients')} ({ratio}) | {(bl or {}).get('transients', 'n/a')} | {kern} | {dis} |")
+    lines.append("")
+    f = surrogate_figure(sur, figures, run)
+    if f is not None:
+        lines += [f"Held-out errors over the limit, per point: [{f.stem}]({fig_dir}/{f.name})", ""]
+    return lines
 
 
 def non_seq_lines(lib, spec, run: str) -> list[str]:
@@ -410,7 +513,7 @@ def render_report(spec, summary: dict, lib_path: Path, ungated_path: Path | None
     its staged libraries; the ungated one defaults to summary["ungated_liberty"]).  Adds kit_classes to
     the summary."""
     d = Path(spec.reports)
-    figures = Path(figures) if figures is not None else d / spec.corner
+    figures = Path(figures) if figures is not None else d / (spec.output_name or spec.corner)
     run = summary["run"]
     rail = [tuple(x) for x in summary.get("rail_limited_points", [])]
     df = kitgate.compare_library(lib_path, spec.kit_liberty, [c for c in summary["cells"]
@@ -440,7 +543,14 @@ def render_report(spec, summary: dict, lib_path: Path, ungated_path: Path | None
            else ", no stress parameters") + ") and LVS-clean in Netgen against the kit's netlist "
         "(no mismatch, no property error) before characterisation.",
         "- Grids: each table uses the index values of the kit table of the same cell, pin and arc "
-        f"(templates {spec.grids['delay']}, {spec.grids['constraint']}, {spec.grids['pulse_width']}).",
+        f"(templates {spec.grids['delay']}, {spec.grids['constraint']}, {spec.grids['pulse_width']})"
+        + ("" if not spec.reference_grids else
+           "; except the reference grids of the spec's own: " + "; ".join(
+               f"{a} on {g['template']} ({len(g['index_1'])}" + (f"x{len(g['index_2'])}" if g["index_2"] else "")
+               + f" points, {g['index_1'][0] * 1e9:g} to {g['index_1'][-1] * 1e9:g} ns)"
+               for a, g in spec.reference_grids.items())
+           + ".  Their kit comparison interpolates each reference table at the kit's grid points (inside the "
+             "reference grid only)") + ".",
         f"- Constraint search: {_search_name(summary)}, to {spec.resolution * 1e12:.1f} ps, at most "
         f"{spec.max_iterations} steps a point (see below).",
         "- Values are written in the kit header's units (time_unit, capacitive_load_unit); below, times in ps "
@@ -467,7 +577,7 @@ def render_report(spec, summary: dict, lib_path: Path, ungated_path: Path | None
     for k, t in summary["tables"].items():
         lines.append(f"| {k} | {t['class']} | {_pct(t['median_rel_err'])} | {_pct(t['max_rel_err'])} | "
                      f"{_diff(t['median_diff'], t['class'])} | {t['points']} |")
-    lines += ["", "Histograms: " + ", ".join(f"[{p.stem}]({spec.corner}/{p.name})" for p in pngs), ""]
+    lines += ["", "Histograms: " + ", ".join(f"[{p.stem}]({spec.output_name or spec.corner}/{p.name})" for p in pngs), ""]
     dt = df[df["cls"].isin(["delay", "transition"])]
     signed = (dt["ours"] - dt["kit"]) / dt["kit"].abs()
     up = signed[dt["table"].isin(["cell_rise", "rise_transition"])]
@@ -481,13 +591,15 @@ def render_report(spec, summary: dict, lib_path: Path, ungated_path: Path | None
         figs = [f for f in figs if f]
         if figs:
             lines += [f"Constraints against the kit, every measured table (from `{ung}`): "
-                      + ", ".join(f"[{f.stem}]({spec.corner}/{f.name})" for f in figs), ""]
+                      + ", ".join(f"[{f.stem}]({spec.output_name or spec.corner}/{f.name})" for f in figs), ""]
     if ung:
         lines += non_seq_lines(ungated_path or ROOT / ung, spec, run)
+    lines += surrogate_lines(summary, figures, spec.output_name or spec.corner)
     lines += choice_lines(summary)
     lines += stress_lines(summary, spec)
-    lines += driver_lines(spec, summary)
-    lines += study_lines(spec, summary)
+    if (spec.output_name or spec.corner) == spec.corner:     # the corner's own studies, not a reference run's
+        lines += driver_lines(spec, summary)
+        lines += study_lines(spec, summary)
     lines += ["## Left out of the library (unmet)", ""]
     lines += [f"- {m['item']}: {m['reason']}" for m in summary["misses"]] or ["- none"]
     lines += ["", "## Points that failed", ""]

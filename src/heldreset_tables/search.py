@@ -73,7 +73,9 @@ N_SLACK = 2             # ITP's n0: steps allowed beyond bisection's count from 
 # parallelogram of three neighbours predicts best, a line of two less well, one neighbour or the arc's
 # other table least (on dfrtp_1's 3x3 tables at tt, one neighbour was 80-150 ps off, a parallelogram
 # 2-15 ps).
-START_LEVEL = {"three": 0, "line": 1, "one": 2, "partner": 1}
+START_LEVEL = {"three": 0, "line": 1, "one": 2, "partner": 1, "seed": 1}
+# A point may carry a seed (SearchJob.seed, s): a value predicted for it from elsewhere (the surrogate's fit,
+# surrogate_job.py).  It is taken before any neighbour, at the level of a line of two.
 
 
 class _Restart(Exception):
@@ -112,6 +114,8 @@ class Tables:
         return k if k in self.members else None
 
     def ready(self, job) -> bool:
+        if getattr(job, "seed", None) is not None:
+            return True
         ps = self.parents(job)
         if not ps and self.partner(job) is not None:
             ps = [self.partner(job)]
@@ -124,6 +128,8 @@ class Tables:
     def prediction(self, job):
         """(value, how): how is "three" (the parallelogram), "line" (two along a row or column), "one" (a
         single neighbour), "partner" (the arc's other table) or None (no prediction)."""
+        if getattr(job, "seed", None) is not None:
+            return float(job.seed), "seed"
         t, i, j = self.key(job)
         _, _, _, i1, i2, _, _, _ = job.meta
         v = self.values

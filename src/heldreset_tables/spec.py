@@ -41,10 +41,11 @@ SEARCH_DEFAULTS = {"method": "itp", "compare": "bisection", "bracket_half_width"
                    "widen_times": 3}
 
 # Every section a spec may have and the keys of each: what spec/tt.toml and spec/ss.toml use, plus the
-# optional parts ([criterion_study], [search], grids.override.<template>, kit_gate.class_bound.<class>).
+# optional parts ([criterion_study], [search], [surrogate], output.name, grids.override.<template>,
+# grids.reference.<arc>, kit_gate.class_bound.<class>).
 SCHEMA = {
     "kit": ("pdk", "library", "corner", "models", "model_section", "temperature", "vdd"),
-    "output": ("library_name", "liberty", "reports"),
+    "output": ("library_name", "liberty", "reports", "name"),
     "layout": ("stress_parameters",),
     "simulation": ("tstep", "tmax", "workers"),
     "bisection": ("resolution", "max_iterations"),
@@ -52,18 +53,28 @@ SCHEMA = {
     "constraint_runs": ("output_load", "output_load_reason"),
     "criteria": tuple(CRITERIA) + ("pushout_fraction", "pushout_reason", "glitch_fraction", "glitch_reason"),
     "criterion_study": ("fractions", "loads", "cells"),
-    "grids": ("delay", "constraint", "pulse_width", "override"),
+    "grids": ("delay", "constraint", "pulse_width", "override", "reference"),
     "pulse_width": ("rail_fraction",),
     "limits": ("max_transition",),
     "kit_gate": ("median_rel_error", "class_bound"),
     "sta": ("clock_period", "clock_transition", "input_transition", "reset_input_delay", "output_load"),
     "timed_path": ("wire_load", "clock_transition", "tolerance"),
+    "surrogate": ("arcs", "held_out_rel", "held_out_abs", "held_out_removal", "baseline"),
 }
-OPTIONAL_SECTIONS = ("criterion_study", "search")
+OPTIONAL_SECTIONS = ("criterion_study", "search", "surrogate")
 TOP_KEYS = ("title",)                                   # plain keys before the first section
 ARRAYS = {"cell": ("name", "kind", "arcs")}             # [[cell]]
-# tables of named tables: grids.override.<template> and kit_gate.class_bound.<class>
-NAMED = {("grids", "override"): ("index_1", "index_2"), ("kit_gate", "class_bound"): ("bound", "reason")}
+# tables of named tables: grids.override.<template>, grids.reference.<arc> and kit_gate.class_bound.<class>
+NAMED = {("grids", "override"): ("index_1", "index_2"), ("grids", "reference"): ("template", "index_1", "index_2"),
+         ("kit_gate", "class_bound"): ("bound", "reason")}
+# grids.reference.<arc>: a reference grid of the spec's own, with its own lu_table_template, for the
+# constraint arcs (a two-dimensional grid of at least REFERENCE_MIN_2D points on each axis) and the pulse
+# widths (one-dimensional, at least REFERENCE_MIN_1D points).
+REFERENCE_2D = ("setup", "hold", "recovery", "removal", "non_seq_setup", "non_seq_hold")
+REFERENCE_1D = ("min_pulse_width",)
+REFERENCE_MIN_2D = 7
+REFERENCE_MIN_1D = 3
+SURROGATE_ARCS = REFERENCE_2D[:4] + REFERENCE_1D
 
 
 class SpecError(ValueError):
@@ -128,6 +139,9 @@ class Spec:
     widen_factor: float = 4.0                       # [search] a number > 1
     widen_times: int = 3                            # [search] a count >= 0
     sha256: str = ""                                # of the spec file's bytes as read by load()
+    output_name: str = ""                           # [output] name: the report's and build folder's name (the corner)
+    reference_grids: dict = field(default_factory=dict)   # arc -> {"template", "index_1", "index_2"} in s
+    surrogate: dict | None = None                   # [surrogate]: arcs, held-out bounds, baseline
 
     @property
     def kit_dir(self) -> Path:
@@ -317,6 +331,87 @@ def _search(raw: dict) -> dict:
             "widen_factor": float(f), "widen_times": _count(got["widen_times"], "search.widen_times", 0)}
 
 
+def _output_name(raw: dict, corner: str) -> str:
+    """[output] name: the name of the report, its summary and its figures folder under output.reports, and of
+    the default build folder; the corner when not given.  A spec of its own beside the main one (the dense
+    reference grids) takes its own name, so that neither run writes over the other's report."""
+    v = raw.get("output", {}).get("name")
+    if v is None:
+        return corner
+    if not isinstance(v, str) or not re.fullmatch(r"[A-Za-z0-9_.-]+", v) or v.startswith("."):
+        raise SpecError(f"output.name: {v!r} must be a file name of letters, digits, '_', '-' and '.'")
+    return v
+
+
+def _reference_grids(given: dict, grids: dict) -> dict:
+    """grids.reference.<arc>: {template, index_1[, index_2]} -> {arc: {"template", "index_1", "index_2"}}, the
+    indices in seconds.  The template is a name of the spec's own (written as an lu_table_template of the
+    library), not one of the kit templates the spec names; arcs that name the same template give the same grid."""
+    out: dict = {}
+    by_template: dict = {}
+    for arc, g in given.items():
+        key = f"grids.reference.{arc}"
+        if arc not in REFERENCE_2D + REFERENCE_1D:
+            raise SpecError(f"{key}: {arc!r} is not a constraint arc; reference grids are for "
+                            f"{', '.join(REFERENCE_2D + REFERENCE_1D)}")
+        for k in ("template", "index_1"):
+            if k not in g:
+                raise _Missing(f"{key}.{k}", key, f"{key}: needs {k}")
+        tmpl = g["template"]
+        if not isinstance(tmpl, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", tmpl):
+            raise SpecError(f"{key}.template: {tmpl!r} is not a Liberty template name (letters, digits, '_')")
+        if tmpl in (grids["delay"], grids["constraint"], grids["pulse_width"]):
+            raise SpecError(f"{key}.template: {tmpl!r} is a kit template of the spec; a reference grid takes a "
+                            "template name of its own")
+        two_d = arc in REFERENCE_2D
+        if two_d != ("index_2" in g):
+            raise SpecError(f"{key}: {arc} tables have {'two indices: needs index_2' if two_d else 'one index: no index_2'}")
+        axes = {}
+        for ax in ("index_1", "index_2"):
+            if ax not in g:
+                continue
+            vals = g[ax]
+            least = REFERENCE_MIN_2D if two_d else REFERENCE_MIN_1D
+            if not isinstance(vals, list) or len(vals) < least:
+                raise SpecError(f"{key}.{ax}: needs a list of at least {least} quantities "
+                                f"(a reference grid is {'at least 7x7' if two_d else 'one-dimensional, at least 3 points'})")
+            xs = [_quantity(v, "s", f"{key}.{ax}[{n}]", 0.0) for n, v in enumerate(vals)]
+            if any(b <= a for a, b in zip(xs, xs[1:])):
+                raise SpecError(f"{key}.{ax}: the grid does not increase: {vals}")
+            axes[ax] = xs
+        got = {"template": tmpl, "index_1": axes["index_1"], "index_2": axes.get("index_2")}
+        prev = by_template.setdefault(tmpl, (arc, got))
+        if prev[1]["index_1"] != got["index_1"] or prev[1]["index_2"] != got["index_2"]:
+            raise SpecError(f"{key}.template: {tmpl} is also the template of grids.reference.{prev[0]}, "
+                            "with another grid")
+        out[arc] = got
+    return out
+
+
+def _surrogate(raw: dict, reference: dict) -> dict | None:
+    """[surrogate]: the arcs whose reference tables the surrogate predicts, the held-out bounds (the
+    specification's: 5 %, 2 ps, removal 3 ps) and whether the baseline runs beside it."""
+    s = raw.get("surrogate")
+    if s is None:
+        return None
+    arcs = _get(raw, "surrogate.arcs")
+    if not isinstance(arcs, list) or not arcs or any(a not in SURROGATE_ARCS for a in arcs):
+        raise SpecError(f"surrogate.arcs: {arcs!r} must be a list of {', '.join(SURROGATE_ARCS)}")
+    missing = [a for a in arcs if a not in reference]
+    if missing:
+        raise SpecError(f"surrogate.arcs: {missing[0]} has no grids.reference.{missing[0]} (the surrogate works "
+                        "on reference grids)")
+    rel = _get(raw, "surrogate.held_out_rel")
+    if not _number(rel) or not 0 < rel < 1:
+        raise SpecError(f"surrogate.held_out_rel: {rel!r} must be a fraction between 0 and 1")
+    base = _get(raw, "surrogate.baseline")
+    if not isinstance(base, bool):
+        raise SpecError(f"surrogate.baseline: {base!r} must be true or false")
+    return {"arcs": list(arcs), "held_out_rel": float(rel),
+            "held_out_abs": _q(raw, "surrogate.held_out_abs", "s", 0.0),
+            "held_out_removal": _q(raw, "surrogate.held_out_removal", "s", 0.0), "baseline": base}
+
+
 def check_tools(tools=TOOLS):
     missing = [t for t in tools if shutil.which(t) is None]
     if missing:
@@ -437,6 +532,8 @@ def _read(raw: dict, path: Path, env, check_kit: bool) -> Spec:
             got[ax] = xs
         overrides[tmpl] = got
     grids["override"] = overrides
+    reference = _reference_grids(grids.pop("reference", None) or {}, grids)
+    surrogate = _surrogate(raw, reference)
 
     bound = _get(raw, "kit_gate.median_rel_error")
     if not _number(bound) or not 0 < bound <= 0.10:
@@ -524,6 +621,7 @@ def _read(raw: dict, path: Path, env, check_kit: bool) -> Spec:
         max_transition=_q(raw, "limits.max_transition", "s", 0.0),
         kit_median_bound=float(bound), kit_class_bounds=class_bounds, sta=sta, timed_path=timed_path,
         cells=cells, **search,
+        output_name=_output_name(raw, corner), reference_grids=reference, surrogate=surrogate,
     )
     if check_kit:
         if not spec.kit_liberty.is_file():

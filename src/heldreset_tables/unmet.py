@@ -69,19 +69,53 @@ def rows(manifest: Path = MANIFEST, root: Path = ROOT, summaries: dict | None = 
             if k not in s:
                 raise UnmetError(f"{p}: run summary lacks {k}")
         study = _study(p.parent / f"{s['corner']}_criterion_study.json")
+        label = s.get("name", s["corner"])          # the output name: a dense reference run beside the main one
         for cls, c in s["measured_classes"].items():
             if not c["met"]:
-                out.append((f"class {cls} ({s['corner']})",
+                out.append((f"class {cls} ({label})",
                             f"misses the kit gate: {_judged(c)} (run {s['run']}){_study_note(study, cls)}"))
         for c in s["cell_classes"]:
             if not c["met"]:
-                out.append((f"cell {c['cell']} class {c['cls']} ({s['corner']})",
+                out.append((f"cell {c['cell']} class {c['cls']} ({label})",
                             f"misses the kit gate: {_judged(c)} (run {s['run']})"
                             f"{_study_note(study, c['cls'], c['cell'])}"))
         for miss in s["misses"]:
-            out.append((f"arc {miss['item']} ({s['corner']})",
+            out.append((f"arc {miss['item']} ({label})",
                         f"left out of the library: {miss['reason']} (run {s['run']})"))
         out += figure_rows(s, p)
+        out += surrogate_rows(s, p)
+    return out
+
+
+def surrogate_rows(s: dict, path) -> list[tuple[str, str]]:
+    """Each reference table whose surrogate is not offered: its held-out gate missed (its worst error and the
+    point where it occurs) or could not run (why).  Such a table keeps its direct values.  A summary with a
+    surrogate section that lacks its tables, or a table without its verdict, is an error, never a pass."""
+    sur = s.get("surrogate")
+    if sur is None:
+        return []
+    tables = sur.get("tables")
+    if not tables:
+        raise UnmetError(f"{path}: run summary's surrogate section lists no table")
+    label, out = s.get("name", s["corner"]), []
+    for t in tables:
+        r = t.get("surrogate")
+        if r is None or "met" not in r or "offered" not in t:
+            raise UnmetError(f"{path}: surrogate of {t.get('table')!r} has no verdict")
+        if t["offered"]:
+            continue
+        if r.get("error"):
+            why = f"not offered: {r['error']}"
+        else:
+            idx = tuple(r["worst_index"])
+            at = ", ".join(f"{ax[k] * 1e9:.4g} ns" for ax, k in zip([t["index_1_s"]] + (
+                [t["index_2_s"]] if t.get("index_2_s") else []), idx))
+            why = (f"not offered: worst held-out error {r['worst_abs_s'] * 1e12:.2f} ps "
+                   f"({r['worst_rel'] * 100:.1f} %) at {list(idx)} ({at}), limit there "
+                   f"{r['worst_limit_s'] * 1e12:.2f} ps, over {r['held_out']} held-out points from "
+                   f"{len(r['sampled'])} of {t['points']} sampled")
+        out.append((f"surrogate table {t['table']} ({label})",
+                     f"{why}; the table keeps its direct values (run {s['run']})"))
     return out
 
 
@@ -100,25 +134,25 @@ def figure_rows(s: dict, path) -> list[tuple[str, str]]:
         raise UnmetError(f"{path}: run summary's search lacks transients_per_point")
     if tpp > TARGET_TRANSIENTS_PER_POINT:
         by = ", ".join(f"{a} {v:.2f}" for a, v in st["transients_per_point_by_arc"].items())
-        out.append((f"figure: transients per constraint point ({s['corner']})",
+        out.append((f"figure: transients per constraint point ({s.get('name', s['corner'])})",
                     f"{tpp:.2f} on average with the {st['method']} search > {TARGET_TRANSIENTS_PER_POINT:g} "
                     f"(per arc: {by}) (run {run})"))
     c = st.get("compare")
     if not c:
-        out.append((f"figure: searches side by side ({s['corner']})",
+        out.append((f"figure: searches side by side ({s.get('name', s['corner'])})",
                     f"the run did not compare its search with plain bisection (run {run})"))
     elif c["max_abs_diff_s"] is None or c["max_abs_diff_s"] > c["resolution_s"] * (1 + 1e-9):
         md = c["max_abs_diff_s"]
-        out.append((f"figure: search against plain bisection ({s['corner']})",
+        out.append((f"figure: search against plain bisection ({s.get('name', s['corner'])})",
                     ("no point was searched by both" if md is None else
                      f"largest difference {md * 1e12:.3f} ps > the resolution {c['resolution_s'] * 1e12:.1f} ps")
                     + f" (run {run})"))
     share = s["model_load"].get("share")
     if share is None:
-        out.append((f"figure: model-load share ({s['corner']})",
+        out.append((f"figure: model-load share ({s.get('name', s['corner'])})",
                     f"not measured: no kept ngspice session in the run (run {run})"))
     elif share > TARGET_MODEL_LOAD_SHARE:
-        out.append((f"figure: model-load share ({s['corner']})",
+        out.append((f"figure: model-load share ({s.get('name', s['corner'])})",
                     f"{share * 100:.1f} % of ngspice time spent loading models > "
                     f"{TARGET_MODEL_LOAD_SHARE * 100:.0f} % (run {run})"))
     return out

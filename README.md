@@ -12,6 +12,12 @@ CLK_N, clear), `dfstp_4` (preset, drive 4) and `dfbbp_1` (clear and preset, outp
 built: `dlrtp_2` (a latch) and `sdfrtp_2` (a scan flop), the other corners.  What is not built or not met
 is listed, row by row, in [UNMET.md](UNMET.md).
 
+Beside the kit-grid library: a dense reference library of `dfrtp_1` (`spec/tt_dense.toml`: its setup, hold,
+recovery and removal tables on a 7x7 grid of slews, its pulse widths on 13 slews, each under an
+lu_table_template of its own, the rest of the cell on the kit's grids), for a group that tests its own
+constraint engine, and a surrogate that predicts each of those tables from at most a quarter of its points
+and is offered only where it meets its held-out gate (see "The dense reference run and the surrogate").
+
 Every flop is characterised from its own function in the kit Liberty: its ff group (`clocked_on` and its
 edge, `next_state`, `clear`, `preset`, `clear_preset_var1`, `clear_preset_var2`) and which output follows
 IQ and which IQ_N give every stimulus and measurement, and its timing groups (each checked against that
@@ -48,6 +54,15 @@ Other commands (`.venv/bin/python -m heldreset_tables ...`):
 - `driver [SPEC] [--before]`: the driver and model-set experiment (`reports/<corner>_driver.json`);
   with `--before`, also the whole spec without stress parameters (`reports/<corner>_nostress.json`).
 - `study [SPEC]`: the criterion study (`reports/<corner>_criterion_study.json`).
+- `run spec/tt_dense.toml`: the dense reference run and the surrogate (below); it writes
+  `libs/heldreset_tables__tt_025C_1v80_dense.lib` (and its ungated copy), `reports/tt_025C_1v80_dense.md`
+  and `.json`, in its own build folder `build/tt_025C_1v80_dense` (`[output] name`).
+- `surrogate TABLE --at X[,Y] [--summary FILE]`: an offered surrogate's value at a point, no ngspice (the fit
+  replayed from the run summary's sampled values, default `reports/tt_025C_1v80_dense.json`); TABLE as the
+  report names it, e.g. `"sky130_fd_sc_hd__dfrtp_1 CLK->D setup_rising rise_constraint"`, X the related pin's
+  slew and Y the constrained pin's, with units (`--at 0.3ns,0.2ns`).  A table whose surrogate is not offered,
+  and a point outside the table's grid (the surrogate never extrapolates), are refused with exit code 2 and
+  the reason (the axis and the value).
 - `check-spec FILE`, `unmet [--check]`.
 - `bench/bench_search.py [--method itp|bisection|both] [--workers N]` (a benchmark, not a test): searches
   dfrtp_1's constraint tables from an empty cache and prints transients per point, transients per second
@@ -138,6 +153,37 @@ in 31 kept ngspice sessions, of whose CPU time 2.4 % was loading the models.  Th
 fewer cores.  CI runs a fixed sample of it from an empty cache (tests/test_regenerate.py) and prints its own
 total time.
 
+## The dense reference run and the surrogate
+
+`spec/tt_dense.toml` is the main spec cut to `dfrtp_1` (every arc the kit's cell carries), with every other
+setting the same (criteria, load, resolution, search; a test checks this), and three additions:
+
+- **Reference grids** (`[grids.reference.<arc>]`): per constraint arc a grid of the spec's own with its own
+  lu_table_template name, at least 7x7 for the two-dimensional tables and one-dimensional for pulse widths.
+  Here `vio_7_7_1` for setup, hold, recovery and removal (the 7 slews of the kit's own `del_1_7_7` index,
+  0.01 to 1.5 ns, on both axes) and `constraint_13_0_1` for the pulse widths (those 7 and the geometric
+  midpoint of each step).  The written library defines each template with the variables of the kit template
+  of its kind (`related_pin_transition`, `constrained_pin_transition`).  The kit comparison of such a table
+  is made at the kit's grid points through the project's own interpolation (`interp.py`, as OpenSTA looks a
+  table up), inside the grid only: a kit point outside it is an error, never an extrapolation.  A kit point
+  between two rail-limited pulse-width points is rail-limited too and not judged.
+- **`[output] name`**: the report, summary, figures and default build folder take this name, so the dense
+  run never writes over the main run's report.
+- **`[surrogate]`**: after the direct tables, each reference table of the named arcs is predicted by
+  `surrogate.TableSurrogate` (scikit-learn's fit/predict shape) from at most a quarter of its points: the
+  corners, then one point at a time.  Its fit is a scipy RBF in log(slew + c), c and the kernel chosen by
+  leave-one-out over the sampled points alone; a scikit-learn Gaussian process fitted on the same points is
+  the check, and the next point goes where the two disagree most or the process is least certain.  Beside it
+  runs the specification's literal recipe (plain log-slew, the next point where the fitted curvature is
+  largest).  Every sampled point is measured by the same constraint search as the direct table, its bracket
+  seeded with the fit's prediction; a point that fails stops only its own table's fit.  The held-out gate
+  (the specification's bounds, stated in the spec): on every point the fit never saw, |surrogate - direct|
+  at most max(5 % of |direct|, 2 ps), removal at most 3 ps.  A table that misses keeps its direct values (the
+  library always holds the direct tables), is not offered (`surrogate` refuses it) and stands on UNMET.md
+  with its worst error and the point where it occurs.  The report shows per table both methods' worst
+  held-out errors, the transients each method's searches needed against the direct table's, their ratio,
+  and a figure of every point's error over its limit.
+
 ## Tests (the sign-off)
 
 `bash test.sh` runs, among others: spec errors (unknown sections and keys, quantities without units,
@@ -149,7 +195,7 @@ runs and references); bisection at its resolution and the breakpoint rule; the s
 its limit; the output set (all or none, a read-only folder stops the job first, unchanged values write
 nothing, run names), the build-folder lock, and the main job killed with SIGKILL and SIGTERM leaving no
 ngspice behind; progress lines; the Dask backend on a two-worker LocalCluster against the local pool;
-Magic extraction, stress-parameter geometry checked against hand-computed cases, and Netgen LVS with
+Magic extraction, stress-parameter geometry checked against cases worked out from the rectangles of the kit's .mag files, and Netgen LVS with
 planted mismatches, property errors and widths just past the tolerance; a fixed sample of points at the
 kit's ss_100C_1v60 corner; the kit header and unit trap, through the writer with a header in ps and fF;
 the Liberty writer read back; OpenSTA and Yosys reading the library, `report_lib_cell` listing exactly
@@ -169,7 +215,18 @@ pin capacitances; the interpolating search alone, `[search] compare = "none"`) w
 the committed one (a fresh run of every cell and arc is the main job's, longer than CI may take); the
 flops' roles, arcs and stimuli read from their kit cells (`tests/test_flop.py`); a fixed sample of the
 criterion study re-bisected afresh and the driver experiment run again, each against its committed
-summary.
+summary.  For the dense reference run and the surrogate: the reference grids' spec checks, templates, writer
+and kit comparison off the grid on both axes and in the last interval (`tests/test_reference.py`); a fixed
+sample of reference points re-bisected afresh from an empty cache within the resolution
+(`tests/test_reference_sample.py`); OpenSTA, Yosys and playback on the dense libraries
+(`tests/test_dense_signoff.py`); the surrogate on synthetic tables: budget and corners, no extrapolation,
+settings from the sampled points alone, the held-out gate just past its limits and on garbled input, one table
+failing among several, the worst as the largest in both orders (`tests/test_surrogate.py`); the job's driver on
+fake searches (`tests/test_surrogate_job.py`); the committed run's every fit replayed from its sampled values
+to the same predictions and verdicts, its unmet rows, report and command line
+(`tests/test_surrogate_committed.py`); three planted faults of the surrogate (index_1 and index_2 transposed,
+extrapolation past the grid, the best held-out point reported as the worst), each run against the named
+tests in a faulty copy (`tests/test_faults.py`).
 
 ## Layout
 
@@ -178,10 +235,12 @@ summary.
   measure, flop and comb experiments (flop: every flop's experiments from its function), bisect and
   search (the constraint searches), characterize, choices (the choices' effect, for the report), outputs,
   kitgate, liberty writer, interp, signoff (OpenSTA, Yosys), playback, timedpath, driver, study,
-  report, unmet.
+  surrogate (fit/predict, held-out gate) and surrogate_job (the surrogate in the job, its command), report,
+  unmet.
 - `templates/`: SPICE deck templates.  `tcl/`: OpenSTA scripts.  `scripts/`: Yosys scripts.
   `bench/`: the search benchmark.
-- `spec/tt.toml`: the default spec; `spec/ss.toml`: the ss_100C_1v60 sample CI runs;
+- `spec/tt.toml`: the default spec; `spec/tt_dense.toml`: the dense reference run and the surrogate;
+  `spec/ss.toml`: the ss_100C_1v60 sample CI runs;
   `tests/cases/ci_sample.toml`: the fixed sample of cells and arcs CI characterises afresh.  `libs/`: the
   written library.  `reports/`: the run report and the studies' summaries.
   `tests/cases/`: inputs this project writes; `tests/faults/`: planted faults.
