@@ -1931,6 +1931,21 @@ def _thresholds(header, lib_units: LibUnits) -> Thresholds:
                       lo_fall=t["slew_lower_threshold_pct_fall"] / 100, hi_fall=t["slew_upper_threshold_pct_fall"] / 100)
 
 
+def read_lib_header(lib_path):
+    """The written library's header (kit.read_header) with every lu_table_template the file defines,
+    each read as kit.read_header reads a template it is asked for (a template given twice, one without
+    variable_1 or with a variable without its index raises kit.LibertyReadError; so does a template
+    group without a name).  A written library holds only the templates its tables use
+    (liberty.render_liberty), so no template name is assumed: the dense reference library of
+    spec/tt_dense.toml holds vio_7_7_1 and constraint_13_0_1 but not the kit's vio_3_3_1 or
+    constraint_3_0_1."""
+    lib = kit.load_library(lib_path)
+    names = [_arg(g) for g in lib.groups if g.group_name == "lu_table_template"]
+    if any(not n for n in names):
+        raise kit.LibertyReadError(f"{Path(lib_path).name}: a lu_table_template group without a name")
+    return kit.read_header(lib_path, templates=tuple(dict.fromkeys(names)))
+
+
 def _plan_cell(ctx: _Ctx, cell: _CellInfo, ids: _Ids):
     """Runs and evaluators for every entry of one cell; entries without a player fail.  A cell with an
     ff group is played as a flip-flop whose pin roles come from that group (_flop_roles); any other
@@ -2015,7 +2030,7 @@ def playback(lib_path, netlists: dict, workdir, points=None, *, only=None) -> li
     if not cells:
         raise PlaybackError(f"{lib_path.name}: no cells to play back")
     try:
-        header = kit.read_header(lib_path)
+        header = read_lib_header(lib_path)
     except kit.LibertyReadError as e:
         raise PlaybackError(f"playback: {e}") from None
     lib_units = LibUnits.of(header)

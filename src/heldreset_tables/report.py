@@ -135,8 +135,8 @@ def surrogate_figure(sur: dict, folder: Path, run: str) -> Path | None:
             ax.set_ylabel("index_2 point" if d.shape[1] > 1 else "", fontsize=7)
             ax.tick_params(labelsize=6)
             fig.colorbar(im, ax=ax, fraction=0.05).ax.tick_params(labelsize=6)
-    fig.suptitle(f"|surrogate - direct| / held-out limit, sampled points +  ({run})", fontsize=9)
-    fig.tight_layout()
+    fig.suptitle(f"|surrogate - direct| / held-out limit at each grid point, sampled points +\n({run})", fontsize=9)
+    fig.tight_layout(rect=(0, 0, 1, 1 - 0.5 / (2.9 * len(tabs))))
     folder.mkdir(parents=True, exist_ok=True)
     out = folder / "surrogate_held_out.png"
     fig.savefig(out, metadata={"Software": None})

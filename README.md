@@ -184,6 +184,19 @@ setting the same (criteria, load, resolution, search; a test checks this), and t
   held-out errors, the transients each method's searches needed against the direct table's, their ratio,
   and a figure of every point's error over its limit.
 
+What the committed dense run found, run tt_025C_1v80-20261218T030950Z-ee5ff59c (from an empty cache, 1487 s on
+8 cores with 6 ngspice workers, nothing else running; 8623 transients: the interpolating search on 359
+reference searches, 6.97 a search, plain bisection beside it, largest difference 0.175 ps, and 912 for the
+surrogate's and the baseline's samples): of the nine reference tables the surrogate is offered for one,
+setup_rising rise_constraint (worst held-out error 1.17 ps against its 2 ps limit, from 12 of 49 points,
+108 transients against the direct table's 319).  The other five two-dimensional tables miss by 0.3 to 3.4 ps
+past their limits (worst 6.40 ps on removal, whose limit is 3 ps); the three pulse-width tables, where a
+quarter of 13 points is 3, miss by hundreds of ps at the knee where the width becomes rail-limited.  The
+specification's literal recipe misses every table, by 23 to 121 ps on the two-dimensional ones.  Each miss is
+an UNMET.md row with its worst error and the point where it occurs; the report has the figures.  Recovery's
+interpolated kit comparison misses the kit gate (median 11.8 %), as on the kit's grid, and is left out of the
+gated reference library.
+
 ## Tests (the sign-off)
 
 `bash test.sh` runs, among others: spec errors (unknown sections and keys, quantities without units,
