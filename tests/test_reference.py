@@ -109,6 +109,14 @@ def test_bad_reference_grids_and_surrogate_settings_are_refused_by_name(tmp_path
         _load(tmp_path, _spec_text(**{old: new}))
 
 
+def test_a_surrogate_arc_needs_a_cell_that_asks_for_it(tmp_path):
+    text = _spec_text(**{'arcs = ["clock_to_q", "clear", "setup", "hold", "recovery", "removal", "min_pulse_width", '
+                         '"capacitance"]': 'arcs = ["clock_to_q", "clear", "setup", "hold", "recovery", "min_pulse_width", '
+                         '"capacitance"]'})
+    with pytest.raises(SpecError, match="surrogate.arcs: removal is not an arc any"):
+        _load(tmp_path, text)
+
+
 def test_a_surrogate_arc_needs_its_reference_grid(tmp_path):
     text = _spec_text(**{"[grids.reference.recovery]": "[grids.reference.non_seq_setup]"})
     with pytest.raises(SpecError, match="surrogate.arcs: recovery has no grids.reference.recovery"):

@@ -77,9 +77,9 @@ def test_a_fixed_sample_of_reference_points_rebisected_afresh_agrees_within_the_
     spec = copy.copy(load(DENSE))
     spec.search_method = "bisection"                  # plain bisection of the wide bracket, afresh
     net = fresh_run["netlists"][DFF]
-    sim = Simulator(tmp_path / "runs", tmp_path / "cache", cores())
     points = {(DFF, arc): pts for arc, pts in SAMPLE.items()}
-    out = characterise(spec, {DFF: net}, sim, only_arcs={DFF: list(SAMPLE)}, points=points)
+    with Simulator(tmp_path / "runs", tmp_path / "cache", cores()) as sim:
+        out = characterise(spec, {DFF: net}, sim, only_arcs={DFF: list(SAMPLE)}, points=points)
     assert not out.failed_points, out.failed_points
     fresh, committed = {}, {}
     for key, (a, tab) in out.tables.items():

@@ -597,6 +597,12 @@ def _read(raw: dict, path: Path, env, check_kit: bool) -> Spec:
                             "capacitance")
         cells.append(CellSpec(name, kind, list(arcs)))
 
+    if surrogate:
+        asked = {a for c in cells for a in c.arcs}
+        for a in surrogate["arcs"]:
+            if a not in asked:
+                raise SpecError(f"surrogate.arcs: {a} is not an arc any [[cell]] asks for (nothing to predict)")
+
     if study:
         flops = [c.name for c in cells if c.kind == "flop"]
         sc = study["cells"]
