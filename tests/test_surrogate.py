@@ -507,3 +507,14 @@ def test_wrong_number_or_kind_of_values_refused():
     next(gen)
     with pytest.raises(SurrogateError, match="send the measured values"):
         next(gen)
+
+
+def test_the_largest_disagreement_reported_is_the_largest_on_the_grid(dis7, curv7):
+    """check_'s reported disagreement is the largest |scipy - GP| over the grid and its place, for both rules'
+    fits (two different grids of disagreement)."""
+    for s, _ in (dis7, curv7):
+        d = s.check_["disagreement"]
+        assert s.check_["max_disagreement_s"] == float(d.max())
+        assert d[s.check_["at"]] == d.max()
+    assert dis7[0].check_["at"] != curv7[0].check_["at"] or dis7[0].check_["max_disagreement_s"] != \
+        curv7[0].check_["max_disagreement_s"]

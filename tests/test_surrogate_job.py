@@ -71,8 +71,9 @@ class Fakes:
     pulse width takes two variants, the second 1 ps wider: the point's value is the larger); 12 transients
     without a seed, 6 with one; `fail` names points whose search fails."""
 
-    def __init__(self, fail=()):
+    def __init__(self, fail=(), wider="capture 1"):
         self.fail = set(fail)
+        self.wider = wider
         self.searched, self.seeds, self.rounds = [], [], 0
 
     def plan(self, spec_, netlists, only_arcs=None, points=None):
@@ -98,7 +99,7 @@ class Fakes:
             self.searched.append((k, pt, j.variant))
             self.seeds.append((k, pt, j.seed))
             v = TRUTH[k](i1[i]) if i2 is None else TRUTH[k](i1[i], i2[jj])
-            v += 1e-12 if j.variant == "capture 1" else 0.0
+            v += 1e-12 if j.variant == self.wider else 0.0
             j.error = f"{j.label}: planted failure" if (k, pt) in self.fail else None
             j.con = SimpleNamespace(search=SimpleNamespace(result=None if j.error else v,
                                                            transients=12 if j.seed is None else 6))
@@ -175,8 +176,15 @@ def test_transients_are_counted_per_method_against_the_direct_table(default_run)
         assert r["direct_transients"] == 9 * r["points"]
 
 
-def test_a_pulse_width_sample_takes_the_larger_of_its_searches(default_run):
-    _, res = default_run
+@pytest.mark.parametrize("wider", ["capture 1", "capture 0"])
+def test_a_pulse_width_sample_takes_the_larger_of_its_searches(monkeypatch, wider):
+    """Either variant the wider one (both orders): the sample is the larger value."""
+    f = Fakes(wider=wider)
+    monkeypatch.setattr(sj, "plan", f.plan)
+    monkeypatch.setattr(sj, "run_constraints", f.run_constraints)
+    sp, out = only("min_pulse_width", outcome())
+    sp.surrogate["baseline"] = False
+    res = sj.run(sp, {}, None, out)
     r = next(r for r in res["tables"] if r["kind"] == "min_pulse_width")
     for p, v in zip(r["surrogate"]["sampled"], r["surrogate"]["sampled_values_s"]):
         assert v == pytest.approx(TRUTH[key(MPW, "rise_constraint")](AX13[p[0]]) + 1e-12, abs=1e-18)
