@@ -3,7 +3,8 @@ quick extraction) is run as `python -m heldreset_tables run` in a temporary fold
 sessions are running, the main process is killed: with SIGKILL (no Python code runs; each child ends
 because of PR_SET_PDEATHSIG, procs.spawn) and with SIGTERM (the job's handler ends every child first,
 procs.supervise).  Then no ngspice child of the job may be left.  A second run on the same build folder
-while the first holds it stops at once, naming the first's process id.
+while the first holds it (the first is stopped with SIGSTOP meanwhile, so that it cannot end first) stops at
+once, naming the first's process id.
 
 Waits are counts of polls (POLLS of PAUSE s), never timed assertions; a job that never starts ngspice
 within them fails the test."""
@@ -111,6 +112,9 @@ def test_a_second_run_on_the_same_build_folder_stops_at_once(tmp_path):
     p, log = _start(tmp_path, build)
     try:
         _wait_for_ngspice(p, tmp_path)
+        # the first run is stopped (SIGSTOP) while it holds the lock, so that it cannot finish and release the
+        # lock before the second run reaches it, however fast either runs
+        os.kill(p.pid, signal.SIGSTOP)
         env = dict(os.environ, PYTHONPATH=str(ROOT / "src"), MPLCONFIGDIR=str(tmp_path / "mpl"))
         q = subprocess.run([sys.executable, "-m", "heldreset_tables", "run", str(_spec(tmp_path)), "--build",
                             str(build), "--workers", "1"], cwd=tmp_path, env=env, capture_output=True, text=True)
