@@ -257,3 +257,26 @@ def test_a_failing_side_scorer_cuts_the_steps_and_keeps_the_answer():
     for j in scored:
         assert j.error is None and 0 <= j.con.search.result - fn(j.meta[5], j.meta[6]) <= RES
     assert (sum(j.con.search.transients for j in scored) < sum(j.con.search.transients for j in plain))
+
+
+@pytest.mark.parametrize("off", [0.0, 25 * PS, -300 * PS])
+def test_a_seeded_point_brackets_its_seed_first_and_keeps_bisections_answer(off):
+    """A point with a seed (SearchJob.seed: the surrogate's prediction) waits for no neighbour and brackets the
+    seed first, +- bracket_half_width x widen_factor ** START_LEVEL["seed"]; a seed far off is widened as any
+    prediction.  The answer stays within the resolution of the true boundary, as bisection's."""
+    h = 10 * PS * 4.0 ** search.START_LEVEL["seed"]
+    a = _table(SMOOTH, "pass_fail")
+    for j in a:
+        j.seed = SMOOTH(j.meta[5], j.meta[6]) + off
+    sim = _run(a, "itp")
+    for j in a:
+        s = j.con.search
+        x = SMOOTH(j.meta[5], j.meta[6])
+        assert j.error is None and x <= s.result <= x + RES
+        first = sorted(x_ for x_, _, _ in s.history[:2])
+        assert first == pytest.approx([j.seed - h, j.seed + h], abs=1e-15)
+    # every point starts in the first round: none waited for a neighbour
+    assert sim.rounds[0] == 2 * len(a)
+    b = _table(SMOOTH, "pass_fail")
+    _run(b, "bisection")
+    assert all(abs(ja.con.search.result - jb.con.search.result) <= RES for ja, jb in zip(a, b))

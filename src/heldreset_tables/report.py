@@ -158,7 +158,8 @@ def surrogate_lines(summary: dict, figures: Path, fig_dir: str) -> list[str]:
              "on the same points is the check, and the next point goes where the two disagree most or the process "
              "is least certain.  The specification's literal recipe (`baseline`): plain log(slew), the next point "
              "where the fitted curvature is largest.  Every sampled point is measured by the same constraint search "
-             "as the direct table, its bracket seeded with the fit's prediction.",
+             "as the direct table: the corners from the experiment's wide bracket, every later point from a "
+             "bracket around the fit's prediction there.",
              "",
              f"Held-out gate (the specification's bounds): on every point the fit never saw, |surrogate - direct| at "
              f"most max({b['held_out_rel'] * 100:g} % of |direct|, {b['held_out_abs_s'] * 1e12:g} ps); removal at most "

@@ -175,8 +175,9 @@ setting the same (criteria, load, resolution, search; a test checks this), and t
   leave-one-out over the sampled points alone; a scikit-learn Gaussian process fitted on the same points is
   the check, and the next point goes where the two disagree most or the process is least certain.  Beside it
   runs the specification's literal recipe (plain log-slew, the next point where the fitted curvature is
-  largest).  Every sampled point is measured by the same constraint search as the direct table, its bracket
-  seeded with the fit's prediction; a point that fails stops only its own table's fit.  The held-out gate
+  largest).  Every sampled point is measured by the same constraint search as the direct table: the corners
+  from the experiment's wide bracket, every later point from a bracket around the fit's prediction there; a
+  point that fails stops only its own table's fit.  The held-out gate
   (the specification's bounds, stated in the spec): on every point the fit never saw, |surrogate - direct|
   at most max(5 % of |direct|, 2 ps), removal at most 3 ps.  A table that misses keeps its direct values (the
   library always holds the direct tables), is not offered (`surrogate` refuses it) and stands on UNMET.md

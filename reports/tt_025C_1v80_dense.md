@@ -498,7 +498,7 @@ Constraints against the kit, every measured table (from `libs/ungated/heldreset_
 
 ## Surrogate: whole tables from at most a quarter of their points (run tt_025C_1v80-20261218T030950Z-ee5ff59c)
 
-Each reference table is predicted from at most a quarter of its points: the corners, then one point at a time.  The project's method (`surrogate`): a scipy RBF fit in log(slew + c), the offset c and the kernel chosen by leave-one-out over the sampled points alone; a scikit-learn Gaussian process fitted on the same points is the check, and the next point goes where the two disagree most or the process is least certain.  The specification's literal recipe (`baseline`): plain log(slew), the next point where the fitted curvature is largest.  Every sampled point is measured by the same constraint search as the direct table, its bracket seeded with the fit's prediction.
+Each reference table is predicted from at most a quarter of its points: the corners, then one point at a time.  The project's method (`surrogate`): a scipy RBF fit in log(slew + c), the offset c and the kernel chosen by leave-one-out over the sampled points alone; a scikit-learn Gaussian process fitted on the same points is the check, and the next point goes where the two disagree most or the process is least certain.  The specification's literal recipe (`baseline`): plain log(slew), the next point where the fitted curvature is largest.  Every sampled point is measured by the same constraint search as the direct table: the corners from the experiment's wide bracket, every later point from a bracket around the fit's prediction there.
 
 Held-out gate (the specification's bounds): on every point the fit never saw, |surrogate - direct| at most max(5 % of |direct|, 2 ps); removal at most 3 ps.  Transients: those of each method's searches (a search's distinct decks, whether ngspice ran them or the cache held them) against the direct table's in this run.  A table whose surrogate misses keeps its direct values, is not offered, and is on UNMET.md.
 
