@@ -137,7 +137,8 @@ never over the committed library.
    second>-<8 hex of the spec's hash>`.
 
 What it prints: `[run]` lines on stdout (the run's name and build folder, the extracted cells, the files
-written, or that the values are unchanged, and the totals); on stderr, when stderr is a terminal, with
+written, or that the values are unchanged, and the totals; with a `[surrogate]` section, a `[surrogate]`
+line per round of sample searches with the fits still sampling); on stderr, when stderr is a terminal, with
 `--progress` or with `HRT_PROGRESS=1`, progress lines per phase (`[delays, transitions, capacitances:
 transients] 120/301 (40 %), 23 s elapsed, ETA 34 s`, then the constraint points of each search) and a
 line per batch of transients.
