@@ -1,5 +1,5 @@
 /*
- * Written by heldreset-tables from ngspice runs on netlists extracted with Magic from the kit's layouts. The report reports/tt_025C_1v80_dense.md names the run that made these values. Arcs whose kit comparison missed are left out; see UNMET.md.
+ * REFERENCE TABLES, NOT FOR TIMING DESIGNS. Written by heldreset-tables from ngspice runs on netlists extracted with Magic from the kit's layouts. The report reports/tt_025C_1v80_dense.md names the run that made these values. Every measured table, those whose kit comparison missed too (see UNMET.md), on the spec's reference grids; for comparisons of delay and constraint engines with our own simulation.
  */
 library ("heldreset_tables__tt_025C_1v80_dense") {
     technology (cmos);
@@ -261,6 +261,22 @@ library ("heldreset_tables__tt_025C_1v80_dense") {
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             max_transition : 1.5000000000;
+            timing () {
+                related_pin : "CLK";
+                timing_type : recovery_rising;
+                violation_delay_degrade_pct : 10.0000000000;
+                rise_constraint ("vio_7_7_1") {
+                    index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    values ("-0.2038390037, -0.1994517897, -0.1907651180, -0.1736920229, -0.1337239024, -0.0213200672, 0.2536075033", \
+                        "-0.2093341961, -0.2048111073, -0.1962173863, -0.1790904190, -0.1393314617, -0.0277457115, 0.2450750614", \
+                        "-0.2218918148, -0.2173787926, -0.2088504625, -0.1917095423, -0.1522579376, -0.0427676225, 0.2255051530", \
+                        "-0.2505086352, -0.2461900395, -0.2378682863, -0.2207687178, -0.1821943307, -0.0769134179, 0.1815493575", \
+                        "-0.3046903858, -0.3004349578, -0.2925895839, -0.2757186611, -0.2382426635, -0.1397830105, 0.1022745869", \
+                        "-0.3819306886, -0.3778135972, -0.3706083551, -0.3542881283, -0.3179308362, -0.2271680200, -0.0053148472", \
+                        "-0.4805031215, -0.4767000084, -0.4701415276, -0.4546684210, -0.4194369771, -0.3365795005, -0.1365199125");
+                }
+            }
             timing () {
                 related_pin : "CLK";
                 timing_type : removal_rising;

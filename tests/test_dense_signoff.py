@@ -4,31 +4,34 @@ The library holds the whole cell sky130_fd_sc_hd__dfrtp_1: its setup, hold, reco
 on a 7x7 grid under lu_table_template vio_7_7_1, its min_pulse_width tables on 13 points under
 constraint_13_0_1, its delay and clear tables on the kit's del_1_7_7; the kit's vio_3_3_1 and
 constraint_3_0_1 are not in the file.  Two files are checked, both written by the main job from that spec:
-libs/heldreset_tables__tt_025C_1v80_dense.lib (gated: the tables whose (cell, class) missed the kit gate
-are left out) and libs/ungated/heldreset_tables__tt_025C_1v80_dense.lib (every measured table); the run
-summary reports/tt_025C_1v80_dense.json lists what the gated one left out ("misses", "cells_left_out").
-A missing file fails the tests that read it.
+libs/heldreset_tables__tt_025C_1v80_dense.lib (the reference tables: a spec with reference grids writes
+every measured table, those whose (cell, class) missed the kit gate too, and says so in the header comment;
+not a library to time designs with) and libs/ungated/heldreset_tables__tt_025C_1v80_dense.lib (every
+measured table); the run summary reports/tt_025C_1v80_dense.json says "reference_tables": true and lists
+the misses, which stand on UNMET.md as kept in the reference tables; signoff.read_left_out of it lists only
+tables that could not be measured.  A missing file fails the tests that read it.
 
 - OpenSTA reads each library with no warning or error and report_lib_cell lists exactly the arcs that
-  signoff.expected_arcs derives from the kit cell's own groups, less what the summary says the gated
-  library left out; Yosys reads each library with no warning.
+  signoff.expected_arcs derives from the kit cell's own groups, less what signoff.read_left_out of the
+  summary lists (for reference tables, only a table that could not be measured); Yosys reads each library
+  with no warning.
 - counter4 (tests/cases/counter4.v, the design whose flop is dfrtp_1) does not map onto the dense
   library, and no mapped design is timed on it.  The library holds one cell, a flop;
   scripts/map_counter.ys (signoff.yosys_map, the sign-off's only mapping) hands the library to ABC for
   the combinational logic, and ABC refuses a library without a combinational cell: counter4's
   incrementer stops the mapping with "Library with only 0 cell classes cannot be used."
   (test_counter4_does_not_map_onto_the_one_flop_library).  Mapping and timing onto the dense library
-  together with the main library's buf_1, inv_1 and nand2_1 is not something signoff.yosys_map or
+  together with another library's combinational cells is not something signoff.yosys_map or
   tcl/time_counter.tcl do: each reads one Liberty file.
 - The recovery and removal checks are timed instead on a structural netlist written here (four dfrtp_1 in
   a shift chain, RESET_B of each driven by the input port rst_n, no other cell), with the SDC of
   signoff.write_sdc from the dense spec's [sta] section, by signoff.sta_time_async, and compared with the
   project's own bilinear look-up of the written 7x7 table by signoff.check_async_slack (1e-4 ns).  On the
-  gated library a check whose table the summary lists as left out must give OpenSTA no path at all.
+  reference library a check whose table read_left_out lists (not measured) must give OpenSTA no path at all.
 - Playback (playback.py, ngspice .meas decks; marked slow) of a fixed sample: one point of each 7x7
   constraint table at index (3, 4) and one point of each 13-point pulse-width table at index 3, slews
-  that are not on the kit's grids (0.01, 0.5, 1.5 ns); each entry from the gated library where it holds
-  it, else from the ungated one; dfrtp_1 extracted from the kit's layout (layout.extract_all, with the
+  that are not on the kit's grids (0.01, 0.5, 1.5 ns); each entry from the reference library where it
+  holds it, else from the ungated one; dfrtp_1 extracted from the kit's layout (layout.extract_all, with the
   stress parameters as the spec says).  Playback reads the library's header with the templates the file
   defines (playback.read_lib_header): kit.read_header's default templates are the kit's and fail here.
 - Broken copies, in tmp_path: a truncated or garbled dense library fails OpenSTA's read check; a copy with
@@ -52,10 +55,10 @@ CASES = Path(__file__).parent / "cases"
 DENSE = spec_mod.load(REPO / "spec" / "tt_dense.toml", check_kit=False, tools=())
 KIT = DENSE.kit_liberty
 DFF = signoff.DFF
-GATED = DENSE.liberty_out
-UNGATED = GATED.parent / "ungated" / GATED.name
+REFERENCE = DENSE.liberty_out
+UNGATED = REFERENCE.parent / "ungated" / REFERENCE.name
 SUMMARY = DENSE.reports / f"{DENSE.output_name}.json"
-LIBS = {"gated": GATED, "ungated": UNGATED}
+LIBS = {"reference": REFERENCE, "ungated": UNGATED}
 TOL = signoff.TOLERANCE_NS
 
 CONSTRAINT_KINDS = ("setup", "hold", "recovery", "removal")
@@ -75,7 +78,7 @@ def left_out() -> signoff.LeftOut:
 
 
 def cells_of(which: str) -> list:
-    gone = left_out().cells if which == "gated" else frozenset()
+    gone = left_out().cells if which == "reference" else frozenset()
     return [(c.name, c.arcs) for c in DENSE.cells if c.name not in gone]
 
 
@@ -165,17 +168,19 @@ def test_the_files_are_the_dense_reference_library(which):
         assert used == set(DENSE_TEMPLATES.values())
 
 
-def test_the_summary_is_the_dense_runs_and_the_gated_library_is_the_ungated_one_less_its_misses():
-    """The summary names the dense spec and both dense files; the gated library's entry types are the
-    ungated one's less the tables, pin capacitances and cells the summary lists as left out, and every
-    table the gated library holds has the ungated one's values."""
+def test_the_summary_is_the_dense_runs_and_the_reference_library_is_the_ungated_one():
+    """The summary names the dense spec and both dense files and says the spec writes reference tables; the
+    reference library's entry types are the ungated one's less the tables, pin capacitances and cells
+    read_left_out lists (for reference tables: only what could not be measured), and every table the
+    reference library holds has the ungated one's values."""
     data = json.loads(SUMMARY.read_text()) if SUMMARY.is_file() else None
     assert data is not None, f"dense run summary {SUMMARY} not found"
     assert data["spec"] == "tt_dense.toml"
-    assert data["liberty"] == str(GATED.relative_to(REPO))
+    assert data["liberty"] == str(REFERENCE.relative_to(REPO))
     assert data["ungated_liberty"] == str(UNGATED.relative_to(REPO))
+    assert data["reference_tables"] is True
     lo = left_out()
-    gated = set(playback.written_entry_types(library("gated")))
+    ref = set(playback.written_entry_types(library("reference")))
     ungated = set(playback.written_entry_types(library("ungated")))
 
     def dropped(e):
@@ -186,14 +191,75 @@ def test_the_summary_is_the_dense_runs_and_the_gated_library_is_the_ungated_one_
             return (cell, pin, table) in lo.caps
         return (cell, pin, rel, ttype, table) in lo.tables
 
-    assert gated == {e for e in ungated if not dropped(e)}
-    for cell, pin, rel, ttype, when, table in sorted(gated, key=str):
+    assert ref == {e for e in ungated if not dropped(e)}
+    for cell, pin, rel, ttype, when, table in sorted(ref, key=str):
         if ttype is None:
             continue
-        a = kit.read_written_table(library("gated"), cell, pin, rel, ttype, table, when)
+        a = kit.read_written_table(library("reference"), cell, pin, rel, ttype, table, when)
         b = kit.read_written_table(library("ungated"), cell, pin, rel, ttype, table, when)
         assert a.template == b.template and a.index_1 == b.index_1 and a.index_2 == b.index_2
         assert np.array_equal(a.values, b.values), (pin, rel, ttype, table)
+
+
+def _comment(lib: Path) -> str:
+    """The library's header comment (the text before its library group), on one line."""
+    text = lib.read_text()
+    return " ".join(text[:text.index("library (")].split())
+
+
+def _as_gated(data: dict, tmp_path: Path) -> signoff.LeftOut:
+    """read_left_out of a copy of the summary without reference_tables: every miss, as a gated library
+    would leave it out."""
+    p = write(tmp_path, "as_gated.json", json.dumps({k: v for k, v in data.items() if k != "reference_tables"}))
+    return signoff.read_left_out(p)
+
+
+def test_the_reference_tables_keep_every_measured_table_and_say_so(tmp_path):
+    """Both dense files say in their header comment that they are not for timing designs, the reference
+    library that it holds every measured table, those whose kit comparison missed too; every table the
+    summary lists as a miss is in the reference library (and on UNMET.md as kept), and no cell is left out;
+    read_left_out lists nothing the run measured."""
+    data = json.loads(SUMMARY.read_text())
+    head = _comment(library("reference"))
+    assert "REFERENCE TABLES, NOT FOR TIMING DESIGNS" in head, head
+    assert "Every measured table, those whose kit comparison missed too" in head, head
+    assert "NOT FOR TIMING DESIGNS" in _comment(library("ungated"))
+    assert data["cells_left_out"] == [] and data["cells_left_out_why"] == {}
+    assert data["cells_written"] == [c.name for c in DENSE.cells]
+    lo = left_out()
+    assert not lo.cells
+    measured_misses = [m for m in data["misses"] if not m["reason"].startswith("not measured")]
+    assert measured_misses, "the committed dense run lists no miss: this test checks nothing kept"
+    missed = _as_gated({**data, "misses": measured_misses}, tmp_path)
+    assert missed.tables and not missed.tables & lo.tables
+    ref = set(playback.written_entry_types(library("reference")))
+    held = {(c, p, r, tt, tab) for c, p, r, tt, _, tab in ref}
+    assert missed.tables <= held, sorted(missed.tables - held)
+    unmet = (REPO / "UNMET.md").read_text()
+    for m in measured_misses:
+        assert f"| arc {m['item']} ({DENSE.output_name}) | misses, kept in the reference tables: " in unmet, m
+
+
+def test_read_left_out_of_reference_tables_lists_only_what_was_not_measured(tmp_path):
+    """The committed dense summary with one extra miss: with reference_tables true, a table not measured
+    is listed and a table that missed the kit gate is not; without reference_tables (a gated library's
+    summary) both are; reference_tables false reads as a gated one."""
+    data = json.loads(SUMMARY.read_text())
+    extra = [{"item": f"{DFF} CLK->D hold_rising fall_constraint", "reason": "not measured: a planted failed point"},
+             {"item": f"{DFF} CLK->D setup_rising rise_constraint", "reason": "class setup misses the kit gate"}]
+    not_measured = (DFF, "D", "CLK", "hold_rising", "fall_constraint")
+    missed = (DFF, "D", "CLK", "setup_rising", "rise_constraint")
+    for flag, want in ((True, {not_measured}), (False, {not_measured, missed}), (None, {not_measured, missed})):
+        s = {k: v for k, v in data.items() if k != "reference_tables"}
+        if flag is not None:
+            s["reference_tables"] = flag
+        s["misses"] = extra
+        p = write(tmp_path, f"s_{flag}.json", json.dumps(s))
+        assert signoff.read_left_out(p).tables == frozenset(want), flag
+    garbled = {**data, "reference_tables": True,
+               "misses": [{"item": "nothing in a known form", "reason": "not measured"}]}
+    with pytest.raises(SignoffError, match="not in a known form"):
+        signoff.read_left_out(write(tmp_path, "g.json", json.dumps(garbled)))
 
 
 # ------------------------------------------------------------------------------------------------
@@ -204,7 +270,7 @@ def test_the_summary_is_the_dense_runs_and_the_gated_library_is_the_ungated_one_
 def test_sta_reads_clean_and_arcs_are_exact(which, tmp_path):
     lib = library(which)
     got = signoff.sta_read(lib, workdir=tmp_path)
-    want = signoff.expected_arcs(cells_of(which), KIT, left_out=left_out() if which == "gated" else None)
+    want = signoff.expected_arcs(cells_of(which), KIT, left_out=left_out() if which == "reference" else None)
     assert set(want) == set(got) == {DFF}
     signoff.compare_arcs(got, want)
     if which == "ungated":
@@ -275,10 +341,10 @@ def test_the_checks_are_recovery_and_removal_of_reset_b():
 def test_async_slack_equals_own_interpolation_of_the_dense_table(which, it, tmp_path_factory):
     """Every flop's check equals the project's look-up, at the slews OpenSTA reports (the dense spec's
     [sta] clock and input transitions), which lie inside the 7x7 grid on none of its index values nor
-    the kit table's; on the gated library a check whose table the summary lists as left out gives
+    the kit table's; on the reference library a check whose table read_left_out lists (not measured) gives
     OpenSTA no path."""
     wd = tmp_path_factory.mktemp(f"chain_{which}_{it.check}")
-    if which == "gated" and item_left_out(it):
+    if which == "reference" and item_left_out(it):
         with pytest.raises(SignoffError, match=f"no {it.check} check path"):
             sta_time(which, it, wd)
         return
@@ -398,8 +464,8 @@ def point_of(entry) -> tuple:
 
 
 def holder(entry) -> str:
-    """The gated library where it holds the entry, else the ungated one (which must)."""
-    for which in ("gated", "ungated"):
+    """The reference library where it holds the entry, else the ungated one (which must)."""
+    for which in ("reference", "ungated"):
         if (DFF, *entry) in playback.written_entry_types(library(which)):
             return which
     raise AssertionError(f"{entry}: in neither dense library")
@@ -424,11 +490,42 @@ def test_playback_reads_the_header_with_the_files_own_templates(which):
         assert len(t["index_1"]) == 13
 
 
-def test_read_lib_header_is_read_header_on_the_main_libraries():
-    main = REPO / "libs" / GATED.name.replace("_dense", "")
-    for lib in (main, main.parent / "ungated" / main.name):
-        assert lib.is_file(), f"{lib} not found"
-        assert playback.read_lib_header(lib) == kit.read_header(lib)
+MAIN = REPO / "libs" / REFERENCE.name.replace("_dense", "")
+MAIN_LIBS = {"written": MAIN, "ungated": MAIN.parent / "ungated" / MAIN.name}
+HEADER_ROW = ("playback.read_lib_header on the written library reads the kit's constraint templates vio_3_3_1 "
+              "and constraint_3_0_1 as kit.read_header does")
+
+
+@pytest.mark.parametrize("which", MAIN_LIBS)
+def test_read_lib_header_is_read_header_on_the_main_libraries(which):
+    """On each main library read_lib_header reads the templates the file defines as kit.read_header does
+    with those templates; where the file defines the kit's three (libs/ungated always, the written library
+    while it holds a flop) that is kit.read_header's default.  The written library defines only the
+    templates of the cells it holds: while it holds no flop it has no vio_3_3_1 or constraint_3_0_1, and
+    their comparison on it is the UNMET.md row HEADER_ROW (its flops are left out whole); it runs on
+    libs/ungated."""
+    lib = MAIN_LIBS[which]
+    assert lib.is_file(), f"{lib} not found"
+    h = playback.read_lib_header(lib)
+    assert set(h.templates) == set(re.findall(r'lu_table_template \("([^"]+)"\)', lib.read_text()))
+    assert h == kit.read_header(lib, templates=tuple(h.templates))
+    rows = {}
+    for ln in (REPO / "UNMET.md").read_text().splitlines():
+        m = re.fullmatch(r"\| (.+) \| (.+) \|", ln)
+        if m:
+            rows[m.group(1)] = m.group(2)
+    if set(kit.REQUIRED_TEMPLATES) <= set(h.templates):
+        assert h == kit.read_header(lib)
+        if which == "written":
+            assert HEADER_ROW not in rows, f"a stale UNMET.md row: {HEADER_ROW}"
+        return
+    assert which == "written", f"{lib.name} lacks a kit template: {sorted(h.templates)}"
+    flops = [c for c in kit.cell_names(lib) if kit.kit_cell_info(lib, c).ff is not None]
+    assert not flops, f"{lib.name} holds {flops} but not every kit template"
+    why = rows.get(HEADER_ROW)
+    assert why, f"UNMET.md does not list: {HEADER_ROW}"
+    assert why.startswith("cannot run") and "left out of the written library whole" in why, why
+    assert "libs/ungated" in why, why
 
 
 def test_a_template_given_twice_fails_the_playback(tmp_path):

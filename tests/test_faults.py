@@ -1,7 +1,9 @@
 """Planted faults: each a patch under tests/faults/ (it says in its first lines that it is a deliberate
 test bug), applied here to a copy of the project or of an extracted netlist, never a switch in the
-product.  The same fixed list runs every time.  Each must be caught by a value outside its tolerance
-on the named arc, not by a simulator error.
+product.  The same fixed list runs every time.  A fault of the characterisation must be caught by a value
+outside its tolerance on the named arc, not by a simulator error: by playback, the read-back, the kit
+comparison, or the CI slice (tests/ci_slice.py) measured with the faulty code; a fault of a gate, a
+worst value or a check must make each named test fail when run in the faulty copy.
 
 The project copies run the main job on the cache of `fresh_run` (tests/conftest.py): a patch that does
 not change a deck re-reads the same waveforms through the patched code."""
@@ -34,6 +36,47 @@ FAULT_LIST = [
     ("dfrtn_1_recovery_rising", "project", "readback", (RTN, "RESET_B", "CLK_N", "recovery_rising")),
     ("dfstp_4_preset_positive_unate", "project", "playback", (STP, "Q", "SET_B", "preset")),
     ("dfbbp_1_q_qn_swapped", "project", "playback", (BBP, "Q", "CLK", "rising_edge")),
+    # caught by the CI slice (tests/ci_slice.py) run in the faulty copy on the fresh run's netlists: a value
+    # of the named table at the named point off the committed one by more than its tolerance
+    ("release_ignores_slew", "project", "slice", (BBP, "preset", f"{BBP} SET_B->Q preset cell_fall at (6, 1)")),
+    ("non_seq_setup_axes_swapped", "project", "slice",
+     (BBP, "non_seq_setup", f"{BBP} SET_B->RESET_B non_seq_setup_rising rise_constraint at (0, 2)")),
+    # worst values and the unmet check (issue 13's review): caught by the named tests, run in the faulty
+    # copy (no ngspice), each of which must fail there
+    ("compare_max_diff_as_min", "project", "tests",
+     ("tests/test_worst_values.py::test_compare_reports_the_largest_difference",)),
+    ("summary_max_diff_as_min", "project", "tests",
+     ("tests/test_worst_values.py::test_summary_reports_the_largest_difference_of_each_arc",)),
+    ("report_non_seq_max_as_min", "project", "tests",
+     ("tests/test_worst_values.py::test_non_seq_line_reports_the_largest_difference_against_the_partner",)),
+    ("variant_rail_flag_of_min", "project", "tests",
+     ("tests/test_worst_values.py::test_a_point_takes_the_larger_variant_with_its_rail_limited_flag",)),
+    ("leave_out_ignored", "project", "tests",
+     ("tests/test_gate_path.py::test_a_table_that_could_not_be_measured_is_in_neither_library",)),
+    ("missed_cell_kept", "project", "tests",
+     ("tests/test_gate_path.py::test_one_cell_class_just_past_leaves_the_whole_cell_out_and_just_inside_writes_it_whole",)),
+    ("kitgate_bound_strict", "project", "tests",
+     ("tests/test_gate_limits.py::test_kit_gate_median_exactly_at_the_bound_is_met",)),
+    ("flop_glitch_half_vdd", "project", "tests",
+     ("tests/test_gate_limits.py::test_removal_glitch_criterion_at_its_limit",
+      "tests/test_gate_limits.py::test_non_seq_glitch_where_q_stays")),
+    ("flop_removal_glitch_as_pass_fail", "project", "tests",
+     ("tests/test_gate_limits.py::test_removal_glitch_criterion_at_its_limit",
+      "tests/test_gate_limits.py::test_removal_glitch_criterion_is_not_the_end_of_the_run")),
+    ("itp_settle_check_noop", "project", "tests",
+     ("tests/test_gate_limits.py::test_itp_passing_run_just_past_the_settle_limit_is_made_again_longer",
+      "tests/test_gate_limits.py::test_itp_passing_run_never_settled_fails_its_point")),
+    ("sim_default_retries_zero", "project", "tests",
+     ("tests/test_gate_limits.py::test_simulator_default_retries_is_two",
+      "tests/test_gate_limits.py::test_a_simulator_made_without_retries_retries_a_failing_run_twice")),
+    ("playback_delay_tol_doubled", "project", "tests",
+     ("tests/test_playback.py::test_delay_gate_limits",)),
+    ("playback_margin_doubled", "project", "tests",
+     ("tests/test_playback.py::test_constraint_margin",
+      "tests/test_playback.py::test_constraint_judged_just_past_its_margin_fails")),
+    ("unmet_check_noop", "project", "tests",
+     ("tests/test_unmet.py::test_check_fails_on_a_stale_unmet_and_leaves_it",
+      "tests/test_unmet.py::test_check_on_the_command_line_in_a_copied_folder")),
     # the surrogate's faults: caught by the named tests, run in the faulty copy (no ngspice), each of which
     # must fail there
     ("surrogate_index_transposed", "project", "tests",
@@ -73,7 +116,63 @@ def _playback_fails_on(lib, netlists, workdir, arc, points=None):
     return str(e.value), bad
 
 
-@pytest.mark.parametrize("name,target,how,arc", FAULT_LIST, ids=[f[0] for f in FAULT_LIST])
+BY_TESTS = [f for f in FAULT_LIST if f[2] == "tests"]
+BY_RUN = [f for f in FAULT_LIST if f[2] != "tests"]
+
+
+@pytest.fixture(scope="module")
+def faulty_test_runs(tmp_path_factory):
+    """Every fault caught by named tests: its faulty copy made and its named tests run there, the copies
+    side by side (one pytest process per core at a time; each copy has its own folder, and the named tests
+    run no ngspice).  {name: (copy, [(node id, exit code, output)])}."""
+    import os
+    import subprocess
+    import sys
+    from concurrent.futures import ThreadPoolExecutor
+
+    from heldreset_tables.sim import cores
+
+    base = tmp_path_factory.mktemp("faulty")
+
+    def one(f):
+        name, _, _, nodes = f
+        d = base / name
+        d.mkdir()
+        copy = copy_project(d / "project")
+        use_sample(copy)
+        apply_patch(FAULTS / f"{name}.patch", copy)
+        env = dict(os.environ, PYTHONPATH=str(copy / "src"), MPLCONFIGDIR=str(d / "mpl"))
+        res = []
+        for node in nodes:
+            p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-x", "-p", "no:cacheprovider", node],
+                               cwd=copy, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+            res.append((node, p.returncode, p.stdout + p.stderr))
+        return name, (copy, res)
+
+    with ThreadPoolExecutor(max_workers=cores()) as pool:
+        return dict(pool.map(one, BY_TESTS))
+
+
+@pytest.mark.parametrize("name,target,how,nodes", BY_TESTS, ids=[f[0] for f in BY_TESTS])
+def test_planted_fault_is_caught_by_its_tests(name, target, how, nodes, faulty_test_runs):
+    """Each named test, run in the faulty copy (its own src), must fail, by an assertion or the error the
+    fault lets through, not by a crash of the test run itself."""
+    import os
+    import subprocess
+    import sys
+    copy, res = faulty_test_runs[name]
+    assert [r[0] for r in res] == list(nodes)
+    for node, rc, out in res:
+        assert rc == 1, f"{node} did not fail in the faulty copy (exit {rc}):\n{out[-3000:]}"
+        assert re.search(r"\b[1-9]\d* failed\b", out) and " error" not in out.splitlines()[-1], out[-3000:]
+    # the copy's tests import the copy's code, not the project's
+    env = dict(os.environ, PYTHONPATH=str(copy / "src"))
+    assert str(copy / "src") in subprocess.run(
+        [sys.executable, "-c", "import heldreset_tables; print(heldreset_tables.__file__)"], cwd=copy, env=env,
+        capture_output=True, text=True).stdout
+
+
+@pytest.mark.parametrize("name,target,how,arc", BY_RUN, ids=[f[0] for f in BY_RUN])
 def test_planted_fault_is_caught(name, target, how, arc, fresh_run, tmp_path):
     patch = FAULTS / f"{name}.patch"
     assert patch.is_file()
@@ -91,8 +190,8 @@ def test_planted_fault_is_caught(name, target, how, arc, fresh_run, tmp_path):
     copy = copy_project(tmp_path / "project")
     use_sample(copy)
     apply_patch(patch, copy)
-    if how == "tests":
-        _tests_fail_in(copy, arc, tmp_path)
+    if how == "slice":
+        _slice_fails_in(copy, arc, fresh_run, tmp_path)
         return
     if how == "readback":
         # the written library must not read back to the measured values: the job fails, naming the arc
@@ -133,23 +232,23 @@ def test_planted_fault_is_caught(name, target, how, arc, fresh_run, tmp_path):
         kitgate.gate(df, 0.10)
 
 
-def _tests_fail_in(copy: Path, node_ids, tmp_path) -> None:
-    """Each named test, run in the faulty copy (its own src), must fail, by an assertion or the error the
-    fault lets through, not by a crash of the test run itself."""
+def _slice_fails_in(copy: Path, what, fresh_run, tmp_path) -> None:
+    """The CI slice of one (cell, arc kind), measured with the faulty copy's code from an empty cache on the
+    fresh run's netlists, must differ from the committed library by value at the named table and point
+    (a measured value past its tolerance, not a failed point)."""
     import os
     import subprocess
     import sys
+    cell, kind, named = what
     env = dict(os.environ, PYTHONPATH=str(copy / "src"), MPLCONFIGDIR=str(tmp_path / "mpl"))
-    for node in node_ids:
-        p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-x", "-p", "no:cacheprovider", node],
-                           cwd=copy, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-        out = p.stdout + p.stderr
-        assert p.returncode == 1, f"{node} did not fail in the faulty copy (exit {p.returncode}):\n{out[-3000:]}"
-        assert re.search(r"\b[1-9]\d* failed\b", out) and " error" not in out.splitlines()[-1], out[-3000:]
-        # the copy's tests import the copy's code, not the project's
-        assert str(copy / "src") in subprocess.run(
-            [sys.executable, "-c", "import heldreset_tables; print(heldreset_tables.__file__)"], cwd=copy, env=env,
-            capture_output=True, text=True).stdout
+    p = subprocess.run([sys.executable, "tests/ci_slice.py", str(fresh_run["build"] / "layout"),
+                        str(tmp_path / "slice"), f"{cell}:{kind}"], cwd=copy, env=env, capture_output=True,
+                       text=True, stdin=subprocess.DEVNULL)
+    out = p.stdout + p.stderr
+    assert p.returncode == 1, f"the slice passed in the faulty copy (exit {p.returncode}):\n{out[-3000:]}"
+    hits = [ln for ln in out.splitlines() if ln.startswith(named + ":")]
+    assert hits and all("|difference|" in ln for ln in hits), out[-3000:]
+    assert "no value" not in out and "only " not in out, out[-3000:]
 
 
 def kitgate_kit():

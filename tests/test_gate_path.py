@@ -25,6 +25,7 @@ DFF = "sky130_fd_sc_hd__dfrtp_1"
 INV = "sky130_fd_sc_hd__inv_1"
 NAND = "sky130_fd_sc_hd__nand2_1"
 BUF = "sky130_fd_sc_hd__buf_1"
+OURS = {DFF, INV, NAND, BUF}         # the cells the Outcomes here hold
 DFF_ARCS = ("clock_to_q", "clear", "hold", "removal", "mpw_CLK", "mpw_RESET_B")
 DFF_RN_ARCS = flop_arcs()
 
@@ -93,7 +94,11 @@ def test_one_cell_class_just_past_is_left_out_while_its_pooled_class_passes(sign
     for t in ("rise_transition", "fall_transition"):
         w = why[(INV, "Y", "A", "combinational", None, t)]
         assert w.startswith("left out with cell_") and "delay misses the kit gate" in w
-    assert not [k for k in keys if k[0] != INV] and not cells_out
+    assert not [k for k in keys if k[0] != INV]
+    # inv_1 is left out of the library whole; the partial dfrtp_1 of this Outcome is not whole either
+    # (the spec's other flops, of which this Outcome holds nothing, are left out as not measured)
+    assert set(cells_out) & OURS == {INV, DFF} and "a cell is written whole or not at all" in cells_out[INV]
+    assert "delay" in cells_out[INV] and "not every arc and limit of the kit's cell" in cells_out[DFF]
 
 
 @pytest.mark.parametrize("sign", [+1, -1])
@@ -182,7 +187,8 @@ def test_a_left_out_tables_rail_limited_points_are_passed_over_only_where_asked(
 def test_capacitance_miss_leaves_the_cell_out_whole():
     out = outcome(lambda c, cls, t, i: 0.1005 if (c == NAND and cls == "capacitance") else 0.02)
     keys, _, v, cells_out = left_out(out)
-    assert cells_out == {NAND} and not v.cell_met(NAND, "capacitance")
+    assert set(cells_out) & OURS == {NAND, DFF} and not v.cell_met(NAND, "capacitance")
+    assert "capacitance" in cells_out[NAND]
 
 
 def test_the_pipeline_takes_its_verdict_from_kitgate_judge(monkeypatch):
@@ -210,3 +216,107 @@ def test_a_failed_point_leaves_its_table_out_with_the_message():
     out.errors[(INV, a.key)] = ["inv_1 A->Y [3,4]: ngspice failed: Timestep too small"]
     keys, why, _, _ = left_out(out)
     assert k in keys and "Timestep too small" in why[k] and "[3,4]" in why[k]
+
+
+# ------------------------------------------------------------------------------------------------
+# whole cells: the library to time designs with holds a cell with every arc and limit of the kit's cell,
+# or not at all (pipeline.library_cells, pipeline.write_library_checked)
+
+def whole_outcome(err):
+    """An Outcome with every timing group of dfrtp_1 (flop.arcdefs) beside the combinational cells."""
+    out = outcome(err)
+    for name, a in DFF_RN_ARCS.items():
+        if name in DFF_ARCS:
+            continue
+        for tname in a.tables:
+            kt = kit_table_si(KIT, DFF, a.pin, a.related_pin, a.timing_type, tname)
+            cls = kitgate.arc_class(a.timing_type, tname)
+            v = np.array(kt.values, dtype=float)
+            e = np.array([[err(DFF, cls, tname, i)] * (v.shape[1] if v.ndim > 1 else 1) for i in range(v.shape[0])])
+            e = e.reshape(v.shape)
+            out.tables[(DFF, a.pin, a.related_pin, a.timing_type, a.when, tname)] = (
+                a, Table(kt.template, kt.index_1, v * (1 + e), kt.index_2))
+    return out
+
+
+def written_library(out, tmp_path):
+    """The library the main job writes from this Outcome (judge_tables, library_cells, write_library_checked
+    with the whole-cell check), read back as {cell: KitCell}."""
+    from heldreset_tables.characterize import spec_header
+    from heldreset_tables.kit import cell_names
+    _, misses, _, why = pipeline.judge_tables(SPEC, out)
+    header = spec_header(SPEC)
+    cells, all_cells, why = pipeline.library_cells(SPEC, out, misses, why, header)
+    lib = tmp_path / "lib.lib"
+    pipeline.write_library_checked(lib, header, cells, "t", "test", out, whole_cells_of=KIT)
+    ung = tmp_path / "ungated.lib"
+    pipeline.write_library_checked(ung, header, all_cells, "u", "test", out)
+    return {c: kit_cell_info(lib, c) for c in cell_names(lib)}, cell_names(ung), why
+
+
+@pytest.mark.parametrize("sign", [+1, -1], ids=["ours_above", "ours_below"])
+def test_one_cell_class_just_past_leaves_the_whole_cell_out_and_just_inside_writes_it_whole(sign, tmp_path):
+    """dfrtp_1's recovery class at 10.05 % (just past the 10 % bound, every other class of every cell at
+    2 %): dfrtp_1 is absent from the library, present in the ungated one, and its reason names recovery.
+    The same Outcome with recovery at 9.95 % writes dfrtp_1 with every timing group, table and limit of the
+    kit's cell."""
+    past = whole_outcome(lambda c, cls, t, i: sign * 0.1005 if (c == DFF and cls == "recovery") else 0.02)
+    got, ung, why = written_library(past, tmp_path / "past")
+    assert DFF not in got and DFF in ung and set(got) == {INV, NAND, BUF}
+    assert "recovery" in why[DFF] and set(why) & OURS == {DFF}
+    inside = whole_outcome(lambda c, cls, t, i: sign * 0.0995 if (c == DFF and cls == "recovery") else 0.02)
+    got, _, why = written_library(inside, tmp_path / "inside")
+    assert DFF in got and not set(why) & OURS
+    assert kitgate.written_cell_gaps(tmp_path / "inside" / "lib.lib", KIT) == {}
+    kit_groups = {(p.name, t.related_pin, t.timing_type, tn) for p in kit_cell_info(KIT, DFF).pins.values()
+                  for t in p.timings for tn in t.tables}
+    ours = {(p.name, t.related_pin, t.timing_type, tn) for p in got[DFF].pins.values() for t in p.timings
+            for tn in t.tables}
+    assert ours == kit_groups and len(ours) == 15
+
+
+def test_a_cell_not_measured_in_full_is_left_out_whole(tmp_path):
+    """The Outcome of a sample of arcs (dfrtp_1 without setup, recovery and more): every table meets the
+    gate, yet dfrtp_1 is not whole and is left out, the gaps named; the combinational cells are written."""
+    got, ung, why = written_library(outcome(base), tmp_path)
+    assert set(got) == {INV, NAND, BUF} and DFF in ung
+    assert set(why) & OURS == {DFF} and "not every arc and limit of the kit's cell" in why[DFF]
+
+
+def test_the_written_library_check_refuses_a_cell_that_is_not_whole(tmp_path):
+    """write_library_checked with the whole-cell check: cells that lack a table (here the partial dfrtp_1
+    written on purpose) raise WholeCellError naming the cell and the table, and no file is left."""
+    from heldreset_tables.characterize import build_cells, spec_header
+    out = outcome(base)
+    header = spec_header(SPEC)
+    cells = build_cells(SPEC, out, header=header, only=OURS)
+    lib = tmp_path / "lib.lib"
+    with pytest.raises(pipeline.WholeCellError, match=r"sky130_fd_sc_hd__dfrtp_1: .*setup_rising"):
+        pipeline.write_library_checked(lib, header, cells, "t", "test", out, whole_cells_of=KIT)
+    assert not lib.exists()
+    # one table removed from an otherwise whole cell: named alone
+    full = whole_outcome(base)
+    cells = build_cells(SPEC, full, header=header, only=OURS,
+                        leave_out={(INV, "Y", "A", "combinational", None, "cell_fall")})
+    with pytest.raises(pipeline.WholeCellError) as e:
+        pipeline.write_library_checked(lib, header, cells, "t", "test", full, whole_cells_of=KIT)
+    assert "sky130_fd_sc_hd__inv_1: A->Y combinational cell_fall: missing" in str(e.value)
+    assert "dfrtp_1" not in str(e.value) and "nand2_1" not in str(e.value)
+
+
+def test_a_table_that_could_not_be_measured_is_in_neither_library(tmp_path):
+    """A table with an error on record but finite values (a timing sense that differs between its points)
+    is left out of the ungated library too (build_cells' leave_out), and its cell out of the library."""
+    out = whole_outcome(base)
+    k = (INV, "Y", "A", "combinational", None, "cell_rise")
+    a, _ = out.tables[k]
+    out.errors[(INV, a.key)] = ["inv_1 A->Y [2,3]: sense positive_unate != negative_unate"]
+    got, ung, why = written_library(out, tmp_path)
+    assert INV not in got and INV in ung and set(why) & OURS == {INV}
+    # the table, and the other tables of its delay arc with it (pipeline.whole_arcs), are not in the
+    # ungated library; the other cells' arcs are
+    from heldreset_tables.kit import TableNotFound, read_written_table
+    for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        with pytest.raises(TableNotFound, match="no timing group related_pin=A"):
+            read_written_table(tmp_path / "ungated.lib", INV, "Y", "A", "combinational", t)
+    read_written_table(tmp_path / "ungated.lib", BUF, "X", "A", "combinational", "cell_rise")

@@ -313,6 +313,7 @@ def _summary(run: str, miss: str, wall: float = 1.0, transients: int = 10) -> di
     return {"run": run, "spec": "tt.toml", "corner": "tt_025C_1v80", "cores": 8, "workers": 8,
             "wall_seconds": wall, "transients": transients, "ngspice_processes": 2, "cache_hits": 0,
             "ngspice_failures": 0, "ngspice_retries": 0, "cells": [INV], "cells_left_out": [],
+            "cells_left_out_why": {}, "reference_tables": False,
             "measured_classes": {"delay": {"points": 49, "rail_limited": 0, "median_rel_err": 0.0,
                                            "max_rel_err": 0.0, "bound": 0.1, "met": True}},
             "cell_classes": [], "misses": [{"item": miss, "reason": "planted miss"}], "failed_points": [],
@@ -321,6 +322,14 @@ def _summary(run: str, miss: str, wall: float = 1.0, transients: int = 10) -> di
                        "phases": {"itp": {"seconds": wall}},
                        "compare": {"max_abs_diff_s": 0.1e-12, "resolution_s": 0.2e-12}},
             "model_load": {"share": 0.01, "sessions": 2, "load_seconds": 1.0, "run_seconds": 99.0 + wall}}
+
+
+def _study(root: Path) -> None:
+    """The criterion study file UNMET.md reads beside each run summary (a missing one is an error): one
+    that names no class, so it adds no note."""
+    (root / "reports").mkdir(parents=True, exist_ok=True)
+    (root / "reports" / "tt_025C_1v80_criterion_study.json").write_text(
+        json.dumps({"run": "s", "classes": [], "rows": []}))
 
 
 @pytest.fixture
@@ -333,6 +342,7 @@ def job(tmp_path, monkeypatch):
     man = root / "unmet_manifest.toml"
     man.write_text('[summaries]\nfiles = ["reports/tt_025C_1v80.json"]\n\n[[item]]\nid = "cell planted_1"\n'
                    'status = "not built"\nreason = "later"\n')
+    _study(root)
     monkeypatch.setattr(unmet, "MANIFEST", man)
     monkeypatch.setattr(unmet, "ROOT", root)
     monkeypatch.setattr(unmet, "OUT", root / "UNMET.md")
@@ -502,7 +512,7 @@ def test_library_comments_name_no_run():
 def test_unmet_rows_take_a_given_summary_instead_of_the_file(tmp_path):
     """unmet.rows(summaries={path: summary}) uses the given summary for a listed file; a given summary the
     manifest does not list is an error (it would be lost)."""
-    (tmp_path / "reports").mkdir()
+    _study(tmp_path)
     (tmp_path / "reports" / "s.json").write_text(json.dumps(_summary("old-run", "old miss")))
     man = tmp_path / "m.toml"
     man.write_text('[summaries]\nfiles = ["reports/s.json"]\n[[item]]\nid = "x"\nstatus = "built"\ntest = "t"\n')

@@ -12,6 +12,12 @@ group; cells of the same families under unknown names (TOY) get the same stimuli
 disagree with the function (a preset written positive_unate, a falling-edge constraint written
 *_rising, a preset arc written clear, Q's and Q_N's tables exchanged, rise and fall exchanged) must fail
 on that arc by measured values; a garbled ff group, function or when fails the entries it concerns.
+
+The written library holds whole cells only (a cell with any table that missed the kit gate is left out
+whole).  Which cells it holds is read at import from the committed file; the entries of a cell it does not
+hold are played back from libs/ungated instead (every measured table), by the same checks, and the
+playback of that cell on the written library is a row of UNMET.md naming the cell
+(test_playback_of_each_cell_left_out_is_a_listed_miss).
 """
 from __future__ import annotations
 
@@ -44,6 +50,25 @@ FLOPS = (DFF, DFRTN, DFSTP, DFBBP)
 def _need_lib() -> Path:
     assert LIB.is_file(), f"written library {LIB.relative_to(ROOT)} is missing: the playback cannot run"
     return LIB
+
+
+# The cells of the committed written library, read at import (None when the file is missing: the tests on
+# it then fail on the missing file).
+WRITTEN_CELLS = frozenset(playback.kit.cell_names(LIB)) if LIB.is_file() else None
+
+
+def _written_holds(cell: str) -> bool:
+    return WRITTEN_CELLS is None or cell in WRITTEN_CELLS
+
+
+# dfrtp_1's entries (its pushout constraints, its removal, ...): from the written library while it holds the
+# cell, else from libs/ungated (the playback of dfrtp_1 on the written library is then a listed miss).
+DFF_SOURCE = LIB if _written_holds(DFF) else UNGATED
+
+
+def playback_row(cell: str) -> str:
+    """The UNMET.md row of a cell whose playback cannot run on the written library."""
+    return f"sign-off e: independent playback of {cell} on the written library"
 
 
 @pytest.fixture(scope="module")
@@ -106,15 +131,15 @@ def _edited(tmp_path, name, edit, source: Path | None = None) -> Path:
     return out
 
 
-def _pushout_entry() -> tuple:
-    """(pin, related_pin, timing_type, table) of the first pushout-criterion constraint the written
-    library holds (setup, hold or recovery of the flip-flop)."""
-    written = playback.written_entry_types(_need_lib())
+def _pushout_entry(lib: Path) -> tuple:
+    """(pin, related_pin, timing_type, table) of the first pushout-criterion constraint of dfrtp_1 the
+    library holds (setup, hold or recovery)."""
+    written = playback.written_entry_types(lib)
     for ttype in playback.PUSHOUT_TYPES:
         for e in written:
             if e[0] == DFF and e[3] == ttype and e[4] is None:
                 return e[1], e[2], e[3], e[5]
-    raise AssertionError("the written library has no setup, hold or recovery table")
+    raise AssertionError(f"{lib.name} has no setup, hold or recovery table of {DFF}")
 
 
 def _results_for(results, cell, pin, related, ttype, table):
@@ -142,17 +167,56 @@ def test_every_written_entry_type_is_played_back(real):
     played = {r["entry"] for r in results if r["measured"] is not None}
     assert written <= played, f"not played back: {sorted(written - played)}"
     assert {r["entry"] for r in results} <= written
+    # whole cells: the written library holds every entry type libs/ungated holds of each cell it holds
+    held = {e[0] for e in written}
+    assert held == WRITTEN_CELLS
+    ungated = set(playback.written_entry_types(UNGATED))
+    assert written == {e for e in ungated if e[0] in held}
+    # the kinds of the brief: in the written library, or of a cell left out of it (played back from
+    # libs/ungated by test_tables_left_out_of_the_library_pass_playback_in_the_ungated_copy; a listed miss)
     kinds = {e[3] for e in written}
-    assert {"rising_edge", "clear", "combinational", "min_pulse_width", None} <= kinds, kinds
-    assert kinds & {"setup_rising", "hold_rising", "recovery_rising"}, kinds
+    elsewhere = {e[3] for e in ungated if e[0] not in held}
+    assert {"rising_edge", "clear", "combinational", "min_pulse_width", None} <= kinds | elsewhere, kinds
+    assert (kinds | elsewhere) & {"setup_rising", "hold_rising", "recovery_rising"}, kinds
+
+
+@pytest.fixture(scope="module")
+def extra(netlists, tmp_path_factory):
+    """(results, entries) of the playback of libs/ungated's entries that the written library does not hold
+    (its tables of the cells left out whole, and any table left out), once."""
+    assert UNGATED.is_file(), f"{UNGATED.relative_to(ROOT)} is missing"
+    main = set(playback.written_entry_types(_need_lib()))
+    entries = sorted(set(playback.written_entry_types(UNGATED)) - main, key=str)
+    if not entries:
+        return [], entries
+    return playback.playback(UNGATED, netlists, tmp_path_factory.mktemp("pb_extra"), only=entries), entries
+
+
+# Where the played points are checked: the written library's, and libs/ungated's entries it does not hold
+# (read at import from the committed files), so the checks of the cells left out whole still run.
+EXTRA_ENTRIES = (sorted(set(playback.written_entry_types(UNGATED)) - set(playback.written_entry_types(LIB)), key=str)
+                 if LIB.is_file() and UNGATED.is_file() else None)
+POINT_SOURCES = ["written", "ungated"]
 
 
 @pytest.mark.slow
-def test_points_can_tell_defects_apart(real):
+@pytest.mark.parametrize("source", POINT_SOURCES)
+def test_points_can_tell_defects_apart(source, request):
     """At the played points: rise and fall differ by more than the two tolerances (a swap shows);
     constraint values exceed twice their margin (a factor of 2 shows); pulse widths are off the
-    rail limit; points include slews above the smallest grid value."""
-    results, _ = real
+    rail limit; points include slews above the smallest grid value.  source "written": the written
+    library's playback; "ungated": the playback of libs/ungated's entries the written library does not
+    hold (the cells left out whole).  Pulse widths are required where the source's entries hold one (read
+    from the committed files)."""
+    if source == "written":
+        results, _ = request.getfixturevalue("real")
+        lib, entries = LIB, playback.written_entry_types(_need_lib())
+    else:
+        assert EXTRA_ENTRIES is not None, "the written or the ungated library is missing"
+        results, entries = request.getfixturevalue("extra")
+        lib = UNGATED
+        assert entries == EXTRA_ENTRIES
+    assert results or not entries, f"{source}: nothing played back"
     by = {}
     for r in results:
         by.setdefault(r["entry"][:5], {}).setdefault(r["index"], {})[r["table"]] = r
@@ -170,7 +234,7 @@ def test_points_can_tell_defects_apart(real):
                 continue
             # no played point would show a swap: then the two written tables agree within the two
             # tolerances at every grid point (a swap is within what the playback allows anywhere)
-            ta, tb = (np.asarray(playback.kit.read_written_table(LIB, *arc[:4], t, arc[4]).values, float)
+            ta, tb = (np.asarray(playback.kit.read_written_table(lib, *arc[:4], t, arc[4]).values, float)
                       for t in (a, b))
             lim = np.vectorize(playback.constraint_margin if a.endswith("constraint") else playback.delay_tolerance)
             assert np.all(np.abs(ta - tb) <= lim(ta) + lim(tb)), \
@@ -183,7 +247,8 @@ def test_points_can_tell_defects_apart(real):
         if arc[3] != "min_pulse_width":     # pulse widths: index 0 only (rail limit elsewhere)
             assert any(r["index"][0] > 0 for p in pts.values() for r in p.values()), f"{arc}: smallest slew only"
     lib_pw = [r for r in results if r["timing_type"] == "min_pulse_width"]
-    assert lib_pw and all(r["written"] > r["index_values"]["index_1"] / 0.6 * 1.5 for r in lib_pw)
+    assert bool(lib_pw) == any(e[3] == "min_pulse_width" for e in entries), source
+    assert all(r["written"] > r["index_values"]["index_1"] / 0.6 * 1.5 for r in lib_pw)
     # a flop's two outputs: at some played point of their clock arcs the written values of one table
     # differ by more than the two tolerances, so tables moved from one output to the other show
     for cell, pin, rel, ttype, when, _ in {r["entry"] for r in results if r["pin"] == "Q_N"}:
@@ -196,13 +261,12 @@ def test_points_can_tell_defects_apart(real):
 
 
 @pytest.mark.slow
-def test_tables_left_out_of_the_library_pass_playback_in_the_ungated_copy(netlists, tmp_path):
-    """Arcs the kit gate left out of the written library are still written in libs/ungated; their
-    entries are played back there, so every entry type of the brief (setup and recovery included)
+def test_tables_left_out_of_the_library_pass_playback_in_the_ungated_copy(extra):
+    """Cells and arcs the kit gate left out of the written library are still written in libs/ungated;
+    their entries are played back there, so every entry type of the brief (setup and recovery included)
     is simulated again."""
-    assert UNGATED.is_file(), f"{UNGATED.relative_to(ROOT)} is missing"
+    res, extra = extra
     main = set(playback.written_entry_types(_need_lib()))
-    extra = sorted(set(playback.written_entry_types(UNGATED)) - main)
     kinds = {e[3] for e in main} | {e[3] for e in extra}
     for k in ("rising_edge", "falling_edge", "clear", "preset", "combinational", "setup_rising", "hold_rising",
               "recovery_rising", "removal_rising", "setup_falling", "hold_falling", "recovery_falling",
@@ -212,7 +276,6 @@ def test_tables_left_out_of_the_library_pass_playback_in_the_ungated_copy(netlis
     assert set(FLOPS) <= cells, sorted(cells)
     if not extra:
         return
-    res = playback.playback(UNGATED, netlists, tmp_path / "w", only=[e for e in extra])
     assert {r["entry"] for r in res} == set(extra)
     playback.check(res)
 
@@ -301,9 +364,14 @@ def test_wrong_timing_sense_fails_with_the_rail_voltage(netlists, tmp_path):
 @pytest.mark.slow
 @pytest.mark.parametrize("direction", [+1, -1])
 def test_constraint_moved_by_two_margins_fails(real, netlists, tmp_path, direction):
+    """dfrtp_1's first pushout constraint at the first played point, from the written library while it
+    holds the cell (else from libs/ungated, DFF_SOURCE; a listed miss on the written library)."""
     pt = playback.DEFAULT_POINTS["constraint"][0]
-    pin, rel, ttype, table = _pushout_entry()
-    results, _ = real
+    src = DFF_SOURCE
+    pin, rel, ttype, table = _pushout_entry(src)
+    sel = [(DFF, pin, rel, ttype, None, table)]
+    results = real[0] if src == LIB else playback.playback(src, netlists, tmp_path / "w0",
+                                                           points={"constraint": [pt]}, only=sel)
     base = [r for r in _results_for(results, DFF, pin, rel, ttype, table) if r["index"] == pt][0]
     assert base["ok"], base["detail"]
 
@@ -313,9 +381,8 @@ def test_constraint_moved_by_two_margins_fails(real, netlists, tmp_path, directi
         v[pt] += direction * 2 * base["margin"]
         g.set_array("values", v)
 
-    bad = _edited(tmp_path, "moved.lib", edit)
-    res = playback.playback(bad, netlists, tmp_path / "w", points={"constraint": [pt]},
-                            only=[(DFF, pin, rel, ttype, None, table)])
+    bad = _edited(tmp_path, "moved.lib", edit, src)
+    res = playback.playback(bad, netlists, tmp_path / "w", points={"constraint": [pt]}, only=sel)
     assert len(res) == 1 and not res[0]["ok"], res
     if direction > 0:
         assert res[0]["pass_at_minus"] is True          # the true boundary is now below written - margin
@@ -433,8 +500,8 @@ def test_failed_meas_is_a_failure(netlists, tmp_path, monkeypatch):
 
     _wrap_run_deck(monkeypatch, fail_ckq)
     pt = playback.DEFAULT_POINTS["constraint"][0]
-    pin, rel, ttype, table = _pushout_entry()
-    res = playback.playback(_need_lib(), netlists, tmp_path / "w2", points={"constraint": [pt]},
+    pin, rel, ttype, table = _pushout_entry(DFF_SOURCE)
+    res = playback.playback(DFF_SOURCE, netlists, tmp_path / "w2", points={"constraint": [pt]},
                             only=[(DFF, pin, rel, ttype, None, table)])
     assert len(res) == 1 and not res[0]["ok"], res
     assert res[0]["runs"]["plus"] == "r0"
@@ -446,27 +513,151 @@ def test_failed_meas_is_a_failure(netlists, tmp_path, monkeypatch):
 
 
 def test_delay_gate_limits():
-    w = 0.2
-    tol = playback.delay_tolerance(w)
-    assert tol == pytest.approx(playback.DELAY_REL_TOL * w)
-    assert playback.judge_delay(w, w + 0.99 * tol) and playback.judge_delay(w, w - 0.99 * tol)
+    """The delay and transition gate at its limits, stated as the numbers playback.py's block "tolerances,
+    margins and fixed choices" specifies (with their reasons): within 3 % of the written value, and not
+    less than 0.001 ns.  At written 0.272 ns, 3 % (0.00816 ns) added to it and taken from it is exact in
+    floating point, so that point is the limit itself; 0.005 ns is under the floor (3 % is 0.00015 ns)."""
+    rel, floor = 0.03, 0.001
+    w = 0.272
+    tol = rel * w
+    assert (w + tol) - w == tol and w - (w - tol) == tol           # the limit itself, exactly
     assert not playback.judge_delay(w, w + 1.01 * tol)
     assert not playback.judge_delay(w, w - 1.01 * tol)
+    assert playback.judge_delay(w, w + tol) and playback.judge_delay(w, w - tol)               # at the limit
+    assert playback.judge_delay(w, w + 0.99 * tol) and playback.judge_delay(w, w - 0.99 * tol)
     assert not playback.judge_delay(w, 2 * w) and not playback.judge_delay(w, w / 2)
+    assert playback.delay_tolerance(w) == tol
+    # the floor
+    w = 0.005
+    assert rel * w < floor and playback.delay_tolerance(w) == floor
+    assert playback.judge_delay(w, w + floor) and playback.judge_delay(w, w - floor)
+    assert playback.judge_delay(w, w + 0.99 * floor) and playback.judge_delay(w, w - 0.99 * floor)
+    assert not playback.judge_delay(w, w + 1.01 * floor) and not playback.judge_delay(w, w - 1.01 * floor)
+    # garbled: a value that is not a number never passes
+    assert not playback.judge_delay(0.272, float("nan")) and not playback.judge_delay(float("nan"), 0.272)
 
 
 def test_cap_gate_limits():
-    w = 0.002
-    tol = playback.cap_tolerance(w)
-    assert playback.judge_cap(w, w + 0.99 * tol) and playback.judge_cap(w, w - 0.99 * tol)
+    """The pin-capacitance gate at its limits: within 5 % of the written value (playback.py's block
+    "tolerances, margins and fixed choices").  At written 0.0017 pF, 5 % added to it and taken from it is
+    exact in floating point, so that point is the limit itself."""
+    rel = 0.05
+    w = 0.0017
+    tol = rel * w
+    assert (w + tol) - w == tol and w - (w - tol) == tol           # the limit itself, exactly
     assert not playback.judge_cap(w, w + 1.01 * tol)
     assert not playback.judge_cap(w, w - 1.01 * tol)
+    assert playback.judge_cap(w, w + tol) and playback.judge_cap(w, w - tol)                   # at the limit
+    assert playback.judge_cap(w, w + 0.99 * tol) and playback.judge_cap(w, w - 0.99 * tol)
+    assert playback.cap_tolerance(w) == tol
+    # garbled: nothing written, a negative written value, a measured value that is not a number
     assert not playback.judge_cap(0.0, 0.0)
+    assert not playback.judge_cap(-w, -w)
+    assert not playback.judge_cap(w, float("nan"))
+
+
+# The constraint margin as playback.py's block "tolerances, margins and fixed choices" states it:
+# max(5 ps, 5 % of |value|) (ns); the two parts meet at |value| = 0.1 ns.
+def _spec_margin(w: float) -> float:
+    return max(0.005, 0.05 * abs(w))
 
 
 def test_constraint_margin():
-    assert playback.constraint_margin(0.01) == pytest.approx(playback.MARGIN_ABS_NS)
-    assert playback.constraint_margin(-0.5) == pytest.approx(playback.MARGIN_REL * 0.5)
+    assert playback.constraint_margin(0.01) == pytest.approx(0.005, rel=1e-12)
+    assert playback.constraint_margin(-0.5) == pytest.approx(0.025, rel=1e-12)
+    # at the switch between the absolute and the relative part, and just past it on each side
+    assert playback.constraint_margin(0.1) == pytest.approx(0.005, rel=1e-12)
+    assert playback.constraint_margin(-0.1) == pytest.approx(0.005, rel=1e-12)
+    assert playback.constraint_margin(0.098) == pytest.approx(0.005, rel=1e-12)
+    assert playback.constraint_margin(0.102) == pytest.approx(0.0051, rel=1e-12)
+    assert playback.constraint_margin(-0.102) == pytest.approx(0.0051, rel=1e-12)
+
+
+REMOVAL = (DFF, "RESET_B", "CLK", "removal_rising", None, "rise_constraint")
+
+
+def _played_at(tmp_path, monkeypatch, written: float, boundary: float) -> tuple:
+    """The playback of dfrtp_1's RESET_B removal at its point (0, 0), written there as `written` (ns), with
+    ngspice replaced by a stand-in (playback.run_deck) whose flop passes exactly where the run's RESET_B
+    release is at least `boundary` ns after the clock edge (Q stays low to the end; otherwise it rises to
+    VDD).  Everything else (the written value read back, the margin, the runs at written +- margin, the
+    judgement of each run and of the entry) is playback's own.  Returns the entry's one result and the
+    sorted values (ns) at which its runs were made."""
+    made = {}
+    real_run = playback._flop_constraint_run
+
+    def recording(exp, rid, table, x, *a, **kw):
+        out = real_run(exp, rid, table, x, *a, **kw)
+        made[out[0].rid] = (x, out[1], out[2])
+        return out
+
+    def stand_in(deck, ctx, folder):
+        lines = []
+        for run in deck.runs:
+            x, kind, (pre, want) = made[run.rid]
+            assert kind == "stay" and not pre and not want          # removal of the clear: Q held low
+            vals = {"pre": 0.0, "qmax": 0.0 if x >= boundary else ctx["vdd"]}
+            lines.append(f"@@PB begin {run.rid}")
+            lines += [f"@@PB val {run.rid} {k} {vals[k]!r}" for k in run.meas]
+            lines.append(f"@@PB stop {run.rid} 0 {run.tstop * 1e-9!r}")
+            lines.append(f"@@PB end {run.rid}")
+        return "\n".join(lines + ["@@PB done", "@@PB exit 0", ""])
+
+    monkeypatch.setattr(playback, "_flop_constraint_run", recording)
+    monkeypatch.setattr(playback, "run_deck", stand_in)
+    pt = (0, 0)
+
+    def edit(lib):
+        g = _table_group(_timing(lib, *REMOVAL[:4]), REMOVAL[5])
+        v = g.get_array("values")
+        v[pt] = written
+        g.set_array("values", v)
+
+    lib = _edited(tmp_path, "removal_at.lib", edit, _holding(*REMOVAL[:4]))
+    res = playback.playback(lib, {DFF: tmp_path / "no_netlist.spice"}, tmp_path / "w", points={"constraint": [pt]},
+                            only=[REMOVAL])
+    assert len(res) == 1 and res[0]["written"] == pytest.approx(written, rel=1e-12, abs=0), res
+    return res[0], sorted(x for x, _, _ in made.values())
+
+
+def _played_at_the_margin(r, xs, written):
+    m = _spec_margin(written)
+    assert r["margin"] == pytest.approx(m, rel=1e-12)
+    assert xs == pytest.approx([written - m, written + m], rel=1e-12)
+
+
+# written values (ns): under the switch (absolute margin 5 ps), at it, past it (relative: 5.1 ps), far past
+MARGIN_POINTS = [0.098, 0.1, 0.102, 0.3]
+
+
+@pytest.mark.parametrize("written", MARGIN_POINTS)
+@pytest.mark.parametrize("side", [+1, -1], ids=["boundary_above", "boundary_below"])
+def test_constraint_judged_just_inside_its_margin_passes(tmp_path, monkeypatch, written, side):
+    """The true boundary 0.99 margins from the written value: the run at written + margin passes and the
+    one at written - margin fails, so the entry passes."""
+    m = _spec_margin(written)
+    r, xs = _played_at(tmp_path, monkeypatch, written, written + side * 0.99 * m)
+    assert r["pass_at_plus"] is True and r["pass_at_minus"] is False and r["ok"], r["detail"]
+    _played_at_the_margin(r, xs, written)
+
+
+@pytest.mark.parametrize("written", MARGIN_POINTS)
+@pytest.mark.parametrize("side", [+1, -1], ids=["boundary_above", "boundary_below"])
+def test_constraint_judged_just_past_its_margin_fails(tmp_path, monkeypatch, written, side):
+    """The true boundary 1.01 margins above the written value: the run at written + margin fails; 1.01
+    margins below: the run at written - margin passes.  Either way the entry fails, saying which."""
+    m = _spec_margin(written)
+    r, xs = _played_at(tmp_path, monkeypatch, written, written + side * 1.01 * m)
+    assert not r["ok"], r["detail"]
+    if side > 0:
+        assert r["pass_at_plus"] is False and r["pass_at_minus"] is False
+        assert "fails at written + margin" in r["detail"], r["detail"]
+    else:
+        assert r["pass_at_plus"] is True and r["pass_at_minus"] is True
+        assert "passes at written - margin" in r["detail"], r["detail"]
+    with pytest.raises(PlaybackError, match="removal_rising"):
+        playback.check([r])
+    _played_at_the_margin(r, xs, written)
 
 
 def test_pwl_ramp_uses_the_slew_thresholds():
@@ -569,10 +760,11 @@ def test_truncated_removal_run_fails_on_the_removal_entry_only(netlists, tmp_pat
     """Played as written, then with the removal runs' stop time moved 1.5 ns before the end of their
     'max v(q) ... to=' window (the hold and pulse-width runs played beside them keep theirs): the
     removal entry, which passes as written, fails saying where its runs stopped; every other entry
-    keeps its verdict and measured value."""
+    keeps its verdict and measured value.  dfrtp_1's entries from DFF_SOURCE (the written library while it
+    holds the cell, else libs/ungated)."""
     removal = (DFF, "RESET_B", "CLK", "removal_rising")
     only = [removal, (DFF, "D", "CLK", "hold_rising", None, "rise_constraint"), (DFF, "CLK", "CLK", "min_pulse_width")]
-    base = playback.playback(_need_lib(), netlists, tmp_path / "as_written", only=only)
+    base = playback.playback(DFF_SOURCE, netlists, tmp_path / "as_written", only=only)
 
     real_run = playback._flop_constraint_run
     cut = []
@@ -585,7 +777,7 @@ def test_truncated_removal_run_fails_on_the_removal_entry_only(netlists, tmp_pat
         return out
 
     monkeypatch.setattr(playback, "_flop_constraint_run", cut_removal)
-    res = playback.playback(_need_lib(), netlists, tmp_path / "w", only=only)
+    res = playback.playback(DFF_SOURCE, netlists, tmp_path / "w", only=only)
     assert cut, "no removal run was made"
     key = lambda r: (r["entry"], r["index"])
     assert sorted(map(key, res), key=str) == sorted(map(key, base), key=str)
@@ -1400,3 +1592,30 @@ def test_flop_constraint_moved_by_two_margins_fails(real, netlists, tmp_path, ce
             assert res[0]["pass_at_minus"] is True, res      # the true boundary is now below written - margin
         else:
             assert res[0]["pass_at_plus"] is False, res      # ... or above written + margin
+
+
+# ------------------------------------------------------------------------------------------------
+# the playback of each cell the written library does not hold: a listed miss
+
+
+@pytest.mark.parametrize("cell", CELLS, ids=[c[16:] for c in CELLS])
+def test_playback_of_each_cell_left_out_is_a_listed_miss(cell):
+    """A cell the written library does not hold (its committed cell names) cannot be played back there: its
+    UNMET.md row says it is left out of the written library whole and that its entries are played back
+    from libs/ungated, beside the cell's own row; libs/ungated holds its entries.  A cell the written
+    library holds has no such row."""
+    unmet = {}
+    for ln in (ROOT / "UNMET.md").read_text().splitlines():
+        m = re.fullmatch(r"\| (.+) \| (.+) \|", ln)
+        if m:
+            unmet[m.group(1)] = m.group(2)
+    row = playback_row(cell)
+    if _written_holds(cell):
+        assert row not in unmet, f"a stale UNMET.md row: {row}"
+        return
+    assert row in unmet, f"{cell} is not in the written library and UNMET.md does not list its playback"
+    why = unmet[row]
+    assert why.startswith("cannot run") and "left out of the written library whole" in why, why
+    assert cell.removeprefix("sky130_fd_sc_hd__") in why and "libs/ungated" in why, why
+    assert f"cell {cell} left out of the written library (tt_025C_1v80)" in unmet
+    assert any(e[0] == cell for e in playback.written_entry_types(UNGATED)), f"{cell}: not in libs/ungated"

@@ -5,9 +5,13 @@ process group.
 
 Each check runs a driver script (written into tmp_path) that spawns `ngspice -b` on a deck with a long
 transient (an RC with a `tran` of 1000 s, `set num_threads=1` in the deck and in a .spiceinit beside
-it), prints the child's pid, and blocks on its stdin.  Waits are counts of polls (POLLS polls, PAUSE s
-apart), never timed assertions.  Every ngspice a test starts is killed by pid at teardown if it is
-still there, and the teardown fails if one survives that.  ngspice missing fails the tests."""
+it), prints the child's pid, and blocks on its stdin.  Waits are counts of polls, PAUSE s apart, never
+timed assertions: a wait for something that must happen (ngspice inside its transient, a killed ngspice
+gone) ends as soon as it has, and fails after WAIT_POLLS polls, a count generous enough for a loaded
+machine; the control's ngspice must still be there after CONTROL_POLLS polls (it does not end on its own:
+its transient of 1000 s at steps of at most 1 ns would take weeks; measured here, 0.7 ms of it in 3 s).
+Every ngspice a test starts is killed by pid at teardown if it is still there, and the teardown fails if
+one survives that.  ngspice missing fails the tests."""
 import os
 import shutil
 import signal
@@ -21,7 +25,8 @@ import pytest
 from heldreset_tables import procs
 
 ROOT = Path(__file__).resolve().parent.parent
-POLLS = 100
+WAIT_POLLS = 2400
+CONTROL_POLLS = 100
 PAUSE = 0.05
 
 DECK = """* long RC transient: runs far longer than any test waits
@@ -86,7 +91,7 @@ def _is_ngspice(pid: int) -> bool:
 
 
 def _poll(cond) -> bool:
-    for _ in range(POLLS):
+    for _ in range(WAIT_POLLS):
         if cond():
             return True
         time.sleep(PAUSE)
@@ -154,18 +159,19 @@ def test_child_dies_when_driver_is_sigkilled(deck_dir, started):
 
 def test_control_without_pdeathsig_child_survives(deck_dir, started):
     """The control for (a): the same driver starting ngspice with plain Popen (own session, no
-    PDEATHSIG) leaves it running after the driver's SIGKILL for as many polls as (a) waits, so (a)
-    can tell spawn's PDEATHSIG from no PDEATHSIG.  The teardown kills that ngspice."""
+    PDEATHSIG) leaves it running after the driver's SIGKILL, seen at each of CONTROL_POLLS polls, so
+    that what ends the ngspice in (a) is spawn's PDEATHSIG, not the driver's death as such.  The
+    teardown kills that ngspice."""
     drv, child = _start(deck_dir, "plain", started)
     drv.send_signal(signal.SIGKILL)
     drv.wait()
     survived = 0
-    for _ in range(POLLS):
+    for _ in range(CONTROL_POLLS):
         if _gone(child):
             break
         survived += 1
         time.sleep(PAUSE)
-    assert survived == POLLS and _is_ngspice(child)
+    assert survived == CONTROL_POLLS and _is_ngspice(child)
 
 
 @pytest.mark.parametrize("sig, raised", [(signal.SIGTERM, f"SystemExit {128 + signal.SIGTERM}"),
@@ -218,3 +224,14 @@ def test_kill_all_and_supervise_in_process(deck_dir, started):
     assert {s: signal.getsignal(s) for s in before} == before
     r = procs.run(["ngspice", "-v"], deck_dir, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     assert r.returncode == 0 and "ngspice" in r.stdout and procs.children() == []
+
+
+def test_kill_all_inside_a_held_lock_returns():
+    """A signal handler (kill_all) can run in the main thread while that thread holds procs._lock (inside
+    spawn, unregister or children): the lock is re-entrant, so the handler does not wait on itself.  The
+    type is checked first, so that a plain Lock fails here instead of hanging the call below."""
+    import threading
+    from heldreset_tables import procs
+    assert type(procs._lock) is type(threading.RLock())
+    with procs._lock:
+        assert procs.kill_all() == []

@@ -6,10 +6,10 @@ Every table and pin capacitance of the fresh ungated library (every measured tab
 committed ungated library, to 1e-6 (ns or pF: the library prints ten decimals), and the committed entries of
 the sampled arcs must all be there.  The gated library is not compared entry by entry: a class's verdict
 over all cells depends on cells and arcs the sample leaves out; instead every (cell, class) the fresh run
-judges must have the committed points, median and verdict, and the committed gated library must be the
-committed ungated one minus the committed misses.  The comparison itself is checked on copies of the
-committed libraries made in tmp_path (no fresh run): one value off by 1.1 x TOL fails and by 0.9 x TOL
-passes; a truncated, garbled, empty or missing file, a NaN value, and a library with one entry fewer or
+judges must have the committed points, median and verdict, and the committed gated library must hold the
+committed ungated one's whole cells (those the summary writes), entry for entry.  The comparison itself is
+checked on copies of the committed libraries made in tmp_path (no fresh run): one value off by 1.1 x TOL
+fails and by 0.9 x TOL passes; a truncated, garbled, empty or missing file, a NaN value, and a library with one entry fewer or
 more fail."""
 import json
 import re
@@ -133,16 +133,26 @@ def test_fresh_run_reproduces_the_cell_class_figures(fresh_run):
     assert s["transients"] > 1000 and 0 <= s["cache_hits"] <= 3 * s["searches"]
 
 
-def test_gated_library_is_the_ungated_one_minus_the_misses():
+def test_gated_library_is_the_ungated_one_less_the_cells_left_out():
+    """The committed library holds exactly the cells the committed summary says it writes, each whole (every
+    timing group, table and limit of the kit's cell) and entry for entry the ungated library's; every cell
+    with a miss is among those left out, and every cell left out has its reason."""
+    from heldreset_tables.kitgate import written_cell_gaps
+    committed = json.loads((ROOT / "reports" / "tt_025C_1v80.json").read_text())
+    assert cell_names(LIB) == committed["cells_written"]
+    assert set(committed["cells_written"]) | set(committed["cells_left_out"]) == set(committed["cells"])
+    assert not set(committed["cells_written"]) & set(committed["cells_left_out"])
+    assert set(committed["cells_left_out_why"]) == set(committed["cells_left_out"])
+    missed = {m["item"].split()[0] for m in committed["misses"]}
+    assert missed <= set(committed["cells_left_out"])
+    assert written_cell_gaps(LIB, kit_lib()) == {}
     a, b = entries(LIB), entries(UNGATED)
+    assert set(a) == {k for k in b if k[0] in committed["cells_written"]}
     for k, v in a.items():
         if isinstance(v, np.ndarray):
             np.testing.assert_array_equal(v, b[k])
         else:
             assert v == b[k]
-    missing = {k[:6] for k in b if k not in a}
-    committed = json.loads((ROOT / "reports" / "tt_025C_1v80.json").read_text())
-    assert len(committed["misses"]) == len([k for k in missing if k[5] != "sense"])
 
 
 # ------------------------------------------------------------------------------------------------
@@ -185,10 +195,10 @@ def _shift_number(text: str, delta: str, *anchors: str) -> str:
     return _replace_number(text, lambda x: f"{Decimal(x) + Decimal(delta):.10f}", *anchors)
 
 
-# (library, anchors leading to the value): a table value of inv_1 in libs/, a pin capacitance of
-# dfrtp_1 in libs/ungated/
+# (library, anchors leading to the value): a table value of inv_1 and a pin capacitance of dfrtp_1, in
+# libs/ungated/ (the comparison CI makes; the library to time with may hold a few cells only)
 VALUES = {
-    "table": (LIB, (f'cell ("{INV}")', "cell_rise (", "values (\"")),
+    "table": (UNGATED, (f'cell ("{INV}")', "cell_rise (", "values (\"")),
     "capacitance": (UNGATED, ('cell ("sky130_fd_sc_hd__dfrtp_1")', 'pin ("D")', "rise_capacitance : ")),
 }
 

@@ -1,14 +1,19 @@
 """signoff.py: OpenSTA and Yosys read the written library cleanly, its arcs are exactly the ones the kit
-cells' timing groups give (less what the kit gate left out), each flop's design (tests/cases) maps onto
-that flop and library cells only, and OpenSTA's recovery and removal checks at every asynchronous pin
-equal the project's own look-up of the written tables.
+cells' timing groups give, every cell it holds is whole (every timing group, table and limit of the kit's
+cell), each flop's design (tests/cases) maps onto that flop and library cells only, and OpenSTA's recovery
+and removal checks at every asynchronous pin equal the project's own look-up of the written tables.
 
 Each check runs on the synthetic library (tests/cases/synthetic_cells.lib, invented values; it holds
 dfrtp_1, buf_1, inv_1 and nand2_1), on the written library (spec/tt.toml output.liberty,
-libs/heldreset_tables__tt_025C_1v80.lib) and on the ungated one (libs/ungated, every measured table); a
-missing written library fails those tests.  The broken inputs are edited copies of the library text, of
-the mapped netlist, of the run summary and of tool output, made in tmp_path.  sta and yosys must be on
-PATH; the kit Liberty is read for the cells' structure only.
+libs/heldreset_tables__tt_025C_1v80.lib: whole cells only, a cell with any table that missed the kit gate
+is left out whole) and on the ungated one (libs/ungated, every measured table); a missing written library
+fails those tests.  A check that needs a cell the written library does not hold (read at import from the
+committed file's cell names) is not run on it: it is a row of UNMET.md naming the cell left out and where
+the check runs instead, and test_checks_the_written_library_cannot_run_are_listed_misses (with
+test_async_checks_left_out_are_listed_misses for the recovery and removal checks) fails while that row is
+missing, or still there once the library holds the cells.  The broken inputs are edited copies of the
+library text, of the mapped netlist, of the run summary and of tool output, made in tmp_path.  sta and yosys
+must be on PATH; the kit Liberty is read for the cells' structure only.
 """
 import dataclasses
 import json
@@ -45,12 +50,17 @@ def spec():
     return SPEC
 
 
-def library(which: str) -> Path:
+def library_path(which: str) -> Path:
     if which == "synthetic":
         return SYNTH
     p = REPO / SPEC.liberty_out
     if which == "ungated":
         p = p.parent / "ungated" / p.name
+    return p
+
+
+def library(which: str) -> Path:
+    p = library_path(which)
     assert p.is_file(), f"written library {p} not found: characterise and write it first"
     return p
 
@@ -59,9 +69,53 @@ def which_of(lib: Path) -> str:
     return next(w for w in LIBS if library(w) == lib)
 
 
-# synthetic: invented values; written: the library (arcs that missed the kit gate left out);
-# ungated: every measured table, for checks of the tool chain against our own numbers.
+# synthetic: invented values; written: the library to time designs with (whole cells only: a cell with a
+# table that missed the kit gate is left out whole); ungated: every measured table, for checks of the tool
+# chain against our own numbers.
 LIBS = ["synthetic", "written", "ungated"]
+BUF, INV = "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1"
+
+
+def _held(which: str) -> frozenset | None:
+    """The cell names of the committed library, read at import; None when the file is missing (the tests
+    on it then run and fail on the missing file)."""
+    p = library_path(which)
+    return frozenset(signoff.kit.cell_names(p)) if p.is_file() else None
+
+
+HELD = {w: _held(w) for w in LIBS}
+
+
+def holds(which: str, *cells: str) -> bool:
+    """Whether the committed library holds every one of cells (a missing file counts as holding them)."""
+    return HELD[which] is None or set(cells) <= HELD[which]
+
+
+# Checks that cannot run on the written library while a cell they need is not in it: {UNMET.md row id:
+# the cells the check needs}.  Filled by libs_for as the module is read.
+WRITTEN_MISSES: dict[str, set] = {}
+
+
+def libs_for(row: str, *cells: str, synthetic: bool | None = None) -> list[str]:
+    """The libraries a check that needs `cells` runs on: the synthetic library where it holds them
+    (synthetic overrides: a test whose synthetic case needs fewer cells), libs/ungated always (a cell
+    missing there fails the test), and the written library where its committed file holds them all;
+    where it does not, the check is the UNMET.md row `row` instead
+    (test_checks_the_written_library_cannot_run_are_listed_misses)."""
+    WRITTEN_MISSES.setdefault(row, set()).update(cells)
+    on = {"synthetic": set(cells) <= set(SYNTH_CELLS) if synthetic is None else synthetic,
+          "written": holds("written", *cells), "ungated": True}
+    return [w for w in LIBS if on[w]]
+
+
+def unmet_rows() -> dict[str, str]:
+    """{item: why} of the rows of UNMET.md."""
+    out = {}
+    for ln in (REPO / "UNMET.md").read_text().splitlines():
+        m = re.fullmatch(r"\| (.+) \| (.+) \|", ln)
+        if m and m.group(1) not in ("item", "---"):
+            out[m.group(1)] = m.group(2)
+    return out
 
 
 def gated_left_out() -> signoff.LeftOut:
@@ -93,6 +147,20 @@ def expected_for(which: str) -> dict:
 
 
 ITEMS = signoff.async_checks(SPEC.cells, KIT)
+# The cells each flop's design maps onto: its flop, inv_1 and nand2_1, and for reg4_setreset buf_1 too (the
+# counts of the mappings onto libs/ungated; test_each_design_maps_onto_its_flop_and_library_cells_only
+# [ungated-*] holds them to exactly these).  A design cannot be mapped onto a library without them.
+DESIGN_NEEDS = {c: (c, INV, NAND2) + ((BUF,) if c == DFBBP else ()) for c in signoff.DESIGNS}
+
+
+def async_row(it: AsyncCheck) -> str:
+    return f"sign-off c: {it.check} slack check on the written library: {it}"
+
+
+# Each recovery and removal check times its cell's design: on the written library only where it holds
+# every cell the design maps onto (gated_plan then decides by the design's paths); otherwise a listed miss.
+ASYNC_ON = {it: libs_for(async_row(it), *DESIGN_NEEDS[it.cell]) for it in ITEMS}
+TIMED_LIBS = [w for w in LIBS if w != "written" or any("written" in on for on in ASYNC_ON.values())]
 _plan: dict = {}
 
 
@@ -118,9 +186,11 @@ def lib(request) -> Path:
     return library(request.param)
 
 
-@pytest.fixture(scope="module", params=LIBS)
+@pytest.fixture(scope="module", params=TIMED_LIBS)
 def timed(request, tmp_path_factory):
-    """(lib, {AsyncCheck: OpenSTA's report}) of every recovery and removal check the library holds."""
+    """(lib, {AsyncCheck: OpenSTA's report}) of every recovery and removal check the library holds.  The
+    written library is among the params only while it holds the cells of some flop's design (ASYNC_ON);
+    while it holds none, every check is a listed miss (test_async_checks_left_out_are_listed_misses)."""
     lib = library(request.param)
     items = check_items(request.param, request)
     assert items, f"{request.param}: no recovery or removal table to check"
@@ -374,7 +444,11 @@ def test_an_async_pulse_width_without_its_when_fails(cell, pin, when, tmp_path):
                                       f"cell {cell}: extra arc {pin} -> {pin} width{shown} [v -> ^]"]
 
 
-@pytest.mark.parametrize("which", LIBS)
+ARC_CUT_ROW = ("sign-off a: the written library with dfrtp_1's CLK->RESET_B removal_rising group cut fails the "
+               "arc comparison, naming that arc alone")
+
+
+@pytest.mark.parametrize("which", libs_for(ARC_CUT_ROW, DFF))
 def test_a_library_with_one_arc_removed_fails(which, tmp_path):
     text = library(which).read_text()
     t0, t1 = timing_span(text, DFF, "RESET_B", "removal_rising")
@@ -405,23 +479,27 @@ def test_one_arc_of_one_new_cell_cut_fails_alone(cell, pin, ttype, rel, arc, tmp
 @pytest.mark.parametrize("which", LIBS)
 def test_a_library_without_one_combinational_arc_fails(which, tmp_path):
     """One combinational arc cut, every other arc as expected: nand2_1's B -> Y where the library holds
-    it, else inv_1's A -> Y (the written library leaves nand2_1's arcs out while its transition class
-    misses the kit gate)."""
+    the cell (its committed cell names), else inv_1's A -> Y (the written library leaves nand2_1 out whole
+    while its transition class misses the kit gate; the summary must say so)."""
     text = library(which).read_text()
-    try:
-        t0, t1 = timing_span(text, NAND2, "Y", "combinational", related_pin="B")
-        cell, arc = NAND2, "B -> Y"
-    except ValueError:
-        assert (NAND2, "Y", "B", "combinational", "cell_rise") in gated_left_out().tables
-        cell, arc = "sky130_fd_sc_hd__inv_1", "A -> Y"
-        t0, t1 = timing_span(text, cell, "Y", "combinational", related_pin="A")
+    if holds(which, NAND2):
+        cell, pin, rel = NAND2, "Y", "B"
+    else:
+        assert NAND2 in gated_left_out().cells
+        cell, pin, rel = INV, "Y", "A"
+    arc = f"{rel} -> {pin}"
+    t0, t1 = timing_span(text, cell, pin, "combinational", related_pin=rel)
     lib = write(tmp_path, "cut.lib", text[:t0] + text[t1:])
     got = signoff.sta_read(lib, workdir=tmp_path)
     with pytest.raises(SignoffError, match=rf"{cell}: missing arc {arc}"):
         signoff.compare_arcs(got, expected_for(which))
 
 
-@pytest.mark.parametrize("which", LIBS)
+EXTRA_ARC_ROW = ("sign-off a: the written library with dfrtp_1's D hold_rising group copied into its RESET_B pin "
+                 "fails the arc comparison (an extra removal arc)")
+
+
+@pytest.mark.parametrize("which", libs_for(EXTRA_ARC_ROW, DFF))
 def test_a_library_with_one_extra_arc_fails(which, tmp_path):
     """The D pin's hold group copied into the RESET_B pin.  OpenSTA lists a hold group on the clear
     pin under the role removal, with both transitions: an arc the expected list does not have."""
@@ -513,6 +591,142 @@ def test_left_out_tables_take_arcs_away_and_a_stray_one_fails():
         signoff.expected_arcs(SPEC.cells, KIT, left_out=stray)
 
 
+# ------------------------------------------------------------------------------------------------
+# whole cells: every cell of a library to time designs with carries every timing group, table and limit of
+# the kit's cell (signoff.check_whole_cells, which reads kitgate.written_cell_gaps).  The written library is
+# one; the synthetic one is made in its shape (dfrtp_1 with every arc kind, buf_1, inv_1, nand2_1) and holds
+# whole cells too.  libs/ungated is not a library to time with: it holds what was measured.
+
+WHOLE = ["synthetic", "written"]
+WHOLE_GAPS_HEAD = "whole cells: {name} holds cells that are not whole:"
+
+
+def gap_lines(e: SignoffError, name: str) -> dict[str, set]:
+    """{cell: its gaps} of check_whole_cells' message, after its first line."""
+    lines = str(e).splitlines()
+    assert lines[0] == WHOLE_GAPS_HEAD.format(name=name), lines[0]
+    out = {}
+    for ln in lines[1:]:
+        cell, gaps = ln.strip().split(": ", 1)
+        assert cell not in out, ln
+        out[cell] = set(gaps.split(", "))
+    return out
+
+
+def _unique_group(cell: str):
+    """The kit cell's last timing group whose (pin, related_pin, timing_type) no other group shares (so the
+    text edit cuts exactly that group): (pin, related_pin, timing_type, its table names)."""
+    info = signoff.kit.kit_cell_info(KIT, cell)
+    groups = [(p.name, tm.related_pin, tm.timing_type, tuple(tm.tables)) for p in info.pins.values()
+              for tm in p.timings]
+    keys = [g[:3] for g in groups]
+    return [g for g in groups if keys.count(g[:3]) == 1][-1]
+
+
+def _limit_cases():
+    """(which, cell, pin, attribute): of each cell of each whole library, the capacitance of its first input
+    pin and the max_capacitance of its first output pin, as the kit's cell carries them."""
+    out = []
+    for which in WHOLE:
+        for cell in sorted(HELD[which] or ()):
+            pins = signoff.kit.kit_cell_info(KIT, cell).pins.values()
+            first_in = next(p for p in pins if p.direction == "input" and p.capacitance is not None)
+            first_out = next(p for p in pins if p.direction == "output" and p.max_capacitance is not None)
+            out += [(which, cell, first_in.name, "capacitance"), (which, cell, first_out.name, "max_capacitance")]
+    return out
+
+
+CELL_CASES = [(w, c) for w in WHOLE for c in sorted(HELD[w] or ())]
+LIMIT_CASES = _limit_cases()
+
+
+@pytest.mark.parametrize("which", WHOLE)
+def test_every_cell_of_the_library_is_whole(which):
+    lib = library(which)
+    signoff.check_whole_cells(lib, KIT)
+    assert signoff.kit.cell_names(lib), f"{lib.name} holds no cell"
+
+
+def test_the_written_library_holds_the_summarys_cells_written():
+    """The cell names of the written library (what the tests above decide by) are the summary's
+    cells_written; with cells_left_out (each with its why) they are every cell of the spec."""
+    s = json.loads(SUMMARY.read_text())
+    assert set(signoff.kit.cell_names(library("written"))) == set(s["cells_written"]) == HELD["written"]
+    assert not set(s["cells_written"]) & set(s["cells_left_out"])
+    assert set(s["cells_written"]) | set(s["cells_left_out"]) == {c.name for c in SPEC.cells}
+    assert set(s["cells_left_out_why"]) == set(s["cells_left_out"]) == gated_left_out().cells
+
+
+@pytest.mark.parametrize("which,cell", CELL_CASES, ids=[f"{w}-{c[16:]}" for w, c in CELL_CASES])
+def test_a_library_with_one_arc_of_one_cell_removed_is_not_whole(which, cell, tmp_path):
+    """One timing group of one cell cut from a copy of the library: check_whole_cells fails naming that cell
+    alone (every other cell of the library passes), with each table of the group as missing, and nothing
+    else; one table of the same group cut alone names that table alone."""
+    lib = library(which)
+    pin, rel, ttype, tables = _unique_group(cell)
+    text = lib.read_text()
+    t0, t1 = timing_span(text, cell, pin, ttype, rel)
+    cut = write(tmp_path, "cut.lib", text[:t0] + text[t1:])
+    with pytest.raises(SignoffError) as e:
+        signoff.check_whole_cells(cut, KIT)
+    assert gap_lines(e.value, cut.name) == {cell: {f"{rel}->{pin} {ttype} {tab}: missing" for tab in tables}}
+    one = write(tmp_path, "one.lib", edit_timing(text, cell, pin, ttype, drop_tables(tables[-1]), rel))
+    with pytest.raises(SignoffError) as e:
+        signoff.check_whole_cells(one, KIT)
+    assert gap_lines(e.value, one.name) == {cell: {f"{rel}->{pin} {ttype} {tables[-1]}: missing"}}
+
+
+@pytest.mark.parametrize("which,cell,pin,attr", LIMIT_CASES,
+                         ids=[f"{w}-{c[16:]}-{p}-{a}" for w, c, p, a in LIMIT_CASES])
+def test_a_library_with_one_limit_removed_is_not_whole(which, cell, pin, attr, tmp_path):
+    """One pin's capacitance or max_capacitance line cut from a copy of the library: check_whole_cells fails
+    naming that cell alone and that pin's attribute alone."""
+    lib = library(which)
+    text = lib.read_text()
+    c0, c1 = group_span(text, f'cell ("{cell}")')
+    p0, p1 = group_span(text, f'pin ("{pin}")', c0, c1)
+    body, n = re.subn(rf"^ *{attr} : [^;]+;\n", "", text[p0:p1], flags=re.M)
+    assert n == 1, (cell, pin, attr, n)
+    cut = write(tmp_path, "cut.lib", text[:p0] + body + text[p1:])
+    with pytest.raises(SignoffError) as e:
+        signoff.check_whole_cells(cut, KIT)
+    assert gap_lines(e.value, cut.name) == {cell: {f"pin {pin}: no {attr}"}}
+
+
+def test_two_cells_cut_are_both_named_and_the_rest_pass(tmp_path):
+    """The synthetic library with one arc of dfrtp_1 and one limit of inv_1 cut: both cells are named, each
+    with its own gap, and buf_1 and nand2_1 are not."""
+    text = SYNTH.read_text()
+    t0, t1 = timing_span(text, DFF, "RESET_B", "recovery_rising", "CLK")
+    text = text[:t0] + text[t1:]
+    c0, c1 = group_span(text, f'cell ("{INV}")')
+    p0, p1 = group_span(text, 'pin ("Y")', c0, c1)
+    body, n = re.subn(r"^ *max_capacitance : [^;]+;\n", "", text[p0:p1], flags=re.M)
+    assert n == 1
+    cut = write(tmp_path, "two.lib", text[:p0] + body + text[p1:])
+    with pytest.raises(SignoffError) as e:
+        signoff.check_whole_cells(cut, KIT)
+    assert gap_lines(e.value, cut.name) == {DFF: {"CLK->RESET_B recovery_rising rise_constraint: missing"},
+                                            INV: {"pin Y: no max_capacitance"}}
+
+
+def test_whole_cells_of_a_missing_empty_or_garbled_library_fail(tmp_path):
+    """No file, an empty or blank file, the written library cut in half, a values row with a stray
+    parenthesis, and a cell the kit does not have: each fails, never a pass."""
+    text = library("written").read_text()
+    first = sorted(HELD["written"])[0]
+    cases = {"absent.lib": None, "empty.lib": "", "blank.lib": "\n\n", "half.lib": text[:len(text) // 2],
+             "paren.lib": text.replace("values (", "values ((", 1),
+             "renamed.lib": text.replace(f'cell ("{first}")', 'cell ("sky130_fd_sc_hd__nokit_1")')}
+    for name, body in cases.items():
+        p = tmp_path / name
+        if body is not None:
+            assert body != text
+            p.write_text(body)
+        with pytest.raises(SignoffError, match="no such file|empty|cannot parse|no cell"):
+            signoff.check_whole_cells(p, KIT)
+
+
 def test_yosys_reads_clean(lib, tmp_path):
     out = signoff.yosys_read(lib, workdir=tmp_path)
     n = len(signoff.kit.cell_names(lib))
@@ -524,11 +738,22 @@ def test_yosys_reads_clean(lib, tmp_path):
 # Yosys: each flop's design maps onto that flop and library cells only
 
 
+def map_row(cell: str) -> str:
+    d = signoff.DESIGNS[cell]
+    tail = ", an unmapped cell or a cell outside the library" if cell == DFF else ""
+    return (f"sign-off b: {d.top} mapped by Yosys onto the written library: four {cell} and library cells "
+            f"only; its mapped netlist with three flops{tail} fails")
+
+
 def _map_params():
-    return [(w, c) for w in LIBS for c, _ in cells_of(w) if c in signoff.DESIGNS]
+    """(library, flop) of each flop's design: on the synthetic library for the flops it holds (dfrtp_1), on
+    libs/ungated for every flop, on the written library where it holds the cells the design maps onto."""
+    return [(w, c) for c in signoff.DESIGNS for w in libs_for(map_row(c), *DESIGN_NEEDS[c], synthetic=c in SYNTH_CELLS)]
 
 
-MAPS = _map_params()
+MAPS = sorted(_map_params(), key=lambda m: (LIBS.index(m[0]), list(signoff.DESIGNS).index(m[1])))
+# counter4 (dfrtp_1's design): the libraries its mapped netlist's variants are checked on
+COUNTER_LIBS = [w for w, c in MAPS if c == DFF]
 _mapped_cache: dict = {}
 
 
@@ -560,6 +785,9 @@ def test_each_design_maps_onto_its_flop_and_library_cells_only(which, cell, mapp
     libs = re.findall(r'-liberty "([^"]+)"', script)
     assert libs and set(libs) == {str(lib.resolve())}
     assert "read_liberty" not in script
+    if which == "ungated":
+        # the cells the written library must hold for the design to be mapped onto it (DESIGN_NEEDS)
+        assert set(counts) == set(DESIGN_NEEDS[cell])
 
 
 def test_the_designs_are_the_ones_the_flops_need():
@@ -616,7 +844,14 @@ def test_a_missing_or_garbled_design_fails(tmp_path):
         signoff.map_design(SYNTH, dataclasses.replace(d, verilog=garbled), tmp_path / "b")
 
 
-def test_check_map_both_sides(lib):
+CHECK_MAP_ROW = ("sign-off b: check_map against the written library's cells: four dfrtp_1 with inv_1 and nand2_1 "
+                 "pass; three or five, an unmapped cell, a foreign cell, no cells and a flop of another kind fail")
+
+
+@pytest.mark.parametrize("which", libs_for(CHECK_MAP_ROW, DFF, INV, NAND2, DFRTN, DFSTP, DFBBP, synthetic=True))
+def test_check_map_both_sides(which):
+    """On the synthetic library its own cells (dfrtp_1, inv_1, nand2_1); on the others every flop too."""
+    lib = library(which)
     good = {DFF: 4, "sky130_fd_sc_hd__inv_1": 8, NAND2: 9}
     signoff.check_map(good, lib)
     for bad, why in (({**good, DFF: 3}, "3 sky130_fd_sc_hd__dfrtp_1"),
@@ -634,6 +869,24 @@ def test_check_map_both_sides(lib):
             signoff.check_map({cell: 4, NAND2: 2}, lib, flop=cell)
             with pytest.raises(SignoffError, match=rf"4 {DFF}, a flop other than {cell}"):
                 signoff.check_map({**good, cell: 4}, lib, flop=cell)
+
+
+@pytest.mark.parametrize("cell", list(signoff.DESIGNS), ids=[c[16:] for c in signoff.DESIGNS])
+def test_check_map_on_the_written_library_names_each_cell_it_does_not_hold(cell):
+    """Each flop's design counted onto the cells it maps onto (DESIGN_NEEDS: four of its flop, two of
+    each other cell): on the written library check_map names every one of them the library does not hold
+    (read from its committed cell names) as not a cell of it, and none that it holds; with all of them
+    held the counts pass."""
+    lib = library("written")
+    counts = {c: 4 if c == cell else 2 for c in DESIGN_NEEDS[cell]}
+    absent = sorted(c for c in counts if c not in HELD["written"])
+    if not absent:
+        signoff.check_map(counts, lib, flop=cell)
+        return
+    with pytest.raises(SignoffError) as e:
+        signoff.check_map(counts, lib, flop=cell)
+    named = re.findall(r"cell\(s\) (\S+), which is not a cell of " + re.escape(lib.name), str(e.value))
+    assert sorted(named) == absent, str(e.value)
 
 
 def _netlist_variant(netlist: Path, tmp_path: Path, how: str, flop: str) -> Path:
@@ -661,16 +914,20 @@ def test_mapped_netlist_with_three_flops_fails(which, cell, mapped, tmp_path):
         signoff.check_map(counts, lib, flop=cell)
 
 
-def test_mapped_netlist_with_one_unmapped_cell_fails(lib, mapped, tmp_path):
-    v = _netlist_variant(mapped(which_of(lib), DFF)[1], tmp_path, "unmapped", DFF)
+@pytest.mark.parametrize("which", COUNTER_LIBS)
+def test_mapped_netlist_with_one_unmapped_cell_fails(which, mapped, tmp_path):
+    lib = library(which)
+    v = _netlist_variant(mapped(which, DFF)[1], tmp_path, "unmapped", DFF)
     counts = signoff.netlist_cell_counts(v, lib, workdir=tmp_path)
     assert counts.get("$_NOT_") == 1
     with pytest.raises(SignoffError, match="unmapped"):
         signoff.check_map(counts, lib)
 
 
-def test_mapped_netlist_with_a_cell_outside_the_library_fails(lib, mapped, tmp_path):
-    v = _netlist_variant(mapped(which_of(lib), DFF)[1], tmp_path, "foreign", DFF)
+@pytest.mark.parametrize("which", COUNTER_LIBS)
+def test_mapped_netlist_with_a_cell_outside_the_library_fails(which, mapped, tmp_path):
+    lib = library(which)
+    v = _netlist_variant(mapped(which, DFF)[1], tmp_path, "foreign", DFF)
     with pytest.raises(SignoffError, match="yosys: exit"):
         signoff.netlist_cell_counts(v, lib, workdir=tmp_path)
 
@@ -788,29 +1045,36 @@ def test_the_checks_cover_every_asynchronous_pin_and_clock_edge(timed, request):
 
 
 def test_async_checks_left_out_are_listed_misses(plan):
-    """A recovery or removal check the written library cannot time (its table left out by the kit
-    gate, or a path to its pin through a cell arc left out) is a listed miss in UNMET.md (the sign-off
-    row, and the arc row of a table left out), and the same check runs on libs/ungated
-    (test_async_slack_equals_own_interpolation[ungated]).  Every other one runs on the written library
-    (test_async_slack_equals_own_interpolation[written])."""
+    """A recovery or removal check the written library cannot time (its cell left out whole, or a path to
+    its pin through a cell left out) is a listed miss in UNMET.md: its sign-off row, whose reason names
+    the cell left out of the written library whole, beside the cell's own row; the same check runs on
+    libs/ungated (test_async_slack_equals_own_interpolation[ungated]).  Every other one runs on the written
+    library (test_async_slack_equals_own_interpolation[written]), and has no such row."""
     lo = gated_left_out()
     written = library("written")
-    unmet = (REPO / "UNMET.md").read_text()
+    rows = unmet_rows()
     runs, why = plan
     assert set(runs) | set(why) == set(ITEMS) and not set(runs) & set(why)
     for it in ITEMS:
-        key = (it.cell, it.pin, it.clk_pin, it.timing_type, "rise_constraint")
+        row = async_row(it)
         args = (written, it.cell, it.pin, it.clk_pin, it.timing_type, "rise_constraint")
         if it in runs:
-            assert key not in lo.tables and it.cell not in lo.cells
+            assert it.cell not in lo.cells and "written" in ASYNC_ON[it]
             signoff.kit.read_written_table(*args)
+            assert row not in rows, f"a stale UNMET.md row: {row}"
             continue
-        if key in lo.tables or it.cell in lo.cells:
+        assert row in rows, why[it]
+        gone = [c for c in DESIGN_NEEDS[it.cell] if not holds("written", c)]
+        if it.cell in lo.cells:
+            assert not holds("written", it.cell)
             with pytest.raises(signoff.kit.TableNotFound):
                 signoff.kit.read_written_table(*args)
-        if key in lo.tables:
-            assert f"| arc {it} rise_constraint ({SPEC.corner}) |" in unmet
-        assert f"| sign-off c: {it.check} slack check on the written library: {it} |" in unmet, why[it]
+        assert gone, f"{it}: the written library holds every cell of its design, yet gated_plan: {why[it]}"
+        for c in gone:
+            assert c in lo.cells, f"{c} is not in the written library and not in the summary's cells_left_out"
+            assert c.removeprefix("sky130_fd_sc_hd__") in rows[row], (c, rows[row])
+            assert f"cell {c} left out of the written library ({SPEC.corner})" in rows
+        assert "left out of the written library whole" in rows[row] and "libs/ungated" in rows[row], rows[row]
 
 
 DELTAS = [(1.1e-4, False), (-1.1e-4, False), (0.9e-4, True), (-0.9e-4, True)]
@@ -951,20 +1215,13 @@ set_input_transition 0.05 [get_ports {rb_n}]
 set_input_delay 1.0 -clock {clk} [get_ports {ra_n}]
 set_input_delay 1.3 -clock {clk} [get_ports {rb_n}]
 """
-# The two-reset design needs nand2_1's and inv_1's arcs and dfrtp_1's table in the library.
-TWO_ARCS = {(NAND2, "Y", "A"), (NAND2, "Y", "B"), ("sky130_fd_sc_hd__inv_1", "Y", "A")}
-
-
-def _two_libs(check):
-    out = ["synthetic", "ungated"]
-    lo = gated_left_out()
-    if not any(k[:3] in TWO_ARCS or k[:5] == (DFF, "RESET_B", "CLK", f"{check}_rising", "rise_constraint")
-               for k in lo.tables):
-        out.append("written")
-    return out
-
-
-DFF_CHECKS = [(w, c) for c in ("recovery", "removal") for w in _two_libs(c)]
+# The two-reset design needs nand2_1's and inv_1's arcs and dfrtp_1's tables in the library.
+TWO_ROW = ("sign-off c: two reset paths meeting at one dfrtp_1 through nand2_1 and inv_1, timed on the written "
+           "library: recovery takes the later arrival, removal the earlier, in both orders; the look-up follows "
+           "the template's variable order")
+# On the written library only where it holds the three cells (whole cells: then every arc of TWO_ARCS and
+# dfrtp_1's recovery and removal tables, test_every_cell_of_the_library_is_whole).
+DFF_CHECKS = [(w, c) for c in ("recovery", "removal") for w in libs_for(TWO_ROW, DFF, NAND2, INV)]
 
 
 def _dff_item(check):
@@ -1197,3 +1454,33 @@ def test_a_crashing_or_failing_sta_fails(tmp_path, monkeypatch, body, match):
     monkeypatch.setenv("PATH", f"{bindir}{os.pathsep}{os.environ['PATH']}")
     with pytest.raises(SignoffError, match=match):
         signoff.sta_read(SYNTH, workdir=tmp_path)
+
+
+# ------------------------------------------------------------------------------------------------
+# checks that cannot run on the written library: listed misses (this block stays last: its parameters are
+# the rows every test above registered through libs_for)
+
+MISS_ROWS = sorted(WRITTEN_MISSES)
+
+
+@pytest.mark.parametrize("row", MISS_ROWS, ids=[f"{i:02d}-" + re.sub(r"\W+", "-", r.split(" on the written")[0])[:48]
+                                                 for i, r in enumerate(MISS_ROWS)])
+def test_checks_the_written_library_cannot_run_are_listed_misses(row):
+    """A check not run on the written library because the library does not hold a cell it needs (its
+    committed cell names) is a row of UNMET.md whose reason names each such cell as left out of the
+    written library whole, beside that cell's own row, and says where the check runs instead
+    (libs/ungated); once the library holds the cells the check runs there and the row must be gone."""
+    rows = unmet_rows()
+    need = WRITTEN_MISSES[row]
+    if holds("written", *need):
+        assert row not in rows, f"a stale UNMET.md row: the check runs on the written library: {row}"
+        return
+    assert row in rows, f"cannot run on the written library and UNMET.md does not say so: {row}"
+    why = rows[row]
+    assert why.startswith("cannot run") and "left out of the written library whole" in why, why
+    assert "libs/ungated" in why and "tests/test_" in why, why
+    lo = gated_left_out()
+    for c in sorted(need - HELD["written"]):
+        assert c in lo.cells, f"{c} is not in the written library and not in the summary's cells_left_out"
+        assert c.removeprefix("sky130_fd_sc_hd__") in why, (c, why)
+        assert f"cell {c} left out of the written library ({SPEC.corner})" in rows

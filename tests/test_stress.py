@@ -65,7 +65,8 @@ def without_stress(tmp_path_factory):
 
 
 # --------------------------------------------------------------------------------------------
-# Geometry, worked out in each docstring from the rectangles of the kit's .mag
+# Geometry: each case computed from the rectangles of the kit's .mag (listed in its docstring) and the
+# expected values written into the test
 # --------------------------------------------------------------------------------------------
 
 def test_inv_1_one_finger_geometry():

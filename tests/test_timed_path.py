@@ -1,20 +1,22 @@
 """Sign-off item f: the timed path of "Cell characterisation data", section 7
 (FF1/Q -> inv_1 -> nand2_1 -> FF2/D), OpenSTA on our Liberty against one ngspice transient of the
 extracted netlists.  The accuracy check runs on libs/ungated/ (every measured table; the written library
-holds the same values minus the arcs that missed the kit gate), so that it checks every table on the path
-whatever the gate left out.  On the written library itself the path is timed when it holds every arc of
-the path; while an arc of the path is left out, the check cannot run there and UNMET.md must say so
+holds whole cells only: a cell with any table that missed the kit gate is left out of it whole), so that
+it checks every table on the path whatever the gate left out.  On the written library itself the path is
+timed when it holds every cell of the path (read at import from the committed file); while a cell of the
+path is left out, the check cannot run there and UNMET.md must say so
 (test_timed_path_on_the_written_library).  A missing library fails these tests."""
 from __future__ import annotations
 
 import copy
+import json
 import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from heldreset_tables import layout, spec as specmod, timedpath as tp
+from heldreset_tables import kit, layout, spec as specmod, timedpath as tp
 from heldreset_tables.timedpath import TimedPathError
 
 REPO = Path(__file__).resolve().parent.parent
@@ -43,22 +45,43 @@ def real_lib(spec, written_lib) -> Path:
 
 PATH_ARCS = [(tp.DFF, "Q", "rising_edge"), (tp.DFF, "D", "setup_rising"), (tp.INV, "Y", "combinational"),
              (tp.NAND, "Y", "combinational")]
+PATH_ROW = "timed path on the written library (section 7: FF1/Q -> inv_1 -> nand2_1 -> FF2/D)"
+# The cells of the path the committed written library does not hold, read at import (None: no library).
+_WRITTEN = REPO / specmod.load(SPEC, check_kit=False, tools=()).liberty_out
+PATH_ABSENT = (sorted({c for c, _, _ in PATH_ARCS} - set(kit.cell_names(_WRITTEN))) if _WRITTEN.is_file()
+               else None)
 
 
-def test_timed_path_on_the_written_library(spec, written_lib, netlists, tmp_path):
-    """The path timed on the written library when it holds every arc of the path; otherwise the check
-    cannot run there, and UNMET.md lists it with the arcs that are missing."""
-    from heldreset_tables.kit import kit_cell_info
-    missing = [f"{c} {p} {t}" for c, p, t in PATH_ARCS
-               if not any(x.timing_type == t for x in kit_cell_info(written_lib, c).pins[p].timings)]
-    if missing:
-        unmet = (REPO / "UNMET.md").read_text()
-        row = next((ln for ln in unmet.splitlines() if "timed path on the written library" in ln), None)
-        assert row, f"the path cannot be timed on the written library ({missing}) and UNMET.md does not say so"
-        assert all(m.split()[0] in row for m in missing), row
+def _unmet_rows() -> dict[str, str]:
+    out = {}
+    for ln in (REPO / "UNMET.md").read_text().splitlines():
+        m = re.fullmatch(r"\| (.+) \| (.+) \|", ln)
+        if m:
+            out[m.group(1)] = m.group(2)
+    return out
+
+
+def test_timed_path_on_the_written_library(spec, written_lib, request, tmp_path):
+    """The path timed on the written library when it holds every cell of the path (whole cells: then
+    every arc of PATH_ARCS, which is checked); otherwise the check cannot run there, and UNMET.md lists it
+    with the cells left out of the written library whole (each also a row of its own, and in the run
+    summary's cells_left_out) and where the check runs instead."""
+    rows = _unmet_rows()
+    if PATH_ABSENT:
+        why = rows.get(PATH_ROW)
+        assert why, f"the path cannot be timed on the written library ({PATH_ABSENT}) and UNMET.md does not say so"
+        assert why.startswith("cannot run") and "left out of the written library whole" in why, why
+        assert "libs/ungated" in why and "tests/test_timed_path.py" in why, why
+        summary = json.loads((REPO / spec.reports / f"{spec.corner}.json").read_text())
+        for c in PATH_ABSENT:
+            assert c.removeprefix("sky130_fd_sc_hd__") in why, (c, why)
+            assert c in summary["cells_left_out"], c
+            assert f"cell {c} left out of the written library ({spec.corner})" in rows, c
         return
-    assert "timed path on the written library" not in (REPO / "UNMET.md").read_text(), "a stale UNMET.md row"
-    result = tp.timed_path(written_lib, netlists, spec, tmp_path)
+    assert PATH_ROW not in rows, "a stale UNMET.md row"
+    for c, p, t in PATH_ARCS:
+        assert any(x.timing_type == t for x in kit.kit_cell_info(written_lib, c).pins[p].timings), (c, p, t)
+    result = tp.timed_path(written_lib, request.getfixturevalue("netlists"), spec, tmp_path)
     tp.check_timed_path(result, spec.timed_path["tolerance"])
 
 

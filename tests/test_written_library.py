@@ -1,4 +1,5 @@
-"""The committed library against the spec and the kit header: every value they set is what the written
+"""The committed library against the spec and the kit header: it holds the whole cells the run summary
+writes, each with every timing group, table and limit of the kit's cell; every value they set is what the written
 Liberty carries (thresholds, derate, units, operating conditions, voltage_map, templates, grids,
 max_transition, max_capacitance); the kit gate passes over what is written; greatest values on unequal
 inputs in both orders."""
@@ -9,19 +10,32 @@ import pytest
 
 from heldreset_tables import kitgate
 from heldreset_tables.characterize import Outcome, build_cells, ArcDef
-from heldreset_tables.kit import kit_cell_info, kit_table, read_header, read_written_table
+from heldreset_tables.kit import cell_names, kit_cell_info, kit_table, read_header, read_written_table
 from heldreset_tables.model import Table
 from heldreset_tables.spec import load
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = load(ROOT / "spec" / "tt.toml", tools=())
 LIB = ROOT / SPEC.liberty_out
-CELLS = [c.name for c in SPEC.cells]
+UNGATED = LIB.parent / "ungated" / LIB.name
+CELLS = cell_names(LIB)                 # the whole cells the library holds (the others are left out whole)
+
+
+def _summary() -> dict:
+    import json
+    return json.loads((ROOT / SPEC.reports / f"{SPEC.corner}.json").read_text())
+
+
+def test_the_library_holds_the_cells_the_summary_writes_each_whole():
+    s = _summary()
+    assert CELLS == s["cells_written"] and set(CELLS) <= {c.name for c in SPEC.cells}
+    assert kitgate.written_cell_gaps(LIB, SPEC.kit_liberty) == {}
 
 
 @pytest.fixture(scope="module")
 def header():
-    return read_header(LIB)
+    from heldreset_tables.kit import _header_for_units
+    return _header_for_units(LIB)           # every template the file defines (it writes those it uses)
 
 
 @pytest.fixture(scope="module")
@@ -38,7 +52,11 @@ def test_header_values_are_the_kits(header, kit):
               "nom_voltage", "nom_temperature", "default_max_transition"):
         assert getattr(header, k) == getattr(kit, k), k
     assert dict(header.voltage_map) == dict(kit.voltage_map)
-    for t in ("del_1_7_7", "vio_3_3_1", "constraint_3_0_1"):
+    # the templates of the tables written (a library of combinational cells uses del_1_7_7 alone)
+    used = {read_written_table(LIB, c, p.name, t.related_pin, t.timing_type, tn, t.when).template
+            for c in CELLS for p in kit_cell_info(LIB, c).pins.values() for t in p.timings for tn in t.tables}
+    assert set(header.templates) == used and "del_1_7_7" in used
+    for t in used:
         assert header.templates[t] == kit.templates[t], t
     assert header.library_name == SPEC.library_name != kit.library_name
 
@@ -64,11 +82,11 @@ def test_every_table_has_the_kit_grid_and_template():
                     assert ours.index_1 == theirs.index_1
                     assert ours.index_2 == theirs.index_2
                     n += 1
-    # every measured table but those the run summary lists as left out
-    import json
-    s = json.loads((ROOT / SPEC.reports / f"{SPEC.corner}.json").read_text())
-    measured = [k for k in s["tables"] if " capacitance" not in k and not k.split()[-1].endswith("capacitance")]
-    assert n == len(measured) - len(s["misses"]) > 0
+    # every measured table of the cells written (none of them has a miss: a cell with one is left out whole)
+    s = _summary()
+    measured = [k for k in s["tables"] if k.split()[0] in CELLS and not k.split()[-1].endswith("capacitance")]
+    assert n == len(measured) > 0
+    assert not [m for m in s["misses"] if m["item"].split()[0] in CELLS]
 
 
 def test_limits_are_the_specs_and_the_grids():
@@ -99,17 +117,22 @@ def test_written_library_meets_the_kit_gate():
                                  absent_tables_ok=True)           # the tables the gate left out are not here
     tables = set(zip(df["cell"], df["pin"], df["related_pin"], df["timing_type"], df["when"], df["table"]))
     written = [x for x in _rail_limited() if (x[0], x[1], x[2], x[3], x[4] or "", x[5]) in tables]
-    assert df["rail_limited"].sum() == len(written) > 0
-    cm = kitgate.gate(df, SPEC.kit_median_bound, SPEC.kit_class_bounds,
-                      required=("delay", "transition", "setup", "hold", "recovery", "removal", "pulse width", "clear", "preset",
-                                "non_seq setup", "non_seq hold", "capacitance"))
-    assert (cm["median"] <= cm["bound"]).all()
+    assert df["rail_limited"].sum() == len(written)
+    # every class the kit's cells of the written cells carry must be judged (and met)
+    required = {"capacitance"} | {kitgate.arc_class(t.timing_type, tn) for c in CELLS
+                                  for p in kit_cell_info(SPEC.kit_liberty, c).pins.values()
+                                  for t in p.timings for tn in t.tables}
+    cm = kitgate.gate(df, SPEC.kit_median_bound, SPEC.kit_class_bounds, required=tuple(sorted(required)))
+    assert set(cm.index) == required and (cm["median"] <= cm["bound"]).all()
 
 
 def test_kit_gate_on_a_written_library_with_one_class_just_past(tmp_path):
-    """The committed library with every removal value scaled so that the removal class median lands
-    just past 10 %: the gate fails on removal alone (both directions)."""
-    df = kitgate.compare_library(LIB, SPEC.kit_liberty, CELLS)
+    """The removal and delay tables of the committed ungated library (the library to time with may hold no
+    removal table; the ungated one's other classes hold the (cell, class) misses the gate left out), every
+    removal value scaled so that the removal class median lands just past 10 %: the gate fails on removal
+    alone (both directions), and passes just inside."""
+    df = kitgate.compare_library(UNGATED, SPEC.kit_liberty, cell_names(UNGATED))
+    df = df[df["cls"].isin(["removal", "delay"])].reset_index(drop=True)
     rem = df["cls"] == "removal"
     for sign in (+1, -1):
         d = df.copy()

@@ -1,5 +1,5 @@
 /*
- * NOT FOR TIMING DESIGNS. Written by heldreset-tables from ngspice runs on netlists extracted with Magic from the kit's layouts. The report reports/tt_025C_1v80_dense.md names the run that made these values. Every table measured, including the arcs that missed the kit gate and are left out of heldreset_tables__tt_025C_1v80_dense.lib. For checks of OpenSTA and playback against our own simulation only.
+ * NOT FOR TIMING DESIGNS. Written by heldreset-tables from ngspice runs on netlists extracted with Magic from the kit's layouts. The report reports/tt_025C_1v80_dense.md names the run that made these values. Every table measured, including the arcs that missed the kit gate (the same tables as heldreset_tables__tt_025C_1v80_dense.lib). For checks of OpenSTA and playback against our own simulation only.
  */
 library ("heldreset_tables__tt_025C_1v80_dense__ungated") {
     technology (cmos);

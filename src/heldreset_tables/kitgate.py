@@ -328,3 +328,57 @@ def histograms(df: pd.DataFrame, folder, run_name: str) -> list[Path]:
         plt.close(fig)
         paths.append(p)
     return paths
+
+
+# --------------------------------------------------------------------------------------------------
+# whole cells: a cell of a library to time designs with carries every timing group, table and limit of
+# the kit's cell.  A cell that lacks one would tell a timer "no check" or "no delay" where the kit's cell
+# has one: the most optimistic model there is.  The state each group bounds (its when) is compared by
+# the sign-off arc comparison (signoff.expected_arcs), not here.
+
+PIN_LIMITS = ("capacitance", "rise_capacitance", "fall_capacitance", "max_transition", "max_capacitance")
+
+
+def cell_gaps(kit_cell, groups, pin_attrs: dict) -> list[str]:
+    """What a cell lacks of the kit's cell.  kit_cell: kit.kit_cell_info of the kit's cell; groups: the
+    cell's tables as (pin, related_pin, timing_type, table); pin_attrs: {pin: set of the attributes of
+    PIN_LIMITS it carries}.  Returns one line per kit table and per kit pin attribute the cell lacks (a
+    pin the cell lacks altogether is one line), empty when the cell is whole."""
+    have = set(groups)
+    gaps = []
+    for p in kit_cell.pins.values():
+        if p.name not in pin_attrs:
+            gaps.append(f"pin {p.name}: missing")
+            continue
+        for attr in PIN_LIMITS:
+            if getattr(p, attr) is not None and attr not in pin_attrs[p.name]:
+                gaps.append(f"pin {p.name}: no {attr}")
+        for t in p.timings:
+            for tname in t.tables:
+                if (p.name, t.related_pin, t.timing_type, tname) not in have:
+                    gaps.append(f"{t.related_pin}->{p.name} {t.timing_type} {tname}: missing")
+    return gaps
+
+
+def model_cell_gaps(kit_lib, cell) -> list[str]:
+    """cell_gaps of a model.Cell (what the writer is about to write) against the kit's cell of its name."""
+    groups = {(p.name, t.related_pin, t.timing_type, tname) for p in cell.pins for t in p.timings
+              for tname in t.tables}
+    attrs = {p.name: {a for a in PIN_LIMITS if getattr(p, a, None) is not None} for p in cell.pins}
+    return cell_gaps(kit_cell_info(kit_lib, cell.name), groups, attrs)
+
+
+def written_cell_gaps(lib_path, kit_lib) -> dict[str, list[str]]:
+    """{cell: cell_gaps} of every cell of a Liberty file, read through kit.kit_cell_info, against the kit's
+    cell of the same name; only cells with a gap are listed."""
+    from .kit import cell_names
+    out = {}
+    for name in cell_names(lib_path):
+        got = kit_cell_info(lib_path, name)
+        groups = {(p.name, t.related_pin, t.timing_type, tname) for p in got.pins.values() for t in p.timings
+                  for tname in t.tables}
+        attrs = {p.name: {a for a in PIN_LIMITS if getattr(p, a) is not None} for p in got.pins.values()}
+        gaps = cell_gaps(kit_cell_info(kit_lib, name), groups, attrs)
+        if gaps:
+            out[name] = gaps
+    return out

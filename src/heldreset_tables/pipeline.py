@@ -1,5 +1,6 @@
 """The main job: spec -> layout extraction and LVS -> ngspice characterisation -> kit comparison
--> Liberty (arcs that miss left out) -> report and the unmet list."""
+-> Liberty (whole cells only: a cell with an arc that misses is left out whole; every measured table in
+the ungated library) -> report and the unmet list."""
 from __future__ import annotations
 
 import hashlib
@@ -70,16 +71,18 @@ def _pct(x: float) -> str:
 
 def judge_tables(spec, out):
     """The kit gate of the main job: kitgate.judge over every measured point, the function the tests pin.
-    A table with a point that could not be measured is left out on its own; every table of a class that
-    misses is left out, and every table of a cell whose (cell, class) misses.  A cell whose pin
-    capacitances miss (or could not be measured) is left out whole: an input pin needs a capacitance.
-    Returns (per-table stats, misses [(key, reason)], verdict, cells left out)."""
+    A table misses when a point of it could not be measured, when its class misses, or when its
+    (cell, class) misses; a pin capacitance likewise.  The library to time designs with holds a cell
+    whole or not at all (cells_left_out): a cell with any miss is left out whole, and so is a cell whose
+    measured tables and capacitances do not cover every timing group, table and limit of the kit's cell
+    (kitgate.model_cell_gaps; a run of a sample of arcs).  Returns (per-table stats, misses [(key,
+    reason)], verdict, cells left out {cell: why})."""
     df = measured_frame(spec, out)
     if df.empty:                     # every table has a failed point: nothing to judge, all listed below
         verdict = kitgate.Verdict(pd.DataFrame(), pd.DataFrame(), ["no measured table to judge"])
     else:
         verdict = kitgate.judge(df, spec.kit_median_bound, spec.kit_class_bounds)
-    stats, misses, cells_out = {}, [], set()
+    stats, misses = {}, []
     for key, (a, tab) in out.tables.items():
         cell, pin, rel, ttype, when, tname = key
         errs = out.errors.get((cell, a.key, tname)) or out.errors.get((cell, a.key))
@@ -88,7 +91,6 @@ def judge_tables(spec, out):
     for k, errs in out.errors.items():
         if len(k) == 2 and isinstance(k[1], str):          # a capacitance measurement failed
             misses.append(((k[0], k[1], "capacitance"), f"not measured: {'; '.join(errs)}"))
-            cells_out.add(k[0])
     for _, r in (kitgate.table_medians(df).iterrows() if not df.empty else ()):
         if r["cls"] == "capacitance":
             key = (r["cell"], r["pin"], "capacitance:" + r["table"])
@@ -111,10 +113,57 @@ def judge_tables(spec, out):
                    else f"{r['cell']} {r['cls']} has no judged point")
         else:
             continue
-        if r["cls"] == "capacitance":
-            cells_out.add(r["cell"])
         misses.append((key, why))
-    return stats, whole_arcs(out, misses), verdict, cells_out
+    misses = whole_arcs(out, misses)
+    return stats, misses, verdict, cells_left_out(spec, out, misses)
+
+
+def cells_left_out(spec, out, misses: list) -> dict[str, str]:
+    """{cell: why} of every spec cell the library to time designs with leaves out whole: each cell with a
+    miss (its classes named), and each cell whose complete measured tables and capacitances lack a timing
+    group, table or limit of the kit's cell (the first gaps named)."""
+    why, header = {}, spec_header(spec)
+    for cs in spec.cells:
+        mine = [(k, r) for k, r in misses if k[0] == cs.name]
+        if mine:
+            classes = sorted({_miss_class(k) for k, _ in mine})
+            why[cs.name] = (f"{len(mine)} of its tables or capacitances miss ({', '.join(classes)}); a cell is "
+                            f"written whole or not at all")
+            continue
+        [cell] = build_cells(spec, out, header=header, only=[cs.name]) or [None]
+        gaps = kitgate.model_cell_gaps(spec.kit_liberty, cell) if cell is not None else ["nothing measured"]
+        if gaps:
+            more = f" and {len(gaps) - 3} more" if len(gaps) > 3 else ""
+            why[cs.name] = (f"not every arc and limit of the kit's cell was measured: {'; '.join(gaps[:3])}{more}; "
+                            f"a cell is written whole or not at all")
+    return why
+
+
+def _miss_class(key) -> str:
+    if len(key) == 3:
+        return "capacitance"
+    return kitgate.arc_class(key[3], key[5])
+
+
+def library_cells(spec, out, misses: list, cells_why: dict, header) -> tuple[list, list, dict]:
+    """(cells of the library, cells of the ungated library, {cell left out of the library: why}) from
+    judge_tables' misses and cells left out.
+
+    The ungated library: every measured table (those that missed the kit gate too), less the tables with a
+    point that could not be measured and the cells with an input capacitance that was not measured; for the
+    tool-chain checks that compare OpenSTA and playback with our own simulation.  The library: for a spec
+    of reference grids (spec.reference_grids), reference tables, not a library to time designs with, so the
+    same cells; otherwise whole cells only (a cell with a miss, or not measured in full, is left out
+    whole).  Neither writes a table that could not be measured."""
+    unmeasured = {k for k, r in misses if r.startswith("not measured")}
+    from .kit import kit_cell_info
+    no_cap = {cs.name for cs in spec.cells
+              if any(p.direction == "input" and (cs.name, p.name) not in out.caps
+                     for p in kit_cell_info(spec.kit_liberty, cs.name).pins.values())}
+    all_cells = build_cells(spec, out, leave_out=unmeasured, header=header, leave_out_cells=no_cap)
+    if spec.reference_grids:
+        return all_cells, all_cells, {c: "an input capacitance could not be measured" for c in sorted(no_cap)}
+    return [c for c in all_cells if c.name not in cells_why], all_cells, cells_why
 
 
 def whole_arcs(out, misses: list) -> list:
@@ -203,12 +252,30 @@ def check_read_back(path: Path, cells, out) -> int:
     return n
 
 
-def write_library_checked(tmp: Path, header, cells, name: str, comment: str, out) -> int:
-    """Write a library at `tmp` (beside its place) and read it back against the measured values; one that
-    does not read back is removed and ReadBackError raised.  Returns the number of values checked."""
+class WholeCellError(ReadBackError):
+    """A library to time designs with holds a cell that lacks a timing group, table or limit of the kit's
+    cell (kitgate.written_cell_gaps)."""
+
+
+def check_whole_cells(path: Path, kit_lib) -> None:
+    """Every cell of the library at `path` carries every timing group, table and limit of the kit's cell of
+    its name; WholeCellError names each cell and what it lacks."""
+    gaps = kitgate.written_cell_gaps(path, kit_lib)
+    if gaps:
+        raise WholeCellError(f"{path.name} holds cells that are not whole: "
+                             + "; ".join(f"{c}: {', '.join(g)}" for c, g in gaps.items()))
+
+
+def write_library_checked(tmp: Path, header, cells, name: str, comment: str, out, whole_cells_of=None) -> int:
+    """Write a library at `tmp` (beside its place) and read it back against the measured values; with
+    whole_cells_of (the kit's Liberty), every cell written must also be whole (check_whole_cells).  A
+    library that fails either is removed and the error raised.  Returns the number of values checked."""
     write_liberty(tmp, header, cells, name, comment=comment)
     try:
-        return check_read_back(tmp, cells, out)
+        n = check_read_back(tmp, cells, out)
+        if whole_cells_of is not None:
+            check_whole_cells(tmp, whole_cells_of)
+        return n
     except BaseException:
         tmp.unlink(missing_ok=True)
         raise
@@ -229,16 +296,26 @@ def _shown(path: Path) -> str:
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
-def library_comments(lib_name: str, report: str) -> tuple[str, str]:
+def library_comments(lib_name: str, report: str, reference: bool = False) -> tuple[str, str]:
     """The comments of the library and of the ungated library.  They name no run (a run whose values did
-    not change then writes byte-identical libraries); the report names the run that made the values."""
+    not change then writes byte-identical libraries); the report names the run that made the values.
+    reference: the spec's tables are reference tables (a spec with reference grids), not a library to time
+    designs with; the library then keeps every measured table and says so."""
     made = (f"from ngspice runs on netlists extracted with Magic from the kit's layouts. The report {report} "
             f"names the run that made these values.")
-    return ((f"Written by heldreset-tables {made} Arcs whose kit comparison missed are left out; see "
-             f"UNMET.md."),
+    if reference:
+        lib = (f"REFERENCE TABLES, NOT FOR TIMING DESIGNS. Written by heldreset-tables {made} Every measured "
+               f"table, those whose kit comparison missed too (see UNMET.md), on the spec's reference grids; for "
+               f"comparisons of delay and constraint engines with our own simulation.")
+    else:
+        lib = (f"Written by heldreset-tables {made} A library to time designs with: it holds only whole cells, "
+               f"each with every timing arc and limit of the kit's cell; a cell with any arc that missed the "
+               f"kit comparison, or not measured in full, is left out whole; see UNMET.md.")
+    return (lib,
             (f"NOT FOR TIMING DESIGNS. Written by heldreset-tables {made} Every table measured, including the "
-             f"arcs that missed the kit gate and are left out of {lib_name}. For checks of OpenSTA and "
-             f"playback against our own simulation only."))
+             + (f"arcs that missed the kit gate (the same tables as {lib_name})." if reference else
+                f"arcs that missed the kit gate and the cells left out of {lib_name}.")
+             + " For checks of OpenSTA and playback against our own simulation only."))
 
 
 def write_outputs_set(spec, summary: dict, paths: outputs.OutputPaths, build: Path, name: str,
@@ -363,10 +440,10 @@ def _main_job(spec, build: Path, workers: int | None, write_outputs: bool, cache
             n0 = sim.transients
             surrogate = surrogate_job.run(spec, netlists, sim, out)
             surrogate["ngspice_transients"] = sim.transients - n0
-    stats, misses, verdict, cells_out = judge_tables(spec, out)
-    leave_out = {k for k, _ in misses}
+    stats, misses, verdict, cells_why = judge_tables(spec, out)
     header = spec_header(spec)
-    cells = build_cells(spec, out, leave_out=leave_out, header=header, leave_out_cells=cells_out)
+    reference = bool(spec.reference_grids)
+    cells, all_cells, cells_why = library_cells(spec, out, misses, cells_why, header)
     lib_path = paths.liberty if paths is not None else None
     summary = {
         "run": name, "spec": str(spec.path.name), "corner": spec.corner, "name": spec.output_name or spec.corner,
@@ -376,7 +453,10 @@ def _main_job(spec, build: Path, workers: int | None, write_outputs: bool, cache
         "searches": out.stats.get("searches"), "ngspice_failures": getattr(sim, "failures", None), "ngspice_retries": getattr(sim, "retries", None),
         "stress_parameters": spec.stress_parameters,
         "cells": [c.name for c in spec.cells],
-        "cells_left_out": sorted(cells_out),
+        "reference_tables": reference,
+        "cells_left_out": sorted(cells_why),
+        "cells_left_out_why": dict(sorted(cells_why.items())),
+        "cells_written": [c.name for c in cells],
         "criteria": dict(spec.criteria, pushout_fraction=spec.pushout_fraction,
                          glitch_fraction=spec.glitch_fraction, constraint_load_F=spec.constraint_load),
         "tables": {key_name(k): v for k, v in stats.items()},
@@ -398,21 +478,17 @@ def _main_job(spec, build: Path, workers: int | None, write_outputs: bool, cache
         summary["reference_grids"] = {a: {"template": g["template"], "index_1_s": g["index_1"],
                                           "index_2_s": g["index_2"]} for a, g in spec.reference_grids.items()}
     if write_outputs:
-        # Every measured table, those that missed the kit gate too: for the tool-chain checks that
-        # compare OpenSTA and playback with our own simulation (recovery slack, setup playback).
-        # Not a library to time designs with.
         ung = paths.ungated
-        all_cells = build_cells(spec, out, leave_out={k for k, r in misses if r.startswith("not measured")},
-                                header=header,
-                                leave_out_cells={c for c in cells_out
-                                                 if any(k[0] == c and r.startswith("not measured")
-                                                        for k, r in misses)})
-        comment, ung_comment = library_comments(lib_path.name, _shown(paths.report))
+        comment, ung_comment = library_comments(lib_path.name, _shown(paths.report), reference)
+        whole = None if reference else spec.kit_liberty
         summary["outputs"] = write_outputs_set(spec, summary, paths, build, name, [
-            (lib_path, lambda tmp: write_library_checked(tmp, header, cells, spec.library_name, comment, out)),
+            (lib_path, lambda tmp: write_library_checked(tmp, header, cells, spec.library_name, comment, out,
+                                                         whole_cells_of=whole)),
             (ung, lambda tmp: write_library_checked(tmp, header, all_cells, spec.library_name + "__ungated",
                                                     ung_comment, out))])
     (build / "summary.json").write_text(json.dumps(summary, indent=1, default=str))
     print(f"[run] done in {time.time() - t0:.0f} s: {sim.transients} transients, "
-          f"{len(out.failed_points)} point(s) failed, {len(misses)} table(s) left out", flush=True)
+          f"{len(out.failed_points)} point(s) failed, {len(misses)} table(s) miss; "
+          + (f"reference tables of {len(cells)} cell(s) written" if reference else
+             f"{len(cells)} whole cell(s) written, {len(cells_why)} left out"), flush=True)
     return summary

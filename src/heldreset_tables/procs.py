@@ -38,7 +38,9 @@ _prctl = _libc.prctl
 _prctl.argtypes = [ctypes.c_int, ctypes.c_ulong, ctypes.c_ulong, ctypes.c_ulong, ctypes.c_ulong]
 _prctl.restype = ctypes.c_int
 
-_lock = threading.Lock()
+# Re-entrant: kill_all runs inside signal handlers, in the main thread, which may be inside a `with _lock:`
+# block of spawn, unregister or children when the signal arrives; a plain Lock would then wait on itself.
+_lock = threading.RLock()
 _children: list[subprocess.Popen] = []
 
 # kill_all polls each killed child until it has ended (never blocking: see kill_all), at most this many

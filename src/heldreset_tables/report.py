@@ -195,12 +195,21 @@ def surrogate_lines(summary: dict, figures: Path, fig_dir: str) -> list[str]:
     return lines
 
 
-def non_seq_lines(lib, spec, run: str) -> list[str]:
+class NonSeqPartnerError(ValueError):
+    """A non_seq table of the library without its partner (the other kind, the two pins swapped) where the
+    spec asks the cell for both kinds and the run's misses do not say the partner was not measured."""
+
+
+def non_seq_lines(lib, spec, run: str, misses=()) -> list[str]:
     """non_seq_setup of a pin against the other and non_seq_hold of the other against it describe one event
-    with the axes swapped: the largest difference between each table and its partner transposed."""
+    with the axes swapped: the largest difference between each table and its partner transposed.  A table
+    whose partner is not in the library gets a line saying why it is not compared: the spec does not ask the
+    cell for the partner's kind, or the run's misses (the summary's, {"item", "reason"}) list the partner as
+    not measured.  Any other table without its partner is a NonSeqPartnerError naming both."""
     import numpy as np
 
     from .kit import kit_cell_info, read_written_table_si
+    unmeasured = [m["item"] for m in misses if str(m.get("reason", "")).startswith("not measured")]
     out = []
     for c in spec.cells:
         if c.kind != "flop":
@@ -208,10 +217,23 @@ def non_seq_lines(lib, spec, run: str) -> list[str]:
         groups = {(p.name, t.related_pin, t.timing_type) for p in kit_cell_info(lib, c.name).pins.values()
                   for t in p.timings if t.timing_type.startswith("non_seq_")}
         for pin, rel, ttype in sorted(groups):
-            if not ttype.startswith("non_seq_setup_"):
-                continue
-            partner = (rel, pin, ttype.replace("setup", "hold"))
+            kind, other = (("non_seq_setup", "non_seq_hold") if ttype.startswith("non_seq_setup_")
+                           else ("non_seq_hold", "non_seq_setup"))
+            partner = (rel, pin, ttype.replace(kind, other))
             if partner not in groups:
+                table = f"{c.name} {rel}->{pin} {ttype} rise_constraint"
+                want = f"{c.name} {pin}->{rel} {partner[2]}"
+                if other not in c.arcs:
+                    out.append(f"- {c.name}: {ttype} of {pin} against {rel}: not compared, the spec does not ask "
+                               f"this cell for {other}.")
+                elif any(m.startswith(want + " ") for m in unmeasured):
+                    out.append(f"- {c.name}: {ttype} of {pin} against {rel}: not compared, its partner {partner[2]} "
+                               f"of {rel} against {pin} was not measured (left out of the library).")
+                else:
+                    raise NonSeqPartnerError(f"{lib}: {table} has no partner {want} rise_constraint in the library, "
+                                             f"and the spec asks {c.name} for {other}")
+                continue
+            if kind != "non_seq_setup":
                 continue
             a = read_written_table_si(lib, c.name, pin, rel, ttype, "rise_constraint").values
             b = read_written_table_si(lib, c.name, *partner, "rise_constraint").values
@@ -305,7 +327,7 @@ def _criteria_lines(spec, summary) -> list[str]:
     return lines
 
 
-def _class_table(title, rows, with_cell=False) -> list[str]:
+def _class_table(title, rows, with_cell=False, missed="missed: left out") -> list[str]:
     head = "| cell | class |" if with_cell else "| class |"
     lines = [title, "", head + " judged points | rail-limited (not judged) | median | max | median ours - kit "
              "| median abs(ours - kit) | bound | verdict |", "|---" * (10 if with_cell else 9) + "|"]
@@ -314,7 +336,7 @@ def _class_table(title, rows, with_cell=False) -> list[str]:
         lines.append(f"| {cell}{r['cls']} | {r['points']} | {r['rail_limited']} | {_pct(r['median_rel_err'])} | "
                      f"{_pct(r['max_rel_err'])} | {_diff(r['median_diff'], r['cls'])} | "
                      f"{_diff(r.get('median_abs_diff'), r['cls']).lstrip('+')} | {_pct(r['bound'])} | "
-                     f"{'met' if r['met'] else 'missed: left out'} |")
+                     f"{'met' if r['met'] else missed} |")
     return lines + [""]
 
 
@@ -507,6 +529,22 @@ def search_lines(spec, summary) -> list[str]:
     return out
 
 
+def library_lines(summary: dict) -> list[str]:
+    """Which library this is and which cells it holds, and why the others are not in it."""
+    ung = summary.get("ungated_liberty", "")
+    if summary.get("reference_tables"):
+        return [f"**Reference tables, not a library to time designs with.** `{summary.get('liberty', '')}` holds "
+                f"every measured table of {', '.join(summary['cells_written']) or 'no cell'}, those that miss the "
+                "kit gate too (listed below and on UNMET.md); it says so in its header.", ""]
+    held = summary["cells_written"]
+    out = [f"**The library to time designs with** holds whole cells only, each with every timing arc and limit "
+           f"of the kit's cell: {', '.join(held) if held else 'no cell'}. A cell with any table that misses the "
+           "kit gate, or not measured in full, is left out whole (a missing arc would tell a timer \"no check\" "
+           f"or \"no delay\"); every measured table of every cell is in `{ung}` (not for timing designs).", ""]
+    out += [f"- left out whole: {c}: {w}" for c, w in summary["cells_left_out_why"].items()]
+    return out + [""] if summary["cells_left_out_why"] else out
+
+
 def render_report(spec, summary: dict, lib_path: Path, ungated_path: Path | None = None,
                   figures: Path | None = None) -> tuple[str, str]:
     """The report (.md) and its summary (.json) as texts; writes only the figures, into `figures`
@@ -517,20 +555,27 @@ def render_report(spec, summary: dict, lib_path: Path, ungated_path: Path | None
     figures = Path(figures) if figures is not None else d / (spec.output_name or spec.corner)
     run = summary["run"]
     rail = [tuple(x) for x in summary.get("rail_limited_points", [])]
-    df = kitgate.compare_library(lib_path, spec.kit_liberty, [c for c in summary["cells"]
-                                                              if c not in summary.get("cells_left_out", [])],
-                                 rail_limited=rail, absent_tables_ok=True)     # tables the gate left out
-    v = kitgate.judge(df, spec.kit_median_bound, spec.kit_class_bounds)
-    summary["kit_classes"] = {c: {"median_rel_err": round(float(r["median"]), 5),
-                                  "max_rel_err": round(float(r["max"]), 5), "points": int(r["points"]),
-                                  "rail_limited": int(r["rail_limited"]), "bound": float(r["bound"])}
-                              for c, r in v.classes.iterrows()}
-    pngs = kitgate.histograms(df, figures, run)
+    written = [c for c in summary["cells"] if c not in summary["cells_left_out"]]
+    if written:
+        df = kitgate.compare_library(lib_path, spec.kit_liberty, written, rail_limited=rail,
+                                     absent_tables_ok=True)     # tables of cells the library leaves out
+        v = kitgate.judge(df, spec.kit_median_bound, spec.kit_class_bounds)
+        summary["kit_classes"] = {c: {"median_rel_err": round(float(r["median"]), 5),
+                                      "max_rel_err": round(float(r["max"]), 5), "points": int(r["points"]),
+                                      "rail_limited": int(r["rail_limited"]), "bound": float(r["bound"])}
+                                  for c, r in v.classes.iterrows()}
+        pngs = kitgate.histograms(df, figures, run)
+    else:                                   # the library holds no cell: nothing of it to compare
+        import pandas as pd
+        df = pd.DataFrame(columns=["cls", "table", "ours", "kit"])
+        summary["kit_classes"] = {}
+        pngs = []
     fails = summary.get("ngspice_failures")
     lines = [
         f"# heldreset-tables run {run}", "",
         f"Spec `spec/{summary['spec']}`, corner {spec.corner}, kit {spec.pdk}/{spec.library}. "
         f"Library written: `{summary.get('liberty', '')}`.", "",
+        *library_lines(summary),
         "## What was run", "",
         f"- Wall time {summary['wall_seconds']} s on {summary['cores']} cores "
         f"({summary['workers']} ngspice workers, one thread each).",
@@ -561,12 +606,19 @@ def render_report(spec, summary: dict, lib_path: Path, ungated_path: Path | None
     lines += _criteria_lines(spec, summary)
     lines += search_lines(spec, summary)
     rows = [dict(cls=c, **summary["measured_classes"][c]) for c in summary["measured_classes"]]
+    ref = summary.get("reference_tables")
+    missed = "missed: kept (reference tables)" if ref else "missed: cells left out"
     lines += _class_table(f"## Error against the kit's tables (run {run})\n\nRelative error |ours - kit| / |kit| "
-                          "at every measured grid point, before arcs were left out; the gate is the median per "
-                          "class and per (cell, class) against the spec's bound.", rows)
-    lines += _class_table(f"Per cell and class (run {run}); a (cell, class) that misses leaves that cell's tables "
-                          "of the class out even where the pooled class passes:", summary["cell_classes"],
-                          with_cell=True)
+                          "at every measured grid point of every cell, before any cell was left out; the gate is the "
+                          "median per class and per (cell, class) against the spec's bound"
+                          + (" (reference tables keep every table; a miss is listed on UNMET.md)." if ref else
+                             "; a class that misses leaves every cell with a table of it out of the library whole."),
+                          rows, missed=missed)
+    lines += _class_table(f"Per cell and class (run {run}); "
+                          + ("a (cell, class) that misses is listed on UNMET.md:" if ref else
+                             "a (cell, class) that misses leaves that cell out of the library whole, even where "
+                             "the pooled class passes:"), summary["cell_classes"], with_cell=True,
+                          missed=missed.replace("cells", "cell"))
     if rail:
         lines += ["Rail-limited pulse-width points (their value is slew / rail_fraction by construction; not "
                   "judged against the kit):", ""]
@@ -594,15 +646,20 @@ def render_report(spec, summary: dict, lib_path: Path, ungated_path: Path | None
             lines += [f"Constraints against the kit, every measured table (from `{ung}`): "
                       + ", ".join(f"[{f.stem}]({spec.output_name or spec.corner}/{f.name})" for f in figs), ""]
     if ung:
-        lines += non_seq_lines(ungated_path or ROOT / ung, spec, run)
+        lines += non_seq_lines(ungated_path or ROOT / ung, spec, run, summary.get("misses", []))
     lines += surrogate_lines(summary, figures, spec.output_name or spec.corner)
     lines += choice_lines(summary)
     lines += stress_lines(summary, spec)
     if (spec.output_name or spec.corner) == spec.corner:     # the corner's own studies, not a reference run's
         lines += driver_lines(spec, summary)
         lines += study_lines(spec, summary)
-    lines += ["## Left out of the library (unmet)", ""]
-    lines += [f"- {m['item']}: {m['reason']}" for m in summary["misses"]] or ["- none"]
+    lines += ["## Misses of the kit gate (unmet)" if summary.get("reference_tables") else
+              "## Left out of the library (unmet)", ""]
+    if summary.get("reference_tables"):
+        lines += ["Kept in the reference tables (every measured table is), listed on UNMET.md:", ""]
+    gone = ([] if summary.get("reference_tables") else
+            [f"- cell {c}, left out whole: {w}" for c, w in summary["cells_left_out_why"].items()])
+    lines += (gone + [f"- {m['item']}: {m['reason']}" for m in summary["misses"]]) or ["- none"]
     lines += ["", "## Points that failed", ""]
     lines += [f"- {p['item']}: {p['reason']}" for p in summary.get("failed_points", [])] or ["- none"]
     lines += ["", "## Not run in this report", "",

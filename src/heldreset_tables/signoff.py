@@ -461,6 +461,9 @@ def read_left_out(summary_path) -> LeftOut:
         cells_out = data["cells_left_out"]
     except (OSError, ValueError, KeyError, TypeError) as e:
         raise SignoffError(f"run summary {p.name}: cannot read its misses and cells_left_out: {e!r}") from None
+    if data.get("reference_tables"):
+        # reference tables keep every measured table: only what could not be measured is not there
+        misses = [m for m in misses if isinstance(m, dict) and str(m.get("reason", "")).startswith("not measured")]
     tables, caps = set(), set()
     for m in misses:
         item = m.get("item") if isinstance(m, dict) else None
@@ -477,6 +480,22 @@ def read_left_out(summary_path) -> LeftOut:
                 continue
         raise SignoffError(f"run summary {p.name}: miss item {item!r} is not in a known form")
     return LeftOut(frozenset(cells_out), frozenset(tables), frozenset(caps))
+
+
+def check_whole_cells(lib, kit_lib) -> None:
+    """Every cell of a library to time designs with carries every timing group, table and limit of the
+    kit's cell (kitgate.written_cell_gaps, the check the main job runs on the library it writes); a cell
+    that lacks one would tell OpenSTA "no check" or "no delay" there.  SignoffError names each cell and
+    what it lacks."""
+    from .kitgate import written_cell_gaps
+    lib = _need_file(lib, "Liberty")
+    try:
+        gaps = written_cell_gaps(lib, kit_lib)
+    except (kit.LibertyReadError, kit.TableNotFound) as e:
+        raise SignoffError(f"whole cells: {lib.name}: {e}") from None
+    if gaps:
+        raise SignoffError(f"whole cells: {lib.name} holds cells that are not whole:\n  "
+                           + "\n  ".join(f"{c}: {', '.join(g)}" for c, g in gaps.items()))
 
 
 def expected_arcs(cells, kit_lib, *, left_out: LeftOut | None = None,

@@ -65,9 +65,11 @@ def rows(manifest: Path = MANIFEST, root: Path = ROOT, summaries: dict | None = 
             s = given[p.resolve()] if p.resolve() in given else json.loads(p.read_text())
         except (OSError, json.JSONDecodeError) as e:
             raise UnmetError(f"{p}: cannot read the run summary: {e}") from None
-        for k in ("misses", "run", "corner", "measured_classes", "cell_classes"):
+        for k in ("misses", "run", "corner", "measured_classes", "cell_classes", "reference_tables",
+                  "cells_left_out_why"):
             if k not in s:
                 raise UnmetError(f"{p}: run summary lacks {k}")
+        ref = s["reference_tables"]
         study = _study(p.parent / f"{s['corner']}_criterion_study.json")
         label = s.get("name", s["corner"])          # the output name: a dense reference run beside the main one
         for cls, c in s["measured_classes"].items():
@@ -76,12 +78,19 @@ def rows(manifest: Path = MANIFEST, root: Path = ROOT, summaries: dict | None = 
                             f"misses the kit gate: {_judged(c)} (run {s['run']}){_study_note(study, cls)}"))
         for c in s["cell_classes"]:
             if not c["met"]:
+                whole = "" if ref else "; the cell is left out of the written library whole"
                 out.append((f"cell {c['cell']} class {c['cls']} ({label})",
-                            f"misses the kit gate: {_judged(c)} (run {s['run']})"
+                            f"misses the kit gate: {_judged(c)}{whole} (run {s['run']})"
                             f"{_study_note(study, c['cls'], c['cell'])}"))
+        if not ref:
+            for cell, why in s["cells_left_out_why"].items():
+                out.append((f"cell {cell} left out of the written library ({label})",
+                            f"left out whole: {why}; every measured table of it is in "
+                            f"{s.get('ungated_liberty', 'the ungated library')} (run {s['run']})"))
         for miss in s["misses"]:
             out.append((f"arc {miss['item']} ({label})",
-                        f"left out of the library: {miss['reason']} (run {s['run']})"))
+                        (f"misses, kept in the reference tables: {miss['reason']}" if ref else
+                         f"left out of the library: {miss['reason']}") + f" (run {s['run']})"))
         out += figure_rows(s, p)
         out += surrogate_rows(s, p)
     return out
@@ -166,11 +175,14 @@ def _judged(c: dict) -> str:
 
 
 def _study(path: Path):
+    """The criterion study beside a run summary (its notes go beside the misses).  A missing or garbled study
+    file is an error naming it, never a row without its note."""
+    path = Path(path)
     if not path.is_file():
-        return None
+        raise UnmetError(f"{path}: criterion study missing (`python -m heldreset_tables study` writes it)")
     try:
         return json.loads(path.read_text())
-    except json.JSONDecodeError as e:
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as e:
         raise UnmetError(f"{path}: cannot read the criterion study: {e}") from None
 
 
@@ -207,7 +219,7 @@ def render(rs: list[tuple[str, str]]) -> str:
 
 
 def main_unmet(check: bool = False) -> int:
-    text = render(rows())
+    text = render(rows(MANIFEST, ROOT))         # the module's globals at call time (rows' defaults are bound once)
     if check:
         if not OUT.exists() or OUT.read_text() != text:
             print("UNMET.md is not what the generator writes; run `python -m heldreset_tables unmet`",

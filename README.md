@@ -72,6 +72,23 @@ Paths in a spec (`[output] liberty`, `reports`) are taken relative to the spec f
 `spec/tt.toml` says `../libs/...` and `../reports`, so a copy of it elsewhere writes beside the copy and
 never over the committed library.
 
+## Which library to time designs with
+
+`libs/heldreset_tables__tt_025C_1v80.lib`, and only it.  What it holds today (run
+tt_025C_1v80-20261218T074743Z-91ad95af): `buf_1` and `inv_1`, whole.  Left out whole, each with the class that
+misses the kit gate (median relative error over the (cell, class) against the 10 % bound): `dfrtp_1`
+(recovery, 10.9 %), `dfrtn_1` (setup 10.2 %, hold 13.7 %), `dfstp_4` (preset 12.1 %, pulse width 18.2 %),
+`dfbbp_1` (recovery 12.0 %) and `nand2_1` (transition 10.3 %).  So no flop can be timed with it yet; the
+designs that need one are timed on libs/ungated in the tests, and each such check is an UNMET.md row.  It holds whole cells: each with every timing arc
+and limit of the kit's cell (a library whose arc is missing tells OpenSTA "no check" or "no delay" there,
+and OpenSTA reads it without a warning: the most optimistic model there is).  A cell with any arc that
+misses the kit gate is not in it at all; the report's first section and UNMET.md name each cell left out
+and why.  The other libraries are tables, not libraries to time with, and say so in their headers:
+`libs/ungated/heldreset_tables__tt_025C_1v80.lib` (every measured table of every cell, for checks of
+OpenSTA and playback against our own simulation) and the dense reference tables
+`libs/heldreset_tables__tt_025C_1v80_dense.lib` with its ungated copy (every measured table, on the spec's
+reference grids).
+
 ## What the main job does
 
 1. Reads the spec (`spec/tt.toml`): cells, arcs, corner, criteria with their physical reasons,
@@ -123,10 +140,14 @@ never over the committed library.
 7. Compares every point with the kit's tables, in seconds and farads through each file's own header,
    with one function (`kitgate.judge`, the one the tests pin): per class and per (cell, class), the
    median relative error against the spec's bound (10 %).  Rail-limited pulse-width points (value
-   slew / 0.6 by construction) are listed apart and not judged.  Every table of a class or of a
-   (cell, class) that misses is left out of `libs/heldreset_tables__tt_025C_1v80.lib` and listed in
-   UNMET.md with its error.  Values are written in the kit header's time and capacitance units.
-   `libs/ungated/` holds every measured table, for the tool-chain checks only: not for timing designs.
+   slew / 0.6 by construction) are listed apart and not judged.  A cell is written to
+   `libs/heldreset_tables__tt_025C_1v80.lib` whole or not at all: a cell with any table or capacitance
+   that misses (its class or its (cell, class) past the bound, or a point that could not be measured), or
+   whose measured tables do not cover every timing group, table and limit of the kit's cell, is left out
+   whole, and the written file is checked for exactly that before it is put in place
+   (`kitgate.written_cell_gaps`).  Each miss and each cell left out is an UNMET.md row with its error.
+   Values are written in the kit header's time and capacitance units.  `libs/ungated/` holds every
+   measured table of every cell, for the tool-chain checks only: not for timing designs.
 8. Writes its outputs as one set, all or none: the library, the ungated library, `reports/tt_025C_1v80.md`
    (what was run and what it cost; criteria and why; the constraint search beside plain bisection;
    per-class and per-(cell, class) errors against the kit in % and ps; the stress-parameter table; the
@@ -143,14 +164,15 @@ line per round of sample searches with the fits still sampling); on stderr, when
 transients] 120/301 (40 %), 23 s elapsed, ETA 34 s`, then the constraint points of each search) and a
 line per batch of transients.
 
-How long it takes: the default run committed here, run tt_025C_1v80-20261217T204104Z-91ad95af, went from an
-empty cache on 8 cores with 6 ngspice workers (the other cores ran this issue's playback and sign-off
-development at the same time) in 1499 s: extraction and LVS of the seven cells; 899 delay, clear, preset,
+How long it takes: the default run committed here, run tt_025C_1v80-20261218T074743Z-91ad95af, went from an
+empty cache on 8 cores with 4 ngspice workers (the dense reference run and this issue's test development
+ran on the other cores at the same time) in 2937 s; the earlier run tt_025C_1v80-20261217T204104Z-91ad95af,
+with 6 workers and less beside it, took 1499 s for the same values: extraction and LVS of the seven cells; 899 delay, clear, preset,
 combinational and pin-capacitance runs (41 of them made again for settling); the interpolating search on the
 four flops' 333 constraint searches (a clock pulse width's point is searched twice, loading a 0 and a 1;
 2862 transients, 8.59 a search); plain bisection beside it (4472 transients, 14.86 a search); the choices'
 checks; 8390 transients in all (and 927 runs read back from the run's own cache, decks it had made earlier),
-in 31 kept ngspice sessions, of whose CPU time 2.4 % was loading the models.  The main job was not timed on
+in kept ngspice sessions (23 in the committed run), of whose CPU time 1.9 % was loading the models.  The main job was not timed on
 fewer cores.  CI runs a fixed sample of it from an empty cache (tests/test_regenerate.py) and prints its own
 total time.
 
@@ -186,8 +208,10 @@ setting the same (criteria, load, resolution, search; a test checks this), and t
   held-out errors, the transients each method's searches needed against the direct table's, their ratio,
   and a figure of every point's error over its limit.
 
-What the committed dense run found, run tt_025C_1v80-20261218T030950Z-ee5ff59c (from an empty cache, 1487 s on
-8 cores with 6 ngspice workers, nothing else running; 8623 transients: the interpolating search on 359
+What the committed dense run found, run tt_025C_1v80-20261218T074229Z-ee5ff59c (from an empty cache, 2285 s on
+8 cores with 4 ngspice workers while the main job and tests ran beside it; the earlier dense run
+tt_025C_1v80-20261218T030950Z-ee5ff59c gave the same values in 1487 s with 6 workers and nothing else running;
+8623 transients: the interpolating search on 359
 reference searches, 6.97 a search, plain bisection beside it, largest difference 0.175 ps, and 912 for the
 surrogate's and the baseline's samples): of the nine reference tables the surrogate is offered for one,
 setup_rising rise_constraint (worst held-out error 1.17 ps against its 2 ps limit, from 12 of 49 points,
@@ -196,8 +220,9 @@ past their limits (worst 6.40 ps on removal, whose limit is 3 ps); the three pul
 quarter of 13 points is 3, miss by hundreds of ps at the knee where the width becomes rail-limited.  The
 specification's literal recipe misses every table, by 23 to 121 ps on the two-dimensional ones.  Each miss is
 an UNMET.md row with its worst error and the point where it occurs; the report has the figures.  Recovery's
-interpolated kit comparison misses the kit gate (median 11.8 %), as on the kit's grid, and is left out of the
-gated reference library.
+interpolated kit comparison misses the kit gate (median 11.8 %), as on the kit's grid; a spec of reference
+grids writes reference tables, not a library to time with, so its recovery table is kept in them and the
+miss is an UNMET.md row.
 
 ## Tests (the sign-off)
 
@@ -210,16 +235,19 @@ runs and references); bisection at its resolution and the breakpoint rule; the s
 its limit; the output set (all or none, a read-only folder stops the job first, unchanged values write
 nothing, run names), the build-folder lock, and the main job killed with SIGKILL and SIGTERM leaving no
 ngspice behind; progress lines; the Dask backend on a two-worker LocalCluster against the local pool;
-Magic extraction, stress-parameter geometry checked against cases worked out from the rectangles of the kit's .mag files, and Netgen LVS with
+Magic extraction, stress-parameter geometry checked against cases computed from the rectangles of the kit's .mag files and written into the test, and Netgen LVS with
 planted mismatches, property errors and widths just past the tolerance; a fixed sample of points at the
 kit's ss_100C_1v60 corner; the kit header and unit trap, through the writer with a header in ps and fF;
 the Liberty writer read back; OpenSTA and Yosys reading the library, `report_lib_cell` listing exactly
 each cell's expected arcs (derived from the kit cell's own groups by the sign-off's own rules); four small
-designs in `tests/cases` mapped by Yosys onto the written library alone (a 4-bit counter to four dfrtp_1,
+designs in `tests/cases` mapped by Yosys onto one library alone (a 4-bit counter to four dfrtp_1,
 one clocked on the falling edge to four dfrtn_1, one with an asynchronous set to four dfstp_4, a register
 with set and reset to four dfbbp_1; no unmapped cell); each timed by OpenSTA, every recovery and removal
-slack equal to the project's own bilinear interpolation of the written table to 1e-4 ns (on libs/ungated
-where the gate left a table or a path's cell out: those are UNMET.md rows); the kit gate per class and
+slack equal to the project's own bilinear interpolation of the written table to 1e-4 ns (on the written
+library where it holds the design's cells; while a flop or nand2_1 is left out of it whole, each design,
+each slack and each playback that needs it runs on libs/ungated, and its run on the written library is an
+UNMET.md row naming the cell left out); every cell of the written library whole (every arc and limit of
+the kit's cell; one arc or limit removed fails); the kit gate per class and
 per (cell, class), through the main job's own path, just past its limit on both sides; independent
 playback with ngspice `.meas`; the reference document's section 7 timed path (Cell characterisation
 data, section 7) against one transistor-level deck; planted faults (patches under `tests/faults/`
@@ -227,7 +255,15 @@ applied to a copy of the project); a fresh run from an empty cache of a fixed sa
 (`tests/cases/ci_sample.toml`: dfrtp_1 and the combinational cells whole; dfrtn_1's clock-to-Q and
 recovery, dfstp_4's preset and removal, dfbbp_1's clock-to-Q of Q and Q_N and non_seq_setup, each flop's
 pin capacitances; the interpolating search alone, `[search] compare = "none"`) whose every table must equal
-the committed one (a fresh run of every cell and arc is the main job's, longer than CI may take); the
+the committed one (a fresh run of every cell and arc is the main job's, longer than CI may take); the CI
+slice (`tests/cases/ci_slice.toml`, `tests/test_slice.py`): on the fresh run's netlists from an empty cache,
+fixed grid points of every table of every arc kind of dfrtn_1, dfstp_4 and dfbbp_1 (each delay kind at the
+1.5 ns slew and at an inner slew with a large load, each constraint off the diagonal, each pulse width at the
+first and last slew, each non_seq table off the diagonal), each within the search's resolution of the
+committed ungated value (1e-6 ns for delays and transitions), and every row of the report's choices section
+against the committed summary; the whole-cell rule through the main job's own path (one (cell, class) just
+past the bound leaves that cell out whole, just inside writes it with every arc and limit of the kit's cell,
+a cell not measured in full is left out, a file with one table removed is refused); the
 flops' roles, arcs and stimuli read from their kit cells (`tests/test_flop.py`); a fixed sample of the
 criterion study re-bisected afresh and the driver experiment run again, each against its committed
 summary.  For the dense reference run and the surrogate: the reference grids' spec checks, templates, writer
@@ -241,7 +277,14 @@ fake searches (`tests/test_surrogate_job.py`); the committed run's every fit rep
 to the same predictions and verdicts, its unmet rows, report and command line
 (`tests/test_surrogate_committed.py`); three planted faults of the surrogate (index_1 and index_2 transposed,
 extrapolation past the grid, the best held-out point reported as the worst), each run against the named
-tests in a faulty copy (`tests/test_faults.py`).
+tests in a faulty copy (`tests/test_faults.py`).  The review's mutations, each a planted fault run against the
+tests that must catch it in a faulty copy: a table not measured reaching the ungated library, a cell with a
+miss kept in the library, the kit gate's bound made strict, a glitch bound of half VDD, removal's glitch
+judged as pass-fail, the interpolating search's settle check on passing runs removed, no retries by
+default, playback's delay tolerance and constraint margin doubled, the greatest search difference, summary
+difference, non_seq difference and rail-limited variant taken as the least, `unmet --check` made a no-op;
+and two caught by the CI slice by value (a clear/preset release that ignores the pin's slew, on dfbbp_1's
+SET_B->Q; non_seq_setup's two slews swapped).
 
 ## Layout
 
@@ -256,6 +299,7 @@ tests in a faulty copy (`tests/test_faults.py`).
   `bench/`: the search benchmark.
 - `spec/tt.toml`: the default spec; `spec/tt_dense.toml`: the dense reference run and the surrogate;
   `spec/ss.toml`: the ss_100C_1v60 sample CI runs;
-  `tests/cases/ci_sample.toml`: the fixed sample of cells and arcs CI characterises afresh.  `libs/`: the
+  `tests/cases/ci_sample.toml`: the fixed sample of cells and arcs CI characterises afresh;
+  `tests/cases/ci_slice.toml`: the fixed grid points of every other table CI measures afresh.  `libs/`: the
   written library.  `reports/`: the run report and the studies' summaries.
   `tests/cases/`: inputs this project writes; `tests/faults/`: planted faults.

@@ -1,21 +1,29 @@
-# heldreset-tables run tt_025C_1v80-20261217T204104Z-91ad95af
+# heldreset-tables run tt_025C_1v80-20261218T074743Z-91ad95af
 
 Spec `spec/tt.toml`, corner tt_025C_1v80, kit sky130A/sky130_fd_sc_hd. Library written: `libs/heldreset_tables__tt_025C_1v80.lib`.
 
+**The library to time designs with** holds whole cells only, each with every timing arc and limit of the kit's cell: sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__inv_1. A cell with any table that misses the kit gate, or not measured in full, is left out whole (a missing arc would tell a timer "no check" or "no delay"); every measured table of every cell is in `libs/ungated/heldreset_tables__tt_025C_1v80.lib` (not for timing designs).
+
+- left out whole: sky130_fd_sc_hd__dfbbp_1: 2 of its tables or capacitances miss (recovery); a cell is written whole or not at all
+- left out whole: sky130_fd_sc_hd__dfrtn_1: 4 of its tables or capacitances miss (hold, setup); a cell is written whole or not at all
+- left out whole: sky130_fd_sc_hd__dfrtp_1: 1 of its tables or capacitances miss (recovery); a cell is written whole or not at all
+- left out whole: sky130_fd_sc_hd__dfstp_4: 5 of its tables or capacitances miss (preset, pulse width); a cell is written whole or not at all
+- left out whole: sky130_fd_sc_hd__nand2_1: 8 of its tables or capacitances miss (delay, transition); a cell is written whole or not at all
+
 ## What was run
 
-- Wall time 1498.8 s on 8 cores (6 ngspice workers, one thread each).
-- 8390 ngspice transients in 31 ngspice processes (models loaded once per process); 927 transients came from the cache; 0 transient(s) failed after their retries (0 retries made in all).
+- Wall time 2937.2 s on 8 cores (4 ngspice workers, one thread each).
+- 8390 ngspice transients in 23 ngspice processes (models loaded once per process); 927 transients came from the cache; 0 transient(s) failed after their retries (0 retries made in all).
 - Cells: sky130_fd_sc_hd__dfrtp_1, sky130_fd_sc_hd__dfrtn_1, sky130_fd_sc_hd__dfstp_4, sky130_fd_sc_hd__dfbbp_1, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1; each extracted from the kit's layout with Magic (parasitic capacitance, cthresh 0, stress parameters sa, sb, sd from each device's diffusion geometry) and LVS-clean in Netgen against the kit's netlist (no mismatch, no property error) before characterisation.
 - Grids: each table uses the index values of the kit table of the same cell, pin and arc (templates del_1_7_7, vio_3_3_1, constraint_3_0_1).
 - Constraint search: the interpolating search (search.py), to 0.2 ps, at most 24 steps a point (see below).
 - Values are written in the kit header's units (time_unit, capacitive_load_unit); below, times in ps and ns and capacitances in pF and fF.
 
-## Cost (run tt_025C_1v80-20261217T204104Z-91ad95af)
+## Cost (run tt_025C_1v80-20261218T074743Z-91ad95af)
 
-- Wall time 1498.8 s on 8 cores, 6 ngspice workers, backend local.
-- ngspice time in 31 kept ngspice sessions (each loads the models once and runs its transients one after another), in CPU seconds of the ngspice processes: 190 s loading models, 7725 s running transients; the models' share is 2.4 %, which meets the target of at most 5 %.
-- Measured as: each process's user and system CPU time (/proc) when `source deck` had ended (load) and after its last run; a run whose waveforms came from the cache costs nothing here.  Wall-clock sums beside it: 2692 s from starting each process to its load marker, 7748 s from sending each run to its end marker (a load that shares the cores with running transients takes longer by the clock than by CPU time).
+- Wall time 2937.2 s on 8 cores, 4 ngspice workers, backend local.
+- ngspice time in 23 kept ngspice sessions (each loads the models once and runs its transients one after another), in CPU seconds of the ngspice processes: 205 s loading models, 10381 s running transients; the models' share is 1.9 %, which meets the target of at most 5 %.
+- Measured as: each process's user and system CPU time (/proc) when `source deck` had ended (load) and after its last run; a run whose waveforms came from the cache costs nothing here.  Wall-clock sums beside it: 3391 s from starting each process to its load marker, 10623 s from sending each run to its end marker (a load that shares the cores with running transients takes longer by the clock than by CPU time).
 
 ## Criteria, and why
 
@@ -32,7 +40,7 @@ Spec `spec/tt.toml`, corner tt_025C_1v80, kit sky130A/sky130_fd_sc_hd. Library w
 - `violation_delay_degrade_pct` is written only on the arcs judged by pushout, equal to the fraction used.
 - Settle times are measured: each run checks that the output stayed within 1 % of VDD of its rail for 100 ps before each measured edge and at the end (constraint searches: at the passing end of the bracket); a run that did not settle is made again with its settle time doubled, at most three times, and then its point fails.
 
-## Constraint search (run tt_025C_1v80-20261217T204104Z-91ad95af)
+## Constraint search (run tt_025C_1v80-20261218T074743Z-91ad95af)
 
 Method `itp`: brackets from the neighbouring points, half width 10 ps, widened by 4 at most 3 times; 333 constraint points; transients per point are the distinct decks each point's search needed, its clock-to-Q reference run included.
 
@@ -48,7 +56,7 @@ Transients per constraint point: 8.59 on average (misses the target of at most 6
 | non_seq_setup | 12.22 | 16.78 | 0.128 ps |
 | non_seq_hold | 12.22 | 16.78 | 0.128 ps |
 
-Both searches on every point (run tt_025C_1v80-20261217T204104Z-91ad95af): the largest |difference| is 0.161 ps over 333 points searched by both; the resolution is 0.2 ps, which it does not exceed.
+Both searches on every point (run tt_025C_1v80-20261218T074743Z-91ad95af): the largest |difference| is 0.161 ps over 333 points searched by both; the resolution is 0.2 ps, which it does not exceed.
 
 | point | ours (ps) | transients | bisection (ps) | transients | difference (ps) |
 |---|---|---|---|---|---|
@@ -386,9 +394,9 @@ Both searches on every point (run tt_025C_1v80-20261217T204104Z-91ad95af): the l
 | sky130_fd_sc_hd__dfbbp_1 non_seq_hold SET_B/RESET_B rise_constraint [2,1] (1.5 ns, 0.5 ns) | -217.471 | 9 | -217.448 | 17 | -0.024 |
 | sky130_fd_sc_hd__dfbbp_1 non_seq_hold SET_B/RESET_B rise_constraint [2,2] (1.5 ns, 1.5 ns) | -297.711 | 11 | -297.806 | 18 | 0.095 |
 
-## Error against the kit's tables (run tt_025C_1v80-20261217T204104Z-91ad95af)
+## Error against the kit's tables (run tt_025C_1v80-20261218T074743Z-91ad95af)
 
-Relative error |ours - kit| / |kit| at every measured grid point, before arcs were left out; the gate is the median per class and per (cell, class) against the spec's bound.
+Relative error |ours - kit| / |kit| at every measured grid point of every cell, before any cell was left out; the gate is the median per class and per (cell, class) against the spec's bound; a class that misses leaves every cell with a table of it out of the library whole.
 
 | class | judged points | rail-limited (not judged) | median | max | median ours - kit | median abs(ours - kit) | bound | verdict |
 |---|---|---|---|---|---|---|---|---|
@@ -405,7 +413,7 @@ Relative error |ours - kit| / |kit| at every measured grid point, before arcs we
 | non_seq hold | 18 | 0 | 5.9 % | 52.0 % | -2.2 ps | 15.6 ps | 10.0 % | met |
 | capacitance | 51 | 0 | 1.9 % | 10.2 % | -0.00 fF | 0.04 fF | 10.0 % | met |
 
-Per cell and class (run tt_025C_1v80-20261217T204104Z-91ad95af); a (cell, class) that misses leaves that cell's tables of the class out even where the pooled class passes:
+Per cell and class (run tt_025C_1v80-20261218T074743Z-91ad95af); a (cell, class) that misses leaves that cell out of the library whole, even where the pooled class passes:
 
 | cell | class | judged points | rail-limited (not judged) | median | max | median ours - kit | median abs(ours - kit) | bound | verdict |
 |---|---|---|---|---|---|---|---|---|---|
@@ -420,33 +428,33 @@ Per cell and class (run tt_025C_1v80-20261217T204104Z-91ad95af); a (cell, class)
 | sky130_fd_sc_hd__dfbbp_1 | non_seq setup | 18 | 0 | 5.9 % | 52.0 % | -2.2 ps | 15.6 ps | 10.0 % | met |
 | sky130_fd_sc_hd__dfbbp_1 | preset | 294 | 0 | 2.2 % | 10.1 % | +0.4 ps | 4.5 ps | 10.0 % | met |
 | sky130_fd_sc_hd__dfbbp_1 | pulse width | 4 | 8 | 5.3 % | 14.4 % | +2.3 ps | 12.1 ps | 10.0 % | met |
-| sky130_fd_sc_hd__dfbbp_1 | recovery | 18 | 0 | 12.0 % | 72.2 % | +6.6 ps | 15.7 ps | 10.0 % | missed: left out |
+| sky130_fd_sc_hd__dfbbp_1 | recovery | 18 | 0 | 12.0 % | 72.2 % | +6.6 ps | 15.7 ps | 10.0 % | missed: cell left out |
 | sky130_fd_sc_hd__dfbbp_1 | removal | 18 | 0 | 3.0 % | 128.6 % | -0.4 ps | 3.1 ps | 10.0 % | met |
 | sky130_fd_sc_hd__dfbbp_1 | setup | 18 | 0 | 7.6 % | 224.6 % | +11.9 ps | 18.4 ps | 10.0 % | met |
 | sky130_fd_sc_hd__dfbbp_1 | transition | 196 | 0 | 3.2 % | 12.1 % | +1.3 ps | 2.4 ps | 10.0 % | met |
 | sky130_fd_sc_hd__dfrtn_1 | capacitance | 9 | 0 | 1.9 % | 7.2 % | -0.00 fF | 0.04 fF | 10.0 % | met |
 | sky130_fd_sc_hd__dfrtn_1 | clear | 98 | 0 | 2.0 % | 6.7 % | +1.8 ps | 5.3 ps | 10.0 % | met |
 | sky130_fd_sc_hd__dfrtn_1 | delay | 98 | 0 | 6.0 % | 8.0 % | +28.4 ps | 28.4 ps | 10.0 % | met |
-| sky130_fd_sc_hd__dfrtn_1 | hold | 18 | 0 | 13.7 % | 112.7 % | +25.0 ps | 25.0 ps | 10.0 % | missed: left out |
+| sky130_fd_sc_hd__dfrtn_1 | hold | 18 | 0 | 13.7 % | 112.7 % | +25.0 ps | 25.0 ps | 10.0 % | missed: cell left out |
 | sky130_fd_sc_hd__dfrtn_1 | pulse width | 3 | 6 | 7.3 % | 43.0 % | -15.2 ps | 15.2 ps | 10.0 % | met |
 | sky130_fd_sc_hd__dfrtn_1 | recovery | 9 | 0 | 3.2 % | 68.3 % | +2.6 ps | 13.9 ps | 10.0 % | met |
 | sky130_fd_sc_hd__dfrtn_1 | removal | 9 | 0 | 3.1 % | 4.1 % | +23.2 ps | 23.2 ps | 10.0 % | met |
-| sky130_fd_sc_hd__dfrtn_1 | setup | 18 | 0 | 10.2 % | 84.5 % | -16.7 ps | 17.7 ps | 10.0 % | missed: left out |
+| sky130_fd_sc_hd__dfrtn_1 | setup | 18 | 0 | 10.2 % | 84.5 % | -16.7 ps | 17.7 ps | 10.0 % | missed: cell left out |
 | sky130_fd_sc_hd__dfrtn_1 | transition | 98 | 0 | 7.8 % | 10.0 % | +2.3 ps | 3.7 ps | 10.0 % | met |
 | sky130_fd_sc_hd__dfrtp_1 | capacitance | 9 | 0 | 2.9 % | 5.2 % | -0.00 fF | 0.06 fF | 10.0 % | met |
 | sky130_fd_sc_hd__dfrtp_1 | clear | 98 | 0 | 2.0 % | 6.8 % | +1.7 ps | 5.3 ps | 10.0 % | met |
 | sky130_fd_sc_hd__dfrtp_1 | delay | 98 | 0 | 5.0 % | 7.6 % | +20.1 ps | 20.1 ps | 10.0 % | met |
 | sky130_fd_sc_hd__dfrtp_1 | hold | 18 | 0 | 4.6 % | 29.5 % | +3.5 ps | 4.8 ps | 10.0 % | met |
 | sky130_fd_sc_hd__dfrtp_1 | pulse width | 3 | 6 | 1.9 % | 2.4 % | +2.9 ps | 3.3 ps | 10.0 % | met |
-| sky130_fd_sc_hd__dfrtp_1 | recovery | 9 | 0 | 10.9 % | 228.7 % | +24.9 ps | 24.9 ps | 10.0 % | missed: left out |
+| sky130_fd_sc_hd__dfrtp_1 | recovery | 9 | 0 | 10.9 % | 228.7 % | +24.9 ps | 24.9 ps | 10.0 % | missed: cell left out |
 | sky130_fd_sc_hd__dfrtp_1 | removal | 9 | 0 | 2.6 % | 6.2 % | -17.2 ps | 17.2 ps | 10.0 % | met |
 | sky130_fd_sc_hd__dfrtp_1 | setup | 18 | 0 | 8.2 % | 127.9 % | +10.8 ps | 10.8 ps | 10.0 % | met |
 | sky130_fd_sc_hd__dfrtp_1 | transition | 98 | 0 | 7.8 % | 9.9 % | +2.4 ps | 3.7 ps | 10.0 % | met |
 | sky130_fd_sc_hd__dfstp_4 | capacitance | 9 | 0 | 3.1 % | 10.2 % | -0.02 fF | 0.07 fF | 10.0 % | met |
 | sky130_fd_sc_hd__dfstp_4 | delay | 98 | 0 | 2.3 % | 7.7 % | +8.2 ps | 15.2 ps | 10.0 % | met |
 | sky130_fd_sc_hd__dfstp_4 | hold | 18 | 0 | 4.7 % | 21.5 % | -1.8 ps | 2.4 ps | 10.0 % | met |
-| sky130_fd_sc_hd__dfstp_4 | preset | 98 | 0 | 12.1 % | 15.2 % | -60.5 ps | 60.5 ps | 10.0 % | missed: left out |
-| sky130_fd_sc_hd__dfstp_4 | pulse width | 3 | 6 | 18.2 % | 29.6 % | -69.2 ps | 69.2 ps | 10.0 % | missed: left out |
+| sky130_fd_sc_hd__dfstp_4 | preset | 98 | 0 | 12.1 % | 15.2 % | -60.5 ps | 60.5 ps | 10.0 % | missed: cell left out |
+| sky130_fd_sc_hd__dfstp_4 | pulse width | 3 | 6 | 18.2 % | 29.6 % | -69.2 ps | 69.2 ps | 10.0 % | missed: cell left out |
 | sky130_fd_sc_hd__dfstp_4 | recovery | 9 | 0 | 2.0 % | 8.1 % | -5.8 ps | 5.8 ps | 10.0 % | met |
 | sky130_fd_sc_hd__dfstp_4 | removal | 9 | 0 | 1.9 % | 5.9 % | +4.7 ps | 4.7 ps | 10.0 % | met |
 | sky130_fd_sc_hd__dfstp_4 | setup | 18 | 0 | 5.4 % | 20.2 % | -2.6 ps | 4.3 ps | 10.0 % | met |
@@ -456,7 +464,7 @@ Per cell and class (run tt_025C_1v80-20261217T204104Z-91ad95af); a (cell, class)
 | sky130_fd_sc_hd__inv_1 | transition | 98 | 0 | 4.3 % | 22.5 % | +4.1 ps | 4.2 ps | 10.0 % | met |
 | sky130_fd_sc_hd__nand2_1 | capacitance | 6 | 0 | 2.0 % | 5.4 % | +0.04 fF | 0.05 fF | 10.0 % | met |
 | sky130_fd_sc_hd__nand2_1 | delay | 196 | 0 | 9.0 % | 84.7 % | +15.8 ps | 15.8 ps | 10.0 % | met |
-| sky130_fd_sc_hd__nand2_1 | transition | 196 | 0 | 10.3 % | 24.5 % | +9.8 ps | 9.8 ps | 10.0 % | missed: left out |
+| sky130_fd_sc_hd__nand2_1 | transition | 196 | 0 | 10.3 % | 24.5 % | +9.8 ps | 9.8 ps | 10.0 % | missed: cell left out |
 
 Rail-limited pulse-width points (their value is slew / rail_fraction by construction; not judged against the kit):
 
@@ -640,20 +648,20 @@ Per table (judged points):
 | sky130_fd_sc_hd__nand2_1 B->Y combinational when A fall_transition | transition | 10.6 % | 24.5 % | +8.4 ps | 49 |
 | sky130_fd_sc_hd__nand2_1 B->Y combinational when A rise_transition | transition | 10.6 % | 19.5 % | +12.6 ps | 49 |
 
-Histograms: [kit_error_capacitance](tt_025C_1v80/kit_error_capacitance.png), [kit_error_clear](tt_025C_1v80/kit_error_clear.png), [kit_error_delay](tt_025C_1v80/kit_error_delay.png), [kit_error_hold](tt_025C_1v80/kit_error_hold.png), [kit_error_non_seq_hold](tt_025C_1v80/kit_error_non_seq_hold.png), [kit_error_non_seq_setup](tt_025C_1v80/kit_error_non_seq_setup.png), [kit_error_preset](tt_025C_1v80/kit_error_preset.png), [kit_error_pulse_width](tt_025C_1v80/kit_error_pulse_width.png), [kit_error_recovery](tt_025C_1v80/kit_error_recovery.png), [kit_error_removal](tt_025C_1v80/kit_error_removal.png), [kit_error_setup](tt_025C_1v80/kit_error_setup.png), [kit_error_transition](tt_025C_1v80/kit_error_transition.png)
+Histograms: [kit_error_capacitance](tt_025C_1v80/kit_error_capacitance.png), [kit_error_delay](tt_025C_1v80/kit_error_delay.png), [kit_error_transition](tt_025C_1v80/kit_error_transition.png)
 
-Direction (run tt_025C_1v80-20261217T204104Z-91ad95af): where the output rises (cell_rise, rise_transition; 686 points) our values differ from the kit's by a signed median of +6.7 %; where it falls (686 points), by +2.9 %. Relative to the kit, the pull-up side is the slower one in these simulations.
+Direction (run tt_025C_1v80-20261218T074743Z-91ad95af): where the output rises (cell_rise, rise_transition; 196 points) our values differ from the kit's by a signed median of +8.2 %; where it falls (196 points), by +3.2 %. Relative to the kit, the pull-up side is the slower one in these simulations.
 
 Constraints against the kit, every measured table (from `libs/ungated/heldreset_tables__tt_025C_1v80.lib`): [constraints_vs_kit_dfrtp_1](tt_025C_1v80/constraints_vs_kit_dfrtp_1.png), [constraints_vs_kit_dfrtn_1](tt_025C_1v80/constraints_vs_kit_dfrtn_1.png), [constraints_vs_kit_dfstp_4](tt_025C_1v80/constraints_vs_kit_dfstp_4.png), [constraints_vs_kit_dfbbp_1](tt_025C_1v80/constraints_vs_kit_dfbbp_1.png)
 
-Non-sequential tables against their partners (run tt_025C_1v80-20261217T204104Z-91ad95af; one event, two tables, each from its own searches):
+Non-sequential tables against their partners (run tt_025C_1v80-20261218T074743Z-91ad95af; one event, two tables, each from its own searches):
 
 - sky130_fd_sc_hd__dfbbp_1: non_seq_setup_rising of RESET_B against SET_B and non_seq_hold_rising of SET_B against RESET_B, transposed: largest difference 0.000 ps.
 - sky130_fd_sc_hd__dfbbp_1: non_seq_setup_rising of SET_B against RESET_B and non_seq_hold_rising of RESET_B against SET_B, transposed: largest difference 0.000 ps.
 
 ## How much the answers move with the choices
 
-Each choice measured both ways at one point (run tt_025C_1v80-20261217T204104Z-91ad95af; constraints by plain bisection to the same resolution). The library takes the written one.
+Each choice measured both ways at one point (run tt_025C_1v80-20261218T074743Z-91ad95af; constraints by plain bisection to the same resolution). The library takes the written one.
 
 | choice | point | written | other | other - written |
 |---|---|---|---|---|
@@ -669,7 +677,7 @@ Each choice measured both ways at one point (run tt_025C_1v80-20261217T204104Z-9
 
 ## Stress parameters from the layout
 
-Every extracted MOSFET of run tt_025C_1v80-20261217T204104Z-91ad95af with its sa, sb, sd (um) computed from its own diffusion geometry, beside the kit CDL's values for the device it corresponds to (the CDL gives schematic defaults). W, L in um. The rows of sky130_fd_sc_hd__inv_4 come from the driver experiment's extraction (run driver-tt_025C_1v80-20261217T1446Z).
+Every extracted MOSFET of run tt_025C_1v80-20261218T074743Z-91ad95af with its sa, sb, sd (um) computed from its own diffusion geometry, beside the kit CDL's values for the device it corresponds to (the CDL gives schematic defaults). W, L in um. The rows of sky130_fd_sc_hd__inv_4 come from the driver experiment's extraction (run driver-tt_025C_1v80-20261217T1446Z).
 
 | cell | device | model | W | L | sa | sb | sd | nf | CDL device | CDL sa | CDL sb | CDL sd |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -867,7 +875,7 @@ From `reports/tt_025C_1v80_driver.json` (run driver-tt_025C_1v80-20261217T1446Z)
 | sky130_fd_sc_hd__inv_4 | extracted, stress | libs.tech/ngspice | rise_transition | 0.01 ns | 0.563059 pF | 1264.2 ps | 1486.6 ps | -15.0 % |
 | sky130_fd_sc_hd__inv_4 | extracted, stress | libs.tech/ngspice | fall_transition | 0.01 ns | 0.563059 pF | 530.1 ps | 654.9 ps | -19.1 % |
 
-Per-class kit medians before (run tt_025C_1v80-20261217T1446Z, the same code with layout.stress_parameters = false) and after (run tt_025C_1v80-20261217T204104Z-91ad95af, this report's run) the stress parameters:
+Per-class kit medians before (run tt_025C_1v80-20261217T1446Z, the same code with layout.stress_parameters = false) and after (run tt_025C_1v80-20261218T074743Z-91ad95af, this report's run) the stress parameters:
 
 | class | before: median | before: median ours - kit | after: median | after: median ours - kit |
 |---|---|---|---|---|
@@ -900,6 +908,11 @@ The library uses the row marked used: the spec's criteria and load, chosen for t
 
 ## Left out of the library (unmet)
 
+- cell sky130_fd_sc_hd__dfbbp_1, left out whole: 2 of its tables or capacitances miss (recovery); a cell is written whole or not at all
+- cell sky130_fd_sc_hd__dfrtn_1, left out whole: 4 of its tables or capacitances miss (hold, setup); a cell is written whole or not at all
+- cell sky130_fd_sc_hd__dfrtp_1, left out whole: 1 of its tables or capacitances miss (recovery); a cell is written whole or not at all
+- cell sky130_fd_sc_hd__dfstp_4, left out whole: 5 of its tables or capacitances miss (preset, pulse width); a cell is written whole or not at all
+- cell sky130_fd_sc_hd__nand2_1, left out whole: 8 of its tables or capacitances miss (delay, transition); a cell is written whole or not at all
 - sky130_fd_sc_hd__dfbbp_1 CLK->RESET_B recovery_rising rise_constraint: sky130_fd_sc_hd__dfbbp_1 recovery misses the kit gate: median 12.0 % > 10.0 % over 18 points of this cell (this table: median 9.6 %, max 34.8 %)
 - sky130_fd_sc_hd__dfbbp_1 CLK->SET_B recovery_rising rise_constraint: sky130_fd_sc_hd__dfbbp_1 recovery misses the kit gate: median 12.0 % > 10.0 % over 18 points of this cell (this table: median 31.2 %, max 72.2 %)
 - sky130_fd_sc_hd__dfrtn_1 CLK_N->D hold_falling fall_constraint: sky130_fd_sc_hd__dfrtn_1 hold misses the kit gate: median 13.7 % > 10.0 % over 18 points of this cell (this table: median 16.5 %, max 112.7 %)

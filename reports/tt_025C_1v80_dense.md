@@ -1,21 +1,23 @@
-# heldreset-tables run tt_025C_1v80-20261218T030950Z-ee5ff59c
+# heldreset-tables run tt_025C_1v80-20261218T074229Z-ee5ff59c
 
 Spec `spec/tt_dense.toml`, corner tt_025C_1v80, kit sky130A/sky130_fd_sc_hd. Library written: `libs/heldreset_tables__tt_025C_1v80_dense.lib`.
 
+**Reference tables, not a library to time designs with.** `libs/heldreset_tables__tt_025C_1v80_dense.lib` holds every measured table of sky130_fd_sc_hd__dfrtp_1, those that miss the kit gate too (listed below and on UNMET.md); it says so in its header.
+
 ## What was run
 
-- Wall time 1487.1 s on 8 cores (6 ngspice workers, one thread each).
-- 8623 ngspice transients in 7 ngspice processes (models loaded once per process); 1051 transients came from the cache; 0 transient(s) failed after their retries (0 retries made in all).
+- Wall time 2285.1 s on 8 cores (4 ngspice workers, one thread each).
+- 8623 ngspice transients in 5 ngspice processes (models loaded once per process); 1051 transients came from the cache; 0 transient(s) failed after their retries (0 retries made in all).
 - Cells: sky130_fd_sc_hd__dfrtp_1; each extracted from the kit's layout with Magic (parasitic capacitance, cthresh 0, stress parameters sa, sb, sd from each device's diffusion geometry) and LVS-clean in Netgen against the kit's netlist (no mismatch, no property error) before characterisation.
 - Grids: each table uses the index values of the kit table of the same cell, pin and arc (templates del_1_7_7, vio_3_3_1, constraint_3_0_1); except the reference grids of the spec's own: setup on vio_7_7_1 (7x7 points, 0.01 to 1.5 ns); hold on vio_7_7_1 (7x7 points, 0.01 to 1.5 ns); recovery on vio_7_7_1 (7x7 points, 0.01 to 1.5 ns); removal on vio_7_7_1 (7x7 points, 0.01 to 1.5 ns); min_pulse_width on constraint_13_0_1 (13 points, 0.01 to 1.5 ns).  Their kit comparison interpolates each reference table at the kit's grid points (inside the reference grid only).
 - Constraint search: the interpolating search (search.py), to 0.2 ps, at most 24 steps a point (see below).
 - Values are written in the kit header's units (time_unit, capacitive_load_unit); below, times in ps and ns and capacitances in pF and fF.
 
-## Cost (run tt_025C_1v80-20261218T030950Z-ee5ff59c)
+## Cost (run tt_025C_1v80-20261218T074229Z-ee5ff59c)
 
-- Wall time 1487.1 s on 8 cores, 6 ngspice workers, backend local.
-- ngspice time in 7 kept ngspice sessions (each loads the models once and runs its transients one after another), in CPU seconds of the ngspice processes: 57 s loading models, 6876 s running transients; the models' share is 0.8 %, which meets the target of at most 5 %.
-- Measured as: each process's user and system CPU time (/proc) when `source deck` had ended (load) and after its last run; a run whose waveforms came from the cache costs nothing here.  Wall-clock sums beside it: 69 s from starting each process to its load marker, 6879 s from sending each run to its end marker (a load that shares the cores with running transients takes longer by the clock than by CPU time).
+- Wall time 2285.1 s on 8 cores, 4 ngspice workers, backend local.
+- ngspice time in 5 kept ngspice sessions (each loads the models once and runs its transients one after another), in CPU seconds of the ngspice processes: 33 s loading models, 7490 s running transients; the models' share is 0.4 %, which meets the target of at most 5 %.
+- Measured as: each process's user and system CPU time (/proc) when `source deck` had ended (load) and after its last run; a run whose waveforms came from the cache costs nothing here.  Wall-clock sums beside it: 47 s from starting each process to its load marker, 7817 s from sending each run to its end marker (a load that shares the cores with running transients takes longer by the clock than by CPU time).
 
 ## Criteria, and why
 
@@ -32,7 +34,7 @@ Spec `spec/tt_dense.toml`, corner tt_025C_1v80, kit sky130A/sky130_fd_sc_hd. Lib
 - `violation_delay_degrade_pct` is written only on the arcs judged by pushout, equal to the fraction used.
 - Settle times are measured: each run checks that the output stayed within 1 % of VDD of its rail for 100 ps before each measured edge and at the end (constraint searches: at the passing end of the bracket); a run that did not settle is made again with its settle time doubled, at most three times, and then its point fails.
 
-## Constraint search (run tt_025C_1v80-20261218T030950Z-ee5ff59c)
+## Constraint search (run tt_025C_1v80-20261218T074229Z-ee5ff59c)
 
 Method `itp`: brackets from the neighbouring points, half width 10 ps, widened by 4 at most 3 times; 359 constraint points; transients per point are the distinct decks each point's search needed, its clock-to-Q reference run included.
 
@@ -46,7 +48,7 @@ Transients per constraint point: 6.97 on average (misses the target of at most 6
 | recovery | 5.92 | 16.39 | 0.144 ps |
 | removal | 9.02 | 16.39 | 0.175 ps |
 
-Both searches on every point (run tt_025C_1v80-20261218T030950Z-ee5ff59c): the largest |difference| is 0.175 ps over 359 points searched by both; the resolution is 0.2 ps, which it does not exceed.
+Both searches on every point (run tt_025C_1v80-20261218T074229Z-ee5ff59c): the largest |difference| is 0.175 ps over 359 points searched by both; the resolution is 0.2 ps, which it does not exceed.
 
 | point | ours (ps) | transients | bisection (ps) | transients | difference (ps) |
 |---|---|---|---|---|---|
@@ -410,9 +412,9 @@ Both searches on every point (run tt_025C_1v80-20261218T030950Z-ee5ff59c): the l
 | sky130_fd_sc_hd__dfrtp_1 min_pulse_width RESET_B fall_constraint [11] (0.987985 ns) (rail-limited) | 1646.642 | 1 | 1646.642 | 2 | 0.000 |
 | sky130_fd_sc_hd__dfrtp_1 min_pulse_width RESET_B fall_constraint [12] (1.5 ns) (rail-limited) | 2500.000 | 1 | 2500.000 | 2 | 0.000 |
 
-## Error against the kit's tables (run tt_025C_1v80-20261218T030950Z-ee5ff59c)
+## Error against the kit's tables (run tt_025C_1v80-20261218T074229Z-ee5ff59c)
 
-Relative error |ours - kit| / |kit| at every measured grid point, before arcs were left out; the gate is the median per class and per (cell, class) against the spec's bound.
+Relative error |ours - kit| / |kit| at every measured grid point of every cell, before any cell was left out; the gate is the median per class and per (cell, class) against the spec's bound (reference tables keep every table; a miss is listed on UNMET.md).
 
 | class | judged points | rail-limited (not judged) | median | max | median ours - kit | median abs(ours - kit) | bound | verdict |
 |---|---|---|---|---|---|---|---|---|
@@ -420,13 +422,13 @@ Relative error |ours - kit| / |kit| at every measured grid point, before arcs we
 | transition | 98 | 0 | 7.8 % | 9.9 % | +2.4 ps | 3.7 ps | 10.0 % | met |
 | setup | 18 | 0 | 8.1 % | 196.8 % | +8.7 ps | 8.7 ps | 10.0 % | met |
 | hold | 18 | 0 | 4.2 % | 29.5 % | +3.7 ps | 4.4 ps | 10.0 % | met |
-| recovery | 9 | 0 | 11.8 % | 258.3 % | +30.6 ps | 30.6 ps | 10.0 % | missed: left out |
+| recovery | 9 | 0 | 11.8 % | 258.3 % | +30.6 ps | 30.6 ps | 10.0 % | missed: kept (reference tables) |
 | removal | 9 | 0 | 3.6 % | 6.2 % | -18.6 ps | 18.6 ps | 10.0 % | met |
 | pulse width | 3 | 6 | 1.9 % | 2.4 % | +2.9 ps | 3.3 ps | 10.0 % | met |
 | clear | 98 | 0 | 2.0 % | 6.8 % | +1.7 ps | 5.3 ps | 10.0 % | met |
 | capacitance | 9 | 0 | 2.9 % | 5.2 % | -0.00 fF | 0.06 fF | 10.0 % | met |
 
-Per cell and class (run tt_025C_1v80-20261218T030950Z-ee5ff59c); a (cell, class) that misses leaves that cell's tables of the class out even where the pooled class passes:
+Per cell and class (run tt_025C_1v80-20261218T074229Z-ee5ff59c); a (cell, class) that misses is listed on UNMET.md:
 
 | cell | class | judged points | rail-limited (not judged) | median | max | median ours - kit | median abs(ours - kit) | bound | verdict |
 |---|---|---|---|---|---|---|---|---|---|
@@ -435,7 +437,7 @@ Per cell and class (run tt_025C_1v80-20261218T030950Z-ee5ff59c); a (cell, class)
 | sky130_fd_sc_hd__dfrtp_1 | delay | 98 | 0 | 5.0 % | 7.6 % | +20.1 ps | 20.1 ps | 10.0 % | met |
 | sky130_fd_sc_hd__dfrtp_1 | hold | 18 | 0 | 4.2 % | 29.5 % | +3.7 ps | 4.4 ps | 10.0 % | met |
 | sky130_fd_sc_hd__dfrtp_1 | pulse width | 3 | 6 | 1.9 % | 2.4 % | +2.9 ps | 3.3 ps | 10.0 % | met |
-| sky130_fd_sc_hd__dfrtp_1 | recovery | 9 | 0 | 11.8 % | 258.3 % | +30.6 ps | 30.6 ps | 10.0 % | missed: left out |
+| sky130_fd_sc_hd__dfrtp_1 | recovery | 9 | 0 | 11.8 % | 258.3 % | +30.6 ps | 30.6 ps | 10.0 % | missed: kept (reference tables) |
 | sky130_fd_sc_hd__dfrtp_1 | removal | 9 | 0 | 3.6 % | 6.2 % | -18.6 ps | 18.6 ps | 10.0 % | met |
 | sky130_fd_sc_hd__dfrtp_1 | setup | 18 | 0 | 8.1 % | 196.8 % | +8.7 ps | 8.7 ps | 10.0 % | met |
 | sky130_fd_sc_hd__dfrtp_1 | transition | 98 | 0 | 7.8 % | 9.9 % | +2.4 ps | 3.7 ps | 10.0 % | met |
@@ -490,13 +492,13 @@ Per table (judged points):
 | sky130_fd_sc_hd__dfrtp_1 CLK->RESET_B removal_rising rise_constraint | removal | 3.6 % | 6.2 % | -18.6 ps | 9 |
 | sky130_fd_sc_hd__dfrtp_1 RESET_B->RESET_B min_pulse_width when !CLK fall_constraint | pulse width | 1.8 % | 1.8 % | -3.3 ps | 1 |
 
-Histograms: [kit_error_capacitance](tt_025C_1v80_dense/kit_error_capacitance.png), [kit_error_clear](tt_025C_1v80_dense/kit_error_clear.png), [kit_error_delay](tt_025C_1v80_dense/kit_error_delay.png), [kit_error_hold](tt_025C_1v80_dense/kit_error_hold.png), [kit_error_pulse_width](tt_025C_1v80_dense/kit_error_pulse_width.png), [kit_error_removal](tt_025C_1v80_dense/kit_error_removal.png), [kit_error_setup](tt_025C_1v80_dense/kit_error_setup.png), [kit_error_transition](tt_025C_1v80_dense/kit_error_transition.png)
+Histograms: [kit_error_capacitance](tt_025C_1v80_dense/kit_error_capacitance.png), [kit_error_clear](tt_025C_1v80_dense/kit_error_clear.png), [kit_error_delay](tt_025C_1v80_dense/kit_error_delay.png), [kit_error_hold](tt_025C_1v80_dense/kit_error_hold.png), [kit_error_pulse_width](tt_025C_1v80_dense/kit_error_pulse_width.png), [kit_error_recovery](tt_025C_1v80_dense/kit_error_recovery.png), [kit_error_removal](tt_025C_1v80_dense/kit_error_removal.png), [kit_error_setup](tt_025C_1v80_dense/kit_error_setup.png), [kit_error_transition](tt_025C_1v80_dense/kit_error_transition.png)
 
-Direction (run tt_025C_1v80-20261218T030950Z-ee5ff59c): where the output rises (cell_rise, rise_transition; 98 points) our values differ from the kit's by a signed median of +7.8 %; where it falls (98 points), by +3.4 %. Relative to the kit, the pull-up side is the slower one in these simulations.
+Direction (run tt_025C_1v80-20261218T074229Z-ee5ff59c): where the output rises (cell_rise, rise_transition; 98 points) our values differ from the kit's by a signed median of +7.8 %; where it falls (98 points), by +3.4 %. Relative to the kit, the pull-up side is the slower one in these simulations.
 
 Constraints against the kit, every measured table (from `libs/ungated/heldreset_tables__tt_025C_1v80_dense.lib`): [constraints_vs_kit_dfrtp_1](tt_025C_1v80_dense/constraints_vs_kit_dfrtp_1.png)
 
-## Surrogate: whole tables from at most a quarter of their points (run tt_025C_1v80-20261218T030950Z-ee5ff59c)
+## Surrogate: whole tables from at most a quarter of their points (run tt_025C_1v80-20261218T074229Z-ee5ff59c)
 
 Each reference table is predicted from at most a quarter of its points: the corners, then one point at a time.  The project's method (`surrogate`): a scipy RBF fit in log(slew + c), the offset c and the kernel chosen by leave-one-out over the sampled points alone; a scikit-learn Gaussian process fitted on the same points is the check, and the next point goes where the two disagree most or the process is least certain.  The specification's literal recipe (`baseline`): plain log(slew), the next point where the fitted curvature is largest.  Every sampled point is measured by the same constraint search as the direct table: the corners from the experiment's wide bracket, every later point from a bracket around the fit's prediction there.
 
@@ -518,7 +520,7 @@ Held-out errors over the limit, per point: [surrogate_held_out](tt_025C_1v80_den
 
 ## How much the answers move with the choices
 
-Each choice measured both ways at one point (run tt_025C_1v80-20261218T030950Z-ee5ff59c; constraints by plain bisection to the same resolution). The library takes the written one.
+Each choice measured both ways at one point (run tt_025C_1v80-20261218T074229Z-ee5ff59c; constraints by plain bisection to the same resolution). The library takes the written one.
 
 | choice | point | written | other | other - written |
 |---|---|---|---|---|
@@ -526,7 +528,7 @@ Each choice measured both ways at one point (run tt_025C_1v80-20261218T030950Z-e
 
 ## Stress parameters from the layout
 
-Every extracted MOSFET of run tt_025C_1v80-20261218T030950Z-ee5ff59c with its sa, sb, sd (um) computed from its own diffusion geometry, beside the kit CDL's values for the device it corresponds to (the CDL gives schematic defaults). W, L in um. The rows of sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__inv_4 come from the driver experiment's extraction (run driver-tt_025C_1v80-20261217T1446Z).
+Every extracted MOSFET of run tt_025C_1v80-20261218T074229Z-ee5ff59c with its sa, sb, sd (um) computed from its own diffusion geometry, beside the kit CDL's values for the device it corresponds to (the CDL gives schematic defaults). W, L in um. The rows of sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__inv_4 come from the driver experiment's extraction (run driver-tt_025C_1v80-20261217T1446Z).
 
 | cell | device | model | W | L | sa | sb | sd | nf | CDL device | CDL sa | CDL sb | CDL sd |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -569,7 +571,9 @@ Every extracted MOSFET of run tt_025C_1v80-20261218T030950Z-ee5ff59c with its sa
 | sky130_fd_sc_hd__inv_4 | X6 | sky130_fd_pr__nfet_01v8 | 0.65 | 0.15 | 1.52 | 0.26 | 0.27 | 1 | MMIN1 | 0.265 | 0.265 | 0.28 |
 | sky130_fd_sc_hd__inv_4 | X7 | sky130_fd_pr__nfet_01v8 | 0.65 | 0.15 | 1.1 | 0.68 | 0.27 | 1 | MMIN1 | 0.265 | 0.265 | 0.28 |
 
-## Left out of the library (unmet)
+## Misses of the kit gate (unmet)
+
+Kept in the reference tables (every measured table is), listed on UNMET.md:
 
 - sky130_fd_sc_hd__dfrtp_1 CLK->RESET_B recovery_rising rise_constraint: class recovery misses the kit gate: median 11.8 % > 10.0 % over 9 points (this table: median 11.8 %, max 258.3 %)
 
