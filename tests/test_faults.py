@@ -184,15 +184,17 @@ def test_planted_fault_is_caught(name, target, how, arc, fresh_run, tmp_path):
         apply_patch(patch, net)
         assert (net / src.name).read_text() != src.read_text()
         nets = dict(fresh_run["netlists"], **{DFF: net / src.name})
-        msg, bad = _playback_fails_on(fresh_run["lib"], nets, tmp_path / "pb", arc)
+        # the ungated library: dfrtp_1 may be left out of the library to time with (a cell is written whole
+        # or not at all), its measured tables are all in the ungated one
+        msg, bad = _playback_fails_on(fresh_run["ungated"], nets, tmp_path / "pb", arc)
         assert any(r["entry"][5] in ("cell_rise", "rise_transition") for r in bad), msg
         return
     copy = copy_project(tmp_path / "project")
-    use_sample(copy)
     apply_patch(patch, copy)
-    if how == "slice":
+    if how == "slice":                      # the copy's spec/tt.toml whole: the slice takes every arc kind
         _slice_fails_in(copy, arc, fresh_run, tmp_path)
         return
+    use_sample(copy)
     if how == "readback":
         # the written library must not read back to the measured values: the job fails, naming the arc
         # (and, for the unit, the factor), and the library it would have replaced is left as it was

@@ -332,10 +332,12 @@ def write_outputs_set(spec, summary: dict, paths: outputs.OutputPaths, build: Pa
     shutil.rmtree(figures, ignore_errors=True)
     try:
         (lib_path, write_lib), (ung, write_ung) = libraries
-        summary["read_back_values"] = staged.stage(lib_path, write_lib)
-        summary["liberty"] = _shown(lib_path)
+        # the ungated library first: it holds every measured table, so a library that does not read back
+        # is named there by every table it gets wrong, not only by those of the cells written whole
         staged.stage(ung, write_ung)
         summary["ungated_liberty"] = _shown(ung)
+        summary["read_back_values"] = staged.stage(lib_path, write_lib)
+        summary["liberty"] = _shown(lib_path)
         md, js = render_report(spec, summary, staged.staged(lib_path), ungated_path=staged.staged(ung),
                                figures=figures)
         staged.stage(paths.report, md)
