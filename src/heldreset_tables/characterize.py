@@ -405,7 +405,8 @@ def _variants(r: flop.Roles, a: ArcDef) -> tuple:
     """The searches a constraint point takes; its value is the largest of theirs.  A clock pulse must be wide
     enough whatever D is: it is searched loading a 0 and loading a 1 (in a scratch run of plain bisection on
     dfrtp_1, dfrtn_1, dfstp_4 and dfbbp_1 at tt, slew 0.01 ns, not committed and not reproduced by any test,
-    the two differed by 27 to 179 ps, and which value needed the wider pulse differed between cells).  Every other point takes one search."""
+    the two differed by 27 to 179 ps, and which value needed the wider pulse differed between cells).  Every
+    other point takes one search."""
     if a.arc == "min_pulse_width" and a.pin == r.clock:
         return ("capture 0", "capture 1")
     return ("",)
@@ -594,8 +595,9 @@ def assemble(jobs: list, jres: list, sjobs: list) -> Outcome:
 def build_cells(spec, out: Outcome, leave_out=(), header=None, leave_out_cells=(), only=None) -> list[Cell]:
     """model.Cell objects with every complete table, minus the tables in leave_out
     ((cell, pin, related, timing_type, when, table) keys, or (cell, pin, "capacitance")) and the cells in
-    leave_out_cells (only: the names of the cells to build, all of the spec's by default).  Values go from seconds and farads into the units of `header` (the kit's header by
-    default): time_unit for times, capacitive_load_unit for capacitances."""
+    leave_out_cells (only: the names of the cells to build, all of the spec's by default).  Values go from
+    seconds and farads into the units of `header` (the kit's header by default): time_unit for times,
+    capacitive_load_unit for capacitances."""
     header = header or spec_header(spec)
     ts, cs_ = time_scale(header), cap_scale(header)
     cells = []

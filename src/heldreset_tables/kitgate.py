@@ -360,12 +360,17 @@ def cell_gaps(kit_cell, groups, pin_attrs: dict) -> list[str]:
     return gaps
 
 
+def _carried(pins) -> tuple[set, dict]:
+    """(tables as (pin, related_pin, timing_type, table), {pin: attributes of PIN_LIMITS it carries}) of
+    pins that are model.Pin (tables a dict) or kit.KitPin (tables a list of names) alike."""
+    groups = {(p.name, t.related_pin, t.timing_type, tname) for p in pins for t in p.timings for tname in t.tables}
+    attrs = {p.name: {a for a in PIN_LIMITS if getattr(p, a, None) is not None} for p in pins}
+    return groups, attrs
+
+
 def model_cell_gaps(kit_lib, cell) -> list[str]:
     """cell_gaps of a model.Cell (what the writer is about to write) against the kit's cell of its name."""
-    groups = {(p.name, t.related_pin, t.timing_type, tname) for p in cell.pins for t in p.timings
-              for tname in t.tables}
-    attrs = {p.name: {a for a in PIN_LIMITS if getattr(p, a, None) is not None} for p in cell.pins}
-    return cell_gaps(kit_cell_info(kit_lib, cell.name), groups, attrs)
+    return cell_gaps(kit_cell_info(kit_lib, cell.name), *_carried(cell.pins))
 
 
 def written_cell_gaps(lib_path, kit_lib) -> dict[str, list[str]]:
@@ -374,11 +379,7 @@ def written_cell_gaps(lib_path, kit_lib) -> dict[str, list[str]]:
     from .kit import cell_names
     out = {}
     for name in cell_names(lib_path):
-        got = kit_cell_info(lib_path, name)
-        groups = {(p.name, t.related_pin, t.timing_type, tname) for p in got.pins.values() for t in p.timings
-                  for tname in t.tables}
-        attrs = {p.name: {a for a in PIN_LIMITS if getattr(p, a) is not None} for p in got.pins.values()}
-        gaps = cell_gaps(kit_cell_info(kit_lib, name), groups, attrs)
+        gaps = cell_gaps(kit_cell_info(kit_lib, name), *_carried(kit_cell_info(lib_path, name).pins.values()))
         if gaps:
             out[name] = gaps
     return out

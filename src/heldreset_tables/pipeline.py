@@ -17,7 +17,7 @@ import pandas as pd
 
 from . import choices, kitgate, outputs, procs
 from .characterize import build_cells, characterise_many, spec_header
-from .kit import kit_table_si
+from .kit import kit_cell_info, kit_table_si
 from .layout import extract_all
 from .liberty import DELAY_TYPES, write_liberty
 from .sim import Simulator, cores
@@ -122,21 +122,20 @@ def cells_left_out(spec, out, misses: list) -> dict[str, str]:
     """{cell: why} of every spec cell the library to time designs with leaves out whole: each cell with a
     miss (its classes named), and each cell whose complete measured tables and capacitances lack a timing
     group, table or limit of the kit's cell (the first gaps named)."""
-    why, header = {}, spec_header(spec)
+    why = {}
     for cs in spec.cells:
         mine = [(k, r) for k, r in misses if k[0] == cs.name]
         if mine:
             classes = sorted({_miss_class(k) for k, _ in mine})
             why[cs.name] = (f"{len(mine)} of its tables or capacitances miss ({', '.join(classes)}); a cell is "
                             f"written whole or not at all")
-            continue
-        [cell] = build_cells(spec, out, header=header, only=[cs.name]) or [None]
-        gaps = kitgate.model_cell_gaps(spec.kit_liberty, cell) if cell is not None else ["nothing measured"]
+    for cell in build_cells(spec, out, leave_out_cells=why):        # the cells without a miss, as written
+        gaps = kitgate.model_cell_gaps(spec.kit_liberty, cell)
         if gaps:
             more = f" and {len(gaps) - 3} more" if len(gaps) > 3 else ""
-            why[cs.name] = (f"not every arc and limit of the kit's cell was measured: {'; '.join(gaps[:3])}{more}; "
-                            f"a cell is written whole or not at all")
-    return why
+            why[cell.name] = (f"not every arc and limit of the kit's cell was measured: {'; '.join(gaps[:3])}"
+                              f"{more}; a cell is written whole or not at all")
+    return {cs.name: why[cs.name] for cs in spec.cells if cs.name in why}      # in the spec's order
 
 
 def _miss_class(key) -> str:
@@ -156,7 +155,6 @@ def library_cells(spec, out, misses: list, cells_why: dict, header) -> tuple[lis
     same cells; otherwise whole cells only (a cell with a miss, or not measured in full, is left out
     whole).  Neither writes a table that could not be measured."""
     unmeasured = {k for k, r in misses if r.startswith("not measured")}
-    from .kit import kit_cell_info
     no_cap = {cs.name for cs in spec.cells
               if any(p.direction == "input" and (cs.name, p.name) not in out.caps
                      for p in kit_cell_info(spec.kit_liberty, cs.name).pins.values())}
