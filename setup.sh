@@ -15,6 +15,7 @@ for c in python3.11 python3; do
 done
 if [ -z "$py" ]; then echo "setup: Python 3.11 not found (python3.11 or python3)" >&2; exit 1; fi
 if [ ! -x .venv/bin/python ] || ! .venv/bin/python -c 'import heldreset_tables, numpy, liberty, dask, distributed' 2>/dev/null; then
+  echo "setup: creating .venv and installing the pinned packages (requirements.txt) with pip; this runs once, later runs find .venv ready and skip it"
   "$py" -m venv .venv
   .venv/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
   .venv/bin/python -m pip install -q --disable-pip-version-check --no-deps -e .

@@ -18,18 +18,25 @@ report's side by side); the share is then over both.
 from __future__ import annotations
 
 import argparse
+import os
 import sys
 import tempfile
 import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+VENV_PYTHON = ROOT / ".venv" / "bin" / "python"
 sys.path.insert(0, str(ROOT / "src"))
 
-from heldreset_tables.characterize import characterise_many  # noqa: E402
-from heldreset_tables.layout import extract_all  # noqa: E402
-from heldreset_tables.sim import Simulator, cores  # noqa: E402
-from heldreset_tables.spec import load  # noqa: E402
+try:
+    from heldreset_tables.characterize import characterise_many  # noqa: E402
+    from heldreset_tables.layout import extract_all  # noqa: E402
+    from heldreset_tables.sim import Simulator, cores  # noqa: E402
+    from heldreset_tables.spec import load  # noqa: E402
+except ImportError as e:        # another Python than the project's: run again in .venv, which setup.sh makes
+    if VENV_PYTHON.is_file() and Path(sys.prefix).resolve() != (ROOT / ".venv").resolve():
+        os.execv(str(VENV_PYTHON), [str(VENV_PYTHON), str(Path(__file__).resolve()), *sys.argv[1:]])
+    sys.exit(f"bench_search: {e}; run it with .venv/bin/python after `bash setup.sh` (README)")
 
 CELL = "sky130_fd_sc_hd__dfrtp_1"
 ARCS = ["setup", "hold", "recovery", "removal", "min_pulse_width"]
@@ -37,10 +44,14 @@ ARCS = ["setup", "hold", "recovery", "removal", "min_pulse_width"]
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--spec", default=str(ROOT / "spec" / "tt.toml"))
+    ap.add_argument("--spec", default=str(ROOT / "spec" / "tt.toml"),
+                    help="the spec whose grids, criteria and search settings are used (default spec/tt.toml)")
     ap.add_argument("--workers", type=int, default=0, help="ngspice workers (0: one per core)")
-    ap.add_argument("--method", choices=("itp", "bisection", "both"), default="both")
-    ap.add_argument("--arcs", default=",".join(ARCS))
+    ap.add_argument("--method", choices=("itp", "bisection", "both"), default="both",
+                    help="the search to time: the interpolating search (itp), plain bisection, or both on the "
+                         "same points (default)")
+    ap.add_argument("--arcs", default=",".join(ARCS),
+                    help=f"comma-separated arc kinds of {CELL} to search (default {','.join(ARCS)})")
     ap.add_argument("--build", default=None, help="build folder (default: a new temporary folder)")
     ap.add_argument("--cache", default=None, help="result cache (default: empty, in the build folder)")
     a = ap.parse_args(argv)

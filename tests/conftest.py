@@ -12,6 +12,7 @@ from pathlib import Path
 
 import pytest
 
+from heldreset_tables.cli import incomplete
 from heldreset_tables.sim import cores
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -41,17 +42,21 @@ def apply_patch(patch: Path, folder: Path) -> None:
 
 def run_copy(copy: Path, build: Path, cache: Path, log: Path, must_pass: bool = True) -> dict | None:
     """The main job of a project copy, its outputs inside the copy.  Returns its run summary; with
-    must_pass=False, None when the job failed (its log is in `log`)."""
+    must_pass=False, None when the job failed, i.e. exited other than 0 (complete) or 3 (incomplete, its
+    outputs written) (its log is in `log`)."""
     env = dict(os.environ, PYTHONPATH=str(copy / "src"))
     env.setdefault("MPLCONFIGDIR", str(build / "mpl"))
     with open(log, "w") as fh:
         p = subprocess.run([sys.executable, "-m", "heldreset_tables", "run", "--build", str(build), "--cache",
                             str(cache), "--workers", str(cores())], cwd=copy, env=env,
                            stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    if not must_pass and p.returncode != 0:
+    if not must_pass and p.returncode not in (0, 3):
         return None
-    assert p.returncode == 0, f"main job of {copy} failed:\n{log.read_text()[-3000:]}"
-    return json.loads((copy / "reports" / "tt_025C_1v80.json").read_text())
+    assert p.returncode in (0, 3), f"main job of {copy} failed:\n{log.read_text()[-3000:]}"
+    summary = json.loads((copy / "reports" / "tt_025C_1v80.json").read_text())
+    # 0 only for a complete run, 3 (incomplete: the outputs written) otherwise (cli.EXIT_INCOMPLETE)
+    assert p.returncode == (3 if incomplete(summary) else 0), (p.returncode, incomplete(summary))
+    return summary
 
 
 SAMPLE = ROOT / "tests" / "cases" / "ci_sample.toml"

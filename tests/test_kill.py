@@ -204,9 +204,10 @@ def test_a_second_run_on_the_same_build_folder_stops_at_once(tmp_path):
         q = subprocess.run([sys.executable, "-m", "heldreset_tables", "run", str(_spec(tmp_path)), "--build",
                             str(build), "--workers", "1"], cwd=tmp_path, env=env, capture_output=True, text=True,
                            stdin=subprocess.DEVNULL)
-        assert q.returncode != 0, q.stdout + q.stderr
+        assert q.returncode == 2, q.stdout + q.stderr      # cli.EXIT_BEFORE: an error before any simulation
         assert re.search(rf"\bprocess {p.pid}\b", q.stderr + q.stdout), q.stderr + q.stdout
-        assert "[run]" not in q.stdout                     # stopped before it extracted or simulated
+        # stopped before it extracted or simulated: its only line is the one it prints before reading the spec
+        assert [l for l in q.stdout.splitlines() if l.strip()] == [f"[run] reading {_spec(tmp_path)}"], q.stdout
         assert p.poll() is None                            # the first held the lock all along
     finally:
         p.kill()

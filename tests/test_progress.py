@@ -9,17 +9,19 @@ import pytest
 
 from heldreset_tables.progress import Progress, fmt_duration
 
-LINE = re.compile(r"^\[delays\] (\d+)/(\d+) \((\d+) %\), (\d+ s|\d+ min \d+ s|\d+ h \d+ min) elapsed, "
-                  r"ETA (\d+ s|\d+ min \d+ s|\d+ h \d+ min|unknown)$|"
-                  r"^\[delays\] (\d+)/(\d+) \((100) %\), (\d+ s|\d+ min \d+ s|\d+ h \d+ min) elapsed$")
+# issue 14: no ETA before a tenth is done (the old 'ETA unknown' at 0 done is gone), and a total that
+# add_total raised is marked '+' and said to grow
+LINE = re.compile(r"^\[delays\] (\d+)/(\d+)\+? \((\d+) %\)(?:, the total grows as the phase goes)?, "
+                  r"(\d+ s|\d+ min \d+ s|\d+ h \d+ min) elapsed(?:, ETA (\d+ s|\d+ min \d+ s|\d+ h \d+ min))?$")
 
 
 def fields(line):
-    """(done, total, percent, eta) of a progress line; eta None on the line with nothing left."""
+    """(done, total, percent, eta) of a progress line; eta None before a tenth is done and on the line
+    with nothing left."""
     m = LINE.match(line)
     assert m, line
     g = m.groups()
-    return g[:3] + (g[4],) if g[0] is not None else g[5:8] + (None,)
+    return g[:3] + (g[4],)
 
 
 class Tty(io.StringIO):
@@ -106,6 +108,7 @@ def test_prints_by_count_not_by_timer():
     assert len(lines) <= 101 + 1 and p.lines == len(lines)
     pcts = [int(fields(ln)[2]) for ln in lines[:-1]]
     assert pcts == sorted(set(pcts)) and pcts[-1] == 100
+    assert all((fields(ln)[3] is None) == (pc < 10 or pc == 100) for ln, pc in zip(lines, pcts))   # issue 14
     s = io.StringIO()
     p = Progress("delays", 1000, stream=s, enabled=True)
     for _ in range(10):

@@ -167,9 +167,12 @@ TEMP = 'temperature = "25"                      # degrees C, as the corner name 
                                         ('"25 C"', 25.0), ('"-40C"', -40.0), ('" 100C "', 100.0),
                                         ('"-40"', -40.0)])
 def test_temperature_forms(tmp_path, text, value):
-    """kit.temperature: a plain number, a number string, or degrees C ("25C", "25 C", "-40C")."""
-    s = load(_variant(tmp_path, TEMP, f"temperature = {text}"))
+    """kit.temperature: a plain number, a number string, or degrees C ("25C", "25 C", "-40C").  A value other
+    than the corner's 25 C needs the named override (issue 14: a corner whose name disagrees is refused)."""
+    override = "" if value == 25.0 else '\ncorner_override = "temperature form test"'
+    s = load(_variant(tmp_path, TEMP, f"temperature = {text}{override}"))
     assert s.temperature == value
+    assert s.corner_override == (None if value == 25.0 else "temperature form test")
 
 
 @pytest.mark.parametrize("text,shown", [('"25K"', "25K"), ('"warm"', "warm"), ('""', "''"), ("true", "True"),

@@ -107,6 +107,9 @@ class Cache:
             if what is None and stored_key == key:
                 what = stored_what
             raise self._corrupt(p, what, "key or checksum does not match")
+        bad = _non_finite(data)
+        if bad:                 # an entry stored before the raw reader refused NaN and Inf: never a hit
+            raise self._corrupt(p, what if what is not None else stored_what, bad)
         self.hits += 1
         return data
 
@@ -122,6 +125,15 @@ class Cache:
         np.savez_compressed(tmp, __names__=np.array(names), __key__=np.array(key),
                             __digest__=np.array(_digest(data)), **arrays)
         os.replace(tmp, p)
+
+
+def _non_finite(data: dict) -> str:
+    """'' when every stored numeric vector is finite; else which vector holds a NaN or an Inf."""
+    for name, v in data.items():
+        a = np.asarray(v)
+        if a.dtype.kind in "fc" and not np.isfinite(a).all():
+            return f"vector {name} holds NaN or Inf (first at point {int(np.argmax(~np.isfinite(a.ravel())))})"
+    return ""
 
 
 def _check_entry(p: Path):
@@ -142,6 +154,9 @@ def _check_entry(p: Path):
         return what, f"key does not match (stored key {stored_key})"
     if digest != _digest(data):
         return what, "checksum does not match"
+    bad = _non_finite(data)
+    if bad:
+        return what, bad
     return None
 
 
@@ -149,7 +164,8 @@ def verify(root, remove: bool = False) -> list:
     """Every corrupt entry of the cache at root, as (path, what or None, reason), sorted by path.
 
     Looks at the files in root's two-hex-digit folders (the layout Cache writes): an entry is corrupt
-    when it cannot be read whole, when its stored key or checksum does not match, when it sits in the
+    when it cannot be read whole, when its stored key or checksum does not match, when a stored vector
+    holds NaN or Inf (the raw reader refuses those now; an older entry may hold them), when it sits in the
     wrong folder or has a name that is not a key; temporary files (`*.tmp.npz`) are listed as left by a
     writer that did not finish, so run this only while no job writes to the cache.  Other files and
     folders under root are not looked at.  what is the run's description stored in the entry, when it

@@ -32,7 +32,7 @@ from .bisect import run_searches
 from .kit import CAP_VARIABLES, cap_scale, kit_cell_info, kit_table_si, read_header, table_from_si, time_scale
 from .measure import MeasureError, NotSettled, check_settled
 from .model import Cell, Pin, Table, TimingArc
-from .progress import Progress
+from .progress import COMPARED, CONSTRAINTS, DELAYS, Progress
 from .sim import Circuit, RunFailure
 from .stress import subckt_pins
 
@@ -292,12 +292,15 @@ def characterise(spec, netlists: dict, sim, only_arcs: dict | None = None, point
     return characterise_many([(spec, netlists, only_arcs, points)], sim)[0]
 
 
-def characterise_many(plans: list, sim, compare: str | None = None, progress: bool | None = False) -> list[Outcome]:
+def characterise_many(plans: list, sim, compare: str | None = None, progress: bool | None = False,
+                      phases=None) -> list[Outcome]:
     """characterise() for several (spec, netlists, only_arcs, points) at once: every delay run in one
     batch and every constraint search in one set of rounds (the criterion study's variants share the
     simulator's rounds).  The constraint search is the first plan's spec's [search] method; compare =
     "bisection" also runs plain bisection on every constraint point and puts both side by side in each
-    Outcome's stats["search"] (the values written are the spec's method's).  Returns one Outcome per plan."""
+    Outcome's stats["search"] (the values written are the spec's method's).  phases: the run's
+    progress.Phases (the main job's), whose delays, constraint points and compared phases this starts,
+    giving it their work first.  Returns one Outcome per plan."""
     t0 = time.time()
     planned = [plan(*p) for p in plans]
     jobs = [j for jb, _ in planned for j in jb]
@@ -305,7 +308,17 @@ def characterise_many(plans: list, sim, compare: str | None = None, progress: bo
         for j in sj:
             j.group = k
     sjobs = [j for _, sj in planned for j in sj]
-    prog = Progress("delays, transitions, capacitances: transients", len(jobs), enabled=progress)
+    # a constraint point counts in the run's work (progress.Phases) as max_iterations + 2 transients: the
+    # two bracket ends and at most max_iterations midpoints, bisection's bound, taken for every method
+    per_point = plans[0][0].max_iterations + 2
+    if phases is not None:
+        phases.expect(DELAYS, len(jobs))
+        if sjobs:
+            phases.expect(CONSTRAINTS, len(sjobs), per_point)
+            if compare and compare != "none" and compare != plans[0][0].search_method:
+                phases.expect(COMPARED, len(sjobs), per_point)
+        phases.start(DELAYS)
+    prog = Progress("delays, transitions, capacitances: transients", len(jobs), enabled=progress, phases=phases)
     sim.on_result = prog.update
     try:
         jres = run_jobs(sim, jobs, "delays, transitions, capacitances", prog) if jobs else []
@@ -324,7 +337,10 @@ def characterise_many(plans: list, sim, compare: str | None = None, progress: bo
         vdd = vdds.pop()
         n0 = sim.transients
         t1 = time.time()
-        prog = Progress(f"constraint points ({method})", len(sjobs), enabled=progress)
+        if phases is not None:
+            phases.start(CONSTRAINTS)
+        prog = Progress(f"constraint points ({method})", len(sjobs), enabled=progress, phases=phases,
+                        per_unit=per_point)
         try:
             run_constraints(sim, sjobs, spec0.resolution, spec0.max_iterations, vdd, method=method,
                             bracket=bracket, progress=prog)
@@ -335,7 +351,10 @@ def characterise_many(plans: list, sim, compare: str | None = None, progress: bo
             other = [SearchJob(j.meta, j.factory, flop.SETTLE, j.label, group=j.group, variant=j.variant)
                      for j in sjobs]
             n0, t1 = sim.transients, time.time()
-            prog = Progress(f"constraint points ({compare}, compared)", len(other), enabled=progress)
+            if phases is not None:
+                phases.start(COMPARED)
+            prog = Progress(f"constraint points ({compare}, compared)", len(other), enabled=progress,
+                            phases=phases, per_unit=per_point)
             try:
                 run_constraints(sim, other, spec0.resolution, spec0.max_iterations, vdd,
                                 label="constraints, compared", method=compare, bracket=bracket, progress=prog)

@@ -2,16 +2,46 @@
 from __future__ import annotations
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
 from .cache import CacheError
-from .outputs import OutputError, RunLockedError
+from .outputs import OutputError, PathError, RunLockedError
 from .spec import SpecError, load
 from .unmet import UnmetError
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 DEFAULT_SPEC = ROOT / "spec" / "tt.toml"
+
+# Exit codes of `run` (the README lists them):
+EXIT_COMPLETE = 0       # every point measured and every cell of the spec written
+EXIT_ERROR = 1          # an error once simulation had begun (nothing written), or one not foreseen
+EXIT_BEFORE = 2         # an error before any simulation: the spec, a path, a tool, the build folder's lock,
+                        # extraction or LVS; nothing was simulated and nothing written
+EXIT_INCOMPLETE = 3     # the run ended and its outputs were written (or kept), but a point failed, a table
+                        # could not be measured or a cell of the spec is not in the library to time with
+# A run stopped by SIGINT or SIGTERM exits 128 + the signal's number.
+
+
+def incomplete(summary: dict) -> list[str]:
+    """Why a finished run is not complete (empty: complete): failed points, tables not measured, cells of
+    the spec left out of the library to time designs with."""
+    why = []
+    if summary.get("failed_points"):
+        why.append(f"{len(summary['failed_points'])} point(s) failed")
+    unmeasured = [m["item"] for m in summary.get("misses", []) if m.get("reason", "").startswith("not measured")]
+    if unmeasured:
+        why.append(f"{len(unmeasured)} table(s) or capacitance(s) not measured")
+    out = [c for c in summary.get("cells", []) if c not in summary.get("cells_written", [])]
+    if out:
+        why.append(f"{len(out)} cell(s) left out of the library: {', '.join(out)}")
+    return why
+
+
+def _path(text: str) -> str:
+    """A path argument with ~ expanded."""
+    return os.path.expanduser(text)
 
 
 def main(argv=None) -> int:
@@ -21,7 +51,7 @@ def main(argv=None) -> int:
         from . import procs
         if procs.last_signal is not None:       # stopped by SIGINT or SIGTERM: the children were ended
             sig = procs.last_signal
-            print(f"stopped by signal {sig}; every ngspice child was ended", file=sys.stderr)
+            print(f"stopped by signal {sig}; every ngspice, Magic and Netgen child was ended", file=sys.stderr)
             return 128 + sig
         raise
 
@@ -30,10 +60,11 @@ def _main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="heldreset_tables")
     sub = ap.add_subparsers(dest="cmd", required=True)
     r = sub.add_parser("run", help="characterise the spec's cells and write the library and report")
-    r.add_argument("spec", nargs="?", default=str(DEFAULT_SPEC))
+    r.add_argument("spec", nargs="?", default=str(DEFAULT_SPEC), type=_path)
     r.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the spec's)")
-    r.add_argument("--build", default=None, help="build folder (default build/<corner>)")
-    r.add_argument("--cache", default=None, help="result cache folder (default <build>/cache)")
+    r.add_argument("--build", default=None, type=_path,
+                   help="build folder (default build/<spec file's stem>-<8 hex digits of its path>: one per spec)")
+    r.add_argument("--cache", default=None, type=_path, help="result cache folder (default <build>/cache)")
     r.add_argument("--backend", choices=("local", "dask"), default="local",
                    help="where ngspice runs: kept ngspice processes on this machine (local) or a Dask cluster")
     r.add_argument("--scheduler", default=None,
@@ -44,26 +75,26 @@ def _main(argv=None) -> int:
     cc = sub.add_parser("cache", help="check the result cache")
     ccs = cc.add_subparsers(dest="cache_cmd", required=True)
     cv = ccs.add_parser("verify", help="list corrupt cache entries; delete them with --remove")
-    cv.add_argument("--cache", required=True, help="result cache folder (e.g. build/<corner>/cache)")
+    cv.add_argument("--cache", required=True, type=_path, help="result cache folder (e.g. build/<spec>-<hash>/cache)")
     cv.add_argument("--remove", action="store_true", help="delete the corrupt entries and stray temporary files")
     c = sub.add_parser("check-spec", help="read a spec and report the first problem")
-    c.add_argument("spec")
+    c.add_argument("spec", type=_path)
     u = sub.add_parser("unmet", help="write UNMET.md from the manifest and the committed run summary")
     u.add_argument("--check", action="store_true", help="fail if UNMET.md is not what the generator writes")
     x = sub.add_parser("extract", help="extract one cell from $PDK_ROOT/sky130A with Magic (stress parameters "
                                        "sa/sb/sd from the layout), run Netgen LVS, write the netlist and reports")
     x.add_argument("cell", help="cell name, e.g. sky130_fd_sc_hd__inv_4")
-    x.add_argument("--out", required=True, help="folder for <cell>.ext.spice and the LVS report files")
+    x.add_argument("--out", required=True, type=_path, help="folder for <cell>.ext.spice and the LVS report files")
     x.add_argument("--no-stress", action="store_true", help="write the netlist without sa/sb/sd")
     st = sub.add_parser("study", help="the criterion study of the spec's flops; writes "
                                       "reports/<corner>_criterion_study.json")
-    st.add_argument("spec", nargs="?", default=str(DEFAULT_SPEC))
-    st.add_argument("--workers", type=int, default=None)
-    st.add_argument("--build", default=None)
+    st.add_argument("spec", nargs="?", default=str(DEFAULT_SPEC), type=_path)
+    st.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the spec's)")
+    st.add_argument("--build", default=None, type=_path, help="build folder (default: the spec's, as for run)")
     dr = sub.add_parser("driver", help="the driver and model-set experiment; writes reports/<corner>_driver.json")
-    dr.add_argument("spec", nargs="?", default=str(DEFAULT_SPEC))
-    dr.add_argument("--workers", type=int, default=None)
-    dr.add_argument("--build", default=None)
+    dr.add_argument("spec", nargs="?", default=str(DEFAULT_SPEC), type=_path)
+    dr.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the spec's)")
+    dr.add_argument("--build", default=None, type=_path, help="build folder (default: the spec's, as for run)")
     dr.add_argument("--before", action="store_true", help="also run the whole spec without stress parameters "
                                                          "and write reports/<corner>_nostress.json")
     sp = sub.add_parser("surrogate", help="a reference table's offered surrogate at a point (no ngspice): the fit "
@@ -72,7 +103,7 @@ def _main(argv=None) -> int:
     sp.add_argument("table", help="the table as the summary names it, e.g. "
                                   "'sky130_fd_sc_hd__dfrtp_1 CLK->D setup_rising rise_constraint'")
     sp.add_argument("--at", required=True, help="the slews with units, index_1 first: 0.3ns,0.2ns")
-    sp.add_argument("--summary", default=None, help="run summary (default reports/tt_025C_1v80_dense.json)")
+    sp.add_argument("--summary", default=None, type=_path, help="run summary (default reports/tt_025C_1v80_dense.json)")
     a = ap.parse_args(argv)
     if a.cmd == "surrogate":
         from .surrogate_job import DEFAULT_SUMMARY, main_predict
@@ -89,6 +120,8 @@ def _main(argv=None) -> int:
         if a.cmd == "unmet":
             from .unmet import main_unmet
             return main_unmet(check=a.check)
+        if a.cmd == "run":
+            print(f"[run] reading {a.spec}", flush=True)
         spec = load(a.spec)
         if a.cmd == "check-spec":
             print(f"{a.spec}: ok ({len(spec.cells)} cells)")
@@ -101,13 +134,31 @@ def _main(argv=None) -> int:
             from .driver import main_driver
             main_driver(spec, build=a.build, workers=a.workers, before=a.before)
             return 0
-        from .pipeline import main_job
-        main_job(spec, build=a.build, workers=a.workers, cache=a.cache, backend=a.backend, scheduler=a.scheduler,
-                 progress=True if a.progress else None)
-        return 0
+        if spec.corner_override:
+            print(f"[run] corner checks left out, as the spec says: {spec.corner_override}", flush=True)
+        from .pipeline import BeforeSimulationError, main_job     # imported here: check-spec stays quick
+        from .sim import SimError
+        try:
+            summary = main_job(spec, build=a.build, workers=a.workers, cache=a.cache, backend=a.backend,
+                               scheduler=a.scheduler, progress=True if a.progress else None)
+        except BeforeSimulationError as e:
+            print(f"error before any simulation: {e}", file=sys.stderr)
+            return EXIT_BEFORE
+        except SimError as e:
+            print(f"error: {e}", file=sys.stderr)
+            return EXIT_ERROR
     except SpecError as e:
         print(f"spec error: {e}", file=sys.stderr)
-        return 2
-    except (OutputError, RunLockedError, UnmetError, CacheError) as e:
+        return EXIT_BEFORE
+    except (PathError, RunLockedError) as e:
+        print(f"error before any simulation: {e}", file=sys.stderr)
+        return EXIT_BEFORE
+    except (OutputError, UnmetError, CacheError) as e:
         print(f"error: {e}", file=sys.stderr)
-        return 1
+        return EXIT_ERROR
+    why = incomplete(summary)
+    if why:
+        print(f"[run] incomplete (exit {EXIT_INCOMPLETE}): {'; '.join(why)}; see UNMET.md and the report",
+              file=sys.stderr, flush=True)
+        return EXIT_INCOMPLETE
+    return EXIT_COMPLETE

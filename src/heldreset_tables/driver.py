@@ -21,7 +21,7 @@ import json
 import time
 from pathlib import Path
 
-from . import comb as combx
+from . import comb as combx, outputs
 from .characterize import Job, circuit, run_jobs, thresholds
 from .flop import settle_guess
 from .kit import kit_table_si, read_header
@@ -93,7 +93,7 @@ def main_driver(spec, build: Path | None = None, workers: int | None = None, bef
     reports/<corner>_driver.json (and reports/<corner>_nostress.json)."""
     from .pipeline import main_job, run_name
     t0 = time.time()
-    build = Path(build or ROOT / "build" / spec.corner)
+    build = Path(build or outputs.default_build(spec, ROOT)).expanduser()
     name = "driver-" + run_name(spec)
     with Simulator(build / "runs", build / "cache", workers if workers is not None else spec.workers) as sim:
         res = experiment(spec, build, sim)

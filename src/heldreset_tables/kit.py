@@ -13,6 +13,7 @@ from __future__ import annotations
 import functools
 import math
 import os
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -198,23 +199,8 @@ def read_header(kit_lib, templates=REQUIRED_TEMPLATES) -> model.KitHeader:
     cap_unit = (_f(clu[0], f"{where}: capacitive_load_unit"), _s(clu[1]).lower())
     liberty_cap_unit_farads(cap_unit)  # refuses an unknown unit name
 
-    default_oc = text("default_operating_conditions")
-    ocs = _groups(lib, "operating_conditions")
-    if not ocs:
-        raise LibertyReadError(f"{where}: no operating_conditions group")
-    named = [g for g in ocs if g.args and _s(g.args[0]) == default_oc]
-    if len(named) != 1:
-        raise LibertyReadError(f"{where}: default_operating_conditions {default_oc!r} names "
-                               f"{len(named)} operating_conditions groups, expected 1")
-    oc = named[0]
-    ow = f"{where}: operating_conditions({default_oc})"
-    operating_conditions = {
-        "name": default_oc,
-        "process": _f(_need(oc, "process", ow), f"{ow}: process"),
-        "voltage": _f(_need(oc, "voltage", ow), f"{ow}: voltage"),
-        "temperature": _f(_need(oc, "temperature", ow), f"{ow}: temperature"),
-        "tree_type": _s(_need(oc, "tree_type", ow)),
-    }
+    operating_conditions = _operating_conditions(lib, where)
+    default_oc = operating_conditions["name"]
 
     vmaps = []
     for v in lib.get_attributes("voltage_map"):
@@ -250,6 +236,28 @@ def read_header(kit_lib, templates=REQUIRED_TEMPLATES) -> model.KitHeader:
         default_max_transition=num("default_max_transition"),
         templates=tmpl,
     )
+
+
+def _operating_conditions(lib, where: str) -> dict:
+    """The operating_conditions group that default_operating_conditions names: name, process, voltage,
+    temperature, tree_type."""
+    default_oc = _s(_need(lib, "default_operating_conditions", where))
+    ocs = _groups(lib, "operating_conditions")
+    if not ocs:
+        raise LibertyReadError(f"{where}: no operating_conditions group")
+    named = [g for g in ocs if g.args and _s(g.args[0]) == default_oc]
+    if len(named) != 1:
+        raise LibertyReadError(f"{where}: default_operating_conditions {default_oc!r} names "
+                               f"{len(named)} operating_conditions groups, expected 1")
+    oc = named[0]
+    ow = f"{where}: operating_conditions({default_oc})"
+    return {
+        "name": default_oc,
+        "process": _f(_need(oc, "process", ow), f"{ow}: process"),
+        "voltage": _f(_need(oc, "voltage", ow), f"{ow}: voltage"),
+        "temperature": _f(_need(oc, "temperature", ow), f"{ow}: temperature"),
+        "tree_type": _s(_need(oc, "tree_type", ow)),
+    }
 
 
 def _read_template(g, where: str) -> dict:
@@ -457,8 +465,11 @@ def kit_cell_info(kit_lib, cell: str) -> KitCell:
     """Structure of a cell: area, footprint, pg pins, ff group, pins and their timing groups
     (related_pin, timing_type, timing_sense, when, sdf_cond, related_output_pin, table names)."""
     kit_lib = Path(kit_lib)
-    lib = load_library(kit_lib)
-    cg = _cell_group(lib, kit_lib, cell)
+    return _cell_info(_cell_group(load_library(kit_lib), kit_lib, cell), kit_lib, cell)
+
+
+def _cell_info(cg, kit_lib: Path, cell: str) -> KitCell:
+    """kit_cell_info of a parsed cell group."""
     where = f"{kit_lib.name}: {cell}"
     pg_pins = []
     for g in _groups(cg, "pg_pin"):
@@ -513,6 +524,133 @@ def kit_cell_info(kit_lib, cell: str) -> KitCell:
 def cell_names(lib_path) -> list[str]:
     """Names of the cells in a Liberty file, in file order."""
     return [_s(g.args[0]) for g in _groups(load_library(lib_path), "cell") if g.args]
+
+
+# --------------------------------------------------------------------------------------------------
+# a light reading for the spec check: the header and single cells, without parsing the whole file
+#
+# load_library parses the whole file with liberty-parser (the kit's tt Liberty, 12.8 MB: 8.8 s measured on
+# an idle machine).
+# The spec check needs the header's operating conditions and a few cells' structure, so it reads these
+# instead: one scan of the text for its strings, comments and braces (the top-level cell groups and where
+# each ends, the braces balanced), then liberty-parser on the header alone and on each cell asked for.
+# light_cell_names and light_cell_info give what cell_names and kit_cell_info give; a fault elsewhere in
+# the file (a garbled table of another cell) is left to load_library, which the run reads the file with.
+
+_TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|/\*.*?\*/|[{}]|"|/\*', re.S)
+_CELL_HEAD = re.compile(r'\bcell\s*\(\s*("?)([^"()\s]+)\1\s*\)\s*$')
+
+
+@functools.lru_cache(maxsize=None)
+def _light_entry(path: str) -> dict:
+    """One slot per path: {"stamp", "text", "cells": [(name, start, end)], "header": parsed, "parsed": {}}."""
+    return {}
+
+
+def _light_scan(lib_path) -> dict:
+    """The scan of a Liberty file, cached per path in-process; scanned again when the file's size,
+    modification time or inode changed."""
+    p = Path(lib_path)
+    if not p.is_file():
+        raise LibertyReadError(f"{p}: no such Liberty file")
+    st = p.stat()
+    stamp = (st.st_size, st.st_mtime_ns, st.st_ino)
+    entry = _light_entry(str(p.resolve()))
+    if entry.get("stamp") == stamp:
+        return entry
+    entry.clear()
+    try:
+        text = p.read_text()
+    except UnicodeDecodeError as e:
+        raise LibertyReadError(f"{p}: not a text file: {e}") from None
+    if not text.strip():
+        raise LibertyReadError(f"{p}: empty Liberty file")
+    depth, cells, open_cell = 0, [], None
+    for m in _TOKEN.finditer(text):
+        tok = m.group()
+        if tok == '"':
+            raise LibertyReadError(f"{p}: a string is not closed (line {text.count(chr(10), 0, m.start()) + 1})")
+        if tok == "/*":
+            raise LibertyReadError(f"{p}: a comment is not closed (line {text.count(chr(10), 0, m.start()) + 1})")
+        if tok == "{":
+            if depth == 1:
+                h = _CELL_HEAD.search(text, max(0, m.start() - 400), m.start())
+                open_cell = (h.group(2), h.start()) if h else None
+            depth += 1
+        elif tok == "}":
+            depth -= 1
+            if depth < 0:
+                raise LibertyReadError(f"{p}: a '}}' closes no group (line {text.count(chr(10), 0, m.start()) + 1})")
+            if depth == 1 and open_cell:
+                cells.append((open_cell[0], open_cell[1], m.end()))
+                open_cell = None
+            if depth == 0 and text[m.end():].strip():
+                raise LibertyReadError(f"{p}: text after the library group's closing brace")
+    if depth != 0:
+        raise LibertyReadError(f"{p}: the file ends inside {depth} open group(s)")
+    entry.update(stamp=stamp, text=text, cells=cells, parsed={})
+    return entry
+
+
+def _light_parse(path: Path, text: str, what: str):
+    try:
+        lib = parse_liberty(text)
+    except Exception as e:  # liberty-parser raises its own errors and assertion errors
+        raise LibertyReadError(f"{path}: cannot parse {what} as Liberty: {' '.join(str(e).split())}") from None
+    if lib.group_name != "library":
+        raise LibertyReadError(f"{path}: top group is {lib.group_name!r}, expected 'library'")
+    return lib
+
+
+def light_cell_names(lib_path) -> list[str]:
+    """cell_names by the scan: the names of the top-level cell groups, in file order."""
+    return [c[0] for c in _light_scan(lib_path)["cells"]]
+
+
+def light_cell_info(kit_lib, cell: str) -> KitCell:
+    """kit_cell_info of one cell, from liberty-parser on that cell's group alone."""
+    kit_lib = Path(kit_lib)
+    entry = _light_scan(kit_lib)
+    spans = [c for c in entry["cells"] if c[0] == cell]
+    if not spans:
+        raise TableNotFound(f"{kit_lib.name}: no cell {cell!r}")
+    if len(spans) > 1:
+        raise LibertyReadError(f"{kit_lib.name}: cell {cell!r} given {len(spans)} times")
+    if cell not in entry["parsed"]:
+        _, start, end = spans[0]
+        lib = _light_parse(kit_lib, "library (light) {\n" + entry["text"][start:end] + "\n}\n", f"cell {cell}")
+        entry["parsed"][cell] = _cell_group(lib, kit_lib, cell)
+    return _cell_info(entry["parsed"][cell], kit_lib, cell)
+
+
+def light_operating_conditions(kit_lib) -> dict:
+    """The header's operating point, from liberty-parser on the text before the first cell: the
+    operating_conditions group that default_operating_conditions names (name, process, voltage,
+    temperature, tree_type), nom_process, nom_voltage, nom_temperature and the library's name."""
+    kit_lib = Path(kit_lib)
+    entry = _light_scan(kit_lib)
+    if "header" not in entry:
+        text = entry["text"]
+        end = entry["cells"][0][1] if entry["cells"] else text.rindex("}")
+        entry["header"] = _light_parse(kit_lib, text[:end] + "\n}\n", "the header")
+    lib = entry["header"]
+    where = f"{kit_lib.name}: library"
+    if not lib.args:
+        raise LibertyReadError(f"{where}: library group has no name")
+    out = _operating_conditions(lib, where)
+    # each number as the kit writes it, a plain number: liberty-parser reads `1.8mV` or `1.8x` as 1.8
+    # with a unit, and _f would take its 1.8
+    oc = [g for g in _groups(lib, "operating_conditions") if g.args and _s(g.args[0]) == out["name"]][0]
+    ow = f"{where}: operating_conditions({out['name']})"
+    for group, w, keys in ((oc, ow, ("process", "voltage", "temperature")),
+                           (lib, where, ("nom_process", "nom_voltage", "nom_temperature"))):
+        for k in keys:
+            v = _need(group, k, w)
+            if isinstance(v, bool) or not isinstance(v, (int, float)):
+                raise LibertyReadError(f"{w}: {k} {v!r} is not a plain number")
+            out[k] = _f(v, f"{w}: {k}")
+    out["library_name"] = _s(lib.args[0])
+    return out
 
 
 # --------------------------------------------------------------------------------------------------

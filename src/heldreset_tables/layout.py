@@ -31,6 +31,12 @@ Netgen prints "Circuits match uniquely." even when device properties differ, wit
 verdict is read from its report and its JSON file, which must agree.  Netgen matches pins by name;
 the extracted .subckt must also list its pins in the reference's order, since decks instantiate it
 by position.
+
+Magic and Netgen run through procs.run, as ngspice does: each in its own process group, killed by the
+kernel if this process dies (PDEATHSIG; /usr/local/bin/magic and netgen are scripts that ``exec`` the
+program, which keeps it), and ended by procs.kill_all on SIGINT or SIGTERM under procs.supervise.
+Both run in the run folder and are given the files there by name; a path that can hold a space (the
+netlist Netgen reads, the kit's Netgen setup) goes to Tcl as a backslash-quoted word (_tcl_word).
 """
 from __future__ import annotations
 
@@ -39,10 +45,13 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
+from typing import Callable
 
+from . import procs
 from . import stress as stress_mod
 
 MAGIC = "magic"
@@ -86,6 +95,14 @@ def kit_paths(pdk_root: Path, cell: str, pdk: str = "sky130A", library: str = "s
 def _tail(text: str, n: int = TAIL_LINES) -> str:
     lines = text.rstrip().splitlines()
     return "\n".join(lines[-n:])
+
+
+def _tcl_word(text: str) -> str:
+    """text as one Tcl word and one Tcl list element: each white-space character and each of
+    ``{}[]$;"\\`` behind a backslash (a newline as ``\\n``, a tab as ``\\t``).  Netgen splits
+    ``"FILE CELL"`` as a Tcl list, and the setup wrapper's ``source`` reads a Tcl word, so a folder
+    with a space (or a brace) stays one name."""
+    return re.sub(r'([\s{}\[\]$;"\\])', lambda m: "\\" + {"\n": "n", "\t": "t"}.get(m[1], m[1]), text)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -195,13 +212,13 @@ def check_extracted(path: Path, cell: str, *, need_caps: bool = True) -> dict:
 def _magic_script(cell: str, out_name: str) -> str:
     return "\n".join([
         "if {[catch {",
-        f"    load {cell}",
+        f"    load {_tcl_word(cell)}",
         "    select top cell",
         "    extract path .",
         "    extract all",
         "    ext2spice lvs",
         "    ext2spice cthresh 0",
-        f"    ext2spice -o {out_name}",
+        f"    ext2spice -o {_tcl_word(out_name)}",
         "} msg]} {",
         '    puts stderr "heldreset-tables: magic script failed: $msg"',
         "    exit 2",
@@ -243,11 +260,12 @@ def extract(cell: str, mag: Path, rundir: Path, magicrc: Path, *, magic: str = M
     script = rundir / f"{cell}.extract.tcl"
     script.write_text(_magic_script(cell, out.name))
     log = rundir / f"{cell}.magic.log"
-    cmd = [magic, "-dnull", "-noconsole", "-rcfile", str(magicrc), script.name]
+    # the rc file as one argument (Magic takes a path with spaces there); the script by its name in
+    # the run folder Magic runs in
+    cmd = [magic, "-dnull", "-noconsole", "-rcfile", str(magicrc.absolute()), script.name]
     try:
         with open(log, "w") as fh:
-            proc = subprocess.run(cmd, cwd=rundir, stdin=subprocess.DEVNULL, stdout=fh,
-                                  stderr=subprocess.STDOUT)
+            proc = procs.run(cmd, rundir, stdin=subprocess.DEVNULL, stdout=fh, stderr=subprocess.STDOUT)
     except OSError as e:
         raise ExtractError(f"{cell}: cannot run {magic!r}: {e}") from None
     text = log.read_text(errors="replace")
@@ -411,7 +429,7 @@ def lvs(cell: str, extracted: Path, reference_spice: Path, rundir: Path, setup_t
     wrapper = rundir / f"{cell}.netgen_setup.tcl"
     wrapper.write_text(
         "# Kit setup, then drop the parasitic capacitors of the extracted netlist from the comparison.\n"
-        f"source {{{setup_tcl.resolve()}}}\n"
+        f"source {_tcl_word(str(setup_tcl.absolute()))}\n"
         "ignore class c\n")
     report = rundir / f"{cell}.lvs.out"
     report_json = rundir / f"{cell}.lvs.json"
@@ -419,12 +437,15 @@ def lvs(cell: str, extracted: Path, reference_spice: Path, rundir: Path, setup_t
     for stale in (report, report_json):
         if stale.exists():
             stale.unlink()
-    cmd = [netgen, "-batch", "lvs", f"{extracted.resolve()} {cell}", f"{ref.name} {cell}",
-           wrapper.name, report.name, "-json"]
+    # Netgen reads "FILE CELL" as a Tcl list: the netlist by its name relative to the run folder
+    # Netgen runs in, as a Tcl word, so that a folder with a space stays one file name.  The setup and
+    # report arguments are file names as they stand (Netgen opens them without splitting).
+    ext_name = os.path.relpath(extracted.resolve(), rundir)
+    cmd = [netgen, "-batch", "lvs", f"{_tcl_word(ext_name)} {_tcl_word(cell)}",
+           f"{_tcl_word(ref.name)} {_tcl_word(cell)}", wrapper.name, report.name, "-json"]
     try:
         with open(log, "w") as fh:
-            proc = subprocess.run(cmd, cwd=rundir, stdin=subprocess.DEVNULL, stdout=fh,
-                                  stderr=subprocess.STDOUT)
+            proc = procs.run(cmd, rundir, stdin=subprocess.DEVNULL, stdout=fh, stderr=subprocess.STDOUT)
     except OSError as e:
         raise LvsError(f"{cell}: cannot run {netgen!r}: {e}", "tool") from None
     text = log.read_text(errors="replace")
@@ -476,16 +497,29 @@ def extract_and_lvs(cell: str, mag: Path, reference_spice: Path, magicrc: Path, 
     return netlist
 
 
+def print_cell(cell: str, k: int, n: int, seconds: float) -> None:
+    """extract_all's line for a cell that has ended: ``[extract] k of n: CELL extracted and LVS-clean
+    (S s)`` on stdout."""
+    print(f"[extract] {k} of {n}: {cell} extracted and LVS-clean ({seconds:.1f} s)", flush=True)
+
+
 def extract_all(cells: list[str], pdk_root: Path, rundir: Path, *, pdk: str = "sky130A",
                 library: str = "sky130_fd_sc_hd", magic: str = MAGIC, netgen: str = NETGEN,
-                stress: bool = True) -> dict[str, Path]:
+                stress: bool = True,
+                on_cell: Callable[[str, int, int, float], None] | None = None) -> dict[str, Path]:
     """extract_and_lvs for each cell in turn, from the kit under ``pdk_root``; all files in ``rundir``.
-    ``stress=False`` writes the netlists without sa/sb/sd (see extract)."""
+    ``stress=False`` writes the netlists without sa/sb/sd (see extract).  As each cell ends extracted
+    and LVS-clean, ``on_cell(cell, k, n, seconds)`` is called (k counts from 1; seconds of that cell's
+    extraction and LVS); with ``on_cell=None``, print_cell prints a line.  A cell that fails raises
+    (ExtractError or LvsError naming it) without a call."""
+    on_cell = print_cell if on_cell is None else on_cell
     out: dict[str, Path] = {}
-    for cell in cells:
+    for i, cell in enumerate(cells, 1):
+        t0 = time.perf_counter()
         k = kit_paths(Path(pdk_root), cell, pdk, library)
         out[cell] = extract_and_lvs(cell, k.mag, k.reference_spice, k.magicrc, k.setup_tcl, rundir,
                                     magic=magic, netgen=netgen, stress=stress)
+        on_cell(cell, i, len(cells), time.perf_counter() - t0)
     return out
 
 
@@ -504,15 +538,16 @@ def main_extract(cell: str, out: Path, *, stress: bool = True, env=None, pdk: st
     ``stress=False``) and the LVS report files (<cell>.lvs.out, <cell>.lvs.json,
     <cell>.netgen.log, <cell>.layout.json) into DIR, and print the netlist path.  Returns 0; 2 with
     a message naming the cell on stderr for a missing PDK_ROOT, a cell with no layout, or a failed
-    extraction or LVS."""
-    import sys
+    extraction or LVS.  SIGINT and SIGTERM end Magic and Netgen before the command stops
+    (procs.supervise; the command line then exits 128 + the signal's number)."""
     try:
         root = pdk_root_from_env(env)
         k = kit_paths(root, cell, pdk, library)
         if not k.mag.is_file():
             raise ExtractError(f"{cell}: no layout {k.mag} (not a {library} cell of {root / pdk}?)")
-        netlist = extract_and_lvs(cell, k.mag, k.reference_spice, k.magicrc, k.setup_tcl, Path(out),
-                                  stress=stress)
+        with procs.supervise():
+            netlist = extract_and_lvs(cell, k.mag, k.reference_spice, k.magicrc, k.setup_tcl, Path(out),
+                                      stress=stress)
     except (ExtractError, LvsError) as e:
         print(f"extract {cell}: {e}", file=sys.stderr)
         return 2

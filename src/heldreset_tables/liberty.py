@@ -420,9 +420,11 @@ def _render_cell(o: _Out, cell: model.Cell, header: model.KitHeader, vmap: set[s
 
 
 def render_liberty(header: model.KitHeader, cells: list[model.Cell], library_name: str, *,
-                   comment: str | None = None) -> str:
+                   comment: str | None = None, allow_empty: bool = False) -> str:
     """The Liberty text of a library of cells under the kit's header.  Raises LibertyWriteError.
-    comment, if given, is written as a /* */ block before the library group."""
+    comment, if given, is written as a /* */ block before the library group.  An empty list of cells is
+    an error unless allow_empty (the main job's library when every cell was left out: a library group
+    with its header and no cell, rather than an older library left in place)."""
     _check_header(header)
     if comment is not None and ("*/" in comment or "/*" in comment):
         raise LibertyWriteError("comment: must not contain /* or */")
@@ -431,7 +433,7 @@ def render_liberty(header: model.KitHeader, cells: list[model.Cell], library_nam
         raise LibertyWriteError(f"library_name: {library_name!r} is the kit library's own name; "
                                 f"the written library needs a name of its own")
     cells = list(cells) if cells is not None else []
-    if not cells:
+    if not cells and not allow_empty:
         raise LibertyWriteError("cells: the list is empty; a library needs at least one cell")
     names = [getattr(c, "name", None) for c in cells]
     if len(set(names)) != len(names):
@@ -506,10 +508,10 @@ def render_liberty(header: model.KitHeader, cells: list[model.Cell], library_nam
 
 
 def write_liberty(path, header: model.KitHeader, cells: list[model.Cell], library_name: str, *,
-                  comment: str | None = None) -> None:
+                  comment: str | None = None, allow_empty: bool = False) -> None:
     """Render and write the library.  Nothing is written when rendering fails; the file is replaced
     in one step (written beside it, then renamed)."""
-    text = render_liberty(header, cells, library_name, comment=comment)
+    text = render_liberty(header, cells, library_name, comment=comment, allow_empty=allow_empty)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     fd, tmp = tempfile.mkstemp(prefix=path.name + ".", suffix=".tmp", dir=path.parent)

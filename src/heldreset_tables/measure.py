@@ -1,4 +1,8 @@
-"""Threshold crossings by linear interpolation between simulated points."""
+"""Threshold crossings by linear interpolation between simulated points.
+
+Every measurement refuses (MeasureError, naming what it measured) a waveform it cannot measure: time and
+values not two vectors of one length, fewer than two points, a NaN or infinite time or value at any
+point, time that decreases, or a NaN or infinite level, time or limit given to it."""
 from __future__ import annotations
 
 import numpy as np
@@ -8,10 +12,45 @@ class MeasureError(ValueError):
     pass
 
 
-def crossings(t, v, level: float, edge: str = "either") -> np.ndarray:
-    """All times where v crosses level, linearly interpolated.  edge: rise, fall, either."""
+def _non_finite(a: np.ndarray) -> str | None:
+    """'NaN at point k of n (m non-finite)' for the first non-finite value of a, or None."""
+    bad = np.nonzero(~np.isfinite(a))[0]
+    if len(bad) == 0:
+        return None
+    k = int(bad[0])
+    return f"{'NaN' if np.isnan(a[k]) else 'infinite'} at point {k} of {len(a)} ({len(bad)} non-finite)"
+
+
+def waveform(t, v, what: str = "signal") -> tuple[np.ndarray, np.ndarray]:
+    """(t, v) as float vectors, or MeasureError naming `what` when they cannot be measured."""
     t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float) - level
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise MeasureError(f"{what}: time (shape {t.shape}) and values (shape {v.shape}) are not two vectors "
+                           f"of one length")
+    if len(t) < 2:
+        raise MeasureError(f"{what}: the waveform has {len(t)} points; a measurement needs two")
+    for name, a in (("time", t), ("value", v)):
+        bad = _non_finite(a)
+        if bad is not None:
+            raise MeasureError(f"{what}: {name} is {bad}; a non-finite waveform cannot be measured")
+    back = np.nonzero(np.diff(t) < 0)[0]
+    if len(back):
+        raise MeasureError(f"{what}: time decreases at point {int(back[0]) + 1} of {len(t)}")
+    return t, v
+
+
+def _number(x, name: str, what: str, infinite_ok: bool = False) -> float:
+    x = float(x)
+    if np.isnan(x) or (np.isinf(x) and not infinite_ok):
+        raise MeasureError(f"{what}: {name} is {x}; it must be a finite number")
+    return x
+
+
+def crossings(t, v, level: float, edge: str = "either", what: str = "signal") -> np.ndarray:
+    """All times where v crosses level, linearly interpolated.  edge: rise, fall, either."""
+    t, v = waveform(t, v, what)
+    v = v - _number(level, "the level", what)
     s0, s1 = v[:-1], v[1:]
     if edge == "rise":
         idx = np.nonzero((s0 < 0) & (s1 >= 0))[0]
@@ -28,15 +67,19 @@ def crossings(t, v, level: float, edge: str = "either") -> np.ndarray:
 def crossing(t, v, level: float, edge: str, after: float = -np.inf, before: float = np.inf,
              what: str = "signal") -> float:
     """The first crossing in (after, before]; MeasureError if there is none."""
-    c = crossings(t, v, level, edge)
+    after = _number(after, "the start of the window", what, infinite_ok=True)
+    before = _number(before, "the end of the window", what, infinite_ok=True)
+    c = crossings(t, v, level, edge, what)
     c = c[(c > after) & (c <= before)]
     if len(c) == 0:
         raise MeasureError(f"{what}: no {edge} crossing of {level:.6g} in ({after:.6g}, {before:.6g}]")
     return float(c[0])
 
 
-def value_at(t, v, when: float) -> float:
-    return float(np.interp(when, t, v))
+def value_at(t, v, when: float, what: str = "signal") -> float:
+    """v linearly interpolated at `when` (held at its end values outside the run)."""
+    t, v = waveform(t, v, what)
+    return float(np.interp(_number(when, "the time", what), t, v))
 
 
 def edge_times(t, v, vdd: float, edge: str, after: float, thresholds: dict, before: float = np.inf,
@@ -44,11 +87,12 @@ def edge_times(t, v, vdd: float, edge: str, after: float, thresholds: dict, befo
     """(50 % crossing time, 20-80 % transition time) of the first edge after `after`.
 
     thresholds: fractions {"delay": 0.5, "slew_lower": 0.2, "slew_upper": 0.8} (from the kit header)."""
+    t, v = waveform(t, v, what)
     lo, hi = thresholds["slew_lower"] * vdd, thresholds["slew_upper"] * vdd
     mid = thresholds["delay"] * vdd
     tm = crossing(t, v, mid, edge, after, before, what)
     first, second = (lo, hi) if edge == "rise" else (hi, lo)
-    c = crossings(t, v, first, edge)
+    c = crossings(t, v, first, edge, what)
     c = c[(c > after) & (c <= tm)]
     if len(c) == 0:
         raise MeasureError(f"{what}: no {edge} crossing of {first:.6g} before its 50 % point")
@@ -72,9 +116,12 @@ SETTLE_HOLD = 100e-12
 def check_settled(t, v, vdd: float, high: bool, until: float, what: str, fraction: float = SETTLE_FRACTION,
                   hold: float = SETTLE_HOLD) -> None:
     """Raise NotSettled unless v stays within fraction * vdd of its rail (VDD if high, else 0) over the
-    whole window [until - hold, until].  The window must lie inside the simulated time."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
+    whole window [until - hold, until].  The window must lie inside the simulated time.  A waveform that
+    cannot be measured (measure.waveform) is a MeasureError, never a pass and never NotSettled."""
+    t, v = waveform(t, v, what)
+    for x, name in ((vdd, "VDD"), (until, "the end of the settle window"), (hold, "the hold time"),
+                    (fraction, "the settle fraction")):
+        _number(x, name, what)
     a, b = until - hold, until
     if a < t[0] or b > t[-1] * (1 + 1e-9):
         raise MeasureError(f"{what}: settle window {a:.6g}..{b:.6g} s is outside the run "

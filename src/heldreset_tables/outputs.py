@@ -5,7 +5,16 @@ the summary is one that unmet_manifest.toml lists, UNMET.md are one set: each is
 sibling first (libraries are read back there before they replace anything), then all are put in place;
 if a step fails, every file of the set is left as it was (old files are restored from backups if a
 rename fails midway).  A set whose values equal those of the files in place is not written at all
-(`publish`): both libraries byte-identical and the summary equal after removing VOLATILE_KEYS.
+(`publish`, `same_values`), each value compared at its own resolution:
+
+- the libraries line by line, as the Liberty prints them: every line equal, but for the `values` of a
+  constraint table (rise_constraint, fall_constraint: setup, hold, recovery, removal, non_seq and
+  pulse widths), whose numbers may differ by up to the search's resolution (spec [bisection]
+  resolution, 0.2 ps in spec/tt.toml): a search answers to that resolution, and two answers within it
+  are the same answer;
+- the summary after removing VOLATILE_KEYS: every key, string, count and flag equal; a constraint value
+  in seconds (CONSTRAINT_KEYS) within the search's resolution; every other number within
+  SUMMARY_RTOL of the old one.
 """
 from __future__ import annotations
 
@@ -13,7 +22,9 @@ import errno
 import fcntl
 import filecmp
 import json
+import math
 import os
+import re
 import shutil
 import stat
 import tempfile
@@ -43,6 +54,19 @@ VOLATILE_KEYS = (
     "surrogate.ngspice_transients",     # transients ngspice ran for the surrogate's searches (the cache too)
 )
 
+# Keys of the summary whose numbers are constraint values in seconds, each the answer of a search (or a
+# difference or maximum of such answers): compared within the search's resolution.  Every number under
+# such a key, at any depth, is one.
+CONSTRAINT_KEYS = frozenset({"written_s", "other_s", "value_s", "bisection_s", "diff_s", "max_abs_diff_s",
+                             "max_abs_diff_by_arc_s"})
+# Every other number of the summary (relative errors, medians, slews, stress parameters, counts per point)
+# is a function of the measured values: two runs that measured the same values give it equal but for the
+# order of floating-point sums.  Measured here: the cold run of a clean clone gave dfrtp_1's setup, hold and
+# recovery figures 1e-12 apart (relative) from the committed ones.  1e-9 lies between that round-off and
+# any digit the report prints (3 significant digits) or the Liberty prints (10 decimals of ns: 1e-9 of a
+# 0.1 ns value).
+SUMMARY_RTOL = 1e-9
+
 Content = Union[str, bytes, Callable[[Path], object]]
 
 
@@ -52,6 +76,11 @@ class OutputError(RuntimeError):
 
 class RunLockedError(RuntimeError):
     """The build folder is locked by another run."""
+
+
+class PathError(OutputError):
+    """A path the run needs is of the wrong kind or cannot be written: found before anything is made,
+    extracted or simulated (check_paths)."""
 
 
 # ------------------------------------------------------------------------------------------------
@@ -122,6 +151,45 @@ def check_folders(folders: Iterable[Path]) -> None:
             except OSError:
                 pass
         raise
+
+
+def default_build(spec, root: Path) -> Path:
+    """The default build folder of a spec: root/build/<spec file's stem>-<the first 8 hex digits of the
+    sha256 of its resolved path>, one per spec file, so that two specs of the same corner run side by side
+    (each holds its own lock, run folders and cache)."""
+    import hashlib
+    path = Path(spec.path).expanduser().resolve()
+    return Path(root) / "build" / f"{path.stem}-{hashlib.sha256(str(path).encode()).hexdigest()[:8]}"
+
+
+def _nearest(path: Path) -> Path:
+    """The path itself, or its nearest ancestor that exists (as a file, a folder or a link)."""
+    p = path
+    while not (p.exists() or p.is_symlink()) and p != p.parent:
+        p = p.parent
+    return p
+
+
+def check_paths(folders: Iterable[Path] = (), files: Iterable[Path] = ()) -> None:
+    """Every folder the run will make or write into, and every file it will write, checked before
+    anything is made: a folder that exists must be a folder and writable, one that does not must have as
+    its nearest existing ancestor a writable folder (not a file); a file that exists must not be a folder,
+    and its folder is checked as a folder.  Raises PathError naming the first problem in one line; makes
+    nothing.  Writable: os.access(W_OK | X_OK), which a read-only file system refuses to root as well."""
+    for path, kind in [(Path(f), "folder") for f in folders] + [(Path(f), "file") for f in files]:
+        if kind == "file":
+            if path.is_dir():
+                raise PathError(f"{path}: a folder where a file should be")
+            if (path.exists() or path.is_symlink()) and not path.is_file():
+                raise PathError(f"{path}: not a regular file")
+            path = path.parent
+        near = _nearest(path)
+        if not near.is_dir():
+            what = "is" if near == path else "cannot be made:"
+            raise PathError(f"{path}: {what} {'' if near == path else str(near) + ' is '}a file where a "
+                            f"folder should be")
+        if not os.access(near, os.W_OK | os.X_OK):
+            raise PathError(f"{path}: {'' if near == path else 'cannot be made: '}{near} is read-only")
 
 
 # ------------------------------------------------------------------------------------------------
@@ -290,37 +358,117 @@ def strip_volatile(summary: dict, keys=None) -> dict:
     return out
 
 
-def same_values(staged: OutputSet, libraries: Iterable[Path], summary: Path) -> str | None:
-    """When the staged set holds the values of the files in place (every library byte-identical, the
-    summary equal after removing VOLATILE_KEYS), the run the summary in place names; else None."""
+_GROUP = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*\(.*\{\s*$")
+_TIME_UNIT = re.compile(r'^\s*time_unit\s*:\s*"([^"]+)"')
+_NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+
+
+def _liberty_lines(path: Path) -> list[tuple[str, bool]]:
+    """(line, in the values of a constraint table) for each line of a Liberty file as this project writes
+    it (one group header per line ending in "{", one "}" per line, `values (` possibly continued with a
+    backslash)."""
+    out, stack, in_values = [], [], False
+    for line in Path(path).read_text().splitlines():
+        s = line.strip()
+        m = _GROUP.match(line)
+        if m:
+            stack.append(m.group(1))
+        starts = s.startswith("values") and bool(stack) and stack[-1] in CONSTRAINT_TABLES
+        out.append((line, starts or in_values))
+        if starts or in_values:
+            in_values = not s.endswith(");")
+        if s == "}" and stack:
+            stack.pop()
+    return out
+
+
+def same_liberty(new: Path, old: Path, resolution_s: float | None) -> bool:
+    """The libraries hold the same values: every line equal, but for the numbers of a constraint table's
+    `values`, which may differ by up to resolution_s (seconds; None: none may differ) in the library's
+    time_unit (both files must name the same one)."""
+    a, b = _liberty_lines(new), _liberty_lines(old)
+    if len(a) != len(b):
+        return False
+    unit = None
+    for (la, va), (lb, vb) in zip(a, b):
+        m = _TIME_UNIT.match(la)
+        if m:
+            from .units import liberty_time_unit_seconds
+            unit = liberty_time_unit_seconds(m.group(1))
+        if la == lb:
+            continue
+        if not (va and vb) or resolution_s is None or unit is None:
+            return False
+        if _NUMBER.sub("#", la) != _NUMBER.sub("#", lb):
+            return False
+        xa = [float(x) for x in _NUMBER.findall(la)]
+        xb = [float(x) for x in _NUMBER.findall(lb)]
+        if any(not (math.isfinite(x) and math.isfinite(y)) or abs(x - y) * unit > resolution_s
+               for x, y in zip(xa, xb)):
+            return False
+    return True
+
+
+def same_numbers(old, new, resolution_s: float | None, key: str = "", constraint: bool = False) -> bool:
+    """Two summaries (or parts of them) hold the same values: equal keys, strings, counts and flags; a
+    number under a CONSTRAINT_KEYS key within resolution_s (None: exactly equal); any other number
+    within SUMMARY_RTOL (relative) of the old."""
+    constraint = constraint or key in CONSTRAINT_KEYS
+    if isinstance(old, dict) and isinstance(new, dict):
+        return old.keys() == new.keys() and all(same_numbers(old[k], new[k], resolution_s, k, constraint)
+                                               for k in old)
+    if isinstance(old, list) and isinstance(new, list):
+        return len(old) == len(new) and all(same_numbers(x, y, resolution_s, key, constraint)
+                                            for x, y in zip(old, new))
+    if isinstance(old, bool) or isinstance(new, bool) or not (isinstance(old, (int, float))
+                                                              and isinstance(new, (int, float))):
+        return type(old) is type(new) and old == new
+    if isinstance(old, int) and isinstance(new, int):
+        return old == new
+    if not (math.isfinite(old) and math.isfinite(new)):
+        return old == new or (math.isnan(old) and math.isnan(new))
+    if constraint and resolution_s is not None:
+        return abs(new - old) <= resolution_s
+    return math.isclose(new, old, rel_tol=SUMMARY_RTOL, abs_tol=0.0)
+
+
+def same_values(staged: OutputSet, libraries: Iterable[Path], summary: Path,
+                resolution_s: float | None = None) -> str | None:
+    """When the staged set holds the values of the files in place, each at its own resolution (the
+    libraries by same_liberty, the summary after removing VOLATILE_KEYS by same_numbers; resolution_s: the
+    search's resolution in seconds), the run the summary in place names; else None."""
     summary = Path(summary)
     if any(not Path(p).is_file() for p in staged.paths):     # a file of the set is missing: write the set
         return None
     for lib in libraries:
         lib = Path(lib)
-        if not lib.is_file() or not filecmp.cmp(staged.staged(lib), lib, shallow=False):
+        if not lib.is_file() or not same_liberty(staged.staged(lib), lib, resolution_s):
             return None
     try:
         old = json.loads(summary.read_text())
     except (OSError, json.JSONDecodeError):
         return None
     new = json.loads(staged.staged(summary).read_text())
-    if not isinstance(old, dict) or strip_volatile(old) != strip_volatile(new):
+    if not isinstance(old, dict) or not same_numbers(strip_volatile(old), strip_volatile(new), resolution_s):
         return None
     return str(old.get("run"))
 
 
-def publish(staged: OutputSet, libraries: Iterable[Path], summary: Path, run: str) -> str | None:
-    """Put the staged set in place, unless its values equal those of the files in place (same_values):
-    then nothing is written and the staged files are removed.  Returns the run the kept files name, or
-    None when the set was written."""
+def publish(staged: OutputSet, libraries: Iterable[Path], summary: Path, run: str,
+            resolution_s: float | None = None) -> str | None:
+    """Put the staged set in place, unless its values equal those of the files in place (same_values, at
+    each value's resolution): then nothing is written and the staged files are removed.  Returns the run
+    the kept files name, or None when the set was written."""
     try:
-        kept = same_values(staged, libraries, summary)
+        kept = same_values(staged, libraries, summary, resolution_s)
         if kept is not None:
             names = ", ".join(str(p) for p in staged.paths)
-            print(f"[run] {run}: the values are unchanged (the libraries are byte-identical and the summary is "
-                  f"equal but for {', '.join(VOLATILE_KEYS)}); the files in place, which name run {kept}, are "
-                  f"kept: {names}", flush=True)
+            res = f"{resolution_s * 1e12:g} ps" if resolution_s is not None else "none"
+            print(f"[run] {run}: the values are unchanged (each at its resolution: constraint values within the "
+                  f"search's {res}, every other number within {SUMMARY_RTOL:g} relative, the rest of the "
+                  f"libraries and summary equal but for {', '.join(VOLATILE_KEYS)}); the files in place, which "
+                  f"name run {kept}, are kept: {names}", flush=True)
             return kept
         staged.commit()
         return None

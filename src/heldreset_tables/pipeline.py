@@ -18,9 +18,9 @@ import pandas as pd
 from . import choices, kitgate, outputs, procs
 from .characterize import build_cells, characterise_many, spec_header
 from .kit import kit_cell_info, kit_table_si
-from .layout import extract_all
+from .layout import ExtractError, LvsError, extract_all
 from .liberty import DELAY_TYPES, write_liberty
-from .sim import Simulator, cores
+from .sim import SimError, Simulator, cores
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 
@@ -268,7 +268,9 @@ def write_library_checked(tmp: Path, header, cells, name: str, comment: str, out
     """Write a library at `tmp` (beside its place) and read it back against the measured values; with
     whole_cells_of (the kit's Liberty), every cell written must also be whole (check_whole_cells).  A
     library that fails either is removed and the error raised.  Returns the number of values checked."""
-    write_liberty(tmp, header, cells, name, comment=comment)
+    if not cells:           # every cell left out: a library that says so, not an older one left in place
+        comment += " THIS LIBRARY HOLDS NO CELL: every cell of the spec was left out (see UNMET.md)."
+    write_liberty(tmp, header, cells, name, comment=comment, allow_empty=True)
     try:
         n = check_read_back(tmp, cells, out)
         if whole_cells_of is not None:
@@ -325,6 +327,7 @@ def write_outputs_set(spec, summary: dict, paths: outputs.OutputPaths, build: Pa
     read_back_values, liberty and ungated_liberty to the summary; returns what became of the set."""
     from . import unmet
     from .report import render_report
+    outputs.check_folders(paths.folders())        # made here, at the end, and each must take a file
     staged = outputs.OutputSet()
     figures = build / "report_figures"
     shutil.rmtree(figures, ignore_errors=True)
@@ -345,7 +348,7 @@ def write_outputs_set(spec, summary: dict, paths: outputs.OutputPaths, build: Pa
         if paths.unmet is not None:
             rows = unmet.rows(unmet.MANIFEST, unmet.ROOT, summaries={paths.summary: json.loads(js)})
             staged.stage(paths.unmet, unmet.render(rows))
-        kept = outputs.publish(staged, [lib_path, ung], paths.summary, name)
+        kept = outputs.publish(staged, [lib_path, ung], paths.summary, name, resolution_s=spec.resolution)
     finally:
         staged.discard()
         shutil.rmtree(figures, ignore_errors=True)
@@ -392,23 +395,32 @@ def stress_table(spec, netlists) -> list[dict]:
     return [dict(r, cell=c) for c in netlists for r in stress_rows(c, netlists[c], spec.kit_cdl)]
 
 
+class BeforeSimulationError(RuntimeError):
+    """The run stopped before any simulation (extraction, LVS, or ngspice not found): nothing was
+    simulated and nothing written.  The command line exits with its own code for it."""
+
+
 def main_job(spec, build: Path | None = None, workers: int | None = None, write_outputs: bool = True,
              cache: Path | None = None, backend: str = "local", scheduler: str | None = None,
              progress: bool | None = None) -> dict:
-    """The main job.  Before any extraction or simulation it takes the build folder's lock (a second run
-    on the same build folder stops at once, naming the first run's process id) and, when it writes its
-    outputs, checks that every output folder exists or can be made and takes a file.  The outputs are
-    written at the end as one set (outputs.py), or not at all when they hold the values of the files in
-    place."""
-    build = Path(build or ROOT / "build" / (spec.output_name or spec.corner))
+    """The main job.  Before anything is made, extracted or simulated it checks every path it will make
+    or write (the build folder, the cache, each output folder and file: outputs.check_paths, one line
+    naming the first problem); then it makes the build folder and takes its lock (a second run on the same
+    build folder stops at once, naming the first run's process id).  The output folders are made only when
+    the outputs are written, at the end, as one set (outputs.py), or not at all when they hold the values
+    of the files in place: a run that stops leaves no empty output folder.  The default build folder is
+    the spec file's own (outputs.default_build)."""
+    build = Path(build or outputs.default_build(spec, ROOT)).expanduser()
+    cache = Path(cache).expanduser() if cache else build / "cache"
+    paths = outputs.output_paths(spec) if write_outputs else None
+    outputs.check_paths(folders=[build, build / "layout", build / "runs", cache] + (paths.folders() if paths else []),
+                        files=[p for p in (paths.liberty, paths.ungated, paths.report, paths.summary, paths.unmet)
+                               if p is not None] if paths else [])
     build.mkdir(parents=True, exist_ok=True)
     with outputs.lock_build(build):
-        paths = None
-        if write_outputs:
-            paths = outputs.output_paths(spec)
-            outputs.check_folders(paths.folders())
-        # SIGINT and SIGTERM end every ngspice child before the job stops (procs.supervise); each child
-        # also ends on its own if this process is killed (procs.spawn: PDEATHSIG).
+        # SIGINT and SIGTERM end every ngspice, Magic and Netgen child before the job stops
+        # (procs.supervise); each child also ends on its own if this process is killed (procs.spawn:
+        # PDEATHSIG).
         with procs.supervise():
             return _main_job(spec, build, workers, write_outputs, cache, paths, backend, scheduler, progress)
 
@@ -419,8 +431,14 @@ def _main_job(spec, build: Path, workers: int | None, write_outputs: bool, cache
     t0 = time.time()
     name = run_name(spec)
     print(f"[run] {name}: {len(spec.cells)} cells; build folder {build}", flush=True)
-    netlists = extract_all([c.name for c in spec.cells], spec.pdk_root, build / "layout", pdk=spec.pdk,
-                           library=spec.library, stress=spec.stress_parameters)
+    from .progress import CHOICES, EXTRACTION, SURROGATE, WRITING, Phases, run_phases
+    phases = Phases(run_phases(spec))           # numbered from the spec before anything runs
+    phases.start(EXTRACTION)
+    try:
+        netlists = extract_all([c.name for c in spec.cells], spec.pdk_root, build / "layout", pdk=spec.pdk,
+                               library=spec.library, stress=spec.stress_parameters)
+    except (ExtractError, LvsError) as e:
+        raise BeforeSimulationError(f"extraction and LVS: {e}") from e
     print(f"[run] extracted and LVS-clean ({'with' if spec.stress_parameters else 'without'} stress "
           f"parameters): {', '.join(sorted(netlists))}", flush=True)
     if progress is None:
@@ -428,18 +446,25 @@ def _main_job(spec, build: Path, workers: int | None, write_outputs: bool, cache
     if workers is None and backend == "dask":
         from .dask_backend import worker_threads
         workers = worker_threads(scheduler)        # chunks follow the cluster, not this machine's cores
-    with Simulator(build / "runs", Path(cache) if cache else build / "cache",
-                   workers if workers is not None else spec.workers, progress=progress, backend=backend,
-                   scheduler=scheduler) as sim:
+    try:
+        sim = Simulator(build / "runs", Path(cache) if cache else build / "cache",
+                        workers if workers is not None else spec.workers, progress=progress, backend=backend,
+                        scheduler=scheduler)
+    except SimError as e:
+        raise BeforeSimulationError(str(e)) from e
+    with sim:
         [out] = characterise_many([(spec, netlists, None, None)], sim, compare=spec.search_compare,
-                                  progress=progress)
+                                  progress=progress, phases=phases)
+        phases.start(CHOICES)
         choice_rows = choices.run(spec, netlists, sim)
         surrogate = None
         if spec.surrogate:
             from . import surrogate_job
+            phases.start(SURROGATE)
             n0 = sim.transients
             surrogate = surrogate_job.run(spec, netlists, sim, out)
             surrogate["ngspice_transients"] = sim.transients - n0
+    phases.start(WRITING)
     stats, misses, verdict, cells_why = judge_tables(spec, out)
     header = spec_header(spec)
     reference = bool(spec.reference_grids)
@@ -473,6 +498,8 @@ def _main_job(spec, build: Path, workers: int | None, write_outputs: bool, cache
         "model_load": sim.model_load_share(),
         "backend": backend,
     }
+    if getattr(sim, "changed_step", None):     # only when there are some: a run without retries keeps the key out
+        summary["changed_step_runs"] = list(sim.changed_step)
     if surrogate is not None:
         summary["surrogate"] = surrogate
         summary["reference_grids"] = {a: {"template": g["template"], "index_1_s": g["index_1"],

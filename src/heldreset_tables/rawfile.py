@@ -5,6 +5,9 @@ ngspice-45 writes, per plot, an ASCII header ("Title:", "Date:", "Plotname:", "F
 followed by little-endian float64 data, point-major (all variables of point 0, then point 1,
 ...), complex values as two doubles, no padding.  Several plots may follow one another in
 one file (``set appendwrite``); each has its own point count.
+
+A file that does not read back whole (a header that does not parse, fewer data bytes than its counts
+need) or that holds a NaN or infinite value in any vector at any point is a RawError naming the file.
 """
 from __future__ import annotations
 
@@ -39,11 +42,28 @@ class Plot:
         return np.real(self["time"])
 
 
-def _readline(buf: bytes, pos: int) -> tuple[str, int]:
+def _readline(buf: bytes, pos: int, path) -> tuple[str, int]:
     end = buf.find(b"\n", pos)
     if end < 0:
-        raise RawError("raw file ends inside a header")
+        raise RawError(f"{path}: raw file ends inside a header (at byte {pos} of {len(buf)})")
     return buf[pos:end].decode("ascii", errors="replace"), end + 1
+
+
+def _check_finite(path, plotname: str, names: list[str], doubles: np.ndarray) -> None:
+    """RawError naming the file, the plot, the vector(s) and the first point where a stored double (either
+    part of a complex value) is NaN or infinite.  doubles: the plot's data as stored, shape
+    (points, variables, 1 or 2)."""
+    bad3 = ~np.isfinite(doubles)
+    if not bad3.any():
+        return
+    bad = bad3.any(axis=2)
+    k = int(np.nonzero(bad.any(axis=1))[0][0])
+    which = [n for n, b in zip(names, bad[k]) if b]
+    x = doubles[k, names.index(which[0])]
+    kind = "NaN" if np.isnan(x).any() else "infinite"
+    raise RawError(f"{path}: plot {plotname!r}: vector {', '.join(which)} is {kind} at point {k} "
+                   f"(the first non-finite point of {doubles.shape[0]}; "
+                   f"{int(bad.sum())} non-finite values in the plot)")
 
 
 def read_raw(path) -> list[Plot]:
@@ -61,7 +81,7 @@ def read_raw(path) -> list[Plot]:
         head = {}
         names, types = [], []
         while True:
-            line, pos = _readline(buf, pos)
+            line, pos = _readline(buf, pos, path)
             if line.startswith("Binary:"):
                 break
             if line.startswith("Values:"):
@@ -72,7 +92,7 @@ def read_raw(path) -> list[Plot]:
                 except (KeyError, ValueError):
                     raise RawError(f"{path}: 'Variables:' before 'No. Variables:'") from None
                 for _ in range(nvar):
-                    vline, pos = _readline(buf, pos)
+                    vline, pos = _readline(buf, pos, path)
                     parts = vline.split()
                     if len(parts) < 3:
                         raise RawError(f"{path}: bad variable line {vline!r}")
@@ -80,7 +100,7 @@ def read_raw(path) -> list[Plot]:
                     types.append(parts[2])
                 continue
             if ":" not in line:
-                raise RawError(f"{path}: unexpected header line {line!r}")
+                raise RawError(f"{path}: unexpected header line {line[:80]!r}")
             k, v = line.split(":", 1)
             head[k.strip()] = v.strip()
         try:
@@ -88,6 +108,8 @@ def read_raw(path) -> list[Plot]:
             npts = int(head["No. Points"])
         except (KeyError, ValueError):
             raise RawError(f"{path}: header lacks variable or point count") from None
+        if nvar < 1 or npts < 0:
+            raise RawError(f"{path}: header declares {nvar} variables and {npts} points")
         if len(names) != nvar:
             raise RawError(f"{path}: {nvar} variables declared, {len(names)} listed")
         flags = head.get("Flags", "real").lower()
@@ -98,6 +120,7 @@ def read_raw(path) -> list[Plot]:
                            f"{len(buf) - pos} present")
         arr = np.frombuffer(buf, dtype="<f8", count=npts * nvar * width, offset=pos)
         pos += nbytes
+        _check_finite(path, head.get("Plotname", ""), names, arr.reshape(npts, nvar, width))
         if width == 2:
             arr = arr.reshape(npts, nvar, 2)
             data = arr[..., 0] + 1j * arr[..., 1]
@@ -123,7 +146,10 @@ def read_tran(path, tstop: float, rtol: float = 1e-9) -> Plot:
     p = plots[0]
     if "transient" not in p.plotname.lower():
         raise RawError(f"{path}: plot {p.plotname!r} is not a transient")
-    t = p.time
+    try:
+        t = p.time
+    except KeyError as e:
+        raise RawError(f"{path}: {e.args[0]}") from None
     if len(t) < 2:
         raise RawError(f"{path}: transient has {len(t)} points")
     if t[-1] < tstop * (1 - rtol):

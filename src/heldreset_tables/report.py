@@ -529,6 +529,24 @@ def search_lines(spec, summary) -> list[str]:
     return out
 
 
+def retried_lines(summary: dict) -> list[str]:
+    """The transients whose waveforms came from a smaller largest step than their deck asks (ngspice reported
+    the transient failed, and a retry at tmax / retry_tmax_factor**k succeeded): each with its settings.  A
+    crash of ngspice inside a run is re-run with the same deck and is not listed (its value is the
+    unretried one).  The committed outputs come from runs with none (a test checks it)."""
+    rows = summary.get("changed_step_runs") or []
+    out = ["", "## Runs retried at a smaller step", ""]
+    if not rows:
+        return out + ["- none: every value came from its deck's own largest step"]
+    out += [f"{len(rows)} transient(s) gave their waveforms only at a smaller largest internal step than their "
+            "deck asks; the values that use them differ from a run at the deck's own step:", ""]
+    for r in rows:
+        first = "; ".join(m for m in r.get("messages", []) if m)
+        out.append(f"- {r['tag']}: tmax {r['tmax_asked_s'] * 1e12:g} ps asked, {r['tmax_used_s'] * 1e12:g} ps used, "
+                   f"{r['attempts']} attempt(s)" + (f" ({first})" if first else ""))
+    return out
+
+
 def library_lines(summary: dict) -> list[str]:
     """Which library this is and which cells it holds, and why the others are not in it."""
     ung = summary.get("ungated_liberty", "")
@@ -597,6 +615,9 @@ def render_report(spec, summary: dict, lib_path: Path, ungated_path: Path | None
                for a, g in spec.reference_grids.items())
            + ".  Their kit comparison interpolates each reference table at the kit's grid points (inside the "
              "reference grid only)") + ".",
+        *([f"- Corner checks left out, as the spec says (`[kit] corner_override`): {spec.corner_override}. The "
+            "corner's name and the kit Liberty's operating conditions were not compared with the spec's "
+            "temperature, VDD and model section."] if getattr(spec, "corner_override", None) else []),
         f"- Constraint search: {_search_name(summary)}, to {spec.resolution * 1e12:.1f} ps, at most "
         f"{spec.max_iterations} steps a point (see below).",
         "- Values are written in the kit header's units (time_unit, capacitive_load_unit); below, times in ps "
@@ -662,6 +683,7 @@ def render_report(spec, summary: dict, lib_path: Path, ungated_path: Path | None
     lines += (gone + [f"- {m['item']}: {m['reason']}" for m in summary["misses"]]) or ["- none"]
     lines += ["", "## Points that failed", ""]
     lines += [f"- {p['item']}: {p['reason']}" for p in summary.get("failed_points", [])] or ["- none"]
+    lines += retried_lines(summary)
     lines += ["", "## Not run in this report", "",
               "- Sign-off checks (OpenSTA, Yosys, playback, timed path, planted faults) run in the test suite, "
               "not in this job; see UNMET.md for what is not built.", ""]

@@ -27,22 +27,39 @@ So each run of a chunk is framed in the list by `echo` markers, and a run's outc
 its own stretch of the log and its raw file: a run failed when ngspice reported an aborted
 transient or an error inside its stretch, when its raw file is missing or stops before its stop
 time, or when ngspice stopped inside it (a begin marker and no end marker).  Runs after the point
-where ngspice stopped are run again in a new process; that is not an attempt of theirs.  A
-process that never reaches the first run's marker is an error of the deck, not of a run, and
-raises SimError.
+where ngspice stopped are run again in a new process; that is not an attempt of theirs.
 
-Retries: a failed run is run again up to `retries` times (a count); attempt k (k = 0 is the run
-as asked) uses the largest internal step tmax / retry_tmax_factor**k (4 by default: 2 ps, 0.5 ps,
-0.125 ps), all else unchanged.  A run that fails every attempt comes back as a RunFailure in its
-slot, carrying ngspice's own error lines; Simulator.run never raises for one run's failure.
+Starts: an ngspice process (a kept session, or a batch process) that cannot be started or ends
+before its load marker (session) or the first run's begin marker (batch) has not started; its runs
+are placed again on a new process, which is not an attempt of theirs either.  A run whose processes
+failed to start START_ATTEMPTS times (3; a count per run within one Simulator.run call) comes back as
+a RunFailure whose message says so and quotes the tail of ngspice's output of the last start; the
+other circuits' runs go on, and Simulator.run returns normally.  A file named by the deck's own
+`.include` or `.lib FILE SECTION` lines that does not exist is an error of the deck that no start can
+mend: it raises SimError before ngspice is started.
+
+Retries: a failed run is run again up to `retries` times (a count), by cause.  (a) ngspice ended
+inside the run (a begin marker and no end marker, or the session's process ended): a crash is not
+the deck's answer, so the same deck is run again, with the same tmax, and gives the same value as a
+run that never crashed.  (b) ngspice reported that the transient failed (an aborted transient,
+"Timestep too small", an error line, a raw file missing or short of the stop time): that is the
+deck's answer and the same deck would give it again, so the retry uses the largest internal step
+tmax / retry_tmax_factor**d, d being the reported failures of the run so far (4 by default: 2 ps,
+0.5 ps, 0.125 ps), all else unchanged.  A run whose waveforms came from a smaller tmax than its own
+(run here or read from the cache under the smaller tmax's key) is listed in Simulator.changed_step
+with both tmaxes, the attempts and the first line of each failure, once per run key, so that a
+report can name the points taken at other settings.  A run that fails every attempt comes back as a
+RunFailure in its slot, carrying ngspice's own error lines; Simulator.run never raises for one
+run's failure.
 
 The cache keeps the waveforms of each run under a hash of the deck rendered for that single
 run plus the content of every file the deck includes; a changed deck, netlist or model path
 misses; an entry that does not read back whole is an error, never a hit.  Failures are never
-cached.  A retry's waveforms are a different deck's answer (another largest step gives other
-time points and slightly other values), so they are cached under the key of the deck that was
-run, the one with the smaller tmax, never under the original run's key: the original run is
-tried again in a later call, and its retry is then found in the cache.
+cached.  A retry after a crash runs the run's own deck and is cached under its own key.  A retry
+after a reported failure gives a different deck's answer (another largest step gives other time
+points and slightly other values), so it is cached under the key of the deck that was run, the one
+with the smaller tmax, never under the original run's key: the original run is tried again in a
+later call, and its retry is then found in the cache.
 """
 from __future__ import annotations
 
@@ -87,9 +104,12 @@ class RunFailure:
 
     message: ngspice's own error lines of the last attempt (e.g. "doAnalyses: TRAN:  Timestep too
     small; time = ..., timestep = 2.5e-24: trouble with node ..."), then the reader's complaint
-    about the raw file if it had one; tag: the run's tag; attempts: transients tried (1 + retries);
-    tmax: the largest internal step of each attempt; messages: the message of each attempt;
-    key: the cache key of the run as asked (failures are never cached)."""
+    about the raw file if it had one; or, for a run whose processes did not start START_ATTEMPTS
+    times, "ngspice could not start after N attempts; the last start: " and the tail of ngspice's output;
+    tag: the run's tag; attempts: transients tried (1 + retries; fewer, down to 0, when the processes
+    stopped starting); tmax: the largest internal step of each transient tried; messages: the message of
+    each attempt (then the start failure's, if that ended it); key: the cache key of the run as asked
+    (failures are never cached)."""
     tag: object
     message: str
     attempts: int
@@ -277,6 +297,30 @@ _TABLE_ROW = re.compile(r"^\s*\S+(\s+[-+0-9.eE]+\s*\*?){1,2}\s*$")
 @dataclass
 class _Failed:
     message: str
+    crash: bool = False                 # ngspice ended inside the run (retried with the same deck)
+
+
+@dataclass
+class _NotStarted:
+    """The outcome of every run given to a process that did not start (see the module docstring)."""
+    message: str
+
+
+_INCLUDE = re.compile(r"""^\s*\.(include|inc|lib)\s+("[^"]*"|'[^']*'|[^\s"']+)(\s+\S+)?\s*$""", re.I)
+
+
+def _check_includes(text: str, folder: Path, what: str) -> None:
+    """Raise SimError when a file named by the deck's own `.include`, `.inc` or `.lib FILE SECTION`
+    lines is not a file (a relative name is taken from the run folder, where ngspice runs).  A `.lib NAME`
+    line alone opens a section and names no file."""
+    for line in text.splitlines():
+        m = _INCLUDE.match(line)
+        if m is None or (m.group(1).lower() == "lib" and not m.group(3)):
+            continue
+        p = Path(m.group(2).strip("\"'"))
+        if not (p if p.is_absolute() else folder / p).is_file():
+            raise SimError(f"{what}: {line.strip()!r} names {p}, which is not a file: an error of the deck, "
+                           f"found before the first run of the deck (ngspice not started)")
 
 
 def _sections(log_lines: list[str], n: int):
@@ -311,7 +355,7 @@ def _outcome(r: Run, began: bool, ended: bool, lines: list, raw: Path, rc):
         msg = [f"ngspice stopped during this run (exit code {rc})"] + quoted
         if not quoted:
             msg += [ln.strip() for ln in lines[-5:] if ln.strip()]
-        return _Failed("\n".join(msg))
+        return _Failed("\n".join(msg), crash=True)
     failed = any(_FAILED_LINE.search(ln) for ln in lines)
     try:
         plot = read_tran(raw, r.tstop)
@@ -334,7 +378,9 @@ def _outcome(r: Run, began: bool, ended: bool, lines: list, raw: Path, rc):
 def _run_chunk(runs: list[Run], folder: Path, ngspice: str) -> tuple[list, int]:
     """One ngspice process for a list of runs of one circuit.  Returns (outcomes, exit code): per run
     a Waveforms, a _Failed (this attempt failed) or None (not reached: ngspice stopped in an earlier
-    run of the list).  Raises SimError when ngspice cannot be started or never reaches the list."""
+    run of the list); a _NotStarted for every run when ngspice could not be started or ended before the
+    first run's begin marker (exit code None when it could not be started).  Raises SimError when a file
+    the deck includes is missing."""
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("r*.raw"):
         old.unlink()
@@ -346,7 +392,9 @@ def _run_chunk(runs: list[Run], folder: Path, ngspice: str) -> tuple[list, int]:
         control.append(r.control(f"r{i}.raw"))
         control.append(f"echo {MARK} end {i}")
     deck = folder / "deck.sp"
-    deck.write_text(circuit.render("\n".join(control)))
+    text = circuit.render("\n".join(control))
+    _check_includes(text, folder, circuit.template)
+    deck.write_text(text)
     log = folder / "ngspice.log"
     if log.exists():
         log.unlink()
@@ -355,13 +403,13 @@ def _run_chunk(runs: list[Run], folder: Path, ngspice: str) -> tuple[list, int]:
             proc = procs.run([ngspice, "-b", "-o", log.name, deck.name], folder, stdout=fh,
                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     except OSError as e:
-        raise SimError(f"ngspice {ngspice!r} could not be started in {folder}: {e}") from None
+        return [_NotStarted(f"ngspice {ngspice!r} could not be started in {folder}: {e}")] * len(runs), None
     text = log.read_text(errors="replace") if log.exists() else ""
     sec = _sections(text.splitlines(), len(runs))
     if not sec[0][0]:
         tail = (text + (folder / "ngspice.out").read_text(errors="replace"))[-2000:]
-        raise SimError(f"ngspice exited {proc.returncode} in {folder} before the first run of the deck "
-                       f"(an error of the deck, not of a run):\n{tail}")
+        return [_NotStarted(f"ngspice exited {proc.returncode} in {folder} before the first run of the deck:\n"
+                            f"{tail.strip() or '(no output)'}")] * len(runs), proc.returncode
     out = []
     for i, r in enumerate(runs):
         began, ended, lines = sec[i]
@@ -381,6 +429,8 @@ class Session:
     after its prompt ("ngspice 35 -> alter ..."), and those echo lines are dropped before the stretch is
     read.  Measured here (ngspice 45, dfrtp_1): the deck with the kit's models loads in 5.7 s; a
     deck error (a missing include) makes ngspice exit before the load marker; end of input ends it.
+    A session that could not be started, or whose process ended before the load marker, has not
+    started (start_error holds why): run_list gives a _NotStarted for each of its runs, and it is dead.
 
     The process is started by procs.spawn (its own process group, killed by the kernel when the
     thread that spawned it ends): Simulator spawns sessions from the thread that calls run(), and
@@ -393,13 +443,17 @@ class Session:
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(_spiceinit(None))
         self.deck = folder / f"deck{os.getpid()}-{id(self):x}.sp"
-        self.deck.write_text(circuit.render(""))
+        text = circuit.render("")
+        _check_includes(text, folder, circuit.template)
+        self.deck.write_text(text)
         self.t0 = time.time()
+        self.start_error = None
         try:
             self.proc = procs.spawn([ngspice, "-p"], folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                     stderr=subprocess.STDOUT, text=True, bufsize=1, errors="replace")
         except OSError as e:
-            raise SimError(f"ngspice {ngspice!r} could not be started in {folder}: {e}") from None
+            self.proc = None
+            self.start_error = f"ngspice {ngspice!r} could not be started in {folder}: {e}"
         self.n = 0
         self.sid = next(_SESSION_IDS)
         self.last_used = 0
@@ -410,7 +464,10 @@ class Session:
         self.cpu_load = 0.0                 # CPU seconds of the process when the models had loaded
         self.cpu_total = 0.0                # ... after its last run
         self.runs = 0
-        self._send(f"set num_threads=1\nsource {self.deck.name}\necho {MARK} loaded")
+        if self.proc is None:
+            self.dead = True
+        else:
+            self._send(f"set num_threads=1\nsource {self.deck.name}\necho {MARK} loaded")
 
     def _send(self, text: str) -> bool:
         try:
@@ -433,22 +490,25 @@ class Session:
         return lines, False
 
     def wait_loaded(self):
-        if self.loaded:
-            return
+        """None once the load marker has come; else why the session did not start (start_error)."""
+        if self.loaded or self.start_error:
+            return self.start_error
         lines, ok = self._read_until(f"{MARK} loaded")
         if not ok:
             rc = self.proc.wait()
-            tail = "\n".join(lines)[-2000:]
-            raise SimError(f"ngspice exited {rc} in {self.folder} before the first run of the deck "
-                           f"(an error of the deck, not of a run):\n{tail}")
+            tail = "\n".join(lines)[-2000:].strip() or "(no output)"
+            self.start_error = f"ngspice exited {rc} in {self.folder} before it had loaded the deck:\n{tail}"
+            return self.start_error
         self.loaded = True
         self.load_seconds = time.time() - self.t0
         self.cpu_load = _cpu_seconds(self.proc.pid)
         self.cpu_total = self.cpu_load
 
     def run_list(self, runs: list, on_result=None) -> list:
-        """Waveforms, _Failed or None (not reached: ngspice ended in an earlier run of the list) per run."""
-        self.wait_loaded()
+        """Waveforms, _Failed or None (not reached: ngspice ended in an earlier run of the list) per run;
+        a _NotStarted for each run when the session did not start."""
+        if self.wait_loaded():
+            return [_NotStarted(self.start_error)] * len(runs)
         out = []
         for r in runs:
             if self.dead:
@@ -476,6 +536,10 @@ class Session:
     def close(self):
         """End the process: `quit` and end of input, then SIGKILL to its group if it has not ended after
         QUIT_POLLS polls."""
+        if self.proc is None:
+            self.dead = True
+            self.deck.unlink(missing_ok=True)
+            return
         if self.proc.poll() is None:
             self._send("quit")
             try:
@@ -507,6 +571,7 @@ LOAD_WEIGHT = 7000.0
 # are kept for the later rounds (the constraint searches), which carry them much further.
 MIN_LOADS_CARRIED = 2
 MAX_SESSIONS = 3            # sessions a worker keeps (the least recently used one is ended first)
+START_ATTEMPTS = 3          # failed starts of its processes after which a run is a RunFailure (a count)
 
 
 _device_counts: dict = {}
@@ -539,6 +604,12 @@ def _devices(circuit: Circuit) -> int:
     return _device_counts[k]
 
 
+def _ran(o) -> bool:
+    """An outcome of a transient ngspice ran (not a run it never reached, nor one whose process did
+    not start)."""
+    return o is not None and not isinstance(o, _NotStarted)
+
+
 def _close_sessions(slots):
     for slot in slots:
         for sess in list(slot.values()):
@@ -549,10 +620,13 @@ def _close_sessions(slots):
 class Simulator:
     """Runs batches of transients over a pool of workers, one run folder and one thread each.
 
-    retries: how many times a failed run is run again (a count); attempt k uses the largest internal
-    step tmax / retry_tmax_factor**k.  Counters: transients (transients ngspice ran, retries and
-    re-runs after a stopped process included, cache hits not), processes, retries (retry attempts
-    made), failures (runs returned as RunFailure)."""
+    retries: how many times a failed run is run again (a count): with the same deck after a crash, with
+    the largest internal step tmax / retry_tmax_factor**d after the d-th reported failure (module
+    docstring).  Counters: transients (transients ngspice ran, retries and re-runs after a stopped
+    process included, cache hits not), processes (started, failed starts included), retries (retry
+    attempts made), failures (runs returned as RunFailure).  changed_step: per run key, once, the runs
+    whose returned waveforms came from a smaller tmax than their own, as {"tag", "tmax_asked_s",
+    "tmax_used_s", "attempts", "messages" (first line of each failure)}."""
 
     def __init__(self, workdir, cache_dir, workers: int = 0, ngspice: str = "ngspice", chunk: int = 24,
                  progress=True, retries: int = 2, retry_tmax_factor: float = 4.0, backend: str = "local",
@@ -581,6 +655,8 @@ class Simulator:
         self.processes = 0
         self.retries = 0
         self.failures = 0
+        self.changed_step: list = []
+        self._changed_keys: set = set()
         self.sessions = sessions
         self.on_result = None               # called with 1 for every transient ngspice finished (progress)
         self._slots = [dict() for _ in range(self.workers)]
@@ -588,21 +664,23 @@ class Simulator:
         self._use = 0
         self._finalizer = weakref.finalize(self, _close_sessions, self._slots)
 
-    def attempt_run(self, run: Run, k: int) -> Run:
-        """The run as attempt k makes it: k = 0 is the run itself; k >= 1 divides its tmax by
-        retry_tmax_factor**k."""
-        if k == 0:
+    def attempt_run(self, run: Run, d: int) -> Run:
+        """The run as an attempt after d reported failures makes it: d = 0 is the run itself; d >= 1
+        divides its tmax by retry_tmax_factor**d."""
+        if d == 0:
             return run
-        r = replace(run, tmax=run.tmax / self.retry_tmax_factor ** k)
+        r = replace(run, tmax=run.tmax / self.retry_tmax_factor ** d)
         r.key = run_key(r)
         return r
 
     def run(self, runs: list[Run], label: str = "batch") -> list:
         """Waveforms (a dict) or RunFailure per run, in the order of runs."""
         t0 = time.time()
+        retries0 = self.retries
         results: list = [None] * len(runs)
-        messages: dict = {}
-        tmaxes: dict = {}
+        # per run index: failure messages and tmax of its attempts, reported failures so far (the step
+        # divisions of its next attempt), failed starts of its processes
+        st = {"messages": {}, "tmaxes": {}, "step": {}, "starts": {}}
         pending = []                        # (index, attempt)
         for i, r in enumerate(runs):
             r.key = run_key(r)
@@ -615,8 +693,9 @@ class Simulator:
         if n_cached:
             self._on_result(n_cached)
         n_proc = n_tran = 0
-        # Each process either raises or settles at least its first run, so the rounds are bounded:
-        limit = len(runs) * (self.retries_allowed + 1) + 1
+        # Each process either settles at least its first run or fails to start (a failed start of each of
+        # its runs), so the rounds are bounded:
+        limit = len(runs) * (self.retries_allowed + 1 + START_ATTEMPTS) + 1
         rounds = 0
         while pending:
             rounds += 1
@@ -626,11 +705,12 @@ class Simulator:
             # fresh runs before retries in each list, so that a retry that stops ngspice again does
             # not hold back the runs after it
             for i, k in sorted(pending, key=lambda p: (p[1], p[0])):
-                ar = self.attempt_run(runs[i], k)
-                if k > 0:
+                ar = self.attempt_run(runs[i], st["step"].get(i, 0))
+                if ar is not runs[i]:
                     hit = self.cache.get(ar.key, what=ar.tag)
                     if hit is not None:
                         results[i] = Waveforms(hit, k + 1, ar.tmax, ar.key, cached=True)
+                        self._note_changed_step(runs[i], results[i], st["messages"].get(i, []))
                         continue
                 jobs.append((i, k, ar))
             groups: dict = {}
@@ -638,14 +718,14 @@ class Simulator:
                 groups.setdefault(j[2].circuit, []).append(j)
             chunks, outs, started = self._execute(groups) if jobs else ([], [], 0)
             n_proc += started
-            n_tran += sum(1 for out, _ in outs for o in out if o is not None)
+            n_tran += sum(1 for out, _ in outs for o in out if _ran(o))
             pending = []
-            self._settle(chunks, outs, results, messages, tmaxes, pending, runs, label)
+            self._settle(chunks, outs, results, st, pending, runs, label)
         self.transients += n_tran
         self.processes += n_proc
         if self.progress:
             n_fail = sum(isinstance(x, RunFailure) for x in results)
-            n_retry = sum(len(v) for v in messages.values()) - n_fail
+            n_retry = self.retries - retries0
             print(f"[sim] {label}: {len(runs)} transients, {n_cached} cached, {n_proc} ngspice processes started, "
                   f"{n_retry} retries, {n_fail} failed, {time.time() - t0:.1f} s", file=sys.stderr, flush=True)
         return results
@@ -678,35 +758,60 @@ class Simulator:
             with ThreadPoolExecutor(max_workers=self.workers) as ex:
                 outs = [f.result() for f in [ex.submit(work, c) for c in chunks]]
         for out, _ in outs:
-            self._on_result(sum(1 for o in out if o is not None))
+            self._on_result(sum(1 for o in out if _ran(o)))
         return chunks, outs, len(chunks)
 
-    def _settle(self, chunks, outs, results, messages, tmaxes, pending, runs, label):
+    def _settle(self, chunks, outs, results, st, pending, runs, label):
         """Put each finished attempt in its place: waveforms cached and returned, a failed attempt
-        retried or, after the last, returned as a RunFailure; a run not reached goes back to pending."""
+        retried (the same deck after a crash, a smaller tmax after a reported failure) or, after the last,
+        returned as a RunFailure; a run not reached goes back to pending, and so does a run whose process
+        did not start, until START_ATTEMPTS of its starts failed."""
+        messages, tmaxes, step, starts = st["messages"], st["tmaxes"], st["step"], st["starts"]
         for chunk, (out, _rc) in zip(chunks, outs):
             for (i, k, ar), o in zip(chunk, out):
                 if o is None:                       # ngspice stopped before it: not an attempt
                     pending.append((i, k))
                     continue
+                if isinstance(o, _NotStarted):      # its process did not start: not an attempt
+                    starts[i] = starts.get(i, 0) + 1
+                    if starts[i] < START_ATTEMPTS:
+                        pending.append((i, k))
+                        continue
+                    msg = f"ngspice could not start after {START_ATTEMPTS} attempts; the last start: {o.message}"
+                    self._fail(runs[i], msg, k, tmaxes.get(i, []), messages.get(i, []) + [msg], results, i, label)
+                    continue
                 if isinstance(o, Waveforms):
                     o.attempt, o.key = k + 1, ar.key
                     self.cache.put(ar.key, o, what=runs[i].tag)
                     results[i] = o
+                    self._note_changed_step(runs[i], o, messages.get(i, []))
                     continue
                 messages.setdefault(i, []).append(o.message)
                 tmaxes.setdefault(i, []).append(ar.tmax)
                 if k < self.retries_allowed:
                     self.retries += 1
+                    if not o.crash:                 # the deck's own answer: a smaller step next
+                        step[i] = step.get(i, 0) + 1
                     pending.append((i, k + 1))
                 else:
-                    results[i] = RunFailure(runs[i].tag, o.message, k + 1, tuple(tmaxes[i]),
-                                            tuple(messages[i]), runs[i].key)
-                    self.failures += 1
-                    if self.progress:
-                        first = o.message.splitlines()[0] if o.message else ""
-                        print(f"[sim] {label}: run {runs[i].tag} failed after {k + 1} attempt(s): {first}",
-                              file=sys.stderr, flush=True)
+                    self._fail(runs[i], o.message, k + 1, tmaxes[i], messages[i], results, i, label)
+
+    def _fail(self, run, message, attempts, tmaxes, messages, results, i, label):
+        results[i] = RunFailure(run.tag, message, attempts, tuple(tmaxes), tuple(messages), run.key)
+        self.failures += 1
+        if self.progress:
+            first = message.splitlines()[0] if message else ""
+            print(f"[sim] {label}: run {run.tag} failed after {attempts} attempt(s): {first}",
+                  file=sys.stderr, flush=True)
+
+    def _note_changed_step(self, run: Run, w: Waveforms, messages: list) -> None:
+        """List run in changed_step (once per run key) when its waveforms w came from another tmax."""
+        if w.tmax == run.tmax or run.key in self._changed_keys:
+            return
+        self._changed_keys.add(run.key)
+        self.changed_step.append({"tag": str(run.tag), "tmax_asked_s": run.tmax, "tmax_used_s": w.tmax,
+                                  "attempts": w.attempt,
+                                  "messages": [m.splitlines()[0] if m else "" for m in messages]})
 
     # ------------------------------------------------------------ sessions
 
@@ -781,6 +886,13 @@ class Simulator:
             for (c, js), o in zip(assign[w].items(), got[w]):
                 chunks.append(js)
                 outs.append(o)
+        # a session that did not start, or ended in a run, leaves its slot now: the next round opens a
+        # new one for its circuit
+        for slot in slots:
+            for c, sess in list(slot.items()):
+                if sess.dead:
+                    sess.close()
+                    del slot[c]
         return chunks, outs, spawned
 
     def _on_result(self, n=1):

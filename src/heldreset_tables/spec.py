@@ -5,6 +5,10 @@ Only the sections and keys of SCHEMA are accepted: an unknown section is refused
 (`[simulaton]: unknown section`); an unknown key is refused by its name (`criteria.pushot_fraction:
 unknown key`), in place of the "missing" error of a key of the same table, or else after the values
 are checked.  Output paths (output.liberty, output.reports) are relative to the spec file's own folder.
+`~` is expanded in every path: the spec file's, output.liberty, output.reports, kit.models and $PDK_ROOT.
+load() checks in order, the first problem stopping it: the spec file alone (read: values, unknown keys,
+the corner name against temperature, VDD and model section), then the tools and the kit's files being
+there (check_files), then what the kit's files hold (check_kit_contents).
 """
 from __future__ import annotations
 
@@ -44,7 +48,7 @@ SEARCH_DEFAULTS = {"method": "itp", "compare": "bisection", "bracket_half_width"
 # optional parts ([criterion_study], [search], [surrogate], output.name, grids.override.<template>,
 # grids.reference.<arc>, kit_gate.class_bound.<class>).
 SCHEMA = {
-    "kit": ("pdk", "library", "corner", "models", "model_section", "temperature", "vdd"),
+    "kit": ("pdk", "library", "corner", "models", "model_section", "temperature", "vdd", "corner_override"),
     "output": ("library_name", "liberty", "reports", "name"),
     "layout": ("stress_parameters",),
     "simulation": ("tstep", "tmax", "workers"),
@@ -142,6 +146,7 @@ class Spec:
     output_name: str = ""                           # [output] name: the report's and build folder's name (the corner)
     reference_grids: dict = field(default_factory=dict)   # arc -> {"template", "index_1", "index_2"} in s
     surrogate: dict | None = None                   # [surrogate]: arcs, held-out bounds, baseline
+    corner_override: str | None = None              # kit.corner_override: why the corner checks are left out
 
     @property
     def kit_dir(self) -> Path:
@@ -305,9 +310,18 @@ def parse_temperature(v, key: str = "kit.temperature") -> float:
     return t
 
 
+def expand(text: str, key: str) -> Path:
+    """A path with `~` and `~user` expanded (os.path.expanduser); one that still starts with `~` (a user
+    that is not known) is a SpecError naming the key, never a folder named `~...`."""
+    p = os.path.expanduser(text)
+    if p.startswith("~"):
+        raise SpecError(f"{key}: {text!r}: {p.split('/')[0]} is not a user's home folder")
+    return Path(p)
+
+
 def _out_path(raw: dict, key: str, spec_path: Path) -> Path:
-    """An output path: absolute as given, else from the spec file's own folder."""
-    p = Path(_name(raw, key))
+    """An output path: `~` expanded, then absolute as given, else from the spec file's own folder."""
+    p = expand(_name(raw, key), key)
     return p if p.is_absolute() else (spec_path.resolve().parent / p).resolve()
 
 
@@ -412,16 +426,162 @@ def _surrogate(raw: dict, reference: dict) -> dict | None:
             "held_out_removal": _q(raw, "surrogate.held_out_removal", "s", 0.0), "baseline": base}
 
 
+# ------------------------------------------------------------------------------------------------
+# the corner: kit.corner against kit.temperature, kit.vdd and kit.model_section
+#
+# A sky130 corner name states its process section, temperature and VDD: tt_025C_1v80 is section tt,
+# 25 C, 1.80 V; ss_n40C_1v60 is ss, -40 C, 1.60 V (a kit Liberty of the same conditions with CCS noise
+# data adds _ccsnoise).  The spec's temperature, VDD and model section must agree with that name and with
+# the kit Liberty of the corner (the operating_conditions group its default_operating_conditions names,
+# and nom_temperature, nom_voltage) within these tolerances.  process and nom_process are derating
+# factors (1.0 in the kit's Liberty files), not a section: the kit Liberty's section is read from the
+# name of its operating_conditions group.  kit.corner_override = "<reason>" leaves these checks out (and
+# lets a corner name that does not parse through); the Spec carries the reason for the report.
+VDD_TOLERANCE = 1e-3            # V
+TEMPERATURE_TOLERANCE = 0.01    # degrees C
+_CORNER = re.compile(r"(?P<section>[a-z]{2})_(?:n(?P<neg>\d{2})|(?P<pos>\d{3}))C_(?P<volts>\d)v(?P<hundredths>\d{2})"
+                     r"(?:_ccsnoise)?")
+_OVERRIDE_HINT = ' (kit.corner_override = "<reason>" runs it anyway)'
+_MODEL_SECTION = re.compile(r"^[ \t]*\.lib[ \t]+(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
+
+
+def parse_corner(name) -> tuple[str, float, float] | None:
+    """A sky130 corner name -> (process section, degrees C, volts), e.g. tt_025C_1v80 -> ("tt", 25.0, 1.8),
+    ss_n40C_1v60 -> ("ss", -40.0, 1.6); None for a name that is not of that form."""
+    m = _CORNER.fullmatch(name) if isinstance(name, str) else None
+    if not m:
+        return None
+    t = -float(m["neg"]) if m["neg"] else float(m["pos"])
+    return m["section"], t, int(m["volts"]) + int(m["hundredths"]) / 100
+
+
+def _n(x: float) -> str:
+    return f"{x:.10g}"
+
+
+def _agree(spec, source: str, temperature=None, vdd=None, section=None) -> None:
+    """The spec's temperature, VDD and model section against one source's; the first disagreement is a
+    SpecError naming the key, both values and the source."""
+    if temperature is not None and not abs(spec.temperature - temperature) <= TEMPERATURE_TOLERANCE:
+        raise SpecError(f"kit.temperature: {_n(spec.temperature)} C disagrees with {source} {_n(temperature)} C "
+                        f"(tolerance {_n(TEMPERATURE_TOLERANCE)} C){_OVERRIDE_HINT}")
+    if vdd is not None and not abs(spec.vdd - vdd) <= VDD_TOLERANCE:
+        raise SpecError(f"kit.vdd: {_n(spec.vdd)} V disagrees with {source} {_n(vdd)} V "
+                        f"(tolerance {_n(VDD_TOLERANCE * 1e3)} mV){_OVERRIDE_HINT}")
+    if section is not None and spec.model_section != section:
+        raise SpecError(f"kit.model_section: {spec.model_section!r} disagrees with {source} {section!r}"
+                        f"{_OVERRIDE_HINT}")
+
+
+def check_corner(spec) -> None:
+    """kit.corner's name against kit.temperature, kit.vdd and kit.model_section; reads nothing outside
+    the spec.  Left out with kit.corner_override."""
+    if spec.corner_override is not None:
+        return
+    got = parse_corner(spec.corner)
+    if got is None:
+        raise SpecError(f"kit.corner: {spec.corner!r} is not a sky130 corner name (<section>_<temperature>C_"
+                        f"<volts>v<hundredths>, e.g. tt_025C_1v80, ss_n40C_1v60){_OVERRIDE_HINT}")
+    section, t, v = got
+    source = f"the corner name {spec.corner}:"
+    _agree(spec, f"{source} temperature", temperature=t)
+    _agree(spec, f"{source} VDD", vdd=v)
+    _agree(spec, f"{source} process section", section=section)
+
+
+def check_kit_corner(spec) -> None:
+    """The kit Liberty of the corner (its header only, kit.light_operating_conditions) against
+    kit.temperature, kit.vdd and kit.model_section.  Left out with kit.corner_override."""
+    if spec.corner_override is not None:
+        return
+    from .kit import LibertyReadError, light_operating_conditions
+    lib = spec.kit_liberty
+    try:
+        oc = light_operating_conditions(lib)
+    except LibertyReadError as e:
+        raise SpecError(f"kit.corner: the kit Liberty cannot be read: {e}") from None
+    where = f"the kit Liberty {lib.name}:"
+    name = oc["name"]
+    got = parse_corner(name)
+    if got is None:
+        raise SpecError(f"kit.corner: {where} operating_conditions({name}) is not a sky130 corner name"
+                        f"{_OVERRIDE_HINT}")
+    if oc["nom_process"] != oc["process"]:
+        raise SpecError(f"kit.corner: {where} nom_process {_n(oc['nom_process'])} differs from "
+                        f"operating_conditions({name}) process {_n(oc['process'])}")
+    _agree(spec, f"{where} operating_conditions({name}) temperature", temperature=oc["temperature"])
+    _agree(spec, f"{where} nom_temperature", temperature=oc["nom_temperature"])
+    _agree(spec, f"{where} operating_conditions({name}) voltage", vdd=oc["voltage"])
+    _agree(spec, f"{where} nom_voltage", vdd=oc["nom_voltage"])
+    _agree(spec, f"{where} operating_conditions({name}) process section", section=got[0])
+
+
+def model_sections(models: Path) -> list[str]:
+    """The sections a SPICE model file defines: the argument of each `.lib <section>` line, in file order
+    (a `.lib <file> <section>` line includes a section and is not one)."""
+    try:
+        text = Path(models).read_text()
+    except UnicodeDecodeError as e:
+        raise SpecError(f"kit.models: {models} is not a text file: {e}") from None
+    return _MODEL_SECTION.findall(text)
+
+
+def check_model_section(spec) -> None:
+    """kit.model_section is a section of kit.models."""
+    found = model_sections(spec.models)
+    if spec.model_section not in found:
+        raise SpecError(f"kit.model_section: {spec.model_section!r} is not a section of {spec.models}; its .lib "
+                        f"sections are {', '.join(found) if found else 'none'}")
+
+
+# ------------------------------------------------------------------------------------------------
+# reading and checking, in order
+
 def check_tools(tools=TOOLS):
     missing = [t for t in tools if shutil.which(t) is None]
     if missing:
         raise SpecError(f"tools: not found on PATH: {', '.join(missing)}")
 
 
-def load(path, *, env=None, check_kit=True, tools=TOOLS) -> Spec:
-    """Read and check a spec.  Raises SpecError naming the key; writes nothing."""
+def check_files(spec, *, env=None, check_kit=True, tools=TOOLS) -> None:
+    """The tools on PATH, PDK_ROOT, and the kit's folders and files the spec names, that each is there
+    (check_kit_contents reads what they hold).  check_kit=False leaves out the kit's folders and files."""
     env = os.environ if env is None else env
-    path = Path(path)
+    if tools:
+        check_tools(tools)
+    if not env.get("PDK_ROOT"):
+        raise SpecError("PDK_ROOT: not set; it must name the folder that holds the kit")
+    expand(env["PDK_ROOT"], "PDK_ROOT")
+    if not check_kit:
+        return
+    if not spec.pdk_root.is_dir():
+        raise SpecError(f"PDK_ROOT: {spec.pdk_root} is not a folder")
+    if not spec.kit_dir.is_dir():
+        raise SpecError(f"kit.pdk: {spec.pdk!r} is not a kit under $PDK_ROOT")
+    if not (spec.kit_dir / "libs.ref" / spec.library).is_dir():
+        raise SpecError(f"kit.library: {spec.library!r} is not a library of the kit {spec.pdk}")
+    if not spec.kit_liberty.is_file():
+        raise SpecError(f"kit.corner: no kit Liberty {spec.kit_liberty.name} for corner {spec.corner!r}")
+    if not spec.models.is_file():
+        raise SpecError(f"kit.models: {spec.models} not found")
+
+
+def check_kit_contents(spec) -> None:
+    """What the kit's files hold: the model section in the model file, the kit Liberty's operating point
+    (check_kit_corner), each cell in the kit Liberty with the arcs asked for, and its layout."""
+    check_model_section(spec)
+    check_kit_corner(spec)
+    for i, c in enumerate(spec.cells):
+        _check_kit_cell(spec, i, c)
+        if not spec.mag(c.name).is_file():
+            raise SpecError(f"cell: no layout {c.name}.mag in the kit")
+
+
+def read(path, *, env=None) -> Spec:
+    """The spec file's own checks, reading nothing else: TOML, sections and keys, every value (an unknown
+    key named), then the corner name against the temperature, VDD and model section (check_corner)."""
+    env = os.environ if env is None else env
+    path = expand(str(path), "spec")
     if not path.is_file():
         raise SpecError(f"spec: no such file {path}")
     data = path.read_bytes()
@@ -433,7 +593,7 @@ def load(path, *, env=None, check_kit=True, tools=TOOLS) -> Spec:
         raise SpecError(f"spec: {path} is not valid TOML: {e}") from None
     unknown = _check_layout(raw)
     try:
-        spec = _read(raw, path, env, check_kit)
+        spec = _read(raw, path, env)
     except _Missing as e:
         near = unknown.get(e.table)
         if near:
@@ -442,36 +602,45 @@ def load(path, *, env=None, check_kit=True, tools=TOOLS) -> Spec:
     for keys in unknown.values():
         raise SpecError(_unknown_message(keys[0]))
     spec.sha256 = hashlib.sha256(data).hexdigest()
-    if tools:
-        check_tools(tools)
+    check_corner(spec)
     return spec
 
 
-def _read(raw: dict, path: Path, env, check_kit: bool) -> Spec:
-    pdk_root = env.get("PDK_ROOT")
-    if not pdk_root:
-        raise SpecError("PDK_ROOT: not set; it must name the folder that holds the kit")
-    pdk_root = Path(pdk_root)
-    if check_kit and not pdk_root.is_dir():
-        raise SpecError(f"PDK_ROOT: {pdk_root} is not a folder")
+def load(path, *, env=None, check_kit=True, tools=TOOLS) -> Spec:
+    """Read and check a spec.  Raises SpecError naming the key, the first problem only; writes nothing.
+
+    In this order: the spec file's own checks (read), then the tools on PATH, PDK_ROOT and the kit's files
+    (check_files), then what the kit's files hold (check_kit_contents; left out with check_kit=False, as are
+    the kit's folders and files).  The kit Liberty is not parsed whole here (kit.light_*)."""
+    spec = read(path, env=env)
+    check_files(spec, env=env, check_kit=check_kit, tools=tools)
+    if check_kit:
+        check_kit_contents(spec)
+    return spec
+
+
+def _read(raw: dict, path: Path, env) -> Spec:
+    # PDK_ROOT is only read here (`~` expanded); check_files refuses it unset or not a folder
+    pdk_root = Path(os.path.expanduser(env.get("PDK_ROOT") or ""))
 
     pdk = _get(raw, "kit.pdk")
     if not isinstance(pdk, str) or not pdk or "/" in pdk:
         raise SpecError(f"kit.pdk: {pdk!r} is not a kit name")
-    if check_kit and not (pdk_root / pdk).is_dir():
-        raise SpecError(f"kit.pdk: {pdk!r} is not a kit under $PDK_ROOT")
     library = _name(raw, "kit.library")
     if "/" in library:
         raise SpecError(f"kit.library: {library!r} is not a library name")
-    if check_kit and not (pdk_root / pdk / "libs.ref" / library).is_dir():
-        raise SpecError(f"kit.library: {library!r} is not a library of the kit {pdk}")
     corner = _name(raw, "kit.corner")
     if "/" in corner:
         raise SpecError(f"kit.corner: {corner!r} is not a corner name")
-    models = pdk_root / pdk / _name(raw, "kit.models")
+    models = pdk_root / pdk / expand(_name(raw, "kit.models"), "kit.models")
     model_section = _name(raw, "kit.model_section")
     temperature = parse_temperature(_get(raw, "kit.temperature"))
     vdd = _q(raw, "kit.vdd", "V", 0.0)
+    override = raw["kit"].get("corner_override")
+    if override is not None and (not isinstance(override, str) or not override.strip()):
+        raise SpecError(f"kit.corner_override: {override!r}: the reason the corner checks are left out must be "
+                        "stated")
+    override = " ".join(override.split()) if override is not None else None
 
     criteria = {}
     for k, allowed in CRITERIA.items():
@@ -570,6 +739,12 @@ def _read(raw: dict, path: Path, env, check_kit: bool) -> Spec:
     raw_cells = raw.get("cell")
     if not isinstance(raw_cells, list) or not raw_cells:
         raise SpecError("cell: at least one [[cell]] is needed")
+    prefix = f"{library}__"
+    names = [c.get("name") for c in raw_cells]
+    if all(isinstance(n, str) for n in names) and not any(n.startswith(prefix) for n in names):
+        # no cell is of the library: the library is named, not the first cell
+        raise SpecError(f"kit.library: {library!r} is the library of none of the cells (cell[0].name "
+                        f"{names[0]!r}; a cell name is <library>__<cell>)")
     for i, c in enumerate(raw_cells):
         for k in ARRAYS["cell"]:
             if k not in c:
@@ -628,31 +803,23 @@ def _read(raw: dict, path: Path, env, check_kit: bool) -> Spec:
         kit_median_bound=float(bound), kit_class_bounds=class_bounds, sta=sta, timed_path=timed_path,
         cells=cells, **search,
         output_name=_output_name(raw, corner), reference_grids=reference, surrogate=surrogate,
+        corner_override=override,
     )
-    if check_kit:
-        if not spec.kit_liberty.is_file():
-            raise SpecError(f"kit.corner: no kit Liberty {spec.kit_liberty.name} for corner {corner!r}")
-        if not models.is_file():
-            raise SpecError(f"kit.models: {models} not found")
-        for i, c in enumerate(cells):
-            _check_kit_cell(spec, i, c)
-            if not spec.mag(c.name).is_file():
-                raise SpecError(f"cell: no layout {c.name}.mag in the kit")
     return spec
 
 
 def _check_kit_cell(spec, i: int, c) -> None:
     """The kit Liberty holds the cell; a flop's function derives its experiments and carries every arc
-    kind asked for."""
+    kind asked for (the cell's group read alone, kit.light_cell_info)."""
     from . import flop
-    from .kit import LibertyReadError, TableNotFound, cell_names, kit_cell_info
+    from .kit import LibertyReadError, TableNotFound, light_cell_info, light_cell_names
     try:
-        if c.name not in cell_names(spec.kit_liberty):
+        if c.name not in light_cell_names(spec.kit_liberty):
             raise SpecError(f"cell[{i}].name: unknown cell {c.name!r}: not in the kit Liberty "
                             f"{spec.kit_liberty.name}")
         if c.kind != "flop":
             return
-        info = kit_cell_info(spec.kit_liberty, c.name)
+        info = light_cell_info(spec.kit_liberty, c.name)
         have = {a.arc for a in flop.arcdefs(info)} | {"capacitance"}
     except flop.NotBuilt as e:
         raise SpecError(f"cell[{i}].kind: flop: {e}") from None

@@ -20,6 +20,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import outputs
 from .characterize import characterise_many
 from .kit import kit_table_si
 from .spec import CellSpec
@@ -122,7 +123,7 @@ def main_study(spec, build: Path | None = None, workers: int | None = None, out:
     if not spec.study:
         raise ValueError("criterion study: the spec has no [criterion_study]")
     t0 = time.time()
-    build = Path(build or ROOT / "build" / spec.corner)
+    build = Path(build or outputs.default_build(spec, ROOT)).expanduser()
     flops = [c.name for c in spec.cells if c.kind in FLOP_KINDS and c.name in spec.study.get("cells", [c.name])]
     nets = extract_all(flops, spec.pdk_root, build / "layout", pdk=spec.pdk, library=spec.library,
                        stress=spec.stress_parameters)

@@ -7,10 +7,19 @@ Liberty units); SI seconds and farads are used in decks.
 """
 from __future__ import annotations
 
+import math
 import re
 
 PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
 BASE = {"s": "s", "F": "F", "V": "V", "A": "A", "ohm": "ohm"}
+
+# The hint for a number without its unit, per base unit: the unit the spec writes such a quantity in (a
+# supply in V, a time in ns, a capacitance in pF), a value for when there is no number, and what the
+# quantity is with examples of it.
+HINT_UNIT = {"s": "ns", "F": "pF", "V": "V", "A": "mA", "ohm": "kohm"}
+HINT_VALUE = {"s": "0.2", "F": "0.005", "V": "1.8", "A": "1", "ohm": "1"}
+HINT_KIND = {"s": 'a time: "200ps", "0.2ns"', "F": 'a capacitance: "0.5fF", "0.005pF"', "V": 'a voltage: "1.8V"',
+             "A": 'a current: "1mA"', "ohm": 'a resistance: "1kohm"'}
 
 _Q = re.compile(r"^\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([fpnumk]?)(s|F|V|A|ohm)\s*$")
 
@@ -21,13 +30,17 @@ class UnitError(ValueError):
 
 def parse_quantity(text, base: str, key: str = "value") -> float:
     """'0.5fF' -> 5e-16 (base 'F').  Refuses bare numbers and the wrong base unit."""
+    hint = HINT_UNIT.get(base, base)
     if isinstance(text, bool) or not isinstance(text, str):
+        finite = isinstance(text, (int, float)) and not isinstance(text, bool) and math.isfinite(text)
+        number = repr(text) if finite else HINT_VALUE.get(base, "1")
         raise UnitError(f"{key}: {text!r} has no unit; write it as a string with its unit, "
-                        f"for example \"0.5f{base}\" or \"1n{base}\"")
+                        f"for example \"{number}{hint}\" ({HINT_KIND.get(base, base)})")
     m = _Q.match(text)
     if not m:
         if re.match(r"^\s*[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?\s*$", text):
-            raise UnitError(f"{key}: {text!r} has no unit; write it with its unit, for example \"{text}p{base}\"")
+            raise UnitError(f"{key}: {text!r} has no unit; write it with its unit, for example "
+                            f"\"{text.strip()}{hint}\" ({HINT_KIND.get(base, base)})")
         raise UnitError(f"{key}: cannot read {text!r} as a quantity in {base}")
     num, pre, unit = m.groups()
     if unit != base:

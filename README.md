@@ -56,7 +56,7 @@ Other commands (`.venv/bin/python -m heldreset_tables ...`):
 - `study [SPEC]`: the criterion study (`reports/<corner>_criterion_study.json`).
 - `run spec/tt_dense.toml`: the dense reference run and the surrogate (below); it writes
   `libs/heldreset_tables__tt_025C_1v80_dense.lib` (and its ungated copy), `reports/tt_025C_1v80_dense.md`
-  and `.json`, in its own build folder `build/tt_025C_1v80_dense` (`[output] name`).
+  and `.json`, in its own build folder (each spec file has its own: see below).
 - `surrogate TABLE --at X[,Y] [--summary FILE]`: an offered surrogate's value at a point, no ngspice (the fit
   replayed from the run summary's sampled values, default `reports/tt_025C_1v80_dense.json`); TABLE as the
   report names it, e.g. `"sky130_fd_sc_hd__dfrtp_1 CLK->D setup_rising rise_constraint"`, X the related pin's
@@ -64,9 +64,35 @@ Other commands (`.venv/bin/python -m heldreset_tables ...`):
   and a point outside the table's grid (the surrogate never extrapolates), are refused with exit code 2 and
   the reason (the axis and the value).
 - `check-spec FILE`, `unmet [--check]`.
-- `bench/bench_search.py [--method itp|bisection|both] [--workers N]` (a benchmark, not a test): searches
+- `.venv/bin/python bench/bench_search.py [--spec FILE] [--method itp|bisection|both] [--arcs A,B] [--workers N] [--build DIR] [--cache DIR]` (a benchmark, not a test; `python3 bench/bench_search.py` runs itself again with `.venv/bin/python`; `--help` explains each option): searches
   dfrtp_1's constraint tables from an empty cache and prints transients per point, transients per second
   and the share of ngspice time spent loading models.
+
+### Exit codes of `run` (and of `run.sh`)
+
+| code | meaning |
+|---|---|
+| 0 | complete: every point measured and every cell of the spec written to the library to time designs with |
+| 3 | finished, its outputs written (or kept when unchanged), but incomplete: a point failed, a table could not be measured, or a cell of the spec was left out of the library (the run's last line says which; UNMET.md lists each) |
+| 2 | stopped before any simulation, with nothing simulated and nothing written: a spec error, a path problem (a folder where a file should be, a file where a folder should be, a read-only folder), a missing tool, the build folder's lock held by another run, an extraction or LVS failure |
+| 1 | an error once simulation had begun (nothing written), or an error not foreseen (with its traceback) |
+| 128 + N | stopped by signal N (SIGINT, SIGTERM); every ngspice, Magic and Netgen child was ended |
+
+`spec/tt.toml` exits 3 today: five of its seven cells are left out of the library (see below).
+
+`check-spec` and the start of `run` check the spec in this order and stop at the first problem, in one
+line: the spec itself (TOML, keys, units, values) and its corner name against its `temperature`, `vdd` and
+`model_section` (`tt_025C_1v80`: section tt, 25 C, 1.80 V; within 0.01 C and 1 mV); then the tools on PATH
+and the kit's files; then the model section's `.lib` line in the model file and the kit Liberty's
+`operating_conditions` and `nom_` values against the spec, and each cell in the kit.  A spec that means to
+run a corner under other conditions says so with `[kit] corner_override = "<reason>"`; the run prints the
+reason and the report writes it.  `check-spec spec/tt.toml` takes about 2 s (it reads the kit Liberty's
+header and the spec's cells, not the whole 12.8 MB file).
+
+The build folder (extracted netlists, run folders, the result cache, the lock) defaults to
+`build/<spec file's stem>-<first 8 hex digits of the sha256 of its path>`, one per spec file, so two specs
+of the same corner run side by side; `--build` and `--cache` choose others.  Every path given on the
+command line or in a spec may use `~`.
 
 Paths in a spec (`[output] liberty`, `reports`) are taken relative to the spec file's own folder:
 `spec/tt.toml` says `../libs/...` and `../reports`, so a copy of it elsewhere writes beside the copy and
@@ -157,12 +183,17 @@ reference grids).
    in place, which name the run that made them, are kept.  Run names are `<corner>-<UTC time to the
    second>-<8 hex of the spec's hash>`.
 
-What it prints: `[run]` lines on stdout (the run's name and build folder, the extracted cells, the files
-written, or that the values are unchanged, and the totals; with a `[surrogate]` section, a `[surrogate]`
-line per round of sample searches with the fits still sampling); on stderr, when stderr is a terminal, with
-`--progress` or with `HRT_PROGRESS=1`, progress lines per phase (`[delays, transitions, capacitances:
-transients] 120/301 (40 %), 23 s elapsed, ETA 34 s`, then the constraint points of each search) and a
-line per batch of transients.
+What it prints: `setup:` lines first (a line before pip runs, the first time only); then `[run]` lines on
+stdout: `[run] reading SPEC` before anything else, the run's name and build folder, each phase numbered as
+it starts (`[run] phase 2 of 6: delays, transitions, capacitances`; the number of phases follows the spec),
+one `[extract] k of n: CELL extracted and LVS-clean (S s)` line per cell, the files written or that the
+values are unchanged, and the totals; with a `[surrogate]` section, a `[surrogate]` line per round of sample
+searches with the fits still sampling.  On stderr, when stderr is a terminal, with `--progress` or with
+`HRT_PROGRESS=1`: progress lines per phase, at most one per whole percent, each naming its phase
+(`(phase 2 of 6)`), with no ETA before a tenth of the phase is done and, once a tenth of the run's counted
+work (ngspice transients, a constraint point counted at its search's largest count) is done, an overall ETA
+to the end of the last counted phase; a phase whose total grows as its searches go says so (`930/940+ ...,
+the total grows as the phase goes`); and a line per batch of transients.
 
 How long it takes: the default run committed here, run tt_025C_1v80-20261218T074743Z-91ad95af, went from an
 empty cache on 8 cores with 4 ngspice workers (the dense reference run and this issue's test development
