@@ -77,6 +77,21 @@ FAULT_LIST = [
     ("unmet_check_noop", "project", "tests",
      ("tests/test_unmet.py::test_check_fails_on_a_stale_unmet_and_leaves_it",
       "tests/test_unmet.py::test_check_on_the_command_line_in_a_copied_folder")),
+    # the reliability catalog's gates (issue 14): caught by the named tests of tests/test_reliability.py, run
+    # in the faulty copy (no kit deck; the crash retry runs a small RC deck of tests/cases), each of which
+    # must fail there
+    ("rawfile_accepts_nan", "project", "tests",
+     ("tests/test_reliability.py::test_non_finite_value_is_refused_naming_file_vector_and_point",)),
+    ("constraint_resolution_doubled", "project", "tests",
+     ("tests/test_reliability.py::test_a_summary_constraint_value_is_compared_at_the_search_resolution",)),
+    ("incomplete_ignores_cells_left_out", "project", "tests",
+     ("tests/test_reliability.py::test_incomplete_names_each_reason",)),
+    ("corner_vdd_tolerance_doubled", "project", "tests",
+     ("tests/test_reliability.py::test_the_tolerances_just_inside_and_just_past",)),
+    ("read_only_folder_accepted", "project", "tests",
+     ("tests/test_reliability.py::test_a_read_only_folder",)),
+    ("crash_retry_smaller_step", "project", "tests",
+     ("tests/test_reliability.py::test_ngspice_killed_inside_a_tran_reruns_the_same_deck",)),
     # the surrogate's faults: caught by the named tests, run in the faulty copy (no ngspice), each of which
     # must fail there
     ("surrogate_index_transposed", "project", "tests",
@@ -124,7 +139,7 @@ BY_RUN = [f for f in FAULT_LIST if f[2] != "tests"]
 def faulty_test_runs(tmp_path_factory):
     """Every fault caught by named tests: its faulty copy made and its named tests run there, the copies
     side by side (one pytest process per core at a time; each copy has its own folder, and the named tests
-    run no ngspice).  {name: (copy, [(node id, exit code, output)])}."""
+    run no deck of the kit: at most a small RC deck of tests/cases).  {name: (copy, [(node id, exit code, output)])}."""
     import os
     import subprocess
     import sys

@@ -20,6 +20,7 @@ from .characterize import build_cells, characterise_many, spec_header
 from .kit import kit_cell_info, kit_table_si
 from .layout import ExtractError, LvsError, extract_all
 from .liberty import DELAY_TYPES, write_liberty
+from .progress import CHOICES, EXTRACTION, SURROGATE, WRITING, Phases, run_phases
 from .sim import SimError, Simulator, cores
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -431,7 +432,6 @@ def _main_job(spec, build: Path, workers: int | None, write_outputs: bool, cache
     t0 = time.time()
     name = run_name(spec)
     print(f"[run] {name}: {len(spec.cells)} cells; build folder {build}", flush=True)
-    from .progress import CHOICES, EXTRACTION, SURROGATE, WRITING, Phases, run_phases
     phases = Phases(run_phases(spec))           # numbered from the spec before anything runs
     phases.start(EXTRACTION)
     try:

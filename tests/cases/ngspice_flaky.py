@@ -1,5 +1,5 @@
 """A stand-in for ngspice that fails in set ways and otherwise hands over to the real ngspice, for
-tests/test_reliability_sim.py.  The test writes a small shell script `ngspice` into a bin folder of its
+tests/reliability/sim.py (run from tests/test_reliability.py).  The test writes a small shell script `ngspice` into a bin folder of its
 own that sets the variables below and runs this file with the test's Python; that folder goes first on
 PATH.
 

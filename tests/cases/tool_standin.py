@@ -1,4 +1,4 @@
-"""A stand-in for Magic or Netgen, for the process tests of extraction (tests/test_reliability_layout.py).
+"""A stand-in for Magic or Netgen, for the process tests of extraction (tests/reliability/layout.py, run from tests/test_reliability.py).
 The test copies this text into a bin folder of its own as `magic` or `netgen`, under a first line
 `#!<the test's Python>`, and puts that folder first on PATH for the job it holds; the kernel names the
 process after the file, so /proc shows it as `magic` or `netgen`.

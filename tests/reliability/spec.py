@@ -26,7 +26,7 @@ from heldreset_tables import spec as spec_mod
 from heldreset_tables.spec import SpecError, load, parse_corner
 from heldreset_tables.units import BASE, UnitError, parse_quantity
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parent.parent.parent
 SPEC = ROOT / "spec" / "tt.toml"
 SS = ROOT / "spec" / "ss.toml"
 INV = "sky130_fd_sc_hd__inv_1"

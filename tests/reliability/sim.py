@@ -32,7 +32,7 @@ import pytest
 from heldreset_tables import sim as simmod
 from heldreset_tables.sim import START_ATTEMPTS, Circuit, Run, Simulator
 
-CASES = Path(__file__).resolve().parent / "cases"
+CASES = Path(__file__).resolve().parent.parent / "cases"
 FLAKY = CASES / "ngspice_flaky.py"
 REAL = shutil.which("ngspice")              # found before any test changes PATH
 RING = Circuit(str(CASES / "rc_ring.sp"), (), (), ("@v1[pwl]", "@ven[pwl]"))

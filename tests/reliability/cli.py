@@ -15,7 +15,7 @@ import pytest
 from heldreset_tables import cli, outputs, pipeline
 from heldreset_tables.spec import load
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parent.parent.parent
 SPEC = ROOT / "spec" / "tt.toml"
 INV = "sky130_fd_sc_hd__inv_1"
 

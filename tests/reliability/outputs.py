@@ -10,7 +10,7 @@ import pytest
 from heldreset_tables import outputs
 from heldreset_tables.spec import load
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parent.parent.parent
 UNGATED = ROOT / "libs" / "ungated" / "heldreset_tables__tt_025C_1v80.lib"
 SUMMARY = ROOT / "reports" / "tt_025C_1v80.json"
 RES = 0.2e-12                        # spec/tt.toml [bisection] resolution, checked below

@@ -36,8 +36,8 @@ import pytest
 from heldreset_tables import layout
 from heldreset_tables.layout import ExtractError, LvsError
 
-ROOT = Path(__file__).resolve().parent.parent
-STANDIN = Path(__file__).resolve().parent / "cases" / "tool_standin.py"
+ROOT = Path(__file__).resolve().parent.parent.parent
+STANDIN = Path(__file__).resolve().parent.parent / "cases" / "tool_standin.py"
 INV = "sky130_fd_sc_hd__inv_1"
 BUF = "sky130_fd_sc_hd__buf_1"
 DFF = "sky130_fd_sc_hd__dfrtp_1"

@@ -26,7 +26,7 @@ from heldreset_tables.measure import (SETTLE_FRACTION, SETTLE_HOLD, MeasureError
 from heldreset_tables.rawfile import RawError, read_raw, read_tran
 from heldreset_tables.sim import Circuit, Run
 
-CASES = Path(__file__).resolve().parent / "cases"
+CASES = Path(__file__).resolve().parent.parent / "cases"
 RING = Circuit(str(CASES / "rc_ring.sp"), (), (), ("@v1[pwl]", "@ven[pwl]"))
 TSTOP = 4e-9
 NAMES = ["time", "v(out)", "v(en)"]

@@ -3,7 +3,7 @@ ETA (of a phase or of the run) before a tenth of its work is done, an overall ET
 grows said to grow, at most one line per whole percent, and the first phase line printed before
 extraction starts.
 
-Every time here comes from a clock the test steps by hand (no real time is read or asserted); the phase
+Every time here comes from a stand-in clock that each test advances by set amounts (no real time is read or asserted); the phase
 lines of characterise_many are checked with its planning, runs and searches replaced by stand-ins that
 count (no ngspice), and the main job is stopped where extraction would start (a planted extract_all)."""
 import dataclasses
@@ -19,7 +19,7 @@ from heldreset_tables.progress import (CHOICES, COMPARED, CONSTRAINTS, DELAYS, E
                                        Phases, Progress, run_phases)
 from heldreset_tables.spec import load
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parent.parent.parent
 SPEC = ROOT / "spec" / "tt.toml"
 DENSE = ROOT / "spec" / "tt_dense.toml"
 

@@ -139,10 +139,18 @@ reference grids).
    one run folder per worker.  The children run in their own process group, are ended on SIGINT and
    SIGTERM, and end on their own if the main process is killed.  Raw files are read by the project's own
    reader (`rawfile.py`); crossings are interpolated; results are cached under a hash of the deck and of
-   every file it includes (a corrupt entry stops the run with its path, its point and how to clear it).
-   A transient that ngspice aborts, that does not converge or that stops short is retried twice with the
-   largest step divided by 4 each time; if it still fails only its point fails (no value), its table is
-   left out and the point is listed with ngspice's own message.  Run lengths are checked, not assumed: a
+   every file it includes (a corrupt entry, or one holding NaN or Inf, stops the run with its path, its
+   point and how to clear it).  The raw reader refuses a NaN or Inf anywhere, naming the file, the vector
+   and the point, and every measurement refuses a non-finite waveform: such a point fails, named.  An
+   ngspice that fails to start is started again, three times in all; then the runs of that deck fail,
+   each with ngspice's own message, and the rest of the run goes on.  Retries are by cause, at most two:
+   when ngspice ends inside a transient (a crash, not the deck's answer), the same deck is run again, so
+   the value is the one an unretried run gives; when ngspice reports the transient failed (aborted, did
+   not converge, stopped short: the deck's own answer, which the same deck would give again), it is
+   retried with the largest step divided by 4 each time, and each transient whose waveforms came from a
+   smaller step is listed with its settings in the report ("Runs retried at a smaller step"); the
+   committed outputs come from runs with none (a test checks it).  If it still fails only its point fails
+   (no value), its table is left out and the point is listed with ngspice's own message.  Run lengths are checked, not assumed: a
    first guess (1 ns + 20 ns per pF of load) is kept only where the output is measured settled (within
    1 % of VDD of its rail for 100 ps) before each measured edge and at the end; otherwise the run is made
    again with the time doubled, at most three times, and then its point fails.
@@ -221,8 +229,8 @@ setting the same (criteria, load, resolution, search; a test checks this), and t
   is made at the kit's grid points through the project's own interpolation (`interp.py`, as OpenSTA looks a
   table up), inside the grid only: a kit point outside it is an error, never an extrapolation.  A kit point
   between two rail-limited pulse-width points is rail-limited too and not judged.
-- **`[output] name`**: the report, summary, figures and default build folder take this name, so the dense
-  run never writes over the main run's report.
+- **`[output] name`**: the report, summary and figures take this name, so the dense run never writes over
+  the main run's report (its default build folder is its spec file's own, as every spec's is).
 - **`[surrogate]`**: after the direct tables, each reference table of the named arcs is predicted by
   `surrogate.TableSurrogate` (scikit-learn's fit/predict shape) from at most a quarter of its points: the
   corners, then one point at a time.  Its fit is a scipy RBF in log(slew + c), c and the kernel chosen by
@@ -315,7 +323,16 @@ judged as pass-fail, the interpolating search's settle check on passing runs rem
 default, playback's delay tolerance and constraint margin doubled, the greatest search difference, summary
 difference, non_seq difference and rail-limited variant taken as the least, `unmet --check` made a no-op;
 and two caught by the CI slice by value (a clear/preset release that ignores the pin's slew, on dfbbp_1's
-SET_B->Q; non_seq_setup's two slews swapped).
+SET_B->Q; non_seq_setup's two slews swapped).  The reliability catalog (`tests/test_reliability.py`, its
+cases in `tests/reliability/`): NaN, Inf, truncated and garbled raw files and waveforms; ngspice stand-ins
+that fail to start or crash inside a transient; the values-unchanged comparison on each side of each
+resolution; every exit code; a whole run, extraction and LVS in folders with spaces; `~`; folders and files
+of the wrong kind and read-only folders (a read-only bind mount in a user namespace, since chmod does not stop
+root); the spec's corner checks just inside and past their tolerances, their order and the light kit reader;
+no Magic or Netgen survivor after SIGKILL, SIGTERM or SIGINT; the progress lines on a stand-in clock; the
+benchmark's help; and six planted faults of these gates (NaN accepted, twice the resolution, cells left out
+counted complete, twice the VDD tolerance, read-only accepted, a crash retried at a smaller step), each run
+against the named test in a faulty copy.
 
 ## Layout
 
