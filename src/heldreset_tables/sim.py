@@ -371,7 +371,10 @@ def _outcome(r: Run, began: bool, ended: bool, lines: list, raw: Path, rc):
         return _Failed("\n".join(quoted))
     d = {"time": plot.time.astype(np.float64)}
     for name in r.save:
-        d[name] = np.real(plot[name]).astype(np.float64)
+        try:
+            d[name] = np.real(plot[name]).astype(np.float64)
+        except KeyError as e:               # a vector the run saves is not in its raw file: its point fails
+            return _Failed("\n".join(quoted + [f"raw file: {e.args[0]}"]))
     return Waveforms(d, tmax=r.tmax)
 
 

@@ -345,6 +345,26 @@ def test_simulator_makes_a_nan_raw_file_a_failed_run_only(tmp_path, monkeypatch)
     assert sim.cache.get(runs[1].key) is None and sim.cache.get(sim.attempt_run(runs[1], 1).key) is None
 
 
+def test_a_saved_vector_missing_from_the_raw_file_fails_its_run_only(tmp_path, monkeypatch):
+    """A raw file of one run that lacks a vector the run saves (v(en) renamed in what the reader gives): that
+    run is a RunFailure naming the vector, never an exception that stops the batch; the runs beside it are
+    waveforms."""
+    real = simmod.read_tran
+
+    def renaming_reader(path, tstop, *a, **kw):
+        plot = real(path, tstop, *a, **kw)
+        if tstop == 3.9e-9:
+            plot.names = [("v(zz)" if n.lower() == "v(en)" else n) for n in plot.names]
+        return plot
+
+    monkeypatch.setattr(simmod, "read_tran", renaming_reader)
+    runs = [ring_run(tag="g0"), ring_run(3.9e-9, tag="lacks"), ring_run(3.8e-9, tag="g2")]
+    sim = simmod.Simulator(tmp_path / "w", tmp_path / "c", 1, retries=0, progress=False)
+    res = sim.run(runs, "lacks")
+    assert isinstance(res[1], simmod.RunFailure) and "has no vector 'v(en)'" in res[1].message, res[1]
+    assert isinstance(res[0], simmod.Waveforms) and isinstance(res[2], simmod.Waveforms)
+
+
 # ------------------------------------------------------------------ measurements
 
 TH = {"delay": 0.5, "slew_lower": 0.2, "slew_upper": 0.8}
