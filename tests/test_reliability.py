@@ -10,7 +10,7 @@ whole catalog and nothing else.
     ngspice's message (tests/reliability/sim.py).
  3. "Values unchanged" compares each value at its own resolution (tests/reliability/outputs.py).  A cold
     `bash run.sh` on a clean clone is not run in CI (a full cold run takes longer than CI may); it is a row
-    of UNMET.md with the run that was made by hand.
+    of UNMET.md naming the cold runs made outside CI.
  4. Retries by cause: a crash re-runs the same deck (the value of an unretried run); a failure ngspice reports
     retries at a smaller step and the run is listed with its settings in the report (tests/reliability/sim.py,
     and below: the report's section, and the committed summaries come from runs without retries).

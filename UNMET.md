@@ -39,7 +39,7 @@ summaries; CI prints it.  Empty only when all is built and met.
 | sign-off e: independent playback of sky130_fd_sc_hd__dfbbp_1 on the written library | cannot run: sky130_fd_sc_hd__dfbbp_1 is left out of the written library whole (its row "cell ... left out of the written library" and its miss rows are listed); every entry of it is played back from libs/ungated instead in tests/test_playback.py (test_tables_left_out_of_the_library_pass_playback_in_the_ungated_copy, test_points_can_tell_defects_apart[ungated], and its planted faults (test_flop_constraint_moved_by_two_margins_fails and the label faults)) |
 | sign-off e: independent playback of sky130_fd_sc_hd__nand2_1 on the written library | cannot run: sky130_fd_sc_hd__nand2_1 is left out of the written library whole (its row "cell ... left out of the written library" and its miss rows are listed); every entry of it is played back from libs/ungated instead in tests/test_playback.py (test_tables_left_out_of_the_library_pass_playback_in_the_ungated_copy, test_points_can_tell_defects_apart[ungated], test_cell_rise_and_fall_swapped_fails, test_side_inputs_that_cannot_be_set_fail_the_entries) |
 | playback.read_lib_header on the written library reads the kit's constraint templates vio_3_3_1 and constraint_3_0_1 as kit.read_header does | cannot run: the written library defines only del_1_7_7, the template of the cells it holds (buf_1, inv_1); the flops whose constraint tables use the other two, sky130_fd_sc_hd__dfrtp_1, sky130_fd_sc_hd__dfrtn_1, sky130_fd_sc_hd__dfstp_4 and sky130_fd_sc_hd__dfbbp_1, are all left out of the written library whole (their rows "cell ... left out of the written library" and their miss rows are listed); the same comparison runs on libs/ungated (all three templates), and on the written library for del_1_7_7, in tests/test_dense_signoff.py (test_read_lib_header_is_read_header_on_the_main_libraries) |
-| reliability 3: a cold `bash run.sh` on a clean clone leaves `git status` empty when the values are unchanged | not tested in CI: a cold run of spec/tt.toml takes about 32 min on 8 cores (8390 transients), more than CI may spend beside the tests; CI tests the comparison it rests on (tests/test_reliability.py). Run by hand on a clean clone of commit d2234eb with an empty HOME: run tt_025C_1v80-20261218T124227Z-91ad95af, 1909 s, exit 3 (five cells left out, as committed), 'the values are unchanged', git status empty; its summary differed from the committed one in 316 numbers (at most 4.9e-12 relative outside the constraint values, 1.7e-23 s on those), each within its resolution |
+| reliability 3: a cold `bash run.sh` on a clean clone leaves `git status` empty when the values are unchanged | not tested in CI: a cold run of spec/tt.toml takes 26-32 min on 8 cores (8390 transients), more than CI may spend beside the tests; CI tests the comparison it rests on (tests/test_reliability.py). Run outside CI, each on a clean clone with an empty HOME: run tt_025C_1v80-20261218T124227Z-91ad95af (commit d2234eb, 1909 s) and run tt_025C_1v80-20261218T150949Z-91ad95af (commit 6f21833, 1568 s), each exit 3 (five cells left out, as committed), 'the values are unchanged', git status empty; the first one's summary differed from the committed one in 316 numbers (at most 4.9e-12 relative outside the constraint values, 1.7e-23 s on those), each within its resolution |
 | cell sky130_fd_sc_hd__dfbbp_1 class recovery (tt_025C_1v80) | misses the kit gate: median 12.0 % > 10 % over 18 points, max 72.2 %; the cell is left out of the written library whole (run tt_025C_1v80-20261218T074743Z-91ad95af) |
 | cell sky130_fd_sc_hd__dfrtn_1 class hold (tt_025C_1v80) | misses the kit gate: median 13.7 % > 10 % over 18 points, max 112.7 %; the cell is left out of the written library whole (run tt_025C_1v80-20261218T074743Z-91ad95af) |
 | cell sky130_fd_sc_hd__dfrtn_1 class setup (tt_025C_1v80) | misses the kit gate: median 10.2 % > 10 % over 18 points, max 84.5 %; the cell is left out of the written library whole (run tt_025C_1v80-20261218T074743Z-91ad95af) |
